@@ -1,0 +1,62 @@
+* pintherm_integrator: fully differential SC integrator with correlated double sampling
+.include pintherm_ota.spice
+.include pintherm_sampler.spice
+
+.subckt pintherm_integrator VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx p1d p2a p2v rst outp outn
+
+* Input network and amplifier
+* xp faces outn through Cint, so a p2a transfer lowers V(outp) - V(outn) by
+* alpha Cu dVBE / Cint and a p2v transfer raises it by Cu VBE / Cint.
+Xsmp VDD VSS vddf e1 e2 xp xn p1da p1dx p1d p2a p2v pintherm_sampler
+Xota VDD VSS xp xn outp outn vcm vbn vbnc p1 p2 pintherm_ota
+
+* Local complements
+Xi1n p1b  p1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xi1p p1b  p1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi2n p2b  p2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xi2p p2b  p2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xirn rstb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xirp rstb rst VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Offset sampling, p1
+* Each input is tied to the opposite output. The gate's pole with the 0.9 pF on xp
+* sits well above the 8 to 11 MHz crossover of this loop.
+Xfp_n xp   p1   outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfp_p xp   p1b  outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfn_n xn   p1   outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfn_p xn   p1b  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cint output plates, p2
+* The plates ip and in float through p1 and hold the integrator state there.
+* Minimum gates: their channel charge lands on the floating plate when p2 opens and
+* grows with the output level, so a W = 1/2 um gate leaked 0.45 % of the output a cycle.
+Xtp_n ip   p2   outn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp_p ip   p2b  outn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn_n in   p2   outp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn_p in   p2b  outp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Reset
+Xrp_n xp   rst  ip   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrp_p xp   rstb ip   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrn_n xn   rst  in   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrn_p xn   rstb in   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cint, 4 Cu a side, the sampler's unit
+Xcip0 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip1 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip2 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip3 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin0 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin1 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin2 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin3 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* Wire loads
+Cw_ip   ip   VSS 3f
+Cw_in   in   VSS 3f
+Cw_outp outp VSS 5f
+Cw_outn outn VSS 5f
+Cw_p1b  p1b  VSS 2f
+Cw_p2b  p2b  VSS 2f
+
+.ends pintherm_integrator

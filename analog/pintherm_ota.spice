@@ -1,0 +1,116 @@
+* pintherm_ota: fully differential folded-cascode OTA with switched-capacitor common-mode feedback
+
+.subckt pintherm_ota VDD VSS inp inn outp outn vcm vbn vbnc p1 p2
+
+* Every NMOS current device is the bias block's unit sink (W = 2 um, L = 4 um, I_u),
+* every PMOS current device is one unit of W = 4 um, L = 1 um at I_u.
+* Mirrors are built from separate unit instances, so no ratio rests on a width bin.
+
+* PMOS gate bias
+* vbp belongs to vddf, so the OTA makes its own PMOS bias from a unit NMOS sink.
+* The diode is cascoded like the loads, so the load current copies I_u at the load's V_SD.
+Xbp_n     bpd   vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbp_c     vpb   vbnc  bpd   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp_pc    vpb   vpbc  bps   VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS cascode bias
+* Self-cascode: Xbc_p is a long device in triode under the diode Xbc_pc, which puts the
+* load V_SD near 0.28 V at ss, -40 C, 1.62 V and still leaves the cascode 0.6 V at ff, 125 C.
+Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Tail, 4 I_u
+Xtail0    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail1    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail3    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Input pair
+* Low-Vt and W/L = 10 in weak inversion, so V_SG stays near 0.78 V at ss, -40 C and the tail
+* keeps 0.18 V above saturation with the input common mode at vcm. L = 2 um for output resistance.
+Xin_p     fn    inp   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xin_n     fp    inn   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Folding sinks, 3 I_u a side
+* Two units sit on vbn and one on the feedback node cmfb, which gives the CMFB a range of
+* one unit and keeps its loop gain below that of the differential path.
+Xsk_p0    fp    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsk_p1    fp    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcm_p     fp    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsk_n0    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsk_n1    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcm_n     fn    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Output branches, 1 I_u each
+* NMOS cascode at the W/L of the bias block's cascode and twice its length, for gm*ro near 120.
+Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xld_n     sn    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpc_p     outp  vpbc  sp    VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpc_n     outn  vpbc  sn    VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Common-mode feedback
+* Two banks take turns: one is charged to vcm - vbn while the other sits between the
+* outputs and cmfb, so cmfb settles where the output common mode equals vcm and the
+* sinks match the unit that vbn was made for. Bank a is refreshed in p1 and connected
+* from the end of p1 through p2 and the strobe window. Bank b is connected in p1 and
+* refreshed in p2. A freshly refreshed bank therefore never joins the outputs while they
+* hold the integrator's result open loop: it would share charge with them and shrink
+* the held output by about 40 %.
+* A bank's refresh switches close only after its connect switches have opened and open
+* before they close again. With p1 and p2 both high, a state the clock generator never
+* makes, every switch is open, which lets the stability bench close bank a itself.
+* Cs = 5 um x 5 um, about 55 fF a side, comparable to the gate load on cmfb.
+
+* Bank drives: ra = p1 & !p2, rb = p2 & !p1, ca = !(p1 | ra)
+Xia_n     p1b   p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xia_p     p1b   p1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xib_n     p2b   p2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xib_p     p2b   p2    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xra_n0    ra    p1b   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xra_n1    ra    p2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xra_p0    ram   p1b   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xra_p1    ra    p2    ram   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrb_n0    rb    p2b   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb_n1    rb    p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb_p0    rbm   p2b   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrb_p1    rb    p1    rbm   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xca_n0    ca    p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xca_n1    ca    ra    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xca_p0    cam   p1    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xca_p1    ca    ra    cam   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* bank a
+Xcsa_p    sat_p sab_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcsa_n    sat_n sab_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xrat_p    sat_p ra    vcm   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrab_p    sab_p ra    vbn   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcat_p    sat_p ca    outp  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcab_p    sab_p ca    cmfb  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrat_n    sat_n ra    vcm   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrab_n    sab_n ra    vbn   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcat_n    sat_n ca    outn  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcab_n    sab_n ca    cmfb  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bank b
+Xcsb_p    sbt_p sbb_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcsb_n    sbt_n sbb_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xrbt_p    sbt_p rb    vcm   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrbb_p    sbb_p rb    vbn   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcbt_p    sbt_p ra    outp  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcbb_p    sbb_p ra    cmfb  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrbt_n    sbt_n rb    vcm   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrbb_n    sbb_n rb    vbn   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcbt_n    sbt_n ra    outn  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcbb_n    sbb_n ra    cmfb  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Wire loads
+Cw_fp     fp    VSS 2f
+Cw_fn     fn    VSS 2f
+Cw_cmfb   cmfb  VSS 2f
+Cw_vpb    vpb   VSS 3f
+
+.ends pintherm_ota

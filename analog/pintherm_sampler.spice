@@ -1,0 +1,118 @@
+* pintherm_sampler: integrator input network, alpha = 20 unit capacitors per bank
+
+.subckt pintherm_sampler VDD VSS vddf e1 e2 xp xn p1da p1dx p1d p2a p2v
+
+* Switch drives
+* Every drive is rebuilt on vddf, so the gate swing that couples into e1, e2
+* and the bottom plates follows the filtered supply and not VDD.
+* Minimum inverters, each drives at most three transmission gates (about 10 fF).
+Xda_inv_n  da_b p1da VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xda_inv_p  da_b p1da vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xda_buf_n  da   da_b VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xda_buf_p  da   da_b vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+Xdx_inv_n  dx_b p1dx VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdx_inv_p  dx_b p1dx vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdx_buf_n  dx   dx_b VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdx_buf_p  dx   dx_b vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+Xd_inv_n   d_b  p1d  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd_inv_p   d_b  p1d  vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xd_buf_n   d    d_b  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd_buf_p   d    d_b  vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+Xa_inv_n   a_b  p2a  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_inv_p   a_b  p2a  vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xa_buf_n   a    a_b  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_buf_p   a    a_b  vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+Xv_inv_n   v_b  p2v  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xv_inv_p   v_b  p2v  vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xv_buf_n   v    v_b  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xv_buf_p   v    v_b  vddf vddf sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Input gates, p1da (no swap)
+* Low-Vt gates conduct across the whole 0.4..0.85 V emitter range at ss, -40 C.
+* W = 1 um keeps R_on near 2 kohm, small next to the PNP's 13 kohm at 2 uA.
+Xsa_hi_n   bot_hi da   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_hi_p   bot_hi da_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_lo_n   bot_lo da   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_lo_p   bot_lo da_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_a_n    bot_a  da   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsa_a_p    bot_a  da_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Input gates, p1dx (swap)
+Xsx_hi_n   bot_hi dx   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsx_hi_p   bot_hi dx_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsx_lo_n   bot_lo dx   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsx_lo_p   bot_lo dx_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsx_a_n    bot_a  dx   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsx_a_p    bot_a  dx_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Unit B ground, p1d
+Xsb_n      bot_b  d    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Transfer gates, p2a (dVBE) and p2v (VBE)
+Xta_n      bot_hi a    bot_lo VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xta_p      bot_hi a_b  bot_lo vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtv_n      bot_a  v    bot_b  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtv_p      bot_a  v_b  bot_b  vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bank hi, 20 units, top plate xp
+* Cu = 4.5 um x 4.5 um cap_mim_m3_1, about 43 fF
+Xchi0  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi1  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi2  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi3  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi4  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi5  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi6  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi7  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi8  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi9  xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi10 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi11 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi12 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi13 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi14 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi15 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi16 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi17 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi18 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi19 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* Bank lo, 20 units, top plate xn
+Xclo0  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo1  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo2  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo3  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo4  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo5  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo6  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo7  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo8  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo9  xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo10 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo11 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo12 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo13 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo14 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo15 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo16 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo17 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo18 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo19 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* Unit pair
+Xca    xn bot_a  sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcb    xp bot_b  sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* Wire loads
+Cw_e1     e1     VSS 5f
+Cw_e2     e2     VSS 5f
+Cw_bot_hi bot_hi VSS 5f
+Cw_bot_lo bot_lo VSS 5f
+Cw_xp     xp     VSS 3f
+Cw_xn     xn     VSS 3f
+
+.ends pintherm_sampler

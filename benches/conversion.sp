@@ -1,0 +1,81 @@
+* pintherm 128-cycle incremental conversion, whole sensor on transistors
+.include ../analog/pintherm.spice
+
+* supply through a board-like source impedance
+Vdd vdd_src 0 pwl(0 0 5u {vdd})
+Rdd vdd_src vdd 0.5
+Cdd vdd 0 100p
+
+* host: 1 MHz clock, reset, start held high past done, fast mode
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.4998u 1u)
+Rclk clk_src clk 100
+Vrst rst_src 0 pwl(0 0 30u 0 30.001u {vdd})
+Rrst rst_src rst_n 1k
+Vstart start_src 0 pwl(0 0 35.3u 0 35.301u {vdd})
+Rstart start_src start 1k
+Vlen len_src 0 {vdd}
+Rlen len_src len_sel 1k
+
+Xdut vdd 0 clk rst_n start len_sel c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done pintherm
+Cl_done done 0 20f
+Cl_c0 c0 0 20f
+Cl_c1 c1 0 20f
+Cl_c2 c2 0 20f
+Cl_c3 c3 0 20f
+Cl_c4 c4 0 20f
+Cl_c5 c5 0 20f
+Cl_c6 c6 0 20f
+Cl_c7 c7 0 20f
+Cl_c8 c8 0 20f
+Cl_c9 c9 0 20f
+
+.option num_threads=1
+.tran 20n 170u 0 10n
+
+.control
+set num_threads=1
+save v(clk) v(done) v(start) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
++ v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.p2a) v(xdut.p2v) v(xdut.int_rst) v(xdut.strobe)
++ v(xdut.p1) v(xdut.p2) v(xdut.swap) v(xdut.steer0) v(xdut.steer1) v(xdut.steer2) v(xdut.steer3)
+run
+
+meas tran vdd_end find v(vdd) at=15u
+let half = vdd_end/2
+meas tran t_done when v(done)=half rise=1
+meas tran t_first when v(xdut.int_rst)=half rise=1
+let t_res = t_done - 30n
+meas tran residue find v(xdut.outp)-v(xdut.outn) at=t_res
+meas tran idd avg i(vdd) from=t_first to=t_done
+let cycles = 128
+echo "cycles = $&cycles"
+let residue_mv = residue*1000
+echo "residue_mv = $&residue_mv"
+let idd_ua = -idd*1e6
+echo "idd_ua = $&idd_ua"
+let t_end = t_done + 2u
+meas tran b0 find v(c0) at=t_end
+meas tran b1 find v(c1) at=t_end
+meas tran b2 find v(c2) at=t_end
+meas tran b3 find v(c3) at=t_end
+meas tran b4 find v(c4) at=t_end
+meas tran b5 find v(c5) at=t_end
+meas tran b6 find v(c6) at=t_end
+meas tran b7 find v(c7) at=t_end
+meas tran b8 find v(c8) at=t_end
+meas tran b9 find v(c9) at=t_end
+echo "count0_v = $&b0"
+echo "count1_v = $&b1"
+echo "count2_v = $&b2"
+echo "count3_v = $&b3"
+echo "count4_v = $&b4"
+echo "count5_v = $&b5"
+echo "count6_v = $&b6"
+echo "count7_v = $&b7"
+echo "count8_v = $&b8"
+echo "count9_v = $&b9"
+
+
+linearize v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)
+wrdata conversion_waves.txt v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)
+.endc
+.end

@@ -1,0 +1,157 @@
+pintherm front end: eight-state dVBE at the top-plate sampling instant
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../analog/pintherm_bias.spice
+.include ../analog/pintherm_frontend.spice
+.include ../analog/pintherm_sampler.spice
+
+* Timing: clk rises at 0.1 us + n us, falls 0.5 us later
+.param period=1u clk_delay=0.1u edge=0.2n
+
+* Supply
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 1
+
+* Die temperature in degrees C, for kT/q
+Btemp temp_c 0 v = temper
+
+* Blocks
+Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xfront vddf 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
+Xsampler VDD 0 vddf e1 e2 xp xn p1da p1dx p1d p2a p2v pintherm_sampler
+
+* OTA virtual ground: the top plates sit at 0.6 V through 100 ohm
+Vground ground 0 0.6
+Rxp xp ground 100
+Rxn xn ground 100
+
+* vcm load, the OTA's CMFB capacitors
+Ccmfb vcm 0 200f
+
+* Clock reference, used only for the sampling instants
+Vclk clk 0 pulse(0 {vdd} {clk_delay} {edge} {edge} {period/2-edge} {period})
+
+* DEM pointer p = (n + 4) mod 8 in cycle n, so cycles 4..11 run p = 0..7.
+* steer[i] = swap xor (p mod 4 = i), changing at clk rise.
+Vswap  swap_in  0 pulse({vdd} 0 {clk_delay+4*period} {edge} {edge} {4*period-edge} {8*period})
+Vhot0  hot0_in  0 pulse(0 {vdd} {clk_delay+0*period} {edge} {edge} {period-edge} {4*period})
+Vhot1  hot1_in  0 pulse(0 {vdd} {clk_delay+1*period} {edge} {edge} {period-edge} {4*period})
+Vhot2  hot2_in  0 pulse(0 {vdd} {clk_delay+2*period} {edge} {edge} {period-edge} {4*period})
+Vhot3  hot3_in  0 pulse(0 {vdd} {clk_delay+3*period} {edge} {edge} {period-edge} {4*period})
+Xsteer0 hot0_in swap_in 0 0 VDD VDD steer0 sky130_fd_sc_hd__xor2_1
+Xsteer1 hot1_in swap_in 0 0 VDD VDD steer1 sky130_fd_sc_hd__xor2_1
+Xsteer2 hot2_in swap_in 0 0 VDD VDD steer2 sky130_fd_sc_hd__xor2_1
+Xsteer3 hot3_in swap_in 0 0 VDD VDD steer3 sky130_fd_sc_hd__xor2_1
+
+* Sampler phases for d = 0
+* phi1d closes 12 ns after clk rise and opens 3 ns after clk fall (phi1 opens
+* at clk fall). phi2d closes 12 ns after clk fall and opens 3 ns after clk rise.
+Vphi1d phi1d_in 0 pulse(0 {vdd} {clk_delay+12n} {edge} {edge} {period/2-9n} {period})
+Vphi2d phi2d_in 0 pulse(0 {vdd} {clk_delay+period/2+12n} {edge} {edge} {period/2-9n} {period})
+Xswap_buf swap_in 0 0 VDD VDD swap sky130_fd_sc_hd__buf_2
+Xp1da swap phi1d_in 0 0 VDD VDD p1da sky130_fd_sc_hd__and2b_1
+Xp1dx swap phi1d_in 0 0 VDD VDD p1dx sky130_fd_sc_hd__and2_1
+Xp1d  phi1d_in 0 0 VDD VDD p1d sky130_fd_sc_hd__buf_2
+Xp2a  phi2d_in 0 0 VDD VDD p2a sky130_fd_sc_hd__buf_2
+Xp2v  0        0 0 VDD VDD p2v sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+
+* First pass with this run's mismatch, second pass with mismatch scaled to zero (the same circuit, nominal).
+* Their difference is the mismatch-induced shift of the averaged dVBE.
+foreach factor 1 0
+  if $factor = 1
+    set tag = dvbe
+  else
+    set tag = nom
+  end
+  alterparam mismatch_factor = $factor
+  reset
+  save e1 e2 temp_c vddf xfront.s0 xfront.s1 xfront.s2 xfront.s3 xfront.cd0 xfront.cd1 xfront.cd2 xfront.cd3
+  save @m.xfront.xu0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfront.xu1.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xfront.xu2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfront.xu3.msky130_fd_pr__pfet_01v8_lvt[id]
+  tran 1n 11.7u 0 5n
+
+  let up = v(e2) - v(e1)
+  let ve1 = v(e1)
+  let ve2 = v(e2)
+  let isrc0 = abs(@m.xfront.xu0.msky130_fd_pr__pfet_01v8_lvt[id])
+  let isrc1 = abs(@m.xfront.xu1.msky130_fd_pr__pfet_01v8_lvt[id])
+  let isrc2 = abs(@m.xfront.xu2.msky130_fd_pr__pfet_01v8_lvt[id])
+  let isrc3 = abs(@m.xfront.xu3.msky130_fd_pr__pfet_01v8_lvt[id])
+  let vsd0 = v(xfront.s0) - v(xfront.cd0)
+  let vsd1 = v(xfront.s1) - v(xfront.cd1)
+  let vsd2 = v(xfront.s2) - v(xfront.cd2)
+  let vsd3 = v(xfront.s3) - v(xfront.cd3)
+  let vsd_source = vecmin(v(vddf) - v(xfront.s0))
+  let vsd_source = min(vsd_source, vecmin(v(vddf) - v(xfront.s1)))
+  let vsd_source = min(vsd_source, vecmin(v(vddf) - v(xfront.s2)))
+  let vsd_source = min(vsd_source, vecmin(v(vddf) - v(xfront.s3)))
+
+  * sample at clk fall of cycles 4..11, which run p = 0..7
+  let dvbe = vector(8)
+  let vbe = vector(8)
+  let isrc_min = vector(4) + 1
+  let vsd_min = 10
+  let p = 0
+  while p < 8
+    let t_sample = 0.1e-6 + (p + 4)*1e-6 + 0.5e-6
+    let n = floor(mean(time lt t_sample)*length(time) + 0.5)
+    let w = (t_sample - time[n-1])/(time[n] - time[n-1])
+    let up_s = up[n-1] + w*(up[n] - up[n-1])
+    if p < 4
+      let dvbe[p] = up_s
+      let vbe[p] = ve1[n-1] + w*(ve1[n] - ve1[n-1])
+    else
+      let dvbe[p] = -up_s
+      let vbe[p] = ve2[n-1] + w*(ve2[n] - ve2[n-1])
+    end
+    let isrc_min[0] = min(isrc_min[0], isrc0[n-1] + w*(isrc0[n] - isrc0[n-1]))
+    let isrc_min[1] = min(isrc_min[1], isrc1[n-1] + w*(isrc1[n] - isrc1[n-1]))
+    let isrc_min[2] = min(isrc_min[2], isrc2[n-1] + w*(isrc2[n] - isrc2[n-1]))
+    let isrc_min[3] = min(isrc_min[3], isrc3[n-1] + w*(isrc3[n] - isrc3[n-1]))
+    let vsd_min = min(vsd_min, vsd0[n-1] + w*(vsd0[n] - vsd0[n-1]))
+    let vsd_min = min(vsd_min, vsd1[n-1] + w*(vsd1[n] - vsd1[n-1]))
+    let vsd_min = min(vsd_min, vsd2[n-1] + w*(vsd2[n] - vsd2[n-1]))
+    let vsd_min = min(vsd_min, vsd3[n-1] + w*(vsd3[n] - vsd3[n-1]))
+    let p = p + 1
+  end
+
+  let s0 = 1000*dvbe[0]
+  let s1 = 1000*dvbe[1]
+  let s2 = 1000*dvbe[2]
+  let s3 = 1000*dvbe[3]
+  let s4 = 1000*dvbe[4]
+  let s5 = 1000*dvbe[5]
+  let s6 = 1000*dvbe[6]
+  let s7 = 1000*dvbe[7]
+  echo "{$tag}_s0_mv = $&s0"
+  echo "{$tag}_s1_mv = $&s1"
+  echo "{$tag}_s2_mv = $&s2"
+  echo "{$tag}_s3_mv = $&s3"
+  echo "{$tag}_s4_mv = $&s4"
+  echo "{$tag}_s5_mv = $&s5"
+  echo "{$tag}_s6_mv = $&s6"
+  echo "{$tag}_s7_mv = $&s7"
+end
+
+* source currents, headroom and VBE of the nominal pass
+let temp = temp_c[0]
+echo "temp_c = $&temp"
+let vbe_mv = 1000*mean(vbe)
+echo "vbe_mv = $&vbe_mv"
+let isrc0_ua = 1e6*isrc_min[0]
+echo "isrc0_ua = $&isrc0_ua"
+let isrc1_ua = 1e6*isrc_min[1]
+echo "isrc1_ua = $&isrc1_ua"
+let isrc2_ua = 1e6*isrc_min[2]
+echo "isrc2_ua = $&isrc2_ua"
+let isrc3_ua = 1e6*isrc_min[3]
+echo "isrc3_ua = $&isrc3_ua"
+let vsd_casc_min_mv = 1000*vsd_min
+echo "vsd_casc_min_mv = $&vsd_casc_min_mv"
+let vsd_src_min_mv = 1000*vsd_source
+echo "vsd_src_min_mv = $&vsd_src_min_mv"
+.endc
+.end

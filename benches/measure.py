@@ -1,0 +1,239 @@
+"""Figures computed from what the benches print or write.
+
+The decks print raw quantities (per-state emitter voltages, count bits, the integrator residue) and each bench's
+post step turns them into the figures that the sign-off rows judge. Run as
+    python3 benches/measure.py frontend|ripple|conversion
+from the project root after a deck has run; it reads the run folder named by SIGNOFF_DIR.
+"""
+
+import math
+import os
+import re
+import sys
+
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+LN3 = math.log(3.0)
+ALPHA = 20          # alpha bank size in unit capacitors (pintherm_sampler)
+CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_integrator)
+MAX_REFERENCE_DRIFT_UV = 20  # a settled reference state, 0.07 % of dVBE at 27 C
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    """A figure can't be computed from what the run left."""
+
+
+def read_figures(text):
+    """Return the 'name = number' lines of a run log as a dict; the last value of a name wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return figures
+
+
+def need(figures, name):
+    if name not in figures:
+        raise MeasureError(f"the run printed no {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    return value
+
+
+def ideal_dvbe(temp_c):
+    """(kT/q) ln 3 at temp_c, in volts."""
+    if temp_c < -273.15:
+        raise MeasureError(f"temperature {temp_c} C is below absolute zero")
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15) * LN3
+
+
+def dvbe_ratio(state_dvbe_v, temp_c):
+    """Eight-state averaged dVBE as a share of (kT/q) ln 3."""
+    if len(state_dvbe_v) != 8:
+        raise MeasureError(f"{len(state_dvbe_v)} DEM states instead of 8")
+    if any(value <= 0 for value in state_dvbe_v):
+        raise MeasureError("a state's dVBE is not positive: e_hi and e_lo are swapped")
+    return (sum(state_dvbe_v) / 8.0) / ideal_dvbe(temp_c)
+
+
+def dvbe_pct(sample_dvbe_v, nominal_dvbe_v, temp_c):
+    """Mismatch-induced shift of the eight-state averaged dVBE, in percent of (kT/q) ln 3.
+
+    The sample and the nominal pass are the same circuit, with and without this run's mismatch.
+    """
+    return 100.0 * (dvbe_ratio(sample_dvbe_v, temp_c) - dvbe_ratio(nominal_dvbe_v, temp_c))
+
+
+def ripple_shift_pct(reference_v, phase_means_v):
+    """Worst shift over the ripple phases, in percent of the average without ripple."""
+    if not phase_means_v:
+        raise MeasureError("no ripple phase was run")
+    if reference_v <= 0:
+        raise MeasureError("the average dVBE without ripple is not positive")
+    return max(abs(value - reference_v) for value in phase_means_v) / reference_v * 100.0
+
+
+def decode_bits(bit_voltages, vdd):
+    """Unsigned integer from output voltages, least significant bit first; an undecided level fails."""
+    value = 0
+    for index, voltage in enumerate(bit_voltages):
+        if voltage > 0.8 * vdd:
+            value |= 1 << index
+        elif voltage >= 0.2 * vdd:
+            raise MeasureError(f"bit {index} sits at {voltage:.3f} V, between the logic levels")
+    return value
+
+
+def ideal_count(cycles, vbe, dvbe, alpha=ALPHA):
+    """N times the bitstream mean alpha dVBE / (alpha dVBE + VBE)."""
+    if vbe <= 0 or dvbe <= 0:
+        raise MeasureError("VBE and dVBE must be positive")
+    return cycles * alpha * dvbe / (alpha * dvbe + vbe)
+
+
+def fine_count(count, residue_v, vbe, dvbe, alpha=ALPHA, cint_over_cu=CINT_OVER_CU):
+    """The count with the integrator's final residue V(outp) - V(outn) added as a fraction of a count.
+
+    A dVBE cycle moves the residue down by alpha dVBE / 4 and a VBE cycle moves it up by VBE / 4, so after N cycles
+    with n VBE cycles the residue is (n VBE - (N - n) alpha dVBE) / 4 and N mu = n - residue * 4 / (alpha dVBE + VBE).
+    """
+    return count - residue_v * cint_over_cu / (alpha * dvbe + vbe)
+
+
+def rising_edges(times, values, threshold, start=None, stop=None):
+    """Times at which values cross threshold upwards, inside [start, stop)."""
+    if len(times) != len(values):
+        raise MeasureError("time and value columns differ in length")
+    edges = []
+    for index in range(1, len(values)):
+        if values[index - 1] < threshold <= values[index]:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+            if (start is None or crossing >= start) and (stop is None or crossing < stop):
+                edges.append(crossing)
+    return edges
+
+
+def read_columns(path, names):
+    """Read a wrdata file (pairs of time and value columns) into a dict of lists keyed by names."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} is missing")
+    columns = {name: [] for name in names}
+    times = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError(f"{path}:{number} has {len(fields)} fields, expected {2 * len(names)}")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+            times.append(numbers[0])
+            for position, name in enumerate(names):
+                columns[name].append(numbers[2 * position + 1])
+    if not times:
+        raise MeasureError(f"{path} holds no data")
+    columns["time"] = times
+    return columns
+
+
+def frontend_figures(figures):
+    temp_c = need(figures, "temp_c")
+    sample = [need(figures, f"dvbe_s{state}_mv") * 1e-3 for state in range(8)]
+    nominal = [need(figures, f"nom_s{state}_mv") * 1e-3 for state in range(8)]
+    return {"dvbe_pct": dvbe_pct(sample, nominal, temp_c), "dvbe_ratio": dvbe_ratio(nominal, temp_c)}
+
+
+def ripple_figures(figures):
+    reference = need(figures, "dvbe_quiet_mv")
+    phases = sorted(name for name in figures if re.fullmatch(r"dvbe_phase\d+_mv", name))
+    if len(phases) < 8:
+        raise MeasureError(f"{len(phases)} ripple phases printed, at least 8 needed")
+    return {"shift_pct": ripple_shift_pct(reference, [figures[name] for name in phases])}
+
+
+def conversion_figures(figures, waves, vdd):
+    cycles = int(need(figures, "cycles"))
+    count = decode_bits([need(figures, f"count{bit}_v") for bit in range(10)], vdd)
+    drift = max(need(figures, f"static_s{state}_drift_uv") for state in range(8))
+    if drift > MAX_REFERENCE_DRIFT_UV:
+        raise MeasureError(f"the reference states moved {drift:.1f} uV in their last 10 us: not settled")
+    vbe = sum(need(figures, f"static_s{state}_vbe_mv") for state in range(8)) / 8.0 * 1e-3
+    dvbe = sum(need(figures, f"static_s{state}_dvbe_mv") for state in range(8)) / 8.0 * 1e-3
+    ideal = ideal_count(cycles, vbe, dvbe)
+    fine = fine_count(count, need(figures, "residue_mv") * 1e-3, vbe, dvbe)
+
+    half = vdd / 2.0
+    done = rising_edges(waves["time"], waves["done"], half)
+    if not done:
+        raise MeasureError("done never rose")
+    reset_end = [t for t in _falling(waves["time"], waves["int_rst"], half) if t < done[0]]
+    if not reset_end:
+        raise MeasureError("the reset cycle never ended before done")
+    vbe_transfers = len(rising_edges(waves["time"], waves["p2v"], half, reset_end[-1], done[0]))
+    dvbe_transfers = len(rising_edges(waves["time"], waves["p2a"], half, reset_end[-1], done[0]))
+    return {
+        "count": count,
+        "reference_drift_uv": drift,
+        "ideal_count": ideal,
+        "count_error": abs(count - ideal),
+        "count_fine": fine,
+        "fine_error": abs(fine - ideal),
+        "vbe_transfers": vbe_transfers,
+        "transfer_mismatch": abs(vbe_transfers - count),
+        "dvbe_transfers": dvbe_transfers,
+    }
+
+
+def _falling(times, values, threshold):
+    return rising_edges(times, [-value for value in values], -threshold)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("frontend", "ripple", "conversion"):
+        print("usage: measure.py frontend|ripple|conversion", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    log = os.path.join(folder, "run.log")
+    try:
+        if not os.path.exists(log):
+            raise MeasureError(f"{log} is missing")
+        with open(log) as handle:
+            figures = read_figures(handle.read())
+        if argv[1] == "conversion":
+            reference = os.path.join(folder, "reference.log")
+            if not os.path.exists(reference):
+                raise MeasureError(f"{reference} is missing")
+            with open(reference) as handle:
+                figures.update(read_figures(handle.read()))
+        if argv[1] == "frontend":
+            result = frontend_figures(figures)
+        elif argv[1] == "ripple":
+            result = ripple_figures(figures)
+        else:
+            waves = read_columns(os.path.join(folder, "conversion_waves.txt"), ["p2v", "p2a", "int_rst", "done"])
+            result = conversion_figures(figures, waves, float(os.environ["SIGNOFF_VDD"]))
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

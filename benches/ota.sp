@@ -1,0 +1,213 @@
+* pintherm_ota with its integrator load: DC gain, loop gains of the differential and common-mode loops
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Two copies of the OTA share one bias. Copy A sits in the offset-sampling
+* configuration (p1: each input tied to the opposite output, Cint floating) and
+* gives the gain, the differential loop and the common-mode loop. Copy B sits in
+* the transfer configuration (p2: Cint from each input to the opposite output)
+* and gives the GBW at the beta of about 0.16 that the integrator sets.
+
+* Supplies and bias
+Vdd  vdd  0 {vdd}
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Xbias vdd 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+* the beta multiplier's zero-current state is also a DC solution
+.nodeset v(vbn)=0.73 v(vbnc)=1.0 v(vbp)=0.98 v(vbpc)=0.66 v(vcm)=0.6
+
+* Emitters at their 27 C values through the PNP's own impedance
+Ve1 e1s 0 0.66
+Ve2 e2s 0 0.689
+Re1 e1s e1 10k
+Re2 e2s e2 10k
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* Integrator switches, Cint and the comparator, as in pintherm_integrator.
+* The loop is opened between xp and the OTA gate inp (and xn, inn), so they are
+* repeated here around the OTA instead of taking the integrator subcircuit whole.
+.subckt ota_load xp xn outp outn ip in p1 p1b p2 p2b VDD VSS
+Xfp_n xp p1  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfp_p xp p1b outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfn_n xn p1  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfn_p xn p1b outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtp_n ip p2  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtp_p ip p2b outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtn_n in p2  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtn_p in p2b outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrp_n xp VSS ip VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrp_p xp VDD ip VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrn_n xn VSS in VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrn_p xn VDD in VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcip0 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip1 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip2 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip3 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin0 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin1 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin2 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin3 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Cw_ip   ip   VSS 3f
+Cw_in   in   VSS 3f
+Cw_outp outp VSS 5f
+Cw_outn outn VSS 5f
+Xcmp VDD VSS outn outp VSS VSS d db pintherm_comparator
+.ends ota_load
+
+* Copy A, offset sampling
+Xsa vdd 0 vddf e1 e2 xpa xna hi lo hi lo lo pintherm_sampler
+Xla xpa xna outpa outna ipa ina hi lo lo hi vdd 0 ota_load
+Xoa vdda 0 inpa inna outpa outna vcm vbn vbnc hi hi pintherm_ota
+
+* differential loop: series voltage and shunt current injection at the OTA gates
+Vdpa xpa inpa dc 0 ac 0
+Vdna xna inna dc 0 ac 0
+Idpa 0 xpa dc 0 ac 0
+Idna 0 xna dc 0 ac 0
+
+* Common-mode loop. With p1 and p2 both high every CMFB switch is open, and bank a
+* is closed by the bench instead: its top plates tied to the outputs, its bottom
+* plates to cmfb through the injection source. That opens the loop between the
+* capacitors and the sink gates, exactly where the real switch sits; the switch's
+* own few kohm against 55 fF is left out. The huge inductor gives cmfb the DC value
+* the switched feedback settles to, v(vbn) + v(out cm) - v(vcm), and is open in AC.
+Vtpa xoa.sat_p outpa 0
+Vtna xoa.sat_n outna 0
+Vbba xoa.sab_n xoa.sab_p 0
+Vcma xoa.sab_p xoa.cmfb dc 0 ac 0
+Icma 0 xoa.sab_p dc 0 ac 0
+Lcma xoa.cmfb cmda 1e9
+Ecma cmda 0 vol='v(vbn) + 0.5*(v(outpa) + v(outna)) - v(vcm)'
+
+* Copy B, charge transfer
+* The inductors hold the DC point that the switched circuit keeps from cycle to cycle.
+Xsb vdd 0 vddf e1 e2 xpb xnb lo lo lo hi lo pintherm_sampler
+Xlb xpb xnb outpb outnb ipb inb lo hi hi lo vdd 0 ota_load
+Xob vddb 0 inpb innb outpb outnb vcm vbn vbnc hi hi pintherm_ota
+Vdpb xpb inpb dc 0 ac 0
+Vdnb xnb innb dc 0 ac 0
+Idpb 0 xpb dc 0 ac 0
+Idnb 0 xnb dc 0 ac 0
+Ldpb outnb xpb 1e9
+Ldnb outpb xnb 1e9
+Lbhb xsb.bot_hi e2 1e9
+Lblb xsb.bot_lo e1 1e9
+Lbab xsb.bot_a e1 1e9
+Vtpb xob.sat_p outpb 0
+Vtnb xob.sat_n outnb 0
+Vbbb xob.sab_n xob.sab_p 0
+Vcmb xob.sab_p xob.cmfb dc 0 ac 0
+Icmb 0 xob.sab_p dc 0 ac 0
+Lcmb xob.cmfb cmdb 1e9
+Ecmb cmdb 0 vol='v(vbn) + 0.5*(v(outpb) + v(outnb)) - v(vcm)'
+
+.control
+set num_threads=1
+op
+
+* Four AC runs: differential voltage, differential current, CM voltage, CM current
+alter @vdpa[acmag]=0.5
+alter @vdna[acmag]=-0.5
+alter @vdpb[acmag]=0.5
+alter @vdnb[acmag]=-0.5
+ac dec 50 1 10g
+alter @vdpa[acmag]=0
+alter @vdna[acmag]=0
+alter @vdpb[acmag]=0
+alter @vdnb[acmag]=0
+alter @idpa[acmag]=0.5
+alter @idna[acmag]=-0.5
+alter @idpb[acmag]=0.5
+alter @idnb[acmag]=-0.5
+ac dec 50 1 10g
+alter @idpa[acmag]=0
+alter @idna[acmag]=0
+alter @idpb[acmag]=0
+alter @idnb[acmag]=0
+alter @vcma[acmag]=1
+alter @vcmb[acmag]=1
+ac dec 50 1 10g
+alter @vcma[acmag]=0
+alter @vcmb[acmag]=0
+alter @icma[acmag]=1
+alter @icmb[acmag]=1
+ac dec 50 1 10g
+
+* Middlebrook double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv = -(ac1.v(xpa) - ac1.v(xna)) / (ac1.v(inpa) - ac1.v(inna))
+let iy = ac2.i(vdpa) - ac2.i(vdna)
+let ti = (1 - iy) / iy
+let tdm = (tv*ti - 1) / (tv + ti + 2)
+let tv = -(ac1.v(xpb) - ac1.v(xnb)) / (ac1.v(inpb) - ac1.v(innb))
+let iy = ac2.i(vdpb) - ac2.i(vdnb)
+let ti = (1 - iy) / iy
+let tint = (tv*ti - 1) / (tv + ti + 2)
+let tv = -ac3.v(xoa.sab_p) / ac3.v(xoa.cmfb)
+let iy = ac4.i(vcma)
+let ti = (1 - iy) / iy
+let tcma = (tv*ti - 1) / (tv + ti + 2)
+let tv = -ac3.v(xob.sab_p) / ac3.v(xob.cmfb)
+let iy = ac4.i(vcmb)
+let ti = (1 - iy) / iy
+let tcmb = (tv*ti - 1) / (tv + ti + 2)
+let again = (ac1.v(outpa) - ac1.v(outna)) / (ac1.v(inpa) - ac1.v(inna))
+let agbw = (ac1.v(outpb) - ac1.v(outnb)) / (ac1.v(inpb) - ac1.v(innb))
+
+* Crossover and phase margin of each loop, phase taken relative to its value at 10 kHz
+let freq = real(ac4.frequency)
+let npts = length(freq)
+let lg = vector(5)
+let ph = vector(5)
+let fc = vector(5)
+let pm = vector(5)
+let k = 0
+foreach loop tdm tint tcma tcmb agbw
+  let mag = db($loop)
+  let phs = 180/pi*cph($loop)
+  let i0 = 0
+  while freq[i0] lt 1e4
+    let i0 = i0 + 1
+  end
+  let ref = 360*floor((phs[i0] + 180)/360)
+  let phs = phs - ref
+  let i = i0
+  let found = 0
+  while (i lt npts - 1) and (found eq 0)
+    if (mag[i] ge 0) and (mag[i+1] lt 0)
+      let found = 1
+    else
+      let i = i + 1
+    end
+  end
+  if found eq 0
+    echo "no crossover for $loop"
+    quit 1
+  end
+  let x = mag[i]/(mag[i] - mag[i+1])
+  let fc[k] = freq[i]*(freq[i+1]/freq[i])^x
+  let pm[k] = 180 + phs[i] + x*(phs[i+1] - phs[i])
+  let k = k + 1
+end
+
+let gain_db = db(again[0])
+let pm_dm_deg = pm[0]
+let pm_int_deg = pm[1]
+let pm_cm_deg = min(pm[2], pm[3])
+let pm_deg = min(pm_dm_deg, pm_cm_deg)
+let gbw_mhz = fc[4]/1e6
+let fc_dm_mhz = fc[0]/1e6
+let fc_cm_mhz = max(fc[2], fc[3])/1e6
+let iq_ua = -1e6*op1.i(vdda)
+let vocm_v = 0.5*(op1.v(outpa) + op1.v(outna))
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
+echo "pm_dm_deg = $&pm_dm_deg"
+echo "pm_cm_deg = $&pm_cm_deg"
+echo "pm_int_deg = $&pm_int_deg"
+echo "gbw_mhz = $&gbw_mhz"
+echo "fc_dm_mhz = $&fc_dm_mhz"
+echo "fc_cm_mhz = $&fc_cm_mhz"
+echo "iq_ua = $&iq_ua"
+echo "vocm_v = $&vocm_v"
+.endc
+.end

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand arithmetic, with no simulation. Each
+reviewer worked a concrete case through the plan (headroom, range, stability and start-up at the worst
+corner, the order of events in a cycle, the CPU time of the longest run) and reported only faults that
+could be shown. A second reading of the plan later added the cases C1 to C4. The table keeps the failing
+case, its severity, the fix that the design carries and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - dVBE taken half a clock apart, so a coherent 5 MHz supply ripple puts VDD 100 mV apart at the two
+       sampling instants. A unit-current supply sensitivity of a few %/V gives about 1 % of dVBE, against
+       the 0.2 % limit, and DEM does not remove it.
+     - serious
+     - Fully differential integrator whose two alpha banks take e_hi and e_lo at one instant. Unit current
+       referred to the filtered supply vddf, vbp and vbpc decoupled to it.
+     - ``ripple`` bench (``shift_pct`` worst over 8 ripple phases, every corner) and its
+       ``islope_pct_per_v`` from a VDD sweep
+   * - R2
+     - Nothing ordered the events at a clock edge. A swap that reaches the switch drives before phi2
+       opens loses a sample, up to 25 % of the averaged dVBE. A strobe during phi2 glitches the gated phi2.
+     - serious
+     - One stated order. No phi2 switch touches e1 or e2, steering and swap change at clk rising, the
+       strobe follows phi2d, the controller captures d at clk falling and never changes steering there.
+     - ``conversion`` bench: strobe margin after phi2d and the settling error at the sampling instant,
+       every corner; ``clockgen`` deck prints every gap
+   * - R3
+     - The small pnp_05v5 device (IKF near 21 uA, RE 219 ohm at 125 C) lifts dVBE 7 to 22 % above
+       (kT/q) ln 3 at the planned currents.
+     - serious
+     - pnp_05v5_W3p40L3p40, four units per device, unit current about 2 uA at 27 C and at most 3 uA at
+       125 C.
+     - ``frontend`` bench prints ``dvbe_ratio`` against (kT/q) ln 3 at every corner
+   * - R4
+     - An NMOS steering switch at ss, -40 C, 1.62 V has about 0.75 V of gate drive against a threshold
+       near 0.9 V with body effect, so the cascode drops out.
+     - serious
+     - PMOS steering switches, whose drive is the cascode drain. Low-Vt transmission gates at e1 and e2.
+     - ``frontend`` bench at ss_cold prints each source's current and the least cascode V_SD over the
+       eight states
+   * - R5
+     - The temperature budget did not close. Quantisation is 0.66 C because the trim is read from one
+       quantised count, and integrator leakage at 60 dB adds up to 0.9 C.
+     - serious
+     - Quantisation and leakage lines in the budget, 70 dB OTA gain at every corner as design target.
+     - ``ota`` bench at every corner; the model row (not built yet, listed as pending)
+   * - R6
+     - After reset the comparator sees a tie. If it resolves to 1 the integrator takes -VBE while the
+       counter adds 0, so the count is one low.
+     - minor
+     - force0 holds the comparator's latch at 0 in the first counted cycle. The reset cycle is not
+       counted.
+     - ``conversion`` bench prints ``vbe_transfers`` and ``transfer_mismatch`` against the count;
+       controller testbench case with the comparator answering 1 in the reset and first cycles
+   * - R7
+     - One count at 128 cycles is about 5 C, so a 2-count window passes errors of several kelvin. An ideal
+       count built from the run's own sampled voltages hides sampling errors.
+     - serious
+     - Ideal count from a settled copy of the bias and front end held in each of the eight states. The
+       integrator's final residue adds a fraction of a count (``count_fine``).
+     - ``conversion`` bench, with the project's own row on ``fine_error``
+   * - R8
+     - CI time counted one run per item. Conversions, model runs and fault reruns reach 180 CPU minutes.
+     - serious
+     - Short benches for faults, one conversion per corner, the model from operating points.
+     - timed whole ``signoff run`` recorded in the README
+   * - C1
+     - In every state e_hi carries three cascode drains and e_lo one, each coupled to VDD. A 4 fF
+       difference against 0.95 pF of sampling capacitance shifts dVBE by 1.5 % on a 100 mV edge.
+     - serious
+     - The bias PMOS side, the unit sources and cascodes, their wells and the drivers of every switch that
+       touches e1, e2 or a bottom plate run from the RC-filtered supply vddf. The filter's drop is in the
+       headroom budget.
+     - ``ripple`` bench, every corner
+   * - C2
+     - The model row is built from front-end operating points alone, while the transistor rows allow 2
+       counts in 128 (11 C). A 1.5 % loss of the alpha path at 125 C costs 2.6 C and passes every row.
+     - serious
+     - The model (not built yet) must take the charge transferred per dVBE and VBE cycle on the
+       transistor integrator at -40, 27 and 125 C in each corner, OTA gain, capacitor mismatch and noise.
+       Meanwhile ``fine_error`` bounds the transistor conversion to a fraction of a count.
+     - ``conversion`` bench ``fine_error`` row; the model is listed as pending
+   * - C3
+     - swap changed on the edge that opens phi2 while also gating phi2, so a fast swap reverses the alpha
+       banks before phi2 opens.
+     - serious
+     - swap gates only the phi1d bottom-plate switches, which are open at clk rising. d reaches the phi2
+       gating through a latch that is transparent only while phi2d is low, which also covers force0.
+     - ``clockgen`` deck (d toggled while phi2d is high); ``conversion`` bench at every corner
+   * - C4
+     - A host that holds start high until done would start a second conversion one clock after done and
+       lose the count.
+     - minor
+     - start is a rising edge detected in the clk domain.
+     - controller testbench case with start held past done; the ``conversion`` bench holds start high

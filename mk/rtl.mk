@@ -1,0 +1,26 @@
+# Controller RTL: the co-simulation image for ngspice and the Icarus testbench
+
+RTL_CTRL_SOURCES := rtl/pintherm_ctrl.sv rtl/pintherm_ctrl_cosim.sv
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+build/rtl/pintherm_ctrl.vvp: $(RTL_CTRL_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s pintherm_ctrl_cosim -o $@ $(RTL_CTRL_SOURCES)
+
+# d_cosim model line for analog/pintherm_ctrl_if.spice
+# The path is absolute because ngspice opens it from the run folder. ngspice lowers its case, so a project path
+# with capitals works only under signoff, which links the image into the run folder.
+build/rtl/pintherm_ctrl_model.spice: build/rtl/pintherm_ctrl.vvp mk/rtl.mk
+	printf '%s\n' '* d_cosim model of the pintherm controller, written by mk/rtl.mk' \
+	  '.model pintherm_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"] delay=50p' > $@
+
+build/rtl/tb_pintherm_ctrl.vvp: rtl/pintherm_ctrl.sv tests/rtl/tb_pintherm_ctrl.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s tb_pintherm_ctrl -o $@ $^
+
+.PHONY: rtl rtl-test
+rtl: build/rtl/pintherm_ctrl.vvp build/rtl/pintherm_ctrl_model.spice
+
+rtl-test: build/rtl/tb_pintherm_ctrl.vvp
+	$(VVP) -n $<

@@ -1,0 +1,245 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def first_order_loop(cycles, vbe, dvbe, alpha=measure.ALPHA):
+    """Ideal incremental first-order loop with the integrator's sign convention; returns count and residue."""
+    residue = 0.0
+    count = 0
+    for cycle in range(cycles):
+        decision = 0 if cycle == 0 else int(residue < 0)
+        if decision:
+            residue += vbe / measure.CINT_OVER_CU
+            count += 1
+        else:
+            residue -= alpha * dvbe / measure.CINT_OVER_CU
+    return count, residue
+
+
+# dVBE against (kT/q) ln 3, and its mismatch-induced shift
+
+def test_dvbe_ratio_known_answer():
+    ideal = measure.ideal_dvbe(27.0)
+    assert ideal == pytest.approx(0.02842, rel=1e-3)
+    assert measure.dvbe_ratio([ideal] * 8, 27.0) == pytest.approx(1.0, abs=1e-12)
+    assert measure.dvbe_ratio([2 * ideal] * 8, 27.0) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_dvbe_ratio_uses_kelvin():
+    ideal_hot = measure.ideal_dvbe(125.0)
+    assert measure.dvbe_ratio([ideal_hot] * 8, 125.0) == pytest.approx(1.0)
+    assert measure.dvbe_ratio([ideal_hot] * 8, 27.0) == pytest.approx(398.15 / 300.15)
+
+
+def test_dvbe_pct_is_the_shift_from_nominal_with_sign():
+    ideal = measure.ideal_dvbe(27.0)
+    nominal = [1.012 * ideal] * 8
+    sample = [value * 1.001 for value in nominal]
+    assert measure.dvbe_pct(sample, nominal, 27.0) == pytest.approx(0.1012, rel=1e-6)
+    assert measure.dvbe_pct(nominal, sample, 27.0) == pytest.approx(-0.1012, rel=1e-6)
+    assert measure.dvbe_pct(nominal, nominal, 27.0) == 0.0
+
+
+def test_dvbe_pct_averages_unequal_states():
+    ideal = measure.ideal_dvbe(27.0)
+    states = [ideal * (1 + 0.01 * (state - 3.5)) for state in range(8)]
+    assert measure.dvbe_pct(states, [ideal] * 8, 27.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dvbe_refuses_swapped_emitters_and_missing_states():
+    ideal = measure.ideal_dvbe(27.0)
+    with pytest.raises(measure.MeasureError):
+        measure.dvbe_ratio([ideal] * 7 + [-ideal], 27.0)
+    with pytest.raises(measure.MeasureError):
+        measure.dvbe_pct([ideal] * 7, [ideal] * 8, 27.0)
+
+
+# ripple: the worst phase, whichever order
+
+def test_ripple_shift_picks_worst_in_both_orders():
+    assert measure.ripple_shift_pct(28.0, [28.1, 27.5]) == pytest.approx(0.5 / 28.0 * 100)
+    assert measure.ripple_shift_pct(28.0, [27.5, 28.1]) == pytest.approx(0.5 / 28.0 * 100)
+    assert measure.ripple_shift_pct(28.0, [28.0, 28.0]) == 0.0
+
+
+def test_ripple_shift_refuses_empty_or_bad_reference():
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_shift_pct(28.0, [])
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_shift_pct(0.0, [1.0])
+
+
+def test_ripple_figures_need_eight_phases():
+    figures = {"dvbe_quiet_mv": 28.0}
+    figures.update({f"dvbe_phase{phase}_mv": 28.0 for phase in range(7)})
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(figures)
+    figures["dvbe_phase7_mv"] = 28.056
+    assert measure.ripple_figures(figures)["shift_pct"] == pytest.approx(0.2)
+
+
+# count bits
+
+def test_decode_bits_lsb_first():
+    vdd = 1.8
+    bits = [vdd if (0b0000111010 >> bit) & 1 else 0.0 for bit in range(10)]
+    assert measure.decode_bits(bits, vdd) == 0b0000111010
+    assert measure.decode_bits(list(reversed(bits)), vdd) == 0b0101110000
+
+
+def test_decode_bits_refuses_undecided_level():
+    with pytest.raises(measure.MeasureError):
+        measure.decode_bits([0.0, 0.9, 1.8], 1.8)
+
+
+# ideal and fine count against an ideal loop
+
+@pytest.mark.parametrize("vbe,dvbe", [(0.66, 0.0284), (0.79, 0.0223), (0.46, 0.0382)])
+def test_fine_count_recovers_n_mu(vbe, dvbe):
+    cycles = 128
+    count, residue = first_order_loop(cycles, vbe, dvbe)
+    ideal = measure.ideal_count(cycles, vbe, dvbe)
+    assert abs(count - ideal) <= 2
+    assert measure.fine_count(count, residue, vbe, dvbe) == pytest.approx(ideal, abs=1e-9)
+    # the residue with the wrong sign leaves a visible error
+    assert abs(measure.fine_count(count, -residue, vbe, dvbe) - ideal) > 1e-3 or abs(residue) < 1e-6
+
+
+def test_ideal_count_known_answer():
+    assert measure.ideal_count(128, 0.6, 0.03) == pytest.approx(128 * 0.6 / 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_count(128, 0.6, -0.03)
+
+
+# edges
+
+def test_rising_edges_and_windows():
+    times = [i * 1.0 for i in range(10)]
+    values = [0, 0, 1, 1, 0, 0, 1, 1, 0, 0]
+    assert measure.rising_edges(times, values, 0.5) == pytest.approx([1.5, 5.5])
+    assert measure.rising_edges(times, values, 0.5, start=2.0) == pytest.approx([5.5])
+    assert measure.rising_edges(times, values, 0.5, stop=5.0) == pytest.approx([1.5])
+    assert measure._falling(times, values, 0.5) == pytest.approx([3.5, 7.5])
+
+
+def test_rising_edges_refuses_ragged_columns():
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges([0, 1], [0], 0.5)
+
+
+# files
+
+def test_read_figures_keeps_numbers_only():
+    text = "x = 1.5\nname = abc\nnoise line\n y_mv = -2e-3 \nx = 2\n"
+    assert measure.read_figures(text) == {"x": 2.0, "y_mv": -2e-3}
+
+
+def test_frontend_figures_known_answer_and_missing_state():
+    ideal_mv = measure.ideal_dvbe(27.0) * 1e3
+    figures = {"temp_c": 27.0}
+    figures.update({f"nom_s{state}_mv": ideal_mv for state in range(8)})
+    figures.update({f"dvbe_s{state}_mv": ideal_mv * 1.0005 for state in range(8)})
+    result = measure.frontend_figures(figures)
+    assert result["dvbe_pct"] == pytest.approx(0.05)
+    assert result["dvbe_ratio"] == pytest.approx(1.0)
+    del figures["nom_s3_mv"]
+    with pytest.raises(measure.MeasureError):
+        measure.frontend_figures(figures)
+    figures["nom_s3_mv"] = ideal_mv
+    del figures["temp_c"]
+    with pytest.raises(measure.MeasureError):
+        measure.frontend_figures(figures)
+
+
+def test_read_columns_garbled_and_missing(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n")
+    columns = measure.read_columns(str(good), ["a", "b"])
+    assert columns["time"] == [0.0, 1e-9] and columns["b"] == [2.0, 2.5]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 0 2\n1e-9 1.5 1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(bad), ["a", "b"])
+    worse = tmp_path / "worse.txt"
+    worse.write_text("0 1 0 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(worse), ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "absent.txt"), ["a"])
+
+
+def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0):
+    """A made-up conversion run: 8 cycles with known transfers."""
+    count = 3
+    lines = [f"cycles = 8", f"residue_mv = 0"]
+    lines += [f"count{bit}_v = {vdd if (count >> bit) & 1 else 0.0}" for bit in range(10)]
+    reference = [f"static_s{state}_vbe_mv = 600" for state in range(8)]
+    reference += [f"static_s{state}_dvbe_mv = 30" for state in range(8)]
+    reference += [f"static_s{state}_drift_uv = {drift_uv}" for state in range(8)]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+        reference = [line for line in reference if not line.startswith(drop)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    (tmp_path / "reference.log").write_text("\n".join(reference) + "\n")
+    rows = []
+    # reset cycle 0..1 us, counted cycles 1..9 us, p2v pulses in cycles 2, 4, 6, done at 9.2 us
+    for step in range(0, 1000):
+        t = step * 1e-8
+        cycle = int(t / 1e-6)
+        in_phase2 = (t % 1e-6) >= 0.5e-6
+        p2v = vdd if in_phase2 and cycle in (2, 4, 6) else 0.0
+        p2a = vdd if in_phase2 and cycle in (1, 3, 5, 7, 8) else 0.0
+        rst = vdd if t < 1e-6 else 0.0
+        done = vdd if t >= 9.2e-6 else 0.0
+        rows.append(f"{t} {p2v} {t} {p2a} {t} {rst} {t} {done}")
+    (tmp_path / "conversion_waves.txt").write_text("\n".join(rows) + "\n")
+
+
+def run_main(tmp_path, bench, vdd="1.8"):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=vdd, SIGNOFF_TEMP="27")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench],
+                          env=env, capture_output=True, text=True)
+
+
+def test_conversion_main_known_answer(tmp_path):
+    conversion_run(tmp_path)
+    result = run_main(tmp_path, "conversion")
+    assert result.returncode == 0, result.stderr
+    figures = measure.read_figures(result.stdout)
+    assert figures["count"] == 3
+    assert figures["ideal_count"] == pytest.approx(8 * 600 / 1200)
+    assert figures["count_error"] == pytest.approx(1.0)
+    assert figures["vbe_transfers"] == 3
+    assert figures["transfer_mismatch"] == 0
+    assert figures["dvbe_transfers"] == 5
+
+
+def test_conversion_main_fails_on_missing_input(tmp_path):
+    conversion_run(tmp_path, drop="static_s5_vbe_mv")
+    assert run_main(tmp_path, "conversion").returncode != 0
+    conversion_run(tmp_path)
+    os.remove(tmp_path / "conversion_waves.txt")
+    assert run_main(tmp_path, "conversion").returncode != 0
+    conversion_run(tmp_path)
+    os.remove(tmp_path / "reference.log")
+    assert run_main(tmp_path, "conversion").returncode != 0
+
+
+def test_conversion_main_fails_on_unsettled_reference(tmp_path):
+    conversion_run(tmp_path, drift_uv=25.0)
+    assert run_main(tmp_path, "conversion").returncode != 0
+
+
+def test_main_without_run_folder_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "frontend"],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0
