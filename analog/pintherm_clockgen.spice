@@ -1,66 +1,64 @@
 * pintherm clock generator: non-overlapping phases, bottom-plate phases, strobe and d gating from kit cells
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt pintherm_clockgen VDD VSS clk d swap p1 p2 p1da p1dx p1d p2a p2v strobe
+.subckt pintherm_clockgen VDD VSS clk d swap p1 p2 p1da p1dx dl p2a p2v strobe
 
-* Every phase waits for the delayed phase before it, taken at the outputs, so the gaps hold whatever the loads.
-* Delays are clkdlybuf4s50_1 stages (0.4 ns at tt, 0.68 ns at ss and -40 C). dlygate4sd3_1 is not used because
-* its 0.5 um hvt PMOS fails the model's parameter check at ss and -40 C.
+* Every phase waits for the phase before it, taken at the outputs, so the gaps hold whatever the loads.
+* We use two delay lines of clkdlybuf4s50_1 (0.4 ns at tt, 0.65 ns at ss and -40 C, 0.3 ns at ff and
+* 125 C), the slowest kit cell that simulates at every corner. dlygate4sd3_1 is not used because its
+* 0.5 um hvt PMOS fails the model's parameter check at ss and -40 C.
+* Line A is low while both p1 and p2 are low, so on either clock edge it times the main phase to its
+* delayed phase, and then the next main phase to its own delayed phase.
+* Line B carries one pulse per clock edge. At clk rise its rising edge times phi2d off to strobe and its
+* falling edge times strobe to p1 (the comparator's decision time). At clk fall it times phi1d off to p2.
+* The gates that feed back their own output are set-reset latches whose set and reset never overlap.
 
 * clock input
 Xck clk VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_1
 
-* phi2: clk low and every phi1d output low for four stages
-Xp2g ck p1doff_d VSS VSS VDD VDD phi2 sky130_fd_sc_hd__and2b_1
+* phi2: set by line B after phi1d is off, held until clk rises
+Xp2g line_b phi2 ck VSS VSS VDD VDD phi2 sky130_fd_sc_hd__o21ba_1
 Xp2b phi2 VSS VSS VDD VDD p2 sky130_fd_sc_hd__buf_2
 
-* phi2d, four stages after p2
-Xda1 p2 VSS VSS VDD VDD da1 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xda2 da1 VSS VSS VDD VDD da2 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xda3 da2 VSS VSS VDD VDD da3 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xda4 da3 VSS VSS VDD VDD phi2d sky130_fd_sc_hd__clkdlybuf4s50_1
+* line A, three stages
+Xaor p1 p2 VSS VSS VDD VDD main_on sky130_fd_sc_hd__or2_1
+Xa1 main_on VSS VSS VDD VDD a1 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xa2 a1 VSS VSS VDD VDD a2 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xa3 a2 VSS VSS VDD VDD line_a sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* phi2d and phi1d: each rises with line A after its own main phase and holds itself until line A falls
+Xph2d p2 phi2d line_a VSS VSS VDD VDD phi2d sky130_fd_sc_hd__o21a_1
+Xph1d p1 phi1d line_a VSS VSS VDD VDD phi1d sky130_fd_sc_hd__o21a_1
 
 * d latch, transparent only while phi2d is low, so a new d cannot glitch p2a or p2v
 Xlat d phi2d VSS VSS VDD VDD d_l sky130_fd_sc_hd__dlxtn_1
 Xp2a d_l phi2d VSS VSS VDD VDD p2a sky130_fd_sc_hd__and2b_1
 Xp2v d_l phi2d VSS VSS VDD VDD p2v sky130_fd_sc_hd__and2_1
 
-* strobe: clk high and both gated phi2d outputs low for six stages
-Xsen p2a p2v VSS VSS VDD VDD sen sky130_fd_sc_hd__nor2_1
-Xdb1 sen VSS VSS VDD VDD db1 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdb2 db1 VSS VSS VDD VDD db2 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdb3 db2 VSS VSS VDD VDD db3 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdb4 db3 VSS VSS VDD VDD db4 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdb5 db4 VSS VSS VDD VDD db5 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdb6 db5 VSS VSS VDD VDD sen_d sky130_fd_sc_hd__clkdlybuf4s50_1
-Xstb ck sen_d VSS VSS VDD VDD strobe sky130_fd_sc_hd__and2_1
+* the decision for the sampler, settled before phi1d closes
+Xdl d_l VSS VSS VDD VDD dl sky130_fd_sc_hd__buf_1
 
-* phi1: clk high and strobe high for eight stages
-* This window is the comparator's decision time, 2.7 ns at ss and -40 C against 5.4 ns here.
-Xdc1 strobe VSS VSS VDD VDD dc1 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdc2 dc1 VSS VSS VDD VDD dc2 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdc3 dc2 VSS VSS VDD VDD dc3 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdc4 dc3 VSS VSS VDD VDD dc4 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdc5 dc4 VSS VSS VDD VDD dc5 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdc6 dc5 VSS VSS VDD VDD dc6 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdc7 dc6 VSS VSS VDD VDD dc7 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdc8 dc7 VSS VSS VDD VDD strobe_d sky130_fd_sc_hd__clkdlybuf4s50_1
-Xp1g ck strobe_d VSS VSS VDD VDD phi1 sky130_fd_sc_hd__and2_1
-Xp1b phi1 VSS VSS VDD VDD p1 sky130_fd_sc_hd__buf_2
-
-* phi1d, four stages after p1, and its swap-gated copies
-Xdd1 p1 VSS VSS VDD VDD dd1 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdd2 dd1 VSS VSS VDD VDD dd2 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdd3 dd2 VSS VSS VDD VDD dd3 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdd4 dd3 VSS VSS VDD VDD phi1d sky130_fd_sc_hd__clkdlybuf4s50_1
-Xp1d phi1d VSS VSS VDD VDD p1d sky130_fd_sc_hd__buf_1
+* phi1d outputs
 Xp1da swap phi1d VSS VSS VDD VDD p1da sky130_fd_sc_hd__and2b_1
 Xp1dx swap phi1d VSS VSS VDD VDD p1dx sky130_fd_sc_hd__and2_1
 
-* phi1d released: all three outputs low, then four stages
-Xoff p1d p1da p1dx VSS VSS VDD VDD p1doff sky130_fd_sc_hd__nor3_1
-Xde1 p1doff VSS VSS VDD VDD de1 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xde2 de1 VSS VSS VDD VDD de2 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xde3 de2 VSS VSS VDD VDD de3 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xde4 de3 VSS VSS VDD VDD p1doff_d sky130_fd_sc_hd__clkdlybuf4s50_1
+* line B, six stages, high from every delayed phase off until the strobe rises
+Xoff2 p2a p2v VSS VSS VDD VDD p2off sky130_fd_sc_hd__nor2_1
+Xoff1 p1da p1dx VSS VSS VDD VDD p1off sky130_fd_sc_hd__nor2_1
+Xbin strobe p2off p1off VSS VSS VDD VDD idle sky130_fd_sc_hd__and3b_1
+Xb1 idle VSS VSS VDD VDD b1 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb2 b1 VSS VSS VDD VDD b2 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb3 b2 VSS VSS VDD VDD b3 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb4 b3 VSS VSS VDD VDD b4 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb5 b4 VSS VSS VDD VDD b5 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb6 b5 VSS VSS VDD VDD line_b sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* strobe: set by line B while clk is high, held until clk falls
+Xstb line_b strobe ck VSS VSS VDD VDD strobe sky130_fd_sc_hd__o21a_1
+
+* phi1: clk and strobe high and the strobe's pulse out of line B
+* The strobe rises two gate delays after line B, which reaches the and3b through one inverter, so p1
+* stays low while the strobe rises.
+Xp1g line_b ck strobe VSS VSS VDD VDD phi1 sky130_fd_sc_hd__and3b_1
+Xp1b phi1 VSS VSS VDD VDD p1 sky130_fd_sc_hd__buf_2
 .ends pintherm_clockgen

@@ -2,12 +2,12 @@
 .include pintherm_ota.spice
 .include pintherm_sampler.spice
 
-.subckt pintherm_integrator VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx p1d p2a p2v rst outp outn
+.subckt pintherm_integrator VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v rst outp outn
 
 * Input network and amplifier
 * xp faces outn through Cint, so a p2a transfer lowers V(outp) - V(outn) by
 * alpha Cu dVBE / Cint and a p2v transfer raises it by Cu VBE / Cint.
-Xsmp VDD VSS vddf e1 e2 xp xn p1da p1dx p1d p2a p2v pintherm_sampler
+Xsmp VDD VSS vddf e1 e2 xp xn p1da p1dx dl p2a p2v pintherm_sampler
 Xota VDD VSS xp xn outp outn vcm vbn vbnc p1 p2 pintherm_ota
 
 * Local complements

@@ -2,55 +2,54 @@
 
 .subckt pintherm_ota VDD VSS inp inn outp outn vcm vbn vbnc p1 p2
 
-* Every NMOS current device is the bias block's unit sink (W = 2 um, L = 4 um, I_u),
-* every PMOS current device is one unit of W = 4 um, L = 1 um at I_u.
-* Mirrors are built from separate unit instances, so no ratio rests on a width bin.
+* Every NMOS current device is the bias block's unit sink (nfet_01v8_lvt W = 2 um, L = 4 um, I_u)
+* and every PMOS current device one unit of pfet_01v8_lvt W = 4 um, L = 2 um. Mirrors are built
+* from separate unit instances, so no ratio rests on a width bin. Regular-Vt PMOS would need a
+* V_SG near 1.25 V at ss, -40 C and leaves no room for the stack at 1.62 V.
 
-* PMOS gate bias
-* vbp belongs to vddf, so the OTA makes its own PMOS bias from a unit NMOS sink.
-* The diode is cascoded like the loads, so the load current copies I_u at the load's V_SD.
-Xbp_n     bpd   vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbp_c     vpb   vbnc  bpd   VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbp_pc    vpb   vpbc  bps   VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS load bias
+* Xbp_p copies the load at the load's own V_SD, through a cascode on vpbc.
+Xbp_n     bpd   vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbp_c     vpb   vbnc  bpd   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbp_pc    vpb   vpbc  bps   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PMOS cascode bias
-* Self-cascode: Xbc_p is a long device in triode under the diode Xbc_pc, which puts the
-* load V_SD near 0.28 V at ss, -40 C, 1.62 V and still leaves the cascode 0.6 V at ff, 125 C.
-Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Self-cascode: the long Xbc_p runs in triode under the diode Xbc_pc, a copy of the
+* output cascode, and sets the load V_SD to a few thermal voltages (0.12 to 0.2 V).
+* A resistor drop could not do this, because it must stay below the lvt V_SG,
+* which falls to 0.35 V at ff, 125 C while I_u rises.
+Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail, 4 I_u
-Xtail0    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail1    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail2    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail3    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail0    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtail1    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtail2    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtail3    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Input pair
-* Low-Vt and W/L = 10 in weak inversion, so V_SG stays near 0.78 V at ss, -40 C and the tail
-* keeps 0.18 V above saturation with the input common mode at vcm. L = 2 um for output resistance.
 Xin_p     fn    inp   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xin_n     fp    inn   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Folding sinks, 3 I_u a side
 * Two units sit on vbn and one on the feedback node cmfb, which gives the CMFB a range of
 * one unit and keeps its loop gain below that of the differential path.
-Xsk_p0    fp    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsk_p1    fp    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcm_p     fp    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsk_n0    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsk_n1    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcm_n     fn    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsk_p0    fp    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsk_p1    fp    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcm_p     fp    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsk_n0    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsk_n1    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcm_n     fn    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Output branches, 1 I_u each
-* NMOS cascode at the W/L of the bias block's cascode and twice its length, for gm*ro near 120.
-Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xld_n     sn    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpc_p     outp  vpbc  sp    VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpc_n     outn  vpbc  sn    VDD  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xld_n     sn    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpc_p     outp  vpbc  sp    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpc_n     outn  vpbc  sn    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Common-mode feedback
 * Two banks take turns: one is charged to vcm - vbn while the other sits between the

@@ -34,7 +34,7 @@ Cl_c9 c9 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(done) v(start) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
+save v(vdd) v(clk) v(done) v(start) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
 + v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.p2a) v(xdut.p2v) v(xdut.int_rst) v(xdut.strobe)
 + v(xdut.p1) v(xdut.p2) v(xdut.swap) v(xdut.steer0) v(xdut.steer1) v(xdut.steer2) v(xdut.steer3)
 run
@@ -75,7 +75,7 @@ echo "count8_v = $&b8"
 echo "count9_v = $&b9"
 
 
-linearize v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)
-wrdata conversion_waves.txt v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)
+linearize v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done) v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.swap) v(xdut.strobe)
+wrdata conversion_waves.txt v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done) v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.swap) v(xdut.strobe)
 .endc
 .end

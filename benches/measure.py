@@ -15,6 +15,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 LN3 = math.log(3.0)
 ALPHA = 20          # alpha bank size in unit capacitors (pintherm_sampler)
 CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_integrator)
+CONVERSION_COLUMNS = ["p2v", "p2a", "int_rst", "done", "outp", "outn", "e1", "e2", "swap", "strobe"]
 MAX_REFERENCE_DRIFT_UV = 20  # a settled reference state, 0.07 % of dVBE at 27 C
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -225,7 +226,7 @@ def main(argv):
         elif argv[1] == "ripple":
             result = ripple_figures(figures)
         else:
-            waves = read_columns(os.path.join(folder, "conversion_waves.txt"), ["p2v", "p2a", "int_rst", "done"])
+            waves = read_columns(os.path.join(folder, "conversion_waves.txt"), CONVERSION_COLUMNS)
             result = conversion_figures(figures, waves, float(os.environ["SIGNOFF_VDD"]))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -20,7 +20,7 @@ Btemp temp_c 0 v = temper
 * Blocks
 Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
 Xfront vddf 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
-Xsampler VDD 0 vddf e1 e2 xp xn p1da p1dx p1d p2a p2v pintherm_sampler
+Xsampler VDD 0 vddf e1 e2 xp xn p1da p1dx 0 p2a p2v pintherm_sampler
 
 * OTA virtual ground: the top plates sit at 0.6 V through 100 ohm
 Vground ground 0 0.6
@@ -53,7 +53,6 @@ Vphi2d phi2d_in 0 pulse(0 {vdd} {clk_delay+period/2+12n} {edge} {edge} {period/2
 Xswap_buf swap_in 0 0 VDD VDD swap sky130_fd_sc_hd__buf_2
 Xp1da swap phi1d_in 0 0 VDD VDD p1da sky130_fd_sc_hd__and2b_1
 Xp1dx swap phi1d_in 0 0 VDD VDD p1dx sky130_fd_sc_hd__and2_1
-Xp1d  phi1d_in 0 0 VDD VDD p1d sky130_fd_sc_hd__buf_2
 Xp2a  phi2d_in 0 0 VDD VDD p2a sky130_fd_sc_hd__buf_2
 Xp2v  0        0 0 VDD VDD p2v sky130_fd_sc_hd__buf_2
 

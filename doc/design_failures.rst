@@ -3,3 +3,90 @@ Design failures
 
 Each failure met while designing pintherm, with its cause and the fix that the design now carries.
 
+Front end and bias
+------------------
+
+Long regular PMOS in the cascoded loop
+   A long pfet_01v8 (8/8) needs a VSG of 1.28 V at tt and 1.36 V at ss, -40 C, so the cascoded loop did not
+   fit in 1.62 V. The unit sources and the bias PMOS are now pfet_01v8_lvt.
+
+MOS filter capacitor wired with gate and drain swapped
+   vddf was left unfiltered and the ripple shift read 0.53 %. With the pin order corrected (d g s b) it fell
+   to 0.19 %, and the filter was then made larger.
+
+Kit model stops at ss for a narrow, very long PMOS
+   pfet_01v8 W=0.42 L=20 stops ngspice at ss ("Pclm not positive"). The start-up pull-up uses L=10 devices in
+   series instead.
+
+Start-up injector left on
+   A weak injector with a soft turn-off took about 20 us and left +2 % on the unit current. Two inverters now
+   give the injector a full-swing gate. At ss, -40 C, 1.98 V the pull-up then overpowered a quarter-size sense
+   and turned the injector back on (+6 %). A unit-size sense and a six-device pull-up fixed it.
+
+Cascodes out of saturation at the corners
+   The cascode drop resistors scale with the loop's PTAT drop. At ff, 125 C, 1.62 V a PMOS cascode left
+   saturation (8 %/V supply slope) and at ss, -40 C an NMOS sink did (16 %/V). Low-Vt loop NMOS, two-finger
+   unit PMOS and rebalanced drop resistors brought the slope to 0.65 to 1.08 %/V.
+
+Bias bench read 100 us
+   Trapezoidal integration rang by 2 % on the monitored current at the largest time step. The bias bench uses
+   Gear integration and takes the final value at 100 us.
+
+Amplifier and integrator
+------------------------
+
+Width-bin mirror error
+   The OTA tail was first W=8 against a W=2 diode at the same length and carried 25 % less than the ratio,
+   because the two widths fall in different model bins. Every mirror is now built from identical unit
+   instances.
+
+PMOS cascode bias in triode
+   A W=0.42 L=4 diode for the PMOS cascode bias needed 1.52 V of VSG at ss, -40 C, which pushed its sink and
+   the PMOS loads into triode; the common-mode loop gain fell to 9 dB. A self-cascode (long triode device
+   under a diode) replaced it.
+
+Common-mode runaway in the strobe window
+   The first two-bank CMFB left no bank connected between p2 opening and p1 closing, and switch injection on
+   the floating CMFB node drove the output common mode to 1.17 V within 57 ns. One bank is now always
+   connected.
+
+Held output shrunk by charge sharing
+   Connecting a freshly refreshed CMFB bank in the strobe window cut the held output by 44 %. Bank a now stays
+   connected through p2 and the window, and bank b is connected only in p1.
+
+Output-dependent leak from the p2 gates
+   A W=1/2 um p2 transmission gate dropped channel charge onto the floating Cint plate when p2 opened, and the
+   charge grew with the output level: 0.45 % of the output leaked each cycle. Minimum gates cut it to about
+   0.1 %.
+
+Fixed step on every dVBE cycle
+   The unit pair was sampled in every cycle and left floating in dVBE cycles. Its two switches inject unequal
+   charge (a low-Vt gate at VBE against an NMOS at VSS), which added -1.9 mV to every dVBE transfer (-1.4 %
+   of the alpha path). The sampler now samples the banks only in cycles that end in a dVBE transfer and the
+   unit pair only in cycles that end in a VBE transfer, gated by the latched decision.
+
+Comparator, clock generator and controller
+------------------------------------------
+
+NMOS-input StrongARM at ss, -40 C
+   With a 0.6 V input common mode the NMOS input pair sat below threshold and a 1 mV decision took 97 ns. A
+   PMOS input pair decides in 2.0 ns.
+
+SR latch straight on the StrongARM outputs
+   The latch's state gave the two StrongARM outputs unequal Miller loads, and the hysteresis held d at its last
+   value at tt and ff_hot. Identical inverters now sit between the StrongARM and the SR latch.
+
+Delay cell that does not simulate at ss
+   dlygate4sd3_1 has a 0.42/0.5 um PMOS that fails the model's parameter check (Pclm < 0) at ss, -40 C and
+   aborts the run. The clock generator uses clkdlybuf4s50_1.
+
+Benches
+-------
+
+Integrator bench compared with the previous cycle's sample
+   Each ideal step used the previous cycle's emitter voltages, which was hidden while the emitters were
+   constant. The ideal is now indexed with the same cycle.
+
+Stray figures
+   ngspice's meas prints name = value lines, which sign-off reads as figures. The front-end benches sample by
+   interpolation on let vectors instead.

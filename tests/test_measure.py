@@ -199,7 +199,8 @@ def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0):
         p2a = vdd if in_phase2 and cycle in (1, 3, 5, 7, 8) else 0.0
         rst = vdd if t < 1e-6 else 0.0
         done = vdd if t >= 9.2e-6 else 0.0
-        rows.append(f"{t} {p2v} {t} {p2a} {t} {rst} {t} {done}")
+        rest = " ".join(f"{t} 0.0" for _ in measure.CONVERSION_COLUMNS[4:])
+        rows.append(f"{t} {p2v} {t} {p2a} {t} {rst} {t} {done} {rest}")
     (tmp_path / "conversion_waves.txt").write_text("\n".join(rows) + "\n")
 
 

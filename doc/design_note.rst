@@ -1,0 +1,60 @@
+Design note: from Meijer's generator to pintherm
+================================================
+
+pintherm keeps the dynamic PTAT generator of Meijer, Wang and Fruett (Temperature Sensors and Voltage
+References Implemented in CMOS Technology, IEEE Sensors Journal, 2001, Section III-A): four unit current
+sources, two equal substrate PNPs at a 1:3 current ratio, and a rotation of the sources and of the two
+transistors over eight states, so that the averaged dVBE is close to (nkT/q) ln 3 with mirror and saturation
+current mismatch cancelled to second order. The generator there ran from 5 V in a 0.5 um process and was read
+by a microcontroller that timed a relaxation oscillator. This note records what changed on the way to a
+1.8 V SKY130 block read by an on-chip incremental converter, and why.
+
+Cascode headroom at 1.8 V and cold
+----------------------------------
+
+At 5 V the sources had volts to spare. At 1.62 V and -40 C the emitter of the three-unit device sits near
+0.85 V, and each unit source still needs a source and a cascode in saturation plus a steering switch. We made
+four choices to fit that stack:
+
+* The steering switches are PMOS. Their gate drive is the cascode drain itself, which rises until the switch
+  conducts. An NMOS switch has only about 0.75 V of gate drive at ss, -40 C, 1.62 V against a threshold near
+  0.9 V with body effect, so the cascode would drop out.
+* The unit sources, their cascodes and the bias PMOS are low-Vt (pfet_01v8_lvt). A long regular PMOS needs a
+  VSG of about 1.3 V, which the stack cannot spare.
+* The front end runs from vddf, an RC-filtered copy of VDD (about 4.5 kohm and 34 pF). Its 60 to 90 mV drop
+  comes out of the headroom, and buys supply rejection beside switching logic (see the ripple bench).
+* The cascode gate drops are made by resistors in the bias loop, so they follow the loop's PTAT drop. The
+  least cascode V_SD over all eight states is 547 mV at ss_cold.
+
+The PNPs are pnp_05v5_W3p40L3p40, four units per device, at about 2 uA per unit source (1.4 to 2.8 uA over the
+corners). The small W0p68L0p68 device would carry its unit current near its high-injection knee and lift dVBE
+by 7 to 22 % at 125 C.
+
+Cycling frequency against the PMOS flicker corner
+-------------------------------------------------
+
+Meijer cycled the generator at about 100 kHz and asked that the flicker corner of the mirror transistors lie
+below the cycling frequency. pintherm steps its DEM pointer on the 1 MHz clock, but only after cycles that
+integrate dVBE, which is about half of them, so the eight states rotate at roughly 60 kHz and each source
+changes place at about 500 kHz. The unit sources are 14 um by 8 um, whose drain-current flicker corner from
+``.noise`` is about 1 kHz at 2 uA, well below both rates. The large gate area also keeps the source mismatch
+small, which the rotation then removes to second order.
+
+The readout that replaces software averaging
+--------------------------------------------
+
+In the original each state was a separate sub-measurement, timed by a microcontroller and averaged in
+software. pintherm folds that averaging into a first-order incremental sigma-delta converter after Häberli
+and others (CMOS Integration of a Thermal Pressure Sensor System, Section 4): the integrator is reset before
+each conversion, and a counter sums the bitstream over 1024 cycles, or 128 in the fast mode. Two details
+follow from letting the converter do the averaging.
+
+* The pointer moves only after cycles that integrated dVBE. A pointer stepping every clock would line up with
+  the bitstream, and at a bitstream mean of 1/2 it would sample only the even states, so sources 1 and 3 would
+  never feed the single device. Stepping on dVBE cycles gives every state an equal share of the dVBE samples,
+  as Meijer's separate sub-measurements did.
+* Both emitters are sampled at one instant. The integrator is fully differential and its two alpha banks take
+  e_hi and e_lo at the top-plate sampling instant, so a supply step common to both emitters cancels in dVBE.
+
+The converter balances alpha dVBE against VBE with alpha = 20 unit capacitors, so the count is
+N alpha dVBE / (alpha dVBE + VBE), which rises almost linearly with absolute temperature.
