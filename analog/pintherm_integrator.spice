@@ -5,7 +5,7 @@
 .subckt pintherm_integrator VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v rst outp outn
 
 * Input network and amplifier
-* xp faces outn through Cint, so a p2a transfer lowers V(outp) - V(outn) by
+* xp faces outn through Cint in p2, so a p2a transfer lowers V(outp) - V(outn) by
 * alpha Cu dVBE / Cint and a p2v transfer raises it by Cu VBE / Cint.
 Xsmp VDD VSS vddf e1 e2 xp xn p1da p1dx dl p2a p2v pintherm_sampler
 Xota VDD VSS xp xn outp outn vcm vbn vbnc p1 p2 pintherm_ota
@@ -26,30 +26,33 @@ Xfp_p xp   p1b  outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xfn_n xn   p1   outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfn_p xn   p1b  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cint output plates, p2
-* The plates ip and in float through p1 and hold the integrator state there.
-* Minimum gates: their channel charge lands on the floating plate when p2 opens and
-* grows with the output level, so a W = 1/2 um gate leaked 0.45 % of the output a cycle.
-Xtp_n ip   p2   outn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp_p ip   p2b  outn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn_n in   p2   outp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn_p in   p2b  outp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Cint plates, p2
+* Cint sits from the output to a plate (ip, in) that joins the OTA input in p2 and
+* floats through p1. The gate therefore opens at the virtual ground, where its channel
+* charge does not depend on the output level, and the two sides cancel. With the gate
+* at the output instead, the injection grew with the output and leaked 0.35 % of it a cycle.
+* The floating plate holds the state because its charge only counts at the same
+* virtual-ground voltage at the end of each p2, so its junction capacitance drops out.
+Xtp_n ip   p2   xp   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtp_p ip   p2b  xp   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtn_p in   p2b  xn   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reset
-Xrp_n xp   rst  ip   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrp_p xp   rstb ip   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrn_n xn   rst  in   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrn_p xn   rstb in   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrp_n ip   rst  outn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrp_p ip   rstb outn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrn_n in   rst  outp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrn_p in   rstb outp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cint, 4 Cu a side, the sampler's unit
-Xcip0 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip1 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip2 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip3 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin0 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin1 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin2 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin3 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip0 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip1 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip2 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip3 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin0 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin1 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin2 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin3 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * Wire loads
 Cw_ip   ip   VSS 3f

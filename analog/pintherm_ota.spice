@@ -11,7 +11,7 @@
 * Xbp_p copies the load at the load's own V_SD, through a cascode on vpbc.
 Xbp_n     bpd   vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbp_c     vpb   vbnc  bpd   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbp_pc    vpb   vpbc  bps   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xbp_pc    vpb   vpbc  bps   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PMOS cascode bias
@@ -20,7 +20,7 @@ Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 * A resistor drop could not do this, because it must stay below the lvt V_SG,
 * which falls to 0.35 V at ff, 125 C while I_u rises.
 Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail, 4 I_u
@@ -48,8 +48,8 @@ Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=
 Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xld_n     sn    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xpc_p     outp  vpbc  sp    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xpc_n     outn  vpbc  sn    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpc_p     outp  vpbc  sp    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpc_n     outn  vpbc  sn    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Common-mode feedback
 * Two banks take turns: one is charged to vcm - vbn while the other sits between the

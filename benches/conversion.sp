@@ -29,40 +29,106 @@ Cl_c7 c7 0 20f
 Cl_c8 c8 0 20f
 Cl_c9 c9 0 20f
 
-.option num_threads=1
+* reltol 1e-3 here: at tt the fine count moved by 0.0007 counts against reltol 1e-4, at a third of the CPU time
+.option num_threads=1 reltol=1e-3
 .tran 20n 170u 0 10n
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(done) v(start) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
 + v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.p2a) v(xdut.p2v) v(xdut.int_rst) v(xdut.strobe)
-+ v(xdut.p1) v(xdut.p2) v(xdut.swap) v(xdut.steer0) v(xdut.steer1) v(xdut.steer2) v(xdut.steer3)
++ v(xdut.p1) v(xdut.p2) v(xdut.swap) v(xdut.dl) v(xdut.d)
 run
+* the raw file lets the measurements below be repeated without the simulation
+write conversion.raw
 
-meas tran vdd_end find v(vdd) at=15u
-let half = vdd_end/2
+meas tran vdd_run find v(vdd) at=15u
+let half = vdd_run/2
 meas tran t_done when v(done)=half rise=1
 meas tran t_first when v(xdut.int_rst)=half rise=1
+let vdiff = v(xdut.outp) - v(xdut.outn)
 let t_res = t_done - 30n
-meas tran residue find v(xdut.outp)-v(xdut.outn) at=t_res
-meas tran idd avg i(vdd) from=t_first to=t_done
+meas tran v_res find vdiff at=$&t_res
+meas tran i_run avg i(vdd) from=$&t_first to=$&t_done
 let cycles = 128
 echo "cycles = $&cycles"
-let residue_mv = residue*1000
+let residue_mv = v_res*1000
 echo "residue_mv = $&residue_mv"
-let idd_ua = -idd*1e6
+let idd_ua = -i_run*1e6
 echo "idd_ua = $&idd_ua"
+
+* Strobe margin after phi2d, and the emitters 0.3 ns before each top-plate sampling instant (p1 falling):
+* dVBE in cycles that integrate it (dl low) and VBE in the others, cycle by cycle over the counted cycles.
+let margin_min = 1
+let dvbe_max = -1
+let dvbe_min = 1
+let vbe_max = -1
+let vbe_min = 2
+let f_a = 0
+let f_v = 0
+let r_s = 0
+let t_p1 = 0
+let cycle = 1
+while cycle <= cycles
+  let t_win = t_first + cycle*1u - 20n
+  let t_win_end = t_win + 200n
+  meas tran f_a when v(xdut.p2a)=$&half fall=1 td=$&t_win
+  meas tran f_v when v(xdut.p2v)=$&half fall=1 td=$&t_win
+  meas tran r_s when v(xdut.strobe)=$&half rise=1 td=$&t_win
+  let f_last = t_win
+  if f_a < t_win_end
+    let f_last = max(f_last, f_a)
+  end
+  if f_v < t_win_end
+    let f_last = max(f_last, f_v)
+  end
+  let margin_min = min(margin_min, r_s - f_last)
+
+  let t_half = t_win + 300n
+  meas tran t_p1 when v(xdut.p1)=$&half fall=1 td=$&t_half
+  let t_s = t_p1 - 0.3n
+  meas tran s_e1 find v(xdut.e1) at=$&t_s
+  meas tran s_e2 find v(xdut.e2) at=$&t_s
+  meas tran s_sw find v(xdut.swap) at=$&t_s
+  meas tran s_dl find v(xdut.dl) at=$&t_s
+  if s_sw > half
+    let s_hi = s_e1
+    let s_lo = s_e2
+  else
+    let s_hi = s_e2
+    let s_lo = s_e1
+  end
+  if s_dl < half
+    let dvbe_max = max(dvbe_max, s_hi - s_lo)
+    let dvbe_min = min(dvbe_min, s_hi - s_lo)
+  else
+    let vbe_max = max(vbe_max, s_lo)
+    let vbe_min = min(vbe_min, s_lo)
+  end
+  let cycle = cycle + 1
+end
+let strobe_margin_ns = margin_min*1e9
+echo "strobe_margin_ns = $&strobe_margin_ns"
+let sampled_dvbe_max_mv = dvbe_max*1000
+let sampled_dvbe_min_mv = dvbe_min*1000
+let sampled_vbe_max_mv = vbe_max*1000
+let sampled_vbe_min_mv = vbe_min*1000
+echo "sampled_dvbe_max_mv = $&sampled_dvbe_max_mv"
+echo "sampled_dvbe_min_mv = $&sampled_dvbe_min_mv"
+echo "sampled_vbe_max_mv = $&sampled_vbe_max_mv"
+echo "sampled_vbe_min_mv = $&sampled_vbe_min_mv"
+
 let t_end = t_done + 2u
-meas tran b0 find v(c0) at=t_end
-meas tran b1 find v(c1) at=t_end
-meas tran b2 find v(c2) at=t_end
-meas tran b3 find v(c3) at=t_end
-meas tran b4 find v(c4) at=t_end
-meas tran b5 find v(c5) at=t_end
-meas tran b6 find v(c6) at=t_end
-meas tran b7 find v(c7) at=t_end
-meas tran b8 find v(c8) at=t_end
-meas tran b9 find v(c9) at=t_end
+meas tran b0 find v(c0) at=$&t_end
+meas tran b1 find v(c1) at=$&t_end
+meas tran b2 find v(c2) at=$&t_end
+meas tran b3 find v(c3) at=$&t_end
+meas tran b4 find v(c4) at=$&t_end
+meas tran b5 find v(c5) at=$&t_end
+meas tran b6 find v(c6) at=$&t_end
+meas tran b7 find v(c7) at=$&t_end
+meas tran b8 find v(c8) at=$&t_end
+meas tran b9 find v(c9) at=$&t_end
 echo "count0_v = $&b0"
 echo "count1_v = $&b1"
 echo "count2_v = $&b2"
@@ -73,7 +139,6 @@ echo "count6_v = $&b6"
 echo "count7_v = $&b7"
 echo "count8_v = $&b8"
 echo "count9_v = $&b9"
-
 
 linearize v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done) v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.swap) v(xdut.strobe)
 wrdata conversion_waves.txt v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done) v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.swap) v(xdut.strobe)

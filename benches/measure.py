@@ -108,6 +108,13 @@ def fine_count(count, residue_v, vbe, dvbe, alpha=ALPHA, cint_over_cu=CINT_OVER_
     return count - residue_v * cint_over_cu / (alpha * dvbe + vbe)
 
 
+def settling_error_uv(least_mv, most_mv, settled_v):
+    """Largest distance of the sampled range [least, most] from the settled value, in microvolts."""
+    if least_mv > most_mv:
+        raise MeasureError("the least sample is above the largest: no cycle was sampled")
+    return max(abs(least_mv * 1e-3 - settled_v), abs(most_mv * 1e-3 - settled_v)) * 1e6
+
+
 def rising_edges(times, values, threshold, start=None, stop=None):
     """Times at which values cross threshold upwards, inside [start, stop)."""
     if len(times) != len(values):
@@ -173,6 +180,8 @@ def conversion_figures(figures, waves, vdd):
     vbe = sum(need(figures, f"static_s{state}_vbe_mv") for state in range(8)) / 8.0 * 1e-3
     dvbe = sum(need(figures, f"static_s{state}_dvbe_mv") for state in range(8)) / 8.0 * 1e-3
     ideal = ideal_count(cycles, vbe, dvbe)
+    settle_dvbe = settling_error_uv(need(figures, "sampled_dvbe_min_mv"), need(figures, "sampled_dvbe_max_mv"), dvbe)
+    settle_vbe = settling_error_uv(need(figures, "sampled_vbe_min_mv"), need(figures, "sampled_vbe_max_mv"), vbe)
     fine = fine_count(count, need(figures, "residue_mv") * 1e-3, vbe, dvbe)
 
     half = vdd / 2.0
@@ -194,6 +203,8 @@ def conversion_figures(figures, waves, vdd):
         "vbe_transfers": vbe_transfers,
         "transfer_mismatch": abs(vbe_transfers - count),
         "dvbe_transfers": dvbe_transfers,
+        "settle_dvbe_uv": settle_dvbe,
+        "settle_vbe_uv": settle_vbe,
     }
 
 

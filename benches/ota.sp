@@ -12,11 +12,11 @@ Vdd  vdd  0 {vdd}
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Xbias vdd 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
-* The beta multiplier's zero-current state is also a DC solution, and so is a dead OTA
-* at ss, -40 C. The hints sit near the live solution at every corner.
-.nodeset v(vbn)=0.63 v(vbnc)=0.8 v(vbp)={vdd-0.85} v(vbpc)={vdd-1.0} v(vcm)=0.6
-.nodeset v(xoa.vpb)={vdd-0.6} v(xoa.vpbc)={vdd-1.0} v(xoa.tail)={vdd-0.45} v(xoa.fp)=0.25 v(xoa.fn)=0.25 v(xoa.cmfb)=0.63
-.nodeset v(xob.vpb)={vdd-0.6} v(xob.vpbc)={vdd-1.0} v(xob.tail)={vdd-0.45} v(xob.fp)=0.25 v(xob.fn)=0.25 v(xob.cmfb)=0.63
+* the beta multiplier's zero-current state is also a DC solution
+.nodeset v(vbn)=0.63 v(vbnc)=0.8 v(vbp)=0.8 v(vbpc)=0.6 v(vcm)=0.6
+* Each ac run solves the operating point again. Plain Newton with more iterations
+* stays on the live solution at ss, -40 C, where gmin stepping wanders off.
+.option itl1=500
 
 * Emitters at their 27 C values through the PNP's own impedance
 Ve1 e1s 0 0.66

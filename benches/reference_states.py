@@ -38,7 +38,8 @@ def reference_deck(header):
         body += [
             f"meas tran vlo{state} find v({low}) at=80u",
             f"meas tran vhi{state} find v({high}) at=80u",
-            f"meas tran early{state} find v({high})-v({low}) at=70u",
+            f"let diff{state} = v({high}) - v({low})",
+            f"meas tran early{state} find diff{state} at=70u",
             f"let vbe{state} = 1000*vlo{state}",
             f"let dvbe{state} = 1000*(vhi{state} - vlo{state})",
             f"let drift{state} = 1e6*abs(vhi{state} - vlo{state} - early{state})",

@@ -119,6 +119,19 @@ def test_ideal_count_known_answer():
         measure.ideal_count(128, 0.6, -0.03)
 
 
+# settling error: the farther end of the sampled range, whichever side
+
+def test_settling_error_picks_farther_end_in_both_orders():
+    assert measure.settling_error_uv(28.70, 28.78, 0.02875) == pytest.approx(50.0)
+    assert measure.settling_error_uv(28.72, 28.80, 0.02875) == pytest.approx(50.0)
+    assert measure.settling_error_uv(28.75, 28.75, 0.02875) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settling_error_refuses_empty_range():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error_uv(1000.0, -1000.0, 0.6)
+
+
 # edges
 
 def test_rising_edges_and_windows():
@@ -179,7 +192,8 @@ def test_read_columns_garbled_and_missing(tmp_path):
 def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0):
     """A made-up conversion run: 8 cycles with known transfers."""
     count = 3
-    lines = [f"cycles = 8", f"residue_mv = 0"]
+    lines = ["cycles = 8", "residue_mv = 0", "sampled_dvbe_min_mv = 29.99", "sampled_dvbe_max_mv = 30.02",
+             "sampled_vbe_min_mv = 599.95", "sampled_vbe_max_mv = 600.0"]
     lines += [f"count{bit}_v = {vdd if (count >> bit) & 1 else 0.0}" for bit in range(10)]
     reference = [f"static_s{state}_vbe_mv = 600" for state in range(8)]
     reference += [f"static_s{state}_dvbe_mv = 30" for state in range(8)]
@@ -221,6 +235,8 @@ def test_conversion_main_known_answer(tmp_path):
     assert figures["vbe_transfers"] == 3
     assert figures["transfer_mismatch"] == 0
     assert figures["dvbe_transfers"] == 5
+    assert figures["settle_dvbe_uv"] == pytest.approx(20.0)
+    assert figures["settle_vbe_uv"] == pytest.approx(50.0)
 
 
 def test_conversion_main_fails_on_missing_input(tmp_path):
