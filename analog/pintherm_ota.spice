@@ -3,9 +3,10 @@
 .subckt pintherm_ota VDD VSS inp inn outp outn vcm vbn vbnc p1 p2
 
 * Every NMOS current device is the bias block's unit sink (nfet_01v8_lvt W = 2 um, L = 4 um, I_u)
-* and every PMOS current device one unit of pfet_01v8_lvt W = 4 um, L = 2 um. Mirrors are built
-* from separate unit instances, so no ratio rests on a width bin. Regular-Vt PMOS would need a
-* V_SG near 1.25 V at ss, -40 C and leaves no room for the stack at 1.62 V.
+* and every PMOS current device one unit of pfet_01v8_lvt W = 16 um, L = 2 um at I_u.
+* Mirrors are built from separate unit instances, so no ratio rests on a width bin.
+* Regular-Vt devices do not fit: on vbn a regular nfet carries a fraction of I_u, and a
+* regular pfet needs a V_SG near 1.25 V at ss, -40 C, which leaves no room at 1.62 V.
 
 * PMOS load bias
 * Xbp_p copies the load at the load's own V_SD, through a cascode on vpbc.
@@ -16,9 +17,10 @@ Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 
 * PMOS cascode bias
 * Self-cascode: the long Xbc_p runs in triode under the diode Xbc_pc, a copy of the
-* output cascode, and sets the load V_SD to a few thermal voltages (0.12 to 0.2 V).
-* A resistor drop could not do this, because it must stay below the lvt V_SG,
-* which falls to 0.35 V at ff, 125 C while I_u rises.
+* output cascode, and sets the load V_SD (0.33 V at ss, -40 C, 0.45 V at tt, 0.6 V at
+* ff, 125 C). The output cascode keeps 0.4 V with the output 0.15 V above vcm. A resistor
+* drop under the diode was tried and fails at ff, 125 C, where the lvt V_SG falls to
+* 0.35 V while I_u rises.
 Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +46,8 @@ Xsk_n1    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=
 Xcm_n     fn    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Output branches, 1 I_u each
+* The NMOS cascode copies the bias cascode's W/L at twice its length. Longer ones raise
+* the gain but put their gate capacitance on the folding node.
 Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -29,8 +29,7 @@ Cl_c7 c7 0 20f
 Cl_c8 c8 0 20f
 Cl_c9 c9 0 20f
 
-* reltol 1e-3 here: at tt the fine count moved by 0.0007 counts against reltol 1e-4, at a third of the CPU time
-.option num_threads=1 reltol=1e-3
+.option num_threads=1
 .tran 20n 170u 0 10n
 
 .control
@@ -59,6 +58,10 @@ echo "idd_ua = $&idd_ua"
 
 * Strobe margin after phi2d, and the emitters 0.3 ns before each top-plate sampling instant (p1 falling):
 * dVBE in cycles that integrate it (dl low) and VBE in the others, cycle by cycle over the counted cycles.
+let v_e1 = v(xdut.e1)
+let v_e2 = v(xdut.e2)
+let v_sw = v(xdut.swap)
+let v_dl = v(xdut.dl)
 let margin_min = 1
 let dvbe_max = -1
 let dvbe_min = 1
@@ -86,11 +89,14 @@ while cycle <= cycles
 
   let t_half = t_win + 300n
   meas tran t_p1 when v(xdut.p1)=$&half fall=1 td=$&t_half
+  * interpolated on the vectors: a time passed as text keeps six digits, 1 ns at 100 us
   let t_s = t_p1 - 0.3n
-  meas tran s_e1 find v(xdut.e1) at=$&t_s
-  meas tran s_e2 find v(xdut.e2) at=$&t_s
-  meas tran s_sw find v(xdut.swap) at=$&t_s
-  meas tran s_dl find v(xdut.dl) at=$&t_s
+  let n_s = floor(mean(time lt t_s)*length(time) + 0.5)
+  let w_s = (t_s - time[n_s-1])/(time[n_s] - time[n_s-1])
+  let s_e1 = v_e1[n_s-1] + w_s*(v_e1[n_s] - v_e1[n_s-1])
+  let s_e2 = v_e2[n_s-1] + w_s*(v_e2[n_s] - v_e2[n_s-1])
+  let s_sw = v_sw[n_s-1] + w_s*(v_sw[n_s] - v_sw[n_s-1])
+  let s_dl = v_dl[n_s-1] + w_s*(v_dl[n_s] - v_dl[n_s-1])
   if s_sw > half
     let s_hi = s_e1
     let s_lo = s_e2

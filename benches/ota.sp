@@ -16,7 +16,7 @@ Xbias vdd 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
 .nodeset v(vbn)=0.63 v(vbnc)=0.8 v(vbp)=0.8 v(vbpc)=0.6 v(vcm)=0.6
 * Each ac run solves the operating point again. Plain Newton with more iterations
 * stays on the live solution at ss, -40 C, where gmin stepping wanders off.
-.option itl1=500
+.option itl1=500 gminsteps=0
 
 * Emitters at their 27 C values through the PNP's own impedance
 Ve1 e1s 0 0.66
@@ -34,22 +34,22 @@ Xfp_n xp p1  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xfp_p xp p1b outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfn_n xn p1  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfn_p xn p1b outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtp_n ip p2  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtp_p ip p2b outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtn_n in p2  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtn_p in p2b outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrp_n xp VSS ip VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrp_p xp VDD ip VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrn_n xn VSS in VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrn_p xn VDD in VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcip0 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip1 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip2 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip3 xp ip sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin0 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin1 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin2 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin3 xn in sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xtp_n ip p2  xp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtp_p ip p2b xp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtn_n in p2  xn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtn_p in p2b xn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrp_n ip VSS outn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrp_p ip VDD outn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrn_n in VSS outp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrn_p in VDD outp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcip0 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip1 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip2 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcip3 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin0 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin1 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin2 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin3 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 Cw_ip   ip   VSS 3f
 Cw_in   in   VSS 3f
 Cw_outp outp VSS 5f
@@ -58,9 +58,22 @@ Xcmp VDD VSS outn outp VSS VSS d db pintherm_comparator
 .ends ota_load
 
 * Copy A, offset sampling
-Xsa vdd 0 vddf e1 e2 xpa xna hi lo hi lo lo pintherm_sampler
+* dl = 0: the banks hang on the emitters, the heavier of the two p1 loads
+Xsa vdd 0 vddf e1 e2 xpa xna hi lo lo lo lo pintherm_sampler
 Xla xpa xna outpa outna ipa ina hi lo lo hi vdd 0 ota_load
 Xoa vdda 0 inpa inna outpa outna vcm vbn vbnc hi hi pintherm_ota
+
+* Nodes that float in this phase get their DC value through a huge inductor, which
+* is open in AC. Left floating, they make the operating point ill-conditioned enough
+* that it lands on a dead solution at ss, -40 C.
+Lfaa xsa.bot_a e1 1e9
+Lfba xsa.bot_b 0 1e9
+Lfia ipa xpa 1e9
+Lfna ina xna 1e9
+Lsta xoa.sbt_p vcm 1e9
+Lsna xoa.sbt_n vcm 1e9
+Lspa xoa.sbb_p vbn 1e9
+Lsqa xoa.sbb_n vbn 1e9
 
 * differential loop: series voltage and shunt current injection at the OTA gates
 Vdpa xpa inpa dc 0 ac 0
@@ -96,6 +109,11 @@ Ldnb outpb xnb 1e9
 Lbhb xsb.bot_hi e2 1e9
 Lblb xsb.bot_lo e1 1e9
 Lbab xsb.bot_a e1 1e9
+Lbbb xsb.bot_b 0 1e9
+Lstb xob.sbt_p vcm 1e9
+Lsnb xob.sbt_n vcm 1e9
+Lspb xob.sbb_p vbn 1e9
+Lsqb xob.sbb_n vbn 1e9
 Vtpb xob.sat_p outpb 0
 Vtnb xob.sat_n outnb 0
 Vbbb xob.sab_n xob.sab_p 0

@@ -57,7 +57,22 @@ Held output shrunk by charge sharing
 Output-dependent leak from the p2 gates
    A W=1/2 um p2 transmission gate dropped channel charge onto the floating Cint plate when p2 opened, and the
    charge grew with the output level: 0.45 % of the output leaked each cycle. Minimum gates cut it to about
-   0.1 %.
+   0.1 %, and moving the switch to the virtual-ground side of Cint removed the level dependence: the gate now
+   always opens at the same voltage, and what is left is the finite-gain leak of about 0.05 % a cycle.
+
+Regular-Vt OTA devices on a low-Vt bias
+   The OTA's NMOS sinks were regular-Vt while the bias makes vbn with low-Vt devices, so the OTA ran at about
+   a fifth of its current (3.3 uA instead of 15 uA at tt) and its operating point was dead at ss_cold. Every
+   OTA current device is now the low-Vt unit of the bias, and the PMOS side is low-Vt too, because a
+   regular-Vt PMOS stack has no headroom at 1.62 V and -40 C.
+
+Resistor-drop cascode bias in triode at ff_hot
+   The low-Vt VSG falls to 0.35 V at ff, 125 C while the unit current rises, so a resistor-drop bias pushed the
+   OTA's bias cascode into triode. A self-cascode replaced it.
+
+Dead operating points in the OTA bench at ss_cold
+   Nodes that float in one phase, with gmin stepping, gave dead operating points in repeated AC runs. The bench
+   gives those nodes their DC value through large inductors and sets gminsteps=0 and itl1=500.
 
 Fixed step on every dVBE cycle
    The unit pair was sampled in every cycle and left floating in dVBE cycles. Its two switches inject unequal
@@ -80,6 +95,11 @@ Delay cell that does not simulate at ss
    dlygate4sd3_1 has a 0.42/0.5 um PMOS that fails the model's parameter check (Pclm < 0) at ss, -40 C and
    aborts the run. The clock generator uses clkdlybuf4s50_1.
 
+Too little decision time after slimming the clock generator
+   The clock generator was cut from 26 to 8 delay stages to make the conversion bench faster. The comparator
+   then had only 0.42 ns between its decision and p1 closing at ss_cold, because it slows down far more than
+   the delay cells do at ss, -40 C. A ninth stage brought the margin to 0.94 ns.
+
 Benches
 -------
 
@@ -90,3 +110,18 @@ Integrator bench compared with the previous cycle's sample
 Stray figures
    ngspice's meas prints name = value lines, which sign-off reads as figures. The front-end benches sample by
    interpolation on let vectors instead.
+
+Conversion bench read the emitters on the edge of the sampling instant
+   The first settling figure sampled e_hi - e_lo at the 50 % point of p1 falling and read 1 mV of error,
+   which was the top-plate switch's own kick coupling through the banks after the sample was taken. The
+   bench now reads the emitters 0.3 ns before p1 falls.
+
+Sampling times passed to ngspice as text
+   The settling figure read a 0.16 mV step on dVBE from the 62nd cycle on, at ss_cold. ngspice writes a time
+   into a command with six digits, which is 1 ns once the run passes 100 us, so the sample landed after p1
+   had fallen. The bench now interpolates the emitters on the time vector itself.
+
+Conversion bench at reltol 1e-3
+   At reltol 1e-3 the conversion ran twice as fast and its count and fine count agreed with reltol 1e-4 at
+   tt to 0.001 counts, but the sampled dVBE scattered by 18 uV against 3 uV at reltol 1e-4. The conversion
+   runs at the configuration's reltol 1e-4.
