@@ -58,3 +58,54 @@ follow from letting the converter do the averaging.
 
 The converter balances alpha dVBE against VBE with alpha = 20 unit capacitors, so the count is
 N alpha dVBE / (alpha dVBE + VBE), which rises almost linearly with absolute temperature.
+
+One conversion
+--------------
+
+``start`` is taken as a rising edge in the clk domain while the sensor is idle, together with ``len_sel`` (0 for
+1024 cycles, 1 for 128), so a host that holds ``start`` high until ``done`` does not start a second
+conversion. The controller then runs one reset cycle, in which both Cint are shorted, the DEM pointer is set
+to 0 and nothing is counted. In the first counted cycle it asserts ``force0``, so the comparator's latch
+holds d = 0 and the integrator takes alpha dVBE whatever the comparator sees at the tie. ``done`` rises at
+the clock edge that ends the last counted cycle and holds the count until the next start.
+
+Each 1 us cycle runs as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Time in the cycle
+     - Event
+   * - clk rises
+     - p2 opens, then p2a or p2v. The controller moves the DEM pointer if the last cycle integrated dVBE, and
+       steer and swap change. No p2 switch touches e1 or e2, and swap only gates the phi1d switches, which
+       are open here.
+   * - after phi2d has opened
+     - The comparator strobes on the integrator output that the last p2 left, and its SR latch holds d until
+       the next strobe. d passes to the clock generator's latch, which is transparent only while phi2d is low,
+       and leaves it as ``dl``.
+   * - p1 (clk high)
+     - The OTA samples its offset in unity feedback. If ``dl`` is low the alpha banks take e_hi and e_lo,
+       otherwise the unit pair takes e_lo and VSS. The front end settles in its new state.
+   * - clk falls
+     - p1 opens first, which is the sampling instant for every capacitor, then phi1d. The controller
+       registers d and adds it to the count. The steering never changes on this edge.
+   * - p2 (clk low)
+     - Cint's plate joins the OTA input. With d = 0 the alpha banks' bottom plates are joined and move
+       alpha Cu (V(e_hi) - V(e_lo)) into Cint; with d = 1 the unit pair's bottom plates are joined and move
+       -Cu V(e_lo).
+
+A capacitor group is sampled only in a cycle whose p2 will transfer it. A group that was sampled and then left
+floating would keep the unequal charge that its switches inject when phi1d opens, and that charge would reach
+Cint as a fixed step in every such cycle. The decision is known before phi1d closes because the strobe comes
+right after phi2d opens.
+
+Cint sits between the OTA output and a plate that joins the OTA input only in p2. The switch on that plate
+always opens at the virtual ground, so its charge does not depend on the output level; with the switch at the
+output the injection grew with the output and leaked 0.35 % of it each cycle.
+
+The DEM pointer p runs 0 to 7. Source p mod 4 feeds the single-unit device, which is Q1 (on e1) for p < 4 and
+Q2 (on e2) after, so ``steer`` is one-hot at bit p for p < 4 and one-cold at bit p - 4 after, and ``swap`` is
+p[2]. The pointer moves only after cycles that integrate dVBE, which gives every state an equal share of the
+dVBE samples.
