@@ -40,10 +40,10 @@ stand in `signoff/pending`.
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | ΔVBE spread, 3σ of the mismatch-induced shift (30 samples) | ≤ 0.1 % | 0.075 % | | | met, schematic |
-| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.042 % | 0.033 to 0.042 % over the three corners | | met, schematic |
+| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.042 % | 0.040 % | 0.033 % | met with the stretch, schematic |
 | OTA DC gain | ≥ 60 dB | 72.1 dB | 70.1 dB | 73.5 dB | met, schematic |
 | OTA phase margin, worse loop | ≥ 60° | 79.5° | 76.9° | 81.1° | met, schematic |
-| bias start-up from a 10 µs ramp | ≤ 50 µs | 23.6 µs | 34.3 µs | 22.4 µs | met, schematic |
+| bias start-up from a 10 µs ramp | ≤ 50 µs | 23.6 µs | 34.3 µs | 22.4 µs | met, schematic (design target 20 µs missed) |
 | 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.56 (count 79) | met, schematic |
 | fine count error (project row) | ≤ 0.15 counts | 0.024 | 0.030 | 0.023 | met, schematic |
 | VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met, schematic |
@@ -119,6 +119,16 @@ conversion and a reset in mid-conversion.
 
 One planted fault is listed: `tests/faults/bias_sense_gate.patch` ties the bias start-up sense to the wrong net,
 and sign-off must see the start-up row fail.
+
+## Known limits
+
+The block benches show where the design still falls short of its own targets, below the specification's limits,
+and each of these stands in `signoff/pending`. The integrator bench moves 0.36 % (tt) to 0.45 % (ss_cold) more
+charge than ideal on a ΔVBE transfer, mostly from bottom-plate gates whose injection depends on the emitter level,
+and leaks 0.055 to 0.067 % of its output each cycle through the OTA's finite gain. Over a 128-cycle conversion
+these stay within 0.03 counts of the ideal, but the 1024-cycle conversion of the model will need them smaller.
+The unit current moves 1.08 %/V of VDD at ss_cold, the bias starts in 34 µs at ss_cold against a 20 µs target,
+and the comparator leaks 1.06 µA at ff_hot.
 
 ## CI time
 
