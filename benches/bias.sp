@@ -32,20 +32,16 @@ set num_threads=1
 * Run past 100 us and take the final value there: the last time step of a
 * run can be tiny and disturb the mirror current by a percent.
 tran 10n 102u 0 20n
+* measure.py turns the monitor current into startup_us
+wrdata bias_current.txt i(Vmon)
 let iu = i(Vmon)
 let t_final = 100e-6
 let n = floor(mean(time lt t_final)*length(time) + 0.5)
 let w = (t_final - time[n-1])/(time[n] - time[n-1])
 let final = iu[n-1] + w*(iu[n] - iu[n-1])
-let outside = (abs(iu - final) gt 0.01*abs(final))*(time le t_final)
-let index = vector(length(iu))
-let last_out = vecmax(outside*index)
-let settle = time[last_out+1]
-let startup_us = settle*1e6
 let iu_ua = final*1e6
 let vcm_v = v(vcm)[n]
 let vddf_v = v(vddf)[n]
-echo "startup_us = $&startup_us"
 echo "iu_ua = $&iu_ua"
 echo "vcm_v = $&vcm_v"
 echo "vddf_v = $&vddf_v"

@@ -34,9 +34,9 @@ Cl_c9 c9 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(done) v(start) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
+save v(vdd) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
 + v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.p2a) v(xdut.p2v) v(xdut.int_rst) v(xdut.strobe)
-+ v(xdut.p1) v(xdut.p2) v(xdut.swap) v(xdut.dl) v(xdut.d)
++ v(xdut.p1) v(xdut.swap) v(xdut.dl)
 run
 * the raw file lets the measurements below be repeated without the simulation
 write conversion.raw
@@ -56,17 +56,13 @@ echo "residue_mv = $&residue_mv"
 let idd_ua = -i_run*1e6
 echo "idd_ua = $&idd_ua"
 
-* Strobe margin after phi2d, and the emitters 0.3 ns before each top-plate sampling instant (p1 falling):
-* dVBE in cycles that integrate it (dl low) and VBE in the others, cycle by cycle over the counted cycles.
+* One line a counted cycle for measure.py: the falls of p2a and p2v and the strobe rise in ns after the cycle's
+* window opens 20 ns before clk rises (a phase that did not fall there reads outside 0..200 ns), then dl and
+* the emitters e_hi - e_lo and e_lo 0.3 ns before the top-plate sampling instant (p1 falling).
 let v_e1 = v(xdut.e1)
 let v_e2 = v(xdut.e2)
 let v_sw = v(xdut.swap)
 let v_dl = v(xdut.dl)
-let margin_min = 1
-let dvbe_max = -1
-let dvbe_min = 1
-let vbe_max = -1
-let vbe_min = 2
 let f_a = 0
 let f_v = 0
 let r_s = 0
@@ -74,18 +70,12 @@ let t_p1 = 0
 let cycle = 1
 while cycle <= cycles
   let t_win = t_first + cycle*1u - 20n
-  let t_win_end = t_win + 200n
   meas tran f_a when v(xdut.p2a)=$&half fall=1 td=$&t_win
   meas tran f_v when v(xdut.p2v)=$&half fall=1 td=$&t_win
   meas tran r_s when v(xdut.strobe)=$&half rise=1 td=$&t_win
-  let f_last = t_win
-  if f_a < t_win_end
-    let f_last = max(f_last, f_a)
-  end
-  if f_v < t_win_end
-    let f_last = max(f_last, f_v)
-  end
-  let margin_min = min(margin_min, r_s - f_last)
+  let fa_ns = (f_a - t_win)*1e9
+  let fv_ns = (f_v - t_win)*1e9
+  let rs_ns = (r_s - t_win)*1e9
 
   let t_half = t_win + 300n
   meas tran t_p1 when v(xdut.p1)=$&half fall=1 td=$&t_half
@@ -98,31 +88,15 @@ while cycle <= cycles
   let s_sw = v_sw[n_s-1] + w_s*(v_sw[n_s] - v_sw[n_s-1])
   let s_dl = v_dl[n_s-1] + w_s*(v_dl[n_s] - v_dl[n_s-1])
   if s_sw > half
-    let s_hi = s_e1
-    let s_lo = s_e2
+    let s_dvbe = s_e1 - s_e2
+    let s_vbe = s_e2
   else
-    let s_hi = s_e2
-    let s_lo = s_e1
+    let s_dvbe = s_e2 - s_e1
+    let s_vbe = s_e1
   end
-  if s_dl < half
-    let dvbe_max = max(dvbe_max, s_hi - s_lo)
-    let dvbe_min = min(dvbe_min, s_hi - s_lo)
-  else
-    let vbe_max = max(vbe_max, s_lo)
-    let vbe_min = min(vbe_min, s_lo)
-  end
+  echo "cycle $&cycle $&fa_ns $&fv_ns $&rs_ns $&s_dl $&s_dvbe $&s_vbe"
   let cycle = cycle + 1
 end
-let strobe_margin_ns = margin_min*1e9
-echo "strobe_margin_ns = $&strobe_margin_ns"
-let sampled_dvbe_max_mv = dvbe_max*1000
-let sampled_dvbe_min_mv = dvbe_min*1000
-let sampled_vbe_max_mv = vbe_max*1000
-let sampled_vbe_min_mv = vbe_min*1000
-echo "sampled_dvbe_max_mv = $&sampled_dvbe_max_mv"
-echo "sampled_dvbe_min_mv = $&sampled_dvbe_min_mv"
-echo "sampled_vbe_max_mv = $&sampled_vbe_max_mv"
-echo "sampled_vbe_min_mv = $&sampled_vbe_min_mv"
 
 let t_end = t_done + 2u
 meas tran b0 find v(c0) at=$&t_end
@@ -146,7 +120,7 @@ echo "count7_v = $&b7"
 echo "count8_v = $&b8"
 echo "count9_v = $&b9"
 
-linearize v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done) v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.swap) v(xdut.strobe)
-wrdata conversion_waves.txt v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done) v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.swap) v(xdut.strobe)
+linearize v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)
+wrdata conversion_waves.txt v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)
 .endc
 .end

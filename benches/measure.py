@@ -2,7 +2,7 @@
 
 The decks print raw quantities (per-state emitter voltages, count bits, the integrator residue) and each bench's
 post step turns them into the figures that the sign-off rows judge. Run as
-    python3 benches/measure.py frontend|ripple|conversion
+    python3 benches/measure.py bias|frontend|ripple|conversion
 from the project root after a deck has run; it reads the run folder named by SIGNOFF_DIR.
 """
 
@@ -15,10 +15,15 @@ BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 LN3 = math.log(3.0)
 ALPHA = 20          # alpha bank size in unit capacitors (pintherm_sampler)
 CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_integrator)
-CONVERSION_COLUMNS = ["p2v", "p2a", "int_rst", "done", "outp", "outn", "e1", "e2", "swap", "strobe"]
-MAX_REFERENCE_DRIFT_UV = 20  # a settled reference state, 0.07 % of dVBE at 27 C
+CONVERSION_COLUMNS = ["p2v", "p2a", "int_rst", "done"]
+PHASE_WINDOW_NS = 200  # a cycle's phi2d phases fall within this time after its window opens
+MAX_REFERENCE_DRIFT_UV = 20
+STARTUP_WINDOW_S = 100e-6  # the bias bench's final value is taken here
+STARTUP_BAND = 0.01        # within 1 % of the final value
+STARTED_A = 0.2e-6         # a tenth of the 2 uA unit current: below this the bias has not started  # a settled reference state, 0.07 % of dVBE at 27 C
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+CYCLE_LINE = re.compile(r"^cycle\s")
 
 
 class MeasureError(Exception):
@@ -108,11 +113,54 @@ def fine_count(count, residue_v, vbe, dvbe, alpha=ALPHA, cint_over_cu=CINT_OVER_
     return count - residue_v * cint_over_cu / (alpha * dvbe + vbe)
 
 
-def settling_error_uv(least_mv, most_mv, settled_v):
-    """Largest distance of the sampled range [least, most] from the settled value, in microvolts."""
-    if least_mv > most_mv:
-        raise MeasureError("the least sample is above the largest: no cycle was sampled")
-    return max(abs(least_mv * 1e-3 - settled_v), abs(most_mv * 1e-3 - settled_v)) * 1e6
+def read_cycles(text, cycles):
+    """The per-cycle lines of the conversion bench, numbered 1 to cycles, as tuples of floats."""
+    rows = {}
+    for line in text.splitlines():
+        if not CYCLE_LINE.match(line):
+            continue
+        fields = line.split()
+        if len(fields) != 8:
+            raise MeasureError(f"garbled cycle line: {line!r}")
+        try:
+            numbers = [float(field) for field in fields[1:]]
+        except ValueError as error:
+            raise MeasureError(f"garbled cycle line: {line!r}") from error
+        if not all(math.isfinite(number) for number in numbers):
+            raise MeasureError(f"cycle line with a value that is not a number: {line!r}")
+        number = int(numbers[0])
+        if number in rows:
+            raise MeasureError(f"cycle {number} is printed twice")
+        rows[number] = tuple(numbers[1:])
+    missing = [number for number in range(1, cycles + 1) if number not in rows]
+    if missing or len(rows) != cycles:
+        raise MeasureError(f"{len(rows)} cycle lines for {cycles} cycles (first missing: {missing[:1]})")
+    return [rows[number] for number in range(1, cycles + 1)]
+
+
+def strobe_margin_ns(cycle_rows):
+    """Least time from the fall of the cycle's active phi2d phase to the strobe rise.
+
+    Exactly one of p2a and p2v must fall inside the cycle's window, and the strobe must rise inside it too.
+    """
+    margins = []
+    for number, (fall_a, fall_v, strobe, *_rest) in enumerate(cycle_rows, 1):
+        falls = [fall for fall in (fall_a, fall_v) if 0 <= fall < PHASE_WINDOW_NS]
+        if len(falls) != 1:
+            raise MeasureError(f"cycle {number}: {len(falls)} phi2d phases fell in the window instead of one")
+        if not 0 <= strobe < PHASE_WINDOW_NS:
+            raise MeasureError(f"cycle {number}: the strobe did not rise in the window")
+        margins.append(strobe - falls[0])
+    if not margins:
+        raise MeasureError("no cycle to measure")
+    return min(margins)
+
+
+def settling_error_uv(samples_v, settled_v):
+    """Largest distance of the samples from the settled value, in microvolts."""
+    if not samples_v:
+        raise MeasureError("no cycle was sampled")
+    return max(abs(sample - settled_v) for sample in samples_v) * 1e6
 
 
 def rising_edges(times, values, threshold, start=None, stop=None):
@@ -156,6 +204,35 @@ def read_columns(path, names):
     return columns
 
 
+def startup_us(times, currents, window_s=STARTUP_WINDOW_S):
+    """Time at which the current last enters the 1 % band about its value at the end of the window.
+
+    A bias whose final current is under STARTED_A has not started and reads the whole window.
+    """
+    if len(times) != len(currents) or len(times) < 2:
+        raise MeasureError("the current has fewer than two samples")
+    if times[-1] < window_s:
+        raise MeasureError(f"the run ends at {times[-1] * 1e6:.1f} us, before the {window_s * 1e6:.0f} us window")
+    magnitudes = [abs(current) for current in currents]
+    end = next(index for index, time in enumerate(times) if time >= window_s)
+    if end == 0:
+        final = magnitudes[0]
+    else:
+        share = (window_s - times[end - 1]) / (times[end] - times[end - 1])
+        final = magnitudes[end - 1] + share * (magnitudes[end] - magnitudes[end - 1])
+    if final < STARTED_A:
+        return window_s * 1e6
+    band = STARTUP_BAND * final
+    outside = [index for index in range(end) if abs(magnitudes[index] - final) > band]
+    if not outside:
+        return times[0] * 1e6
+    last = outside[-1]
+    before, after = magnitudes[last] - final, magnitudes[last + 1] - final
+    edge = band if before > 0 else -band
+    share = (before - edge) / (before - after) if before != after else 1.0
+    return (times[last] + share * (times[last + 1] - times[last])) * 1e6
+
+
 def frontend_figures(figures):
     temp_c = need(figures, "temp_c")
     sample = [need(figures, f"dvbe_s{state}_mv") * 1e-3 for state in range(8)]
@@ -171,7 +248,7 @@ def ripple_figures(figures):
     return {"shift_pct": ripple_shift_pct(reference, [figures[name] for name in phases])}
 
 
-def conversion_figures(figures, waves, vdd):
+def conversion_figures(figures, cycle_rows, waves, vdd):
     cycles = int(need(figures, "cycles"))
     count = decode_bits([need(figures, f"count{bit}_v") for bit in range(10)], vdd)
     drift = max(need(figures, f"static_s{state}_drift_uv") for state in range(8))
@@ -180,8 +257,12 @@ def conversion_figures(figures, waves, vdd):
     vbe = sum(need(figures, f"static_s{state}_vbe_mv") for state in range(8)) / 8.0 * 1e-3
     dvbe = sum(need(figures, f"static_s{state}_dvbe_mv") for state in range(8)) / 8.0 * 1e-3
     ideal = ideal_count(cycles, vbe, dvbe)
-    settle_dvbe = settling_error_uv(need(figures, "sampled_dvbe_min_mv"), need(figures, "sampled_dvbe_max_mv"), dvbe)
-    settle_vbe = settling_error_uv(need(figures, "sampled_vbe_min_mv"), need(figures, "sampled_vbe_max_mv"), vbe)
+    if len(cycle_rows) != cycles:
+        raise MeasureError(f"{len(cycle_rows)} cycle lines for {cycles} cycles")
+    dvbe_cycles = [row[4] for row in cycle_rows if row[3] < vdd / 2.0]
+    vbe_cycles = [row[5] for row in cycle_rows if row[3] >= vdd / 2.0]
+    settle_dvbe = settling_error_uv(dvbe_cycles, dvbe)
+    settle_vbe = settling_error_uv(vbe_cycles, vbe)
     fine = fine_count(count, need(figures, "residue_mv") * 1e-3, vbe, dvbe)
 
     half = vdd / 2.0
@@ -203,6 +284,7 @@ def conversion_figures(figures, waves, vdd):
         "vbe_transfers": vbe_transfers,
         "transfer_mismatch": abs(vbe_transfers - count),
         "dvbe_transfers": dvbe_transfers,
+        "strobe_margin_ns": strobe_margin_ns(cycle_rows),
         "settle_dvbe_uv": settle_dvbe,
         "settle_vbe_uv": settle_vbe,
     }
@@ -213,8 +295,8 @@ def _falling(times, values, threshold):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("frontend", "ripple", "conversion"):
-        print("usage: measure.py frontend|ripple|conversion", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("bias", "frontend", "ripple", "conversion"):
+        print("usage: measure.py bias|frontend|ripple|conversion", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -225,20 +307,25 @@ def main(argv):
         if not os.path.exists(log):
             raise MeasureError(f"{log} is missing")
         with open(log) as handle:
-            figures = read_figures(handle.read())
+            text = handle.read()
+        figures = read_figures(text)
         if argv[1] == "conversion":
             reference = os.path.join(folder, "reference.log")
             if not os.path.exists(reference):
                 raise MeasureError(f"{reference} is missing")
             with open(reference) as handle:
                 figures.update(read_figures(handle.read()))
-        if argv[1] == "frontend":
+        if argv[1] == "bias":
+            current = read_columns(os.path.join(folder, "bias_current.txt"), ["current"])
+            result = {"startup_us": startup_us(current["time"], current["current"])}
+        elif argv[1] == "frontend":
             result = frontend_figures(figures)
         elif argv[1] == "ripple":
             result = ripple_figures(figures)
         else:
             waves = read_columns(os.path.join(folder, "conversion_waves.txt"), CONVERSION_COLUMNS)
-            result = conversion_figures(figures, waves, float(os.environ["SIGNOFF_VDD"]))
+            rows = read_cycles(text, int(need(figures, "cycles")))
+            result = conversion_figures(figures, rows, waves, float(os.environ["SIGNOFF_VDD"]))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -119,17 +120,54 @@ def test_ideal_count_known_answer():
         measure.ideal_count(128, 0.6, -0.03)
 
 
-# settling error: the farther end of the sampled range, whichever side
+# per-cycle lines: strobe margin and settling, worst in either order
 
-def test_settling_error_picks_farther_end_in_both_orders():
-    assert measure.settling_error_uv(28.70, 28.78, 0.02875) == pytest.approx(50.0)
-    assert measure.settling_error_uv(28.72, 28.80, 0.02875) == pytest.approx(50.0)
-    assert measure.settling_error_uv(28.75, 28.75, 0.02875) == pytest.approx(0.0, abs=1e-9)
+def cycle_text(rows):
+    return "\n".join("cycle " + " ".join(str(value) for value in row) for row in rows) + "\n"
 
 
-def test_settling_error_refuses_empty_range():
+def test_read_cycles_in_order_and_refuses_gaps_repeats_and_garbage():
+    text = "noise\n" + cycle_text([(2, -5, 21, 23.5, 0, 0.0287, 0.66), (1, 21, -5, 23.0, 1.8, 0.0288, 0.65)])
+    assert measure.read_cycles(text, 2) == [(21.0, -5.0, 23.0, 1.8, 0.0288, 0.65), (-5.0, 21.0, 23.5, 0.0, 0.0287, 0.66)]
     with pytest.raises(measure.MeasureError):
-        measure.settling_error_uv(1000.0, -1000.0, 0.6)
+        measure.read_cycles(text, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.read_cycles(text + cycle_text([(2, -5, 21, 23.5, 0, 0.0287, 0.66)]), 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_cycles("cycle 1 21 -5 23.0 1.8 0.0288\n", 1)
+    with pytest.raises(measure.MeasureError):
+        measure.read_cycles("cycle 1 21 -5 x 1.8 0.0288 0.65\n", 1)
+
+
+def test_strobe_margin_known_answer_in_both_orders():
+    early = (21.0, -3.0, 23.5, 0.0, 0.0, 0.0)   # p2a fell at 21 ns, strobe at 23.5 ns
+    late = (-3.0, 22.0, 23.0, 1.8, 0.0, 0.0)    # p2v fell at 22 ns, strobe at 23 ns
+    assert measure.strobe_margin_ns([early, late]) == pytest.approx(1.0)
+    assert measure.strobe_margin_ns([late, early]) == pytest.approx(1.0)
+
+
+def test_strobe_margin_after_the_strobe_is_negative():
+    assert measure.strobe_margin_ns([(24.0, 500.0, 23.0, 0.0, 0.0, 0.0)]) == pytest.approx(-1.0)
+
+
+def test_strobe_margin_needs_one_phase_and_the_strobe_in_the_window():
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_margin_ns([(-3.0, 250.0, 23.0, 0.0, 0.0, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_margin_ns([(21.0, 22.0, 23.0, 0.0, 0.0, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_margin_ns([(21.0, -3.0, 230.0, 0.0, 0.0, 0.0)])
+
+
+def test_settling_error_picks_farthest_in_both_orders():
+    assert measure.settling_error_uv([0.02870, 0.02880], 0.02875) == pytest.approx(50.0)
+    assert measure.settling_error_uv([0.02880, 0.02870, 0.02876], 0.02874) == pytest.approx(60.0)
+    assert measure.settling_error_uv([0.02876, 0.02870, 0.02880], 0.02874) == pytest.approx(60.0)
+
+
+def test_settling_error_refuses_no_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error_uv([], 0.6)
 
 
 # edges
@@ -192,8 +230,16 @@ def test_read_columns_garbled_and_missing(tmp_path):
 def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0):
     """A made-up conversion run: 8 cycles with known transfers."""
     count = 3
-    lines = ["cycles = 8", "residue_mv = 0", "sampled_dvbe_min_mv = 29.99", "sampled_dvbe_max_mv = 30.02",
-             "sampled_vbe_min_mv = 599.95", "sampled_vbe_max_mv = 600.0"]
+    lines = ["cycles = 8", "residue_mv = 0"]
+    # cycles 2, 4, 6 transfer VBE; the strobe follows the phase fall by 2.5 ns, by 1.5 ns in cycle 5
+    for cycle in range(1, 9):
+        vbe_cycle = cycle in (2, 4, 6)
+        fall_a, fall_v = (-5.0, 21.0) if vbe_cycle else (21.0, -5.0)
+        strobe = 22.5 if cycle == 5 else 23.5
+        dl = vdd if vbe_cycle else 0.0
+        sampled_dvbe = 0.03002 if cycle == 7 else 0.02999
+        sampled_vbe = 0.59995 if cycle == 4 else 0.6
+        lines.append(f"cycle {cycle} {fall_a} {fall_v} {strobe} {dl} {sampled_dvbe} {sampled_vbe}")
     lines += [f"count{bit}_v = {vdd if (count >> bit) & 1 else 0.0}" for bit in range(10)]
     reference = [f"static_s{state}_vbe_mv = 600" for state in range(8)]
     reference += [f"static_s{state}_dvbe_mv = 30" for state in range(8)]
@@ -213,8 +259,7 @@ def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0):
         p2a = vdd if in_phase2 and cycle in (1, 3, 5, 7, 8) else 0.0
         rst = vdd if t < 1e-6 else 0.0
         done = vdd if t >= 9.2e-6 else 0.0
-        rest = " ".join(f"{t} 0.0" for _ in measure.CONVERSION_COLUMNS[4:])
-        rows.append(f"{t} {p2v} {t} {p2a} {t} {rst} {t} {done} {rest}")
+        rows.append(f"{t} {p2v} {t} {p2a} {t} {rst} {t} {done}")
     (tmp_path / "conversion_waves.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -235,6 +280,7 @@ def test_conversion_main_known_answer(tmp_path):
     assert figures["vbe_transfers"] == 3
     assert figures["transfer_mismatch"] == 0
     assert figures["dvbe_transfers"] == 5
+    assert figures["strobe_margin_ns"] == pytest.approx(1.5)
     assert figures["settle_dvbe_uv"] == pytest.approx(20.0)
     assert figures["settle_vbe_uv"] == pytest.approx(50.0)
 
@@ -248,6 +294,8 @@ def test_conversion_main_fails_on_missing_input(tmp_path):
     conversion_run(tmp_path)
     os.remove(tmp_path / "reference.log")
     assert run_main(tmp_path, "conversion").returncode != 0
+    conversion_run(tmp_path, drop="cycle 3 ")
+    assert run_main(tmp_path, "conversion").returncode != 0
 
 
 def test_conversion_main_fails_on_unsettled_reference(tmp_path):
@@ -260,3 +308,51 @@ def test_main_without_run_folder_fails():
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "frontend"],
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# bias start-up: the last entry into the 1 % band about the value at 100 us
+
+def exponential(start_s, tau_s, final_a, glitch=None):
+    times = [step * 0.1e-6 for step in range(0, 1021)]
+    currents = []
+    for time in times:
+        value = 0.0 if time < start_s else final_a * (1 - math.exp(-(time - start_s) / tau_s))
+        if glitch and glitch[0] <= time < glitch[1]:
+            value *= glitch[2]
+        currents.append(value)
+    return times, currents
+
+
+def test_startup_known_answer():
+    times, currents = exponential(2e-6, 5e-6, 2e-6)
+    assert measure.startup_us(times, currents) == pytest.approx(2 + 5 * math.log(100), abs=0.02)
+
+
+def test_startup_takes_the_last_exit_from_the_band_either_way():
+    times, currents = exponential(2e-6, 5e-6, 2e-6, glitch=(60e-6, 61e-6, 1.05))
+    assert measure.startup_us(times, currents) == pytest.approx(61.0, abs=0.11)
+    times, currents = exponential(2e-6, 5e-6, 2e-6, glitch=(60e-6, 61e-6, 0.95))
+    assert measure.startup_us(times, currents) == pytest.approx(61.0, abs=0.11)
+
+
+def test_startup_sign_of_current_does_not_matter():
+    times, currents = exponential(2e-6, 5e-6, -2e-6)
+    assert measure.startup_us(times, currents) == pytest.approx(2 + 5 * math.log(100), abs=0.02)
+
+
+def test_startup_of_a_bias_that_never_starts_reads_the_window():
+    times = [step * 0.1e-6 for step in range(0, 1021)]
+    assert measure.startup_us(times, [5e-12] * len(times)) == pytest.approx(100.0)
+
+
+def test_startup_refuses_a_short_run_and_ragged_input():
+    times, currents = exponential(2e-6, 5e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_us(times[:500], currents[:500])
+    with pytest.raises(measure.MeasureError):
+        measure.startup_us(times, currents[:-1])
+
+
+def test_bias_main_fails_without_the_current_file(tmp_path):
+    (tmp_path / "run.log").write_text("iu_ua = 1.9\n")
+    assert run_main(tmp_path, "bias").returncode != 0
