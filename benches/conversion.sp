@@ -34,12 +34,14 @@ Cl_c9 c9 0 20f
 
 .control
 set num_threads=1
+* The controller's d_cosim device makes ngspice cut the time-step tolerance trtol from its default 7 to 1 for
+* the whole circuit. Keeping 7, as every other bench has, halves the run; the sampled dVBE moved by at most
+* 1 uV and the fine count by 0.0015 counts against trtol 1 at tt.
+set xtrtol=7
 save v(vdd) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
 + v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.p2a) v(xdut.p2v) v(xdut.int_rst) v(xdut.strobe)
 + v(xdut.p1) v(xdut.swap) v(xdut.dl)
 run
-* the raw file lets the measurements below be repeated without the simulation
-write conversion.raw
 
 meas tran vdd_run find v(vdd) at=15u
 let half = vdd_run/2

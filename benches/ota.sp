@@ -126,30 +126,27 @@ Ecmb cmdb 0 vol='v(vbn) + 0.5*(v(outpb) + v(outnb)) - v(vcm)'
 set num_threads=1
 op
 
-* Four AC runs: differential voltage, differential current, CM voltage, CM current
+* Four AC runs: differential voltage, differential current, CM voltage, CM current.
+* The circuit has dead DC solutions (the beta multiplier's zero state, and a state where the bench's
+* common-mode source pulls vbn below ground). An operating point solved after an AC run starts from what
+* that run left and can land on one of them, so every run starts from a fresh circuit, as the first op did.
+reset
 alter @vdpa[acmag]=0.5
 alter @vdna[acmag]=-0.5
 alter @vdpb[acmag]=0.5
 alter @vdnb[acmag]=-0.5
 ac dec 50 1 10g
-alter @vdpa[acmag]=0
-alter @vdna[acmag]=0
-alter @vdpb[acmag]=0
-alter @vdnb[acmag]=0
+reset
 alter @idpa[acmag]=0.5
 alter @idna[acmag]=-0.5
 alter @idpb[acmag]=0.5
 alter @idnb[acmag]=-0.5
 ac dec 50 1 10g
-alter @idpa[acmag]=0
-alter @idna[acmag]=0
-alter @idpb[acmag]=0
-alter @idnb[acmag]=0
+reset
 alter @vcma[acmag]=1
 alter @vcmb[acmag]=1
 ac dec 50 1 10g
-alter @vcma[acmag]=0
-alter @vcmb[acmag]=0
+reset
 alter @icma[acmag]=1
 alter @icmb[acmag]=1
 ac dec 50 1 10g

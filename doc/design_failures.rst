@@ -125,3 +125,16 @@ Conversion bench at reltol 1e-3
    At reltol 1e-3 the conversion ran twice as fast and its count and fine count agreed with reltol 1e-4 at
    tt to 0.001 counts, but the sampled dVBE scattered by 18 uV against 3 uV at reltol 1e-4. The conversion
    runs at the configuration's reltol 1e-4.
+
+OTA bench lost its operating point away from the design machine
+   A CI run failed two rows ahead of the model rows that passed on the design machine; its log showed only
+   their count. The OTA bench, whose two rows fit that count, ran four AC analyses in a row, and ngspice
+   solved each one's operating point from what the run before had left. A change of vntol, abstol or reltol
+   by 1 to 10 % made it land on a dead solution at tt (the bench's common-mode source pulling vbn below
+   ground) and find no crossover. Every AC run now starts from a fresh circuit (``reset``), and the deck gives
+   the same gain and margins under each such change at every corner.
+
+Conversion bench at trtol 1
+   The controller's d_cosim device makes ngspice cut trtol from 7 to 1 for the whole circuit, which more than
+   doubled the conversion's time points. The bench keeps the default 7 (``set xtrtol=7``); at tt the count was
+   the same, the fine count moved by 0.0015 counts and the sampled dVBE by at most 1 uV.
