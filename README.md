@@ -32,7 +32,7 @@ over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔ
 ## Results
 
 Every figure below comes from transistor-level simulation of the schematic netlists (no block is drawn yet), in
-the sign-off run `signoff run signoff/pintherm.toml` of 2026-12-21 at the corners tt (1.8 V, 27 °C), ss_cold
+the sign-off run `signoff run signoff/pintherm.toml` that `.ci/run` made on a clean clone on 2026-12-21, at the corners tt (1.8 V, 27 °C), ss_cold
 (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The ΔVBE spread comes from 30
 fixed-seed mismatch samples at tt. Figures of the model, the controller bench and the flow are not made yet and
 stand in `signoff/pending`.
@@ -45,10 +45,10 @@ stand in `signoff/pending`.
 | OTA phase margin, worse loop | ≥ 60° | 79.5° | 76.9° | 81.1° | met, schematic |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 23.6 µs | 34.3 µs | 22.4 µs | met, schematic (design target 20 µs missed) |
 | 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.56 (count 79) | met, schematic |
-| fine count error (project row) | ≤ 0.15 counts | 0.024 | 0.030 | 0.023 | met, schematic |
+| fine count error (project row) | ≤ 0.15 counts | 0.026 | 0.030 | 0.023 | met, schematic |
 | VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met, schematic |
-| strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.55 ns | 4.3 ns | 1.95 ns | met, schematic |
-| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 2.0 µV | 6.3 µV | 4.3 µV | met, schematic |
+| strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.55 ns | 4.27 ns | 1.9 ns | met, schematic |
+| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 2.3 µV | 6.3 µV | 4.4 µV | met, schematic |
 | supply current over a conversion | ≤ 70 µA at tt | 30.2 µA | 21.6 µA | 46.5 µA | met, schematic |
 | model agreement, temperature error, controller bench and reset, flow slack and routing | | | | | not built yet, pending |
 
@@ -132,16 +132,17 @@ and the comparator leaks 1.06 µA at ff_hot.
 
 ## CI time
 
-The runs of the sign-off run above, each one ngspice process on one thread, on the 8-core design machine. The
-whole `signoff run` took 14.4 minutes of wall time and 41.5 CPU minutes.
+The runs of the sign-off run above, each one ngspice process on one thread, with `.ci/run` held to two cores
+(`taskset -c 0,1`) on the design machine. The whole `.ci/run` took 607 s of wall time, and the runs about 17 CPU
+minutes in all (from the times of their logs).
 
 | run | count | time each | total | planned in the architecture |
 |---|---|---|---|---|
-| conversion (128 cycles, whole sensor, then the settled reference) | 3 corners | 11 to 13.7 min | 37 min | ≤ 10 min each, 30 min |
-| frontend (8 states twice: with and without mismatch) | 30 samples | 7 to 8 s | 3.6 min | ≤ 20 s each, 10 min |
-| ripple (quiet and 8 ripple phases, VDD sweep) | 3 corners | 30 to 38 s | 1.8 min | ≤ 3 min each, 9 min |
-| ota, bias | 3 corners each | 1 to 8 s | 0.5 min | ≤ 1 min each, 6 min |
+| conversion (128 cycles, whole sensor, then the settled reference) | 3 corners | 3.8 to 5.4 min | 13.6 min | ≤ 10 min each, 30 min |
+| frontend (8 states twice: with and without mismatch) | 30 samples | 4 to 5 s | 2.2 min | ≤ 20 s each, 10 min |
+| ripple (quiet and 8 ripple phases, VDD sweep) | 3 corners | 21 to 24 s | 1.1 min | ≤ 3 min each, 9 min |
+| ota, bias | 3 corners each | 1 to 5 s | 0.3 min | ≤ 1 min each, 6 min |
 | planted fault (bias start-up) | 3 corners | a few seconds | 3 s | ≤ 3 min |
 
-The conversion at ss_cold is the longest run and the only one over its plan; the corners run side by side, so the
-wall time of the whole run is set by it.
+The conversion at ss_cold is the longest run; it keeps ngspice's default time-step tolerance (trtol 7), which
+the controller's co-simulation device would otherwise cut to 1, doubling the run.
