@@ -30,6 +30,11 @@ Cl_c8 c8 0 20f
 Cl_c9 c9 0 20f
 
 .option num_threads=1
+* reltol 3e-4 in place of the configuration's 1e-4: the conversion runs 1.6 to 1.9 times faster, which CI's stock
+* ngspice needs to finish a corner in about a quarter of an hour. Against 1e-4 the count was the same at all three
+* corners, the fine count moved by at most 0.005 counts and the settling figure by at most 3 uV (row: 30 uV).
+* At 1e-3 the fine count moved by 0.07 counts at tt.
+.option reltol=3e-4
 .tran 20n 170u 0 10n
 
 .control

@@ -124,17 +124,37 @@ Sampling times passed to ngspice as text
 Conversion bench at reltol 1e-3
    At reltol 1e-3 the conversion ran twice as fast and its count and fine count agreed with reltol 1e-4 at
    tt to 0.001 counts, but the sampled dVBE scattered by 18 uV against 3 uV at reltol 1e-4. The conversion
-   runs at the configuration's reltol 1e-4.
+   ran at the configuration's reltol 1e-4 until CI needed it faster; it now runs at 3e-4 (see "Conversion
+   bench timed out in CI").
 
-OTA bench lost its operating point away from the design machine
-   A CI run failed two rows ahead of the model rows that passed on the design machine; its log showed only
-   their count. The OTA bench, whose two rows fit that count, ran four AC analyses in a row, and ngspice
-   solved each one's operating point from what the run before had left. A change of vntol, abstol or reltol
-   by 1 to 10 % made it land on a dead solution at tt (the bench's common-mode source pulling vbn below
-   ground) and find no crossover. Every AC run now starts from a fresh circuit (``reset``), and the deck gives
-   the same gain and margins under each such change at every corner.
+OTA bench lost its operating point under small changes of tolerance
+   The OTA bench ran four AC analyses in a row, and ngspice solved each one's operating point from what the
+   run before had left. A change of vntol, abstol or reltol by 1 to 10 % made it land on a dead solution at tt
+   (the bench's common-mode source pulling vbn below ground) and find no crossover. Every AC run now starts
+   from a fresh circuit (``reset``), and the deck gives the same gain and margins under each such change at
+   every corner. This was found while looking for the cause of a failed CI run, and taken then for that
+   cause; it was not: see "Conversion bench timed out in CI".
 
 Conversion bench at trtol 1
    The controller's d_cosim device makes ngspice cut trtol from 7 to 1 for the whole circuit, which more than
    doubled the conversion's time points. The bench keeps the default 7 (``set xtrtol=7``); at tt the count was
    the same, the fine count moved by 0.0015 counts and the sampled dVBE by at most 1 uV.
+
+Conversion bench timed out in CI
+   Two CI runs failed with seven rows beyond the open ones, which are exactly the rows that the tt conversion
+   feeds; the end of the CI log showed only the count of failing rows. The design machine runs a faster build
+   of ngspice 45, and CI the stock build (``FARM_NGSPICE=0`` selects it here), which took more than the bench's
+   20 minutes for the tt conversion against 4.3 minutes, and 18.8 minutes at ff_hot against 3.5. The
+   conversion now runs at reltol 3e-4 (1.6 to 1.9 times faster; the count is unchanged at all three corners
+   and the fine count moves by at most 0.005 counts), its time-out is 40 minutes, the CI times in the README
+   come from the stock build, and ``.ci/run`` prints the open items before the run, so that the sign-off's own
+   lines on what failed end the log.
+
+Co-simulation time reversal at ss_cold
+   At reltol 3e-4 the ss_cold conversion stopped with "time reversal in Icarus Shim VPI" four times, each a
+   few nanoseconds after a clock edge. When Icarus produces an output more than the d_cosim delay before the
+   time that ngspice has reached, d_cosim cuts the step back to just after that output; when the cut step is
+   rejected again, ngspice goes back before a time that Icarus has already run past, which it cannot undo.
+   The controller's output delay was 50 ps, shorter than the steps around a clock edge. It is now 300 ps, the
+   kit's dfrtp_1 clock to Q at tt, so an output always lands inside the delay; no run at any corner has
+   printed the warning since, nor the "impossible delay" warning that every run printed at 0.2 ns.

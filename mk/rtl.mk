@@ -11,9 +11,12 @@ build/rtl/pintherm_ctrl.vvp: $(RTL_CTRL_SOURCES)
 # d_cosim model line for analog/pintherm_ctrl_if.spice
 # The path is absolute because ngspice opens it from the run folder. ngspice lowers its case, so a project path
 # with capitals works only under signoff, which links the image into the run folder.
+# delay is the controller's clock-to-output time: 300 ps is the kit's dfrtp_1 clock to Q at tt with a light load.
+# It also keeps d_cosim from cutting back a time step that Icarus has already run past, which ngspice cannot
+# undo once that step is rejected ("time reversal in Icarus Shim VPI"); at 50 ps that happened at ss_cold.
 build/rtl/pintherm_ctrl_model.spice: build/rtl/pintherm_ctrl.vvp mk/rtl.mk
 	printf '%s\n' '* d_cosim model of the pintherm controller, written by mk/rtl.mk' \
-	  '.model pintherm_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"] delay=50p' > $@
+	  '.model pintherm_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"] delay=300p' > $@
 
 build/rtl/tb_pintherm_ctrl.vvp: rtl/pintherm_ctrl.sv tests/rtl/tb_pintherm_ctrl.sv
 	mkdir -p $(@D)
