@@ -32,7 +32,8 @@ over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔ
 ## Results
 
 Every figure below comes from transistor-level simulation of the schematic netlists (no block is drawn yet), in
-the sign-off run `signoff run signoff/pintherm.toml` that `.ci/run` made on a clean clone on 2026-12-21, at the corners tt (1.8 V, 27 °C), ss_cold
+the sign-off run `signoff run signoff/pintherm.toml` that `.ci/run` made on a clean clone on 2026-12-21 with the
+stock ngspice 45 build that CI runs, at the corners tt (1.8 V, 27 °C), ss_cold
 (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The ΔVBE spread comes from 30
 fixed-seed mismatch samples at tt. Figures of the model, the controller bench and the flow are not made yet and
 stand in `signoff/pending`.
@@ -43,16 +44,16 @@ stand in `signoff/pending`.
 | ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.042 % | 0.040 % | 0.033 % | met with the stretch, schematic |
 | OTA DC gain | ≥ 60 dB | 72.1 dB | 70.1 dB | 73.5 dB | met, schematic |
 | OTA phase margin, worse loop | ≥ 60° | 79.5° | 76.9° | 81.1° | met, schematic |
-| bias start-up from a 10 µs ramp | ≤ 50 µs | 23.6 µs | 34.3 µs | 22.4 µs | met, schematic (design target 20 µs missed) |
+| bias start-up from a 10 µs ramp | ≤ 50 µs | 23.6 µs | 34.3 µs | 22.3 µs | met, schematic (design target 20 µs missed) |
 | 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.56 (count 79) | met, schematic |
-| fine count error (project row) | ≤ 0.15 counts | 0.026 | 0.030 | 0.023 | met, schematic |
+| fine count error (project row) | ≤ 0.15 counts | 0.025 | 0.035 | 0.024 | met, schematic |
 | VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met, schematic |
-| strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.55 ns | 4.27 ns | 1.9 ns | met, schematic |
-| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 2.3 µV | 6.3 µV | 4.4 µV | met, schematic |
+| strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.5 ns | 4.35 ns | 2.0 ns | met, schematic |
+| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 4.6 µV | 8.5 µV | 7.4 µV | met, schematic |
 | supply current over a conversion | ≤ 70 µA at tt | 30.2 µA | 21.6 µA | 46.5 µA | met, schematic |
 | model agreement, temperature error, controller bench and reset, flow slack and routing | | | | | not built yet, pending |
 
-At 128 cycles one count is about 5 °C, so the fine count errors of 0.023 to 0.030 counts are 0.12 to 0.15 °C.
+At 128 cycles one count is about 5 °C, so the fine count errors of 0.024 to 0.035 counts are 0.12 to 0.18 °C.
 The eight-state averaged ΔVBE sits 1.2 % (tt) to 1.5 % (ff_hot) above (kT/q) ln 3 in the frontend bench, the same
 as in a DC operating point of the PNPs alone, so it comes from the kit's PNP model (current-dependent β) and not
 from the circuit. The kit's PNP model has no mismatch parameters, so the spread above holds the MOS and MIM
@@ -72,7 +73,7 @@ Each block is one hand-written SPICE subcircuit in `analog/`, with the reason fo
 | `pintherm_integrator` | Correlated-double-sampling integrator around the OTA and the sampler, Cint = 4 Cu a side, reset. | VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v rst outp outn |
 | `pintherm_comparator` | PMOS-input StrongARM latch and an SR latch with a dominant force0. | VDD VSS inp inn strobe force0 d db |
 | `pintherm_clockgen` | Non-overlapping phases, bottom-plate phases, the strobe and the gating of the transfers by a latched d, from sky130_fd_sc_hd cells. | VDD VSS clk d swap p1 p2 p1da p1dx dl p2a p2v strobe |
-| `pintherm_ctrl_if` | The controller `rtl/pintherm_ctrl.sv` in ngspice's d_cosim (Icarus), with kit buffers on every output. | VDD VSS clk rst_n start len_sel d steer0..3 swap int_rst force0 count0..9 done |
+| `pintherm_ctrl_if` | The controller `rtl/pintherm_ctrl.sv` in ngspice's d_cosim (Icarus) with a 300 ps clock-to-output delay (the kit's dfrtp_1 at tt), and kit buffers on every output. | VDD VSS clk rst_n start len_sel d steer0..3 swap int_rst force0 count0..9 done |
 | `pintherm` | Top level. | VDD VSS clk rst_n start len_sel count0..9 done |
 
 The order of events in a cycle, the DEM rotation and the conversion sequence are described in
@@ -126,23 +127,27 @@ The block benches show where the design still falls short of its own targets, be
 and each of these stands in `signoff/pending`. The integrator bench moves 0.36 % (tt) to 0.45 % (ss_cold) more
 charge than ideal on a ΔVBE transfer, mostly from bottom-plate gates whose injection depends on the emitter level,
 and leaks 0.055 to 0.067 % of its output each cycle through the OTA's finite gain. Over a 128-cycle conversion
-these stay within 0.03 counts of the ideal, but the 1024-cycle conversion of the model will need them smaller.
+these stay within 0.04 counts of the ideal, but the 1024-cycle conversion of the model will need them smaller.
 The unit current moves 1.08 %/V of VDD at ss_cold, the bias starts in 34 µs at ss_cold against a 20 µs target,
 and the comparator leaks 1.06 µA at ff_hot.
 
 ## CI time
 
-The runs of the sign-off run above, each one ngspice process on one thread, with `.ci/run` held to two cores
-(`taskset -c 0,1`) on the design machine. The whole `.ci/run` took 607 s of wall time, and the runs about 17 CPU
-minutes in all (from the times of their logs).
+CI runs the stock build of ngspice 45. The design machine's `ngspice` runs a faster build unless
+`FARM_NGSPICE=0` is set, and is about five times faster on the conversion; the two builds gave the same figures
+to the digits printed in every run compared. The times below are the runs of the sign-off run above, on the stock
+build, each one ngspice process on one thread, with `.ci/run` held to two cores (`taskset -c 0,1`, empty HOME)
+on the design machine: 1916 s of wall time, and about 54 CPU minutes (from the times of the run logs).
 
 | run | count | time each | total | planned in the architecture |
 |---|---|---|---|---|
-| conversion (128 cycles, whole sensor, then the settled reference) | 3 corners | 3.8 to 5.4 min | 13.6 min | ≤ 10 min each, 30 min |
-| frontend (8 states twice: with and without mismatch) | 30 samples | 4 to 5 s | 2.2 min | ≤ 20 s each, 10 min |
-| ripple (quiet and 8 ripple phases, VDD sweep) | 3 corners | 21 to 24 s | 1.1 min | ≤ 3 min each, 9 min |
-| ota, bias | 3 corners each | 1 to 5 s | 0.3 min | ≤ 1 min each, 6 min |
-| planted fault (bias start-up) | 3 corners | a few seconds | 3 s | ≤ 3 min |
+| conversion (128 cycles, whole sensor, then the settled reference) | 3 corners | 12.4 to 16.5 min | 43 min | ≤ 10 min each, 30 min |
+| frontend (8 states twice: with and without mismatch) | 30 samples | 13 s | 6.5 min | ≤ 20 s each, 10 min |
+| ripple (quiet and 8 ripple phases, VDD sweep) | 3 corners | 80 to 82 s | 4.0 min | ≤ 3 min each, 9 min |
+| ota, bias | 3 corners each | 3 to 8 s | 0.6 min | ≤ 1 min each, 6 min |
+| planted fault (bias start-up) | 3 corners | a few seconds | 5 s | ≤ 3 min |
 
-The conversion at ss_cold is the longest run; it keeps ngspice's default time-step tolerance (trtol 7), which
-the controller's co-simulation device would otherwise cut to 1, doubling the run.
+The conversion misses the plan's 10 minutes a corner on the stock build; ss_cold is the longest run. It runs at
+reltol 3e-4 against the configuration's 1e-4 (1.6 to 1.9 times faster; count unchanged at all three corners,
+fine count within 0.005 counts) and keeps ngspice's default time-step tolerance (trtol 7), which the controller's
+co-simulation device would otherwise cut to 1, doubling the run. Its time-out is 40 minutes.
