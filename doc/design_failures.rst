@@ -141,8 +141,8 @@ Conversion bench at trtol 1
    the same, the fine count moved by 0.0015 counts and the sampled dVBE by at most 1 uV.
 
 Conversion bench timed out in CI
-   Two CI runs failed with seven rows beyond the open ones, which are exactly the rows that the tt conversion
-   feeds; the end of the CI log showed only the count of failing rows. The design machine runs a faster build
+   Two CI runs failed after about 21 minutes. The end of the second one's log showed that seven rows beyond
+   the open ones had failed, as many as the tt conversion feeds, but not which. The design machine runs a faster build
    of ngspice 45, and CI the stock build (``FARM_NGSPICE=0`` selects it here), which took more than the bench's
    20 minutes for the tt conversion against 4.3 minutes, and 18.8 minutes at ff_hot against 3.5. The
    conversion now runs at reltol 3e-4 (1.6 to 1.9 times faster; the count is unchanged at all three corners
