@@ -27,6 +27,7 @@ Xmon_sink  mon_s vbn  0     0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.5
 Xmon_casc  mon_d vbnc mon_s 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Vmon VDD mon_d 0
 
+.option klu
 .control
 set num_threads=1
 * Run past 100 us and take the final value there: the last time step of a

@@ -37,6 +37,7 @@ Cl_c9 c9 0 20f
 .option reltol=3e-4
 .tran 20n 170u 0 10n
 
+.option klu
 .control
 set num_threads=1
 * The controller's d_cosim device makes ngspice cut the time-step tolerance trtol from its default 7 to 1 for

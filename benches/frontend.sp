@@ -17,7 +17,9 @@ Btemp temp_c 0 v = temper
 
 * Blocks
 Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
-Xfront vddf 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
+* the front end's supply current, four unit currents and the drivers' leakage
+Vunit vddf vddf_front 0
+Xfront vddf_front 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
 Xsampler VDD 0 vddf e1 e2 xp xn p1da p1dx 0 p2a p2v pintherm_sampler
 
 * OTA virtual ground: the top plates sit at 0.6 V through 100 ohm
@@ -54,6 +56,7 @@ Xp1dx swap phi1d_in 0 0 VDD VDD p1dx sky130_fd_sc_hd__and2_1
 Xp2a  phi2d_in 0 0 VDD VDD p2a sky130_fd_sc_hd__buf_2
 Xp2v  0        0 0 VDD VDD p2v sky130_fd_sc_hd__buf_2
 
+.option klu
 .control
 set num_threads=1
 
@@ -67,18 +70,13 @@ foreach factor 1 0
   end
   alterparam mismatch_factor = $factor
   reset
-  save e1 e2 temp_c vddf xfront.s0 xfront.s1 xfront.s2 xfront.s3 xfront.cd0 xfront.cd1 xfront.cd2 xfront.cd3
-  save @m.xfront.xu0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfront.xu1.msky130_fd_pr__pfet_01v8_lvt[id]
-  save @m.xfront.xu2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfront.xu3.msky130_fd_pr__pfet_01v8_lvt[id]
-  tran 1n 11.7u 0 5n
+  save e1 e2 temp_c vddf xfront.s0 xfront.s1 xfront.s2 xfront.s3 xfront.cd0 xfront.cd1 xfront.cd2 xfront.cd3 i(vunit)
+  tran 1n 12.1u 0 5n
 
   let up = v(e2) - v(e1)
   let ve1 = v(e1)
   let ve2 = v(e2)
-  let isrc0 = abs(@m.xfront.xu0.msky130_fd_pr__pfet_01v8_lvt[id])
-  let isrc1 = abs(@m.xfront.xu1.msky130_fd_pr__pfet_01v8_lvt[id])
-  let isrc2 = abs(@m.xfront.xu2.msky130_fd_pr__pfet_01v8_lvt[id])
-  let isrc3 = abs(@m.xfront.xu3.msky130_fd_pr__pfet_01v8_lvt[id])
+  let iunit = i(vunit)/4
   let vsd0 = v(xfront.s0) - v(xfront.cd0)
   let vsd1 = v(xfront.s1) - v(xfront.cd1)
   let vsd2 = v(xfront.s2) - v(xfront.cd2)
@@ -91,7 +89,8 @@ foreach factor 1 0
   * sample at clk fall of cycles 4..11, which run p = 0..7
   let dvbe = vector(8)
   let vbe = vector(8)
-  let isrc_min = vector(4) + 1
+  let iunit_min = 1
+  let iunit_max = 0
   let vsd_min = 10
   let p = 0
   while p < 8
@@ -106,10 +105,11 @@ foreach factor 1 0
       let dvbe[p] = -up_s
       let vbe[p] = ve2[n-1] + w*(ve2[n] - ve2[n-1])
     end
-    let isrc_min[0] = min(isrc_min[0], isrc0[n-1] + w*(isrc0[n] - isrc0[n-1]))
-    let isrc_min[1] = min(isrc_min[1], isrc1[n-1] + w*(isrc1[n] - isrc1[n-1]))
-    let isrc_min[2] = min(isrc_min[2], isrc2[n-1] + w*(isrc2[n] - isrc2[n-1]))
-    let isrc_min[3] = min(isrc_min[3], isrc3[n-1] + w*(isrc3[n] - isrc3[n-1]))
+    * unit current late in phi2, when the banks are off the emitters
+    let n_i = floor(mean(time lt t_sample + 0.4e-6)*length(time))
+    let iunit_s = iunit[n_i]
+    let iunit_min = min(iunit_min, iunit_s)
+    let iunit_max = max(iunit_max, iunit_s)
     let vsd_min = min(vsd_min, vsd0[n-1] + w*(vsd0[n] - vsd0[n-1]))
     let vsd_min = min(vsd_min, vsd1[n-1] + w*(vsd1[n] - vsd1[n-1]))
     let vsd_min = min(vsd_min, vsd2[n-1] + w*(vsd2[n] - vsd2[n-1]))
@@ -135,19 +135,15 @@ foreach factor 1 0
   echo "{$tag}_s7_mv = $&s7"
 end
 
-* source currents, headroom and VBE of the nominal pass
+* unit current, headroom and VBE of the nominal pass
 let temp = temp_c[0]
 echo "temp_c = $&temp"
 let vbe_mv = 1000*mean(vbe)
 echo "vbe_mv = $&vbe_mv"
-let isrc0_ua = 1e6*isrc_min[0]
-echo "isrc0_ua = $&isrc0_ua"
-let isrc1_ua = 1e6*isrc_min[1]
-echo "isrc1_ua = $&isrc1_ua"
-let isrc2_ua = 1e6*isrc_min[2]
-echo "isrc2_ua = $&isrc2_ua"
-let isrc3_ua = 1e6*isrc_min[3]
-echo "isrc3_ua = $&isrc3_ua"
+let iunit_min_ua = 1e6*iunit_min
+echo "iunit_min_ua = $&iunit_min_ua"
+let iunit_max_ua = 1e6*iunit_max
+echo "iunit_max_ua = $&iunit_max_ua"
 let vsd_casc_min_mv = 1000*vsd_min
 echo "vsd_casc_min_mv = $&vsd_casc_min_mv"
 let vsd_src_min_mv = 1000*vsd_source

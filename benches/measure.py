@@ -4,11 +4,16 @@ The decks print raw quantities (per-state emitter voltages, count bits, the inte
 post step turns them into the figures that the sign-off rows judge. Run as
     python3 benches/measure.py bias|frontend|ripple|conversion
 from the project root after a deck has run; it reads the run folder named by SIGNOFF_DIR.
+    python3 benches/measure.py spread FOLDER
+reads the frontend bench's mismatch samples under FOLDER and prints the spread of the averaged and the
+unrotated dVBE.
 """
 
+import glob
 import math
 import os
 import re
+import statistics
 import sys
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
@@ -237,7 +242,57 @@ def frontend_figures(figures):
     temp_c = need(figures, "temp_c")
     sample = [need(figures, f"dvbe_s{state}_mv") * 1e-3 for state in range(8)]
     nominal = [need(figures, f"nom_s{state}_mv") * 1e-3 for state in range(8)]
-    return {"dvbe_pct": dvbe_pct(sample, nominal, temp_c), "dvbe_ratio": dvbe_ratio(nominal, temp_c)}
+    result = {"dvbe_pct": dvbe_pct(sample, nominal, temp_c), "dvbe_ratio": dvbe_ratio(nominal, temp_c)}
+
+    # the same shift without rotation: one state alone, and the four states of one swap position
+    ideal = ideal_dvbe(temp_c)
+    for state in range(8):
+        result[f"state{state}_pct"] = 100.0 * (sample[state] - nominal[state]) / ideal
+    for half in range(2):
+        states = range(4 * half, 4 * half + 4)
+        shift = sum(sample[state] - nominal[state] for state in states) / 4.0
+        result[f"swap{half}_pct"] = 100.0 * shift / ideal
+    return result
+
+
+SPREAD_FIGURES = ["dvbe_pct"] + [f"swap{half}_pct" for half in range(2)] + [f"state{state}_pct" for state in range(8)]
+
+
+def three_sigma(values):
+    """Three sample standard deviations about the mean."""
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} samples, at least 2 needed for a spread")
+    return 3.0 * statistics.stdev(values)
+
+
+def spread_figures(samples):
+    """3 sigma over mismatch samples of the eight-state, four-state and single-state shifts, in percent.
+
+    samples is a list of figure dicts, one a sample, as the frontend post step prints them.
+    """
+    columns = {name: [need(figures, name) for figures in samples] for name in SPREAD_FIGURES}
+    states = [three_sigma(columns[f"state{state}_pct"]) for state in range(8)]
+    swaps = [three_sigma(columns[f"swap{half}_pct"]) for half in range(2)]
+    return {
+        "samples": len(samples),
+        "eight_state_3sigma_pct": three_sigma(columns["dvbe_pct"]),
+        "swap_3sigma_worst_pct": max(swaps),
+        "swap_3sigma_least_pct": min(swaps),
+        "state_3sigma_worst_pct": max(states),
+        "state_3sigma_least_pct": min(states),
+    }
+
+
+def read_samples(folder):
+    """The post-step figures of every mismatch sample of a frontend run folder."""
+    paths = sorted(glob.glob(os.path.join(folder, "*_sample_*", "post.log")))
+    if not paths:
+        raise MeasureError(f"no sample under {folder}")
+    samples = []
+    for path in paths:
+        with open(path) as handle:
+            samples.append(read_figures(handle.read()))
+    return samples
 
 
 def ripple_figures(figures):
@@ -293,8 +348,17 @@ def _falling(times, values, threshold):
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "spread":
+        try:
+            result = spread_figures(read_samples(argv[2]))
+        except (MeasureError, OSError) as error:
+            print(f"measure: {error}", file=sys.stderr)
+            return 1
+        for name, value in result.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     if len(argv) != 2 or argv[1] not in ("bias", "frontend", "ripple", "conversion"):
-        print("usage: measure.py bias|frontend|ripple|conversion", file=sys.stderr)
+        print("usage: measure.py bias|frontend|ripple|conversion, or measure.py spread FOLDER", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

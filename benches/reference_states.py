@@ -32,7 +32,7 @@ def reference_deck(header):
             f"Xb{state} vdd_ref 0 f{state} bp{state} bpc{state} bn{state} bnc{state} cm{state} pintherm_bias",
             f"Xf{state} f{state} 0 bp{state} bpc{state} {pins} e1_{state} e2_{state} pintherm_frontend",
         ]
-    body += [".option num_threads=1", ".tran 200n 80u 0 500n", ".control", "set num_threads=1", "run"]
+    body += [".option num_threads=1 klu", ".tran 200n 80u 0 500n", ".control", "set num_threads=1", "run"]
     for state in range(8):
         low, high = (f"e1_{state}", f"e2_{state}") if state < 4 else (f"e2_{state}", f"e1_{state}")
         body += [

@@ -19,7 +19,9 @@ Btemp temp_c 0 v = temper
 
 * Blocks
 Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
-Xfront vddf 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
+* the front end's supply current, four unit currents and the drivers' leakage
+Vunit vddf vddf_front 0
+Xfront vddf_front 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
 Xsampler VDD 0 vddf e1 e2 xp xn p1da p1dx 0 p2a p2v pintherm_sampler
 
 * OTA virtual ground: the top plates sit at 0.6 V through 100 ohm
@@ -56,9 +58,10 @@ Xp1dx swap phi1d_in 0 0 VDD VDD p1dx sky130_fd_sc_hd__and2_1
 Xp2a  phi2d_in 0 0 VDD VDD p2a sky130_fd_sc_hd__buf_2
 Xp2v  0        0 0 VDD VDD p2v sky130_fd_sc_hd__buf_2
 
+.option klu
 .control
 set num_threads=1
-save e1 e2 temp_c @m.xfront.xu0.msky130_fd_pr__pfet_01v8_lvt[id]
+save e1 e2 temp_c i(vunit)
 
 * no ripple first (phase -1), then the ripple phase in 25 ns steps over one period
 foreach phase -1 0 1 2 3 4 5 6 7
@@ -94,7 +97,7 @@ end
 * unit current against VDD, no ripple
 alter @vripple[pulse] = [ 0 0 0 1n 1n 99n 200n ]
 dc Vsupply 1.62 1.98 0.01
-let iu = abs(@m.xfront.xu0.msky130_fd_pr__pfet_01v8_lvt[id])
+let iu = i(vunit)/4
 let iu_mid = iu[18]
 let islope_pct_per_v = 100*(iu[36] - iu[0])/(0.36*iu_mid)
 echo "islope_pct_per_v = $&islope_pct_per_v"

@@ -210,6 +210,74 @@ def test_frontend_figures_known_answer_and_missing_state():
         measure.frontend_figures(figures)
 
 
+def test_frontend_unrotated_shifts_keep_sign_and_half():
+    ideal_mv = measure.ideal_dvbe(27.0) * 1e3
+    figures = {"temp_c": 27.0}
+    figures.update({f"nom_s{state}_mv": ideal_mv for state in range(8)})
+    figures.update({f"dvbe_s{state}_mv": ideal_mv for state in range(8)})
+    figures["dvbe_s1_mv"] = ideal_mv * 1.02
+    figures["dvbe_s6_mv"] = ideal_mv * 0.99
+    result = measure.frontend_figures(figures)
+    assert result["state1_pct"] == pytest.approx(2.0)
+    assert result["state6_pct"] == pytest.approx(-1.0)
+    assert result["state0_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["swap0_pct"] == pytest.approx(0.5)
+    assert result["swap1_pct"] == pytest.approx(-0.25)
+    assert result["dvbe_pct"] == pytest.approx(0.125)
+
+
+def spread_sample(scale):
+    figures = {name: 0.0 for name in measure.SPREAD_FIGURES}
+    figures["dvbe_pct"] = 0.01 * scale
+    figures["swap0_pct"] = 0.1 * scale
+    figures["swap1_pct"] = 0.3 * scale
+    figures["state2_pct"] = 2.0 * scale
+    figures["state5_pct"] = 1.0 * scale
+    return figures
+
+
+def test_spread_known_answer_and_worst_in_both_orders():
+    # two samples at +s and -s have a standard deviation of s * sqrt(2)
+    samples = [spread_sample(1.0), spread_sample(-1.0)]
+    result = measure.spread_figures(samples)
+    assert result["samples"] == 2
+    assert result["eight_state_3sigma_pct"] == pytest.approx(3 * 0.01 * math.sqrt(2))
+    assert result["swap_3sigma_worst_pct"] == pytest.approx(3 * 0.3 * math.sqrt(2))
+    assert result["swap_3sigma_least_pct"] == pytest.approx(3 * 0.1 * math.sqrt(2))
+    assert result["state_3sigma_worst_pct"] == pytest.approx(3 * 2.0 * math.sqrt(2))
+    assert result["state_3sigma_least_pct"] == pytest.approx(0.0, abs=1e-12)
+    for sample in samples:
+        sample["swap0_pct"], sample["swap1_pct"] = sample["swap1_pct"], sample["swap0_pct"]
+        sample["state2_pct"], sample["state5_pct"] = sample["state5_pct"], sample["state2_pct"]
+    swapped = measure.spread_figures(samples)
+    assert swapped["swap_3sigma_worst_pct"] == pytest.approx(result["swap_3sigma_worst_pct"])
+    assert swapped["state_3sigma_worst_pct"] == pytest.approx(result["state_3sigma_worst_pct"])
+
+
+def test_spread_fails_on_one_sample_or_a_missing_figure():
+    with pytest.raises(measure.MeasureError):
+        measure.spread_figures([spread_sample(1.0)])
+    broken = spread_sample(-1.0)
+    del broken["state7_pct"]
+    with pytest.raises(measure.MeasureError):
+        measure.spread_figures([spread_sample(1.0), broken])
+
+
+def test_spread_main_reads_sample_folders(tmp_path):
+    script = os.path.join(ROOT, "benches", "measure.py")
+    assert subprocess.run([sys.executable, script, "spread", str(tmp_path)]).returncode != 0
+    for number, scale in ((1, 1.0), (2, -1.0)):
+        folder = tmp_path / f"tt_sample_{number}"
+        folder.mkdir()
+        lines = [f"{name} = {value}" for name, value in spread_sample(scale).items()]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, script, "spread", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert measure.read_figures(result.stdout)["state_3sigma_worst_pct"] == pytest.approx(6 * math.sqrt(2))
+    (tmp_path / "tt_sample_2" / "post.log").write_text("dvbe_pct = 0.01\nstate2_pct = garbled\n")
+    assert subprocess.run([sys.executable, script, "spread", str(tmp_path)]).returncode != 0
+
+
 def test_read_columns_garbled_and_missing(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n")
