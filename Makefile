@@ -27,3 +27,5 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+include mk/crossings.mk

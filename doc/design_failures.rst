@@ -158,3 +158,33 @@ Co-simulation time reversal at ss_cold
    The controller's output delay was 50 ps, shorter than the steps around a clock edge. It is now 300 ps, the
    kit's dfrtp_1 clock to Q at tt, so an output always lands inside the delay; no run at any corner has
    printed the warning since, nor the "impossible delay" warning that every run printed at 0.2 ns.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges (``make crossings``,
+configuration ``crossings/pintherm_crossings.toml``): ss at 1.62 V and -40 C with low R and C, ff at 1.62 V and
+125 C with high R and C, and sf and fs at 1.62 V and -40 C and at 1.98 V and 125 C.
+
+Decision time at sf, -40 C
+   The kit's sf corner slows the comparator's 1 mV decision to 2.65 ns at 1.62 V and -40 C, against 2.0 ns at
+   ss_cold, while the delay cells slow down less. The clock generator's bench then had the decision only
+   0.43 ns ahead of p1, the same shortfall that a ninth stage had mended at ss_cold. A seventh stage in line B
+   brings it to 0.89 ns at sf, -40 C, and to 1.45 ns at ss_cold. The extra stage made a 20 us stretch of the
+   tt conversion deck 10 % slower (241 s against 220 s of CPU time), because every stage adds its own time
+   points after each clock edge.
+
+OTA bench without an operating point at sf and fs, -40 C
+   The OTA bench starts its operating point from fixed nodesets (vbp 0.8 V, vbpc 0.6 V, vcm 0.6 V). At sf and
+   fs, 1.62 V, -40 C the bias settles at vcm 0.47 V and vbp 0.70 V (sf) or 0.95 V (fs), Newton's method found
+   no operating point, and ngspice's fallback to a transient operating point searched for 14 minutes before
+   it failed. With nodesets at each corner's own settled bias the OTA gives 70.3 dB and 77.7 degrees at sf and
+   70.3 dB and 77.6 degrees at fs. None of five other fixed nodesets converged at all nine corners, and a DC
+   sweep of the bias supply stopped at 0.72 V. This stays open for the OTA bench, which needs a starting
+   point that follows the corner. Until then the crossings run gives the OTA bench 3 minutes.
+
+Unit current read with the drivers' leakage
+   Since the unit current is read from the front end's vddf current, the ripple bench's supply slope holds the
+   steering drivers' leakage too. At ff, 125 C, 1.62 V with high R it reads 4.4 %/V and at fs_hot 2.0 %/V,
+   while a DC sweep of the four unit sources alone gives 0.58 and 0.70 %/V. The drivers leak 139 to 237 nA
+   over the sweep at ff, 125 C. The ripple row is met at every crossing (0.053 % at most).
