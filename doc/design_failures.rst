@@ -179,8 +179,8 @@ OTA bench without an operating point at sf and fs, -40 C
    fs, 1.62 V, -40 C the bias settles at vcm 0.47 V and vbp 0.70 V (sf) or 0.95 V (fs), Newton's method found
    no operating point, and ngspice's fallback to a transient operating point searched for 14 minutes before
    it failed. With nodesets at each corner's own settled bias the OTA gives 70.3 dB and 77.7 degrees at sf and
-   70.3 dB and 77.6 degrees at fs. None of five other fixed nodesets converged at all nine corners, and a DC
-   sweep of the bias supply stopped at 0.72 V. This stays open for the OTA bench, which needs a starting
+   70.3 dB and 77.6 degrees at fs. None of seven other fixed nodesets converged at all nine corners, gmin
+   stepping failed too, and a DC sweep of the bias supply stopped at 0.72 V. This stays open for the OTA bench, which needs a starting
    point that follows the corner. Until then the crossings run gives the OTA bench 3 minutes.
 
 Unit current read with the drivers' leakage
