@@ -16,6 +16,9 @@ Rstart start_src start 1k
 Vlen len_src 0 {vdd}
 Rlen len_src len_sel 1k
 
+* die temperature, for the run's summary
+Btemp temp_c 0 v = temper
+
 Xdut vdd 0 clk rst_n start len_sel c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done pintherm
 Cl_done done 0 20f
 Cl_c0 c0 0 20f
@@ -44,7 +47,7 @@ set num_threads=1
 * the whole circuit. Keeping 7, as every other bench has, halves the run; the sampled dVBE moved by at most
 * 1 uV and the fine count by 0.0015 counts against trtol 1 at tt.
 set xtrtol=7
-save v(vdd) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
+save v(vdd) v(temp_c) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
 + v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.p2a) v(xdut.p2v) v(xdut.int_rst) v(xdut.strobe)
 + v(xdut.p1) v(xdut.swap) v(xdut.dl)
 run
@@ -59,6 +62,8 @@ meas tran v_res find vdiff at=$&t_res
 meas tran i_run avg i(vdd) from=$&t_first to=$&t_done
 let cycles = 128
 echo "cycles = $&cycles"
+meas tran die_temp find v(temp_c) at=10u
+echo "temp_c = $&die_temp"
 let residue_mv = v_res*1000
 echo "residue_mv = $&residue_mv"
 let idd_ua = -i_run*1e6

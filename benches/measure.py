@@ -6,7 +6,9 @@ post step turns them into the figures that the sign-off rows judge. Run as
 from the project root after a deck has run; it reads the run folder named by SIGNOFF_DIR.
     python3 benches/measure.py spread FOLDER
 reads the frontend bench's mismatch samples under FOLDER and prints the spread of the averaged and the
-unrotated dVBE.
+unrotated dVBE, and
+    python3 benches/measure.py summary FOLDER
+prints the result of one conversion run in a few plain lines.
 """
 
 import glob
@@ -347,7 +349,34 @@ def _falling(times, values, threshold):
     return rising_edges(times, [-value for value in values], -threshold)
 
 
+def conversion_summary(figures):
+    """A few plain lines on one conversion: the count, the fine and ideal counts and the die temperature."""
+    count = need(figures, "count")
+    if count != int(count) or not 0 <= count <= 1023:
+        raise MeasureError(f"count {count} is not a 10-bit count")
+    return "\n".join([
+        f"count            {int(count)} of {int(need(figures, 'cycles'))} cycles",
+        f"fine count       {need(figures, 'count_fine'):.3f}   (with the integrator's final residue)",
+        f"ideal count      {need(figures, 'ideal_count'):.3f}   (from the settled eight-state VBE and dVBE)",
+        f"die temperature  {need(figures, 'temp_c'):.1f} C",
+    ])
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "summary":
+        figures = {}
+        try:
+            for name in ("run.log", "post.log"):
+                path = os.path.join(argv[2], name)
+                if not os.path.exists(path):
+                    raise MeasureError(f"{path} is missing: the conversion did not run")
+                with open(path) as handle:
+                    figures.update(read_figures(handle.read()))
+            print(conversion_summary(figures))
+        except MeasureError as error:
+            print(f"measure: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) == 3 and argv[1] == "spread":
         try:
             result = spread_figures(read_samples(argv[2]))

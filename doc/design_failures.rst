@@ -142,13 +142,13 @@ Conversion bench at trtol 1
 
 Conversion bench timed out in CI
    Two CI runs failed after about 21 minutes. The end of the second one's log showed that seven rows beyond
-   the open ones had failed, as many as the tt conversion feeds, but not which. The design machine runs a
-   faster build of ngspice 45, and CI the stock build (``FARM_NGSPICE=0`` selects it here), which took more than the bench's
-   20 minutes for the tt conversion against 4.3 minutes, and 18.8 minutes at ff_hot against 3.5. The
-   conversion now runs at reltol 3e-4 (1.6 to 1.9 times faster; the count is unchanged at all three corners
-   and the fine count moves by at most 0.005 counts), its time-out is 40 minutes, the CI times in the README
-   come from the stock build, and ``.ci/run`` prints the open items before the run, so that the sign-off's own
-   lines on what failed end the log.
+   the open ones had failed, as many as the tt conversion feeds, but not which. CI runs the stock build of
+   ngspice 45, on which the tt conversion took more than the bench's 20 minutes, while the runs made while
+   designing had taken 4.3 minutes on a faster build. The conversion now runs at reltol 3e-4 (1.6 to 1.9
+   times faster; the count is unchanged at all three corners and the fine count moves by at most 0.005
+   counts), its time-out is 40 minutes, the CI times in the README come from CI's own run on the stock build,
+   and ``.ci/run`` prints the open items before the run, so that the sign-off's own lines on what failed end
+   the log.
 
 Co-simulation time reversal at ss_cold
    At reltol 3e-4 the ss_cold conversion stopped with "time reversal in Icarus Shim VPI" four times, each a

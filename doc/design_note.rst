@@ -30,6 +30,14 @@ The PNPs are pnp_05v5_W3p40L3p40, four units per device, at about 2 uA per unit 
 corners). The small W0p68L0p68 device would carry its unit current near its high-injection knee and lift dVBE
 by 7 to 22 % at 125 C.
 
+The kit's combined models draw mismatch for every pnp_05v5_W3p40L3p40 unit in a mismatch sample, about
+0.22 % on IS and 2.5 % on BF (1 sigma) a unit, so the two groups of four differ by some tens of microvolts in
+VBE. That offset shifts every state of one swap position the same way, and only the swap of the two groups
+removes it, while the rotation of the four sources removes the mirror mismatch. The frontend bench prints the
+shift of each single state and of each swap position's four-state average beside the eight-state average,
+and ``make spread`` turns the mismatch samples of a sign-off run into their 3-sigma spreads, which the README
+and the datasheet quote.
+
 Cycling frequency against the PMOS flicker corner
 -------------------------------------------------
 

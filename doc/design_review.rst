@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reading and hand arithmetic, with no simulation. Each
 reviewer worked a concrete case through the plan (headroom, range, stability and start-up at the worst
 corner, the order of events in a cycle, the CPU time of the longest run) and reported only faults that
-could be shown. A second reading of the plan later added the cases C1 to C4. The table keeps the failing
+could be shown. A second reading of the plan later added the cases C1 to C4. After the first landing the
+design was read again as netlists and waveforms and run from a clean clone, which added the cases B1 to B8;
+B4 to B7 concern the model and the controller's bench and are not built yet. The table keeps the failing
 case, its severity, the fix that the design carries and the run that covers it.
 
 .. list-table::
@@ -102,3 +104,33 @@ case, its severity, the fix that the design carries and the run that covers it.
      - minor
      - start is a rising edge detected in the clk domain.
      - controller testbench case with start held past done; the ``conversion`` bench holds start high
+   * - B1
+     - The README said that the kit's PNP model has no mismatch parameters. The combined models that every
+       run loads draw IS (about 0.22 %) and BF (about 2.5 %) mismatch for each pnp_05v5_W3p40L3p40 unit in
+       a mismatch sample, so two single units at 2 uA differ by up to about 150 uV. This hid that a single
+       state's dVBE moves by about 2.3 % (3 sigma) and that only the swap removes the PNP group mismatch.
+     - minor (documentation)
+     - README and design note corrected. The frontend bench prints each state's shift and each swap
+       position's four-state average beside the eight-state average.
+     - ``frontend`` bench, 30 samples at tt, read by ``make spread`` after the sign-off run
+   * - B2
+     - The README and the design-failure notes named an environment variable of the design machine.
+     - minor
+     - Both name the ngspice version and the times that CI's own run printed.
+     - reading
+   * - B3
+     - The frontend and ripple decks read each unit source's current through a device probe. An extracted
+       front end renumbers its devices, ngspice fails on the first such vector, and every frontend sample
+       and ripple run is voided.
+     - serious
+     - Signed decks probe ports and labelled nets only. The unit current and its supply slope come from the
+       front end's vddf current through a 0 V source. Per-source currents moved to ``frontend_sources``, a
+       schematic-only deck that no row reads. s0 to s3 and cd0 to cd3 are labelled in the layout.
+     - ``frontend``, ``ripple`` and ``frontend_ripple`` on the extracted front end at every corner
+   * - B8
+     - ``make conversion`` ended in a make error on a clean clone, because ``signoff sim`` exits non-zero
+       while a row that the bench feeds has no figure, and the count sat only in the run folder.
+     - minor
+     - ``make conversion`` prints the count, the fine count, the ideal count and the die temperature, and
+       fails only when the conversion left no count.
+     - ``make conversion`` on a clean clone, its output quoted in the README

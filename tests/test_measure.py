@@ -424,3 +424,37 @@ def test_startup_refuses_a_short_run_and_ragged_input():
 def test_bias_main_fails_without_the_current_file(tmp_path):
     (tmp_path / "run.log").write_text("iu_ua = 1.9\n")
     assert run_main(tmp_path, "bias").returncode != 0
+
+
+# summary of one conversion for make conversion
+
+def summary_figures():
+    return {"count": 60.0, "cycles": 128.0, "count_fine": 60.41, "ideal_count": 60.43, "temp_c": 27.0}
+
+
+def test_summary_known_answer():
+    text = measure.conversion_summary(summary_figures())
+    assert "count            60 of 128 cycles" in text
+    assert "60.410" in text and "60.430" in text
+    assert "27.0 C" in text
+
+
+def test_summary_fails_on_missing_or_odd_count():
+    figures = summary_figures()
+    del figures["count_fine"]
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_summary(figures)
+    figures = summary_figures()
+    figures["count"] = 60.5
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_summary(figures)
+
+
+def test_summary_main_needs_both_logs(tmp_path):
+    script = os.path.join(ROOT, "benches", "measure.py")
+    (tmp_path / "run.log").write_text("cycles = 128\ntemp_c = 27\n")
+    assert subprocess.run([sys.executable, script, "summary", str(tmp_path)]).returncode != 0
+    (tmp_path / "post.log").write_text("count = 60\ncount_fine = 60.41\nideal_count = 60.43\n")
+    result = subprocess.run([sys.executable, script, "summary", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "count            60 of 128 cycles" in result.stdout
