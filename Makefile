@@ -8,6 +8,7 @@ CORNER ?= tt
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # 128-cycle conversion of the whole sensor at one corner; prints the count
 conversion: rtl

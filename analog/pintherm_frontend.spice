@@ -84,10 +84,4 @@ Xq2_1    VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xq2_2    VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xq2_3    VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* Wire loads
-Cw_e1 e1 VSS 10f
-Cw_e2 e2 VSS 10f
-Cw_vbp vbp VSS 5f
-Cw_vbpc vbpc VSS 5f
-
 .ends pintherm_frontend
