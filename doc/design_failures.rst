@@ -158,3 +158,22 @@ Co-simulation time reversal at ss_cold
    The controller's output delay was 50 ps, shorter than the steps around a clock edge. It is now 300 ps, the
    kit's dfrtp_1 clock to Q at tt, so an output always lands inside the delay; no run at any corner has
    printed the warning since, nor the "impossible delay" warning that every run printed at 0.2 ns.
+
+Layout
+------
+
+A vddf well in the fringe halo of e1 alone
+   The first driver row of each steering strip put its five PMOS, in one vddf well, on the e1 side and the
+   NMOS on the e2 side. Magic counts fringe capacitance out to 8 um (the kit's sidehalo), and the well sat
+   2.7 um from the e1 drain strap, so the extraction gave e1 0.108 fF to vddf against 0.028 fF on e2. The
+   PMOS now sit in the middle of the strip with an NMOS group on each side, more than 8 um from either strap,
+   and e1 and e2 have 0.0282 and 0.0283 fF to vddf.
+
+No exact mirror inside the common-centroid PNP array
+   Each emitter has units on both sides of the array's axis, so both nets cross the axis, and a crossing's
+   mirror image lies on itself: e1 and e2 cannot be exact mirror images inside the array. Their row straps run
+   0.6 um above (e1) and below (e2) the row centres, and the two nets are mirror images everywhere else. The
+   extraction gives e1 9.83 fF and e2 10.10 fF to VSS; nearly all of the difference comes from the second row,
+   where both straps cross the axis, and swapping the two offsets swaps it. Flipping the right half of the
+   units, or moving the VSS riser, changed nothing. It is VSS-referred, so it does not reach the ripple row;
+   the VDD-referred totals (cd, g, sb, steer, vddf, vbpc) are 1.760 fF on e1 and 1.749 fF on e2.
