@@ -6,6 +6,8 @@
 * Unit source W = 14 um (two fingers), L = 8 um lvt, cascode L = 4 um. The
 * drain-current flicker corner is near 1 kHz at 2 uA, far below the 1 MHz DEM
 * rate, and the low Vt keeps VSG under 0.95 V at ss, -40 C for the bias stack.
+* The layout draws each of the two fingers (7 um) on its own, one in each half
+* of the common-centroid row; LVS merges them into this device.
 Xu0      s0     vbp     vddf   vddf   sky130_fd_pr__pfet_01v8_lvt w=14 l=8 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 Xc0      cd0    vbpc    s0     vddf   sky130_fd_pr__pfet_01v8_lvt w=14 l=4 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * Steering pair in its own well tied to cd, so the gate drive is the full

@@ -14,7 +14,11 @@ doc/img/pintherm_frontend_layout.png: build/layout/pintherm_frontend.gds layout/
 	mkdir -p $(@D)
 	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png signoff-frontend
 layout: build/layout/pintherm_frontend.gds
+
+# DRC, LVS, extraction, the ripple row on the extraction and the layout fault of the drawn front end
+signoff-frontend: layout
+	signoff run signoff/pintherm_frontend.toml
 
 layout-png: doc/img/pintherm_frontend_layout.png
