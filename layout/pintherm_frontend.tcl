@@ -6,10 +6,12 @@
 # Floor plan, bottom to top:
 #   PNP array   6 x 4 pnp_05v5_W3p40L3p40 units at the kit's 6.44 um pitch; the inner 4 x 2 are Q1 (e1) and Q2 (e2)
 #               as  row 2: Q1 Q1 Q2 Q2  /  row 1: Q2 Q2 Q1 Q1  (one centroid), the ring of 16 dummies has E = B = C = VSS;
-#               ptap guard ring on VSS. e1 comes down on the left, e2 on the right, as mirror images.
+#               ptap guard ring on VSS. e1 comes down on the left, e2 on the right, as mirror images; inside the
+#               array both must cross the axis, so the e1 straps run 0.6 um above a row's centre and e2's below.
 #   strips 3..0 one per source k: the PMOS steering pair (each in its own well, tied to cd_k) at the two ends, s1_k
-#               on the e1 side and s2_k mirrored on the e2 side, the NOR-pair driver on vddf in between, and a channel
-#               of seven metal2 tracks (vddf VSS steer sb g1 g2 cd) under the devices.
+#               on the e1 side and s2_k mirrored on the e2 side, the NOR-pair driver in between (its PMOS in one
+#               vddf well in the middle, an NMOS group on each side), and a channel of seven metal2 tracks
+#               (vddf VSS steer sb g1 g2 cd) under the devices.
 #   sources     cascode row and unit-source row, columns D0 A B C D D C B A D9 (one finger of 7 um each, D0/D9 dummies
 #               tied to vddf), with s_k tracks between the rows and cd_k tracks over the cascodes; ntap guard ring.
 # Vertical metal3: e1 (x = -16.1), e2 (x = +16.1), vddf (x = -3.5), VSS (x = +7.5), cd_k (x = -1.8 + 1.2 k).
