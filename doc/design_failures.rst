@@ -173,7 +173,7 @@ No exact mirror inside the common-centroid PNP array
    Each emitter has units on both sides of the array's axis, so both nets cross the axis, and a crossing's
    mirror image lies on itself: e1 and e2 cannot be exact mirror images inside the array. Their row straps run
    0.6 um above (e1) and below (e2) the row centres, and the two nets are mirror images everywhere else. The
-   extraction gives e1 9.83 fF and e2 10.10 fF to VSS; nearly all of the difference comes from the second row,
+   extraction gives e1 9.83 fF and e2 10.08 fF to VSS; nearly all of the difference comes from the second row,
    where both straps cross the axis, and swapping the two offsets swaps it. Flipping the right half of the
    units, or moving the VSS riser, changed nothing. It is VSS-referred, so it does not reach the ripple row;
-   the VDD-referred totals (cd, g, sb, steer, vddf, vbpc) are 1.760 fF on e1 and 1.749 fF on e2.
+   the VDD-referred totals (cd, g, sb, steer, vddf, vbpc) are 1.740 fF on e1 and 1.729 fF on e2.
