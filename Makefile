@@ -14,12 +14,12 @@ include mk/layout.mk
 # 128-cycle conversion of the whole sensor at one corner; prints the count
 # signoff sim exits non-zero while a row that this bench feeds has no figure yet, so the summary decides:
 # it fails only when the conversion itself left no count.
-conversion: rtl
+conversion: rtl layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER) || true
 	@$(PYTHON) benches/measure.py summary build/signoff/pintherm.sim.conversion/spec/conversion/$(CORNER)
 
 # one bench at one corner while designing: make sim BENCH=ota CORNER=ss_cold
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:
@@ -28,7 +28,7 @@ unit:
 test: unit rtl-test signoff spread
 
 # every configuration is run, even after one fails, and the target fails if any did
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # dVBE spread with and without rotation, from the mismatch samples that the last sign-off run left

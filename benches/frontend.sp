@@ -70,13 +70,12 @@ foreach factor 1 0
   end
   alterparam mismatch_factor = $factor
   reset
-  save e1 e2 temp_c vddf xfront.s0 xfront.s1 xfront.s2 xfront.s3 xfront.cd0 xfront.cd1 xfront.cd2 xfront.cd3 i(vunit)
-  tran 1n 12.1u 0 5n
+  save e1 e2 temp_c vddf xfront.s0 xfront.s1 xfront.s2 xfront.s3 xfront.cd0 xfront.cd1 xfront.cd2 xfront.cd3
+  tran 1n 11.7u 0 5n
 
   let up = v(e2) - v(e1)
   let ve1 = v(e1)
   let ve2 = v(e2)
-  let iunit = i(vunit)/4
   let vsd0 = v(xfront.s0) - v(xfront.cd0)
   let vsd1 = v(xfront.s1) - v(xfront.cd1)
   let vsd2 = v(xfront.s2) - v(xfront.cd2)
@@ -89,8 +88,6 @@ foreach factor 1 0
   * sample at clk fall of cycles 4..11, which run p = 0..7
   let dvbe = vector(8)
   let vbe = vector(8)
-  let iunit_min = 1
-  let iunit_max = 0
   let vsd_min = 10
   let p = 0
   while p < 8
@@ -105,11 +102,6 @@ foreach factor 1 0
       let dvbe[p] = -up_s
       let vbe[p] = ve2[n-1] + w*(ve2[n] - ve2[n-1])
     end
-    * unit current late in phi2, when the banks are off the emitters
-    let n_i = floor(mean(time lt t_sample + 0.4e-6)*length(time))
-    let iunit_s = iunit[n_i]
-    let iunit_min = min(iunit_min, iunit_s)
-    let iunit_max = max(iunit_max, iunit_s)
     let vsd_min = min(vsd_min, vsd0[n-1] + w*(vsd0[n] - vsd0[n-1]))
     let vsd_min = min(vsd_min, vsd1[n-1] + w*(vsd1[n] - vsd1[n-1]))
     let vsd_min = min(vsd_min, vsd2[n-1] + w*(vsd2[n] - vsd2[n-1]))
@@ -140,13 +132,16 @@ let temp = temp_c[0]
 echo "temp_c = $&temp"
 let vbe_mv = 1000*mean(vbe)
 echo "vbe_mv = $&vbe_mv"
-let iunit_min_ua = 1e6*iunit_min
-echo "iunit_min_ua = $&iunit_min_ua"
-let iunit_max_ua = 1e6*iunit_max
-echo "iunit_max_ua = $&iunit_max_ua"
 let vsd_casc_min_mv = 1000*vsd_min
 echo "vsd_casc_min_mv = $&vsd_casc_min_mv"
 let vsd_src_min_mv = 1000*vsd_source
 echo "vsd_src_min_mv = $&vsd_src_min_mv"
+
+* The unit current comes from an operating point: in the transient the 0 V source's current read several
+* microamperes off during phi1 while the emitters held their voltage, which no charge balance allows.
+save i(vunit)
+op
+let iunit_ua = 1e6*i(vunit)/4
+echo "iunit_ua = $&iunit_ua"
 .endc
 .end

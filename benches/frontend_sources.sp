@@ -55,5 +55,12 @@ let vsd_casc_min_mv = 1000*vsd_casc
 echo "vsd_casc_min_mv = $&vsd_casc_min_mv"
 let vsd_src_min_mv = 1000*vsd_src
 echo "vsd_src_min_mv = $&vsd_src_min_mv"
+
+* supply slope of one source's current, without the drivers' leakage that the front end's supply pin carries
+save all @m.xf0.xu0.msky130_fd_pr__pfet_01v8_lvt[id]
+dc Vsupply 1.62 1.98 0.01
+let source_current = abs(@m.xf0.xu0.msky130_fd_pr__pfet_01v8_lvt[id])
+let isrc_slope_pct_per_v = 100*(source_current[36] - source_current[0])/(0.36*source_current[18])
+echo "isrc_slope_pct_per_v = $&isrc_slope_pct_per_v"
 .endc
 .end
