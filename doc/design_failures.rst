@@ -142,13 +142,13 @@ Conversion bench at trtol 1
 
 Conversion bench timed out in CI
    Two CI runs failed after about 21 minutes. The end of the second one's log showed that seven rows beyond
-   the open ones had failed, as many as the tt conversion feeds, but not which. The design machine runs a
-   faster build of ngspice 45, and CI the stock build (``FARM_NGSPICE=0`` selects it here), which took more than the bench's
-   20 minutes for the tt conversion against 4.3 minutes, and 18.8 minutes at ff_hot against 3.5. The
-   conversion now runs at reltol 3e-4 (1.6 to 1.9 times faster; the count is unchanged at all three corners
-   and the fine count moves by at most 0.005 counts), its time-out is 40 minutes, the CI times in the README
-   come from the stock build, and ``.ci/run`` prints the open items before the run, so that the sign-off's own
-   lines on what failed end the log.
+   the open ones had failed, as many as the tt conversion feeds, but not which. CI runs the stock build of
+   ngspice 45, on which the tt conversion took more than the bench's 20 minutes, while the runs made while
+   designing had taken 4.3 minutes on a faster build. The conversion now runs at reltol 3e-4 (1.6 to 1.9
+   times faster; the count is unchanged at all three corners and the fine count moves by at most 0.005
+   counts), its time-out is 40 minutes, the CI times in the README come from CI's own run on the stock build,
+   and ``.ci/run`` prints the open items before the run, so that the sign-off's own lines on what failed end
+   the log.
 
 Co-simulation time reversal at ss_cold
    At reltol 3e-4 the ss_cold conversion stopped with "time reversal in Icarus Shim VPI" four times, each a
@@ -158,6 +158,25 @@ Co-simulation time reversal at ss_cold
    The controller's output delay was 50 ps, shorter than the steps around a clock edge. It is now 300 ps, the
    kit's dfrtp_1 clock to Q at tt, so an output always lands inside the delay; no run at any corner has
    printed the warning since, nor the "impossible delay" warning that every run printed at 0.2 ns.
+
+Layout
+------
+
+A vddf well in the fringe halo of e1 alone
+   The first driver row of each steering strip put its five PMOS, in one vddf well, on the e1 side and the
+   NMOS on the e2 side. Magic counts fringe capacitance out to 8 um (the kit's sidehalo), and the well sat
+   2.7 um from the e1 drain strap, so the extraction gave e1 0.108 fF to vddf against 0.028 fF on e2. The
+   PMOS now sit in the middle of the strip with an NMOS group on each side, more than 8 um from either strap,
+   and e1 and e2 have 0.0282 and 0.0283 fF to vddf.
+
+No exact mirror inside the common-centroid PNP array
+   Each emitter has units on both sides of the array's axis, so both nets cross the axis, and a crossing's
+   mirror image lies on itself: e1 and e2 cannot be exact mirror images inside the array. Their row straps run
+   0.6 um above (e1) and below (e2) the row centres, and the two nets are mirror images everywhere else. The
+   extraction gives e1 9.83 fF and e2 10.08 fF to VSS; nearly all of the difference comes from the second row,
+   where both straps cross the axis, and swapping the two offsets swaps it. Flipping the right half of the
+   units, or moving the VSS riser, changed nothing. It is VSS-referred, so it does not reach the ripple row;
+   the VDD-referred totals (cd, g, sb, steer, vddf, vbpc) are 1.740 fF on e1 and 1.729 fF on e2.
 
 Corner crossings
 ----------------
@@ -180,8 +199,9 @@ OTA bench without an operating point at sf and fs, -40 C
    no operating point, and ngspice's fallback to a transient operating point searched for 14 minutes before
    it failed. With nodesets at each corner's own settled bias the OTA gives 70.3 dB and 77.7 degrees at sf and
    70.3 dB and 77.6 degrees at fs. None of seven other fixed nodesets converged at all nine corners, gmin
-   stepping failed too, and a DC sweep of the bias supply stopped at 0.72 V. This stays open for the OTA bench, which needs a starting
-   point that follows the corner. Until then the crossings run gives the OTA bench 3 minutes.
+   stepping failed too, and a DC sweep of the bias supply stopped at 0.72 V. This stays open for the OTA
+   bench, which needs a starting point that follows the corner. Until then the crossings run gives the OTA
+   bench 3 minutes.
 
 Unit current read with the drivers' leakage
    Since the unit current is read from the front end's vddf current, the ripple bench's supply slope holds the
