@@ -17,5 +17,5 @@ crossings:
 	      || echo "  no figure"; \
 	  done; \
 	done
-	@echo; grep -E '^(PASS|FAIL|SIGNOFF|  *(pass|fail|note))' build/crossings.log || true
+	@echo; grep -E '^(PASS|FAIL|ERROR|SIGNOFF|  *(pass|fail|error))' build/crossings.log || true
 	@exit $$(cat build/crossings.status)
