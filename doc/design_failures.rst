@@ -208,3 +208,10 @@ Unit current read with the drivers' leakage
    steering drivers' leakage too. At ff, 125 C, 1.62 V with high R it reads 4.4 %/V and at fs_hot 2.0 %/V,
    while a DC sweep of the four unit sources alone gives 0.58 and 0.70 %/V. The drivers leak 139 to 237 nA
    over the sweep at ff, 125 C. The ripple row is met at every crossing (0.053 % at most).
+
+Integrator leak at fs, 125 C
+   The integrator bench leaks 0.187 % of the held output a cycle at fs, 1.98 V, 125 C, three times the 0.055
+   to 0.067 % of the locked corners, although the OTA bench gives 73.1 dB there. Longer PMOS halves (0.5 um)
+   on the reset and p2 gates of the Cint plates raised it to 0.243 %, so their channel leakage is not the
+   cause. The OTA's gain at the held output levels (0.2 to 0.29 V differential) is the next suspect. The
+   crossing's row (0.2 %) is met, and the integrator is left as it is.
