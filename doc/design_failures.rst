@@ -214,4 +214,4 @@ Integrator leak at fs, 125 C
    to 0.067 % of the locked corners, although the OTA bench gives 73.1 dB there. Longer PMOS halves (0.5 um)
    on the reset and p2 gates of the Cint plates raised it to 0.243 %, so their channel leakage is not the
    cause. The OTA's gain at the held output levels (0.2 to 0.29 V differential) is the next suspect. The
-   crossing's row (0.2 %) is met, and the integrator is left as it is.
+   crossing's row (0.2 %) is met, and the cause stays open for the integrator.
