@@ -111,6 +111,14 @@ Stray figures
    ngspice's meas prints name = value lines, which sign-off reads as figures. The front-end benches sample by
    interpolation on let vectors instead.
 
+Unit current read from the front end's supply in the transient
+   The frontend bench first took the unit current from a 0 V source in the front end's vddf lead, sampled in
+   the transient. During phi1 of some states that source's current read 0.4 uA low on the schematic and
+   0.8 uA high on the extraction, and the emitter leads read several microamperes into the front end, while
+   the emitters held their voltage to 20 uV and an operating point with the same switches closed gave
+   picoamperes. No charge balance allows that, so we read the unit current from an operating point at the
+   end of the deck instead, where it agrees with the unit source's own drain current (1.912 uA at tt).
+
 Conversion bench read the emitters on the edge of the sampling instant
    The first settling figure sampled e_hi - e_lo at the 50 % point of p1 falling and read 1 mV of error,
    which was the top-plate switch's own kick coupling through the banks after the sample was taken. The

@@ -31,38 +31,55 @@ over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔ
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematic netlists (no block is drawn yet), in
-the sign-off run `signoff run signoff/pintherm.toml` that `.ci/run` made on a clean clone on 2026-12-21 with the
-stock ngspice 45 build that CI runs, at the corners tt (1.8 V, 27 °C), ss_cold
-(ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The ΔVBE spread comes from 30
-fixed-seed mismatch samples at tt. Figures of the model, the controller bench and the flow are not made yet and
+Every figure below comes from transistor-level simulation in the sign-off run that `.ci/run` made on a clean
+clone on 2026-12-22 (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
+−40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The front end is simulated from its extracted
+layout in every bench, and every other block from its schematic. signoff's own table labels these rows
+"schematic", while the cell files of each run hold the front end as extracted by Magic. The ΔVBE spread comes from
+30 fixed-seed mismatch samples at tt. Figures of the model, the controller bench and the flow are not made yet and
 stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ΔVBE spread, 3σ of the mismatch-induced shift (30 samples) | ≤ 0.1 % | 0.075 % | | | met, schematic |
-| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.042 % | 0.040 % | 0.033 % | met with the stretch, schematic |
+| ΔVBE spread, mismatch-induced shift of the eight-state average, 3σ about the mean (30 samples) | ≤ 0.1 % | 0.097 % | | | met, front end extracted |
+| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.050 % | 0.068 % | 0.038 % | met, front end extracted; stretch met at tt and ff_hot |
+| the same, drawn front end alone (`signoff/pintherm_frontend.toml`) | ≤ 0.2 % | 0.050 % | 0.069 % | 0.038 % | met, extracted |
+| DRC (KLayout and Magic) and LVS of the front end | 0 errors, match | | | | met, SIGNOFF PASS |
 | OTA DC gain | ≥ 60 dB | 72.1 dB | 70.1 dB | 73.5 dB | met, schematic |
 | OTA phase margin, worse loop | ≥ 60° | 79.5° | 76.9° | 81.1° | met, schematic |
-| bias start-up from a 10 µs ramp | ≤ 50 µs | 23.6 µs | 34.3 µs | 22.3 µs | met, schematic (design target 20 µs missed) |
-| 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.56 (count 79) | met, schematic |
-| fine count error (project row) | ≤ 0.15 counts | 0.025 | 0.035 | 0.024 | met, schematic |
-| VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met, schematic |
-| strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.5 ns | 4.35 ns | 2.0 ns | met, schematic |
-| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 4.6 µV | 8.5 µV | 7.4 µV | met, schematic |
-| supply current over a conversion | ≤ 70 µA at tt | 30.2 µA | 21.6 µA | 46.5 µA | met, schematic |
+| bias start-up from a 10 µs ramp | ≤ 50 µs | 23.8 µs | 34.8 µs | 22.5 µs | met (design target 20 µs missed) |
+| 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.55 (count 79) | met, front end extracted |
+| fine count error (project row) | ≤ 0.15 counts | 0.026 | 0.037 | 0.024 | met, front end extracted |
+| VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met |
+| strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.9 ns | 5.0 ns | 2.3 ns | met |
+| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 4.6 µV | 9.0 µV | 6.7 µV | met, front end extracted |
+| supply current over a conversion | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 46.6 µA | met |
 | model agreement, temperature error, controller bench and reset, flow slack and routing | | | | | not built yet, pending |
 
-At 128 cycles one count is about 5 °C, so the fine count errors of 0.024 to 0.035 counts are 0.12 to 0.18 °C.
+The spread row is met with little to spare. Its 30 samples have a mean of 0.023 % and a standard deviation of
+0.025 %, and the row takes the mean plus three standard deviations. The table below, from the same 30 samples
+(`make spread` after the sign-off run), shows what the rotation removes. One state alone moves by 1.7 to 2.7 %
+(3σ), because each state carries the full mirror mismatch and the PNP mismatch that the kit's combined models
+draw for every pnp_05v5_W3p40L3p40 unit (about 0.22 % on IS and 2.5 % on BF a unit). The four states of one swap
+position keep the PNP group offset, which only the swap removes, and the eight-state average keeps about a
+thirtieth of a single state's spread.
+
+| ΔVBE shift, 3σ over 30 samples at tt, front end extracted | spread |
+|---|---|
+| one DEM state alone (least and worst of the eight) | 1.68 to 2.67 % |
+| four states of one swap position (both positions) | 0.57 % |
+| all eight states, as the converter averages them | 0.074 % |
+
+At 128 cycles one count is about 5 °C, so the fine count errors of 0.024 to 0.037 counts are 0.12 to 0.19 °C.
 The eight-state averaged ΔVBE sits 1.2 % (tt) to 1.5 % (ff_hot) above (kT/q) ln 3 in the frontend bench, the same
 as in a DC operating point of the PNPs alone, so it comes from the kit's PNP model (current-dependent β) and not
-from the circuit. The kit's PNP model has no mismatch parameters, so the spread above holds the MOS and MIM
-mismatch only. The controller runs as RTL in co-simulation and draws no current there, so the supply current
-leaves it out.
+from the circuit. The unit current is 1.91 µA at tt (frontend bench, extracted). The controller runs as RTL in
+co-simulation and draws no current there, so the supply current leaves it out.
 
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `analog/`, with the reason for each size beside the device.
+The front end is also drawn (see Layout), and every sign-off bench simulates its extraction.
 
 | block | what it does | ports |
 |---|---|---|
@@ -80,74 +97,149 @@ The order of events in a cycle, the DEM rotation and the conversion sequence are
 `doc/design_note.rst`; the review of the plan and the runs that cover each finding are in
 `doc/design_review.rst`, and the failures met on the way in `doc/design_failures.rst`.
 
+## Layout
+
+The front end is drawn by one Magic script, `layout/pintherm_frontend.tcl`, from the kit's device generators;
+`make layout` writes its GDS under `build/`. The eight PNP units sit in the middle of a 6 × 4 array in a
+common-centroid pattern (Q1 Q1 Q2 Q2 over Q2 Q2 Q1 Q1), inside a ring of 16 dummy units and a substrate guard
+ring. Each unit source and cascode is split into two 7 µm fingers, one in each half of a row laid out
+D A B C D D C B A D, with dummies at both ends and an n-well guard ring. Each source's steering pair sits at
+the two ends of its own strip with the NOR driver between them, so that the e1 and e2 routes are mirror images
+outside the PNP array. Every port and the nets s0 to s3 and cd0 to cd3 are labelled in the top cell.
+
+![front-end layout](doc/img/pintherm_frontend_layout.png)
+
+| figure (extracted, `signoff extract`) | e1 | e2 |
+|---|---|---|
+| capacitance to VSS | 9.83 fF | 10.08 fF |
+| capacitance to vddf | 0.028 fF | 0.028 fF |
+| capacitance to every VDD-referred net (cd, g, sb, steer, vddf, vbpc) | 1.740 fF | 1.729 fF |
+| coupling e1 to e2 | 3.18 fF | |
+
+The cell is 95.2 × 85.2 µm (8124 µm²). Inside the array e1 and e2 can't be exact mirror images, because both
+cross the array's axis, so their straps run 0.6 µm above and below the row centres and e2 carries 0.25 fF more
+to VSS. That difference is VSS-referred and does not reach the supply. The VDD-referred totals, which a supply
+step couples into the emitters, agree within 0.6 %.
+
 ## Running it
 
-The project needs ngspice 45, Icarus Verilog 13, Python 3.11 with pytest, GNU make, the SKY130 kit under
-`PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines and is not part of
-this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
-failing item is on the list of open items, `signoff/pending`.
+The project needs ngspice 45, Icarus Verilog 13, Magic 8.3, Netgen 1.5 and KLayout 0.30, Python 3.11 with
+pytest, GNU make, the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the
+design machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
 
-    make rtl            # build the controller's co-simulation image from source
-    make conversion     # a 128-cycle conversion of the whole sensor at tt; prints the count
+    make rtl            # the controller's co-simulation image, from source
+    make layout         # the front end's GDS, from layout/pintherm_frontend.tcl
+    make conversion     # a 128-cycle conversion of the whole sensor at tt (CORNER=ss_cold for another)
+    make crossings      # each block's shortest bench at the crossings of the supply, temperature and process ranges
+    make spread         # the dVBE spread with and without rotation, from the last sign-off run's samples
+    make layout-png     # the picture of the layout above
+
+`make conversion` on a clean clone printed, after signoff's own lines on the rows that the bench feeds (model
+agreement among them, which has no figure yet), these lines and exited 0:
+
+    count            60 of 128 cycles
+    fine count       59.571   (with the integrator's final residue)
+    ideal count      59.596   (from the settled eight-state VBE and dVBE)
+    die temperature  27.0 C
+
+It fails only when the conversion left no count. The temperature that the count reads needs the datasheet's
+transfer function, which comes with the model.
 
 The test command, which CI runs through `.ci/run`, is
 
     make test
 
-It runs the measurement tests (pytest), the controller testbench in Icarus, and `signoff run
-signoff/pintherm.toml` over every bench, corner, mismatch sample and planted fault. One bench at one corner while
-designing: `make sim BENCH=ota CORNER=ss_cold`.
+It runs the measurement tests (pytest), the controller testbench in Icarus, `signoff run` on each configuration
+in `signoff/` (every bench, corner, mismatch sample and planted fault, and DRC, LVS and extraction of the drawn
+front end), and then `make spread`. One bench at one corner while designing: `make sim BENCH=ota CORNER=ss_cold`.
 
 ## Verification
 
-The locked rows of the specification are in `signoff/pintherm.limits.toml`; `signoff/pintherm.toml` adds the
-benches, the cells, the planted fault and the project's own rows on the conversion. Every bench is a plain
-ngspice deck in `benches/`, and the figures that pick a worst case or compare with a reference are computed by
-`benches/measure.py`, which has its own tests in `tests/test_measure.py`.
+The locked rows of the specification are in `signoff/pintherm.limits.toml` and
+`signoff/pintherm_frontend.limits.toml`. `signoff/pintherm.toml` adds the benches, the cells, the front end's
+layout, the planted fault and the project's own rows on the conversion. `signoff/pintherm_frontend.toml` judges
+the drawn front end alone: DRC in KLayout and Magic, LVS in Netgen, and the ripple row on its extraction, with
+the bias and sampler as schematics. Every bench is a plain ngspice deck in `benches/`, and the figures that pick a
+worst case or compare with a reference are computed by `benches/measure.py`, which has its own tests in
+`tests/test_measure.py`.
 
 | bench | what it runs | figures |
 |---|---|---|
-| frontend | bias, front end and sampler load through the eight DEM states, once with the run's mismatch and once without | `dvbe_pct` (mismatch-induced shift of the eight-state average, in % of (kT/q) ln 3), per-state ΔVBE, `dvbe_ratio`, source currents, least cascode V_SD |
-| ripple | the same with a 100 mV, 5 MHz square wave with 1 ns edges on VDD, eight ripple phases over one period | `shift_pct`, `islope_pct_per_v` |
+| frontend | bias, front end and sampler load through the eight DEM states, once with the run's mismatch and once without | `dvbe_pct` (mismatch-induced shift of the eight-state average, in % of (kT/q) ln 3), the same for each state (`state0_pct` to `state7_pct`) and each swap position (`swap0_pct`, `swap1_pct`), `dvbe_ratio`, `iunit_ua` (a quarter of the front end's supply current), least cascode and source V_SD from the labelled nets |
+| ripple, frontend_ripple | the same with a 100 mV, 5 MHz square wave with 1 ns edges on VDD, eight ripple phases over one period | `shift_pct`, and `islope_pct_per_v` from the front end's supply current in a VDD sweep |
 | ota | the OTA with its integrator load, AC | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
 | bias | VDD ramp of 10 µs from 0 V | `startup_us` |
 | conversion | the whole sensor through a 128-cycle conversion, then a bias and front end held in each DEM state until settled | `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
-| integrator, clockgen | charge transfer per cycle; phase gaps | not signed-off rows |
+| frontend_sources | operating points of the front end in each state, on its schematic | each source's current, least V_SD, one source's supply slope; no row reads it |
+| integrator, clockgen, comparator | charge transfer per cycle; phase gaps; decisions | no signed-off row (rows at the crossings) |
 
 The controller testbench (`tests/rtl/tb_pintherm_ctrl.sv`) checks the count against a behavioural loop, the
 reset cycle, the forced first decision, the pointer's equal shares, a start held high past done, a start during a
 conversion and a reset in mid-conversion.
 
-One planted fault is listed: `tests/faults/bias_sense_gate.patch` ties the bias start-up sense to the wrong net,
-and sign-off must see the start-up row fail.
+Two planted faults are listed, and sign-off must catch both. `tests/faults/bias_sense_gate.patch` ties the bias
+start-up sense to the wrong net, which the start-up row must see. `tests/faults/pnp_unit_on_wrong_emitter.patch`
+runs one strap of the layout script a unit too far, so that a Q2 unit lands on e1, which LVS must see.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
+that the three locked corners leave out. Its configuration, `crossings/pintherm_crossings.toml`, holds 28 rows of
+the project's own. The figures below come from the schematics (the front end too) in that run, with the clock
+generator as it now stands.
+
+| figure (bar) | ss, −40 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|
+| bias start-up (≤ 50 µs) | 28.3 | 26.8 | 27.9 | 22.6 | 27.6 | 22.8 |
+| ΔVBE against (kT/q) ln 3 (0.98 to 1.03) | 1.0115 | 1.0142 | 1.0098 | 1.0141 | 1.0119 | 1.0148 |
+| least cascode V_SD (≥ 200 mV) | 492 | 731 | 535 | 1006 | 542 | 1017 |
+| unit current, µA | 2.12 | 1.77 | 1.55 | 2.28 | 1.56 | 2.38 |
+| OTA gain (≥ 60 dB) | 71.6 | 71.7 | no operating point | 73.5 | no operating point | 73.1 |
+| OTA phase margin (≥ 60°) | 79.6 | 79.9 | no operating point | 80.3 | no operating point | 80.6 |
+| integrator ΔVBE step error (±1 %) | 0.38 | 0.37 | 0.46 | 0.23 | 0.41 | 0.36 |
+| integrator leak a cycle (±0.2 %) | 0.025 | −0.065 | 0.016 | −0.069 | −0.065 | −0.187 |
+| comparator 1 mV decision, ns | 1.99 | 0.33 | 2.65 | 0.30 | 0.61 | 0.22 |
+| least clock-generator gap (≥ 0.5 ns) | 2.16 | 1.38 | 2.02 | 1.17 | 1.54 | 1.10 |
+| decision ahead of p1 (≥ 0.5 ns) | 1.45 | 2.23 | 0.89 | 1.80 | 1.84 | 1.79 |
+| ripple shift (≤ 0.2 %) | 0.041 | 0.049 | 0.056 | 0.034 | 0.046 | 0.031 |
+
+Two cases failed. At sf, −40 °C the comparator's decision came only 0.43 ns ahead of p1, so the clock generator
+got a seventh delay stage in its second line, which gives 0.89 ns there. At sf and fs, −40 °C the OTA bench finds
+no operating point from its fixed nodesets; started from each corner's own bias, a copy of the deck gives
+70.3 dB and 77.7° (sf) and 70.3 dB and 77.6° (fs), and the bench stays on the open list until its starting point
+follows the corner. `make crossings` therefore ends with 26 of 28 rows met and exits 1.
 
 ## Known limits
 
 The block benches show where the design still falls short of its own targets, below the specification's limits,
 and each of these stands in `signoff/pending`. The integrator bench moves 0.36 % (tt) to 0.45 % (ss_cold) more
 charge than ideal on a ΔVBE transfer, mostly from bottom-plate gates whose injection depends on the emitter level,
-and leaks 0.055 to 0.067 % of its output each cycle through the OTA's finite gain. Over a 128-cycle conversion
-these stay within 0.04 counts of the ideal, but the 1024-cycle conversion of the model will need them smaller.
-The unit current moves 1.08 %/V of VDD at ss_cold, the bias starts in 34 µs at ss_cold against a 20 µs target,
-and the comparator leaks 1.06 µA at ff_hot.
+and leaks 0.055 to 0.067 % of its output each cycle through the OTA's finite gain, and 0.19 % at the fs, 125 °C
+crossing for a reason not found yet. Over a 128-cycle conversion these stay within 0.04 counts of the ideal, but
+the 1024-cycle conversion of the model will need them smaller. One unit source's current moves 1.09 %/V of VDD at
+ss_cold (`frontend_sources`, schematic). The ripple bench's slope reads 2.7 %/V at ff_hot because the front end's
+supply current also carries the steering drivers' leakage, which grows with VDD at 125 °C. The bias starts in
+35 µs at ss_cold against a 20 µs target, and the comparator leaks 1.06 µA at ff_hot.
 
 ## CI time
 
-CI runs the stock build of ngspice 45. The design machine's `ngspice` runs a faster build unless
-`FARM_NGSPICE=0` is set, and is about five times faster on the conversion; the two builds gave the same figures
-to the digits printed in every run compared. The times below are the runs of the sign-off run above, on the stock
-build, each one ngspice process on one thread, with `.ci/run` held to two cores (`taskset -c 0,1`, empty HOME)
-on the design machine: 1916 s of wall time, and about 54 CPU minutes (from the times of the run logs).
+CI runs the stock ngspice 45. The sign-off run above, `.ci/run` on a clean clone with an empty HOME on a machine
+with 8 cores that also ran two other simulations, took 3612 s of wall time and 190 CPU minutes. The times below
+come from the run folders of that run, each one ngspice process on one thread.
 
 | run | count | time each | total | planned in the architecture |
 |---|---|---|---|---|
-| conversion (128 cycles, whole sensor, then the settled reference) | 3 corners | 12.4 to 16.5 min | 43 min | ≤ 10 min each, 30 min |
-| frontend (8 states twice: with and without mismatch) | 30 samples | 13 s | 6.5 min | ≤ 20 s each, 10 min |
-| ripple (quiet and 8 ripple phases, VDD sweep) | 3 corners | 80 to 82 s | 4.0 min | ≤ 3 min each, 9 min |
-| ota, bias | 3 corners each | 3 to 8 s | 0.6 min | ≤ 1 min each, 6 min |
-| planted fault (bias start-up) | 3 corners | a few seconds | 5 s | ≤ 3 min |
+| conversion (128 cycles, whole sensor) | 3 corners | 38 to 43 min | 121 min | ≤ 10 min each, 30 min |
+| settled reference after each conversion | 3 corners | 1 to 6 min | 9 min | (in the conversion's 10 min) |
+| frontend (8 states twice: with and without mismatch) | 30 samples | 0.9 to 1.3 min | 32 min | ≤ 20 s each, 10 min |
+| ripple (quiet and 8 ripple phases, VDD sweep) | 3 corners | 5.5 to 6.1 min | 18 min | ≤ 3 min each, 9 min |
+| frontend_ripple (the same on the drawn front end alone) | 3 corners | 4.1 to 4.4 min | 13 min | |
+| ota, bias | 3 corners each | 0.2 to 0.5 min | 2 min | ≤ 1 min each, 6 min |
+| DRC, LVS and extraction of the front end | 1 | 15 s | 15 s | ≤ 3 min |
+| planted faults (bias start-up, layout) | 2 | 6 to 13 s | 19 s | ≤ 3 min |
 
-The conversion misses the plan's 10 minutes a corner on the stock build; ss_cold is the longest run. It runs at
-reltol 3e-4 against the configuration's 1e-4 (1.6 to 1.9 times faster; count unchanged at all three corners,
-fine count within 0.005 counts) and keeps ngspice's default time-step tolerance (trtol 7), which the controller's
-co-simulation device would otherwise cut to 1, doubling the run. Its time-out is 40 minutes.
+The conversion sets the wall time. On the machine of the CI run of 2026-12-21 the same bench took 12.4 to
+16.5 minutes a corner. On this run's machine the unchanged deck of that landing had not finished after 40
+minutes at tt, so most of the difference is the machine. The conversion's time-out is now 120 minutes, and its
+run time against the plan stands in `signoff/pending`.
