@@ -114,7 +114,7 @@ Stray figures
 Unit current read from the front end's supply in the transient
    The frontend bench first took the unit current from a 0 V source in the front end's vddf lead, sampled in
    the transient. During phi1 of some states that source's current read 0.4 uA low on the schematic and
-   0.8 uA high on the extraction, and the emitter leads read several microamperes into the front end, while
+   0.8 uA high on the extraction, and the emitter leads read several microamperes, while
    the emitters held their voltage to 20 uV and an operating point with the same switches closed gave
    picoamperes. No charge balance allows that, so we read the unit current from an operating point at the
    end of the deck instead, where it agrees with the unit source's own drain current (1.912 uA at tt).
