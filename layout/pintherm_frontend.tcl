@@ -1,20 +1,4 @@
-# pintherm_frontend layout: Magic batch script, run by `make layout` (mk/layout.mk).
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pintherm_frontend.tcl
-# It places the kit's devices with magic::gencell and joins them with straight wires and vias at computed
-# coordinates (um, cell centre line x = 0), then writes $env(LAYOUT_GDS) (default build/layout/pintherm_frontend.gds).
-#
-# Floor plan, bottom to top:
-#   PNP array   6 x 4 pnp_05v5_W3p40L3p40 units at the kit's 6.44 um pitch; the inner 4 x 2 are Q1 (e1) and Q2 (e2)
-#               as  row 2: Q1 Q1 Q2 Q2  /  row 1: Q2 Q2 Q1 Q1  (one centroid), the ring of 16 dummies has E = B = C = VSS;
-#               ptap guard ring on VSS. e1 comes down on the left, e2 on the right, as mirror images; inside the
-#               array both must cross the axis, so the e1 straps run 0.6 um above a row's centre and e2's below.
-#   strips 3..0 one per source k: the PMOS steering pair (each in its own well, tied to cd_k) at the two ends, s1_k
-#               on the e1 side and s2_k mirrored on the e2 side, the NOR-pair driver in between (its PMOS in one
-#               vddf well in the middle, an NMOS group on each side), and a channel of seven metal2 tracks
-#               (vddf VSS steer sb g1 g2 cd) under the devices.
-#   sources     cascode row and unit-source row, columns D0 A B C D D C B A D9 (one finger of 7 um each, D0/D9 dummies
-#               tied to vddf), with s_k tracks between the rows and cd_k tracks over the cascodes; ntap guard ring.
-# Vertical metal3: e1 (x = -16.1), e2 (x = +16.1), vddf (x = -3.5), VSS (x = +7.5), cd_k (x = -1.8 + 1.2 k).
+# pintherm_frontend layout, from the kit's device generators; coordinates in um about the centre line x = 0
 
 set gds_out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/pintherm_frontend.gds"}]
 
@@ -69,6 +53,7 @@ set X0 -19.45
 set Y0 0.0
 set ecol {-16.1 -9.66 -3.22 3.22 9.66 16.1}
 proc rowy {j} { return [expr {$::Y0 + 3.35 + $j * $::pitch}] }
+# 6 x 4 units, a ring of 16 dummies (E = B = C = VSS) around one common centroid
 # which emitter net each inner unit has: row 2 is Q1 Q1 Q2 Q2, row 1 is Q2 Q2 Q1 Q1
 array set unit {1,2 e1 2,2 e1 3,2 e2 4,2 e2 1,1 e2 2,1 e2 3,1 e1 4,1 e1}
 for {set j 0} {$j < 4} {incr j} {
