@@ -72,7 +72,9 @@ One conversion
 
 ``start`` is taken as a rising edge in the clk domain while the sensor is idle, together with ``len_sel`` (0 for
 1024 cycles, 1 for 128), so a host that holds ``start`` high until ``done`` does not start a second
-conversion. The controller then runs one reset cycle, in which both Cint are shorted, the DEM pointer is set
+conversion. Both inputs pass the same two synchroniser stages, and the length is the one that ``len_sel`` had
+at the first clk rise that saw ``start`` high. A start must therefore span at least one rising clk edge, and
+``len_sel`` must stand at that edge, but the host may change it on the next clock. The controller then runs one reset cycle, in which both Cint are shorted, the DEM pointer is set
 to 0 and nothing is counted. In the first counted cycle it asserts ``force0``, so the comparator's latch
 holds d = 0 and the integrator takes alpha dVBE whatever the comparator sees at the tie. ``done`` rises at
 the clock edge that ends the last counted cycle and holds the count until the next start.

@@ -1,8 +1,10 @@
 // Conversion controller of the pintherm temperature sensor.
-// A start edge taken while idle runs one integrator reset cycle and then 1024 or 128 counted cycles, and the
-// result counter adds the comparator decision d of every counted cycle except the first, whose decision is forced
-// to 0. The DEM pointer steps after each cycle that integrated dVBE (d = 0), so every one of the eight steering
-// states gets an equal share of the dVBE samples. All outputs change at clk rise and d is registered at clk fall.
+// A start edge taken while idle runs one integrator reset cycle and then 1024 or 128 counted cycles. len_sel runs
+// through the same two synchroniser stages as start, so the length is the one that stood at the clk rise that
+// took start. The result counter adds the comparator decision d of every counted cycle except the first, whose
+// decision is forced to 0. The DEM pointer steps after each cycle that integrated dVBE (d = 0), so every one of the
+// eight steering states gets an equal share of the dVBE samples. All outputs change at clk rise and d is registered
+// at clk fall.
 
 `timescale 1ns / 1ps
 
@@ -32,19 +34,22 @@ module pintherm_ctrl (
     logic [9:0] last_cycle;
     logic       d_fall;
     logic [1:0] start_sync;
+    logic [1:0] len_sync;
     logic       start_prev;
     logic       start_edge;
     logic       decision;
     logic [2:0] pointer_next;
 
-    // start synchroniser and edge detect
-    // Reset to 1 so that a start held high through rst_n is not taken as a new edge.
+    // start and len_sel synchronisers, start edge detect
+    // start_sync resets to 1 so that a start held high through rst_n is not taken as a new edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_sync <= 2'b11;
+            len_sync   <= 2'b00;
             start_prev <= 1'b1;
         end else begin
             start_sync <= {start_sync[0], start};
+            len_sync   <= {len_sync[0], len_sel};
             start_prev <= start_sync[1];
         end
     end
@@ -79,7 +84,7 @@ module pintherm_ctrl (
                         phase      <= RESET;
                         int_rst    <= 1'b1;
                         pointer    <= 3'd0;
-                        last_cycle <= len_sel ? 10'd127 : 10'd1023;
+                        last_cycle <= len_sync[1] ? 10'd127 : 10'd1023;
                         count      <= 10'd0;
                         done       <= 1'b0;
                     end
