@@ -35,7 +35,7 @@ class Integrator:
         self.leak = np.asarray(leak, dtype=float)
         self.noise_dvbe = noise_dvbe
         self.noise_vbe = noise_vbe
-        if (noise_dvbe or noise_vbe) and rng is None:
+        if (np.any(noise_dvbe) or np.any(noise_vbe)) and rng is None:
             raise ValueError("noise needs a seeded generator")
         self.rng = rng
         self.residue = np.zeros(self.vbe.shape[1:])

@@ -1,0 +1,127 @@
+"""Full conversions over temperature, the transfer function, the one-point trim and the error after it."""
+
+import numpy as np
+
+from model.loop import Integrator, convert, fine_count
+
+TEMP_MIN_C = -40.0
+TEMP_MAX_C = 125.0
+TRIM_TEMP_C = 27.0
+GRID_STEP_C = 0.05
+# A 1024-cycle count steps about every 0.6 C, so trim temperatures spread over +-0.4 C cover every phase of the
+# trim count's quantisation.
+TRIM_PHASES_C = np.linspace(-0.4, 0.4, 17)
+
+
+def grid(step=GRID_STEP_C):
+    count = int(round((TEMP_MAX_C - TEMP_MIN_C) / step)) + 1
+    return np.linspace(TEMP_MIN_C, TEMP_MAX_C, count)
+
+
+class Sensor:
+    """One part at one corner: front end, drawn ratios, integrator gains and leak, and noise over temperature."""
+
+    def __init__(self, frontend, alpha, cint, integrator=None, noise=None):
+        self.frontend = frontend
+        self.alpha = alpha
+        self.cint = cint
+        self.integrator = integrator or {}
+        self.noise = noise or {}
+
+    def _fit(self, table, key, temps, default):
+        """Quadratic through the integrator deck's temperatures, or the default where no deck was run."""
+        if not table:
+            return np.full(len(temps), default)
+        points = sorted(table)
+        values = [table[temp][key] for temp in points]
+        return np.polyval(np.polyfit(points, values, min(2, len(points) - 1)), temps)
+
+    def gains(self, temps):
+        """(gain_dvbe, gain_vbe, leak) at each temperature, from the integrator deck's steps."""
+        vbe, dvbe = self.frontend.at(temps)
+        table = {}
+        for temp, result in self.integrator.items():
+            low, high = result["levels"]
+            table[temp] = {
+                "gain_dvbe": -result["step_dvbe_v"] * self.cint / (self.alpha * (high - low)),
+                "gain_vbe": result["step_vbe_v"] * self.cint / low,
+                "leak": result["leak_per_cycle"],
+            }
+        return (self._fit(table, "gain_dvbe", temps, 1.0), self._fit(table, "gain_vbe", temps, 1.0),
+                self._fit(table, "leak", temps, 0.0))
+
+    def noise_at(self, temps):
+        return (self._fit(self.noise, "dvbe_noise_v", temps, 0.0), self._fit(self.noise, "vbe_noise_v", temps, 0.0))
+
+    def convert(self, temps, cycles, seed=None):
+        """(count, fine count) of one conversion at each temperature; noise only with a seed."""
+        temps = np.asarray(temps, dtype=float)
+        vbe, dvbe = self.frontend.at(temps)
+        gain_dvbe, gain_vbe, leak = self.gains(temps)
+        noise_dvbe, noise_vbe = self.noise_at(temps) if seed is not None else (0.0, 0.0)
+        rng = np.random.default_rng(seed) if seed is not None else None
+        integrator = Integrator(vbe, dvbe, self.alpha, self.cint, gain_dvbe, gain_vbe, leak,
+                                noise_dvbe, noise_vbe, rng)
+        count, residue, _ = convert(integrator, cycles)
+        # The fine count divides by what a VBE plus a dVBE cycle moves in this part.
+        vbe_step = gain_vbe * np.mean(vbe, axis=0)
+        dvbe_step = gain_dvbe * self.alpha * np.mean(dvbe, axis=0)
+        fine = count - residue * self.cint / (vbe_step + dvbe_step)
+        return count, fine
+
+
+class Transfer:
+    """Temperature from the bitstream mean: T = c0 + c1 mu + c2 mu^2."""
+
+    def __init__(self, coefficients):
+        self.coefficients = tuple(float(value) for value in coefficients)
+        if len(self.coefficients) != 3:
+            raise ValueError("the transfer function has three coefficients")
+
+    def __call__(self, mu):
+        c0, c1, c2 = self.coefficients
+        return c0 + c1 * mu + c2 * mu * mu
+
+    @classmethod
+    def fit(cls, mu, temps):
+        c2, c1, c0 = np.polyfit(mu, temps, 2)
+        return cls((c0, c1, c2))
+
+
+def trimmed_error(transfer, cycles, count_grid, temps, count_trim, trim_temps):
+    """Worst error over the grid after an offset trim from each trim conversion.
+
+    The trim reads the count of a part at 27 C. Trim conversions at 27 C plus each phase step stand for parts whose
+    27 C count falls at every point of its quantisation step, and each is paired with every grid reading.
+    Returns (worst error, temperature of the worst reading, error curve with the worst trim).
+    """
+    reading = transfer(count_grid / cycles) - temps
+    trim = transfer(count_trim / cycles) - trim_temps
+    high = reading.max() - trim.min()
+    low = reading.min() - trim.max()
+    if high >= -low:
+        return high, temps[int(np.argmax(reading))], reading - trim.min()
+    return -low, temps[int(np.argmin(reading))], reading - trim.max()
+
+
+def temperature_error(sensor, transfer, cycles=1024, seed=None, step=GRID_STEP_C):
+    """Figures of one part: the error after trim from the count and from the fine count."""
+    temps = grid(step)
+    trim_temps = TRIM_TEMP_C + TRIM_PHASES_C
+    count, fine = sensor.convert(np.concatenate([temps, trim_temps]), cycles, seed)
+    size = len(temps)
+    worst, worst_temp, curve = trimmed_error(transfer, cycles, count[:size], temps, count[size:], trim_temps)
+    fine_worst, fine_temp, fine_curve = trimmed_error(transfer, cycles, fine[:size], temps,
+                                                      fine[size + len(trim_temps) // 2:][:1],
+                                                      trim_temps[len(trim_temps) // 2:][:1])
+    return {
+        "temp_error_c": worst,
+        "worst_temp_c": worst_temp,
+        "temp_error_fine_c": fine_worst,
+        "trim_count": int(count[size + len(trim_temps) // 2]),
+        "curve": curve,
+        "fine_curve": fine_curve,
+        "temps": temps,
+        "count": count[:size],
+        "fine": fine[:size],
+    }

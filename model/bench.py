@@ -1,0 +1,161 @@
+"""Model runs for sign-off and for the records.
+
+    python3 -m model.bench temperature    command of the model bench: error after trim at this corner and sample
+    python3 -m model.bench agreement      post step of the conversion bench: model count against the transistors
+    python3 -m model.bench sweep FOLDER   make model-sweep: many samples at tt, noise spread and linearity
+"""
+
+import os
+import sys
+import time
+
+import numpy as np
+
+from model import transfer as transfer_constants
+from model.accuracy import TRIM_TEMP_C, Sensor, Transfer, grid, temperature_error
+from model.errors import ModelError
+from model.frontend import TEMPS_C, simulate_frontend
+from model.integrator import measure_integrator
+from model.netlist import alpha_of, cint_of
+from model.noise import measure_noise
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+INTEGRATOR_NETLIST = os.path.join(ROOT, "analog", "pintherm_integrator.spice")
+DECK_TEMPS_C = (-40.0, 27.0, 125.0)
+LEVEL_STATE = 0
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set: run this through signoff")
+    return value
+
+
+def read(path):
+    if not os.path.exists(path):
+        raise ModelError(f"{path} is missing")
+    with open(path) as handle:
+        return handle.read()
+
+
+def build_sensor(header, cells_text, folder, temps=TEMPS_C):
+    """Front-end sweep, integrator deck and noise deck of this corner and sample, then the sensor they make."""
+    alpha, unit_area = alpha_of(cells_text)
+    cint = cint_of(read(INTEGRATOR_NETLIST), unit_area)
+    frontend = simulate_frontend(header, temps, folder)
+    levels = {}
+    for temp in DECK_TEMPS_C:
+        vbe, dvbe = frontend.at([temp])
+        levels[temp] = (float(vbe[LEVEL_STATE, 0]), float(vbe[LEVEL_STATE, 0] + dvbe[LEVEL_STATE, 0]))
+    integrator = measure_integrator(header, levels, folder)
+    for temp in DECK_TEMPS_C:
+        if temp not in integrator:
+            raise ModelError(f"the integrator deck left no result at {temp} C")
+        integrator[temp]["levels"] = levels[temp]
+    noise = measure_noise(header, list(DECK_TEMPS_C), folder)
+    return Sensor(frontend, alpha, cint, integrator, noise)
+
+
+def transfer():
+    return Transfer(transfer_constants.COEFFICIENTS)
+
+
+def seed_of(text):
+    """A fixed noise seed from signoff's sample seed, so a rerun gives the same figures."""
+    try:
+        return 7919 * int(text) + 17
+    except ValueError as error:
+        raise ModelError(f"SIGNOFF_SEED {text!r} is not an integer") from error
+
+
+def temperature():
+    folder = environment("SIGNOFF_DIR")
+    header = ["* pintherm model decks", f".include {environment('SIGNOFF_HEADER')}",
+              f".include {environment('SIGNOFF_NETLIST')}"]
+    start = time.process_time()
+    sensor = build_sensor(header, read(environment("SIGNOFF_NETLIST")), folder)
+    simulated = time.process_time()
+    result = temperature_error(sensor, transfer(), 1024, seed_of(os.environ.get("SIGNOFF_SEED", "0")))
+    np.savetxt(os.path.join(folder, "error_curve.txt"),
+               np.column_stack([result["temps"], result["count"], result["fine"], result["curve"]]),
+               header="temp_c count fine_count error_after_trim_c")
+    # noiseless fine counts at tt and nominal mismatch are what make transfer fits
+    temps = grid()
+    _, fine = sensor.convert(temps, 1024)
+    np.savetxt(os.path.join(folder, "mu_curve.txt"), np.column_stack([temps, fine / 1024]), header="temp_c mu")
+    gains = sensor.gains(np.array(DECK_TEMPS_C))
+    for index, temp in enumerate(DECK_TEMPS_C):
+        tag = f"{int(temp)}".replace("-", "m")
+        print(f"gain_dvbe_{tag} = {gains[0][index]:.6f}")
+        print(f"gain_vbe_{tag} = {gains[1][index]:.6f}")
+        print(f"leak_pct_{tag} = {100 * gains[2][index]:.5f}")
+    for name in ("temp_error_c", "temp_error_fine_c", "worst_temp_c", "trim_count"):
+        print(f"{name} = {result[name]:.4f}")
+    print(f"alpha = {sensor.alpha:.4f}")
+    print(f"cint_units = {sensor.cint:.4f}")
+    print(f"cpu_s = {time.process_time() - start + child_cpu():.1f}")
+    print(f"loop_cpu_s = {time.process_time() - simulated:.2f}")
+    return 0
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def header_lines(run_deck):
+    lines = []
+    for line in read(run_deck).splitlines():
+        lines.append(line)
+        if line.strip().lower() == ".include cells.spice":
+            return lines
+    raise ModelError(f"{run_deck} has no '.include cells.spice' line")
+
+
+def agreement():
+    """128 cycles of the model at the conversion's corner, fed from the same decks, against the transistors."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import measure
+
+    folder = environment("SIGNOFF_DIR")
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    figures = measure.read_figures(read(os.path.join(folder, "run.log")))
+    try:
+        cycles = int(measure.need(figures, "cycles"))
+        count = measure.decode_bits([measure.need(figures, f"count{bit}_v") for bit in range(10)], vdd)
+        residue = measure.need(figures, "residue_mv") * 1e-3
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
+    sensor = build_sensor(header_lines(os.path.join(folder, "run.sp")), read(os.path.join(folder, "cells.spice")),
+                          folder)
+    model_count, model_fine = sensor.convert([temp], cycles)
+    vbe, dvbe = sensor.frontend.at([temp])
+    gain_dvbe, gain_vbe, _ = sensor.gains(np.array([temp]))
+    step = gain_vbe[0] * np.mean(vbe) + gain_dvbe[0] * sensor.alpha * np.mean(dvbe)
+    transistor_fine = count - residue * sensor.cint / step
+    print(f"model_count = {int(model_count[0])}")
+    print(f"model_fine = {model_fine[0]:.4f}")
+    print(f"transistor_fine = {transistor_fine:.4f}")
+    print(f"model_error = {abs(int(model_count[0]) - count)}")
+    print(f"model_fine_error = {abs(model_fine[0] - transistor_fine):.4f}")
+    print(f"model_temp_c = {transfer()(model_fine[0] / cycles):.3f}")
+    return 0
+
+
+def main(argv):
+    try:
+        if argv[1:] == ["temperature"]:
+            return temperature()
+        if argv[1:] == ["agreement"]:
+            return agreement()
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
