@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+from model.accuracy import Transfer, trimmed_error
+from model.errors import ModelError
+from model.frontend import FrontEnd, read_sweep
+from model.loop import Integrator, convert, fine_count, ideal_mu, state_values
+from model.netlist import alpha_of, cint_of
+
+VBE = 0.6
+# alpha dVBE = VBE / 3, so mu = 1/4 exactly
+DVBE = VBE / 3 / 20
+
+
+def flat(value):
+    return np.full(8, value)
+
+
+@pytest.mark.parametrize("cycles", [128, 1024])
+def test_ideal_loop_counts_a_known_mu(cycles):
+    count, residue, decisions = convert(Integrator(flat(VBE), flat(DVBE), 20, 4), cycles)
+    assert ideal_mu(flat(VBE), flat(DVBE), 20) == pytest.approx(0.25)
+    assert abs(int(count) - cycles / 4) <= 1
+    assert fine_count(count, residue, flat(VBE), flat(DVBE), 20, 4) == pytest.approx(cycles / 4, abs=1e-9)
+    assert not decisions[0]
+    assert int(count) == int(decisions[1:].sum())
+
+
+def test_doubled_alpha_moves_the_count():
+    count, _, _ = convert(Integrator(flat(VBE), flat(DVBE), 40, 4), 128)
+    # mu = 2/5 with alpha doubled
+    assert abs(int(count) - 128 * 0.4) <= 1
+
+
+def test_comparator_sign_keeps_the_residue_bounded():
+    integrator = Integrator(flat(VBE), flat(DVBE), 20, 4)
+    convert(integrator, 1024)
+    assert abs(float(integrator.residue)) <= (VBE + 20 * DVBE) / 4
+
+    swapped = Integrator(flat(VBE), flat(DVBE), 20, 4)
+    swapped.decision = lambda: swapped.residue > 0
+    count, _, _ = convert(swapped, 1024)
+    assert abs(int(count) - 256) > 100
+
+
+def test_rotation_averages_the_state_mismatch():
+    # +-2 % alternating over the states: the eight-state mean is DVBE, so the rotation must cancel it
+    dvbe = DVBE * (1 + 0.02 * np.array([1, -1] * 4))
+    count, residue, _ = convert(Integrator(flat(VBE), dvbe, 20, 4), 1024)
+    assert fine_count(count, residue, flat(VBE), dvbe, 20, 4) == pytest.approx(256, abs=0.2)
+
+
+def test_state_values_picks_per_batch_state():
+    table = np.arange(16.0).reshape(8, 2)
+    assert list(state_values(table, np.array([0, 7]))) == [0.0, 15.0]
+    assert list(state_values(table, 3)) == [6.0, 7.0]
+
+
+def test_noise_needs_a_seed():
+    with pytest.raises(ValueError):
+        Integrator(flat(VBE), flat(DVBE), 20, 4, noise_dvbe=1e-5)
+
+
+def test_transfer_fit_recovers_a_quadratic():
+    mu = np.linspace(0.3, 0.6, 50)
+    temps = 1.0 + 500.0 * mu - 80.0 * mu * mu
+    fitted = Transfer.fit(mu, temps)
+    assert fitted.coefficients == pytest.approx((1.0, 500.0, -80.0), rel=1e-6)
+
+
+def test_trimmed_error_takes_the_worst_pairing_in_both_orders():
+    temps = np.array([-40.0, 0.0, 125.0])
+    identity = Transfer((0.0, 1.0, 0.0))
+    # readings equal the temperature except +0.5 C at 125 C; trims read 27 C as 27.0 or 26.8
+    result = trimmed_error(identity, 1, np.array([-40.0, 0.0, 125.5]), temps,
+                           np.array([27.0, 26.8]), np.array([27.0, 27.0]))
+    assert result[0] == pytest.approx(0.7)
+    assert result[1] == 125.0
+    result = trimmed_error(identity, 1, np.array([-40.6, 0.0, 125.0]), temps,
+                           np.array([27.2, 27.0]), np.array([27.0, 27.0]))
+    assert result[0] == pytest.approx(0.8)
+    assert result[1] == -40.0
+
+
+def test_sweep_reader_fails_on_missing_and_garbled_output(tmp_path):
+    temps = np.array([-40.0, 125.0])
+    with pytest.raises(ModelError):
+        read_sweep(tmp_path / "none.txt", temps)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("-40 0.78 0.80\n125 nan\n")
+    with pytest.raises(ModelError):
+        read_sweep(garbled, temps)
+    short = tmp_path / "short.txt"
+    short.write_text("-40 0.78 0.80\n")
+    with pytest.raises(ModelError):
+        read_sweep(short, temps)
+    good = tmp_path / "good.txt"
+    good.write_text("-40 0.78 0.80\n125 0.46 0.50\n")
+    e1, e2 = read_sweep(good, temps)
+    assert list(e1) == [0.78, 0.46] and list(e2) == [0.80, 0.50]
+
+
+def test_front_end_rejects_swapped_emitters():
+    temps = np.array([-40.0, 27.0, 125.0])
+    with pytest.raises(ModelError):
+        FrontEnd(temps, np.full((8, 3), 0.6), np.full((8, 3), -0.02))
+
+
+SAMPLER = """.subckt pintherm_sampler VDD VSS e1 e2 xp xn
+Xchi0 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xchi1 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5
++ l=4.5
+Xclo0 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xclo1 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xca xn bot_a sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+.ends
+"""
+INTEGRATOR = """.subckt pintherm_integrator outp outn
+Xcip0 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xcin0 in outp sky130_fd_pr__cap_mim_m3_1 w=9 l=4.5
+.ends
+"""
+
+
+def test_drawn_ratios_come_from_the_netlist():
+    alpha, unit = alpha_of(SAMPLER)
+    assert alpha == pytest.approx(2.0)
+    assert cint_of(INTEGRATOR.replace("w=9", "w=4.5"), unit) == pytest.approx(1.0)
+    with pytest.raises(ModelError):
+        cint_of(INTEGRATOR, unit)
+    with pytest.raises(ModelError):
+        alpha_of(SAMPLER.replace("Xclo1", "* Xclo1"))
+    with pytest.raises(ModelError):
+        alpha_of(SAMPLER.replace(".ends", ""))
