@@ -27,3 +27,8 @@ rtl: build/rtl/pintherm_ctrl.vvp build/rtl/pintherm_ctrl_model.spice
 
 rtl-test: build/rtl/tb_pintherm_ctrl.vvp
 	$(VVP) -n $<
+
+# The controller's cocotb bench, run through signoff because its front end is simulated from the run's netlists
+.PHONY: controller
+controller: layout
+	signoff sim $(CONFIG) controller --corner tt
