@@ -207,6 +207,11 @@ foreach loop tdm tint tcma tcmb agbw
   let k = k + 1
 end
 
+* loop gain of the differential loop, for the datasheet's curve
+let loop_db = db(tdm)
+let loop_deg = 180/pi*cph(tdm)
+wrdata ota_loop.txt loop_db loop_deg
+
 let gain_db = db(again[0])
 let pm_dm_deg = pm[0]
 let pm_int_deg = pm[1]

@@ -23,6 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INTEGRATOR_NETLIST = os.path.join(ROOT, "analog", "pintherm_integrator.spice")
 DECK_TEMPS_C = (-40.0, 27.0, 125.0)
 LEVEL_STATE = 0
+NOISE_REPEATS = 64
 
 
 def environment(name):
@@ -84,6 +85,15 @@ def temperature():
     temps = grid()
     _, fine = sensor.convert(temps, 1024)
     np.savetxt(os.path.join(folder, "mu_curve.txt"), np.column_stack([temps, fine / 1024]), header="temp_c mu")
+    trim_index = int(np.argmin(np.abs(temps - TRIM_TEMP_C)))
+    noiseless = transfer()(fine / 1024) - temps
+    linearity = np.abs(noiseless - noiseless[trim_index]).max()
+
+    # spread of the 27 C count from noise alone, over repeated conversions of this part
+    repeats = np.full(NOISE_REPEATS, TRIM_TEMP_C)
+    noisy, _ = sensor.convert(repeats, 1024, seed_of(os.environ.get("SIGNOFF_SEED", "0")) + 1)
+    slope = (transfer()((fine[trim_index + 1]) / 1024) - transfer()(fine[trim_index - 1] / 1024)) / (
+        fine[trim_index + 1] - fine[trim_index - 1])
     gains = sensor.gains(np.array(DECK_TEMPS_C))
     for index, temp in enumerate(DECK_TEMPS_C):
         tag = f"{int(temp)}".replace("-", "m")
@@ -92,6 +102,9 @@ def temperature():
         print(f"leak_pct_{tag} = {100 * gains[2][index]:.5f}")
     for name in ("temp_error_c", "temp_error_fine_c", "worst_temp_c", "trim_count"):
         print(f"{name} = {result[name]:.4f}")
+    print(f"linearity_c = {linearity:.4f}")
+    print(f"noise_count_sigma = {np.std(noisy):.4f}")
+    print(f"noise_temp_sigma_c = {np.std(noisy) * slope:.4f}")
     print(f"alpha = {sensor.alpha:.4f}")
     print(f"cint_units = {sensor.cint:.4f}")
     print(f"cpu_s = {time.process_time() - start + child_cpu():.1f}")
