@@ -349,15 +349,25 @@ def _falling(times, values, threshold):
     return rising_edges(times, [-value for value in values], -threshold)
 
 
-def conversion_summary(figures):
-    """A few plain lines on one conversion: the count, the fine and ideal counts and the die temperature."""
+def transfer_temperature(count, cycles, coefficients):
+    """The datasheet's transfer function T = c0 + c1 mu + c2 mu^2 at mu = count / cycles, before trim."""
+    mu = count / cycles
+    return coefficients[0] + coefficients[1] * mu + coefficients[2] * mu * mu
+
+
+def conversion_summary(figures, coefficients):
+    """A few plain lines on one conversion: the count, the fine and ideal counts, the temperature that the count
+    reads and the die temperature."""
     count = need(figures, "count")
+    cycles = need(figures, "cycles")
     if count != int(count) or not 0 <= count <= 1023:
         raise MeasureError(f"count {count} is not a 10-bit count")
     return "\n".join([
-        f"count            {int(count)} of {int(need(figures, 'cycles'))} cycles",
+        f"count            {int(count)} of {int(cycles)} cycles",
         f"fine count       {need(figures, 'count_fine'):.3f}   (with the integrator's final residue)",
         f"ideal count      {need(figures, 'ideal_count'):.3f}   (from the settled eight-state VBE and dVBE)",
+        f"reads            {transfer_temperature(count, cycles, coefficients):.1f} C   "
+        "(the datasheet's transfer function, before trim)",
         f"die temperature  {need(figures, 'temp_c'):.1f} C",
     ])
 
@@ -372,7 +382,10 @@ def main(argv):
                     raise MeasureError(f"{path} is missing: the conversion did not run")
                 with open(path) as handle:
                     figures.update(read_figures(handle.read()))
-            print(conversion_summary(figures))
+            sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+            from model.transfer import COEFFICIENTS
+
+            print(conversion_summary(figures, COEFFICIENTS))
         except MeasureError as error:
             print(f"measure: {error}", file=sys.stderr)
             return 1

@@ -433,21 +433,25 @@ def summary_figures():
 
 
 def test_summary_known_answer():
-    text = measure.conversion_summary(summary_figures())
-    assert "count            60 of 128 cycles" in text
+    # T = 10 + 100 mu - 40 mu^2 reads 10 + 50 - 10 = 50.0 C at 64 of 128
+    figures = summary_figures()
+    figures["count"] = 64.0
+    text = measure.conversion_summary(figures, (10.0, 100.0, -40.0))
+    assert "count            64 of 128 cycles" in text
     assert "60.410" in text and "60.430" in text
-    assert "27.0 C" in text
+    assert "reads            50.0 C" in text
+    assert "die temperature  27.0 C" in text
 
 
 def test_summary_fails_on_missing_or_odd_count():
     figures = summary_figures()
     del figures["count_fine"]
     with pytest.raises(measure.MeasureError):
-        measure.conversion_summary(figures)
+        measure.conversion_summary(figures, (0.0, 1.0, 0.0))
     figures = summary_figures()
     figures["count"] = 60.5
     with pytest.raises(measure.MeasureError):
-        measure.conversion_summary(figures)
+        measure.conversion_summary(figures, (0.0, 1.0, 0.0))
 
 
 def test_summary_main_needs_both_logs(tmp_path):
