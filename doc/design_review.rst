@@ -5,8 +5,7 @@ The plan was reviewed before any design work by reading and hand arithmetic, wit
 reviewer worked a concrete case through the plan (headroom, range, stability and start-up at the worst
 corner, the order of events in a cycle, the CPU time of the longest run) and reported only faults that
 could be shown. A second reading of the plan later added the cases C1 to C4. After the first landing the
-design was read again as netlists and waveforms and run from a clean clone, which added the cases B1 to B8;
-B4 to B7 concern the model and the controller's bench and are not built yet. The table keeps the failing
+design was read again as netlists and waveforms and run from a clean clone, which added the cases B1 to B8. The table keeps the failing
 case, its severity, the fix that the design carries and the run that covers it.
 
 .. list-table::
@@ -127,6 +126,45 @@ case, its severity, the fix that the design carries and the run that covers it.
        front end's vddf current through a 0 V source. Per-source currents moved to ``frontend_sources``, a
        schematic-only deck that no row reads. s0 to s3 and cd0 to cd3 are labelled in the layout.
      - ``frontend``, ``ripple`` and ``frontend_ripple`` on the extracted front end at every corner
+   * - B4
+     - ``len_sel`` was read two clocks after ``start`` rose, when the start edge left the synchroniser. A host
+       that raises ``start`` with ``len_sel`` = 1 for one clock and then drops both got a 1024-cycle
+       conversion, which it would read as a 128-cycle result (about 480 counts at 27 C).
+     - serious (interface)
+     - ``len_sel`` passes through the same two synchroniser stages as ``start``, so the length is the one that
+       stood when ``start`` rose. The datasheet states that ``start`` must span one rising clk edge.
+     - ``controller`` bench (cocotb), case with a one-clock ``start`` and ``len_sel`` changed on the next clock
+   * - B5
+     - A model run that simulated the transistor integrator at -40, 27 and 125 C with the integrator bench
+       as it stood (about 28 s of CPU a temperature) would have cost about 100 s, so the 60 runs of the
+       temperature row about 100 CPU minutes. That bench also drove the emitters at fixed 27 C levels, so it
+       would have measured the level-dependent bank injection at the wrong level.
+     - serious
+     - One model deck runs one ngspice process over the three temperatures, with a reset, one dVBE, one VBE
+       and one hold cycle, and feeds the emitters with each temperature's own levels from the front-end
+       sweep of the same run. Its time was taken at ss_cold before the budget was set.
+     - ``model`` bench at every corner and sample; CI's time in the README
+   * - B6
+     - A 1024-cycle count steps every 0.6 C. Read at a few grid temperatures, with the trim taken from one
+       quantised count at 27 C, the model would see one point of a quantisation window about 1.3 C wide at
+       each temperature, and a part whose trim falls at the other end of the window can read 0.7 C further
+       off than the model printed.
+     - serious
+     - The model converts on a 0.05 C grid from -40 to 125 C, with the block parameters interpolated between
+       the simulated temperatures, and takes the trim from conversions at 27 C plus and minus 0.4 C, which
+       cover one count step. The worst pairing of a reading and a trim is the figure. The error from the fine
+       count, with the residue, is printed beside it.
+     - ``model`` bench at every corner and sample (``temp_error_c``, ``temp_error_fine_c``)
+   * - B7
+     - The suggested model fault, one alpha unit capacitor left off, is absorbed by the trim. A gain error on
+       alpha dVBE is nearly flat in temperature, so after the 27 C trim only about 0.25 C would be left, and
+       the model's agreement with the transistors can't see it because the model reads alpha from the same
+       netlist.
+     - serious
+     - The planted fault takes the unit pair's input gates from the three-unit emitter, so every VBE cycle
+       integrates VBE + dVBE. Checked by hand first in the model: -5.3 C at 125 C and +2.3 C at -40 C after
+       the trim, on the nominal typical front end.
+     - fault ``unit_pair_on_group_emitter`` against the row ``temperature_error_typical``, one model run at tt
    * - B8
      - ``make conversion`` ended in a make error on a clean clone, because ``signoff sim`` exits non-zero
        while a row that the bench feeds has no figure, and the count sat only in the run folder.
