@@ -36,8 +36,8 @@ clone on 2026-12-22 (`make test`, stock ngspice 45), at the corners tt (1.8 V, 2
 −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The front end is simulated from its extracted
 layout in every bench, and every other block from its schematic. signoff's own table labels these rows
 "schematic", while the cell files of each run hold the front end as extracted by Magic. The ΔVBE spread comes from
-30 fixed-seed mismatch samples at tt. Figures of the model, the controller bench and the flow are not made yet and
-stand in `signoff/pending`.
+30 fixed-seed mismatch samples at tt. The controller's flow rows come from its routed layout and are given under
+Controller flow. Figures of the model and the controller bench are not made yet and stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ stand in `signoff/pending`.
 | strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.9 ns | 5.0 ns | 2.3 ns | met |
 | settling of the sampled ΔVBE (project row) | ≤ 30 µV | 4.6 µV | 9.0 µV | 6.7 µV | met, front end extracted |
 | supply current over a conversion | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 46.6 µA | met |
-| model agreement, temperature error, controller bench and reset, flow slack and routing | | | | | not built yet, pending |
+| model agreement, temperature error, controller bench and reset | | | | | not built yet, pending |
 
 The spread row is met with little to spare. Its 30 samples have a mean of 0.023 % and a standard deviation of
 0.025 %, and the row takes the mean plus three standard deviations. The table below, from the same 30 samples
@@ -121,10 +121,61 @@ cross the array's axis, so their straps run 0.6 µm above and below the row cent
 to VSS. That difference is VSS-referred and does not reach the supply. The VDD-referred totals, which a supply
 step couples into the emitters, agree within 0.6 %.
 
+## Controller flow
+
+The controller `rtl/pintherm_ctrl.sv` goes through the kit's stock OpenROAD-flow-scripts flow on sky130hd.
+`flow/run.sh` (`make flow`, and signoff's `flow` bench) runs it from the RTL into `build/flow`, times the routed
+block with the parasitics that OpenRCX extracts from it, and prints the figures of the three flow rows and of the
+datasheet. Yosys reads the SystemVerilog through its slang front end. The settings are in `flow/config.mk` and the
+constraints in `flow/constraint.sdc`.
+
+The flow repairs timing at two corners at once. The slow one is ss at 1.60 V and −40 °C, which has the slowest
+flip-flops and buffers of the kit's slow views and is the nearest view below ss_cold (1.62 V, −40 °C). The fast
+one is ff at 1.95 V and −40 °C, whose flip-flops are faster than at 100 °C, so it leaves the least hold slack.
+Both repairs keep 0.1 ns of margin. The port delays count from the mean clock arrival at the registers once the clock tree is built, so the
+flow reads the SDC again after the tree and repairs timing only then (`flow/post_cts.tcl`). The final timing
+loads one corner's Liberty at a time (`flow/sta.tcl`) with the clock propagated, and `flow/metrics.py` takes the
+worst of the two corners. The power comes from a third session at tt, 1.80 V and 25 °C.
+
+| ports | constraint (from the mean clock arrival) | reason |
+|---|---|---|
+| start, len_sel, rst_n | arrive 0 to 300 ns after clk rise | the host drives them from its own flops on clk rise; rst_n also releases d_fall, which is clocked at clk fall |
+| d | arrives 0 to 400 ns after clk rise, captured at clk fall | the comparator's SR latch changes only after the strobe, a few ns after clk rise |
+| steer[3:0], swap, int_rst, force0 | settle within 3 ns of clk rise | the phi1d switches and the comparator strobe follow clk rise by a few ns |
+| count[9:0], done | settle within 500 ns of clk rise | the host takes them at its next clk rise |
+
+Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF. The clock has 0.1 ns of
+uncertainty, and every cell and net is derated by 5 % early and late.
+
+The figures below come from the routed layout with OpenRCX parasitics, in `signoff sim signoff/pintherm.toml flow
+--corner tt` on 2026-12-22, when the controller had 39 flip-flops. The worst setup path at every corner is
+steer[0]'s flop (a set flop with a slow clock-to-output) through its output buffer, and the worst hold path at the
+fast corner is the start synchroniser's second stage.
+
+| figure | slow | fast | typical |
+|---|---|---|---|
+| worst setup slack | 1.030 ns | 2.403 ns | 2.112 ns |
+| worst hold slack | 0.337 ns (rst_n removal) | 0.118 ns | 0.237 ns |
+
+| figure | value |
+|---|---|
+| routing violations after detailed routing | 0 |
+| die | 77.0 × 77.0 µm |
+| standard cells without fill and taps | 259 cells, 2253.4 µm² |
+| of which flip-flops | 39 cells, 983.4 µm² |
+| power at tt, 1.80 V, 25 °C and 1 MHz | 3.20 µW |
+| run time of `flow/run.sh` under `/usr/bin/time -v` | 2 min 39 s wall, 213 s CPU (202 s user, 12 s system) |
+
+The power is OpenSTA's estimate without vectors, with d toggling in every other cycle and the host's inputs
+hardly moving. Nearly half of it is the clock tree, and the rest is almost all the flip-flops' internal power.
+The run time comes from a run of `flow/run.sh` of its own on the same 8-core machine, which gave the same
+figures. The flow uses 2 cores.
+
 ## Running it
 
 The project needs ngspice 45, Icarus Verilog 13, Magic 8.3, Netgen 1.5 and KLayout 0.30, Python 3.11 with
-pytest, GNU make, the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the
+pytest, GNU make, the SKY130 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD and
+its Yosys (with the slang front end), and the sign-off command `signoff`, which is installed on the
 design machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
 
@@ -134,6 +185,7 @@ off; `SIGNOFF OPEN` means that every failing item is on the list of open items, 
     make crossings      # each block's shortest bench at the crossings of the supply, temperature and process ranges
     make spread         # the dVBE spread with and without rotation, from the last sign-off run's samples
     make layout-png     # the picture of the layout above
+    make flow           # the controller through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners
 
 `make conversion` on a clean clone printed, after signoff's own lines on the rows that the bench feeds (model
 agreement among them, which has no figure yet), these lines and exited 0:
@@ -162,7 +214,7 @@ layout, the planted fault and the project's own rows on the conversion. `signoff
 the drawn front end alone: DRC in KLayout and Magic, LVS in Netgen, and the ripple row on its extraction, with
 the bias and sampler as schematics. Every bench is a plain ngspice deck in `benches/`, and the figures that pick a
 worst case or compare with a reference are computed by `benches/measure.py`, which has its own tests in
-`tests/test_measure.py`.
+`tests/test_measure.py`. The flow's figures are read by `flow/metrics.py`, tested in `tests/test_flow_metrics.py`.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -173,6 +225,7 @@ worst case or compare with a reference are computed by `benches/measure.py`, whi
 | conversion | the whole sensor through a 128-cycle conversion, then a bias and front end held in each DEM state until settled | `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
 | frontend_sources | operating points of the front end in each state, on its schematic | each source's current, least V_SD, one source's supply slope; no row reads it |
 | integrator, clockgen, comparator | charge transfer per cycle; phase gaps; decisions | no signed-off row (rows at the crossings) |
+| flow (a command, `flow/run.sh`) | the controller through OpenROAD-flow-scripts, timed at its slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `area_um2`, `power_uw` |
 
 The controller testbench (`tests/rtl/tb_pintherm_ctrl.sv`) checks the count against a behavioural loop, the
 reset cycle, the forced first decision, the pointer's equal shares, a start held high past done, a start during a
