@@ -31,4 +31,4 @@ export HOLD_SLACK_MARGIN  = 0.1
 # and the timing is repaired after that, in post_cts.tcl. ORFS unsets SDC_FILE before CTS, hence a name of our own.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
-export PINTHERM_SDC           = $(SDC_FILE)
+export PINTHERM_SDC          := $(SDC_FILE)
