@@ -11,6 +11,7 @@ all: rtl
 include mk/rtl.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/model.mk
 
 # 128-cycle conversion of the whole sensor at one corner; prints the count
 # signoff sim exits non-zero while a row that this bench feeds has no figure yet, so the summary decides:

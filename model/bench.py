@@ -157,8 +157,45 @@ def agreement():
     return 0
 
 
+SWEEP_FIGURES = ("temp_error_c", "temp_error_fine_c", "linearity_c", "noise_count_sigma", "noise_temp_sigma_c")
+
+
+def sweep_summary(runs):
+    """Statistics over many model runs; runs is a list of figure dicts, one a run."""
+    if len(runs) < 2:
+        raise ModelError(f"{len(runs)} model runs, at least 2 needed")
+    lines = [f"runs = {len(runs)}"]
+    for name in SWEEP_FIGURES:
+        values = []
+        for figures in runs:
+            if name not in figures or not np.isfinite(figures[name]):
+                raise ModelError(f"a model run printed no {name}")
+            values.append(figures[name])
+        values = np.array(values)
+        lines += [f"{name}_mean = {values.mean():.4f}", f"{name}_sigma = {values.std(ddof=1):.4f}",
+                  f"{name}_max = {values.max():.4f}"]
+    errors = np.array([figures["temp_error_c"] for figures in runs])
+    lines += [f"runs_over_2p5_c = {int((errors > 2.5).sum())}", f"runs_over_1p0_c = {int((errors > 1.0).sum())}"]
+    return "\n".join(lines)
+
+
+def sweep(folder):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import measure
+
+    runs = []
+    for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        log = os.path.join(folder, name, "command.log")
+        if os.path.exists(log):
+            runs.append(measure.read_figures(read(log)))
+    print(sweep_summary(runs))
+    return 0
+
+
 def main(argv):
     try:
+        if len(argv) == 3 and argv[1] == "sweep":
+            return sweep(argv[2])
         if argv[1:] == ["temperature"]:
             return temperature()
         if argv[1:] == ["agreement"]:

@@ -132,3 +132,19 @@ def test_drawn_ratios_come_from_the_netlist():
         alpha_of(SAMPLER.replace("Xclo1", "* Xclo1"))
     with pytest.raises(ModelError):
         alpha_of(SAMPLER.replace(".ends", ""))
+
+
+def test_sweep_summary_known_statistics_and_missing_figure():
+    from model.bench import SWEEP_FIGURES, sweep_summary
+
+    runs = [{name: 1.0 for name in SWEEP_FIGURES}, {name: 3.0 for name in SWEEP_FIGURES}]
+    text = sweep_summary(runs)
+    assert "temp_error_c_mean = 2.0000" in text
+    assert "temp_error_c_max = 3.0000" in text
+    assert "runs_over_2p5_c = 1" in text
+    assert "runs_over_1p0_c = 1" in text
+    del runs[1]["linearity_c"]
+    with pytest.raises(ModelError):
+        sweep_summary(runs)
+    with pytest.raises(ModelError):
+        sweep_summary(runs[:1])
