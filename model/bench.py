@@ -23,6 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INTEGRATOR_NETLIST = os.path.join(ROOT, "analog", "pintherm_integrator.spice")
 DECK_TEMPS_C = (-40.0, 27.0, 125.0)
 LEVEL_STATE = 0
+NOISE_REPEATS = 64
 
 
 def environment(name):
@@ -84,6 +85,15 @@ def temperature():
     temps = grid()
     _, fine = sensor.convert(temps, 1024)
     np.savetxt(os.path.join(folder, "mu_curve.txt"), np.column_stack([temps, fine / 1024]), header="temp_c mu")
+    trim_index = int(np.argmin(np.abs(temps - TRIM_TEMP_C)))
+    noiseless = transfer()(fine / 1024) - temps
+    linearity = np.abs(noiseless - noiseless[trim_index]).max()
+
+    # spread of the 27 C count from noise alone, over repeated conversions of this part
+    repeats = np.full(NOISE_REPEATS, TRIM_TEMP_C)
+    noisy, _ = sensor.convert(repeats, 1024, seed_of(os.environ.get("SIGNOFF_SEED", "0")) + 1)
+    slope = (transfer()((fine[trim_index + 1]) / 1024) - transfer()(fine[trim_index - 1] / 1024)) / (
+        fine[trim_index + 1] - fine[trim_index - 1])
     gains = sensor.gains(np.array(DECK_TEMPS_C))
     for index, temp in enumerate(DECK_TEMPS_C):
         tag = f"{int(temp)}".replace("-", "m")
@@ -92,6 +102,9 @@ def temperature():
         print(f"leak_pct_{tag} = {100 * gains[2][index]:.5f}")
     for name in ("temp_error_c", "temp_error_fine_c", "worst_temp_c", "trim_count"):
         print(f"{name} = {result[name]:.4f}")
+    print(f"linearity_c = {linearity:.4f}")
+    print(f"noise_count_sigma = {np.std(noisy):.4f}")
+    print(f"noise_temp_sigma_c = {np.std(noisy) * slope:.4f}")
     print(f"alpha = {sensor.alpha:.4f}")
     print(f"cint_units = {sensor.cint:.4f}")
     print(f"cpu_s = {time.process_time() - start + child_cpu():.1f}")
@@ -144,8 +157,45 @@ def agreement():
     return 0
 
 
+SWEEP_FIGURES = ("temp_error_c", "temp_error_fine_c", "linearity_c", "noise_count_sigma", "noise_temp_sigma_c")
+
+
+def sweep_summary(runs):
+    """Statistics over many model runs; runs is a list of figure dicts, one a run."""
+    if len(runs) < 2:
+        raise ModelError(f"{len(runs)} model runs, at least 2 needed")
+    lines = [f"runs = {len(runs)}"]
+    for name in SWEEP_FIGURES:
+        values = []
+        for figures in runs:
+            if name not in figures or not np.isfinite(figures[name]):
+                raise ModelError(f"a model run printed no {name}")
+            values.append(figures[name])
+        values = np.array(values)
+        lines += [f"{name}_mean = {values.mean():.4f}", f"{name}_sigma = {values.std(ddof=1):.4f}",
+                  f"{name}_max = {values.max():.4f}"]
+    errors = np.array([figures["temp_error_c"] for figures in runs])
+    lines += [f"runs_over_2p5_c = {int((errors > 2.5).sum())}", f"runs_over_1p0_c = {int((errors > 1.0).sum())}"]
+    return "\n".join(lines)
+
+
+def sweep(folder):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import measure
+
+    runs = []
+    for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        log = os.path.join(folder, name, "command.log")
+        if os.path.exists(log):
+            runs.append(measure.read_figures(read(log)))
+    print(sweep_summary(runs))
+    return 0
+
+
 def main(argv):
     try:
+        if len(argv) == 3 and argv[1] == "sweep":
+            return sweep(argv[2])
         if argv[1:] == ["temperature"]:
             return temperature()
         if argv[1:] == ["agreement"]:
