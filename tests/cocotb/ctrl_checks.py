@@ -127,8 +127,9 @@ def check_conversion(cycles, expected_cycles, model_count, model_decisions):
     states = [cycle.state for cycle in counted]
     decisions = [0 if index == 0 else cycle.d for index, cycle in enumerate(counted)]
     wrong_steps = pointer_errors(states, decisions)
-    check(states[:1] == [0] and not wrong_steps,
-          f"pointer starts at 0 and steps after dVBE cycles only; first state {states[:1]}, "
+    first_state = states[0] if states else None
+    check(first_state == 0 and not wrong_steps,
+          f"pointer starts at 0 and steps after dVBE cycles only; first state {first_state}, "
           f"{len(wrong_steps)} wrong steps" + (f", first after cycle {wrong_steps[0]}" if wrong_steps else ""))
 
     if None in states:

@@ -1,10 +1,4 @@
-"""cocotb tests of pintherm_ctrl in a closed loop with the model's integrator, fed with the model's front end.
-
-The controller is the only RTL. A background task stands in for the analog side: in every clock cycle it reads
-steer and swap, drives d from the integrator's residue before clk falls, and after clk fall moves the charge of
-the state that the controller steered, as the p2 phase does. Each test appends its checks to the results file
-that run_controller.py reads.
-"""
+"""cocotb tests of pintherm_ctrl, closed around the model's integrator and front end."""
 
 import json
 import os

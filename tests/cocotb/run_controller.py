@@ -1,8 +1,4 @@
-"""Command of the controller bench: the model's front end, then the cocotb tests of pintherm_ctrl on Icarus.
-
-Prints the failed checks with their reasons, then checks, failures and unknown_outputs as figures. It exits
-non-zero only when the bench could not run; a failed check is reported through the figures.
-"""
+"""Controller bench command: the model's front end, the cocotb tests on Icarus, then the figures."""
 
 import json
 import os
@@ -107,6 +103,7 @@ def main():
     except (BenchError, OSError) as error:
         print(f"controller bench: {error}", file=sys.stderr)
         return 1
+    # A failed check is reported through the figures. Only a bench that could not run exits non-zero.
     for reason in failures:
         print(f"FAIL {reason}")
     usage = os.times()

@@ -37,7 +37,8 @@ clone on 2026-12-22 (`make test`, stock ngspice 45), at the corners tt (1.8 V, 2
 layout in every bench, and every other block from its schematic. signoff's own table labels these rows
 "schematic", while the cell files of each run hold the front end as extracted by Magic. The ΔVBE spread comes from
 30 fixed-seed mismatch samples at tt. The controller's flow rows come from its routed layout and are given under
-Controller flow. Figures of the model and the controller bench are not made yet and stand in `signoff/pending`.
+Controller flow, and its bench rows under Controller bench. Figures of the model are not made yet and stand in
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -54,7 +55,7 @@ Controller flow. Figures of the model and the controller bench are not made yet 
 | strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.9 ns | 5.0 ns | 2.3 ns | met |
 | settling of the sampled ΔVBE (project row) | ≤ 30 µV | 4.6 µV | 9.0 µV | 6.7 µV | met, front end extracted |
 | supply current over a conversion | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 46.6 µA | met |
-| model agreement, temperature error, controller bench and reset | | | | | not built yet, pending |
+| model agreement, temperature error | | | | | not built yet, pending |
 
 The spread row is met with little to spare. Its 30 samples have a mean of 0.023 % and a standard deviation of
 0.025 %, and the row takes the mean plus three standard deviations. The table below, from the same 30 samples
@@ -171,10 +172,55 @@ hardly moving. Nearly half of it is the clock tree, and the rest is almost all t
 The run time comes from a run of `flow/run.sh` of its own on the same 8-core machine, which gave the same
 figures. The flow uses 2 cores.
 
+## Controller bench
+
+The controller's own bench runs `rtl/pintherm_ctrl.sv` in Icarus under cocotb and closes the converter's loop
+around it with the model (`tests/cocotb/`). `run_controller.py` first sweeps the model's front end
+(`model/frontend.py`) from the run's netlists, the bias schematic and the extracted front end at tt, and takes
+each DEM state's VBE and ΔVBE at −40, 27 and 125 °C from it. A background task in `pintherm_ctrl_bench.py` then
+plays the analog side in every cycle. 20 ns after clk rise, where the comparator strobes, it decodes the DEM state
+from steer and swap and drives d from the model integrator's residue. 10 ns after clk fall, in p2, it integrates
+that state's VBE or α ΔVBE. The count and the bitstream are compared with the model's own `convert()`, which runs
+the loop with the controller's pointer rule, and the pointer is checked against that rule cycle by cycle.
+
+| test | what it does |
+|---|---|
+| reset | rst_n low from power-up with X on start, len_sel and d, then released with start low while len_sel and d stay X; then rst_n pulsed again with start held high |
+| conversions | 128 and 1024 cycles at −40, 27 and 125 °C, and one more 128-cycle conversion at 27 °C with d high in the forced cycle |
+| start_held | start held high from before a 128-cycle conversion until 200 cycles past done |
+| start_during_conversion | a second start, with len_sel 0, 40 cycles into a 128-cycle conversion |
+| reset_mid_conversion | rst_n low 300 ns after clk rise, 60 cycles into a conversion, then a new conversion |
+| length_taken_with_start | a start over one clk rise with len_sel changed on the next clock, from 1 to 0 and from 0 to 1 |
+
+Every conversion is checked for one integrator reset cycle, known outputs, a steer that is one-hot with swap 0
+or one-cold with swap 1 in every cycle, the number of counted cycles, force0 in exactly the first counted cycle,
+a pointer that starts at 0 and steps only after ΔVBE cycles, ΔVBE shares within one of each other, the bitstream
+and count against the model, and done and count held after done. Every test also checks that the outputs change
+only at clk rise while rst_n is high, and the reset cases that the outputs hold their reset values. The reset
+test counts the output bits that were X or Z in any of 13 samples, from the start of reset to 8 clocks after its
+release. The bench prints each failed check with its reason and then its figures, and exits non-zero only when it
+could not run. The checks themselves are tested in `tests/test_ctrl_checks.py`.
+
+| figure | limit | value |
+|---|---|---|
+| `failures`, failed checks of 139 | 0 | 0 |
+| `unknown_outputs`, output bits unknown after reset, of 18 | 0 | 0 |
+| model count at −40, 27 and 125 °C, 128 cycles | | 47, 60, 79 |
+| model count at −40, 27 and 125 °C, 1024 cycles | | 371, 477, 637 |
+
+These figures come from `make controller` (`signoff sim signoff/pintherm.toml controller --corner tt`), with
+Icarus Verilog 13, cocotb 2.1 and the front end swept from the bias schematic and the extracted front end. The
+front-end sweep and the cocotb run took 9.3 s of CPU and 9.3 s of wall time, and `make controller` 12.5 s of wall
+time with signoff's extraction. At tt without mismatch the eight states' ΔVBE agree within a few parts in 10⁹, so
+a wrong steering state does not move the count. The pointer and share checks catch it instead. With
+`tests/faults/ctrl_pointer_every_cycle.patch` applied, the pointer steps after every counted cycle, and the
+bench fails 22 checks: the pointer rule in all 11 conversions and the ΔVBE shares in all but the 1024-cycle ones
+at 27 °C.
+
 ## Running it
 
 The project needs ngspice 45, Icarus Verilog 13, Magic 8.3, Netgen 1.5 and KLayout 0.30, Python 3.11 with
-pytest, GNU make, the SKY130 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD and
+pytest and cocotb 2 (`requirements.txt`), GNU make, the SKY130 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD and
 its Yosys (with the slang front end), and the sign-off command `signoff`, which is installed on the
 design machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
@@ -186,6 +232,7 @@ off; `SIGNOFF OPEN` means that every failing item is on the list of open items, 
     make spread         # the dVBE spread with and without rotation, from the last sign-off run's samples
     make layout-png     # the picture of the layout above
     make flow           # the controller through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners
+    make controller     # the controller's cocotb bench against the model at -40, 27 and 125 C
 
 `make conversion` on a clean clone printed, after signoff's own lines on the rows that the bench feeds (model
 agreement among them, which has no figure yet), these lines and exited 0:
@@ -225,15 +272,19 @@ worst case or compare with a reference are computed by `benches/measure.py`, whi
 | conversion | the whole sensor through a 128-cycle conversion, then a bias and front end held in each DEM state until settled | `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
 | frontend_sources | operating points of the front end in each state, on its schematic | each source's current, least V_SD, one source's supply slope; no row reads it |
 | integrator, clockgen, comparator | charge transfer per cycle; phase gaps; decisions | no signed-off row (rows at the crossings) |
+| controller (a command, `tests/cocotb/run_controller.py`) | the controller's RTL in Icarus under cocotb, in a loop with the model's integrator and front end | `failures`, `unknown_outputs`, `checks` |
 | flow (a command, `flow/run.sh`) | the controller through OpenROAD-flow-scripts, timed at its slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `area_um2`, `power_uw` |
 
-The controller testbench (`tests/rtl/tb_pintherm_ctrl.sv`) checks the count against a behavioural loop, the
-reset cycle, the forced first decision, the pointer's equal shares, a start held high past done, a start during a
+The controller bench is described under Controller bench. The older SystemVerilog testbench
+(`tests/rtl/tb_pintherm_ctrl.sv`, `make rtl-test`) still checks the count against a behavioural loop, the reset
+cycle, the forced first decision, the pointer's equal shares, a start held high past done, a start during a
 conversion and a reset in mid-conversion.
 
-Two planted faults are listed, and sign-off must catch both. `tests/faults/bias_sense_gate.patch` ties the bias
+Sign-off must catch every planted fault. `tests/faults/bias_sense_gate.patch` ties the bias
 start-up sense to the wrong net, which the start-up row must see. `tests/faults/pnp_unit_on_wrong_emitter.patch`
 runs one strap of the layout script a unit too far, so that a Q2 unit lands on e1, which LVS must see.
+`tests/faults/ctrl_pointer_every_cycle.patch` makes the DEM pointer step after every counted cycle, which the
+controller bench must see.
 
 ## Corner crossings
 
