@@ -210,8 +210,8 @@ could not run. The checks themselves are tested in `tests/test_ctrl_checks.py`.
 
 These figures come from `make controller` (`signoff sim signoff/pintherm.toml controller --corner tt`), with
 Icarus Verilog 13, cocotb 2.1 and the front end swept from the bias schematic and the extracted front end. The
-front-end sweep and the cocotb run took 9.3 s of CPU and 9.3 s of wall time, and `make controller` 12.5 s of wall
-time with signoff's extraction. At tt without mismatch the eight states' ΔVBE agree within a few parts in 10⁹, so
+front-end sweep and the cocotb run took 6.9 s of CPU and as much wall time (9.3 s in an earlier run), and
+`make controller` took 9.7 s of wall time with signoff's extraction. At tt without mismatch the eight states' ΔVBE agree within a few parts in 10⁹, so
 a wrong steering state does not move the count. The pointer and share checks catch it instead. With
 `tests/faults/ctrl_pointer_every_cycle.patch` applied, the pointer steps after every counted cycle, and the
 bench fails 22 checks: the pointer rule in all 11 conversions and the ΔVBE shares in all but the 1024-cycle ones
