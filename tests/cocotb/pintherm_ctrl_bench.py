@@ -138,7 +138,7 @@ class Loop:
 
 
 class EdgeWatch:
-    """Counts output changes away from clk rise while rst_n is high (rst_n low clears them at once)."""
+    """Output changes away from clk rise while rst_n is high. rst_n low may change them at any time."""
 
     def __init__(self, dut, clock_start_ps):
         self.dut = dut
@@ -173,19 +173,17 @@ class Bench:
         self.edges = None
         self.clock = None
 
-    async def begin(self, reset=True):
+    async def begin(self):
         dut = self.dut
         dut.start.value = 0
         dut.len_sel.value = 0
         dut.d.value = 0
-        if reset:
-            dut.rst_n.value = 0
+        dut.rst_n.value = 0
         self.start_clock()
         await Timer(1, "ns")
         cocotb.start_soon(self.loop.run())
-        if reset:
-            await self.loop.cycles_ahead(3)
-            await self.release_reset()
+        await self.loop.cycles_ahead(3)
+        await self.release_reset()
 
     def start_clock(self):
         self.clock = Clock(self.dut.clk, PERIOD_NS, unit="ns")
@@ -193,7 +191,7 @@ class Bench:
         self.clock.start(start_high=True)
 
     async def release_reset(self):
-        # released half a cycle away from clk rise, as the host's reset synchroniser does
+        # at clk fall, away from the recovery and removal window of clk rise
         await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 1
         await self.loop.cycles_ahead(SETTLE_CYCLES)
@@ -231,10 +229,9 @@ class Bench:
                 return True
         return False
 
-    async def conversion(self, name, temp, length_bit, clocks=4, len_after=None, expected_bit=None):
+    async def conversion(self, name, temp, length_bit, clocks=4, len_after=None):
         """One conversion at a temperature of the front-end table with every check of check_conversion."""
-        expected_bit = length_bit if expected_bit is None else expected_bit
-        expected_cycles = 128 if expected_bit else 1024
+        expected_cycles = 128 if length_bit else 1024
         self.loop.temp_index = self.temp_index(temp)
         first = len(self.loop.cycles)
         await self.start_pulse(length_bit, clocks, len_after)
