@@ -20,7 +20,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PROBLEM_LINE = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|\berror:|aborted|timestep too small|no such (command|vector|variable)|"
     r"not available or has zero length|unable to (open|find)|can't (open|find)|unknown subckt|could not find|"
-    r"singular matrix|^\s*\.?meas.*\bfailed!?\s*$",
+    r"singular matrix|too (many|few) parameters|^\s*\.?meas.*\bfailed!?\s*$",
     re.I,
 )
 
