@@ -42,10 +42,13 @@ class Sensor:
         table = {}
         for temp, result in self.integrator.items():
             low, high = result["levels"]
+            # The deck's leak is the hold cycle's drift over the output level, negative towards zero. The VBE
+            # cycle starts from that level, so its step holds one cycle of leak, which the loop applies itself.
+            leak = -result["leak_per_cycle"]
             table[temp] = {
                 "gain_dvbe": -result["step_dvbe_v"] * self.cint / (self.alpha * (high - low)),
-                "gain_vbe": result["step_vbe_v"] * self.cint / low,
-                "leak": result["leak_per_cycle"],
+                "gain_vbe": (result["step_vbe_v"] + leak * result["level_v"]) * self.cint / low,
+                "leak": leak,
             }
         return (self._fit(table, "gain_dvbe", temps, 1.0), self._fit(table, "gain_vbe", temps, 1.0),
                 self._fit(table, "leak", temps, 0.0))

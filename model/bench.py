@@ -63,7 +63,12 @@ def transfer():
 
 
 def seed_of(text):
-    """A fixed noise seed from signoff's sample seed, so a rerun gives the same figures."""
+    """A fixed noise seed from signoff's sample seed, so a rerun gives the same figures.
+
+    A run without mismatch has an empty sample seed and takes the noise sequence of seed 0.
+    """
+    if text == "":
+        text = "0"
     try:
         return 7919 * int(text) + 17
     except ValueError as error:
@@ -89,9 +94,9 @@ def temperature():
     noiseless = transfer()(fine / 1024) - temps
     linearity = np.abs(noiseless - noiseless[trim_index]).max()
 
-    # spread of the 27 C count from noise alone, over repeated conversions of this part
+    # spread of the 27 C fine count from noise alone, over repeated conversions of this part
     repeats = np.full(NOISE_REPEATS, TRIM_TEMP_C)
-    noisy, _ = sensor.convert(repeats, 1024, seed_of(os.environ.get("SIGNOFF_SEED", "0")) + 1)
+    noisy_count, noisy = sensor.convert(repeats, 1024, seed_of(os.environ.get("SIGNOFF_SEED", "0")) + 1)
     slope = (transfer()((fine[trim_index + 1]) / 1024) - transfer()(fine[trim_index - 1] / 1024)) / (
         fine[trim_index + 1] - fine[trim_index - 1])
     gains = sensor.gains(np.array(DECK_TEMPS_C))
@@ -103,8 +108,9 @@ def temperature():
     for name in ("temp_error_c", "temp_error_fine_c", "worst_temp_c", "trim_count"):
         print(f"{name} = {result[name]:.4f}")
     print(f"linearity_c = {linearity:.4f}")
-    print(f"noise_count_sigma = {np.std(noisy):.4f}")
-    print(f"noise_temp_sigma_c = {np.std(noisy) * slope:.4f}")
+    print(f"noise_count_sigma = {np.std(noisy):.5f}")
+    print(f"noise_temp_sigma_c = {np.std(noisy) * slope:.5f}")
+    print(f"noise_count_spread = {int(noisy_count.max() - noisy_count.min())}")
     print(f"alpha = {sensor.alpha:.4f}")
     print(f"cint_units = {sensor.cint:.4f}")
     print(f"cpu_s = {time.process_time() - start + child_cpu():.1f}")
