@@ -75,6 +75,9 @@ def noise_deck(header, temps):
     ]
     for name, (decision, driven, held) in NETWORKS.items():
         ports = {driven: f"{driven}_{name}", held: f"{held}_{name}"}
+        if name == "a":
+            # Both emitters on the driven port, so the fit finds unit A whichever emitter its gate takes.
+            ports[held] = ports[driven]
         deck += [
             f"Vport_{name} {driven}_{name} 0 dc 0.6 ac 1",
             f"Vhold_{name} {held}_{name} 0 dc 0.6",
