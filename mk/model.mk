@@ -2,7 +2,7 @@
 
 MODEL_SIM := build/signoff/pintherm.sim.model/spec/model
 
-.PHONY: model transfer model-sweep datasheet-plots
+.PHONY: model transfer model-sweep datasheet-plots datasheet-table
 
 # the model bench at one corner, over the row's mismatch samples
 model: layout
@@ -23,3 +23,8 @@ model-sweep: layout
 # curves of the last sign-off run, for the datasheet
 datasheet-plots:
 	$(PYTHON) doc/plots.py build/signoff/pintherm/spec doc/img
+
+# the datasheet's table of electrical characteristics, from the last sign-off run
+datasheet-table:
+	$(PYTHON) doc/datasheet_table.py build/signoff/pintherm/spec/values.csv > build/datasheet_table.rst
+	mv build/datasheet_table.rst doc/datasheet_table.rst
