@@ -32,10 +32,13 @@ Xfn_p xn   p1b  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * at the output instead, the injection grew with the output and leaked 0.35 % of it a cycle.
 * The floating plate holds the state because its charge only counts at the same
 * virtual-ground voltage at the end of each p2, so its junction capacitance drops out.
-Xtp_n ip   p2   xp   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtp_p ip   p2b  xp   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtn_p in   p2b  xn   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The channel charge of these gates still moves with the output level and leaks part of
+* it each cycle, so the NMOS half is minimum size. The PMOS half is twice as wide, which
+* balances the two at ff, 125 C, where the narrow PMOS left a fixed step of -90 uV a cycle.
+Xtp_n ip   p2   xp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtp_p ip   p2b  xp   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn_p in   p2b  xn   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Reset
 Xrp_n ip   rst  outn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

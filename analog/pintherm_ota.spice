@@ -46,10 +46,11 @@ Xsk_n1    fn    vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=
 Xcm_n     fn    cmfb  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Output branches, 1 I_u each
-* The NMOS cascode copies the bias cascode's W/L at twice its length. Longer ones raise
-* the gain but put their gate capacitance on the folding node.
-Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The NMOS cascode is the bias cascode's W/L at twice its length and width. Its output
+* resistance sets the gain, because the folding node carries three sinks and an input
+* device. Doubling the length from 2 um gave about 5 dB and cost 6 deg of margin.
+Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xld_n     sn    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xpc_p     outp  vpbc  sp    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
