@@ -57,8 +57,9 @@ Held output shrunk by charge sharing
 Output-dependent leak from the p2 gates
    A W=1/2 um p2 transmission gate dropped channel charge onto the floating Cint plate when p2 opened, and the
    charge grew with the output level: 0.45 % of the output leaked each cycle. Minimum gates cut it to about
-   0.1 %, and moving the switch to the virtual-ground side of Cint removed the level dependence: the gate now
-   always opens at the same voltage, and what is left is the finite-gain leak of about 0.05 % a cycle.
+   0.1 %, and moving the switch to the virtual-ground side of Cint removed most of the level dependence
+   because the gate now always opens at the same voltage. The 0.055 to 0.067 % that was left was taken for the
+   OTA's finite gain, which it was only in part (see the three leak notes below).
 
 Regular-Vt OTA devices on a low-Vt bias
    The OTA's NMOS sinks were regular-Vt while the bias makes vbn with low-Vt devices, so the OTA ran at about
@@ -79,6 +80,57 @@ Fixed step on every dVBE cycle
    charge (a low-Vt gate at VBE against an NMOS at VSS), which added -1.9 mV to every dVBE transfer (-1.4 %
    of the alpha path). The sampler now samples the banks only in cycles that end in a dVBE transfer and the
    unit pair only in cycles that end in a VBE transfer, gated by the latched decision.
+
+Leak against a longer NMOS output cascode
+   The integrator bench leaked 0.055 to 0.067 % of its output a cycle against the design target of 0.05 %,
+   which we put down to the OTA's 70 to 73.5 dB. The folding node carries three sinks and an input device, so
+   the NMOS cascode sets the output resistance, and we doubled its length and width (W=12 L=4 from W=6 L=2).
+   The OTA bench gave 77.0, 75.0 and 78.4 dB and 73.3, 70.2 and 74.7 degrees at tt, ss_cold and ff_hot (from
+   72.1, 70.1 and 73.5 dB), with the same current. The integrator bench at tt still leaked 0.054 % (from
+   0.055 %), so the finite gain was not the main cause. With ideal switches in place of the p2 gates on the
+   Cint plates, the same bench at tt leaked 0.037 % and its level-dependent part fell from 0.047 to 0.022 %,
+   so about half of the leak comes from those gates.
+
+Minimum p2 gates on the Cint plates
+   The p2 gates' channel charge still reaches Cint in a way that moves with the output level, although the
+   gate opens at the virtual ground. With both halves at W=0.42 (from W=1) and the original cascode the
+   integrator bench leaked 0.024, 0.052 and 0.063 % a cycle at tt, ss_cold and ff_hot. At ff_hot most of it
+   was a fixed step of -91 uV a cycle, and the part proportional to the output was only 0.019 %. Not kept on
+   its own.
+
+Minimum p2 gates with the longer cascode
+   Both changes together leaked 0.017, 0.038 and 0.051 % a cycle at tt, ss_cold and ff_hot. The ff_hot case
+   still had the fixed -88 uV step, so the PMOS half went back up to W=0.84 to balance the NMOS half there.
+   The integrator bench then leaked -0.020, -0.038 and +0.035 % a cycle at tt, ss_cold and ff_hot, the dVBE
+   step error was 0.20, 0.29 and 0.04 %, and the OTA bench gave 77.0, 75.0 and 78.4 dB and 73.7, 70.7 and
+   75.0 degrees (schematic, one run per corner). This is what the design now carries.
+
+Bank injection against ideal sampling switches
+   The alpha banks' bottom-plate gates were thought to add about +0.19 % to the dVBE step at tt. With ideal
+   switches in place of the four bank gates, the dVBE step error of the integrator bench (with the leak fix
+   above) was 0.226, 0.318 and 0.122 % at tt, ss_cold and ff_hot, against 0.204, 0.290 and 0.037 % with the
+   real gates. The gates therefore move the step by only -0.022, -0.028 and -0.085 %, and most of the step
+   error comes from elsewhere. We take that difference as the bank injection in the three notes below.
+
+Half-size dummies on the bank plates
+   We put a half-size dummy (NMOS W=0.5 L=0.15 and PMOS W=0.5 L=0.35, source tied to drain) on each bank plate
+   for each of the da and dx gates, driven from the opposite phase. The injection at tt went from -0.022 to
+   -0.019 % and the VBE step error from -0.050 to -0.076 %. A likely reason is the order of the edges: da_b
+   follows da through an inverter, so the dummy PMOS (on da) turns on before the main PMOS (on da_b) turns off
+   and catches little of its charge. Not kept.
+
+Smaller bank gates
+   Both halves of the bank gates at W=0.42 (from W=1) gave an injection of -0.004, -0.103 and -0.060 % at tt,
+   ss_cold and ff_hot. At ss_cold the step fell by 30 uV of dVBE against the ideal switches, as much as the
+   conversion allows for settling, and this bench cannot tell slow settling of the narrow NMOS half at 1.62 V
+   and -40 C from injection. Not kept.
+
+Unequal halves of the bank gates
+   To first order the NMOS and PMOS halves inject charge that grows with the emitter level in the same
+   direction, so their balance cancels only the fixed part. We tried it anyway with the NMOS half at W=0.42 and the PMOS half at
+   W=1: the injection was +0.045, -0.080 and -0.008 % at tt, ss_cold and ff_hot. The best balance moves with
+   the corner because the two thresholds and the supply do, and the worst case (0.080 %) is no better than the
+   present gates (0.085 % at ff_hot). Not kept.
 
 Comparator, clock generator and controller
 ------------------------------------------
@@ -223,3 +275,6 @@ Integrator leak at fs, 125 C
    on the reset and p2 gates of the Cint plates raised it to 0.243 %, so their channel leakage is not the
    cause. The OTA's gain at the held output levels (0.2 to 0.29 V differential) is the next suspect. The
    crossing's row (0.2 %) is met, and the cause stays open for the integrator.
+   With the longer NMOS output cascode and the narrower p2 gates of "Minimum p2 gates with the longer
+   cascode", the same crossing leaks 0.110 % a cycle, nearly all of it proportional to the output, against
+   0.02 to 0.04 % at the locked corners.

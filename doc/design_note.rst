@@ -112,8 +112,9 @@ Cint as a fixed step in every such cycle. The decision is known before phi1d clo
 right after phi2d opens.
 
 Cint sits between the OTA output and a plate that joins the OTA input only in p2. The switch on that plate
-always opens at the virtual ground, so its charge does not depend on the output level; with the switch at the
-output the injection grew with the output and leaked 0.35 % of it each cycle.
+always opens at the virtual ground, which removes most of the dependence of its charge on the output level; with
+the switch at the output the injection grew with the output and leaked 0.35 % of it each cycle. What is left
+still depends on the gate size, so that switch is a minimum NMOS with a PMOS of twice its width.
 
 The DEM pointer p runs 0 to 7. Source p mod 4 feeds the single-unit device, which is Q1 (on e1) for p < 4 and
 Q2 (on e2) after, so ``steer`` is one-hot at bit p for p < 4 and one-cold at bit p - 4 after, and ``swap`` is

@@ -39,6 +39,9 @@ layout in every bench, and every other block from its schematic. signoff's own t
 30 fixed-seed mismatch samples at tt. The controller's flow rows come from its routed layout and are given under
 Controller flow, and its bench rows under Controller bench. Figures of the model are not made yet and stand in
 `signoff/pending`.
+The OTA rows are the exception: they come from the `ota` bench alone (`signoff sim`, one run per corner,
+schematic), made after the OTA's output cascode and the Cint plate gates were changed for the integrator's leak.
+The conversion rows predate that change and are still to be rerun.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -46,8 +49,8 @@ Controller flow, and its bench rows under Controller bench. Figures of the model
 | ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.050 % | 0.068 % | 0.038 % | met, front end extracted; stretch met at tt and ff_hot |
 | the same, drawn front end alone (`signoff/pintherm_frontend.toml`) | ≤ 0.2 % | 0.050 % | 0.069 % | 0.038 % | met, extracted |
 | DRC (KLayout and Magic) and LVS of the front end | 0 errors, match | | | | met, SIGNOFF PASS |
-| OTA DC gain | ≥ 60 dB | 72.1 dB | 70.1 dB | 73.5 dB | met, schematic |
-| OTA phase margin, worse loop | ≥ 60° | 79.5° | 76.9° | 81.1° | met, schematic |
+| OTA DC gain | ≥ 60 dB | 77.0 dB | 75.0 dB | 78.4 dB | met, schematic |
+| OTA phase margin, worse loop | ≥ 60° | 73.7° | 70.7° | 75.0° | met, schematic |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 23.8 µs | 34.8 µs | 22.5 µs | met (design target 20 µs missed) |
 | 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.55 (count 79) | met, front end extracted |
 | fine count error (project row) | ≤ 0.15 counts | 0.026 | 0.037 | 0.024 | met, front end extracted |
@@ -314,14 +317,19 @@ no operating point from its fixed nodesets; started from each corner's own bias,
 70.3 dB and 77.7° (sf) and 70.3 dB and 77.6° (fs), and the bench stays on the open list until its starting point
 follows the corner. `make crossings` therefore ends with 26 of 28 rows met and exits 1.
 
+The OTA and integrator columns above predate the change of the OTA's output cascode and the Cint plate gates.
+Since then only the integrator bench has been rerun at fs, 125 °C, where it leaks −0.110 % a cycle, its ΔVBE step
+error is 0.23 % and its VBE step error −0.03 % (crossings configuration, `signoff sim`, schematic).
+
 ## Known limits
 
 The block benches show where the design still falls short of its own targets, below the specification's limits,
-and each of these stands in `signoff/pending`. The integrator bench moves 0.36 % (tt) to 0.45 % (ss_cold) more
-charge than ideal on a ΔVBE transfer, mostly from bottom-plate gates whose injection depends on the emitter level,
-and leaks 0.055 to 0.067 % of its output each cycle through the OTA's finite gain, and 0.19 % at the fs, 125 °C
-crossing for a reason not found yet. Over a 128-cycle conversion these stay within 0.04 counts of the ideal, but
-the 1024-cycle conversion of the model will need them smaller. One unit source's current moves 1.09 %/V of VDD at
+and each of these stands in `signoff/pending`. The integrator bench moves 0.04 % (ff_hot) to 0.29 % (ss_cold)
+more charge than ideal on a ΔVBE transfer, and the bank gates' own injection accounts for at most 0.085 % of it.
+It leaks 0.020 to 0.040 % of its output each cycle at the locked corners, within the 0.05 % target, but 0.110 % at
+the fs, 125 °C crossing for a reason not found yet. Before the OTA's output cascode and the Cint plate gates were
+changed for the leak, these stayed within 0.04 counts of the ideal over a 128-cycle conversion, but the 1024-cycle
+conversion of the model will need them smaller. One unit source's current moves 1.09 %/V of VDD at
 ss_cold (`frontend_sources`, schematic). The ripple bench's slope reads 2.7 %/V at ff_hot because the front end's
 supply current also carries the steering drivers' leakage, which grows with VDD at 125 °C. The bias starts in
 35 µs at ss_cold against a 20 µs target, and the comparator leaks 1.06 µA at ff_hot.
