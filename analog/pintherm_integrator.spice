@@ -33,8 +33,8 @@ Xfn_p xn   p1b  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * The floating plate holds the state because its charge only counts at the same
 * virtual-ground voltage at the end of each p2, so its junction capacitance drops out.
 * The channel charge of these gates still moves with the output level and leaks part of
-* it each cycle, so the NMOS half is minimum size. The PMOS half is twice as wide, which
-* balances the two at ff, 125 C, where the narrow PMOS left a fixed step of -90 uV a cycle.
+* it each cycle, so the NMOS half is minimum size. The PMOS half is twice as wide to
+* balance it at ff, 125 C, where an equal PMOS left a fixed step of about -90 uV a cycle.
 Xtp_n ip   p2   xp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtp_p ip   p2b  xp   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
