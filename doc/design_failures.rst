@@ -101,7 +101,7 @@ Minimum p2 gates on the Cint plates
 Minimum p2 gates with the longer cascode
    Both changes together leaked 0.017, 0.038 and 0.051 % a cycle at tt, ss_cold and ff_hot. The ff_hot case
    still had the fixed -88 uV step, so the PMOS half went back up to W=0.84 to balance the NMOS half there.
-   The integrator bench then leaked -0.020, -0.038 and +0.035 % a cycle at tt, ss_cold and ff_hot, the dVBE
+   The integrator bench then leaked -0.020, -0.040 and +0.035 % a cycle at tt, ss_cold and ff_hot, the dVBE
    step error was 0.20, 0.29 and 0.04 %, and the OTA bench gave 77.0, 75.0 and 78.4 dB and 73.7, 70.7 and
    75.0 degrees (schematic, one run per corner). This is what the design now carries.
 
@@ -120,17 +120,18 @@ Half-size dummies on the bank plates
    and catches little of its charge. Not kept.
 
 Smaller bank gates
-   Both halves of the bank gates at W=0.42 (from W=1) gave an injection of -0.004, -0.103 and -0.060 % at tt,
+   Both halves of the bank gates at W=0.42 (from W=1) gave an injection of -0.003, -0.103 and -0.060 % at tt,
    ss_cold and ff_hot. At ss_cold the step fell by 30 uV of dVBE against the ideal switches, as much as the
    conversion allows for settling, and this bench cannot tell slow settling of the narrow NMOS half at 1.62 V
    and -40 C from injection. Not kept.
 
 Unequal halves of the bank gates
    To first order the NMOS and PMOS halves inject charge that grows with the emitter level in the same
-   direction, so their balance cancels only the fixed part. We tried it anyway with the NMOS half at W=0.42 and the PMOS half at
-   W=1: the injection was +0.045, -0.080 and -0.008 % at tt, ss_cold and ff_hot. The best balance moves with
-   the corner because the two thresholds and the supply do, and the worst case (0.080 %) is no better than the
-   present gates (0.085 % at ff_hot). Not kept.
+   direction, so their balance cancels only the fixed part. We tried it anyway with the NMOS half at W=0.42
+   and the PMOS half at W=1: the injection was +0.045, -0.079 and -0.008 % at tt, ss_cold and ff_hot. The
+   best balance moves with the corner because the two thresholds and the supply do, and the worst case
+   (0.079 %) is hardly better than the present gates (0.085 % at ff_hot), while tt and ss_cold got worse.
+   Not kept.
 
 Comparator, clock generator and controller
 ------------------------------------------
