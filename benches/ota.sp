@@ -8,12 +8,19 @@
 * and gives the GBW at the beta of about 0.16 that the integrator sets.
 
 * Supplies and bias
-Vdd  vdd  0 {vdd}
-Vdda vdda 0 {vdd}
-Vddb vddb 0 {vdd}
+* The pwl ramps only apply to the start-up transient below, and every
+* operating point takes the dc values.
+Vdd  vdd  0 dc {vdd} pwl(0 0 10u {vdd})
+Vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
+Vddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})
 Xbias vdd 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
-* the beta multiplier's zero-current state is also a DC solution
-.nodeset v(vbn)=0.63 v(vbnc)=0.8 v(vbp)=0.8 v(vbpc)=0.6 v(vcm)=0.6
+
+* Start-up guess for the bias
+* The beta multiplier's zero-current state is also a DC solution, and one fixed
+* guess does not reach the live one at every corner. These defaults are replaced
+* by the end point of the start-up transient before the first operating point.
+.param set_vddf=1.75 set_vbp=0.8 set_vbpc=0.6 set_vbn=0.63 set_vbnc=0.8 set_vcm=0.6
+.nodeset v(vddf)={set_vddf} v(vbp)={set_vbp} v(vbpc)={set_vbpc} v(vbn)={set_vbn} v(vbnc)={set_vbnc} v(vcm)={set_vcm}
 * Each ac run solves the operating point again. Plain Newton with more iterations
 * stays on the live solution at ss, -40 C, where gmin stepping wanders off.
 .option itl1=500 gminsteps=0
@@ -23,7 +30,7 @@ Ve1 e1s 0 0.66
 Ve2 e2s 0 0.689
 Re1 e1s e1 10k
 Re2 e2s e2 10k
-Vhi hi 0 {vdd}
+Vhi hi 0 dc {vdd} pwl(0 0 10u {vdd})
 Vlo lo 0 0
 
 * Integrator switches, Cint and the comparator, as in pintherm_integrator.
@@ -124,6 +131,14 @@ Ecmb cmdb 0 vol='v(vbn) + 0.5*(v(outpb) + v(outnb)) - v(vcm)'
 
 .control
 set num_threads=1
+
+* Bias start-up from a supply ramp, whose end point seeds every operating point
+tran 50n 100u 0 200n uic
+foreach node vddf vbp vbpc vbn vbnc vcm
+  let settled = v($node)[length(time) - 1]
+  alterparam set_$node = $&settled
+end
+reset
 op
 
 * Four AC runs: differential voltage, differential current, CM voltage, CM current.
