@@ -39,9 +39,9 @@ Xrcn  vbnc vbn  VSS sky130_fd_pr__res_high_po w=0.35 l=99
 * nfet_01v8_lvt W = 6 um, L = 2 um, about 2 uA. Low Vt keeps vbnc near 0.8 V,
 * which leaves the A-side PMOS cascode saturated at ff, 125 C, 1.62 V.
 * The B-side cascode's drain follows vddf. At L = 1 um its DIBL moved nb and
-* gave I_u a supply slope of 1.1 %/V at ss, -40 C; L = 2 um halves it. The
-* OTA's L = 1 um cascodes still see the same vbnc, because vbnc is set by vbn
-* and Rcn alone.
+* gave I_u a supply slope of 1.1 %/V at ss, -40 C, and L = 2 um halves it.
+* The OTA's L = 1 um cascodes still see the same vbnc, because vbnc is set by
+* vbn and Rcn alone.
 * K = 4 and R of about 25 kohm give I_u of about 2 uA at tt, 27 C.
 Xnca  vbn  vbnc na   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xna   na   vbn  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,7 +71,7 @@ Xsi2n ng   nsb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xsi2p ng   nsb  vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The injector pulls vbp to VSS. Tied into vbn, its own current lifted the
 * sense gate and turned it off while the loop carried only tens of nA at ss,
-* -40 C, and the loop then took 25 us to grow. L = 1 um keeps its leakage out
+* -40 C, and the loop then took about 20 us to grow. L = 1 um keeps its leakage out
 * of I_u at ff, 125 C.
 Xsinj vbp  ng   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -3,7 +3,7 @@
 .subckt pintherm_comparator VDD VSS inp inn strobe force0 d db
 
 * Every PMOS outside the StrongARM core is high-Vt. A regular pfet_01v8 leaks
-* about 170 nA per um of width at ff, 125 C, 1.98 V, which made nearly all of
+* 170 to 220 nA per um of width at ff, 125 C, 1.98 V, which made nearly all of
 * the comparator's current.
 
 * strobe inverter for the PMOS tail and the precharge

@@ -32,6 +32,31 @@ Bias bench read 100 us
    Trapezoidal integration rang by 2 % on the monitored current at the largest time step. The bias bench uses
    Gear integration and takes the final value at 100 us.
 
+Start-up injector switched off by its own current
+   At ss_cold the bias took 34.8 us from the start of the supply ramp to settle (bias bench), against the
+   design target of 20 us. The injector tied vbp into vbn, so its own current lifted the sense gate, and the
+   sense turned it off once it carried as much as the pull-up chain, which sources only about 90 nA at ss,
+   -40 C, 1.62 V. The loop was left near 0.1 uA and needed some 20 us to pull vbp, with about 10 pF, down by
+   itself. With the injector's source on VSS the sense sees the loop's own current, and the bias settled in
+   16.3 us at ss_cold, 15.3 us at tt and 13.7 us at ff_hot. At L = 0.15 um the injector's leakage raised the
+   unit current by 0.03 % at ff_hot, so it is now L = 1 um, and the bias current, vcm and vddf then agreed with
+   the old bias to 0.004 % at all three corners (bias bench, before the cascode change below). With that change
+   too the bias settles in 15.5, 16.4 and 13.9 us at tt, ss_cold and ff_hot, and in 14.0 to 18.0 us at the six
+   crossings. The planted fault with the sense gate on vddf still leaves the bias off (100 us at tt).
+
+Unit current supply slope from the loop's NMOS cascode
+   One unit source's current moved 1.09 %/V of VDD at ss_cold, 0.68 %/V at tt and 0.65 %/V at ff_hot
+   (frontend_sources, schematic). The bias's own A-side current moved by the same amount, so the slope came
+   from the loop and not from the unit source. The B-side NMOS cascode (W = 3 um, L = 1 um) has its drain on
+   vbpc, which follows vddf, and its DIBL passed about 5 mV of the 0.36 V sweep on to the four sinks, which sat
+   only 44 mV above V_DSsat. With the B-side cascode alone at W = 6 um, L = 2 um the slope fell to 0.58 %/V at
+   ss_cold, but the unit current rose by 1.2 %, because the two cascodes then left the A and B sinks at
+   different drain voltages. Both loop cascodes are now W = 6 um, L = 2 um, which gives 0.61, 0.46 and
+   0.55 %/V at ss_cold, tt and ff_hot with the unit current within 0.2 % of its old value (a DC sweep of one
+   bias and front end on their schematics), and the frontend_sources deck gives the same. The sinks now sit
+   25 mV further above V_DSsat, so an NMOS copy behind an L = 1 um cascode, such as the bias bench's monitor or
+   the OTA's sinks, carries 0.4 to 0.5 % less than before (bias bench, 1.9074 uA at tt against 1.9165 uA).
+
 Amplifier and integrator
 ------------------------
 
@@ -94,6 +119,16 @@ SR latch straight on the StrongARM outputs
 Delay cell that does not simulate at ss
    dlygate4sd3_1 has a 0.42/0.5 um PMOS that fails the model's parameter check (Pclm < 0) at ss, -40 C and
    aborts the run. The clock generator uses clkdlybuf4s50_1.
+
+Comparator current from PMOS leakage
+   The comparator drew 1.06 uA at ff_hot (comparator bench), against its 1 uA share of the current plan. Operating
+   points with the strobe low and high drew 0.70 to 1.32 uA, nearly all of it through off PMOS. A regular
+   pfet_01v8 at L = 0.15 um leaks 170 to 220 nA per um of width at ff, 125 C, 1.98 V, while the off NMOS leak well
+   under 1 nA. Every PMOS outside the StrongARM core is now pfet_01v8_hvt, and the tail, the input pair and the
+   cross-coupled pair stay regular-Vt for speed. The comparator then draws 0.224 uA at ff_hot. At ss_cold the 1 mV
+   decision takes 1.95 ns (1.99 ns before) and strobe to d 2.79 ns (2.73 ns before), and the kickback is unchanged
+   at 3.55 mV. Every decision row holds at the six crossings, and in the clock generator's bench the decision
+   comes 0.82 ns ahead of p1 at sf, -40 C, against 0.89 ns before.
 
 Too little decision time after slimming the clock generator
    The clock generator was cut from 26 to 8 delay stages to make the conversion bench faster. The comparator
@@ -202,14 +237,19 @@ Decision time at sf, -40 C
    points after each clock edge.
 
 OTA bench without an operating point at sf and fs, -40 C
-   The OTA bench starts its operating point from fixed nodesets (vbp 0.8 V, vbpc 0.6 V, vcm 0.6 V). At sf and
-   fs, 1.62 V, -40 C the bias settles at vcm 0.47 V and vbp 0.70 V (sf) or 0.95 V (fs), Newton's method found
-   no operating point, and ngspice's fallback to a transient operating point searched for 14 minutes before
-   it failed. With nodesets at each corner's own settled bias the OTA gives 70.3 dB and 77.7 degrees at sf and
-   70.3 dB and 77.6 degrees at fs. None of seven other fixed nodesets converged at all nine corners, gmin
-   stepping failed too, and a DC sweep of the bias supply stopped at 0.72 V. This stays open for the OTA
-   bench, which needs a starting point that follows the corner. Until then the crossings run gives the OTA
-   bench 3 minutes.
+   The OTA bench started its operating point from fixed nodesets (vbp 0.8 V, vbpc 0.6 V, vcm 0.6 V). At sf and fs,
+   1.62 V, -40 C the bias settles at vcm 0.47 V and vbp 0.70 V (sf) or 0.95 V (fs), Newton's method found no
+   operating point, and ngspice's fallback to a transient operating point searched for 14 minutes before it
+   failed. With nodesets at each corner's own settled bias the OTA gave 70.3 dB and 77.7 degrees at sf and 70.3 dB
+   and 77.6 degrees at fs. None of seven other fixed nodesets converged at all nine corners, gmin stepping failed
+   too, and a DC sweep of the bias supply stopped at 0.72 V. The bench now starts with a transient from a 10 us
+   supply ramp with every node at 0 V (uic), takes the bias nodes at 100 us and passes them to the nodesets
+   through alterparam and reset before the first operating point. Without uic the transient stopped at its first
+   time point ("timestep too small") at tt. Started this way the bench gave the same figures as before at the
+   locked corners (72.1 dB and 79.5 degrees at tt, 70.1 dB and 76.9 degrees at ss_cold, 73.5 dB and 81.1 degrees
+   at ff_hot), and 70.3 dB and 77.7 degrees at sf, -40 C and 70.3 dB and 77.6 degrees at fs, -40 C (OTA bench,
+   schematics, before the cascode change of the bias). After that change it converges at all six crossings, with
+   70.3 dB and 78.9 degrees at both sf and fs, -40 C.
 
 Unit current read with the drivers' leakage
    Since the unit current is read from the front end's vddf current, the ripple bench's supply slope holds the

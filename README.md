@@ -39,15 +39,20 @@ layout in every bench, and every other block from its schematic. signoff's own t
 30 fixed-seed mismatch samples at tt. The controller's flow rows come from its routed layout and are given under
 Controller flow. Figures of the model and the controller bench are not made yet and stand in `signoff/pending`.
 
+The bias (start-up injector and loop cascodes), the comparator (high-Vt PMOS) and the OTA bench (its starting
+point) changed after that run. The rows marked "after the bias change" come from `signoff sim` runs of the
+changed cells made on 2026-12-22 while designing, one bench and corner a run, and the conversion rows still come
+from the cells before the change until the conversion is run again.
+
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | ΔVBE spread, mismatch-induced shift of the eight-state average, 3σ about the mean (30 samples) | ≤ 0.1 % | 0.097 % | | | met, front end extracted |
-| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.050 % | 0.068 % | 0.038 % | met, front end extracted; stretch met at tt and ff_hot |
+| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.050 % | 0.068 % | 0.038 % | met, front end extracted, the same after the bias change; stretch met at tt and ff_hot |
 | the same, drawn front end alone (`signoff/pintherm_frontend.toml`) | ≤ 0.2 % | 0.050 % | 0.069 % | 0.038 % | met, extracted |
 | DRC (KLayout and Magic) and LVS of the front end | 0 errors, match | | | | met, SIGNOFF PASS |
-| OTA DC gain | ≥ 60 dB | 72.1 dB | 70.1 dB | 73.5 dB | met, schematic |
-| OTA phase margin, worse loop | ≥ 60° | 79.5° | 76.9° | 81.1° | met, schematic |
-| bias start-up from a 10 µs ramp | ≤ 50 µs | 23.8 µs | 34.8 µs | 22.5 µs | met (design target 20 µs missed) |
+| OTA DC gain | ≥ 60 dB | 72.1 dB | 70.1 dB | 73.5 dB | met, schematic, after the bias change |
+| OTA phase margin, worse loop | ≥ 60° | 80.5° | 78.2° | 82.0° | met, schematic, after the bias change |
+| bias start-up from a 10 µs ramp | ≤ 50 µs | 15.5 µs | 16.4 µs | 13.9 µs | met, schematic, after the bias change (design target 20 µs met) |
 | 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.55 (count 79) | met, front end extracted |
 | fine count error (project row) | ≤ 0.15 counts | 0.026 | 0.037 | 0.024 | met, front end extracted |
 | VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met |
@@ -220,7 +225,7 @@ worst case or compare with a reference are computed by `benches/measure.py`, whi
 |---|---|---|
 | frontend | bias, front end and sampler load through the eight DEM states, once with the run's mismatch and once without | `dvbe_pct` (mismatch-induced shift of the eight-state average, in % of (kT/q) ln 3), the same for each state (`state0_pct` to `state7_pct`) and each swap position (`swap0_pct`, `swap1_pct`), `dvbe_ratio`, `iunit_ua` (a quarter of the front end's supply current), least cascode and source V_SD from the labelled nets |
 | ripple, frontend_ripple | the same with a 100 mV, 5 MHz square wave with 1 ns edges on VDD, eight ripple phases over one period | `shift_pct`, and `islope_pct_per_v` from the front end's supply current in a VDD sweep |
-| ota | the OTA with its integrator load, AC | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
+| ota | the OTA with its integrator load, AC, from operating points seeded by a bias start-up transient | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
 | bias | VDD ramp of 10 µs from 0 V | `startup_us` |
 | conversion | the whole sensor through a 128-cycle conversion, then a bias and front end held in each DEM state until settled | `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
 | frontend_sources | operating points of the front end in each state, on its schematic | each source's current, least V_SD, one source's supply slope; no row reads it |
@@ -239,41 +244,42 @@ runs one strap of the layout script a unit too far, so that a Q2 unit lands on e
 
 `make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
 that the three locked corners leave out. Its configuration, `crossings/pintherm_crossings.toml`, holds 28 rows of
-the project's own. The figures below come from the schematics (the front end too) in that run, with the clock
-generator as it now stands.
+the project's own. The figures below come from the schematics (the front end too), from `signoff sim` runs of each
+bench at each crossing on 2026-12-22, after the changes to the bias, the comparator and the OTA bench.
 
 | figure (bar) | ss, −40 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
 |---|---|---|---|---|---|---|
-| bias start-up (≤ 50 µs) | 28.3 | 26.8 | 27.9 | 22.6 | 27.6 | 22.8 |
+| bias start-up (≤ 50 µs) | 14.0 | 18.0 | 15.3 | 14.6 | 16.4 | 15.3 |
 | ΔVBE against (kT/q) ln 3 (0.98 to 1.03) | 1.0115 | 1.0142 | 1.0098 | 1.0141 | 1.0119 | 1.0148 |
-| least cascode V_SD (≥ 200 mV) | 492 | 731 | 535 | 1006 | 542 | 1017 |
+| least cascode V_SD (≥ 200 mV) | 491 | 731 | 534 | 1007 | 541 | 1017 |
 | unit current, µA | 2.12 | 1.77 | 1.55 | 2.28 | 1.56 | 2.38 |
-| OTA gain (≥ 60 dB) | 71.6 | 71.7 | no operating point | 73.5 | no operating point | 73.1 |
-| OTA phase margin (≥ 60°) | 79.6 | 79.9 | no operating point | 80.3 | no operating point | 80.6 |
-| integrator ΔVBE step error (±1 %) | 0.38 | 0.37 | 0.46 | 0.23 | 0.41 | 0.36 |
-| integrator leak a cycle (±0.2 %) | 0.025 | −0.065 | 0.016 | −0.069 | −0.065 | −0.187 |
-| comparator 1 mV decision, ns | 1.99 | 0.33 | 2.65 | 0.30 | 0.61 | 0.22 |
-| least clock-generator gap (≥ 0.5 ns) | 2.16 | 1.38 | 2.02 | 1.17 | 1.54 | 1.10 |
-| decision ahead of p1 (≥ 0.5 ns) | 1.45 | 2.23 | 0.89 | 1.80 | 1.84 | 1.79 |
-| ripple shift (≤ 0.2 %) | 0.041 | 0.049 | 0.056 | 0.034 | 0.046 | 0.031 |
+| OTA gain (≥ 60 dB) | 71.7 | 71.7 | 70.3 | 73.5 | 70.3 | 73.1 |
+| OTA phase margin (≥ 60°) | 80.8 | 80.9 | 78.9 | 81.2 | 78.9 | 81.5 |
+| integrator ΔVBE step error (±1 %) | 0.38 | 0.37 | 0.46 | 0.22 | 0.42 | 0.36 |
+| integrator leak a cycle (±0.2 %) | 0.026 | −0.065 | 0.015 | −0.069 | −0.065 | −0.177 |
+| comparator 1 mV decision, ns | 1.95 | 0.32 | 2.63 | 0.30 | 0.61 | 0.22 |
+| least clock-generator gap (≥ 0.5 ns) | 2.16 | 1.38 | 2.03 | 1.17 | 1.54 | 1.10 |
+| decision ahead of p1 (≥ 0.5 ns) | 1.38 | 2.20 | 0.82 | 1.78 | 1.82 | 1.77 |
+| ripple shift (≤ 0.2 %) | 0.041 | 0.048 | 0.055 | 0.034 | 0.046 | 0.031 |
 
-Two cases failed. At sf, −40 °C the comparator's decision came only 0.43 ns ahead of p1, so the clock generator
-got a seventh delay stage in its second line, which gives 0.89 ns there. At sf and fs, −40 °C the OTA bench finds
-no operating point from its fixed nodesets; started from each corner's own bias, a copy of the deck gives
-70.3 dB and 77.7° (sf) and 70.3 dB and 77.6° (fs), and the bench stays on the open list until its starting point
-follows the corner. `make crossings` therefore ends with 26 of 28 rows met and exits 1.
+Two cases failed in the first `make crossings` run. At sf, −40 °C the comparator's decision came only 0.43 ns
+ahead of p1, so the clock generator got a seventh delay stage in its second line, which gave 0.89 ns there
+(0.82 ns with the high-Vt comparator). At sf and fs, −40 °C the OTA bench found no operating point from its fixed
+nodesets. It now settles the bias in a start-up transient first and takes that end point as the starting point
+of every operating point, so it converges at all six crossings. Every one of the 28 rows is met at every
+crossing in the runs above.
 
 ## Known limits
 
 The block benches show where the design still falls short of its own targets, below the specification's limits,
 and each of these stands in `signoff/pending`. The integrator bench moves 0.36 % (tt) to 0.45 % (ss_cold) more
 charge than ideal on a ΔVBE transfer, mostly from bottom-plate gates whose injection depends on the emitter level,
-and leaks 0.055 to 0.067 % of its output each cycle through the OTA's finite gain, and 0.19 % at the fs, 125 °C
-crossing for a reason not found yet. Over a 128-cycle conversion these stay within 0.04 counts of the ideal, but
-the 1024-cycle conversion of the model will need them smaller. One unit source's current moves 1.09 %/V of VDD at
-ss_cold (`frontend_sources`, schematic). The ripple bench's slope reads 2.7 %/V at ff_hot because the front end's
-supply current also carries the steering drivers' leakage, which grows with VDD at 125 °C. The bias starts in
-35 µs at ss_cold against a 20 µs target, and the comparator leaks 1.06 µA at ff_hot.
+and leaks 0.053 to 0.065 % of its output each cycle through the OTA's finite gain, and 0.18 % at the fs, 125 °C
+crossing for a reason not found yet (integrator bench, after the bias change). Over a 128-cycle conversion these
+stay within 0.04 counts of the ideal, but the 1024-cycle conversion of the model will need them smaller. The
+ripple bench's slope reads 2.7 %/V at ff_hot because the front end's supply current also carries the steering
+drivers' leakage, which grows with VDD at 125 °C. One unit source alone moves 0.46 %/V of VDD at tt, 0.61 %/V at
+ss_cold and 0.55 %/V at ff_hot (`frontend_sources`, schematic, after the bias change), within the plan's 1 %/V.
 
 ## CI time
 
