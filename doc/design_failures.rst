@@ -158,6 +158,17 @@ Unequal halves of the bank gates
    (0.079 %) is hardly better than the present gates (0.085 % at ff_hot), while tt and ss_cold got worse.
    Not kept.
 
+Bank and transfer gates too weak at ss, -40 C under mismatch
+   The model's first run over 20 mismatch samples at ss_cold read 2.3 to 11.9 C after trim in five samples,
+   all at -40 C, while tt and ff_hot stayed within 1.2 C. The model's integrator deck showed why: at -40 C the
+   dVBE step of sample 20 was 7.5 % short of alpha dVBE / 4, and that of sample 6 2.9 % long, while 27 and 125 C
+   were within 0.2 %. The lvt bank gates and the dVBE transfer gate have only 0.1 to 0.2 V of overdrive at
+   1.62 V and -40 C, so at W = 1 um a mismatch sample can leave one of them far weaker than drawn. Widening the
+   transfer gate to 4 um mended samples 20, 14 and 10, and widening the four bank input gates too mended
+   sample 6 and brought sample 3 from -1.9 to -0.4 %. Both are now 4 um wide. The model then read 0.66 to
+   1.13 C over the same 20 samples at ss_cold. The bank injection figures above were taken at 1 um and were
+   not taken again.
+
 Comparator, clock generator and controller
 ------------------------------------------
 
@@ -254,6 +265,19 @@ Co-simulation time reversal at ss_cold
    The controller's output delay was 50 ps, shorter than the steps around a clock edge. It is now 300 ps, the
    kit's dfrtp_1 clock to Q at tt, so an output always lands inside the delay; no run at any corner has
    printed the warning since, nor the "impossible delay" warning that every run printed at 0.2 ns.
+
+Model decks run outside the kit's compatibility mode
+   Copies of the model's decks run by hand with plain ngspice gave a dVBE step at -40 C within 0.3 % of ideal
+   for the ss_cold sample whose signed run read 7.5 % short. ngspice reads the kit's mismatch parameters as
+   intended only with its HSPICE compatibility mode (ngbehavior=hsa), which signoff's start-up file sets, and
+   a plain run drew no mismatch at all. The model's decks run with signoff's start-up file, or with one of
+   their own that sets the mode, and figures from hand runs are not quoted.
+
+Noise deck without a fit under the unit-pair fault
+   With the planted unit-pair fault the noise deck fitted unit A's network by driving e1 alone, found no
+   network there and stopped the model, so the fault was caught by a failed run and not by its figure. Both
+   emitters now drive unit A's port, so the fit finds it wherever its gate is wired, and the fault reads
+   5.3 C after trim at tt against the 2.5 C limit.
 
 Layout
 ------
