@@ -257,6 +257,16 @@ Conversion bench timed out in CI
    and ``.ci/run`` prints the open items before the run, so that the sign-off's own lines on what failed end
    the log.
 
+Conversion run time against the plan's 10 minutes
+   The plan gave the 128-cycle conversion 10 CPU minutes a corner. Three changes each cut its time and are kept:
+   reltol 3e-4 in place of 1e-4 (1.6 to 1.9 times faster, the count unchanged), ngspice's default trtol of 7
+   in place of the 1 that the d_cosim device sets (more than half of the time points gone), and the KLU solver
+   (10.8 against 13.7 CPU minutes at tt, the same count and a fine count within 0.0002 counts). On the stock
+   ngspice 45 of CI's machine it still takes about 40 minutes a corner. Nearly nine tenths of its time points
+   fall in the 10 ns after each clock edge, where the clock generator's chain, the comparator and the
+   integrator move one after another, so a shorter run needs a shorter conversion or a faster simulator, not
+   another solver setting. The row stays open with that figure.
+
 Co-simulation time reversal at ss_cold
    At reltol 3e-4 the ss_cold conversion stopped with "time reversal in Icarus Shim VPI" four times, each a
    few nanoseconds after a clock edge. When Icarus produces an output more than the d_cosim delay before the
