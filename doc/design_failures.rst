@@ -165,9 +165,13 @@ Bank and transfer gates too weak at ss, -40 C under mismatch
    were within 0.2 %. The lvt bank gates and the dVBE transfer gate have only 0.1 to 0.2 V of overdrive at
    1.62 V and -40 C, so at W = 1 um a mismatch sample can leave one of them far weaker than drawn. Widening the
    transfer gate to 4 um mended samples 20, 14 and 10, and widening the four bank input gates too mended
-   sample 6 and brought sample 3 from -1.9 to -0.4 %. Both are now 4 um wide. The model then read 0.66 to
-   1.13 C over the same 20 samples at ss_cold. The bank injection figures above were taken at 1 um and were
-   not taken again.
+   sample 6 and brought sample 3 from -1.9 to -0.4 %. With both at 4 um the model read 0.66 to 1.13 C over the
+   same 20 samples at ss_cold, but the clean-clone CI run of 2026-12-22 then gave a ripple shift of 0.156, 0.186
+   and 0.125 % at tt, ss_cold and ff_hot, against 0.050, 0.068 and 0.038 % before: the wider bank gates couple
+   the supply ripple into the sample. With the bank gates at 2 um and the transfer gate at 4 um the ripple
+   bench gave 0.103 % at ss_cold (1 um gates: 0.068 %), and the model read 0.67 to 1.00 C over the 20 ss_cold
+   samples, sample 6 at 0.82 C and sample 3 at 0.73 C (``signoff sim``, 2026-12-22). That is the design now.
+   The bank injection figures above were taken at 1 um and were not taken again.
 
 Comparator, clock generator and controller
 ------------------------------------------
