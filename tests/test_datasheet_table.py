@@ -36,3 +36,11 @@ def test_missing_row_or_garbled_value_fails(tmp_path):
         datasheet_table.read_values(values)
     script = os.path.join(ROOT, "doc", "datasheet_table.py")
     assert subprocess.run([sys.executable, script, str(tmp_path / "none.csv")]).returncode != 0
+
+
+def test_three_sigma_row_takes_the_larger_end(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\ndvbe_spread,"tt, 3sigma of 30 samples",-0.063,%,schematic\n'
+                      'dvbe_spread,"tt, 3sigma of 30 samples",0.045,%,schematic\n')
+    read = datasheet_table.read_values(values)
+    assert datasheet_table.spread_value(read["dvbe_spread"]) == pytest.approx(0.063)

@@ -1,0 +1,174 @@
+pintherm datasheet
+==================
+
+pintherm is a digital temperature sensor for SKY130. It reads the die temperature from -40 to 125 C within
++-2.5 C after a one-point offset trim at 27 C, from a 1.62 to 1.98 V supply and a 1 MHz clock, and it is made to
+sit beside switching logic. A dynamic PTAT generator after Meijer biases two substrate PNPs at a 1:3 current
+ratio and rotates its four unit current sources and its two transistors over eight states. A first-order
+incremental switched-capacitor sigma-delta converter balances alpha dVBE against VBE, and a 10-bit counter
+returns the number of VBE cycles after 1024 clock cycles, or 128 in the fast mode.
+
+Features
+--------
+
+* Temperature error after a one-point offset trim within +-2.5 C from -40 to 125 C over process, supply and
+  mismatch (model, 20 samples at each of three corners).
+* Eight-state dynamic element matching of the unit sources and of the PNPs, so mirror and PNP mismatch cancel
+  to second order without any calibration beyond the offset trim.
+* Both emitter voltages are sampled at one instant by a fully differential integrator, and the front end runs
+  from an RC-filtered supply, so a 100 mV supply ripple moves the averaged dVBE by at most 0.10 %.
+* One conversion in 1.028 ms (1024 cycles, about 0.6 C a count) or 132 us (128 cycles, about 5 C a count).
+* Supply current of about 30 uA at typical, plus the controller's few microwatts.
+* Analog blocks as hand-written SPICE on the kit's devices, the DEM front end drawn and extracted, and the
+  controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V. The front end takes its own filtered supply from VDD inside the block.
+   * - clk
+     - input
+     - 1 MHz conversion clock, 50 % duty cycle. One cycle integrates one sample.
+   * - rst_n
+     - input
+     - Asynchronous active-low reset of the controller. Every output is defined once rst_n is low.
+   * - start
+     - input
+     - A conversion starts on a rising edge of start seen at a rising edge of clk while the sensor is idle.
+       start must be high across at least one rising clk edge. A start during a conversion is ignored.
+   * - len_sel
+     - input
+     - Conversion length: 0 for 1024 cycles, 1 for 128. It is synchronised together with start, so the length
+       is the one that stood at the clk edge that took start.
+   * - count[9:0]
+     - output
+     - Result: the number of cycles that integrated VBE. Valid while done is high.
+   * - done
+     - output
+     - Rises after the last cycle of a conversion and stays high, with count held, until the next start.
+
+Conversion timing
+-----------------
+
+start and len_sel pass two synchroniser stages. The controller then runs one reset cycle, in which the
+integrating capacitors are shorted and the DEM pointer returns to state 0, and then N counted cycles (N = 1024
+or 128). In the first counted cycle the comparator is forced to 0, so that cycle always integrates alpha dVBE
+and is never counted, and a 1024-cycle count is at most 1023. Counting the first rising clk edge that sees start
+high as edge 1, the reset cycle begins at edge 3, the first counted cycle at edge 4 and done rises at edge N + 4,
+so a conversion takes N + 4 clock periods (1.028 ms or 132 us at 1 MHz).
+
+Within each cycle the front end settles in its new DEM state while clk is high, the banks and the unit pair
+sample the emitters, and the integrator takes either alpha dVBE or VBE while clk is low. The comparator decides
+shortly after clk rises, and the controller registers its decision at clk fall. The steering outputs change only
+at clk rise.
+
+Transfer function and trim
+--------------------------
+
+The bitstream mean mu = count / N approaches alpha dVBE / (alpha dVBE + VBE), which rises almost linearly with
+absolute temperature. The count maps to temperature through one fixed second-order function:
+
+.. math::
+
+   T = c_0 + c_1 \mu + c_2 \mu^2
+
+with the constants of ``model/transfer.py`` (c0 = -290.67 C, c1 = 723.88 C, c2 = -88.69 C). They were fitted by
+``make transfer`` to the model's noiseless bitstream mean of the nominal typical part, simulated from -40 to
+125 C, and the second-order term takes up the curvature of VBE, which an offset trim cannot. The largest
+residual of the fit is 0.07 C.
+
+The trim is one offset, read once per part:
+
+1. Hold the part at a known temperature near 27 C (T_ref) and run one 1024-cycle conversion.
+2. Compute T_read from its count with the transfer function and store the offset T_ref - T_read.
+3. Add the offset to every later reading.
+
+A 128-cycle count steps about 5 C, so the trim must be taken from a 1024-cycle conversion.
+
+Electrical characteristics
+--------------------------
+
+The table comes from the sign-off run named below and is generated from its values by
+``doc/datasheet_table.py`` (``make datasheet-table``). Min and max are taken over the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C) and over the mismatch
+samples of each row. Typ is the value at tt, or the mean of its samples. The source column says whether a figure
+comes from the model, from the schematic, or from the schematic with the front end simulated from its
+extracted layout.
+
+.. include:: datasheet_table.rst
+
+Every figure in this table and in the curves below comes from the sign-off run that ``.ci/run`` made on a clean
+clone on 2026-12-22 (``make test``, stock ngspice 45). The controller's flow and bench figures come from the same
+run. A longer record of the model, ``make model-sweep`` at tt, was stopped after 182 of its 300 mismatch samples
+for time on 2026-12-22. Those 182 runs gave a temperature error after trim of 0.78 C on average and 1.22 C at
+most (sigma 0.09 C), with 5 runs above the 1.0 C stretch goal and none above 2.5 C, a largest deviation of the
+noiseless fine count from the transfer function after trim (linearity) of 0.51 C, and a noise spread of the
+1024-cycle fine count at 27 C of 0.034 counts (0.021 C) on average (model).
+
+The controller was synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd (``flow/``,
+same run). It holds 260 standard cells in 2311 um2 and draws an estimated 3.25 uW at 1 MHz (OpenSTA at tt,
+1.80 V, 25 C, without simulation vectors), which adds about 1.8 uA to the supply current in the table. Its
+worst setup slack is 1.014 ns and its worst hold slack 0.106 ns over its slow (ss, 1.60 V, -40 C) and fast
+(ff, 1.95 V, -40 C) corners with a 5 % derate, with no routing violation (layout of the controller).
+
+Curves
+------
+
+.. figure:: img/count_vs_temperature.png
+
+   1024-cycle count against temperature at the three corners (model, first mismatch sample of each corner).
+
+.. figure:: img/error_after_trim.png
+
+   Error after the one-point trim against temperature, for the 60 model runs of the temperature row (20
+   mismatch samples at each corner). The dashed lines are the +-2.5 C limit.
+
+.. figure:: img/dvbe_spread.png
+
+   Spread (3 sigma over 30 mismatch samples at tt) of dVBE in a single DEM state, in the four states of one
+   swap position and in all eight states, extracted front end. The dashed line is the 0.1 % limit.
+
+.. figure:: img/ota_loop.png
+
+   Loop gain and phase of the OTA's differential loop in unity feedback, with its integrator load (schematic).
+
+.. figure:: img/bias_startup.png
+
+   Bias current after a 10 us supply ramp from 0 V (schematic).
+
+.. figure:: img/ripple_shift.png
+
+   Shift of the eight-state averaged dVBE against the delay of a 100 mV, 5 MHz supply ripple from the clock
+   edge (extracted front end). The dashed lines are the 0.2 % limit.
+
+.. figure:: img/pintherm_frontend_layout.png
+
+   The DEM front end as drawn: the common-centroid PNP array in its dummy ring and the unit sources in their
+   common-centroid row.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of one sample
+is an estimate from ``.noise`` runs of the bias and front end driving the fitted sampling networks. It holds
+the front end's noise and the kT/C of the sampling capacitors, and leaves out the OTA's own noise. The model
+adds it to every cycle as a seeded random sequence. Over the 60 model runs of the sign-off run, the noise spread of one 1024-cycle
+fine count at 27 C was at most 0.041 counts, or 0.026 C (estimate, model).
+
+Use notes
+---------
+
+* The count is valid only while done is high. A start during a conversion is ignored, and a start held high
+  past done does not start another conversion.
+* rst_n low in mid-conversion stops it and returns every output to its reset value. A new start is needed.
+* The supply current in the table is that of the analog blocks, with the controller as RTL. The controller's
+  own power at 1 MHz is given above from its routed layout.

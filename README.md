@@ -31,59 +31,56 @@ over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔ
 
 ## Results
 
-Every figure below comes from transistor-level simulation in the sign-off run that `.ci/run` made on a clean
-clone on 2026-12-22 (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
-−40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The front end is simulated from its extracted
-layout in every bench, and every other block from its schematic. signoff's own table labels these rows
-"schematic", while the cell files of each run hold the front end as extracted by Magic. The ΔVBE spread comes from
-30 fixed-seed mismatch samples at tt. The controller's flow rows come from its routed layout and are given under
-Controller flow, and its bench rows under Controller bench. Figures of the model are not made yet and stand in
-`signoff/pending`.
-The OTA rows are the exception: they come from the `ota` bench alone (`signoff sim`, one run per corner,
-schematic), made after the OTA's output cascode and the Cint plate gates were changed for the integrator's leak.
-The conversion rows predate that change and are still to be rerun.
-
-The bias (start-up injector and loop cascodes), the comparator (high-Vt PMOS) and the OTA bench (its starting
-point) changed after that run. The rows marked "after the bias change" come from `signoff sim` runs of the
-changed cells made on 2026-12-22 while designing, one bench and corner a run, and the conversion rows still come
-from the cells before the change until the conversion is run again.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-22 (`make test`,
+stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff,
+1.98 V, 125 °C, low R and C). The front end is simulated from its extracted layout in every bench, and every other
+block from its schematic. signoff's own table labels these rows "schematic", while the cell files of each run
+hold the front end as extracted by Magic. The ΔVBE spread comes from 30 fixed-seed mismatch samples at tt, and
+the temperature error from the model over 20 samples at each corner. The controller's rows come from its bench
+and its routed layout, given under Controller bench and Controller flow. The datasheet (`doc/datasheet.rst`)
+gives the same run's figures as a customer reads them.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ΔVBE spread, mismatch-induced shift of the eight-state average, 3σ about the mean (30 samples) | ≤ 0.1 % | 0.097 % | | | met, front end extracted |
-| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.050 % | 0.068 % | 0.038 % | met, front end extracted, the same after the bias change; stretch met at tt and ff_hot |
-| the same, drawn front end alone (`signoff/pintherm_frontend.toml`) | ≤ 0.2 % | 0.050 % | 0.069 % | 0.038 % | met, extracted |
+| temperature error after the one-point trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.97 °C | 1.00 °C | 1.12 °C | met, model; stretch missed in 5 of the 60 runs |
+| the same, nominal part (project row) | ≤ 2.5 °C | 0.74 °C | | | met, model |
+| model count against the transistor count, 128 cycles | ≤ 2 counts | 0 (60 and 60) | 1 (46 and 47) | 0 (79 and 79) | met, model and transistors |
+| ΔVBE spread, mismatch-induced shift of the eight-state average, 3σ (30 samples) | ≤ 0.1 % | 0.063 % | | | met, front end extracted |
+| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.094 % | 0.103 % | 0.074 % | met, front end extracted; stretch missed |
+| the same, drawn front end alone (`signoff/pintherm_frontend.toml`) | ≤ 0.2 % | 0.093 % | 0.103 % | 0.074 % | met, extracted |
 | DRC (KLayout and Magic) and LVS of the front end | 0 errors, match | | | | met, SIGNOFF PASS |
-| OTA DC gain | ≥ 60 dB | 72.1 dB | 70.1 dB | 73.5 dB | met, schematic, after the bias change |
-| OTA phase margin, worse loop | ≥ 60° | 80.5° | 78.2° | 82.0° | met, schematic, after the bias change |
-| bias start-up from a 10 µs ramp | ≤ 50 µs | 15.5 µs | 16.4 µs | 13.9 µs | met, schematic, after the bias change (design target 20 µs met) |
-| 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.39 (count 46) | 0.55 (count 79) | met, front end extracted |
-| fine count error (project row) | ≤ 0.15 counts | 0.026 | 0.037 | 0.024 | met, front end extracted |
+| OTA DC gain | ≥ 60 dB | 77.0 dB | 75.0 dB | 78.4 dB | met, schematic |
+| OTA phase margin, worse loop | ≥ 60° | 73.9° | 71.3° | 74.8° | met, schematic |
+| bias start-up from a 10 µs ramp | ≤ 50 µs | 15.5 µs | 16.4 µs | 13.9 µs | met, schematic |
+| 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.61 (count 47) | 0.55 (count 79) | met, front end extracted |
+| fine count error (project row) | ≤ 0.15 counts | 0.023 | 0.015 | 0.018 | met, front end extracted |
 | VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met |
 | strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.9 ns | 5.0 ns | 2.3 ns | met |
-| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 4.6 µV | 9.0 µV | 6.7 µV | met, front end extracted |
-| supply current over a conversion | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 46.6 µA | met |
-| model agreement, temperature error | | | | | not built yet, pending |
+| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 2.6 µV | 5.4 µV | 5.2 µV | met, front end extracted |
+| supply current over a conversion | ≤ 70 µA at tt | 30.2 µA | 21.7 µA | 45.7 µA | met, front end extracted |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0 of 139 checks, 0 | | | met, RTL |
+| controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 1.014 ns, 0.106 ns, 0 | | | met, controller layout |
 
-The spread row is met with little to spare. Its 30 samples have a mean of 0.023 % and a standard deviation of
-0.025 %, and the row takes the mean plus three standard deviations. The table below, from the same 30 samples
-(`make spread` after the sign-off run), shows what the rotation removes. One state alone moves by 1.7 to 2.7 %
-(3σ), because each state carries the full mirror mismatch and the PNP mismatch that the kit's combined models
-draw for every pnp_05v5_W3p40L3p40 unit (about 0.22 % on IS and 2.5 % on BF a unit). The four states of one swap
-position keep the PNP group offset, which only the swap removes, and the eight-state average keeps about a
-thirtieth of a single state's spread.
+The temperature error is dominated by the counts' quantisation. A 1024-cycle count steps about 0.6 °C, and the
+error takes the worst pairing of a reading and a trim over one count step of the trim (see the design review,
+B6). The same runs give 0.34 to 0.45 °C at most from the fine count, which adds the integrator's residue.
+
+The table below, from the same 30 samples (`make spread` after the sign-off run), shows what the rotation
+removes. One state alone moves by 1.6 to 2.7 % (3σ), because each state carries the full mirror mismatch and the
+PNP mismatch that the kit's combined models draw for every pnp_05v5_W3p40L3p40 unit (about 0.22 % on IS and
+2.5 % on BF a unit). The four states of one swap position keep the PNP group offset, which only the swap removes,
+and the eight-state average keeps about a fiftieth of a single state's spread.
 
 | ΔVBE shift, 3σ over 30 samples at tt, front end extracted | spread |
 |---|---|
-| one DEM state alone (least and worst of the eight) | 1.68 to 2.67 % |
-| four states of one swap position (both positions) | 0.57 % |
-| all eight states, as the converter averages them | 0.074 % |
+| one DEM state alone (least and worst of the eight) | 1.64 to 2.68 % |
+| four states of one swap position (both positions) | 0.59 % |
+| all eight states, as the converter averages them | 0.054 % |
 
-At 128 cycles one count is about 5 °C, so the fine count errors of 0.024 to 0.037 counts are 0.12 to 0.19 °C.
-The eight-state averaged ΔVBE sits 1.2 % (tt) to 1.5 % (ff_hot) above (kT/q) ln 3 in the frontend bench, the same
-as in a DC operating point of the PNPs alone, so it comes from the kit's PNP model (current-dependent β) and not
-from the circuit. The unit current is 1.91 µA at tt (frontend bench, extracted). The controller runs as RTL in
-co-simulation and draws no current there, so the supply current leaves it out.
+The eight-state averaged ΔVBE sits 1.2 % above (kT/q) ln 3 at tt in the frontend bench, the same as in a DC
+operating point of the PNPs alone, so it comes from the kit's PNP model (current-dependent β) and not from the
+circuit. The controller runs as RTL in co-simulation and draws no current there, so the supply current leaves it
+out; its estimated 3.25 µW at 1 MHz (about 1.8 µA) comes from the flow.
 
 ## Blocks
 
@@ -129,6 +126,36 @@ The cell is 95.2 × 85.2 µm (8124 µm²). Inside the array e1 and e2 can't be e
 cross the array's axis, so their straps run 0.6 µm above and below the row centres and e2 carries 0.25 fF more
 to VSS. That difference is VSS-referred and does not reach the supply. The VDD-referred totals, which a supply
 step couples into the emitters, agree within 0.6 %.
+
+## Model
+
+`model/` holds a Python model (numpy, scipy) of the sensor that takes its parameters from block simulations of
+the same corner and mismatch sample, and runs full 1024-cycle conversions. signoff's `model` bench runs it as a
+command (`python3 -m model.bench temperature`) once for each corner and sample, and it writes its own decks from
+the run's models and netlists, so nothing is carried from one run to the next.
+
+| part | file | what it takes from the transistors |
+|---|---|---|
+| front end | `model/frontend.py` | VBE and ΔVBE of all eight DEM states from operating points of the bias and front end, swept from −40 to 125 °C in 15 °C steps (12 temperatures), spline-interpolated between them |
+| integrator | `model/integrator.py` | the output step of one ΔVBE and one VBE cycle and the drift of one hold cycle, at −40, 27 and 125 °C in one ngspice process, with each temperature's own emitter levels; the model turns them into a gain on each path and a leak per cycle, quadratic in temperature |
+| noise | `model/noise.py` | an estimate of the noise of one sampled ΔVBE and VBE from `.noise` runs of the bias and front end driving the fitted sampling networks, with their kT/C |
+| drawn ratios | `model/netlist.py` | α and Cint counted from the capacitors of the run's sampler and of the integrator netlist |
+| loop | `model/loop.py` | the first-order incremental loop, cycle by cycle: the first counted cycle forced to ΔVBE, the comparator's sign, the DEM pointer stepping after ΔVBE cycles only, as the RTL does |
+| trim and error | `model/accuracy.py` | conversions on a 0.05 °C grid and at 27 °C ± 0.4 °C for the trim, the worst pairing of a reading and a trim |
+
+The transfer function is fitted by `make transfer` to the noiseless fine count of the nominal typical part, and its
+constants are committed in `model/transfer.py` with their generator named. The conversion bench's post step runs
+the model's 128-cycle conversion at its own corner (`python3 -m model.bench agreement`) and prints
+`model_error`, the model's fine count and the transistors' fine count.
+
+In the sign-off run the model's 60 runs read 0.67 to 1.12 °C after trim (0.97, 1.00 and 1.12 °C at most at tt,
+ss_cold and ff_hot), and its 128-cycle counts agreed with the transistors within one count at every corner,
+with fine counts within 0.014 counts. The planted fault `tests/faults/unit_pair_on_group_emitter.patch` takes
+the unit pair's input gates from the three-unit emitter, which the trim cannot absorb; it reads 5.3 °C after
+trim at tt and is caught on the row `temperature_error_typical`. `make model-sweep` was stopped after 182 of
+its 300 samples at tt for time; those runs gave 0.78 °C on average and 1.22 °C at most, 5 of them above the
+1.0 °C stretch goal, a linearity of 0.51 °C at most and a noise spread of the 27 °C fine count of 0.034 counts
+(0.021 °C) on average, an estimate (model).
 
 ## Controller flow
 
@@ -241,17 +268,21 @@ off; `SIGNOFF OPEN` means that every failing item is on the list of open items, 
     make layout-png     # the picture of the layout above
     make flow           # the controller through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners
     make controller     # the controller's cocotb bench against the model at -40, 27 and 125 C
+    make model          # the model bench over its mismatch samples at one corner (CORNER=ss_cold for another)
+    make transfer       # refits the transfer function on the nominal typical part (rewrites model/transfer.py)
+    make model-sweep    # the model over 300 mismatch samples at tt: error after trim, linearity, noise spread
+    make datasheet-plots datasheet-table   # the datasheet's curves and table from the last sign-off run
 
-`make conversion` on a clean clone printed, after signoff's own lines on the rows that the bench feeds (model
-agreement among them, which has no figure yet), these lines and exited 0:
+`make conversion` prints a few plain lines after signoff's own lines on the rows that the bench feeds, and exits 0
+whenever the conversion ran. Its summary step printed these for the tt conversion of the sign-off run above:
 
     count            60 of 128 cycles
-    fine count       59.571   (with the integrator's final residue)
-    ideal count      59.596   (from the settled eight-state VBE and dVBE)
+    fine count       59.574   (with the integrator's final residue)
+    ideal count      59.597   (from the settled eight-state VBE and dVBE)
+    reads            29.2 C   (the datasheet's transfer function, before trim)
     die temperature  27.0 C
 
-It fails only when the conversion left no count. The temperature that the count reads needs the datasheet's
-transfer function, which comes with the model.
+It fails only when the conversion left no count.
 
 The test command, which CI runs through `.ci/run`, is
 
@@ -323,40 +354,34 @@ nodesets. It now settles the bias in a start-up transient first and takes that e
 of every operating point, so it converges at all six crossings. Every one of the 28 rows is met at every
 crossing in the runs above.
 
-The OTA and integrator columns above predate the change of the OTA's output cascode and the Cint plate gates.
+The table predates three later changes: the OTA's longer output cascode and the narrower p2 gates on the Cint
+plates (its OTA and integrator rows), and the sampler's 2 µm bank gates and 4 µm ΔVBE transfer gate (every row
+that loads the sampler). `make crossings` has not been run again since, so these rows stand as they were measured
+and are not a sign-off of the final cells.
 Since then only the integrator bench has been rerun at fs, 125 °C, where it leaks −0.110 % a cycle, its ΔVBE step
 error is 0.23 % and its VBE step error −0.03 % (crossings configuration, `signoff sim`, schematic).
 
 ## Known limits
 
-The block benches show where the design still falls short of its own targets, below the specification's limits,
-and each of these stands in `signoff/pending`. The integrator bench moves 0.36 % (tt) to 0.45 % (ss_cold) more
-charge than ideal on a ΔVBE transfer, mostly from bottom-plate gates whose injection depends on the emitter level,
-and leaks 0.053 to 0.065 % of its output each cycle through the OTA's finite gain, and 0.18 % at the fs, 125 °C
-crossing for a reason not found yet (integrator bench, after the bias change). Over a 128-cycle conversion these
-stay within 0.04 counts of the ideal, but the 1024-cycle conversion of the model will need them smaller. The
-ripple bench's slope reads 2.7 %/V at ff_hot because the front end's supply current also carries the steering
-drivers' leakage, which grows with VDD at 125 °C. One unit source alone moves 0.46 %/V of VDD at tt, 0.61 %/V at
-ss_cold and 0.55 %/V at ff_hot (`frontend_sources`, schematic, after the bias change), within the plan's 1 %/V.
+Two of the plan's own targets, below the specification's limits, stay open after three recorded attempts each
+(`signoff/pending`, `doc/design_failures.rst`). The integrator leaks 0.11 % of its output a cycle at the fs,
+125 °C crossing against a target of 0.05 %, for a reason not found, while the locked corners meet the target.
+The bank gates' injection, measured as the integrator bench's ΔVBE step error against ideal switches, reached
+0.085 % at ff_hot with the 1 µm gates, and the bank gates have since been widened to 2 µm (the ΔVBE transfer
+gate to 4 µm) for settling under mismatch at ss, −40 °C. The model takes both effects from the transistor integrator of each run, and its
+temperature error stays within the limits above. The conversion takes about 40 minutes a corner on CI's stock
+ngspice against the plan's 10, which sets CI's time.
+
+The ripple bench's supply slope reads 2.6 %/V at ff_hot because the front end's supply current also carries the
+steering drivers' leakage, which grows with VDD at 125 °C. One unit source alone moves 0.46 %/V of VDD at tt,
+0.61 %/V at ss_cold and 0.55 %/V at ff_hot (`frontend_sources`, schematic), within the plan's 1 %/V.
 
 ## CI time
 
 CI runs the stock ngspice 45. The sign-off run above, `.ci/run` on a clean clone with an empty HOME on a machine
-with 8 cores that also ran two other simulations, took 3612 s of wall time and 190 CPU minutes. The times below
-come from the run folders of that run, each one ngspice process on one thread.
-
-| run | count | time each | total | planned in the architecture |
-|---|---|---|---|---|
-| conversion (128 cycles, whole sensor) | 3 corners | 38 to 43 min | 121 min | ≤ 10 min each, 30 min |
-| settled reference after each conversion | 3 corners | 1 to 6 min | 9 min | (in the conversion's 10 min) |
-| frontend (8 states twice: with and without mismatch) | 30 samples | 0.9 to 1.3 min | 32 min | ≤ 20 s each, 10 min |
-| ripple (quiet and 8 ripple phases, VDD sweep) | 3 corners | 5.5 to 6.1 min | 18 min | ≤ 3 min each, 9 min |
-| frontend_ripple (the same on the drawn front end alone) | 3 corners | 4.1 to 4.4 min | 13 min | |
-| ota, bias | 3 corners each | 0.2 to 0.5 min | 2 min | ≤ 1 min each, 6 min |
-| DRC, LVS and extraction of the front end | 1 | 15 s | 15 s | ≤ 3 min |
-| planted faults (bias start-up, layout) | 2 | 6 to 13 s | 19 s | ≤ 3 min |
-
-The conversion sets the wall time. On the machine of the CI run of 2026-12-21 the same bench took 12.4 to
-16.5 minutes a corner. On this run's machine the unchanged deck of that landing had not finished after 40
-minutes at tt, so most of the difference is the machine. The conversion's time-out is now 120 minutes, and its
-run time against the plan stands in `signoff/pending`.
+with 8 cores that also ran a 300-sample model sweep on three more cores for most of the time, took 2883 s of
+wall time and ended with SIGNOFF PASS for both configurations. The conversion sets the wall time: each corner's
+conversion is one ngspice process of about 40 minutes, against the architecture's 10, and its run time stands
+in `signoff/pending` after three recorded attempts (`doc/design_failures.rst`). A model run took 28 to 46 s of
+CPU in this run (`cpu_s` in each run's log), against the plan's 30 s, so its 61 runs cost about 37 CPU minutes.
+The flow bench took about 2.6 minutes and the controller bench about 10 s.
