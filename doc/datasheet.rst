@@ -84,7 +84,9 @@ absolute temperature. The count maps to temperature through one fixed second-ord
 with the constants of ``model/transfer.py`` (c0 = -290.67 C, c1 = 723.88 C, c2 = -88.69 C). They were fitted by
 ``make transfer`` to the model's noiseless bitstream mean of the nominal typical part, simulated from -40 to
 125 C, and the second-order term takes up the curvature of VBE, which an offset trim cannot. The largest
-residual of the fit is 0.07 C.
+residual of the fit is 0.07 C. The constants were fitted before the sampler's bank gates took their final
+2 um width. A refit on the sign-off run's nominal typical part moves a reading by 0.006 to 0.018 C over the
+whole range, which is nearly all offset and is removed by the trim, so the constants were kept.
 
 The trim is one offset, read once per part:
 
