@@ -17,10 +17,10 @@ from model.errors import ModelError
 from model.frontend import TEMPS_C, simulate_frontend
 from model.integrator import measure_integrator
 from model.netlist import alpha_of, cint_of
+from model.ngspice import INTEGRATOR_NETLIST
 from model.noise import measure_noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-INTEGRATOR_NETLIST = os.path.join(ROOT, "analog", "pintherm_integrator.spice")
 DECK_TEMPS_C = (-40.0, 27.0, 125.0)
 LEVEL_STATE = 0
 NOISE_REPEATS = 64
@@ -123,19 +123,11 @@ def child_cpu():
     return usage.children_user + usage.children_system
 
 
-def header_lines(run_deck):
-    lines = []
-    for line in read(run_deck).splitlines():
-        lines.append(line)
-        if line.strip().lower() == ".include cells.spice":
-            return lines
-    raise ModelError(f"{run_deck} has no '.include cells.spice' line")
-
-
 def agreement():
     """128 cycles of the model at the conversion's corner, fed from the same decks, against the transistors."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import measure
+    from reference_states import header_lines
 
     folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
@@ -147,8 +139,11 @@ def agreement():
         residue = measure.need(figures, "residue_mv") * 1e-3
     except measure.MeasureError as error:
         raise ModelError(str(error)) from error
-    sensor = build_sensor(header_lines(os.path.join(folder, "run.sp")), read(os.path.join(folder, "cells.spice")),
-                          folder)
+    try:
+        header = header_lines(os.path.join(folder, "run.sp"))
+    except (OSError, RuntimeError) as error:
+        raise ModelError(str(error)) from error
+    sensor = build_sensor(header, read(os.path.join(folder, "cells.spice")), folder)
     model_count, model_fine = sensor.convert([temp], cycles)
     vbe, dvbe = sensor.frontend.at([temp])
     gain_dvbe, gain_vbe, _ = sensor.gains(np.array([temp]))
