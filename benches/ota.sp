@@ -23,7 +23,10 @@ Xbias vdd 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
 .nodeset v(vddf)={set_vddf} v(vbp)={set_vbp} v(vbpc)={set_vbpc} v(vbn)={set_vbn} v(vbnc)={set_vbnc} v(vcm)={set_vcm}
 * Each ac run solves the operating point again. Plain Newton with more iterations
 * stays on the live solution at ss, -40 C, where gmin stepping wanders off.
-.option itl1=500 gminsteps=0
+* rshunt puts 1 Tohm from every node to ground: at ss, -40 C with low R and C the
+* Newton matrix was near singular and the operating point failed; 1 Tohm is four
+* decades above the OTA's output resistance, so it moves the gain by about 0.02 dB.
+.option itl1=500 gminsteps=0 rshunt=1e12
 
 * Emitters at their 27 C values through the PNP's own impedance
 Ve1 e1s 0 0.66

@@ -1,6 +1,7 @@
 # The Python model: one bench run, the transfer fit, the long sweep and the datasheet's curves
 
 MODEL_SIM := build/signoff/pintherm.sim.model/spec/model
+MODEL_JOBS ?= 3
 
 .PHONY: model transfer model-sweep datasheet-plots datasheet-table
 
@@ -16,7 +17,7 @@ transfer: layout
 
 # 300 mismatch samples at tt: error after trim, linearity of the count and the spread from noise
 model-sweep: layout
-	signoff sim $(CONFIG) model --corner tt --samples 300 > build/model-sweep.log 2>&1 || true
+	signoff sim $(CONFIG) model --corner tt --samples 300 -j $(MODEL_JOBS) > build/model-sweep.log 2>&1 || true
 	tail -3 build/model-sweep.log
 	$(PYTHON) -m model.bench sweep $(MODEL_SIM)
 
