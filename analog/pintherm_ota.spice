@@ -17,13 +17,16 @@ Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 
 * PMOS cascode bias
 * Self-cascode: the long Xbc_p runs in triode under the diode Xbc_pc, a copy of the
-* output cascode, and sets the load V_SD (0.33 V at ss, -40 C, 0.45 V at tt, 0.6 V at
-* ff, 125 C). The output cascode keeps 0.4 V with the output 0.15 V above vcm. A resistor
-* drop under the diode was tried and fails at ff, 125 C, where the lvt V_SG falls to
-* 0.35 V while I_u rises.
+* output cascode, and sets the load V_SD (0.24 V at ss, -40 C, 0.33 V at tt, 0.46 V at
+* ff, 125 C). A resistor drop under the diode was tried and fails at ff, 125 C, where
+* the lvt V_SG falls to 0.35 V while I_u rises. W = 1.5 um: at 1 um the load took 0.57 V
+* at ss, 125 C, 1.62 V with low R, where vcm rises to 0.9 V, and left the output cascode
+* 0.18 V, so the gain fell to 65.6 dB; 1.5 um leaves it 0.28 V there (74.4 dB) and the
+* load 0.24 V at ss, -40 C. 2 um gave 75.9 dB there but cost the OTA bench its operating
+* point at ss_cold.
 Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Tail, 4 I_u
 Xtail0    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -357,3 +357,14 @@ Integrator leak at fs, 125 C
    With the longer NMOS output cascode and the narrower p2 gates of "Minimum p2 gates with the longer
    cascode", the same crossing leaks 0.110 % a cycle, nearly all of it proportional to the output, against
    0.02 to 0.04 % at the locked corners.
+
+OTA bench without an operating point at ss, -40 C with low R and C
+   The second ``make crossings`` run, after the longer NMOS output cascode of the OTA, the narrower p2 gates
+   and the sampler's 2 um bank gates, found no operating point in the OTA bench at ss, 1.62 V, -40 C with low
+   R and C: plain Newton, source stepping and the transient operating point all failed, with ngspice reporting
+   a singular matrix at copy B's CMFB plates, and both OTA rows had no value there. The start-up transient had
+   settled the bias (vddf 1.596 V, vbp 0.722 V, vbn 0.672 V), and nodesets on the start-up sense nodes as well
+   did not help. The same deck converged with the KLU solver or with 1 Tohm from every node to ground
+   (``.option rshunt=1e12``), both giving 76.5 dB and 74.0 degrees there. The bench now carries the shunt,
+   which leaves the locked corners' figures as they were (77.0, 75.0 and 78.4 dB; 73.9, 71.3 and 74.8 degrees
+   at tt, ss_cold and ff_hot, OTA bench, schematics, ``signoff sim``).

@@ -263,18 +263,19 @@ off; `SIGNOFF OPEN` means that every failing item is on the list of open items, 
     make rtl            # the controller's co-simulation image, from source
     make layout         # the front end's GDS, from layout/pintherm_frontend.tcl
     make conversion     # a 128-cycle conversion of the whole sensor at tt (CORNER=ss_cold for another)
-    make crossings      # each block's shortest bench at the crossings of the supply, temperature and process ranges
+    make crossings      # each block's shortest bench at the crossings of the supply, temperature and process ranges (CROSSINGS_JOBS=2 cores)
     make spread         # the dVBE spread with and without rotation, from the last sign-off run's samples
     make layout-png     # the picture of the layout above
     make flow           # the controller through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners
     make controller     # the controller's cocotb bench against the model at -40, 27 and 125 C
     make model          # the model bench over its mismatch samples at one corner (CORNER=ss_cold for another)
     make transfer       # refits the transfer function on the nominal typical part (rewrites model/transfer.py)
-    make model-sweep    # the model over 300 mismatch samples at tt: error after trim, linearity, noise spread
+    make model-sweep    # the model over 300 mismatch samples at tt: error after trim, linearity, noise spread (MODEL_JOBS=3 cores)
     make datasheet-plots datasheet-table   # the datasheet's curves and table from the last sign-off run
 
 `make conversion` prints a few plain lines after signoff's own lines on the rows that the bench feeds, and exits 0
-whenever the conversion ran. Its summary step printed these for the tt conversion of the sign-off run above:
+whenever the conversion ran. On a clean clone with an empty HOME, `make conversion` exited 0 and printed the
+same lines as the summary step of the tt conversion in the sign-off run above:
 
     count            60 of 128 cycles
     fine count       59.574   (with the integrator's final residue)
