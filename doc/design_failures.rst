@@ -368,3 +368,18 @@ OTA bench without an operating point at ss, -40 C with low R and C
    (``.option rshunt=1e12``), both giving 76.5 dB and 74.0 degrees there. The bench now carries the shunt,
    which leaves the locked corners' figures as they were (77.0, 75.0 and 78.4 dB; 73.9, 71.3 and 74.8 degrees
    at tt, ss_cold and ff_hot, OTA bench, schematics, ``signoff sim``).
+
+OTA output cascode without headroom at ss, 125 C, 1.62 V with low R and C
+   The model bench, added to the crossings configuration, sweeps -40 to 125 C at each crossing's process, supply
+   and passives. At ss, 1.62 V with low R and C it read 1.95 C after trim on the nominal part, with a linearity
+   of 1.27 C and the worst point at 120 C, against 0.74 C for the nominal part at tt. Its integrator deck gave a
+   dVBE gain of 0.9949 at 125 C there, against 0.9990 for the first mismatch sample at ss_cold (high R and C). The corner ss, 125 C, 1.62 V, low R and C was
+   in none of the crossings, so it was added. There vcm, which is I_u into a res_high_po resistor, rises to
+   0.90 V, and the self-cascode bias of the OTA gave the PMOS loads 0.57 V and their cascodes only 0.18 V at the
+   output common mode: the OTA bench read 65.6 dB (70 dB is the plan's target) and the integrator's dVBE step
+   error was 1.29 %, outside the crossing row's 1 %. The self-cascode's triode device Xbc_p went from 1 to
+   1.5 um wide. The loads now keep 0.24 V at ss, -40 C and 0.46 V at ss, 125 C, 1.62 V, low R, where the
+   cascodes keep 0.28 V, and that corner gives 74.4 dB and a step error of 0.64 %. A 2 um device gave 75.9 dB
+   and 0.52 % there, but the OTA bench then found no operating point at ss_cold with the shunt of the entry
+   above (it did with the KLU solver), so 1.5 um stays. The locked corners give 76.7, 74.5 and 78.2 dB at tt,
+   ss_cold and ff_hot (OTA bench, schematics, ``signoff sim``), against 77.0, 75.0 and 78.4 dB before.

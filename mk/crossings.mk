@@ -14,7 +14,7 @@ crossings:
 	@for bench in $(CROSSINGS_OUT)/spec/*/; do \
 	  for run in $$bench*/; do \
 	    echo; echo "$$(basename $$bench) at $$(basename $$run):"; \
-	    cat $$run/run.log $$run/post.log 2>/dev/null | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+.0-9]' \
+	    cat $$run/run.log $$run/post.log $$run/command.log 2>/dev/null | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+.0-9]' \
 	      || echo "  no figure"; \
 	  done; \
 	done
