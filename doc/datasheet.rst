@@ -11,8 +11,8 @@ returns the number of VBE cycles after 1024 clock cycles, or 128 in the fast mod
 Features
 --------
 
-* Temperature error after a one-point offset trim within +-2.5 C from -40 to 125 C over process, supply and
-  mismatch (model, 20 samples at each of three corners).
+* Temperature error after a one-point offset trim within +-2.5 C from -40 to 125 C over process, supply,
+  passives and mismatch (model, 20 samples at each of three corners and at six crossings of the ranges).
 * Eight-state dynamic element matching of the unit sources and of the PNPs, so mirror and PNP mismatch cancel
   to second order without any calibration beyond the offset trim.
 * Both emitter voltages are sampled at one instant by a fully differential integrator, and the front end runs
@@ -115,6 +115,14 @@ for time on 2026-12-22. Those 182 runs gave a temperature error after trim of 0.
 most (sigma 0.09 C), with 5 runs above the 1.0 C stretch goal and none above 2.5 C, a largest deviation of the
 noiseless fine count from the transfer function after trim (linearity) of 0.51 C, and a noise spread of the
 1024-cycle fine count at 27 C of 0.034 counts (0.021 C) on average (model).
+
+Across the crossings of the ranges that the three corners leave out (``make crossings`` on 2026-12-22: ss at
+-40 and 125 C, 1.62 V, with low R and C; ff at 125 C, 1.62 V, with high R and C; sf and fs at -40 C, 1.62 V and
+at 125 C, 1.98 V), the model reads a temperature error after trim of 2.02 C at most over 20 mismatch samples, at
+ss, 1.62 V with low R and C (1.64 C on average there), and 0.90 to 1.40 C at most at the other crossings. The
+error grows there with temperature because the unit current spreads with the resistor corner, and the offset
+trim removes it at 27 C only. The block benches meet every one of the configuration's 29 rows at every crossing
+(schematics); the README lists their figures.
 
 The controller was synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd (``flow/``,
 same run). It holds 260 standard cells in 2311 um2 and draws an estimated 3.25 uW at 1 MHz (OpenSTA at tt,

@@ -357,6 +357,10 @@ Integrator leak at fs, 125 C
    With the longer NMOS output cascode and the narrower p2 gates of "Minimum p2 gates with the longer
    cascode", the same crossing leaks 0.110 % a cycle, nearly all of it proportional to the output, against
    0.02 to 0.04 % at the locked corners.
+   The last ``make crossings`` run, with the 2 um bank gates, the 4 um transfer gate and the 1.5 um self-cascode
+   device, gives 0.109 % at fs, 125 C, 0.133 % at sf, 125 C, 0.117 % at ss, 125 C, 1.62 V, low R and C, and
+   0.153 % at ff, 125 C, 1.62 V, high R and C, where 0.116 % is proportional to the output and the rest an
+   offset of -75 uV a cycle. Every hot crossing leaks more than 0.1 %, every cold one less than 0.07 %.
 
 OTA bench without an operating point at ss, -40 C with low R and C
    The second ``make crossings`` run, after the longer NMOS output cascode of the OTA, the narrower p2 gates

@@ -329,48 +329,62 @@ controller bench must see.
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
-that the three locked corners leave out. Its configuration, `crossings/pintherm_crossings.toml`, holds 28 rows of
-the project's own. The figures below come from the schematics (the front end too), from `signoff sim` runs of each
-bench at each crossing on 2026-12-22, after the changes to the bias, the comparator and the OTA bench.
+that the three locked corners leave out, and the model over 20 mismatch samples at each crossing's process,
+supply and passives. Its configuration, `crossings/pintherm_crossings.toml`, holds 29 rows of the project's own.
+The figures below come from one `make crossings` run on 2026-12-22 of the cells as they stand (schematics, the
+front end too; the temperature error from the model). Every one of the 29 rows is met at every crossing.
 
-| figure (bar) | ss, −40 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
-|---|---|---|---|---|---|---|
-| bias start-up (≤ 50 µs) | 14.0 | 18.0 | 15.3 | 14.6 | 16.4 | 15.3 |
-| ΔVBE against (kT/q) ln 3 (0.98 to 1.03) | 1.0115 | 1.0142 | 1.0098 | 1.0141 | 1.0119 | 1.0148 |
-| least cascode V_SD (≥ 200 mV) | 491 | 731 | 534 | 1007 | 541 | 1017 |
-| unit current, µA | 2.12 | 1.77 | 1.55 | 2.28 | 1.56 | 2.38 |
-| OTA gain (≥ 60 dB) | 71.7 | 71.7 | 70.3 | 73.5 | 70.3 | 73.1 |
-| OTA phase margin (≥ 60°) | 80.8 | 80.9 | 78.9 | 81.2 | 78.9 | 81.5 |
-| integrator ΔVBE step error (±1 %) | 0.38 | 0.37 | 0.46 | 0.22 | 0.42 | 0.36 |
-| integrator leak a cycle (±0.2 %) | 0.026 | −0.065 | 0.015 | −0.069 | −0.065 | −0.177 |
-| comparator 1 mV decision, ns | 1.95 | 0.32 | 2.63 | 0.30 | 0.61 | 0.22 |
-| least clock-generator gap (≥ 0.5 ns) | 2.16 | 1.38 | 2.03 | 1.17 | 1.54 | 1.10 |
-| decision ahead of p1 (≥ 0.5 ns) | 1.38 | 2.20 | 0.82 | 1.78 | 1.82 | 1.77 |
-| ripple shift (≤ 0.2 %) | 0.041 | 0.048 | 0.055 | 0.034 | 0.046 | 0.031 |
+| figure (bar) | ss, −40 °C, 1.62 V, R C low | ss, 125 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|---|
+| bias start-up (≤ 50 µs) | 14.0 | 12.1 | 18.0 | 15.3 | 14.6 | 16.4 | 15.3 |
+| ΔVBE against (kT/q) ln 3 (0.98 to 1.03) | 1.0115 | 1.0161 | 1.0137 | 1.0105 | 1.0141 | 1.0109 | 1.0148 |
+| least cascode V_SD (≥ 200 mV) | 491 | 548 | 731 | 534 | 1007 | 541 | 1017 |
+| unit current, µA | 2.12 | 3.27 | 1.77 | 1.55 | 2.28 | 1.56 | 2.38 |
+| OTA gain (≥ 60 dB) | 76.0 | 74.4 | 76.5 | 74.5 | 77.9 | 75.1 | 78.0 |
+| OTA phase margin (≥ 60°) | 74.0 | 88.4 | 74.5 | 71.6 | 74.8 | 72.9 | 75.1 |
+| integrator ΔVBE step error (±1 %) | 0.27 | 0.64 | 0.12 | 0.35 | 0.17 | 0.26 | 0.14 |
+| integrator VBE step error (±1 %) | −0.035 | −0.072 | −0.022 | −0.044 | −0.029 | −0.031 | −0.034 |
+| integrator leak a cycle (±0.2 %) | −0.023 | −0.117 | −0.153 | −0.062 | −0.133 | −0.043 | −0.109 |
+| comparator 1 mV decision, ns | 1.95 | 0.48 | 0.33 | 2.64 | 0.31 | 0.61 | 0.22 |
+| least clock-generator gap (≥ 0.5 ns) | 2.16 | 1.99 | 1.38 | 2.03 | 1.17 | 1.54 | 1.10 |
+| decision ahead of p1 (≥ 0.5 ns) | 1.38 | 2.89 | 2.20 | 0.82 | 1.78 | 1.82 | 1.77 |
+| ripple shift (≤ 0.2 %) | 0.100 | 0.063 | 0.072 | 0.116 | 0.069 | 0.102 | 0.063 |
+| temperature error after trim, −40 to 125 °C, most of 20 samples (≤ 2.5 °C), model | 2.02 | as ss, −40 °C | 1.40 | 0.92 | 0.90 | 1.37 | 1.17 |
+| the same, mean of 20 samples | 1.64 | | 1.10 | 0.79 | 0.78 | 0.97 | 0.92 |
 
-Two cases failed in the first `make crossings` run. At sf, −40 °C the comparator's decision came only 0.43 ns
-ahead of p1, so the clock generator got a seventh delay stage in its second line, which gave 0.89 ns there
-(0.82 ns with the high-Vt comparator). At sf and fs, −40 °C the OTA bench found no operating point from its fixed
-nodesets. It now settles the bias in a start-up transient first and takes that end point as the starting point
-of every operating point, so it converges at all six crossings. Every one of the 28 rows is met at every
-crossing in the runs above.
+The model sweeps −40 to 125 °C itself, so the two ss crossings share its runs. Its temperature error is largest
+at ss, 1.62 V with low R and C, where the error after the offset trim grows with temperature to about −1.4 °C at
+125 °C on the nominal part, and it changes sign at ff, 1.62 V with high R and C (about +1.0 °C at 125 °C). One
+cause is the unit current of the β-multiplier, which goes as 1/R²: R's spread moves VBE by (kT/q) ln of the
+current's ratio, an error proportional to absolute temperature that an offset trim takes out at 27 °C only. The
+bias bench gives 3.26 µA there against 2.28 µA at tt, both at 125 °C; a hand estimate from that ratio of 1.43,
+taken as constant over temperature, gives about 0.8 °C of the 1.4 °C at 110 °C; the integrator's ΔVBE gain
+(0.9981 against 0.9990 at 125 °C) and leak (0.058 % a cycle) at that corner add to it, and the parts were not
+separated by simulation. That crossing keeps 0.48 °C to the specification's limit over its 20 samples.
 
-The table predates three later changes: the OTA's longer output cascode and the narrower p2 gates on the Cint
-plates (its OTA and integrator rows), and the sampler's 2 µm bank gates and 4 µm ΔVBE transfer gate (every row
-that loads the sampler). `make crossings` has not been run again since, so these rows stand as they were measured
-and are not a sign-off of the final cells.
-Since then only the integrator bench has been rerun at fs, 125 °C, where it leaks −0.110 % a cycle, its ΔVBE step
-error is 0.23 % and its VBE step error −0.03 % (crossings configuration, `signoff sim`, schematic).
+The first `make crossings` run, before the bias, comparator and OTA-bench changes, failed two cases. At sf,
+−40 °C the comparator's decision came only 0.43 ns ahead of p1, so the clock generator got a seventh delay stage
+in its second line (0.82 ns there now). At sf and fs, −40 °C the OTA bench found no operating point from its fixed
+nodesets; it now settles the bias in a start-up transient first and starts every operating point from that end
+point. The second run, after the OTA's longer output cascode, the narrower p2 gates and the sampler's 2 µm bank
+gates, failed the OTA bench's operating point at ss, −40 °C with low R and C, which a 1 TΩ shunt on every node
+mended. In that run the model, added to this configuration, read 1.95 °C on the nominal part at ss, 1.62 V with
+low R and C, and led to the crossing ss, 125 °C, 1.62 V, low R and C, which no crossing had covered. There vcm
+rises to 0.90 V, the OTA's output cascodes kept 0.18 V, the gain fell to 65.6 dB and the integrator's ΔVBE step
+error was 1.29 %, outside its 1 % row. The OTA's self-cascode bias device was widened from 1 to 1.5 µm, which gave
+the figures above (see the design failures notes).
 
 ## Known limits
 
 Two of the plan's own targets, below the specification's limits, stay open after three recorded attempts each
-(`signoff/pending`, `doc/design_failures.rst`). The integrator leaks 0.11 % of its output a cycle at the fs,
-125 °C crossing against a target of 0.05 %, for a reason not found, while the locked corners meet the target.
+(`signoff/pending`, `doc/design_failures.rst`). The integrator leaks up to 0.15 % of its output a cycle at the
+hot crossings (0.153 % at ff, 125 °C, 1.62 V with high R and C, 0.133 % at sf, 125 °C, 0.117 % at ss, 125 °C,
+0.109 % at fs, 125 °C) against a target of 0.05 %, for a reason not found, while the locked corners meet the target.
 The bank gates' injection, measured as the integrator bench's ΔVBE step error against ideal switches, reached
 0.085 % at ff_hot with the 1 µm gates, and the bank gates have since been widened to 2 µm (the ΔVBE transfer
 gate to 4 µm) for settling under mismatch at ss, −40 °C. The model takes both effects from the transistor integrator of each run, and its
-temperature error stays within the limits above. The conversion takes about 40 minutes a corner on CI's stock
+temperature error stays within the limits above, and within 2.5 °C at every crossing (2.02 °C at most, at ss,
+1.62 V with low R and C; see Corner crossings). The conversion takes about 40 minutes a corner on CI's stock
 ngspice against the plan's 10, which sets CI's time.
 
 The ripple bench's supply slope reads 2.6 %/V at ff_hot because the front end's supply current also carries the
