@@ -120,8 +120,8 @@ Across the crossings of the ranges that the three corners leave out (``make cros
 -40 and 125 C, 1.62 V, with low R and C; ff at 125 C, 1.62 V, with high R and C; sf and fs at -40 C, 1.62 V and
 at 125 C, 1.98 V), the model reads a temperature error after trim of 2.02 C at most over 20 mismatch samples, at
 ss, 1.62 V with low R and C (1.64 C on average there), and 0.90 to 1.40 C at most at the other crossings. The
-error grows there with temperature because the unit current spreads with the resistor corner, and the offset
-trim removes it at 27 C only. The block benches meet every one of the configuration's 29 rows at every crossing
+error grows there with temperature, partly because the unit current spreads with the resistor corner, which
+moves VBE by an amount proportional to absolute temperature that the offset trim removes at 27 C only. The block benches meet every one of the configuration's 29 rows at every crossing
 (schematics); the README lists their figures.
 
 The controller was synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd (``flow/``,
