@@ -85,8 +85,9 @@ with the constants of ``model/transfer.py`` (c0 = -290.67 C, c1 = 723.88 C, c2 =
 ``make transfer`` to the model's noiseless bitstream mean of the nominal typical part, simulated from -40 to
 125 C, and the second-order term takes up the curvature of VBE, which an offset trim cannot. The largest
 residual of the fit is 0.07 C. The constants were fitted before the sampler's bank gates took their final
-2 um width. A refit on the sign-off run's nominal typical part moves a reading by 0.006 to 0.018 C over the
-whole range, which is nearly all offset and is removed by the trim, so the constants were kept.
+2 um width and the OTA its final self-cascode device. On the sign-off run's nominal typical part they leave a
+largest residual of 0.084 C, and a refit there (0.066 C) moves a reading by 0.009 to 0.022 C over the whole
+range; all but 0.013 C of that is offset, which the trim removes, so the constants were kept.
 
 The trim is one offset, read once per part:
 
@@ -109,7 +110,8 @@ extracted layout.
 .. include:: datasheet_table.rst
 
 Every figure in this table and in the curves below comes from the sign-off run that ``.ci/run`` made on a clean
-clone on 2026-12-22 (``make test``, stock ngspice 45). The controller's flow and bench figures come from the same
+clone on 2026-12-22, started at 23:13 UTC, on the commit "Crossings: the model over 20 mismatch samples at each
+crossing's process, supply and passives" (``make test``, stock ngspice 45). The controller's flow and bench figures come from the same
 run. A longer record of the model, ``make model-sweep`` at tt, was stopped after 182 of its 300 mismatch samples
 for time on 2026-12-22. Those 182 runs gave a temperature error after trim of 0.78 C on average and 1.22 C at
 most (sigma 0.09 C), with 5 runs above the 1.0 C stretch goal and none above 2.5 C, a largest deviation of the

@@ -31,8 +31,9 @@ over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔ
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-22 (`make test`,
-stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff,
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-22, started at
+23:13 UTC on the commit "Crossings: the model over 20 mismatch samples at each crossing's process, supply and
+passives" (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff,
 1.98 V, 125 °C, low R and C). The front end is simulated from its extracted layout in every bench, and every other
 block from its schematic. signoff's own table labels these rows "schematic", while the cell files of each run
 hold the front end as extracted by Magic. The ΔVBE spread comes from 30 fixed-seed mismatch samples at tt, and
@@ -49,15 +50,15 @@ gives the same run's figures as a customer reads them.
 | ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.094 % | 0.103 % | 0.074 % | met, front end extracted; stretch missed |
 | the same, drawn front end alone (`signoff/pintherm_frontend.toml`) | ≤ 0.2 % | 0.093 % | 0.103 % | 0.074 % | met, extracted |
 | DRC (KLayout and Magic) and LVS of the front end | 0 errors, match | | | | met, SIGNOFF PASS |
-| OTA DC gain | ≥ 60 dB | 77.0 dB | 75.0 dB | 78.4 dB | met, schematic |
-| OTA phase margin, worse loop | ≥ 60° | 73.9° | 71.3° | 74.8° | met, schematic |
+| OTA DC gain | ≥ 60 dB | 76.7 dB | 74.5 dB | 78.2 dB | met, schematic |
+| OTA phase margin, worse loop | ≥ 60° | 74.0° | 71.2° | 75.1° | met, schematic |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 15.5 µs | 16.4 µs | 13.9 µs | met, schematic |
 | 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.61 (count 47) | 0.55 (count 79) | met, front end extracted |
 | fine count error (project row) | ≤ 0.15 counts | 0.023 | 0.015 | 0.018 | met, front end extracted |
 | VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met |
 | strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.9 ns | 5.0 ns | 2.3 ns | met |
-| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 2.6 µV | 5.4 µV | 5.2 µV | met, front end extracted |
-| supply current over a conversion | ≤ 70 µA at tt | 30.2 µA | 21.7 µA | 45.7 µA | met, front end extracted |
+| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 2.65 µV | 5.5 µV | 5.4 µV | met, front end extracted |
+| supply current over a conversion | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 45.7 µA | met, front end extracted |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0 of 139 checks, 0 | | | met, RTL |
 | controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 1.014 ns, 0.106 ns, 0 | | | met, controller layout |
 
@@ -394,9 +395,11 @@ steering drivers' leakage, which grows with VDD at 125 °C. One unit source alon
 ## CI time
 
 CI runs the stock ngspice 45. The sign-off run above, `.ci/run` on a clean clone with an empty HOME on a machine
-with 8 cores that also ran a 300-sample model sweep on three more cores for most of the time, took 2883 s of
-wall time and ended with SIGNOFF PASS for both configurations. The conversion sets the wall time: each corner's
-conversion is one ngspice process of about 40 minutes, against the architecture's 10, and its run time stands
-in `signoff/pending` after three recorded attempts (`doc/design_failures.rst`). A model run took 28 to 46 s of
-CPU in this run (`cpu_s` in each run's log), against the plan's 30 s, so its 61 runs cost about 37 CPU minutes.
-The flow bench took about 2.6 minutes and the controller bench about 10 s.
+with 8 cores, took 2879 s of wall time and ended with SIGNOFF PASS for both configurations; from its 17th minute
+the same machine also ran a 300-sample model sweep on four more cores. The conversion sets the wall time: each
+corner's conversion is one ngspice process, with its model agreement step, of 35 to 39 minutes in this run,
+against the architecture's 10, and its run time stands in `signoff/pending` after three recorded attempts
+(`doc/design_failures.rst`). A model run took 27 to 55 s of CPU in this run (`cpu_s` in each run's log), against
+the plan's 30 s, so its 61 runs cost about 39 CPU minutes. The flow bench took about 2.9 minutes and the
+controller bench about 13 s. The earlier clean-clone run of 2026-12-22, before the OTA's 1.5 µm self-cascode
+device, took 2883 s with the same counts and temperature errors.
