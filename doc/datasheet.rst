@@ -112,11 +112,11 @@ extracted layout.
 Every figure in this table and in the curves below comes from the sign-off run that ``.ci/run`` made on a clean
 clone on 2026-12-22, started at 23:13 UTC, on the commit "Crossings: the model over 20 mismatch samples at each
 crossing's process, supply and passives" (``make test``, stock ngspice 45). The controller's flow and bench figures come from the same
-run. A longer record of the model, ``make model-sweep`` at tt, was stopped after 182 of its 300 mismatch samples
-for time on 2026-12-22. Those 182 runs gave a temperature error after trim of 0.78 C on average and 1.22 C at
-most (sigma 0.09 C), with 5 runs above the 1.0 C stretch goal and none above 2.5 C, a largest deviation of the
-noiseless fine count from the transfer function after trim (linearity) of 0.51 C, and a noise spread of the
-1024-cycle fine count at 27 C of 0.034 counts (0.021 C) on average (model).
+run. A longer record of the model, ``make model-sweep`` at tt over 300 mismatch samples on the same cells
+(2026-12-22 and 23), gave a temperature error after trim of 0.77 C on average and 1.22 C at most (sigma 0.08 C),
+with 6 runs above the 1.0 C stretch goal and none above 2.5 C, a largest deviation of the noiseless fine count
+from the transfer function after trim (linearity) of 0.50 C, and a noise spread of the 1024-cycle fine count at
+27 C of 0.034 counts (0.021 C) on average (model).
 
 Across the crossings of the ranges that the three corners leave out (``make crossings`` on 2026-12-22: ss at
 -40 and 125 C, 1.62 V, with low R and C; ff at 125 C, 1.62 V, with high R and C; sf and fs at -40 C, 1.62 V and

@@ -181,13 +181,15 @@ def sweep_summary(runs):
 
 
 def sweep(folder):
+    """Statistics over the mismatch samples in folder; the nominal run that signoff adds for the typical row is
+    not a sample and is left out."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import measure
 
     runs = []
     for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
         log = os.path.join(folder, name, "command.log")
-        if os.path.exists(log):
+        if "_sample_" in name and os.path.exists(log):
             runs.append(measure.read_figures(read(log)))
     print(sweep_summary(runs))
     return 0

@@ -148,3 +148,15 @@ def test_sweep_summary_known_statistics_and_missing_figure():
         sweep_summary(runs)
     with pytest.raises(ModelError):
         sweep_summary(runs[:1])
+
+
+def test_sweep_leaves_out_the_nominal_run(tmp_path, capsys):
+    from model.bench import SWEEP_FIGURES, sweep
+
+    for name, value in (("tt", 9.0), ("tt_sample_1", 1.0), ("tt_sample_2", 3.0)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text("".join(f"{k} = {value}\n" for k in SWEEP_FIGURES))
+    assert sweep(str(tmp_path)) == 0
+    text = capsys.readouterr().out
+    assert "runs = 2" in text
+    assert "temp_error_c_max = 3.0000" in text

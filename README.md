@@ -153,10 +153,11 @@ In the sign-off run the model's 60 runs read 0.67 to 1.12 °C after trim (0.97, 
 ss_cold and ff_hot), and its 128-cycle counts agreed with the transistors within one count at every corner,
 with fine counts within 0.014 counts. The planted fault `tests/faults/unit_pair_on_group_emitter.patch` takes
 the unit pair's input gates from the three-unit emitter, which the trim cannot absorb; it reads 5.3 °C after
-trim at tt and is caught on the row `temperature_error_typical`. `make model-sweep` was stopped after 182 of
-its 300 samples at tt for time; those runs gave 0.78 °C on average and 1.22 °C at most, 5 of them above the
-1.0 °C stretch goal, a linearity of 0.51 °C at most and a noise spread of the 27 °C fine count of 0.034 counts
-(0.021 °C) on average, an estimate (model).
+trim at tt and is caught on the row `temperature_error_typical`. `make model-sweep` ran all 300 of
+its mismatch samples at tt on 2026-12-22 and 23, on the cells of the sign-off run above: 0.77 °C on average and
+1.22 °C at most after trim (σ 0.08 °C), 6 of them above the 1.0 °C stretch goal and none above 2.5 °C, a linearity
+of 0.50 °C at most and a noise spread of the 27 °C fine count of 0.034 counts (0.021 °C) on average, an estimate
+(model).
 
 ## Controller flow
 
