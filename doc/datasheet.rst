@@ -111,8 +111,8 @@ extracted layout.
 
 Every figure in this table and in the curves below comes from the sign-off run that ``.ci/run`` made on a clean
 clone on 2026-12-22, started at 23:13 UTC, on the commit "Crossings: the model over 20 mismatch samples at each
-crossing's process, supply and passives" (``make test``, stock ngspice 45). The controller's flow and bench figures come from the same
-run. A longer record of the model, ``make model-sweep`` at tt over 300 mismatch samples on the same cells
+crossing's process, supply and passives" (``make test``, stock ngspice 45). The controller's flow and bench
+figures come from the same run. A longer record of the model, ``make model-sweep`` at tt over 300 mismatch samples on the same cells
 (2026-12-22 and 23), gave a temperature error after trim of 0.77 C on average and 1.22 C at most (sigma 0.08 C),
 with 6 runs above the 1.0 C stretch goal and none above 2.5 C, a largest deviation of the noiseless fine count
 from the transfer function after trim (linearity) of 0.50 C, and a noise spread of the 1024-cycle fine count at
@@ -123,8 +123,9 @@ Across the crossings of the ranges that the three corners leave out (``make cros
 at 125 C, 1.98 V), the model reads a temperature error after trim of 2.02 C at most over 20 mismatch samples, at
 ss, 1.62 V with low R and C (1.64 C on average there), and 0.90 to 1.40 C at most at the other crossings. The
 error grows there with temperature, partly because the unit current spreads with the resistor corner, which
-moves VBE by an amount proportional to absolute temperature that the offset trim removes at 27 C only. The block benches meet every one of the configuration's 29 rows at every crossing
-(schematics); the README lists their figures.
+moves VBE by an amount proportional to absolute temperature that the offset trim removes at 27 C only. The
+block benches meet every one of the configuration's 29 rows at every crossing (schematics); the README lists
+their figures.
 
 The controller was synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd (``flow/``,
 same run). It holds 260 standard cells in 2311 um2 and draws an estimated 3.25 uW at 1 MHz (OpenSTA at tt,

@@ -377,8 +377,8 @@ OTA output cascode without headroom at ss, 125 C, 1.62 V with low R and C
    The model bench, added to the crossings configuration, sweeps -40 to 125 C at each crossing's process, supply
    and passives. At ss, 1.62 V with low R and C it read 1.95 C after trim on the nominal part, with a linearity
    of 1.27 C and the worst point at 120 C, against 0.74 C for the nominal part at tt. Its integrator deck gave a
-   dVBE gain of 0.9949 at 125 C there, against 0.9990 for the first mismatch sample at ss_cold (high R and C). The corner ss, 125 C, 1.62 V, low R and C was
-   in none of the crossings, so it was added. There vcm, which is I_u into a res_high_po resistor, rises to
+   dVBE gain of 0.9949 at 125 C there, against 0.9990 for the first mismatch sample at ss_cold (high R and C).
+   The corner ss, 125 C, 1.62 V, low R and C was in none of the crossings, so it was added. There vcm, which is I_u into a res_high_po resistor, rises to
    0.90 V, and the self-cascode bias of the OTA gave the PMOS loads 0.57 V and their cascodes only 0.18 V at the
    output common mode: the OTA bench read 65.6 dB (70 dB is the plan's target) and the integrator's dVBE step
    error was 1.29 %, outside the crossing row's 1 %. The self-cascode's triode device Xbc_p went from 1 to

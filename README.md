@@ -33,8 +33,8 @@ over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔ
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-22, started at
 23:13 UTC on the commit "Crossings: the model over 20 mismatch samples at each crossing's process, supply and
-passives" (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff,
-1.98 V, 125 °C, low R and C). The front end is simulated from its extracted layout in every bench, and every other
+passives" (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C,
+high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The front end is simulated from its extracted layout in every bench, and every other
 block from its schematic. signoff's own table labels these rows "schematic", while the cell files of each run
 hold the front end as extracted by Magic. The ΔVBE spread comes from 30 fixed-seed mismatch samples at tt, and
 the temperature error from the model over 20 samples at each corner. The controller's rows come from its bench
