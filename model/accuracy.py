@@ -74,7 +74,7 @@ class Sensor:
 
 
 class Transfer:
-    """Temperature from the bitstream mean: T = c0 + c1 mu + c2 mu^2."""
+    """Temperature from the bitstream mean: T = c0 + c1 mu + c2 mu^2, rising with mu over the sensor's range."""
 
     def __init__(self, coefficients):
         self.coefficients = tuple(float(value) for value in coefficients)
@@ -84,6 +84,16 @@ class Transfer:
     def __call__(self, mu):
         c0, c1, c2 = self.coefficients
         return c0 + c1 * mu + c2 * mu * mu
+
+    def mu_at(self, temp):
+        """The transfer function's own mu at a temperature, the root on its rising branch."""
+        c0, c1, c2 = self.coefficients
+        temp = np.asarray(temp, dtype=float)
+        if c2 == 0:
+            return (temp - c0) / c1
+        root = np.sqrt(c1 * c1 - 4 * c2 * (c0 - temp))
+        # (-c1 + root) / (2 c2) rewritten so that it keeps its digits as c2 goes to zero
+        return 2 * (temp - c0) / (c1 + root)
 
     @classmethod
     def fit(cls, mu, temps):
@@ -107,13 +117,41 @@ def trimmed_error(transfer, cycles, count_grid, temps, count_trim, trim_temps):
     return -low, temps[int(np.argmin(reading))], reading - trim.max()
 
 
+def inverse_trimmed_error(transfer, cycles, count_grid, temps, count_trim, trim_temps):
+    """Worst error over the grid after the one-point trim in 1/mu, from each trim conversion.
+
+    A spread of VBE proportional to absolute temperature is a constant in 1/mu = 1 + VBE/(alpha dVBE), so the trim
+    stores kappa = 1/mu_ref - 1/mu_nom(T_ref) and a reading becomes T = f(1/(1/mu - kappa)). A part then reads its
+    trim temperature exactly. Every trim conversion is paired with every grid reading, as in trimmed_error.
+    Returns (worst error, temperature of the worst reading, error curve with the worst trim).
+    """
+    kappa = cycles / np.asarray(count_trim, dtype=float) - 1.0 / transfer.mu_at(trim_temps)
+    inverse = cycles / np.asarray(count_grid, dtype=float)
+    errors = transfer(1.0 / (inverse[np.newaxis, :] - kappa[:, np.newaxis])) - temps[np.newaxis, :]
+    trim, reading = np.unravel_index(int(np.argmax(np.abs(errors))), errors.shape)
+    return abs(errors[trim, reading]), temps[reading], errors[trim]
+
+
+def widest_flat_step(temps, count):
+    """Widest stretch of the grid over which the count does not change, as run length times the grid step."""
+    temps = np.asarray(temps, dtype=float)
+    count = np.asarray(count)
+    if len(temps) < 2 or len(count) != len(temps):
+        raise ValueError("a flat step needs a count at every grid temperature")
+    edges = np.flatnonzero(np.diff(count) != 0)
+    bounds = np.concatenate([[-1], edges, [len(count) - 1]])
+    return float(np.diff(bounds).max() * (temps[1] - temps[0]))
+
+
 def temperature_error(sensor, transfer, cycles=1024, seed=None, step=GRID_STEP_C):
-    """Figures of one part: the error after trim from the count and from the fine count."""
+    """Figures of one part at one resolution: the error after either trim, from the count and the fine count."""
     temps = grid(step)
     trim_temps = TRIM_TEMP_C + TRIM_PHASES_C
     count, fine = sensor.convert(np.concatenate([temps, trim_temps]), cycles, seed)
     size = len(temps)
     worst, worst_temp, curve = trimmed_error(transfer, cycles, count[:size], temps, count[size:], trim_temps)
+    inverse_worst, inverse_temp, inverse_curve = inverse_trimmed_error(transfer, cycles, count[:size], temps,
+                                                                       count[size:], trim_temps)
     fine_worst, fine_temp, fine_curve = trimmed_error(transfer, cycles, fine[:size], temps,
                                                       fine[size + len(trim_temps) // 2:][:1],
                                                       trim_temps[len(trim_temps) // 2:][:1])
@@ -121,8 +159,12 @@ def temperature_error(sensor, transfer, cycles=1024, seed=None, step=GRID_STEP_C
         "temp_error_c": worst,
         "worst_temp_c": worst_temp,
         "temp_error_fine_c": fine_worst,
+        "temp_error_inv_c": inverse_worst,
+        "worst_temp_inv_c": inverse_temp,
+        "flat_step_c": widest_flat_step(temps, count[:size]),
         "trim_count": int(count[size + len(trim_temps) // 2]),
         "curve": curve,
+        "inverse_curve": inverse_curve,
         "fine_curve": fine_curve,
         "temps": temps,
         "count": count[:size],

@@ -24,6 +24,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK_TEMPS_C = (-40.0, 27.0, 125.0)
 LEVEL_STATE = 0
 NOISE_REPEATS = 64
+# counted cycles of the resolution modes, osr = 1 to 3
+RESOLUTIONS = (1024, 4096, 16384)
 
 
 def environment(name):
@@ -82,40 +84,60 @@ def temperature():
     start = time.process_time()
     sensor = build_sensor(header, read(environment("SIGNOFF_NETLIST")), folder)
     simulated = time.process_time()
-    result = temperature_error(sensor, transfer(), 1024, seed_of(os.environ.get("SIGNOFF_SEED", "0")))
-    np.savetxt(os.path.join(folder, "error_curve.txt"),
-               np.column_stack([result["temps"], result["count"], result["fine"], result["curve"]]),
-               header="temp_c count fine_count error_after_trim_c")
-    # noiseless fine counts at tt and nominal mismatch are what make transfer fits
-    temps = grid()
-    _, fine = sensor.convert(temps, 1024)
-    np.savetxt(os.path.join(folder, "mu_curve.txt"), np.column_stack([temps, fine / 1024]), header="temp_c mu")
-    trim_index = int(np.argmin(np.abs(temps - TRIM_TEMP_C)))
-    noiseless = transfer()(fine / 1024) - temps
-    linearity = np.abs(noiseless - noiseless[trim_index]).max()
-
-    # spread of the 27 C fine count from noise alone, over repeated conversions of this part
-    repeats = np.full(NOISE_REPEATS, TRIM_TEMP_C)
-    noisy_count, noisy = sensor.convert(repeats, 1024, seed_of(os.environ.get("SIGNOFF_SEED", "0")) + 1)
-    slope = (transfer()((fine[trim_index + 1]) / 1024) - transfer()(fine[trim_index - 1] / 1024)) / (
-        fine[trim_index + 1] - fine[trim_index - 1])
+    seed = seed_of(os.environ.get("SIGNOFF_SEED", "0"))
     gains = sensor.gains(np.array(DECK_TEMPS_C))
     for index, temp in enumerate(DECK_TEMPS_C):
         tag = f"{int(temp)}".replace("-", "m")
         print(f"gain_dvbe_{tag} = {gains[0][index]:.6f}")
         print(f"gain_vbe_{tag} = {gains[1][index]:.6f}")
         print(f"leak_pct_{tag} = {100 * gains[2][index]:.5f}")
-    for name in ("temp_error_c", "temp_error_fine_c", "worst_temp_c", "trim_count"):
-        print(f"{name} = {result[name]:.4f}")
-    print(f"linearity_c = {linearity:.4f}")
-    print(f"noise_count_sigma = {np.std(noisy):.5f}")
-    print(f"noise_temp_sigma_c = {np.std(noisy) * slope:.5f}")
-    print(f"noise_count_spread = {int(noisy_count.max() - noisy_count.min())}")
+
+    for cycles in RESOLUTIONS:
+        # 1024 cycles keeps the first release's figure names
+        tag = "" if cycles == 1024 else f"_{cycles}"
+        run_seed = seed if cycles == 1024 else seed + cycles
+        result = temperature_error(sensor, transfer(), cycles, run_seed)
+        if cycles == 1024:
+            np.savetxt(os.path.join(folder, "error_curve.txt"),
+                       np.column_stack([result["temps"], result["count"], result["fine"], result["curve"],
+                                        result["inverse_curve"]]),
+                       header="temp_c count fine_count error_after_trim_c error_after_inverse_trim_c")
+        print(f"temp_error{tag}_c = {result['temp_error_c']:.4f}")
+        print(f"temp_error_inv{tag}_c = {result['temp_error_inv_c']:.4f}")
+        print(f"worst_temp{tag}_c = {result['worst_temp_c']:.4f}")
+        print(f"worst_temp_inv{tag}_c = {result['worst_temp_inv_c']:.4f}")
+        print(f"flat_step{tag}_c = {result['flat_step_c']:.4f}")
+        if cycles == 1024:
+            print(f"temp_error_fine_c = {result['temp_error_fine_c']:.4f}")
+            print(f"trim_count = {result['trim_count']}")
+        spread = noise_spread(sensor, cycles, run_seed + 1)
+        print(f"noise_count_sigma{tag} = {spread['count_sigma']:.5f}")
+        print(f"noise_temp_sigma{tag}_c = {spread['temp_sigma_c']:.5f}")
+        print(f"noise_count_spread{tag} = {spread['count_spread']}")
+
+    # noiseless fine counts at tt and nominal mismatch are what make transfer fits
+    temps = grid()
+    _, fine = sensor.convert(temps, 1024)
+    np.savetxt(os.path.join(folder, "mu_curve.txt"), np.column_stack([temps, fine / 1024]), header="temp_c mu")
+    trim_index = int(np.argmin(np.abs(temps - TRIM_TEMP_C)))
+    noiseless = transfer()(fine / 1024) - temps
+    print(f"linearity_c = {np.abs(noiseless - noiseless[trim_index]).max():.4f}")
     print(f"alpha = {sensor.alpha:.4f}")
     print(f"cint_units = {sensor.cint:.4f}")
     print(f"cpu_s = {time.process_time() - start + child_cpu():.1f}")
     print(f"loop_cpu_s = {time.process_time() - simulated:.2f}")
     return 0
+
+
+def noise_spread(sensor, cycles, seed):
+    """Spread of the 27 C count from noise alone, over repeated conversions of one part; an estimate from .noise."""
+    repeats = np.full(NOISE_REPEATS, TRIM_TEMP_C)
+    count, fine = sensor.convert(repeats, cycles, seed)
+    # temperature a count at 27 C, from the noiseless fine counts one degree either side
+    _, edges = sensor.convert([TRIM_TEMP_C - 1.0, TRIM_TEMP_C + 1.0], cycles)
+    slope = (transfer()(edges[1] / cycles) - transfer()(edges[0] / cycles)) / (edges[1] - edges[0])
+    return {"count_sigma": float(np.std(fine)), "temp_sigma_c": float(np.std(fine) * slope),
+            "count_spread": int(count.max() - count.min())}
 
 
 def child_cpu():

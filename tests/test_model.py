@@ -1,11 +1,12 @@
 import numpy as np
 import pytest
 
-from model.accuracy import Transfer, trimmed_error
+from model.accuracy import Sensor, Transfer, inverse_trimmed_error, trimmed_error, widest_flat_step
 from model.errors import ModelError
 from model.frontend import FrontEnd, read_sweep
 from model.loop import Integrator, convert, fine_count, ideal_mu, state_values
 from model.netlist import alpha_of, cint_of
+from model.transfer import COEFFICIENTS
 
 VBE = 0.6
 # alpha dVBE = VBE / 3, so mu = 1/4 exactly
@@ -160,3 +161,97 @@ def test_sweep_leaves_out_the_nominal_run(tmp_path, capsys):
     text = capsys.readouterr().out
     assert "runs = 2" in text
     assert "temp_error_c_max = 3.0000" in text
+
+
+BOLTZMANN_V = 8.617333e-5  # k/q in V/K
+
+
+def synthetic_frontend(current_scale=1.0):
+    """A PNP pair with a textbook VBE(T) near the kit's at 2 uA, and dVBE = 1.012 (kT/q) ln 3 in every state.
+
+    Scaling the unit current moves VBE by (kT/q) ln(scale), a spread proportional to absolute temperature."""
+    temps = np.arange(-40.0, 125.1, 15.0)
+    kelvin = temps + 273.15
+    vbe = 1.17 - (1.17 - 0.659) * kelvin / 300.15 - 3 * BOLTZMANN_V * kelvin * np.log(kelvin / 300.15)
+    vbe = vbe + BOLTZMANN_V * kelvin * np.log(current_scale)
+    dvbe = 1.012 * BOLTZMANN_V * kelvin * np.log(3)
+    return FrontEnd(temps, np.tile(vbe, (8, 1)), np.tile(dvbe, (8, 1)))
+
+
+def test_transfer_inverse_round_trip():
+    transfer = Transfer(COEFFICIENTS)
+    temps = np.array([-40.0, 27.0, 125.0])
+    assert transfer(transfer.mu_at(temps)) == pytest.approx(temps, abs=1e-9)
+    assert Transfer((0.0, 2.0, 0.0)).mu_at(3.0) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("offset", [-3.0, 2.0])
+def test_offset_part_reads_the_trim_temperature_after_either_trim(offset):
+    transfer = Transfer(COEFFICIENTS)
+    cycles = 4096
+    temps = np.array([-40.0, 27.0, 125.0])
+    counts = cycles * transfer.mu_at(temps + offset)
+    trim = cycles * transfer.mu_at(np.array([27.0 + offset]))
+    _, _, offset_curve = trimmed_error(transfer, cycles, counts, temps, trim, np.array([27.0]))
+    _, _, inverse_curve = inverse_trimmed_error(transfer, cycles, counts, temps, trim, np.array([27.0]))
+    assert offset_curve[1] == pytest.approx(0.0, abs=1e-9)
+    assert inverse_curve[1] == pytest.approx(0.0, abs=1e-9)
+    # untrimmed, the part is off by the offset
+    assert transfer(counts[1] / cycles) - 27.0 == pytest.approx(offset, abs=1e-9)
+
+
+def test_inverse_trim_removes_a_scaled_unit_current():
+    transfer = Transfer(COEFFICIENTS)
+    cycles = 4096
+    temps = np.linspace(-40.0, 125.0, 34)
+    trim_temps = np.array([27.0])
+    readings = {}
+    offset_readings = {}
+    for scale in (1.0, 1.43):
+        sensor = Sensor(synthetic_frontend(scale), 20.0, 4.0)
+        _, fine = sensor.convert(np.concatenate([temps, trim_temps]), cycles)
+        _, _, curve = inverse_trimmed_error(transfer, cycles, fine[:-1], temps, fine[-1:], trim_temps)
+        _, _, offset_curve = trimmed_error(transfer, cycles, fine[:-1], temps, fine[-1:], trim_temps)
+        readings[scale] = curve
+        offset_readings[scale] = offset_curve
+    assert np.abs(readings[1.43] - readings[1.0]).max() < 0.05
+    # the offset trim leaves the same part well apart at the ends of the range
+    assert np.abs(offset_readings[1.43] - offset_readings[1.0]).max() > 0.3
+
+
+def test_inverse_trimmed_error_takes_the_worst_in_both_orders():
+    identity = Transfer((0.0, 1.0, 0.0))
+    temps = np.array([0.2, 0.5, 0.8])
+    # kappa = 0 with the trim read exactly at its own mu; the readings are off by +0.01 and -0.03 in mu
+    for low, high in ((0.01, -0.03), (-0.03, 0.01)):
+        counts = np.array([0.2 + low, 0.5, 0.8 + high])
+        worst, worst_temp, curve = inverse_trimmed_error(identity, 1, counts, temps, np.array([0.5]),
+                                                         np.array([0.5]))
+        assert worst == pytest.approx(0.03)
+        assert worst_temp == (0.8 if high == -0.03 else 0.2)
+        assert curve[1] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_widest_flat_step_known_runs_and_bad_input():
+    temps = np.arange(8) * 0.05
+    assert widest_flat_step(temps, np.array([1, 1, 2, 2, 2, 2, 3, 4])) == pytest.approx(0.2)
+    assert widest_flat_step(temps, np.array([1, 2, 3, 4, 5, 6, 6, 6])) == pytest.approx(0.15)
+    assert widest_flat_step(temps, np.arange(8)) == pytest.approx(0.05)
+    with pytest.raises(ValueError):
+        widest_flat_step(temps, np.arange(7))
+
+
+def test_leak_makes_a_flat_step_of_a_quarter_leak_about_one_half():
+    leak = 0.002
+    cycles = 16384
+    mu = np.linspace(0.495, 0.505, 1001)
+    # mu = alpha dVBE / (alpha dVBE + VBE) with alpha = 20
+    dvbe = VBE * mu / (1 - mu) / 20
+    count, _, _ = convert(Integrator(np.tile(VBE, (8, 1001)), np.tile(dvbe, (8, 1)), 20, 4, leak=leak), cycles)
+    half_width = widest_flat_step(mu, count) / 2
+    assert half_width == pytest.approx(leak / 4, rel=0.15)
+    centre = mu[count == np.bincount(count).argmax()].mean()
+    assert centre == pytest.approx(0.5, abs=leak / 20)
+    # without the leak the count steps every 1/cycles in mu
+    count, _, _ = convert(Integrator(np.tile(VBE, (8, 1001)), np.tile(dvbe, (8, 1)), 20, 4), cycles)
+    assert widest_flat_step(mu, count) < 3 / cycles
