@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reading and hand arithmetic, wit
 reviewer worked a concrete case through the plan (headroom, range, stability and start-up at the worst
 corner, the order of events in a cycle, the CPU time of the longest run) and reported only faults that
 could be shown. A second reading of the plan later added the cases C1 to C4. After the first landing the
-design was read again as netlists and waveforms and run from a clean clone, which added the cases B1 to B8. The table keeps the failing
-case, its severity, the fix that the design carries and the run that covers it.
+design was read again as netlists and waveforms and run from a clean clone, which added the cases B1 to B8.
+The signed-off first release was read and run the same way together with the plan for the second release
+(power-down, resolution modes, continuous conversion, the trim in 1/mu), which added the cases D1 to D9. The
+table keeps the failing case, its severity, the fix that the design carries and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +174,80 @@ case, its severity, the fix that the design carries and the run that covers it.
      - ``make conversion`` prints the count, the fine count, the ideal count and the die temperature, and
        fails only when the conversion left no count.
      - ``make conversion`` on a clean clone, its output quoted in the README
+   * - D1
+     - The open item on the bank gates' charge injection gave its best figure from 1 um bank gates, which
+       were then widened to 2 um (4 um transfer gate), and said that it was not taken again. The list of
+       open items must carry the design's own figure.
+     - minor
+     - The injection is measured again on the final gates, in a study deck that runs the integrator bench's
+       dVBE step with the drawn bank gates and with ideal ones, at every locked corner.
+     - injection study deck at tt, ss_cold and ff_hot; the ``sampler_bank_injection`` row of the open items
+   * - D2
+     - Supply rejection is the main concern, and the ripple shift had lost most of its margin: 0.074 to
+       0.103 % with the 2 um bank gates against the 0.05 % stretch, which no corner met. Narrowing the gates
+       alone would not meet it at ss_cold and would lose the bank settling under mismatch.
+     - serious (margin)
+     - The shift at ss_cold is split among its paths in a study deck that replaces each by an ideal element
+       in turn (design note, Supply rejection), and the design is changed on the largest path.
+     - ``ripple`` and ``frontend_ripple`` at every locked corner on the extracted front end, ``ripple`` at
+       every crossing; ``dvbe_spread``, the settling rows and the bank settling under mismatch at ss, -40 C
+   * - D3
+     - Asleep with clk running, the controller would still draw about 1.8 uA at tt (3.2 uW at 1 MHz, half of
+       it the clock tree), 18 times the sleep budget, and the co-simulated controller draws nothing, so no
+       bench would see it.
+     - serious
+     - The controller gates its own clock with the kit's clock gate (sky130_fd_sc_hd__dlclkp) while asleep,
+       so that only pd's synchroniser and the gate see clk. Its power asleep comes from OpenSTA with the sleep
+       state's activity and is added to the analog sleep current in the datasheet.
+     - ``flow`` bench (``sleep_power_uw`` beside ``power_uw``); ``controller`` bench check that no gated flop
+       toggles while pd is high
+   * - D4
+     - With clk gated low, the clock generator's o21ba holds phi2, so p2 is high and p2a or p2v high with
+       d. Regular-Vt PMOS drivers then sit off with the full supply across them, about 7 to 10 um of width
+       at about 0.2 uA a micron at ff, 125 C, which gives 1.6 to 2.6 uA against the 2 uA budget.
+     - serious
+     - The clock generator gates clk with pwr and stops every phase in its state of least leakage, and
+       static drivers that still hold a regular-Vt PMOS off with the full supply are high-Vt. The clock
+       generator's gaps and the bank settling at ss_cold were taken again.
+     - ``sleep`` bench at every corner, entered after a conversion that ended on d = 1 and after one that
+       ended on d = 0; ``clockgen`` at the crossings
+   * - D5
+     - The plan's second trim scaled a Celsius reading, so a part read 28.99 C at its own trim point. In
+       kelvin it still fails: a spread cT of VBE gives T_read of about T (1 - cT/V_REF), an error growing
+       with T squared, so a scaling trim leaves about half of the offset trim's residue.
+     - serious
+     - The second trim is an offset in 1/mu, kappa = 1/mu_ref - 1/mu_nom(T_ref), which removes any spread of
+       VBE proportional to absolute temperature. The model prints the error after both trims, and the
+       4096-cycle row of our own uses the trim in 1/mu.
+     - model tests (an offset part reads its trim temperature exactly after either trim; a typical part with
+       its unit current scaled by 1.43 reads within 0.05 C of the nominal one after the trim in 1/mu);
+       ``model`` bench at every corner and crossing (``temp_error_inv_c``, ``temp_error_inv_4096_c``)
+   * - D6
+     - A leak lambda a cycle makes dead zones where the bitstream locks onto a simple pattern while the
+       temperature moves, about plus or minus lambda/4 in mu around mu = 1/2. At 16384 cycles that is up to
+       about 6 counts (0.24 C) at the hot crossings, dithered only by noise.
+     - minor
+     - The model runs 4096 and 16384-cycle conversions with its noise on and prints the widest flat step of
+       the count against temperature for every resolution. The datasheet gives it.
+     - model test (a leak lambda gives a flat step of lambda/4 either side of mu = 1/2); ``model`` bench
+       (``flat_step_c``, ``flat_step_4096_c``, ``flat_step_16384_c``)
+   * - D7
+     - osr = 0 is 128 cycles, the opposite sense of len_sel = 0. The conversion bench held len_sel high, so
+       carried over unchanged it would have run 1024 cycles, eight times the time of a corner.
+     - minor
+     - The conversion bench ties both osr pins low and prints the number of counted cycles it ran, taken
+       from its waveforms.
+     - ``conversion`` bench, ``cycles`` at every corner
+   * - D8
+     - A first version of the plan let done both keep its value and stay low when pd abandoned a conversion
+       in continuous mode.
+     - minor
+     - One rule in every mode: done falls when a start is taken and rises when a conversion finishes.
+     - ``controller`` bench, pd during a one-shot and during a continuous conversion
+   * - D9
+     - CI took 48 minutes on 8 cores against the 30 first planned, because each 128-cycle conversion takes 35
+       to 39 minutes on CI's ngspice. On a machine with fewer cores the same run nears CI's limit.
+     - minor
+     - The wake-up cycles may lengthen the conversion's CPU time by at most 15 %, and the README gives CI's
+       CPU time in all beside its wall time.
+     - conversion CPU time before and after, on one machine; CI's time in the README
