@@ -9,8 +9,12 @@ TEMP_MAX_C = 125.0
 TRIM_TEMP_C = 27.0
 GRID_STEP_C = 0.05
 # A 1024-cycle count steps about every 0.6 C, so trim temperatures spread over +-0.4 C cover every phase of the
-# trim count's quantisation.
+# trim count's quantisation. Shorter conversions step more and get a wider spread.
 TRIM_PHASES_C = np.linspace(-0.4, 0.4, 17)
+
+
+def trim_phases(cycles):
+    return TRIM_PHASES_C * max(1.0, 1024 / cycles)
 
 
 def grid(step=GRID_STEP_C):
@@ -146,7 +150,7 @@ def widest_flat_step(temps, count):
 def temperature_error(sensor, transfer, cycles=1024, seed=None, step=GRID_STEP_C):
     """Figures of one part at one resolution: the error after either trim, from the count and the fine count."""
     temps = grid(step)
-    trim_temps = TRIM_TEMP_C + TRIM_PHASES_C
+    trim_temps = TRIM_TEMP_C + trim_phases(cycles)
     count, fine = sensor.convert(np.concatenate([temps, trim_temps]), cycles, seed)
     size = len(temps)
     worst, worst_temp, curve = trimmed_error(transfer, cycles, count[:size], temps, count[size:], trim_temps)

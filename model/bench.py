@@ -24,8 +24,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK_TEMPS_C = (-40.0, 27.0, 125.0)
 LEVEL_STATE = 0
 NOISE_REPEATS = 64
-# counted cycles of the resolution modes, osr = 1 to 3
-RESOLUTIONS = (1024, 4096, 16384)
+# counted cycles of the resolution modes, osr = 0 to 3
+RESOLUTIONS = (128, 1024, 4096, 16384)
 
 
 def environment(name):

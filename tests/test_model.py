@@ -255,3 +255,12 @@ def test_leak_makes_a_flat_step_of_a_quarter_leak_about_one_half():
     # without the leak the count steps every 1/cycles in mu
     count, _, _ = convert(Integrator(np.tile(VBE, (8, 1001)), np.tile(dvbe, (8, 1)), 20, 4), cycles)
     assert widest_flat_step(mu, count) < 3 / cycles
+
+
+def test_trim_phases_cover_a_count_step_at_every_resolution():
+    from model.accuracy import trim_phases
+
+    # a count steps about 0.6 C at 1024 cycles and 5 C at 128
+    assert trim_phases(1024).max() - trim_phases(1024).min() == pytest.approx(0.8)
+    assert trim_phases(4096).max() == pytest.approx(0.4)
+    assert trim_phases(128).max() - trim_phases(128).min() == pytest.approx(6.4)
