@@ -25,7 +25,9 @@ model-sweep: layout
 datasheet-plots:
 	$(PYTHON) doc/plots.py build/signoff/pintherm/spec doc/img
 
-# the datasheet's table of electrical characteristics, from the last sign-off run
+# the datasheet's tables of electrical characteristics and of the resolution modes, from the last sign-off run
 datasheet-table:
 	$(PYTHON) doc/datasheet_table.py build/signoff/pintherm/spec/values.csv > build/datasheet_table.rst
 	mv build/datasheet_table.rst doc/datasheet_table.rst
+	$(PYTHON) doc/resolution_table.py build/signoff/pintherm/spec/model > build/resolution_table.rst
+	mv build/resolution_table.rst doc/resolution_table.rst

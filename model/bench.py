@@ -114,6 +114,7 @@ def temperature():
         print(f"noise_count_sigma{tag} = {spread['count_sigma']:.5f}")
         print(f"noise_temp_sigma{tag}_c = {spread['temp_sigma_c']:.5f}")
         print(f"noise_count_spread{tag} = {spread['count_spread']}")
+        print(f"count_step{tag}_c = {spread['count_step_c']:.5f}")
 
     # noiseless fine counts at tt and nominal mismatch are what make transfer fits
     temps = grid()
@@ -137,7 +138,7 @@ def noise_spread(sensor, cycles, seed):
     _, edges = sensor.convert([TRIM_TEMP_C - 1.0, TRIM_TEMP_C + 1.0], cycles)
     slope = (transfer()(edges[1] / cycles) - transfer()(edges[0] / cycles)) / (edges[1] - edges[0])
     return {"count_sigma": float(np.std(fine)), "temp_sigma_c": float(np.std(fine) * slope),
-            "count_spread": int(count.max() - count.min())}
+            "count_spread": int(count.max() - count.min()), "count_step_c": float(slope)}
 
 
 def child_cpu():
