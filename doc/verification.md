@@ -1,0 +1,235 @@
+# pintherm verification records
+
+The long records behind the README's results: the benches, the model, the controller's bench and flow,
+the layout and the corner crossings. Each figure names the run that made it.
+
+## Benches
+
+The locked rows of the specification are in `signoff/pintherm.limits.toml` and
+`signoff/pintherm_frontend.limits.toml`. `signoff/pintherm.toml` adds the benches, the cells, the front end's
+layout, the planted fault and the project's own rows on the conversion. `signoff/pintherm_frontend.toml` judges
+the drawn front end alone: DRC in KLayout and Magic, LVS in Netgen, and the ripple row on its extraction, with
+the bias and sampler as schematics. Every bench is a plain ngspice deck in `benches/`, and the figures that pick a
+worst case or compare with a reference are computed by `benches/measure.py`, which has its own tests in
+`tests/test_measure.py`. The flow's figures are read by `flow/metrics.py`, tested in `tests/test_flow_metrics.py`.
+
+| bench | what it runs | figures |
+|---|---|---|
+| frontend | bias, front end and sampler load through the eight DEM states, once with the run's mismatch and once without | `dvbe_pct` (mismatch-induced shift of the eight-state average, in % of (kT/q) ln 3), the same for each state (`state0_pct` to `state7_pct`) and each swap position (`swap0_pct`, `swap1_pct`), `dvbe_ratio`, `iunit_ua` (a quarter of the front end's supply current), least cascode and source V_SD from the labelled nets |
+| ripple, frontend_ripple | the same with a 100 mV, 5 MHz square wave with 1 ns edges on VDD, eight ripple phases over one period | `shift_pct`, and `islope_pct_per_v` from the front end's supply current in a VDD sweep |
+| ota | the OTA with its integrator load, AC, from operating points seeded by a bias start-up transient | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
+| bias | VDD ramp of 10 µs from 0 V | `startup_us` |
+| conversion | the whole sensor through a 128-cycle conversion, then a bias and front end held in each DEM state until settled | `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
+| frontend_sources | operating points of the front end in each state, on its schematic | each source's current, least V_SD, one source's supply slope; no row reads it |
+| integrator, clockgen, comparator | charge transfer per cycle; phase gaps; decisions | no signed-off row (rows at the crossings) |
+| controller (a command, `tests/cocotb/run_controller.py`) | the controller's RTL in Icarus under cocotb, in a loop with the model's integrator and front end | `failures`, `unknown_outputs`, `checks` |
+| flow (a command, `flow/run.sh`) | the controller through OpenROAD-flow-scripts, timed at its slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `area_um2`, `power_uw` |
+
+The controller bench is described under Controller bench. The older SystemVerilog testbench
+(`tests/rtl/tb_pintherm_ctrl.sv`, `make rtl-test`) still checks the count against a behavioural loop, the reset
+cycle, the forced first decision, the pointer's equal shares, a start held high past done, a start during a
+conversion and a reset in mid-conversion.
+
+Sign-off must catch every planted fault. `tests/faults/bias_sense_gate.patch` ties the bias
+start-up sense to the wrong net, which the start-up row must see. `tests/faults/pnp_unit_on_wrong_emitter.patch`
+runs one strap of the layout script a unit too far, so that a Q2 unit lands on e1, which LVS must see.
+`tests/faults/ctrl_pointer_every_cycle.patch` makes the DEM pointer step after every counted cycle, which the
+controller bench must see.
+
+## Model
+
+`model/` holds a Python model (numpy, scipy) of the sensor that takes its parameters from block simulations of
+the same corner and mismatch sample, and runs full 1024-cycle conversions. signoff's `model` bench runs it as a
+command (`python3 -m model.bench temperature`) once for each corner and sample, and it writes its own decks from
+the run's models and netlists, so nothing is carried from one run to the next.
+
+| part | file | what it takes from the transistors |
+|---|---|---|
+| front end | `model/frontend.py` | VBE and ΔVBE of all eight DEM states from operating points of the bias and front end, swept from −40 to 125 °C in 15 °C steps (12 temperatures), spline-interpolated between them |
+| integrator | `model/integrator.py` | the output step of one ΔVBE and one VBE cycle and the drift of one hold cycle, at −40, 27 and 125 °C in one ngspice process, with each temperature's own emitter levels; the model turns them into a gain on each path and a leak per cycle, quadratic in temperature |
+| noise | `model/noise.py` | an estimate of the noise of one sampled ΔVBE and VBE from `.noise` runs of the bias and front end driving the fitted sampling networks, with their kT/C |
+| drawn ratios | `model/netlist.py` | α and Cint counted from the capacitors of the run's sampler and of the integrator netlist |
+| loop | `model/loop.py` | the first-order incremental loop, cycle by cycle: the first counted cycle forced to ΔVBE, the comparator's sign, the DEM pointer stepping after ΔVBE cycles only, as the RTL does |
+| trim and error | `model/accuracy.py` | conversions on a 0.05 °C grid and at 27 °C ± 0.4 °C for the trim, the worst pairing of a reading and a trim |
+
+The transfer function is fitted by `make transfer` to the noiseless fine count of the nominal typical part, and its
+constants are committed in `model/transfer.py` with their generator named. The conversion bench's post step runs
+the model's 128-cycle conversion at its own corner (`python3 -m model.bench agreement`) and prints
+`model_error`, the model's fine count and the transistors' fine count.
+
+In the sign-off run the model's 60 runs read 0.67 to 1.12 °C after trim (0.97, 1.00 and 1.12 °C at most at tt,
+ss_cold and ff_hot), and its 128-cycle counts agreed with the transistors within one count at every corner,
+with fine counts within 0.014 counts. The planted fault `tests/faults/unit_pair_on_group_emitter.patch` takes
+the unit pair's input gates from the three-unit emitter, which the trim cannot absorb; it reads 5.3 °C after
+trim at tt and is caught on the row `temperature_error_typical`. `make model-sweep` ran all 300 of
+its mismatch samples at tt on 2026-12-22 and 23, on the cells of the sign-off run above: 0.77 °C on average and
+1.22 °C at most after trim (σ 0.08 °C), 6 of them above the 1.0 °C stretch goal and none above 2.5 °C, a linearity
+of 0.50 °C at most and a noise spread of the 27 °C fine count of 0.034 counts (0.021 °C) on average, an estimate
+(model).
+
+## Controller bench
+
+The controller's own bench runs `rtl/pintherm_ctrl.sv` in Icarus under cocotb and closes the converter's loop
+around it with the model (`tests/cocotb/`). `run_controller.py` first sweeps the model's front end
+(`model/frontend.py`) from the run's netlists, the bias schematic and the extracted front end at tt, and takes
+each DEM state's VBE and ΔVBE at −40, 27 and 125 °C from it. A background task in `pintherm_ctrl_bench.py` then
+plays the analog side in every cycle. 20 ns after clk rise, where the comparator strobes, it decodes the DEM state
+from steer and swap and drives d from the model integrator's residue. 10 ns after clk fall, in p2, it integrates
+that state's VBE or α ΔVBE. The count and the bitstream are compared with the model's own `convert()`, which runs
+the loop with the controller's pointer rule, and the pointer is checked against that rule cycle by cycle.
+
+| test | what it does |
+|---|---|
+| reset | rst_n low from power-up with X on start, len_sel and d, then released with start low while len_sel and d stay X; then rst_n pulsed again with start held high |
+| conversions | 128 and 1024 cycles at −40, 27 and 125 °C, and one more 128-cycle conversion at 27 °C with d high in the forced cycle |
+| start_held | start held high from before a 128-cycle conversion until 200 cycles past done |
+| start_during_conversion | a second start, with len_sel 0, 40 cycles into a 128-cycle conversion |
+| reset_mid_conversion | rst_n low 300 ns after clk rise, 60 cycles into a conversion, then a new conversion |
+| length_taken_with_start | a start over one clk rise with len_sel changed on the next clock, from 1 to 0 and from 0 to 1 |
+
+Every conversion is checked for one integrator reset cycle, known outputs, a steer that is one-hot with swap 0
+or one-cold with swap 1 in every cycle, the number of counted cycles, force0 in exactly the first counted cycle,
+a pointer that starts at 0 and steps only after ΔVBE cycles, ΔVBE shares within one of each other, the bitstream
+and count against the model, and done and count held after done. Every test also checks that the outputs change
+only at clk rise while rst_n is high, and the reset cases that the outputs hold their reset values. The reset
+test counts the output bits that were X or Z in any of 13 samples, from the start of reset to 8 clocks after its
+release. The bench prints each failed check with its reason and then its figures, and exits non-zero only when it
+could not run. The checks themselves are tested in `tests/test_ctrl_checks.py`.
+
+| figure | limit | value |
+|---|---|---|
+| `failures`, failed checks of 139 | 0 | 0 |
+| `unknown_outputs`, output bits unknown after reset, of 18 | 0 | 0 |
+| model count at −40, 27 and 125 °C, 128 cycles | | 47, 60, 79 |
+| model count at −40, 27 and 125 °C, 1024 cycles | | 371, 477, 637 |
+
+These figures come from `make controller` (`signoff sim signoff/pintherm.toml controller --corner tt`), with
+Icarus Verilog 13, cocotb 2.1 and the front end swept from the bias schematic and the extracted front end. The
+front-end sweep and the cocotb run took 6.9 s of CPU and as much wall time (9.3 s in an earlier run), and
+`make controller` took 9.7 s of wall time with signoff's extraction. At tt without mismatch the eight states' ΔVBE agree within a few parts in 10⁹, so
+a wrong steering state does not move the count. The pointer and share checks catch it instead. With
+`tests/faults/ctrl_pointer_every_cycle.patch` applied, the pointer steps after every counted cycle, and the
+bench fails 22 checks: the pointer rule in all 11 conversions and the ΔVBE shares in all but the 1024-cycle ones
+at 27 °C.
+
+## Controller flow
+
+The controller `rtl/pintherm_ctrl.sv` goes through the kit's stock OpenROAD-flow-scripts flow on sky130hd.
+`flow/run.sh` (`make flow`, and signoff's `flow` bench) runs it from the RTL into `build/flow`, times the routed
+block with the parasitics that OpenRCX extracts from it, and prints the figures of the three flow rows and of the
+datasheet. Yosys reads the SystemVerilog through its slang front end. The settings are in `flow/config.mk` and the
+constraints in `flow/constraint.sdc`.
+
+The flow repairs timing at two corners at once. The slow one is ss at 1.60 V and −40 °C, which has the slowest
+flip-flops and buffers of the kit's slow views and is the nearest view below ss_cold (1.62 V, −40 °C). The fast
+one is ff at 1.95 V and −40 °C, whose flip-flops are faster than at 100 °C, so it leaves the least hold slack.
+Both repairs keep 0.1 ns of margin. The port delays count from the mean clock arrival at the registers once the clock tree is built, so the
+flow reads the SDC again after the tree and repairs timing only then (`flow/post_cts.tcl`). The final timing
+loads one corner's Liberty at a time (`flow/sta.tcl`) with the clock propagated, and `flow/metrics.py` takes the
+worst of the two corners. The power comes from a third session at tt, 1.80 V and 25 °C.
+
+| ports | constraint (from the mean clock arrival) | reason |
+|---|---|---|
+| start, len_sel, rst_n | arrive 0 to 300 ns after clk rise | the host drives them from its own flops on clk rise; rst_n also releases d_fall, which is clocked at clk fall |
+| d | arrives 0 to 400 ns after clk rise, captured at clk fall | the comparator's SR latch changes only after the strobe, a few ns after clk rise |
+| steer[3:0], swap, int_rst, force0 | settle within 3 ns of clk rise | the phi1d switches and the comparator strobe follow clk rise by a few ns |
+| count[9:0], done | settle within 500 ns of clk rise | the host takes them at its next clk rise |
+
+Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF. The clock has 0.1 ns of
+uncertainty, and every cell and net is derated by 5 % early and late.
+
+The figures below come from the routed layout with OpenRCX parasitics, in `signoff sim signoff/pintherm.toml flow
+--corner tt` on 2026-12-22, when the controller had 39 flip-flops. The worst setup path at every corner is
+steer[0]'s flop (a set flop with a slow clock-to-output) through its output buffer, and the worst hold path at the
+fast corner is the start synchroniser's second stage.
+
+| figure | slow | fast | typical |
+|---|---|---|---|
+| worst setup slack | 1.030 ns | 2.403 ns | 2.112 ns |
+| worst hold slack | 0.337 ns (rst_n removal) | 0.118 ns | 0.237 ns |
+
+| figure | value |
+|---|---|
+| routing violations after detailed routing | 0 |
+| die | 77.0 × 77.0 µm |
+| standard cells without fill and taps | 259 cells, 2253.4 µm² |
+| of which flip-flops | 39 cells, 983.4 µm² |
+| power at tt, 1.80 V, 25 °C and 1 MHz | 3.20 µW |
+| run time of `flow/run.sh` under `/usr/bin/time -v` | 2 min 39 s wall, 213 s CPU (202 s user, 12 s system) |
+
+The power is OpenSTA's estimate without vectors, with d toggling in every other cycle and the host's inputs
+hardly moving. Nearly half of it is the clock tree, and the rest is almost all the flip-flops' internal power.
+The run time comes from a run of `flow/run.sh` of its own on the same 8-core machine, which gave the same
+figures. The flow uses 2 cores.
+
+## Layout
+
+The front end is drawn by one Magic script, `layout/pintherm_frontend.tcl`, from the kit's device generators;
+`make layout` writes its GDS under `build/`. The eight PNP units sit in the middle of a 6 × 4 array in a
+common-centroid pattern (Q1 Q1 Q2 Q2 over Q2 Q2 Q1 Q1), inside a ring of 16 dummy units and a substrate guard
+ring. Each unit source and cascode is split into two 7 µm fingers, one in each half of a row laid out
+D A B C D D C B A D, with dummies at both ends and an n-well guard ring. Each source's steering pair sits at
+the two ends of its own strip with the NOR driver between them, so that the e1 and e2 routes are mirror images
+outside the PNP array. Every port and the nets s0 to s3 and cd0 to cd3 are labelled in the top cell.
+
+![front-end layout](img/pintherm_frontend_layout.png)
+
+| figure (extracted, `signoff extract`) | e1 | e2 |
+|---|---|---|
+| capacitance to VSS | 9.83 fF | 10.08 fF |
+| capacitance to vddf | 0.028 fF | 0.028 fF |
+| capacitance to every VDD-referred net (cd, g, sb, steer, vddf, vbpc) | 1.740 fF | 1.729 fF |
+| coupling e1 to e2 | 3.18 fF | |
+
+The cell is 95.2 × 85.2 µm (8124 µm²). Inside the array e1 and e2 can't be exact mirror images, because both
+cross the array's axis, so their straps run 0.6 µm above and below the row centres and e2 carries 0.25 fF more
+to VSS. That difference is VSS-referred and does not reach the supply. The VDD-referred totals, which a supply
+step couples into the emitters, agree within 0.6 %.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
+that the three locked corners leave out, and the model over 20 mismatch samples at each crossing's process,
+supply and passives. Its configuration, `crossings/pintherm_crossings.toml`, holds 29 rows of the project's own.
+The figures below come from one `make crossings` run on 2026-12-22 of the cells as they stand (schematics, the
+front end too; the temperature error from the model). Every one of the 29 rows is met at every crossing.
+
+| figure (bar) | ss, −40 °C, 1.62 V, R C low | ss, 125 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|---|
+| bias start-up (≤ 50 µs) | 14.0 | 12.1 | 18.0 | 15.3 | 14.6 | 16.4 | 15.3 |
+| ΔVBE against (kT/q) ln 3 (0.98 to 1.03) | 1.0115 | 1.0161 | 1.0137 | 1.0105 | 1.0141 | 1.0109 | 1.0148 |
+| least cascode V_SD (≥ 200 mV) | 491 | 548 | 731 | 534 | 1007 | 541 | 1017 |
+| unit current, µA | 2.12 | 3.27 | 1.77 | 1.55 | 2.28 | 1.56 | 2.38 |
+| OTA gain (≥ 60 dB) | 76.0 | 74.4 | 76.5 | 74.5 | 77.9 | 75.1 | 78.0 |
+| OTA phase margin (≥ 60°) | 74.0 | 88.4 | 74.5 | 71.6 | 74.8 | 72.9 | 75.1 |
+| integrator ΔVBE step error (±1 %) | 0.27 | 0.64 | 0.12 | 0.35 | 0.17 | 0.26 | 0.14 |
+| integrator VBE step error (±1 %) | −0.035 | −0.072 | −0.022 | −0.044 | −0.029 | −0.031 | −0.034 |
+| integrator leak a cycle (±0.2 %) | −0.023 | −0.117 | −0.153 | −0.062 | −0.133 | −0.043 | −0.109 |
+| comparator 1 mV decision, ns | 1.95 | 0.48 | 0.33 | 2.64 | 0.31 | 0.61 | 0.22 |
+| least clock-generator gap (≥ 0.5 ns) | 2.16 | 1.99 | 1.38 | 2.03 | 1.17 | 1.54 | 1.10 |
+| decision ahead of p1 (≥ 0.5 ns) | 1.38 | 2.89 | 2.20 | 0.82 | 1.78 | 1.82 | 1.77 |
+| ripple shift (≤ 0.2 %) | 0.100 | 0.063 | 0.072 | 0.116 | 0.069 | 0.102 | 0.063 |
+| temperature error after trim, −40 to 125 °C, most of 20 samples (≤ 2.5 °C), model | 2.02 | as ss, −40 °C | 1.40 | 0.92 | 0.90 | 1.37 | 1.17 |
+| the same, mean of 20 samples | 1.64 | | 1.10 | 0.79 | 0.78 | 0.97 | 0.92 |
+
+The model sweeps −40 to 125 °C itself, so the two ss crossings share its runs. Its temperature error is largest
+at ss, 1.62 V with low R and C, where the error after the offset trim grows with temperature to about −1.4 °C at
+125 °C on the nominal part, and it changes sign at ff, 1.62 V with high R and C (about +1.0 °C at 125 °C). One
+cause is the unit current of the β-multiplier, which goes as 1/R²: R's spread moves VBE by (kT/q) ln of the
+current's ratio, an error proportional to absolute temperature that an offset trim takes out at 27 °C only. The
+bias bench gives 3.26 µA there against 2.28 µA at tt, both at 125 °C; a hand estimate from that ratio of 1.43,
+taken as constant over temperature, gives about 0.8 °C of the 1.4 °C at 110 °C; the integrator's ΔVBE gain
+(0.9981 against 0.9990 at 125 °C) and leak (0.058 % a cycle) at that corner add to it, and the parts were not
+separated by simulation. That crossing keeps 0.48 °C to the specification's limit over its 20 samples.
+
+The first `make crossings` run, before the bias, comparator and OTA-bench changes, failed two cases. At sf,
+−40 °C the comparator's decision came only 0.43 ns ahead of p1, so the clock generator got a seventh delay stage
+in its second line (0.82 ns there now). At sf and fs, −40 °C the OTA bench found no operating point from its fixed
+nodesets; it now settles the bias in a start-up transient first and starts every operating point from that end
+point. The second run, after the OTA's longer output cascode, the narrower p2 gates and the sampler's 2 µm bank
+gates, failed the OTA bench's operating point at ss, −40 °C with low R and C, which a 1 TΩ shunt on every node
+mended. In that run the model, added to this configuration, read 1.95 °C on the nominal part at ss, 1.62 V with
+low R and C, and led to the crossing ss, 125 °C, 1.62 V, low R and C, which no crossing had covered. There vcm
+rises to 0.90 V, the OTA's output cascodes kept 0.18 V, the gain fell to 65.6 dB and the integrator's ΔVBE step
+error was 1.29 %, outside its 1 % row. The OTA's self-cascode bias device was widened from 1 to 1.5 µm, which gave
+the figures above (see the design failures notes).
