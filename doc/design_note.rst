@@ -120,3 +120,45 @@ The DEM pointer p runs 0 to 7. Source p mod 4 feeds the single-unit device, whic
 Q2 (on e2) after, so ``steer`` is one-hot at bit p for p < 4 and one-cold at bit p - 4 after, and ``swap`` is
 p[2]. The pointer moves only after cycles that integrate dVBE, which gives every state an equal share of the
 dVBE samples.
+
+Resolution and the two trims
+----------------------------
+
+``osr`` chooses 128, 1024, 4096 or 16384 counted cycles. The loop and the transfer function are the same in
+every mode, because the bitstream mean mu = count / N is what maps to temperature. The residue of a first-order
+incremental loop stays within one step for any N, so one count is worth about 5 C at 128 cycles, 0.62 C at 1024,
+0.155 C at 4096 and 0.039 C at 16384. The integrator's gain errors and leak do not average out with N. They sit
+in the transfer and are trimmed like any other spread.
+
+A leak lambda per cycle also makes dead zones. Near mu = 1/2 the bitstream locks onto 1010... while the input
+moves: with a residue r that loses lambda r each cycle, the two-cycle pattern is stable as long as alpha dVBE
+lies within a fraction lambda of VBE, which is mu = 1/2 plus or minus lambda/4. At the locked corners lambda is
+0.02 to 0.04 % a cycle, so the zone is about 1 to 2 counts wide at 16384 cycles, and only noise dithers it.
+The model runs the longer modes with its noise on and prints the widest flat step of the count against
+temperature, and the datasheet gives it.
+
+The specification's trim is an offset. It removes a spread of VBE that is constant in temperature, but the main
+spreads of VBE (the PNPs' saturation current, and the unit current, which goes as 1/R squared in the
+beta-multiplier) are proportional to absolute temperature. Such a spread cT is not a gain error of the reading
+either. With VBE + alpha dVBE nearly constant (V_REF), it gives T_read of about T (1 - cT/V_REF), an error that
+grows with T squared, so neither an offset nor a scale factor removes it. In 1/mu it is a constant:
+
+.. math::
+
+   \frac{1}{\mu} = 1 + \frac{V_{BE}}{\alpha \Delta V_{BE}}, \qquad
+   \frac{c T}{\alpha (kT/q) \ln 3} = \frac{c}{\alpha (k/q) \ln 3}
+
+so the second trim is an offset in 1/mu, which is what trimming alpha would do:
+
+.. math::
+
+   \kappa = \frac{1}{\mu_{ref}} - \frac{1}{\mu_{nom}(T_{ref})}, \qquad
+   T = f\left(\frac{1}{1/\mu - \kappa}\right)
+
+mu_ref is read once at the known temperature T_ref, mu_nom(T_ref) is the transfer function's own mu at T_ref,
+and f is the transfer function. A part that reads mu_ref at T_ref then reads exactly T_ref. For example, a part
+whose unit current is 43 % high (the 1/R squared spread at ss, 1.62 V with low R and C) has VBE 9.2 mV higher
+at 27 C. After the offset trim it still reads about 0.8 C off at 125 C; after the trim in 1/mu it reads within
+0.05 C of the nominal part over the whole range (model test). The trim in 1/mu does not win everywhere: at the
+locked corners the error left by the integrator's gain and by the curvature of VBE is not proportional to
+absolute temperature, and there the two trims leave errors of the same size. The model prints both at every N.
