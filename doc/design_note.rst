@@ -158,7 +158,8 @@ so the second trim is an offset in 1/mu, which is what trimming alpha would do:
 mu_ref is read once at the known temperature T_ref, mu_nom(T_ref) is the transfer function's own mu at T_ref,
 and f is the transfer function. A part that reads mu_ref at T_ref then reads exactly T_ref. For example, a part
 whose unit current is 43 % high (the 1/R squared spread at ss, 1.62 V with low R and C) has VBE 9.2 mV higher
-at 27 C. After the offset trim it still reads about 0.8 C off at 125 C; after the trim in 1/mu it reads within
-0.05 C of the nominal part over the whole range (model test). The trim in 1/mu does not win everywhere: at the
+at 27 C. In the model's tests, with a textbook VBE(T) and ideal blocks, the offset trim leaves that part 1.6 C
+below the nominal one at 125 C and 0.8 C above it at -40 C, and the trim in 1/mu leaves them equal within
+0.05 C over the whole range. The trim in 1/mu does not win everywhere: at the
 locked corners the error left by the integrator's gain and by the curvature of VBE is not proportional to
 absolute temperature, and there the two trims leave errors of the same size. The model prints both at every N.
