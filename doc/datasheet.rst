@@ -5,8 +5,9 @@ pintherm is a digital temperature sensor for SKY130. It reads the die temperatur
 +-2.5 C after a one-point offset trim at 27 C, from a 1.62 to 1.98 V supply and a 1 MHz clock, and it is made to
 sit beside switching logic. A dynamic PTAT generator after Meijer biases two substrate PNPs at a 1:3 current
 ratio and rotates its four unit current sources and its two transistors over eight states. A first-order
-incremental switched-capacitor sigma-delta converter balances alpha dVBE against VBE, and a 10-bit counter
-returns the number of VBE cycles after 1024 clock cycles, or 128 in the fast mode.
+incremental switched-capacitor sigma-delta converter balances alpha dVBE against VBE, and a 14-bit counter
+returns the number of VBE cycles after 128, 1024, 4096 or 16384 clock cycles, once for each start or
+continuously. Between conversions the sensor can be powered down with the clock still running.
 
 Features
 --------
@@ -17,7 +18,9 @@ Features
   to second order without any calibration beyond the offset trim.
 * Both emitter voltages are sampled at one instant by a fully differential integrator, and the front end runs
   from an RC-filtered supply, so a 100 mV supply ripple moves the averaged dVBE by at most 0.10 %.
-* One conversion in 1.028 ms (1024 cycles, about 0.6 C a count) or 132 us (128 cycles, about 5 C a count).
+* One conversion in 132 us (128 cycles, about 5 C a count) to 16.4 ms (16384 cycles, about 0.04 C a count).
+* A second one-point trim, an offset in 1/mu, that removes the spread of VBE proportional to absolute
+  temperature.
 * Supply current of about 30 uA at typical, plus the controller's few microwatts.
 * Analog blocks as hand-written SPICE on the kit's devices, the DEM front end drawn and extracted, and the
   controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
@@ -37,34 +40,53 @@ Pins
      - 1.62 to 1.98 V. The front end takes its own filtered supply from VDD inside the block.
    * - clk
      - input
-     - 1 MHz conversion clock, 50 % duty cycle. One cycle integrates one sample.
+     - 1 MHz conversion clock, 50 % duty cycle. One cycle integrates one sample. clk may keep running in
+       power-down.
    * - rst_n
      - input
-     - Asynchronous active-low reset of the controller. Every output is defined once rst_n is low.
+     - Asynchronous active-low reset of the controller. Every output is defined once rst_n is low, and the
+       analog blocks are powered down while it is low.
+   * - pd
+     - input
+     - Power-down, active high. The bias, front end, OTA, comparator and clock generator then draw no static
+       current, and the controller gates its own clock. A conversion under way is abandoned without a result,
+       a start is ignored, and count and done keep their values. pd passes two synchroniser stages.
    * - start
      - input
      - A conversion starts on a rising edge of start seen at a rising edge of clk while the sensor is idle.
-       start must be high across at least one rising clk edge. A start during a conversion is ignored.
-   * - len_sel
+       start must be high across at least one rising clk edge. A start during a conversion is ignored. A start
+       taken during the wake-up cycles is held until they end, so pd may fall and start rise together.
+   * - osr[1:0]
      - input
-     - Conversion length: 0 for 1024 cycles, 1 for 128. It is synchronised together with start, so the length
-       is the one that stood at the clk edge that took start.
-   * - count[9:0]
+     - Counted cycles N: 0 for 128, 1 for 1024, 2 for 4096, 3 for 16384. It passes the same synchroniser stages
+       as start, so the length is the one that stood at the clk edge that took start.
+   * - cont
+     - input
+     - High: a new conversion, with its own reset cycle, starts after each one ends, until cont falls; the
+       conversion under way then finishes. Low: one conversion for each start.
+   * - count[13:0]
      - output
-     - Result: the number of cycles that integrated VBE. Valid while done is high.
+     - The number of cycles that integrated VBE in the last finished conversion, at most N - 1. It is loaded
+       only when a conversion finishes.
    * - done
      - output
-     - Rises after the last cycle of a conversion and stays high, with count held, until the next start.
+     - Falls when a start is taken and rises when a conversion finishes. Nothing else moves it, so a count held
+       with done high is always a finished one.
+   * - drdy
+     - output
+     - High for one clk cycle when a new count is loaded.
 
 Conversion timing
 -----------------
 
-start and len_sel pass two synchroniser stages. The controller then runs one reset cycle, in which the
-integrating capacitors are shorted and the DEM pointer returns to state 0, and then N counted cycles (N = 1024
-or 128). In the first counted cycle the comparator is forced to 0, so that cycle always integrates alpha dVBE
-and is never counted, and a 1024-cycle count is at most 1023. Counting the first rising clk edge that sees start
-high as edge 1, the reset cycle begins at edge 3, the first counted cycle at edge 4 and done rises at edge N + 4,
-so a conversion takes N + 4 clock periods (1.028 ms or 132 us at 1 MHz).
+After rst_n rises with pd low, or after pd falls, the controller raises its internal power-up signal and
+counts W wake-up cycles while the bias starts and the integrator settles. start and osr pass two synchroniser
+stages. The controller then runs one reset cycle, in which the integrating capacitors are shorted and the DEM
+pointer returns to state 0, and then N counted cycles. In the first counted cycle the comparator is forced to
+0, so that cycle always integrates alpha dVBE and is never counted, and a count is at most N - 1. Counting the
+first rising clk edge that sees start high as edge 1, with the sensor awake, the reset cycle begins at edge 3,
+the first counted cycle at edge 4, and done and drdy rise at edge N + 4, so a conversion takes N + 4 clock
+periods.
 
 Within each cycle the front end settles in its new DEM state while clk is high, the banks and the unit pair
 sample the emitters, and the integrator takes either alpha dVBE or VBE while clk is low. The comparator decides
@@ -75,27 +97,50 @@ Transfer function and trim
 --------------------------
 
 The bitstream mean mu = count / N approaches alpha dVBE / (alpha dVBE + VBE), which rises almost linearly with
-absolute temperature. The count maps to temperature through one fixed second-order function:
+absolute temperature. The count maps to temperature through one fixed second-order function at every N:
 
 .. math::
 
-   T = c_0 + c_1 \mu + c_2 \mu^2
+   T = f(\mu) = c_0 + c_1 \mu + c_2 \mu^2
 
 with the constants of ``model/transfer.py`` (c0 = -290.67 C, c1 = 723.88 C, c2 = -88.69 C). They were fitted by
 ``make transfer`` to the model's noiseless bitstream mean of the nominal typical part, simulated from -40 to
-125 C, and the second-order term takes up the curvature of VBE, which an offset trim cannot. The largest
+125 C, and the second-order term takes up the curvature of VBE, which a one-point trim cannot. The largest
 residual of the fit is 0.07 C. The constants were fitted before the sampler's bank gates took their final
-2 um width and the OTA its final self-cascode device. On the sign-off run's nominal typical part they leave a
+2 um width and the OTA its final self-cascode device. On the first release's nominal typical part they leave a
 largest residual of 0.084 C, and a refit there (0.066 C) moves a reading by 0.009 to 0.022 C over the whole
 range; all but 0.013 C of that is offset, which the trim removes, so the constants were kept.
 
-The trim is one offset, read once per part:
+Two one-point trims are offered. Both are read once per part at a known temperature T_ref near 27 C, from a
+conversion of the same N as the readings that they correct.
 
-1. Hold the part at a known temperature near 27 C (T_ref) and run one 1024-cycle conversion.
-2. Compute T_read from its count with the transfer function and store the offset T_ref - T_read.
-3. Add the offset to every later reading.
+The offset trim, which the specification's accuracy row uses:
 
-A 128-cycle count steps about 5 C, so the trim must be taken from a 1024-cycle conversion.
+1. Run one conversion at T_ref and compute T_read = f(count / N).
+2. Store the offset T_ref - T_read.
+3. Add the offset to every later reading f(count / N).
+
+The trim in 1/mu, which removes a spread of VBE proportional to absolute temperature (the PNPs' saturation
+current, the unit current's resistor corner) exactly:
+
+1. Run one conversion at T_ref and take mu_ref = count / N.
+2. Solve f(mu_nom) = T_ref for mu_nom on the rising branch of f, and store kappa = 1/mu_ref - 1/mu_nom.
+3. Read every later conversion as T = f(1 / (N/count - kappa)).
+
+A part reads exactly T_ref at its trim point after either trim. A 128-cycle count steps about 5 C, so the trim
+should be taken at 1024 cycles or more.
+
+Resolution
+----------
+
+One count is worth about 5 C at 128 cycles, 0.62 C at 1024, 0.155 C at 4096 and 0.039 C at 16384. The
+integrator's leak makes flat steps where the bitstream locks onto a simple pattern while the temperature moves,
+widest near mu = 1/2 (about 49 C), and only noise dithers them. The table gives, for every mode, the count step
+and the noise spread of repeated conversions at 27 C on the typical part (the mean over its runs, an estimate
+from ``.noise``), and the largest error after each trim and the widest flat step over every corner and mismatch
+sample (model, same sign-off run as the characteristics table).
+
+.. include:: resolution_table.rst
 
 Electrical characteristics
 --------------------------
