@@ -24,6 +24,7 @@ model-sweep: layout
 # curves of the last sign-off run, for the datasheet
 datasheet-plots:
 	$(PYTHON) doc/plots.py build/signoff/pintherm/spec doc/img
+	$(PYTHON) doc/timing/timing_diagram.py doc/img/timing.png
 
 # the datasheet's tables of electrical characteristics and of the resolution modes, from the last sign-off run
 datasheet-table:
