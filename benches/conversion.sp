@@ -6,21 +6,26 @@ Vdd vdd_src 0 pwl(0 0 5u {vdd})
 Rdd vdd_src vdd 0.5
 Cdd vdd 0 100p
 
-* host: 1 MHz clock, reset, start held high past done, fast mode
+* host: 1 MHz clock, reset released after the supply ramp, start raised during the wake-up cycles and held past
+* done; pd low throughout, osr 0 (128 cycles), one-shot
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.4998u 1u)
 Rclk clk_src clk 100
-Vrst rst_src 0 pwl(0 0 30u 0 30.001u {vdd})
+Vrst rst_src 0 pwl(0 0 6u 0 6.001u {vdd})
 Rrst rst_src rst_n 1k
-Vstart start_src 0 pwl(0 0 35.3u 0 35.301u {vdd})
+Vstart start_src 0 pwl(0 0 20.3u 0 20.301u {vdd})
 Rstart start_src start 1k
-Vlen len_src 0 {vdd}
-Rlen len_src len_sel 1k
+Vlow low_src 0 0
+Rpd low_src pd 1k
+Rosr0 low_src osr0 1k
+Rosr1 low_src osr1 1k
+Rcont low_src cont 1k
 
 * die temperature, for the run's summary
 Btemp temp_c 0 v = temper
 
-Xdut vdd 0 clk rst_n start len_sel c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done pintherm
+Xdut vdd 0 clk rst_n pd start osr0 osr1 cont c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 done drdy pintherm
 Cl_done done 0 20f
+Cl_drdy drdy 0 20f
 Cl_c0 c0 0 20f
 Cl_c1 c1 0 20f
 Cl_c2 c2 0 20f
@@ -31,6 +36,10 @@ Cl_c6 c6 0 20f
 Cl_c7 c7 0 20f
 Cl_c8 c8 0 20f
 Cl_c9 c9 0 20f
+Cl_c10 c10 0 20f
+Cl_c11 c11 0 20f
+Cl_c12 c12 0 20f
+Cl_c13 c13 0 20f
 
 .option num_threads=1
 * reltol 3e-4 in place of the configuration's 1e-4: the conversion runs 1.6 to 1.9 times faster, which CI's stock
@@ -38,7 +47,7 @@ Cl_c9 c9 0 20f
 * corners, the fine count moved by at most 0.005 counts and the settling figure by at most 3 uV (row: 30 uV).
 * At 1e-3 the fine count moved by 0.07 counts at tt.
 .option reltol=3e-4
-.tran 20n 170u 0 10n
+.tran 20n 172u 0 10n
 
 .option klu
 .control
@@ -47,7 +56,8 @@ set num_threads=1
 * the whole circuit. Keeping 7, as every other bench has, halves the run; the sampled dVBE moved by at most
 * 1 uV and the fine count by 0.0015 counts against trtol 1 at tt.
 set xtrtol=7
-save v(vdd) v(temp_c) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) i(vdd)
+save v(vdd) v(temp_c) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12)
++ v(c13) i(vdd) v(xdut.pwr)
 + v(xdut.outp) v(xdut.outn) v(xdut.e1) v(xdut.e2) v(xdut.p2a) v(xdut.p2v) v(xdut.int_rst) v(xdut.strobe)
 + v(xdut.p1) v(xdut.swap) v(xdut.dl)
 run
@@ -56,12 +66,17 @@ meas tran vdd_run find v(vdd) at=15u
 let half = vdd_run/2
 meas tran t_done when v(done)=half rise=1
 meas tran t_first when v(xdut.int_rst)=half rise=1
+meas tran t_counted when v(xdut.int_rst)=half fall=1
+meas tran t_pwr when v(xdut.pwr)=half rise=1
 let vdiff = v(xdut.outp) - v(xdut.outn)
 let t_res = t_done - 30n
 meas tran v_res find vdiff at=$&t_res
 meas tran i_run avg i(vdd) from=$&t_first to=$&t_done
-let cycles = 128
+* counted cycles from the end of the reset cycle to done, and wake-up cycles from pwr to the reset cycle
+let cycles = floor((t_done - t_counted)/1u + 0.5)
 echo "cycles = $&cycles"
+let wake_cycles = floor((t_first - t_pwr)/1u + 0.5)
+echo "wake_cycles = $&wake_cycles"
 meas tran die_temp find v(temp_c) at=10u
 echo "temp_c = $&die_temp"
 let residue_mv = v_res*1000
@@ -122,6 +137,10 @@ meas tran b6 find v(c6) at=$&t_end
 meas tran b7 find v(c7) at=$&t_end
 meas tran b8 find v(c8) at=$&t_end
 meas tran b9 find v(c9) at=$&t_end
+meas tran b10 find v(c10) at=$&t_end
+meas tran b11 find v(c11) at=$&t_end
+meas tran b12 find v(c12) at=$&t_end
+meas tran b13 find v(c13) at=$&t_end
 echo "count0_v = $&b0"
 echo "count1_v = $&b1"
 echo "count2_v = $&b2"
@@ -132,6 +151,10 @@ echo "count6_v = $&b6"
 echo "count7_v = $&b7"
 echo "count8_v = $&b8"
 echo "count9_v = $&b9"
+echo "count10_v = $&b10"
+echo "count11_v = $&b11"
+echo "count12_v = $&b12"
+echo "count13_v = $&b13"
 
 linearize v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)
 wrdata conversion_waves.txt v(xdut.p2v) v(xdut.p2a) v(xdut.int_rst) v(done)

@@ -22,6 +22,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 LN3 = math.log(3.0)
 ALPHA = 20          # alpha bank size in unit capacitors (pintherm_sampler)
 CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_integrator)
+COUNT_BITS = 14     # count[13:0], enough for 16384 cycles
 CONVERSION_COLUMNS = ["p2v", "p2a", "int_rst", "done"]
 PHASE_WINDOW_NS = 200  # a cycle's phi2d phases fall within this time after its window opens
 MAX_REFERENCE_DRIFT_UV = 20  # a settled reference state, 0.07 % of dVBE at 27 C
@@ -305,9 +306,24 @@ def ripple_figures(figures):
     return {"shift_pct": ripple_shift_pct(reference, [figures[name] for name in phases])}
 
 
+def counted_cycles(figures):
+    """The number of counted cycles that the deck measured on its waveforms; a fraction or nothing fails."""
+    cycles = need(figures, "cycles")
+    if cycles != int(cycles) or cycles < 1:
+        raise MeasureError(f"cycles {cycles} is not a whole number of counted cycles")
+    return int(cycles)
+
+
+def checked_count(count, cycles):
+    """The count, which the forced first decision keeps below the number of counted cycles."""
+    if count != int(count) or not 0 <= count < min(cycles, 1 << COUNT_BITS):
+        raise MeasureError(f"count {count} does not fit {cycles} counted cycles and {COUNT_BITS} bits")
+    return int(count)
+
+
 def conversion_figures(figures, cycle_rows, waves, vdd):
-    cycles = int(need(figures, "cycles"))
-    count = decode_bits([need(figures, f"count{bit}_v") for bit in range(10)], vdd)
+    cycles = counted_cycles(figures)
+    count = checked_count(decode_bits([need(figures, f"count{bit}_v") for bit in range(COUNT_BITS)], vdd), cycles)
     drift = max(need(figures, f"static_s{state}_drift_uv") for state in range(8))
     if drift > MAX_REFERENCE_DRIFT_UV:
         raise MeasureError(f"the reference states moved {drift:.1f} uV in their last 10 us: not settled")
@@ -358,12 +374,10 @@ def transfer_temperature(count, cycles, coefficients):
 def conversion_summary(figures, coefficients):
     """A few plain lines on one conversion: the count, the fine and ideal counts, the temperature that the count
     reads and the die temperature."""
-    count = need(figures, "count")
-    cycles = need(figures, "cycles")
-    if count != int(count) or not 0 <= count <= 1023:
-        raise MeasureError(f"count {count} is not a 10-bit count")
+    cycles = counted_cycles(figures)
+    count = checked_count(need(figures, "count"), cycles)
     return "\n".join([
-        f"count            {int(count)} of {int(cycles)} cycles",
+        f"count            {count} of {cycles} cycles",
         f"fine count       {need(figures, 'count_fine'):.3f}   (with the integrator's final residue)",
         f"ideal count      {need(figures, 'ideal_count'):.3f}   (from the settled eight-state VBE and dVBE)",
         f"reads            {transfer_temperature(count, cycles, coefficients):.1f} C   "
@@ -428,7 +442,7 @@ def main(argv):
             result = ripple_figures(figures)
         else:
             waves = read_columns(os.path.join(folder, "conversion_waves.txt"), CONVERSION_COLUMNS)
-            rows = read_cycles(text, int(need(figures, "cycles")))
+            rows = read_cycles(text, counted_cycles(figures))
             result = conversion_figures(figures, rows, waves, float(os.environ["SIGNOFF_VDD"]))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)

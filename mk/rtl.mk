@@ -4,9 +4,14 @@ RTL_CTRL_SOURCES := rtl/pintherm_ctrl.sv rtl/pintherm_ctrl_cosim.sv
 IVERILOG ?= iverilog
 VVP ?= vvp
 
+# The controller instantiates the kit's clock gate, so Icarus reads the kit's functional cell models too.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELL_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+KIT_CELL_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
+
 build/rtl/pintherm_ctrl.vvp: $(RTL_CTRL_SOURCES)
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s pintherm_ctrl_cosim -o $@ $(RTL_CTRL_SOURCES)
+	$(IVERILOG) -g2012 $(KIT_CELL_DEFINES) -s pintherm_ctrl_cosim -o $@ $(RTL_CTRL_SOURCES) $(KIT_CELL_MODELS)
 
 # d_cosim model line for analog/pintherm_ctrl_if.spice
 # The path is absolute because ngspice opens it from the run folder. ngspice lowers its case, so a project path
@@ -20,7 +25,7 @@ build/rtl/pintherm_ctrl_model.spice: build/rtl/pintherm_ctrl.vvp mk/rtl.mk
 
 build/rtl/tb_pintherm_ctrl.vvp: rtl/pintherm_ctrl.sv tests/rtl/tb_pintherm_ctrl.sv
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s tb_pintherm_ctrl -o $@ $^
+	$(IVERILOG) -g2012 $(KIT_CELL_DEFINES) -s tb_pintherm_ctrl -o $@ $^ $(KIT_CELL_MODELS)
 
 .PHONY: rtl rtl-test
 rtl: build/rtl/pintherm_ctrl.vvp build/rtl/pintherm_ctrl_model.spice

@@ -135,7 +135,7 @@ def agreement():
     figures = measure.read_figures(read(os.path.join(folder, "run.log")))
     try:
         cycles = int(measure.need(figures, "cycles"))
-        count = measure.decode_bits([measure.need(figures, f"count{bit}_v") for bit in range(10)], vdd)
+        count = measure.decode_bits([measure.need(figures, f"count{bit}_v") for bit in range(measure.COUNT_BITS)], vdd)
         residue = measure.need(figures, "residue_mv") * 1e-3
     except measure.MeasureError as error:
         raise ModelError(str(error)) from error

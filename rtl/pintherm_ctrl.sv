@@ -1,63 +1,114 @@
 // Conversion controller of the pintherm temperature sensor.
-// A start edge taken while idle runs one integrator reset cycle and then 1024 or 128 counted cycles. len_sel runs
-// through the same two synchroniser stages as start, so the length is the one that stood at the clk rise that
-// took start. The result counter adds the comparator decision d of every counted cycle except the first, whose
-// decision is forced to 0. The DEM pointer steps after each cycle that integrated dVBE (d = 0), so every one of the
-// eight steering states gets an equal share of the dVBE samples. All outputs change at clk rise and d is registered
-// at clk fall.
+// While pd is low the controller raises pwr, waits WAKE_CYCLES clocks for the analog blocks to settle, and then
+// runs one conversion for each start edge (or back to back while cont is high): an integrator reset cycle and
+// 128 to 16384 counted cycles chosen by osr. The count adds the comparator decision of every counted cycle but
+// the first, which force0 holds at 0, and the DEM pointer steps after each cycle that integrated dVBE. While
+// asleep the controller stops its own clock in the kit's clock gate, so that only the pd synchroniser sees clk.
 
 `timescale 1ns / 1ps
 
-module pintherm_ctrl (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       len_sel,
-    input  logic       d,
-    output logic [3:0] steer,
-    output logic       swap,
-    output logic       int_rst,
-    output logic       force0,
-    output logic [9:0] count,
-    output logic       done
+module pintherm_ctrl #(
+    parameter int WAKE_CYCLES = 32
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        start,
+    input  logic [1:0]  osr,
+    input  logic        cont,
+    input  logic        d,
+    output logic [3:0]  steer,
+    output logic        swap,
+    output logic        int_rst,
+    output logic        force0,
+    output logic        pwr,
+    output logic [13:0] count,
+    output logic        done,
+    output logic        drdy
 );
 
-    typedef enum logic [1:0] {
-        IDLE  = 2'd0,
-        RESET = 2'd1,
-        RUN   = 2'd2
+    typedef enum logic [2:0] {
+        SLEEP = 3'd0,
+        WAKE  = 3'd1,
+        IDLE  = 3'd2,
+        RESET = 3'd3,
+        RUN   = 3'd4
     } phase_t;
 
-    phase_t     phase;
-    logic [2:0] pointer;
-    logic [9:0] cycle;
-    logic [9:0] last_cycle;
-    logic       d_fall;
-    logic [1:0] start_sync;
-    logic [1:0] len_sync;
-    logic       start_prev;
-    logic       start_edge;
-    logic       decision;
-    logic [2:0] pointer_next;
+    localparam logic [13:0] LAST_WAKE = 14'(WAKE_CYCLES - 1);
 
-    // start and len_sel synchronisers, start edge detect
-    // start_sync resets to 1 so that a start held high through rst_n is not taken as a new edge.
+    phase_t          phase;
+    logic [1:0]      pd_sync;
+    logic            asleep;
+    logic            clock_enable;
+    logic            gated_clk;
+    logic [1:0]      start_sync;
+    logic            start_prev;
+    logic [1:0][1:0] osr_sync;
+    logic [1:0]      cont_sync;
+    logic            start_edge;
+    logic            pending;
+    logic [1:0]      length;
+    logic [13:0]     cycle;
+    logic [13:0]     tally;
+    logic [2:0]      pointer;
+    logic [2:0]      pointer_next;
+    logic            d_fall;
+    logic            decision;
+    logic            last_counted;
+    logic            take_start;
+    logic            begin_reset;
+
+    function automatic logic [13:0] last_cycle_of(input logic [1:0] osr_code);
+        case (osr_code)
+            2'd0:    return 14'd127;
+            2'd1:    return 14'd1023;
+            2'd2:    return 14'd4095;
+            default: return 14'd16383;
+        endcase
+    endfunction
+
+    // pd synchroniser, on the free-running clock
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) pd_sync <= 2'b11;
+        else        pd_sync <= {pd_sync[0], pd};
+    end
+
+    assign asleep = pd_sync[1];
+
+    // clock gate
+    // The enable stays high until the gated logic has itself seen pd and dropped pwr, so that the edge which puts
+    // it to sleep always reaches it. The enable only moves just after clk rise, while the gate's latch is closed.
+    assign clock_enable = !(asleep && !pwr);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(clock_enable),
+        .GCLK(gated_clk)
+    );
+
+    // host synchronisers
+    // start_sync resets to 1 so that a start held high through rst_n is not taken as a new edge. Asleep, these
+    // stages stop with the clock. A start that rose and fell while asleep is never seen, and one that rose while
+    // asleep and is still high after wake-up is taken then.
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             start_sync <= 2'b11;
-            len_sync   <= 2'b00;
             start_prev <= 1'b1;
+            osr_sync   <= '0;
+            cont_sync  <= 2'b00;
         end else begin
             start_sync <= {start_sync[0], start};
-            len_sync   <= {len_sync[0], len_sel};
             start_prev <= start_sync[1];
+            osr_sync   <= {osr_sync[0], osr};
+            cont_sync  <= {cont_sync[0], cont};
         end
     end
 
     assign start_edge = start_sync[1] & ~start_prev;
 
     // comparator capture at clk fall
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(negedge gated_clk or negedge rst_n) begin
         if (!rst_n) d_fall <= 1'b0;
         else        d_fall <= d;
     end
@@ -66,51 +117,96 @@ module pintherm_ctrl (
     assign decision     = d_fall & ~force0;
     assign pointer_next = decision ? pointer : pointer + 3'd1;
 
-    // sequence, pointer and counter
-    always_ff @(posedge clk or negedge rst_n) begin
+    // sequence decisions
+    assign last_counted = phase == RUN && cycle == last_cycle_of(length);
+    assign take_start   = !asleep && start_edge && (phase == WAKE || phase == IDLE);
+    assign begin_reset  = !asleep && (
+        (phase == WAKE && cycle == LAST_WAKE && (pending || start_edge)) ||
+        (phase == IDLE && start_edge) ||
+        (last_counted && cont_sync[1]));
+
+    // sequence, pointer and counters
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase      <= IDLE;
-            pointer    <= 3'd0;
-            cycle      <= 10'd0;
-            last_cycle <= 10'd1023;
-            int_rst    <= 1'b0;
-            force0     <= 1'b0;
-            count      <= 10'd0;
-            done       <= 1'b0;
+            phase   <= SLEEP;
+            pwr     <= 1'b0;
+            pending <= 1'b0;
+            length  <= 2'd0;
+            cycle   <= 14'd0;
+            tally   <= 14'd0;
+            pointer <= 3'd0;
+            int_rst <= 1'b0;
+            force0  <= 1'b0;
+            count   <= 14'd0;
+            done    <= 1'b0;
+            drdy    <= 1'b0;
         end else begin
-            case (phase)
-                IDLE: begin
-                    if (start_edge) begin
-                        phase      <= RESET;
-                        int_rst    <= 1'b1;
-                        pointer    <= 3'd0;
-                        last_cycle <= len_sync[1] ? 10'd127 : 10'd1023;
-                        count      <= 10'd0;
-                        done       <= 1'b0;
+            drdy <= 1'b0;
+
+            if (take_start) begin
+                length <= osr_sync[1];
+                done   <= 1'b0;
+            end
+
+            if (asleep) begin
+                // a conversion under way is abandoned and loads nothing
+                phase   <= SLEEP;
+                pwr     <= 1'b0;
+                pending <= 1'b0;
+                int_rst <= 1'b0;
+                force0  <= 1'b0;
+            end else if (begin_reset) begin
+                phase   <= RESET;
+                pending <= 1'b0;
+                int_rst <= 1'b1;
+                pointer <= 3'd0;
+                if (last_counted) begin
+                    length <= osr_sync[1];
+                    count  <= tally + {13'd0, decision};
+                    done   <= 1'b1;
+                    drdy   <= 1'b1;
+                end
+            end else begin
+                case (phase)
+                    SLEEP: begin
+                        phase <= WAKE;
+                        pwr   <= 1'b1;
+                        cycle <= 14'd0;
                     end
-                end
 
-                RESET: begin
-                    phase   <= RUN;
-                    cycle   <= 10'd0;
-                    int_rst <= 1'b0;
-                    force0  <= 1'b1;
-                end
-
-                RUN: begin
-                    force0  <= 1'b0;
-                    pointer <= pointer_next;
-                    count   <= count + {9'd0, decision};
-                    if (cycle == last_cycle) begin
-                        phase <= IDLE;
-                        done  <= 1'b1;
-                    end else begin
-                        cycle <= cycle + 10'd1;
+                    WAKE: begin
+                        if (take_start) pending <= 1'b1;
+                        if (cycle == LAST_WAKE) phase <= IDLE;
+                        else                    cycle <= cycle + 14'd1;
                     end
-                end
 
-                default: phase <= IDLE;
-            endcase
+                    IDLE: ;
+
+                    RESET: begin
+                        phase   <= RUN;
+                        cycle   <= 14'd0;
+                        tally   <= 14'd0;
+                        int_rst <= 1'b0;
+                        force0  <= 1'b1;
+                    end
+
+                    RUN: begin
+                        force0  <= 1'b0;
+                        pointer <= pointer_next;
+                        tally   <= tally + {13'd0, decision};
+                        if (last_counted) begin
+                            phase <= IDLE;
+                            count <= tally + {13'd0, decision};
+                            done  <= 1'b1;
+                            drdy  <= 1'b1;
+                        end else begin
+                            cycle <= cycle + 14'd1;
+                        end
+                    end
+
+                    default: phase <= IDLE;
+                endcase
+            end
         end
     end
 
@@ -123,14 +219,14 @@ module pintherm_ctrl (
         return state[2] ? ~onehot : onehot;
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             steer <= steer_of(3'd0);
             swap  <= 1'b0;
-        end else if (phase == IDLE && start_edge) begin
+        end else if (begin_reset) begin
             steer <= steer_of(3'd0);
             swap  <= 1'b0;
-        end else if (phase == RUN) begin
+        end else if (phase == RUN && !asleep) begin
             steer <= steer_of(pointer_next);
             swap  <= pointer_next[2];
         end

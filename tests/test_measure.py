@@ -295,10 +295,9 @@ def test_read_columns_garbled_and_missing(tmp_path):
         measure.read_columns(str(tmp_path / "absent.txt"), ["a"])
 
 
-def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0):
+def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0, count=3, cycles="8"):
     """A made-up conversion run: 8 cycles with known transfers."""
-    count = 3
-    lines = ["cycles = 8", "residue_mv = 0"]
+    lines = [f"cycles = {cycles}", "residue_mv = 0"]
     # cycles 2, 4, 6 transfer VBE; the strobe follows the phase fall by 2.5 ns, by 1.5 ns in cycle 5
     for cycle in range(1, 9):
         vbe_cycle = cycle in (2, 4, 6)
@@ -308,7 +307,7 @@ def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0):
         sampled_dvbe = 0.03002 if cycle == 7 else 0.02999
         sampled_vbe = 0.59995 if cycle == 4 else 0.6
         lines.append(f"cycle {cycle} {fall_a} {fall_v} {strobe} {dl} {sampled_dvbe} {sampled_vbe}")
-    lines += [f"count{bit}_v = {vdd if (count >> bit) & 1 else 0.0}" for bit in range(10)]
+    lines += [f"count{bit}_v = {vdd if (count >> bit) & 1 else 0.0}" for bit in range(measure.COUNT_BITS)]
     reference = [f"static_s{state}_vbe_mv = 600" for state in range(8)]
     reference += [f"static_s{state}_dvbe_mv = 30" for state in range(8)]
     reference += [f"static_s{state}_drift_uv = {drift_uv}" for state in range(8)]
@@ -364,6 +363,50 @@ def test_conversion_main_fails_on_missing_input(tmp_path):
     assert run_main(tmp_path, "conversion").returncode != 0
     conversion_run(tmp_path, drop="cycle 3 ")
     assert run_main(tmp_path, "conversion").returncode != 0
+
+
+def test_conversion_main_fails_on_a_missing_high_bit(tmp_path):
+    conversion_run(tmp_path, drop="count13_v")
+    assert run_main(tmp_path, "conversion").returncode != 0
+
+
+def test_conversion_main_fails_on_a_count_beyond_the_cycles(tmp_path):
+    # 8 counted cycles leave at most 7, so a set high bit or a count of 8 is a wrong run
+    conversion_run(tmp_path, count=8)
+    assert run_main(tmp_path, "conversion").returncode != 0
+    conversion_run(tmp_path, count=3 + (1 << 13))
+    assert run_main(tmp_path, "conversion").returncode != 0
+
+
+@pytest.mark.parametrize("cycles", ["8.4", "0", "nan"])
+def test_conversion_main_fails_on_garbled_cycles(tmp_path, cycles):
+    conversion_run(tmp_path, cycles=cycles)
+    assert run_main(tmp_path, "conversion").returncode != 0
+
+
+# count bits and cycles
+
+def test_count_decodes_fourteen_bits_least_significant_first():
+    value = 0b10_0011_0010_1001
+    voltages = [1.8 if (value >> bit) & 1 else 0.0 for bit in range(measure.COUNT_BITS)]
+    assert measure.decode_bits(voltages, 1.8) == 9001
+    assert measure.decode_bits(voltages[::-1], 1.8) != 9001
+
+
+def test_checked_count_stays_below_the_cycles():
+    assert measure.checked_count(8999.0, 16384) == 8999
+    assert measure.checked_count(16383.0, 16384) == 16383
+    for count, cycles in ((8999.0, 4096), (128.0, 128), (16384.0, 32768), (-1.0, 128), (60.5, 128)):
+        with pytest.raises(measure.MeasureError):
+            measure.checked_count(count, cycles)
+
+
+def test_counted_cycles_known_answer_and_garbage():
+    assert measure.counted_cycles({"cycles": 128.0}) == 128
+    assert measure.counted_cycles({"cycles": 16384.0}) == 16384
+    for figures in ({}, {"cycles": 127.5}, {"cycles": 0.0}, {"cycles": float("inf")}):
+        with pytest.raises(measure.MeasureError):
+            measure.counted_cycles(figures)
 
 
 def test_conversion_main_fails_on_unsettled_reference(tmp_path):
@@ -441,6 +484,19 @@ def test_summary_known_answer():
     assert "60.410" in text and "60.430" in text
     assert "reads            50.0 C" in text
     assert "die temperature  27.0 C" in text
+
+
+def test_summary_of_a_long_conversion():
+    # T = 0 + 100 mu reads 75.0 C at 12288 of 16384
+    figures = summary_figures()
+    figures["count"] = 12288.0
+    figures["cycles"] = 16384.0
+    text = measure.conversion_summary(figures, (0.0, 100.0, 0.0))
+    assert "count            12288 of 16384 cycles" in text
+    assert "reads            75.0 C" in text
+    figures["cycles"] = 4096.0
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_summary(figures, (0.0, 100.0, 0.0))
 
 
 def test_summary_fails_on_missing_or_odd_count():
