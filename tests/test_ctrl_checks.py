@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+from dataclasses import replace
 
 import pytest
 
@@ -68,23 +69,29 @@ def test_pointer_steps_after_dvbe_cycles_only():
 
 # one conversion's checks on a logged run
 
-def controller_log(decisions, count=None, force0_at=1, extra_reset=False):
-    """Cycles of an ideal controller: idle, reset, counted cycles with the given d, done and five more."""
-    cycles = [Cycle(0.0, 1, 0, 0, 1, 5, 0b0001, 0, d=0, state=0)]
-    cycles.append(Cycle(1.0, 1, 1, 0, 0, 0, 0b0001, 0, d=1, state=0))
+def controller_log(decisions, count=None, force0_at=1, extra_reset=False, drdy_cycles=1, continued=False):
+    """Cycles of an ideal controller: idle, reset, counted cycles with the given d, the end with drdy and done,
+    and five more, or with continued the next conversion's reset cycle at the end."""
+    cycles = [Cycle(0.0, 1, 0, 0, 1, 5, 0b0001, 0, pwr=1, drdy=0, d=0, state=0)]
+    cycles.append(Cycle(1.0, 1, 1, 0, 0, 5, 0b0001, 0, pwr=1, drdy=0, d=1, state=0))
     state = 0
     total = 0
     for index, d in enumerate(decisions):
-        cycles.append(Cycle(2.0 + index, 1, int(extra_reset and index == 3), int(index + 1 == force0_at), 0, total,
-                            ctrl_checks.steer_of(state), state // 4, d=d, state=state))
+        cycles.append(Cycle(2.0 + index, 1, int(extra_reset and index == 3), int(index + 1 == force0_at), 0, 5,
+                            ctrl_checks.steer_of(state), state // 4, pwr=1, drdy=0, d=d, state=state))
         if index > 0:
             total += d
         if d == 0 or index == 0:
             state = (state + 1) % 8
     final = total if count is None else count
     for index in range(6):
-        cycles.append(Cycle(100.0 + index, 1, 0, 0, 1, final, ctrl_checks.steer_of(state), state // 4, d=0,
+        if continued and index == 0:
+            state = 0
+        cycles.append(Cycle(100.0 + index, 1, int(continued and index == 0), 0, 1, final,
+                            ctrl_checks.steer_of(state), state // 4, pwr=1, drdy=int(index < drdy_cycles), d=0,
                             state=state))
+    if continued:
+        del cycles[-4:]
     return cycles, total
 
 
@@ -95,10 +102,21 @@ def test_conversion_of_an_ideal_controller_passes():
     cycles, total = controller_log(DECISIONS)
     results = ctrl_checks.check_conversion(cycles, len(DECISIONS), total, DECISIONS)
     assert all(ok for ok, _ in results), [reason for ok, reason in results if not ok]
+    assert all(ok for ok, _ in ctrl_checks.output_rules(cycles))
     assert total == sum(DECISIONS[1:])
 
 
-def test_conversion_catches_count_force0_and_length():
+def test_continued_conversion_of_an_ideal_controller_passes():
+    cycles, total = controller_log(DECISIONS, continued=True)
+    results = ctrl_checks.check_conversion(cycles, len(DECISIONS), total, DECISIONS, continued=True)
+    assert all(ok for ok, _ in results), [reason for ok, reason in results if not ok]
+    # the same log read as a one-shot conversion has a reset cycle where done and the count must hold
+    one_shot = ctrl_checks.check_conversion(cycles, len(DECISIONS), total, DECISIONS)
+    assert [reason for ok, reason in one_shot if not ok] == [
+        f"done and count hold for {len(cycles) - len(DECISIONS) - 2} cycles after the end"]
+
+
+def test_conversion_catches_count_force0_length_and_drdy():
     cycles, total = controller_log(DECISIONS)
     reference = len(ctrl_checks.check_conversion(cycles, len(DECISIONS), total, DECISIONS))
 
@@ -116,8 +134,50 @@ def test_conversion_catches_count_force0_and_length():
         ctrl_checks.check_conversion(cycles, len(DECISIONS) + 1, total, DECISIONS + [0])))
     two_resets, _ = controller_log(DECISIONS, extra_reset=True)
     assert failed(ctrl_checks.check_conversion(two_resets, len(DECISIONS), total, DECISIONS))
+    long_drdy, _ = controller_log(DECISIONS, drdy_cycles=2)
+    assert any("drdy" in reason for reason in failed(
+        ctrl_checks.check_conversion(long_drdy, len(DECISIONS), total, DECISIONS)))
     no_run = [cycle for cycle in cycles if cycle.int_rst == 0]
     assert len(failed(ctrl_checks.check_conversion(no_run, len(DECISIONS), total, DECISIONS))) >= 8
+
+
+def test_continued_conversion_needs_the_next_reset():
+    cycles, total = controller_log(DECISIONS)
+    results = ctrl_checks.check_conversion(cycles, len(DECISIONS), total, DECISIONS, continued=True)
+    assert [reason for ok, reason in results if not ok] == ["the next conversion's reset cycle follows at once"]
+
+
+# rules on every cycle
+
+def rule_failures(cycles):
+    return [reason for ok, reason in ctrl_checks.output_rules(cycles) if not ok]
+
+
+def test_output_rules_catch_each_slip():
+    cycles, _ = controller_log(DECISIONS)
+    assert rule_failures(cycles) == []
+    moved = [replace(cycle) for cycle in cycles]
+    moved[5].count = 9
+    assert any(reason.startswith("count changes only with drdy") for reason in rule_failures(moved))
+    long_drdy, _ = controller_log(DECISIONS, drdy_cycles=2)
+    assert any(reason.startswith("drdy high for one cycle") for reason in rule_failures(long_drdy))
+    lone = [replace(cycle) for cycle in cycles]
+    lone[3].drdy = 1
+    assert any(reason.startswith("drdy only with done high") for reason in rule_failures(lone))
+    early = [replace(cycle) for cycle in cycles]
+    end = next(index for index, cycle in enumerate(cycles) if cycle.drdy == 1)
+    early[end - 1].done = 1
+    assert any(reason.startswith("done rises only with drdy") for reason in rule_failures(early))
+
+
+def test_output_rules_skip_reset():
+    cycles, _ = controller_log(DECISIONS)
+    reset = [replace(cycle) for cycle in cycles]
+    reset[3].rst_n = 0
+    reset[3].count = 0
+    reset[4].rst_n = 0
+    reset[4].count = 0
+    assert rule_failures(reset) == []
 
 
 # the results file

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 STATES = 8
 STEER_BITS = 4
-OUTPUT_BITS = 18  # steer 4, swap, int_rst, force0, count 10, done
+OUTPUT_BITS = 24  # steer 4, swap, int_rst, force0, pwr, count 14, done, drdy
 
 
 class ResultsError(Exception):
@@ -28,11 +28,14 @@ class Cycle:
     count: int | None
     steer: int | None
     swap: int | None
+    pwr: int | None = None
+    drdy: int | None = None
     d: int | None = None
     state: int | None = None
 
     def known(self):
-        return None not in (self.rst_n, self.int_rst, self.force0, self.done, self.count, self.steer, self.swap)
+        return None not in (self.rst_n, self.int_rst, self.force0, self.done, self.count, self.steer, self.swap,
+                            self.pwr, self.drdy)
 
 
 def steer_of(state):
@@ -88,11 +91,13 @@ def pointer_errors(states, decisions):
     return errors
 
 
-def check_conversion(cycles, expected_cycles, model_count, model_decisions):
-    """Checks of one conversion on the cycles logged from just before its start to a few cycles past done.
+def check_conversion(cycles, expected_cycles, model_count, model_decisions, continued=False):
+    """Checks of one conversion on the cycles logged from just before its reset cycle to a few cycles past its end.
 
-    Returns (ok, reason) pairs, the same number whatever the controller did. A conversion that can't be told
-    apart (no reset cycle, no done) fails the checks that depend on it.
+    The conversion ends in the cycle that drdy marks. With continued, the next conversion's reset cycle must take
+    that same cycle; otherwise done and the count must hold after it. Returns (ok, reason) pairs, the same number
+    whatever the controller did. A conversion that can't be told apart (no reset cycle, no drdy) fails the checks
+    that depend on it.
     """
     results = []
 
@@ -100,27 +105,29 @@ def check_conversion(cycles, expected_cycles, model_count, model_decisions):
         results.append((bool(ok), reason))
 
     resets = [index for index, cycle in enumerate(cycles) if cycle.int_rst == 1]
-    check(len(resets) == 1, f"one integrator reset cycle, found {len(resets)}")
+    first = resets[0] + 1 if resets else len(cycles)
+    end = first
+    while end < len(cycles) and cycles[end].drdy != 1:
+        end += 1
+    finished = end < len(cycles)
+    own_resets = [index for index in resets if index < end]
+    check(len(own_resets) == 1, f"one integrator reset cycle, found {len(own_resets)}")
     check(all(cycle.known() for cycle in cycles), "every output known in every cycle")
     invalid = [cycle.time_ns for cycle in cycles if cycle.state is None]
     check(not invalid, "steer one-hot or one-cold and agreeing with swap in every cycle"
           + (f", not at {invalid[0]:.0f} ns and {len(invalid) - 1} more" if invalid else ""))
 
     if not resets:
-        for reason in ("counted cycles", "force0", "pointer", "shares", "bitstream", "count", "done holds"):
+        for reason in ("counted cycles", "force0", "pointer", "shares", "bitstream", "count", "drdy", "after"):
             check(False, f"{reason}: no conversion ran")
         return results
 
-    first = resets[0] + 1
-    end = first
-    while end < len(cycles) and cycles[end].done != 1:
-        end += 1
     counted = cycles[first:end]
-    finished = end < len(cycles)
     check(finished and len(counted) == expected_cycles,
-          f"{len(counted)} counted cycles{'' if finished else ' and no done'}, expected {expected_cycles}")
+          f"{len(counted)} counted cycles{'' if finished else ' and no drdy'}, expected {expected_cycles}")
 
-    forced = [index - first for index, cycle in enumerate(cycles) if cycle.force0 != 0]
+    scanned = cycles[:end + 1] if continued else cycles
+    forced = [index - first for index, cycle in enumerate(scanned) if cycle.force0 != 0]
     check(forced == [0], f"force0 in exactly the first counted cycle, found in cycles {forced[:4]} from it")
 
     # the first counted cycle integrates dVBE whatever d said
@@ -144,13 +151,45 @@ def check_conversion(cycles, expected_cycles, model_count, model_decisions):
           + (f", first differs in cycle {mismatch[0]}" if mismatch else ""))
 
     count = cycles[end].count if finished else None
-    check(count == model_count, f"count {count}, model {model_count}")
+    check(count == model_count and cycles[end].done == 1, f"count {count} with done high, model {model_count}")
+
+    marked = [index - end for index in range(first, min(end + 2, len(cycles))) if cycles[index].drdy != 0]
+    check(finished and marked == [0], f"drdy high in exactly the cycle after the last counted one, found "
+          f"{marked[:4]} from it")
 
     after = cycles[end:]
-    holds = finished and len(after) > 1 and all(
-        cycle.done == 1 and cycle.count == count and cycle.int_rst == 0 for cycle in after)
-    check(holds, f"done and count hold for {len(after)} cycles after done")
+    if continued:
+        check(finished and cycles[end].int_rst == 1, "the next conversion's reset cycle follows at once")
+    else:
+        holds = finished and len(after) > 1 and all(
+            cycle.done == 1 and cycle.count == count and cycle.int_rst == 0 for cycle in after)
+        check(holds, f"done and count hold for {len(after)} cycles after the end")
     return results
+
+
+def output_rules(cycles):
+    """Rules that hold in every logged cycle out of reset: count moves only with drdy, drdy lasts one cycle and
+    comes with done, and done rises only with drdy. Returns (ok, reason) pairs."""
+    moved, long_drdy, lone_drdy, early_done = [], [], [], []
+    for before, cycle in zip(cycles, cycles[1:]):
+        if before.rst_n != 1 or cycle.rst_n != 1:
+            continue
+        if cycle.count != before.count and cycle.drdy != 1:
+            moved.append(cycle.time_ns)
+        if cycle.drdy == 1 and before.drdy == 1:
+            long_drdy.append(cycle.time_ns)
+        if cycle.drdy == 1 and cycle.done != 1:
+            lone_drdy.append(cycle.time_ns)
+        if cycle.done == 1 and before.done == 0 and cycle.drdy != 1:
+            early_done.append(cycle.time_ns)
+
+    def where(times):
+        return f", not at {times[0]:.0f} ns and {len(times) - 1} more" if times else ""
+
+    return [(not moved, "count changes only with drdy" + where(moved)),
+            (not long_drdy, "drdy high for one cycle at a time" + where(long_drdy)),
+            (not lone_drdy, "drdy only with done high" + where(lone_drdy)),
+            (not early_done, "done rises only with drdy" + where(early_done))]
 
 
 def unknown_bits(text):

@@ -9,8 +9,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from ctrl_checks import (OUTPUT_BITS, Cycle, append_result, check_conversion, decode_state, steer_of,
-                         unknown_bits)
+from ctrl_checks import (OUTPUT_BITS, Cycle, append_result, check_conversion, decode_state, output_rules,
+                         steer_of, unknown_bits)
 from model.loop import Integrator, convert
 
 PERIOD_NS = 1000
@@ -18,9 +18,16 @@ PERIOD_PS = 1000 * PERIOD_NS
 STROBE_NS = 20    # the comparator decides shortly after clk rise, once phi2d has opened
 TRANSFER_NS = 10  # p2 moves the charge after clk fall
 SETTLE_CYCLES = 5
+SLEEP_LATENCY = 3  # pd synchroniser, then the gated edge that drops pwr
+CYCLES = {0: 128, 1: 1024, 2: 4096, 3: 16384}
 
-OUTPUTS = ("steer", "swap", "int_rst", "force0", "count", "done")
-RESET_VALUES = {"steer": steer_of(0), "swap": 0, "int_rst": 0, "force0": 0, "count": 0, "done": 0}
+OUTPUTS = ("steer", "swap", "int_rst", "force0", "pwr", "count", "done", "drdy")
+RESET_VALUES = {"steer": steer_of(0), "swap": 0, "int_rst": 0, "force0": 0, "pwr": 0, "count": 0, "done": 0,
+                "drdy": 0}
+
+# everything behind the clock gate
+GATED = ("gated_clk", "phase", "cycle", "tally", "pointer", "pending", "length", "start_sync", "start_prev",
+         "osr_sync", "cont_sync", "d_fall", "steer", "swap", "int_rst", "force0", "pwr", "count", "done", "drdy")
 
 
 def value_of(signal):
@@ -80,6 +87,7 @@ class Loop:
         self.table = table
         self.temp_index = None
         self.integrator = None
+        self.temp_schedule = []
         self.idle_d = 0
         self.force0_answer = 0
         self.cycles = []
@@ -87,7 +95,8 @@ class Loop:
     def sample(self, time_ns):
         dut = self.dut
         cycle = Cycle(time_ns, value_of(dut.rst_n), value_of(dut.int_rst), value_of(dut.force0),
-                      value_of(dut.done), value_of(dut.count), value_of(dut.steer), value_of(dut.swap))
+                      value_of(dut.done), value_of(dut.count), value_of(dut.steer), value_of(dut.swap),
+                      value_of(dut.pwr), value_of(dut.drdy))
         if cycle.steer is not None and cycle.swap is not None:
             cycle.state = decode_state(cycle.steer, cycle.swap)
         return cycle
@@ -121,6 +130,8 @@ class Loop:
             # p2 transfer
             await FallingEdge(dut.clk)
             await Timer(TRANSFER_NS, "ns")
+            if cycle.int_rst == 1 and self.temp_schedule:
+                self.temp_index = self.temp_schedule.pop(0)
             if cycle.int_rst == 1 and self.temp_index is not None:
                 self.integrator = self.table.integrator(self.temp_index)
             elif self.integrator is not None and cycle.state is not None:
@@ -160,8 +171,39 @@ class EdgeWatch:
         others = [f"{name} at {moved[name][0]:.0f} ns" for name in OUTPUTS[2:] if name in moved]
         checker.check(not steering, "steer and swap change only at clk rise" + (
             f", not {', '.join(steering)}" if steering else ""))
-        checker.check(not others, "int_rst, force0, count and done change only at clk rise" + (
+        checker.check(not others, "int_rst, force0, pwr, count, done and drdy change only at clk rise" + (
             f", not {', '.join(others)}" if others else ""))
+
+
+class GateWatch:
+    """Edges of the gated clock, and changes of the registers behind it, between start() and stop()."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.active = False
+        self.edges = 0
+        self.before = None
+        cocotb.start_soon(self.watch())
+
+    async def watch(self):
+        while True:
+            await self.dut.gated_clk.value_change
+            if self.active:
+                self.edges += 1
+
+    def snapshot(self):
+        return {name: str(getattr(self.dut, name).value) for name in GATED}
+
+    def start(self):
+        self.edges = 0
+        self.active = True
+        self.before = self.snapshot()
+
+    def stop(self):
+        self.active = False
+        after = self.snapshot()
+        moved = [name for name in GATED if after[name] != self.before[name]]
+        return self.edges, moved
 
 
 class Bench:
@@ -170,14 +212,15 @@ class Bench:
         self.table = FrontEndTable(os.environ["PINTHERM_CTRL_FRONTEND"])
         self.checker = Checker(test)
         self.loop = Loop(dut, self.table)
+        self.gate = GateWatch(dut)
+        self.wake_cycles = int(dut.WAKE_CYCLES.value)
         self.edges = None
         self.clock = None
 
     async def begin(self):
         dut = self.dut
-        dut.start.value = 0
-        dut.len_sel.value = 0
-        dut.d.value = 0
+        for name in ("pd", "start", "osr", "cont", "d"):
+            getattr(dut, name).value = 0
         dut.rst_n.value = 0
         self.start_clock()
         await Timer(1, "ns")
@@ -191,75 +234,122 @@ class Bench:
         self.clock.start(start_high=True)
 
     async def release_reset(self):
-        # at clk fall, away from the recovery and removal window of clk rise
+        # at clk fall, away from the recovery and removal window of clk rise, then through the wake-up cycles
         await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 1
-        await self.loop.cycles_ahead(SETTLE_CYCLES)
+        await self.loop.cycles_ahead(SLEEP_LATENCY + self.wake_cycles + SETTLE_CYCLES)
 
     def finish(self, **extra):
         self.clock.stop()
         self.edges.report(self.checker)
+        for ok, reason in output_rules(self.loop.cycles):
+            self.checker.check(ok, reason)
         self.checker.write(**extra)
 
     def temp_index(self, temp):
         return self.table.temps.index(temp)
 
-    async def start_pulse(self, length_bit, clocks, len_after=None):
-        """start high over exactly `clocks` clk rises, from half a cycle before the first; len_sel stands
-        at length_bit until the falling edge after the first rise, then becomes len_after."""
+    async def start_pulse(self, osr_code, clocks, osr_after=None):
+        """start high over exactly `clocks` clk rises, from half a cycle before the first; osr stands at osr_code
+        until the falling edge after the first rise, then becomes osr_after."""
         dut = self.dut
         await FallingEdge(dut.clk)
-        dut.len_sel.value = length_bit
+        dut.osr.value = osr_code
         dut.start.value = 1
         for clock in range(clocks):
             await RisingEdge(dut.clk)
             await FallingEdge(dut.clk)
-            if clock == 0 and len_after is not None:
-                dut.len_sel.value = len_after
+            if clock == 0 and osr_after is not None:
+                dut.osr.value = osr_after
         dut.start.value = 0
 
-    async def wait_done(self, limit):
-        """Cycles until done follows an integrator reset cycle, at most limit."""
+    async def wait_end(self, limit, since):
+        """Index of the first logged cycle with drdy high after an integrator reset cycle, both from index since
+        on, waiting at most limit cycles; None if there is none by then."""
+        log = self.loop.cycles
+        index = since
         seen_reset = False
-        for _ in range(limit):
-            cycle = await self.loop.next_cycle()
-            if cycle.int_rst == 1:
-                seen_reset = True
-            elif seen_reset and cycle.done == 1:
-                return True
-        return False
+        for _ in range(limit + 1):
+            while index < len(log):
+                if seen_reset and log[index].drdy == 1:
+                    return index
+                if log[index].int_rst == 1:
+                    seen_reset = True
+                index += 1
+            await self.loop.next_cycle()
+        return None
 
-    async def conversion(self, name, temp, length_bit, clocks=4, len_after=None):
-        """One conversion at a temperature of the front-end table with every check of check_conversion."""
-        expected_cycles = 128 if length_bit else 1024
-        self.loop.temp_index = self.temp_index(temp)
-        first = len(self.loop.cycles)
-        await self.start_pulse(length_bit, clocks, len_after)
-        if len_after is None:
-            self.dut.len_sel.value = 1 - length_bit
-        await self.wait_done(1024 + 40)
-        await self.loop.cycles_ahead(SETTLE_CYCLES)
-        model_count, model_decisions = self.table.model(self.temp_index(temp), expected_cycles)
-        for ok, reason in check_conversion(self.loop.cycles[first:], expected_cycles, model_count,
-                                           model_decisions):
+    def check_slice(self, name, first, osr_code, temp, continued=False, last=None):
+        cycles = CYCLES[osr_code]
+        model_count, model_decisions = self.table.model(self.temp_index(temp), cycles)
+        for ok, reason in check_conversion(self.loop.cycles[first:last], cycles, model_count, model_decisions,
+                                           continued):
             self.checker.check(ok, f"{name}: {reason}")
         return model_count
 
+    async def conversion(self, name, temp, osr_code, clocks=4, osr_after=None):
+        """One conversion at a temperature of the front-end table with every check of check_conversion."""
+        self.loop.temp_index = self.temp_index(temp)
+        first = len(self.loop.cycles)
+        await self.start_pulse(osr_code, clocks, osr_after)
+        if osr_after is None:
+            self.dut.osr.value = osr_code ^ 1
+        await self.wait_end(CYCLES[osr_code] + 40, first)
+        await self.loop.cycles_ahead(SETTLE_CYCLES)
+        return self.check_slice(name, first, osr_code, temp)
+
     def check_idle(self, cycles, name, count=0, done=0):
         bad = [cycle.time_ns for cycle in cycles
-               if (cycle.int_rst, cycle.force0, cycle.done, cycle.count) != (0, 0, done, count)]
+               if (cycle.int_rst, cycle.force0, cycle.done, cycle.count, cycle.drdy) != (0, 0, done, count, 0)]
         self.checker.check(cycles and not bad, f"{name}: idle with done {done} and count {count} over "
                            f"{len(cycles)} cycles" + (f", not at {bad[0]:.0f} ns" if bad else ""))
 
-    def check_reset_values(self, name):
+    def check_values(self, name, **changes):
+        expected = dict(RESET_VALUES, **changes)
         values = {output: value_of(getattr(self.dut, output)) for output in OUTPUTS}
-        wrong = [f"{output} {values[output]}" for output in OUTPUTS if values[output] != RESET_VALUES[output]]
+        wrong = [f"{output} {values[output]}" for output in OUTPUTS if values[output] != expected[output]]
         self.checker.check(not wrong, f"{name}: outputs at their reset values" + (
+            f" but {', '.join(f'{key} {value}' for key, value in changes.items())}" if changes else "") + (
             f", found {', '.join(wrong)}" if wrong else ""))
+
+    async def sleep(self, name, cycles, while_asleep=None):
+        """pd high from a clk fall for about `cycles` cycles. pwr must fall within SLEEP_LATENCY clk rises, and
+        from then on until pd falls neither the gated clock nor any register behind it may move. while_asleep,
+        if given, is awaited in place of the wait."""
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.pd.value = 1
+        taken = None
+        for index in range(1, 2 * SLEEP_LATENCY + 1):
+            if (await self.loop.next_cycle()).pwr == 0:
+                taken = index
+                break
+        self.checker.check(taken is not None and taken <= SLEEP_LATENCY,
+                           f"{name}: pwr falls within {SLEEP_LATENCY} clk rises of pd, took {taken}")
+        # the gated pulse that dropped pwr still ends at this clk fall and clocks d_fall
+        await FallingEdge(dut.clk)
+        await Timer(1, "ns")
+        self.gate.start()
+        if while_asleep is None:
+            await self.loop.cycles_ahead(cycles)
+        else:
+            await while_asleep
+        await FallingEdge(dut.clk)
+        edges, moved = self.gate.stop()
+        self.checker.check(edges == 0 and not moved, f"{name}: nothing behind the clock gate moves while asleep, "
+                           f"found {edges} gated clock edges" + (f" and {', '.join(moved)} moved" if moved else ""))
+        dut.pd.value = 0
+
+    def index_of(self, first, predicate):
+        """Index of the first logged cycle from first on that satisfies predicate, or None."""
+        for index in range(first, len(self.loop.cycles)):
+            if predicate(self.loop.cycles[index]):
+                return index
+        return None
 
 
 def unknown_output_bits(dut):
-    """Per output bit, whether it is X or Z now (steer3..0, swap, int_rst, force0, count9..0, done)."""
+    """Per output bit, whether it is X or Z now (steer3..0, swap, int_rst, force0, pwr, count13..0, done, drdy)."""
     text = "".join(str(getattr(dut, name).value) for name in OUTPUTS)
     if len(text) != OUTPUT_BITS:
         raise ValueError(f"read {len(text)} output bits, expected {OUTPUT_BITS}")
@@ -268,11 +358,12 @@ def unknown_output_bits(dut):
 
 @cocotb.test()
 async def reset(dut):
-    """rst_n low with X on start, len_sel and d from power-up, then released with start low."""
+    """rst_n low with X on every input but clk from power-up, released with pd and start low, then released
+    asleep."""
     bench = Bench(dut, "reset")
     dut.rst_n.value = 0
-    for name in ("start", "len_sel", "d"):
-        getattr(dut, name).value = "X"
+    for name in ("pd", "start", "osr", "cont", "d"):
+        getattr(dut, name).value = "X" * len(getattr(dut, name))
     bench.start_clock()
     await Timer(1, "ns")
 
@@ -287,21 +378,23 @@ async def reset(dut):
         await RisingEdge(dut.clk)
         await Timer(STROBE_NS, "ns")
         sample()
-    bench.check_reset_values("in reset with X inputs")
+    bench.check_values("in reset with X inputs")
 
-    # release with start low, while len_sel and d stay X as an idle host and comparator may leave them
+    # release with pd and start low, while osr, cont and d stay X as an idle host and comparator may leave them
     await FallingEdge(dut.clk)
+    dut.pd.value = 0
     dut.start.value = 0
     dut.rst_n.value = 1
-    for _ in range(8):
+    for _ in range(SLEEP_LATENCY + bench.wake_cycles + 8):
         await RisingEdge(dut.clk)
         await Timer(STROBE_NS, "ns")
         sample()
-    bench.check_reset_values("released, len_sel and d X")
+    bench.check_values("released awake, osr, cont and d X", pwr=1)
 
     # a start held high through rst_n is not a new edge
     cocotb.start_soon(bench.loop.run())
-    dut.len_sel.value = 0
+    dut.osr.value = 0
+    dut.cont.value = 0
     await FallingEdge(dut.clk)
     dut.start.value = 1
     dut.rst_n.value = 0
@@ -312,23 +405,51 @@ async def reset(dut):
     bench.check_idle(bench.loop.cycles[first:], "start held high through rst_n")
     dut.start.value = 0
 
+    # released with pd high: asleep from reset, the gated clock still, then awake once pd falls
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 0
+    dut.pd.value = 1
+    await bench.loop.cycles_ahead(3)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    bench.gate.start()
+    await bench.loop.cycles_ahead(20)
+    edges, moved = bench.gate.stop()
+    bench.check_values("released asleep")
+    bench.checker.check(edges == 0 and not moved, f"released asleep: no gated clock edge, found {edges}"
+                        + (f" and {', '.join(moved)} moved" if moved else ""))
+    await FallingEdge(dut.clk)
+    dut.pd.value = 0
+    await bench.loop.cycles_ahead(SLEEP_LATENCY)
+    bench.checker.check(value_of(dut.pwr) == 1, "pwr rises on the third clk rise after pd falls")
+
     bench.finish(unknown_outputs=sum(unknown))
 
 
 @cocotb.test()
 async def conversions(dut):
-    """Both lengths at each temperature of the front-end table, each against the model's own conversion, and
-    one with the comparator high in the forced cycle."""
+    """128 and 1024 cycles at each temperature of the front-end table, each against the model's own conversion,
+    and one with the comparator high in the forced cycle."""
     bench = Bench(dut, "conversions")
     await bench.begin()
     for temp in bench.table.temps:
-        for length_bit in (1, 0):
-            cycles = 128 if length_bit else 1024
-            await bench.conversion(f"{temp:g} C, {cycles} cycles", temp, length_bit)
+        for osr_code in (0, 1):
+            await bench.conversion(f"{temp:g} C, {CYCLES[osr_code]} cycles", temp, osr_code)
             await bench.loop.cycles_ahead(SETTLE_CYCLES)
     bench.loop.force0_answer = 1
-    await bench.conversion("27 C, 128 cycles, d high in the forced cycle", 27.0, 1)
+    await bench.conversion("27 C, 128 cycles, d high in the forced cycle", 27.0, 0)
     bench.loop.force0_answer = 0
+    bench.finish()
+
+
+@cocotb.test()
+async def long_conversions(dut):
+    """4096 cycles at 125 C and 16384 cycles at 27 C against the model."""
+    bench = Bench(dut, "long_conversions")
+    await bench.begin()
+    await bench.conversion("125 C, 4096 cycles", 125.0, 2)
+    await bench.loop.cycles_ahead(SETTLE_CYCLES)
+    await bench.conversion("27 C, 16384 cycles", 27.0, 3)
     bench.finish()
 
 
@@ -340,13 +461,11 @@ async def start_held(dut):
     bench.loop.temp_index = bench.temp_index(27.0)
     first = len(bench.loop.cycles)
     await FallingEdge(dut.clk)
-    dut.len_sel.value = 1
+    dut.osr.value = 0
     dut.start.value = 1
-    await bench.wait_done(128 + 40)
+    await bench.wait_end(128 + 40, first)
     await bench.loop.cycles_ahead(SETTLE_CYCLES)
-    model_count, model_decisions = bench.table.model(bench.temp_index(27.0), 128)
-    for ok, reason in check_conversion(bench.loop.cycles[first:], 128, model_count, model_decisions):
-        bench.checker.check(ok, f"held start: {reason}")
+    model_count = bench.check_slice("held start", first, 0, 27.0)
     after = len(bench.loop.cycles)
     await bench.loop.cycles_ahead(200)
     bench.check_idle(bench.loop.cycles[after:], "held start, 200 cycles past done", model_count, 1)
@@ -357,19 +476,17 @@ async def start_held(dut):
 
 @cocotb.test()
 async def start_during_conversion(dut):
-    """A second start in mid-conversion, with the other length, changes nothing."""
+    """A second start in mid-conversion, with another osr, changes nothing."""
     bench = Bench(dut, "start_during_conversion")
     await bench.begin()
     bench.loop.temp_index = bench.temp_index(27.0)
     first = len(bench.loop.cycles)
-    await bench.start_pulse(1, 4)
-    await bench.loop.cycles_ahead(40)
     await bench.start_pulse(0, 4)
-    await bench.wait_done(128 + 40)
+    await bench.loop.cycles_ahead(40)
+    await bench.start_pulse(1, 4)
+    await bench.wait_end(128 + 40, first)
     await bench.loop.cycles_ahead(SETTLE_CYCLES)
-    model_count, model_decisions = bench.table.model(bench.temp_index(27.0), 128)
-    for ok, reason in check_conversion(bench.loop.cycles[first:], 128, model_count, model_decisions):
-        bench.checker.check(ok, f"second start ignored: {reason}")
+    model_count = bench.check_slice("second start ignored", first, 0, 27.0)
     after = len(bench.loop.cycles)
     await bench.loop.cycles_ahead(50)
     bench.check_idle(bench.loop.cycles[after:], "second start ignored, 50 cycles past done", model_count, 1)
@@ -378,33 +495,229 @@ async def start_during_conversion(dut):
 
 @cocotb.test()
 async def reset_mid_conversion(dut):
-    """rst_n pulsed low in mid-conversion returns to idle at once, and a later start works."""
+    """rst_n pulsed low in mid-conversion returns to reset at once, and a later start works."""
     bench = Bench(dut, "reset_mid_conversion")
     await bench.begin()
     bench.loop.temp_index = bench.temp_index(27.0)
-    await bench.start_pulse(1, 4)
+    await bench.start_pulse(0, 4)
     await bench.loop.cycles_ahead(60)
     await Timer(300, "ns")
     dut.rst_n.value = 0
     await Timer(1, "ns")
-    bench.check_reset_values("rst_n low in mid-conversion")
+    bench.check_values("rst_n low in mid-conversion")
     await bench.loop.cycles_ahead(3)
     first = len(bench.loop.cycles)
     await bench.release_reset()
     await bench.loop.cycles_ahead(20)
-    bench.check_idle(bench.loop.cycles[first:], "after the mid-conversion reset")
-    await bench.conversion("conversion after the mid-conversion reset", 27.0, 1)
+    bench.check_idle(bench.loop.cycles[first:][SLEEP_LATENCY + 1:], "after the mid-conversion reset")
+    await bench.conversion("conversion after the mid-conversion reset", 27.0, 0)
     bench.finish()
 
 
 @cocotb.test()
 async def length_taken_with_start(dut):
-    """A one-clock start with len_sel changed on the next clock runs the length that stood with start."""
+    """A one-clock start with osr changed on the next clock runs the length that stood with start."""
     bench = Bench(dut, "length_taken_with_start")
     await bench.begin()
-    for length_bit in (1, 0):
-        cycles = 128 if length_bit else 1024
-        await bench.conversion(f"one-clock start with len_sel {length_bit}, then {1 - length_bit}: {cycles} cycles",
-                               27.0, length_bit, clocks=1, len_after=1 - length_bit)
+    for osr_code, osr_after in ((0, 1), (1, 0)):
+        await bench.conversion(f"one-clock start with osr {osr_code}, then {osr_after}: {CYCLES[osr_code]} cycles",
+                               27.0, osr_code, clocks=1, osr_after=osr_after)
         await bench.loop.cycles_ahead(SETTLE_CYCLES)
+    bench.finish()
+
+
+@cocotb.test()
+async def continuous(dut):
+    """Three conversions back to back with cont high, at -40, 27 and 125 C; cont falls during the third, which
+    still finishes. drdy pulses once for each, the count moves only with it and done stays high between them."""
+    bench = Bench(dut, "continuous")
+    await bench.begin()
+    temps = [-40.0, 27.0, 125.0]
+    bench.loop.temp_schedule = [bench.temp_index(temp) for temp in temps]
+    first = len(bench.loop.cycles)
+    dut.cont.value = 1
+    await bench.start_pulse(0, 4)
+    end = await bench.wait_end(128 + 40, first)
+    end = await bench.wait_end(128 + 40, end if end is not None else first)
+    await bench.loop.cycles_ahead(30)
+    dut.cont.value = 0
+    await bench.wait_end(128 + 40, end if end is not None else first)
+    await bench.loop.cycles_ahead(20)
+
+    log = bench.loop.cycles
+    resets = [index for index in range(first, len(log)) if log[index].int_rst == 1]
+    ends = [index for index in range(first, len(log)) if log[index].drdy == 1]
+    bench.checker.check(len(resets) == 3 and len(ends) == 3,
+                        f"three reset cycles and three drdy pulses, found {len(resets)} and {len(ends)}")
+    # a controller that did not chain leaves its later conversions to fail on empty slices
+    bounds = ([first] + resets[1:3] + [len(log)] * 3)[:4]
+    for number, temp in enumerate(temps):
+        last = bounds[number + 1] + 1 if number < 2 else None
+        bench.check_slice(f"continuous conversion {number + 1} at {temp:g} C", bounds[number], 0, temp,
+                          continued=number < 2, last=last)
+    if ends:
+        low = [cycle.time_ns for cycle in log[ends[0]:] if cycle.done != 1]
+        bench.checker.check(not low, "done stays high from the first end on"
+                            + (f", not at {low[0]:.0f} ns" if low else ""))
+    bench.finish()
+
+
+@cocotb.test()
+async def pd_one_shot(dut):
+    """pd in mid-conversion abandons it: no count is loaded, drdy and done stay low, and a start while asleep is
+    ignored. The next conversion works."""
+    bench = Bench(dut, "pd_one_shot")
+    await bench.begin()
+    held = await bench.conversion("125 C, before sleep", 125.0, 0)
+    bench.loop.temp_index = bench.temp_index(27.0)
+    first = len(bench.loop.cycles)
+    await bench.start_pulse(0, 4)
+    await bench.loop.cycles_ahead(50)
+
+    async def start_while_asleep():
+        await bench.loop.cycles_ahead(10)
+        await bench.start_pulse(1, 4)
+        await bench.loop.cycles_ahead(10)
+
+    await bench.sleep("one-shot", 0, start_while_asleep())
+    await bench.loop.cycles_ahead(SLEEP_LATENCY + 2 * bench.wake_cycles)
+    log = bench.loop.cycles[first:]
+    taken = bench.index_of(first, lambda cycle: cycle.int_rst == 1)
+    bad = [cycle.time_ns for cycle in log if cycle.drdy != 0 or cycle.count != held]
+    bench.checker.check(not bad, f"abandoned: count holds {held} and drdy stays low"
+                        + (f", not at {bad[0]:.0f} ns" if bad else ""))
+    after = bench.loop.cycles[taken + 1:] if taken is not None else []
+    low = [cycle.time_ns for cycle in after if cycle.done != 0]
+    bench.checker.check(after and not low, "abandoned: done stays low" + (f", not at {low[0]:.0f} ns" if low else ""))
+    resets = [cycle for cycle in log if cycle.int_rst == 1]
+    bench.checker.check(len(resets) == 1, f"start while asleep ignored: {len(resets) - 1} more reset cycles")
+    await bench.conversion("27 C after waking", 27.0, 0)
+    bench.finish()
+
+
+@cocotb.test()
+async def pd_continuous(dut):
+    """pd during the second of continuous conversions abandons it: done stays high with the first count, drdy
+    stays low, and nothing starts again after waking while cont is still high."""
+    bench = Bench(dut, "pd_continuous")
+    await bench.begin()
+    bench.loop.temp_schedule = [bench.temp_index(-40.0), bench.temp_index(125.0)]
+    first = len(bench.loop.cycles)
+    dut.cont.value = 1
+    await bench.start_pulse(0, 4)
+    end = await bench.wait_end(128 + 40, first)
+    if end is None:
+        end = len(bench.loop.cycles) - 1
+    await bench.loop.cycles_ahead(40)
+    await bench.sleep("continuous", 20)
+    await bench.loop.cycles_ahead(SLEEP_LATENCY + 2 * bench.wake_cycles)
+    dut.cont.value = 0
+
+    model_count = bench.check_slice("first conversion", first, 0, -40.0, continued=True, last=end + 1)
+    log = bench.loop.cycles[end:]
+    bad = [cycle.time_ns for cycle in log[1:] if cycle.drdy != 0 or cycle.count != model_count or cycle.done != 1]
+    bench.checker.check(not bad, f"abandoned: done stays high with count {model_count} and drdy low"
+                        + (f", not at {bad[0]:.0f} ns" if bad else ""))
+    woke = bench.index_of(end + 1, lambda cycle: cycle.pwr == 0)
+    woke = bench.index_of(woke, lambda cycle: cycle.pwr == 1) if woke is not None else None
+    restarted = [cycle for cycle in bench.loop.cycles[woke:] if cycle.int_rst == 1] if woke is not None else None
+    bench.checker.check(restarted == [], "no conversion starts again after waking with cont high, found "
+                        + ("no wake-up" if restarted is None else f"{len(restarted)} reset cycles"))
+    bench.finish()
+
+
+@cocotb.test()
+async def wake_start(dut):
+    """pd lowered and start raised together, then a one-clock start in the middle of the wake-up cycles: each
+    start is held and its reset cycle follows the last wake-up cycle."""
+    bench = Bench(dut, "wake_start")
+    await bench.begin()
+    bench.loop.temp_index = bench.temp_index(27.0)
+    wake = bench.wake_cycles
+    for name, delay in (("pd low with start", 0), ("start in the wake-up cycles", wake // 2)):
+        await bench.sleep(name, 10)
+        first = len(bench.loop.cycles)
+        if delay:
+            await bench.loop.cycles_ahead(delay)
+            await bench.start_pulse(0, 1, osr_after=1)
+        else:
+            # sleep() lowered pd at this clk fall
+            dut.osr.value = 0
+            dut.start.value = 1
+            await bench.loop.cycles_ahead(4)
+            await FallingEdge(dut.clk)
+            dut.start.value = 0
+            dut.osr.value = 1
+        await bench.wait_end(wake + 128 + 40, first)
+        await bench.loop.cycles_ahead(SETTLE_CYCLES)
+        rose = bench.index_of(first, lambda cycle: cycle.pwr == 1)
+        reset = bench.index_of(first, lambda cycle: cycle.int_rst == 1)
+        gap = reset - rose if None not in (rose, reset) else None
+        bench.checker.check(gap == wake, f"{name}: reset cycle {gap} cycles after pwr rises, expected {wake}")
+        bench.checker.check(reset is not None and bench.loop.cycles[reset].done == 0,
+                            f"{name}: done low in the reset cycle")
+        bench.check_slice(name, first, 0, 27.0)
+        dut.osr.value = 0
+    bench.finish()
+
+
+@cocotb.test()
+async def mode_change(dut):
+    """osr changed in mid-conversion leaves the conversion under way alone; in continuous mode the next one takes
+    the new osr, and cont falling in mid-conversion lets that conversion finish and starts no other."""
+    bench = Bench(dut, "mode_change")
+    await bench.begin()
+    bench.loop.temp_index = bench.temp_index(27.0)
+    first = len(bench.loop.cycles)
+    await bench.start_pulse(0, 4)
+    await bench.loop.cycles_ahead(30)
+    dut.osr.value = 3
+    await bench.wait_end(128 + 40, first)
+    await bench.loop.cycles_ahead(SETTLE_CYCLES)
+    bench.check_slice("osr 3 in mid-conversion", first, 0, 27.0)
+
+    bench.loop.temp_schedule = [bench.temp_index(-40.0), bench.temp_index(125.0)]
+    first = len(bench.loop.cycles)
+    dut.cont.value = 1
+    await bench.start_pulse(0, 4)
+    await bench.loop.cycles_ahead(30)
+    dut.osr.value = 1
+    second = await bench.wait_end(128 + 40, first)
+    if second is None:
+        second = len(bench.loop.cycles) - 1
+    await bench.loop.cycles_ahead(300)
+    dut.cont.value = 0
+    await bench.wait_end(1024 + 40, second)
+    await bench.loop.cycles_ahead(40)
+    bench.check_slice("continuous, osr 1 in mid-conversion", first, 0, -40.0, continued=True, last=second + 1)
+    bench.check_slice("continuous, cont low in mid-conversion", second, 1, 125.0)
+    dut.osr.value = 0
+    bench.finish()
+
+
+@cocotb.test()
+async def sleep_quiet(dut):
+    """Asleep for 200 cycles while every host input and d toggle: nothing behind the clock gate moves, and the
+    controller wakes idle with its count and done."""
+    bench = Bench(dut, "sleep_quiet")
+    await bench.begin()
+    held = await bench.conversion("27 C, before sleep", 27.0, 0)
+
+    async def toggle_inputs():
+        for index in range(200):
+            await FallingEdge(dut.clk)
+            dut.start.value = index % 2
+            dut.osr.value = index % 4
+            dut.cont.value = (index // 2) % 2
+            dut.d.value = (index // 3) % 2
+        dut.start.value = 0
+        dut.cont.value = 0
+        dut.osr.value = 0
+
+    first = len(bench.loop.cycles)
+    await bench.sleep("toggled inputs", 0, toggle_inputs())
+    await bench.loop.cycles_ahead(SLEEP_LATENCY + bench.wake_cycles + SETTLE_CYCLES)
+    bench.check_idle(bench.loop.cycles[-SETTLE_CYCLES:], "awake again", held, 1)
+    resets = [cycle for cycle in bench.loop.cycles[first:] if cycle.int_rst == 1]
+    bench.checker.check(not resets, f"no conversion from the toggled inputs, found {len(resets)} reset cycles")
     bench.finish()

@@ -18,10 +18,14 @@ import measure  # noqa: E402
 from ctrl_checks import ResultsError, read_results  # noqa: E402
 
 TEMPS_C = (-40.0, 27.0, 125.0)
-TESTS = ("reset", "conversions", "start_held", "start_during_conversion", "reset_mid_conversion",
-         "length_taken_with_start")
+TESTS = ("reset", "conversions", "long_conversions", "start_held", "start_during_conversion",
+         "reset_mid_conversion", "length_taken_with_start", "continuous", "pd_one_shot", "pd_continuous", "wake_start",
+         "mode_change", "sleep_quiet")
 SEED = 20261222
 RTL = os.path.join(ROOT, "rtl", "pintherm_ctrl.sv")
+# the controller instantiates the kit's clock gate, which Icarus takes from the kit's functional models
+KIT_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+KIT_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": ""}
 
 
 class BenchError(Exception):
@@ -54,6 +58,15 @@ def front_end_table(folder):
             "alpha": measure.ALPHA, "cint": measure.CINT_OVER_CU}
 
 
+def kit_models():
+    folder = os.path.join(environment("PDK_ROOT"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    paths = [os.path.join(folder, name) for name in KIT_MODELS]
+    missing = [path for path in paths if not os.path.exists(path)]
+    if missing:
+        raise BenchError(f"the kit's cell models are missing: {', '.join(missing)}")
+    return paths
+
+
 def run_bench(table, folder):
     """Build the RTL and run the cocotb tests on the table; returns (checks, failures, unknown_outputs)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -75,7 +88,8 @@ def run_bench(table, folder):
     runner = get_runner("icarus")
     log = os.path.join(folder, "cocotb.log")
     try:
-        runner.build(sources=[RTL], hdl_toplevel="pintherm_ctrl", build_dir=os.path.join(folder, "sim_build"),
+        runner.build(sources=[RTL] + kit_models(), defines=KIT_DEFINES, hdl_toplevel="pintherm_ctrl",
+                     build_dir=os.path.join(folder, "sim_build"),
                      always=True, log_file=os.path.join(folder, "build.log"))
         results_xml = runner.test(test_module="pintherm_ctrl_bench", hdl_toplevel="pintherm_ctrl",
                                   test_dir=folder, seed=SEED, log_file=log,

@@ -6,17 +6,21 @@ module tb_pintherm_ctrl;
 
     localparam real PERIOD = 1000.0;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       start = 1'b0;
-    logic       len_sel = 1'b1;
-    logic       d = 1'b0;
-    logic [3:0] steer;
-    logic       swap;
-    logic       int_rst;
-    logic       force0;
-    logic [9:0] count;
-    logic       done;
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        pd = 1'b0;
+    logic        start = 1'b0;
+    logic [1:0]  osr = 2'd0;
+    logic        cont = 1'b0;
+    logic        d = 1'b0;
+    logic [3:0]  steer;
+    logic        swap;
+    logic        int_rst;
+    logic        force0;
+    logic        pwr;
+    logic [13:0] count;
+    logic        done;
+    logic        drdy;
 
     pintherm_ctrl dut (.*);
 
@@ -58,7 +62,7 @@ module tb_pintherm_ctrl;
     bit  running = 0;
     realtime last_rise = 0;
 
-    function automatic bit unknown(input logic [17:0] outputs);
+    function automatic bit unknown(input logic [23:0] outputs);
         return (^outputs) === 1'bx;
     endfunction
 
@@ -74,7 +78,7 @@ module tb_pintherm_ctrl;
     always @(posedge clk) last_rise = $realtime;
 
     // outputs move at clk rise only
-    always @(steer, swap, int_rst, force0, count, done)
+    always @(steer, swap, int_rst, force0, pwr, count, done, drdy)
         if (rst_n && $realtime != last_rise) begin
             failed++;
             $display("FAIL at %t: an output changed away from clk rise", $time);
@@ -82,9 +86,9 @@ module tb_pintherm_ctrl;
 
     always @(posedge clk) begin
         #5;
-        if (unknown({steer, swap, int_rst, force0, count, done})) unknown_outputs++;
+        if (unknown({steer, swap, int_rst, force0, pwr, count, done, drdy})) unknown_outputs++;
         if (int_rst) running = 1;
-        if (done || !rst_n) running = 0;
+        if (done || !rst_n || !pwr) running = 0;
         if (!rst_n) begin
             d = 1'b0;
         end else begin
@@ -163,6 +167,11 @@ module tb_pintherm_ctrl;
         start = 1'b0;
     endtask
 
+    task automatic wait_awake();
+        wait (pwr === 1'b1);
+        repeat (dut.WAKE_CYCLES + 2) @(posedge clk);
+    endtask
+
     task automatic wait_done(input int limit);
         int k;
         k = 0;
@@ -174,15 +183,15 @@ module tb_pintherm_ctrl;
     endtask
 
     // one conversion with its checks
-    task automatic convert(input real m, input bit short, input string name);
+    task automatic convert(input real m, input logic [1:0] code, input string name);
         int cycles, expected;
-        cycles = short ? 128 : 1024;
+        cycles = code == 2'd0 ? 128 : 1024;
         mu = m;
-        len_sel = short;
+        osr = code;
         clear_log();
         in_conversion = 1;
         pulse_start();
-        len_sel = ~short;
+        osr = code ^ 2'd1;
         wait_done(cycles + 20);
         in_conversion = 0;
         expected = ideal_count(m, cycles);
@@ -201,19 +210,19 @@ module tb_pintherm_ctrl;
         $timeformat(-9, 0, " ns", 12);
         rst_n = 1'b0;
         #1;
-        check(!unknown({steer, swap, int_rst, force0, count, done}), "outputs known in reset");
-        check(done == 0 && count == 0 && int_rst == 0 && force0 == 0, "reset values");
+        check(!unknown({steer, swap, int_rst, force0, pwr, count, done, drdy}), "outputs known in reset");
+        check(done == 0 && count == 0 && int_rst == 0 && force0 == 0 && pwr == 0 && drdy == 0, "reset values");
         #2000;
         rst_n = 1'b1;
-        repeat (5) @(posedge clk);
-        check(int_rst == 0 && done == 0, "idle after reset");
+        wait_awake();
+        check(int_rst == 0 && done == 0 && pwr == 1, "idle and awake after reset");
 
         // two mu values at 128 cycles
-        convert(0.30, 1'b1, "mu 0.30, 128 cycles");
-        convert(0.62, 1'b1, "mu 0.62, 128 cycles");
+        convert(0.30, 2'd0, "mu 0.30, 128 cycles");
+        convert(0.62, 2'd0, "mu 0.62, 128 cycles");
 
-        // full conversion and DEM shares
-        convert(0.27, 1'b0, "mu 0.27, 1024 cycles");
+        // 1024 cycles and DEM shares
+        convert(0.27, 2'd1, "mu 0.27, 1024 cycles");
         low = dvbe_share[0];
         high = dvbe_share[0];
         for (int p = 1; p < 8; p++) begin
@@ -226,14 +235,14 @@ module tb_pintherm_ctrl;
         // comparator answers 1 in the reset cycle and in the first cycle
         override_reset = 1;
         override_first = 1;
-        convert(0.41, 1'b1, "comparator high in reset and first cycle");
+        convert(0.41, 2'd0, "comparator high in reset and first cycle");
         override_reset = 0;
         override_first = 0;
 
         // start held high past done
         clear_log();
         mu = 0.5;
-        len_sel = 1'b1;
+        osr = 2'd0;
         @(negedge clk);
         start = 1'b1;
         in_conversion = 1;
@@ -251,11 +260,11 @@ module tb_pintherm_ctrl;
         // start during a conversion
         clear_log();
         mu = 0.35;
-        len_sel = 1'b1;
+        osr = 2'd0;
         in_conversion = 1;
         pulse_start();
         repeat (40) @(posedge clk);
-        len_sel = 1'b0;
+        osr = 2'd1;
         pulse_start();
         wait_done(200);
         in_conversion = 0;
@@ -266,22 +275,44 @@ module tb_pintherm_ctrl;
         // rst_n in mid conversion
         clear_log();
         mu = 0.45;
-        len_sel = 1'b1;
+        osr = 2'd0;
         in_conversion = 1;
         pulse_start();
         repeat (60) @(posedge clk);
         #300;
         rst_n = 1'b0;
         #1;
-        check(!unknown({steer, swap, int_rst, force0, count, done}), "outputs known in mid-conversion reset");
-        check(done == 0 && count == 0 && int_rst == 0 && force0 == 0 && steer == 4'b0001 && swap == 0,
-              "mid-conversion reset returns to idle");
+        check(!unknown({steer, swap, int_rst, force0, pwr, count, done, drdy}), "outputs known in mid-conversion reset");
+        check(done == 0 && count == 0 && int_rst == 0 && force0 == 0 && pwr == 0 && drdy == 0 && steer == 4'b0001
+              && swap == 0, "mid-conversion reset returns to its reset values");
         #2500;
         rst_n = 1'b1;
         in_conversion = 0;
-        repeat (20) @(posedge clk);
+        wait_awake();
         check(done == 0 && int_rst == 0 && count == 0, "idle after mid-conversion reset");
-        convert(0.45, 1'b1, "conversion after reset");
+        convert(0.45, 2'd0, "conversion after reset");
+        held = count;
+
+        // pd in mid-conversion: abandoned, count and done kept, a start while asleep ignored
+        clear_log();
+        mu = 0.2;
+        in_conversion = 1;
+        pulse_start();
+        repeat (30) @(posedge clk);
+        @(negedge clk);
+        pd = 1'b1;
+        repeat (3) @(posedge clk);
+        #5;
+        check(pwr == 0 && int_rst == 0 && force0 == 0, "pd: pwr low within three clk rises");
+        pulse_start();
+        repeat (10) @(posedge clk);
+        in_conversion = 0;
+        @(negedge clk);
+        pd = 1'b0;
+        wait_awake();
+        repeat (20) @(posedge clk);
+        check(done == 0 && count == held && int_rst == 0, "pd: abandoned conversion and start while asleep");
+        convert(0.2, 2'd0, "conversion after waking");
 
         check(unknown_outputs == 0, $sformatf("%0d cycles with unknown outputs", unknown_outputs));
 
