@@ -70,14 +70,17 @@ N alpha dVBE / (alpha dVBE + VBE), which rises almost linearly with absolute tem
 One conversion
 --------------
 
-``start`` is taken as a rising edge in the clk domain while the sensor is idle, together with ``len_sel`` (0 for
-1024 cycles, 1 for 128), so a host that holds ``start`` high until ``done`` does not start a second
-conversion. Both inputs pass the same two synchroniser stages, and the length is the one that ``len_sel`` had
-at the first clk rise that saw ``start`` high. A start must therefore span at least one rising clk edge, and
-``len_sel`` must stand at that edge, but the host may change it on the next clock. The controller then runs one reset cycle, in which both Cint are shorted, the DEM pointer is set
-to 0 and nothing is counted. In the first counted cycle it asserts ``force0``, so the comparator's latch
-holds d = 0 and the integrator takes alpha dVBE whatever the comparator sees at the tie. ``done`` rises at
-the clock edge that ends the last counted cycle and holds the count until the next start.
+``start`` is taken as a rising edge in the clk domain while the controller is awake and idle, together with
+``osr``, which sets the number of counted cycles N (0 for 128, 1 for 1024, 2 for 4096, 3 for 16384). A host
+that holds ``start`` high until ``done`` therefore does not start a second conversion. ``start``, ``osr`` and
+``cont`` pass the same two synchroniser stages, and the length is the one that ``osr`` had at the first clk rise
+that saw ``start`` high. A start must therefore span at least one rising clk edge, and ``osr`` must stand at that
+edge, but the host may change it on the next clock. ``done`` falls when the start is taken. The controller then
+runs one reset cycle, in which both Cint are shorted, the DEM pointer is set to 0 and nothing is counted. In the
+first counted cycle it asserts ``force0``, so the comparator's latch holds d = 0 and the integrator takes
+alpha dVBE whatever the comparator sees at the tie. At the clock edge that ends the last counted cycle the new
+count is loaded into ``count``, ``done`` rises and ``drdy`` is high for one clock. The forced first decision
+keeps the count at N - 1 or less, so 14 bits hold it at every N.
 
 Each 1 us cycle runs as follows.
 
@@ -120,3 +123,47 @@ The DEM pointer p runs 0 to 7. Source p mod 4 feeds the single-unit device, whic
 Q2 (on e2) after, so ``steer`` is one-hot at bit p for p < 4 and one-cold at bit p - 4 after, and ``swap`` is
 p[2]. The pointer moves only after cycles that integrate dVBE, which gives every state an equal share of the
 dVBE samples.
+
+Power-down, wake-up and continuous mode
+---------------------------------------
+
+While ``pd`` is low the controller holds ``pwr`` high, which keeps the analog blocks biased. When ``pd`` rises,
+``pwr`` falls at the third clk rise (two synchroniser stages, then one gated edge), a conversion under way is
+abandoned, and the controller stops its own clock in the kit's clock gate (sky130_fd_sc_hd__dlclkp_1). Only the
+pd synchroniser and the gate then see clk. The gate's enable stays high until the gated logic has itself seen
+``pd`` and dropped ``pwr``, so the edge that puts it to sleep always arrives. The enable only changes just after
+clk rises, while the gate's latch is closed, so the gated clock never glitches and never loses part of a pulse.
+
+When ``pd`` falls, ``pwr`` rises at the third clk rise and the controller counts W = ``WAKE_CYCLES`` clock
+cycles (a parameter of ``pintherm_ctrl``, 32 for now) while the bias and the front end settle. A start taken in
+those cycles is held, and its reset cycle follows the last of them, W cycles after ``pwr`` rose. A host can
+therefore lower ``pd`` and raise ``start`` together. Leaving reset works the same way, because ``pwr`` is low in
+reset.
+
+The outputs follow a few rules in every mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Output
+     - Rule
+   * - ``count``
+     - Loaded only when a conversion finishes. An abandoned conversion loads nothing, and sleep keeps the value.
+   * - ``done``
+     - Falls when a start is taken and rises when a conversion finishes. Nothing else moves it, so after an
+       abandoned one-shot conversion it stays low until a later conversion finishes.
+   * - ``drdy``
+     - High for one clock each time ``count`` is loaded.
+   * - ``pwr``
+     - Low in reset and while asleep, high from the third clk rise after ``pd`` falls.
+
+With ``cont`` high, every conversion that finishes starts the next with its own reset cycle, and that
+conversion takes ``osr`` as it stands then. ``done`` stays high from the first count on, and ``drdy`` marks each
+new one. ``cont`` is read when a conversion ends, so when it falls the conversion under way still finishes and
+no other follows. A pd during continuous conversion leaves ``done`` high with the last finished count, and after
+wake-up nothing starts until the next start edge.
+
+A start pulse that rises and falls while the controller sleeps is never seen, because the start synchroniser
+stops with the clock. A start that rose while asleep and is still high after wake-up is taken then, which is
+what lets a host raise it together with lowering ``pd``.

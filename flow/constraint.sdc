@@ -3,9 +3,9 @@
 source /opt/signoff/sdc.tcl
 
 set period 1000.0
-set host_inputs [get_ports {start len_sel rst_n}]
-set front_end_outputs [get_ports {steer[*] swap int_rst force0}]
-set host_outputs [get_ports {count[*] done}]
+set host_inputs [get_ports {pd start osr[*] cont rst_n}]
+set front_end_outputs [get_ports {steer[*] swap int_rst force0 pwr}]
+set host_outputs [get_ports {count[*] done drdy}]
 
 # clock
 create_clock -name clk -period $period [get_ports clk]
@@ -26,7 +26,7 @@ set_timing_derate -late 1.05
 # and from the ideal clock edge before that.
 set outside [at_mean_arrival clk]
 
-# The host launches start, len_sel and rst_n from flops on its own clk rise, and we take no credit for
+# The host launches pd, start, osr, cont and rst_n from flops on its own clk rise, and we take no credit for
 # its clock-to-output time. rst_n also releases d_fall, which is clocked at clk fall, so the host's 300 ns
 # leave that half-period path 200 ns.
 set_input_delay {*}$outside -max 300.0 $host_inputs
@@ -38,10 +38,10 @@ set_input_delay {*}$outside -max 400.0 [get_ports d]
 set_input_delay {*}$outside -min 0.0 [get_ports d]
 
 # steer and swap must settle before the phi1d switches close, and force0 before the comparator strobes.
-# The clock generator times both a few ns after clk rise, so these outputs get 3 ns.
+# The clock generator times both a few ns after clk rise, so these outputs get 3 ns, and pwr with them.
 set_output_delay {*}$outside -max [expr {$period - 3.0}] $front_end_outputs
 set_output_delay {*}$outside -min 0.0 $front_end_outputs
 
-# The host takes count and done at its next clk rise and keeps half a period for itself.
+# The host takes count, done and drdy at its next clk rise and keeps half a period for itself.
 set_output_delay {*}$outside -max 500.0 $host_outputs
 set_output_delay {*}$outside -min 0.0 $host_outputs

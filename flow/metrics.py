@@ -109,9 +109,9 @@ def cell_area(report):
     return area, count
 
 
-def total_power_uw(report):
-    """Total of report_power in uW."""
-    text = section(report, "power")
+def total_power_uw(report, name="power"):
+    """Total of the report_power table in the report's section of that name, in uW."""
+    text = section(report, name)
     if "Power (Watts)" not in text:
         raise MetricsError("the power report has no table in watts")
     line = one_line(text, r"^Total\s+(.*)$", "total power")
@@ -119,6 +119,16 @@ def total_power_uw(report):
     if len(fields) != 5:
         raise MetricsError(f"the total power line has {len(fields)} fields, not 5")
     return number(fields[3], "total power") * 1e6
+
+
+def sleep_power_uw(report):
+    """Total power with the sleep state's activity, which must come out below the converting power: a figure as
+    large means that the quiet clock and inputs did not take."""
+    asleep = total_power_uw(report, "sleep power")
+    converting = total_power_uw(report)
+    if not 0 < asleep < converting:
+        raise MetricsError(f"the power asleep, {asleep:.3f} uW, is not below the {converting:.3f} uW converting")
+    return asleep
 
 
 def read(path):
@@ -155,6 +165,7 @@ def main(argv=None):
         check_constraints(report)
         area, count = cell_area(report)
         power = total_power_uw(report)
+        sleep_power = sleep_power_uw(report)
         violations = route_violations(read(args.route_log), read(args.drc_report))
         worst_setup, setup_corner = worst(setup)
         worst_hold, hold_corner = worst(hold)
@@ -171,6 +182,7 @@ def main(argv=None):
     print(f"route_violations = {violations}")
     print(f"area_um2 = {area:.1f}")
     print(f"power_uw = {power:.2f}")
+    print(f"sleep_power_uw = {sleep_power:.3f}")
     return 0
 
 

@@ -39,3 +39,14 @@ puts "== power"
 set_power_activity -input -activity 0.001
 set_power_activity -input_ports [get_ports d] -activity 0.5
 report_power -digits 4
+
+# Asleep, clk still runs but every other input stands, and the clock gate holds its output low.
+# STA would otherwise carry the clock's own activity through the gate.
+puts "== sleep power"
+set_power_activity -input -activity 0
+set_power_activity -pins [get_pins clock_gate/GCLK] -activity 0 -duty 0
+report_power -digits 4
+
+puts "== sleep clock"
+report_power -instances [get_cells -filter "ref_name =~ sky130_fd_sc_hd__clkbuf*"] -digits 4
+report_power -instances [get_cells {clock_gate pd_sync*}] -digits 4

@@ -46,6 +46,19 @@ Total                1.9554e-06 4.8170e-07 2.0830e-10 2.4373e-06 100.0%
                           80.2%      19.8%       0.0%
 """
 
+SLEEP_POWER = """== sleep power
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           8.1971e-08 0.0000e+00 9.8095e-10 8.2952e-08  26.3%
+Combinational        1.1902e-08 1.9881e-09 1.1309e-09 1.5021e-08   4.8%
+Clock                1.7135e-07 4.5696e-08 2.4379e-10 2.1729e-07  68.9%
+----------------------------------------------------------------
+Total                2.6522e-07 4.7684e-08 2.3556e-09 3.1526e-07 100.0%
+                          84.1%      15.1%       0.7%
+== sleep clock
+"""
+
 ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
 [INFO DRT-0199]   Number of violations = 14.
 [INFO DRT-0195] Start 1st optimization iteration.
@@ -166,6 +179,30 @@ def test_total_power_in_microwatts():
     assert metrics.total_power_uw(POWER) == pytest.approx(2.4373)
 
 
+def test_sleep_power_reads_its_own_section():
+    assert metrics.sleep_power_uw(POWER + SLEEP_POWER) == pytest.approx(0.31526)
+    assert metrics.sleep_power_uw(SLEEP_POWER + POWER) == pytest.approx(0.31526)
+    assert metrics.total_power_uw(SLEEP_POWER + POWER) == pytest.approx(2.4373)
+
+
+def test_sleep_power_refuses_a_missing_or_garbled_section():
+    with pytest.raises(metrics.MetricsError):
+        metrics.sleep_power_uw(POWER)
+    with pytest.raises(metrics.MetricsError):
+        metrics.sleep_power_uw(POWER + SLEEP_POWER.replace("3.1526e-07 100.0%", "nan 100.0%"))
+    with pytest.raises(metrics.MetricsError):
+        metrics.sleep_power_uw(POWER + SLEEP_POWER.replace("Power (Watts)", "Power"))
+
+
+def test_sleep_power_must_fall_below_the_converting_power():
+    # the sleep state's activity left out reads the converting figure again
+    untouched = POWER.replace("== power", "== sleep power")
+    with pytest.raises(metrics.MetricsError):
+        metrics.sleep_power_uw(POWER + untouched)
+    with pytest.raises(metrics.MetricsError):
+        metrics.sleep_power_uw(POWER + SLEEP_POWER.replace("3.1526e-07 100.0%", "0.0000e+00 100.0%"))
+
+
 def test_total_power_refuses_a_garbled_table():
     with pytest.raises(metrics.MetricsError):
         metrics.total_power_uw(POWER.replace("2.4373e-06 100.0%", "100.0%"))
@@ -181,7 +218,7 @@ def write_run(tmp_path, slow, fast, last=0):
         paths[name] = tmp_path / f"{name}.rpt"
         paths[name].write_text(timing_report(setup, hold))
     paths["typical"] = tmp_path / "typical.rpt"
-    paths["typical"].write_text(timing_report("2", "0.3") + CELLS + POWER)
+    paths["typical"].write_text(timing_report("2", "0.3") + CELLS + POWER + SLEEP_POWER)
     paths["log"] = tmp_path / "5_2_route.log"
     paths["log"].write_text(ROUTE_LOG.format(last=last))
     paths["drc"] = tmp_path / "5_route_drc.rpt"
@@ -204,7 +241,7 @@ def test_main_prints_the_worst_of_both_corners(tmp_path, capsys):
     assert metrics.main(arguments(paths)) == 0
     assert figures(capsys.readouterr().out) == {
         "setup_slack_ns": "1.030", "hold_slack_ns": "0.118", "route_violations": "0",
-        "area_um2": "2263.4", "power_uw": "2.44"}
+        "area_um2": "2263.4", "power_uw": "2.44", "sleep_power_uw": "0.315"}
 
 
 def test_main_fails_on_a_missing_report(tmp_path, capsys):
@@ -218,6 +255,13 @@ def test_main_fails_on_a_garbled_report(tmp_path):
     paths = write_run(tmp_path, slow=("1", "1"), fast=("1", "1"))
     paths["slow"].write_text("Error: 6_final.odb not found\n")
     assert metrics.main(arguments(paths)) == 1
+
+
+def test_main_fails_without_the_sleep_power(tmp_path, capsys):
+    paths = write_run(tmp_path, slow=("1", "1"), fast=("1", "1"))
+    paths["typical"].write_text(timing_report("2", "0.3") + CELLS + POWER)
+    assert metrics.main(arguments(paths)) == 1
+    assert "sleep power" in capsys.readouterr().err
 
 
 def test_main_fails_without_the_drc_report(tmp_path):
