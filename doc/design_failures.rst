@@ -203,12 +203,30 @@ Too little decision time after slimming the clock generator
    then had only 0.42 ns between its decision and p1 closing at ss_cold, because it slows down far more than
    the delay cells do at ss, -40 C. A ninth stage brought the margin to 0.94 ns.
 
+Clock tree ahead of the controller's clock gate
+   With the flow's default clock tree the controller still drew 2.11 uW asleep at tt, against 6.37 uW while
+   converting (``flow/run.sh``, OpenSTA with the sleep state's activity on the routed block). The tree builder
+   took the clock gate for a macro sink and balanced the free-running tree against the gated one with a chain of
+   four clkbuf_16 delay buffers, and it built every tree from clkbuf_16, so about ten large buffers kept
+   toggling in front of the gate. Setting the delay-buffer derate to 0 left the chain in place (0.76 uW). The
+   flow now uses clkbuf_2 and clkbuf_4 only, without insertion-delay balancing and without dummy loads. Asleep
+   the controller then draws 0.32 uW, of which the three buffers ahead of the gate take 0.20 uW, the pd
+   synchroniser 0.08 uW and the gate 0.03 uW, and converting it draws 3.35 uW. Setup and hold stay met (0.90
+   and 0.10 ns), because the hold repair pads the few paths from the early pd synchroniser into the gated flops.
+
 Benches
 -------
 
 Integrator bench compared with the previous cycle's sample
    Each ideal step used the previous cycle's emitter voltages, which was hidden while the emitters were
    constant. The ideal is now indexed with the same cycle.
+
+Controller bench waited out its time limit
+   The cocotb bench waited for done after it had seen the reset cycle, but a four-clock start pulse is still
+   high when the reset cycle comes, so the wait never saw it and every conversion ran on to the wait's limit of
+   1064 cycles. The checks still held because they read the cycle log. This showed once continuous mode put the
+   next reset cycle in the same cycle as drdy. The wait now scans the log from the start of the conversion and
+   ends at drdy.
 
 Stray figures
    ngspice's meas prints name = value lines, which sign-off reads as figures. The front-end benches sample by
