@@ -10,9 +10,10 @@ Vclk clk_src 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 0.4998u 1u)
 Vrst rst_src 0 pwl(0 0 2u 0 2.0002u {vdd})
 * start rises during the wake-up cycles and is held until their end
 Vstart start_src 0 pwl(0 0 10.3u 0 10.3002u {vdd})
-* d is high in every third cycle, 20 ns after clk rise (the strobe). With 32 wake-up cycles the first counted
-* cycle starts at 37.5 us, so d is high in it too.
-Vd d_src 0 pulse(0 {vdd} 4.52u 0.2n 0.2n 0.9996u 3u)
+* d is high in every third counted cycle from the first, 20 ns after clk rise (the strobe). The first counted
+* cycle starts wake + 5.5 us in, so wake must equal the controller's WAKE_CYCLES.
+.param wake=32
+Vd d_src 0 pulse(0 {vdd} {(wake + 5.52)*1u} 0.2n 0.2n 0.9996u 3u)
 Xb_clk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 Xb_rst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xb_start start_src 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
