@@ -208,11 +208,14 @@ Clock tree ahead of the controller's clock gate
    converting (``flow/run.sh``, OpenSTA with the sleep state's activity on the routed block). The tree builder
    took the clock gate for a macro sink and balanced the free-running tree against the gated one with a chain of
    four clkbuf_16 delay buffers, and it built every tree from clkbuf_16, so about ten large buffers kept
-   toggling in front of the gate. Setting the delay-buffer derate to 0 left the chain in place (0.76 uW). The
-   flow now uses clkbuf_2 and clkbuf_4 only, without insertion-delay balancing and without dummy loads. Asleep
-   the controller then draws 0.32 uW, of which the three buffers ahead of the gate take 0.20 uW, the pd
-   synchroniser 0.08 uW and the gate 0.03 uW, and converting it draws 3.35 uW. Setup and hold stay met (0.90
-   and 0.10 ns), because the hold repair pads the few paths from the early pd synchroniser into the gated flops.
+   toggling in front of the gate. Setting the delay-buffer derate to 0 left the chain in place (0.76 uW). With
+   clkbuf_2 and clkbuf_4 only, no insertion-delay balancing and no dummy loads, three buffers were left ahead of
+   the gate and took 0.20 of 0.32 uW. Skipping the clk net in the tree builder dropped the gated tree as well, so
+   the gate drove all 72 flops itself (3.4 ns at the slow corner) and setup failed by 0.06 ns. The flow now
+   builds a tree on the gated net alone and clk drives the gate and the pd synchroniser directly. Asleep the
+   controller draws 0.12 uW (pd synchroniser 0.08 uW, gate 0.03 uW) and converting 3.15 uW, with 0.90 ns of
+   setup and 0.10 ns of hold slack. The hold repair pads the few paths from the early pd synchroniser into the
+   gated flops.
 
 Benches
 -------

@@ -24,12 +24,12 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Asleep, the clock tree in front of the gate and the pd synchroniser keep toggling, so we keep that part small:
-# small clock buffers, and no delay buffers to balance it against the gated tree. The hold repair then pads the
-# few data paths from the early pd synchroniser into the gated flops instead.
+# Asleep, whatever hangs on clk in front of the clock gate keeps toggling. Only the gated net gets a tree, of small
+# buffers and without delay buffers to balance it against the clock gate and the pd synchroniser, which clk
+# drives directly. The hold repair pads the few data paths from the early pd synchroniser into the gated flops.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -buf_list "sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4" -root_buf sky130_fd_sc_hd__clkbuf_4 \
-    -no_insertion_delay -dont_use_dummy_load
+    -no_insertion_delay -dont_use_dummy_load -clk_nets gated_clk
 
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1

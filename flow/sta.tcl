@@ -47,6 +47,5 @@ set_power_activity -input -activity 0
 set_power_activity -pins [get_pins clock_gate/GCLK] -activity 0 -duty 0
 report_power -digits 4
 
-puts "== sleep clock"
-report_power -instances [get_cells -filter "ref_name =~ sky130_fd_sc_hd__clkbuf*"] -digits 4
+puts "== awake while asleep"
 report_power -instances [get_cells {clock_gate pd_sync*}] -digits 4

@@ -56,7 +56,7 @@ Clock                1.7135e-07 4.5696e-08 2.4379e-10 2.1729e-07  68.9%
 ----------------------------------------------------------------
 Total                2.6522e-07 4.7684e-08 2.3556e-09 3.1526e-07 100.0%
                           84.1%      15.1%       0.7%
-== sleep clock
+== awake while asleep
 """
 
 ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
