@@ -30,8 +30,11 @@ def test_vcd_reader_known_changes(tmp_path):
     path = tmp_path / "known.vcd"
     path.write_text(VCD)
     changes = timing_diagram.read_vcd(str(path))
-    assert changes["pd"] == [(0, 1), (5000, 0), (9000, 1)]
-    assert changes["count"] == [(0, None), (5000, 5)]
+    assert changes["pd"] == [(0, 1), (pytest.approx(5.0), 0), (pytest.approx(9.0), 1)]
+    assert changes["count"] == [(0, None), (pytest.approx(5.0), 5)]
+    path.write_text(VCD.replace("$timescale 1ps $end", ""))
+    with pytest.raises(timing_diagram.DiagramError):
+        timing_diagram.read_vcd(str(path))
 
 
 def test_diagram_fails_on_a_missing_signal(tmp_path):

@@ -6,6 +6,7 @@ The waveforms come from rtl/pintherm_ctrl.sv driven by doc/timing/timing_tb.sv, 
 """
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -16,6 +17,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+# the controller instantiates the kit's clock gate, so Icarus needs the kit's functional cell models
+KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+KIT_MODELS = [os.path.join(KIT_VERILOG, "primitives.v"), os.path.join(KIT_VERILOG, "sky130_fd_sc_hd.v")]
+UNITS_NS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
 SIGNALS = ["pd", "pwr", "start", "cont", "int_rst", "done", "drdy", "count"]
 
 
@@ -24,13 +29,17 @@ class DiagramError(Exception):
 
 
 def read_vcd(path):
-    """{signal: [(time ns, value)]} for the scalar and vector signals of a VCD file; x and z read as None."""
+    """{signal: [(time in ns, value)]} for the scalar and vector signals of a VCD file; x and z read as None."""
     codes = {}
     changes = {}
     time = 0
     with open(path) as handle:
-        lines = iter(handle.read().split("\n"))
-    for line in lines:
+        text = handle.read()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale:
+        raise DiagramError(f"{path} has no timescale")
+    nanoseconds = int(scale.group(1)) * UNITS_NS[scale.group(2)]
+    for line in text.split("\n"):
         words = line.split()
         if not words:
             continue
@@ -38,7 +47,7 @@ def read_vcd(path):
             codes[words[3]] = words[4]
             changes.setdefault(words[4], [])
         elif words[0].startswith("#"):
-            time = int(words[0][1:])
+            time = int(words[0][1:]) * nanoseconds
         elif words[0][0] in "01xzXZ" and len(words) == 1 and words[0][1:] in codes:
             value = words[0][0]
             changes[codes[words[0][1:]]].append((time, None if value in "xzXZ" else int(value)))
@@ -52,12 +61,16 @@ def simulate(folder):
     image = os.path.join(folder, "timing.vvp")
     dump = os.path.join(folder, "timing.vcd")
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", f'-DDUMP="{dump}"', "-s", "timing_tb", "-o", image,
-         os.path.join(ROOT, "rtl", "pintherm_ctrl.sv"), os.path.join(ROOT, "doc", "timing", "timing_tb.sv")],
+        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", f'-DDUMP="{dump}"', "-s", "timing_tb", "-o", image,
+         os.path.join(ROOT, "rtl", "pintherm_ctrl.sv"), os.path.join(ROOT, "doc", "timing", "timing_tb.sv"),
+         *KIT_MODELS],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise DiagramError(f"iverilog failed: {compile_run.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=folder)
+    try:
+        run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=folder, timeout=60)
+    except subprocess.TimeoutExpired as error:
+        raise DiagramError("the timing testbench did not finish: a conversion never ended") from error
     if run.returncode != 0 or not os.path.exists(dump):
         raise DiagramError(f"vvp failed: {run.stdout.strip()} {run.stderr.strip()}")
     return read_vcd(dump)
@@ -75,6 +88,7 @@ def draw(changes, out):
             for (time, value), (next_time, _) in zip(points, points[1:] + [(end, None)]):
                 axis.plot([time / 1e3, next_time / 1e3], [row + 0.4, row + 0.4], color="black", linewidth=0.8)
                 axis.plot([time / 1e3, next_time / 1e3], [row, row], color="black", linewidth=0.8)
+                axis.plot([time / 1e3, time / 1e3], [row, row + 0.4], color="black", linewidth=0.8)
                 axis.text((time + next_time) / 2e3, row + 0.2, "x" if value is None else str(value),
                           ha="center", va="center", fontsize=7)
         else:

@@ -1,5 +1,4 @@
-// Stimulus for the datasheet's timing diagram: wake-up with a start, a one-shot conversion, continuous mode and
-// power-down. The converter is a first-order loop on a fixed bitstream mean.
+// Stimulus for the datasheet's timing diagram: wake-up, a one-shot conversion, continuous mode and power-down. The converter is a first-order loop on a fixed bitstream mean.
 
 `timescale 1ns / 1ps
 
@@ -53,8 +52,10 @@ module timing_tb;
         rst_n = 1'b1;
         wait_cycles(5);
 
-        // wake-up with a start, one-shot
+        // wake-up, then a one-shot start during the wake-up cycles
+        // After a reset the awake controller must see start low once before a start edge counts.
         pd = 1'b0;
+        wait_cycles(6);
         start = 1'b1;
         wait_cycles(2);
         start = 1'b0;
