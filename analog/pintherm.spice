@@ -13,12 +13,12 @@
 Xclkbuf clk VSS VSS VDD VDD clk_i sky130_fd_sc_hd__clkbuf_2
 Cw_clk clk_i VSS 10f
 
-Xbias VDD VSS vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xbias VDD VSS pwr vddf vbp vbpc vbn vbnc vcm pintherm_bias
 Xfe vddf VSS vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
 Xint VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v int_rst outp outn pintherm_integrator
 * d = 1 (a VBE transfer) when V(outp) < V(outn)
 Xcmp VDD VSS outn outp strobe force0 d db pintherm_comparator
-Xcg VDD VSS clk_i d swap p1 p2 p1da p1dx dl p2a p2v strobe pintherm_clockgen
+Xcg VDD VSS pwr clk_i d swap p1 p2 p1da p1dx dl p2a p2v strobe pintherm_clockgen
 Xctl VDD VSS clk_i rst_n start len_sel d steer0 steer1 steer2 steer3 swap int_rst force0
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 done pintherm_ctrl_if
 

@@ -1,6 +1,6 @@
 * pintherm_bias: cascoded beta multiplier, filtered front-end supply and vcm
 
-.subckt pintherm_bias VDD VSS vddf vbp vbpc vbn vbnc vcm
+.subckt pintherm_bias VDD VSS pwr vddf vbp vbpc vbn vbnc vcm
 
 * Supply filter
 * Rf is about 4.5 kohm and Cf about 34 pF (ten inverted nfets), so tau is about
@@ -55,7 +55,7 @@ Xr    nr   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=44
 * Start-up
 * The long pull-up chain sources a fraction of a microamp into ns and turns on above
 * about 1.1 V of vddf. A unit sink takes it over once the loop carries a few
-* percent of I_u. The inverter pair makes the ns threshold sharp and drives
+* percent of I_u. The NAND and inverter make the ns threshold sharp and drive
 * the injector gate fully to 0, so the injector is off in operation and
 * cannot shift I_u.
 Xsup0 su1  VSS  vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -65,15 +65,34 @@ Xsup3 su4  VSS  su3  vddf sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.121
 Xsup4 su5  VSS  su4  vddf sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsup5 ns   VSS  su5  vddf sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsdn  ns   vbn  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsi1n nsb  ns   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Asleep the sink is off, so the chain leaves ns at vddf and draws nothing. The
+* NAND on pwr keeps the injector off until pwr rises, and then fires it from
+* that state exactly as a supply ramp does.
+Xsi1n nsb  ns   nsx  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsi1m nsx  pwr  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsi1p nsb  ns   vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsi1q nsb  pwr  vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* High Vt, because this PMOS is off across the whole of vddf both in operation
+* and asleep, where a regular pfet leaks about 0.1 uA at ff, 125 C.
 Xsi2n ng   nsb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsi2p ng   nsb  vddf vddf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsi2p ng   nsb  vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The injector pulls vbp to VSS. Tied into vbn, its own current lifted the
 * sense gate and turned it off while the loop carried only tens of nA at ss,
 * -40 C, and the loop then took about 20 us to grow. L = 1 um keeps its leakage out
 * of I_u at ff, 125 C.
 Xsinj vbp  ng   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Power-down
+* pwr low holds vbp and vbpc at vddf and vbn and vbnc at VSS, which turns off
+* the loop, the vcm branch and the front end. The PMOS clamps are high Vt and
+* 1 um long, because in operation their leakage adds to the B-side current
+* and so to I_u.
+Xpwn  pwrb pwr  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpwp  pwrb pwr  VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xofp  vbp  pwr  vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xofpc vbpc pwr  vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xofn  vbn  pwrb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xofnc vbnc pwrb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Common-mode reference
 * I_u into about 300 kohm, VSS-referenced and PTAT (0.5 V at -40 C, 0.8 V at 125 C).
@@ -94,5 +113,6 @@ Cw_vbpc vbpc VSS 5f
 Cw_vbn  vbn  VSS 5f
 Cw_vbnc vbnc VSS 5f
 Cw_vcm  vcm  VSS 5f
+Cw_pwrb pwrb VSS 2f
 
 .ends pintherm_bias

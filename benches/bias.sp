@@ -11,7 +11,7 @@ pintherm bias start-up from a 10 us supply ramp
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply VDD 10
 
-Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xbias VDD 0 VDD vddf vbp vbpc vbn vbnc vcm pintherm_bias
 
 * Front end in DEM state 0
 Xfront vddf 0 vbp vbpc VDD 0 0 0 e1 e2 pintherm_frontend

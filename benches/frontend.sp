@@ -16,7 +16,7 @@ Rsupply supply VDD 1
 Btemp temp_c 0 v = temper
 
 * Blocks
-Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xbias VDD 0 VDD vddf vbp vbpc vbn vbnc vcm pintherm_bias
 * the front end's supply current, four unit currents and the drivers' leakage
 Vunit vddf vddf_front 0
 Xfront vddf_front 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend

@@ -4,7 +4,7 @@
 
 * Supplies and bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xbias vdd 0 vdd vddf vbp vbpc vbn vbnc vcm pintherm_bias
 .nodeset v(vbn)=0.63 v(vbnc)=0.8 v(vbp)=0.8 v(vbpc)=0.6 v(vcm)=0.6
 
 * Emitters, settled 27 C values through the PNP's own impedance (e_lo = e1, no swap)

@@ -13,7 +13,7 @@
 Vdd  vdd  0 dc {vdd} pwl(0 0 10u {vdd})
 Vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 Vddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})
-Xbias vdd 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xbias vdd 0 vdd vddf vbp vbpc vbn vbnc vcm pintherm_bias
 
 * Start-up guess for the bias
 * The beta multiplier's zero-current state is also a DC solution, and one fixed

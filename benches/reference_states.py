@@ -29,7 +29,7 @@ def reference_deck(header):
     for state, steer in enumerate(STATES):
         pins = " ".join("vdd_ref" if bit else "0" for bit in steer)
         body += [
-            f"Xb{state} vdd_ref 0 f{state} bp{state} bpc{state} bn{state} bnc{state} cm{state} pintherm_bias",
+            f"Xb{state} vdd_ref 0 vdd_ref f{state} bp{state} bpc{state} bn{state} bnc{state} cm{state} pintherm_bias",
             f"Xf{state} f{state} 0 bp{state} bpc{state} {pins} e1_{state} e2_{state} pintherm_frontend",
         ]
     body += [".option num_threads=1 klu", ".tran 200n 80u 0 500n", ".control", "set num_threads=1", "run"]

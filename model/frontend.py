@@ -26,7 +26,7 @@ def frontend_deck(header, temps=TEMPS_C):
         raise ModelError("the front end's temperatures must be evenly spaced")
     body = list(header) + [
         "Vdd vdd 0 {vdd}",
-        "Xbias vdd 0 vddf bp bpc bn bnc cm pintherm_bias",
+        "Xbias vdd 0 vdd vddf bp bpc bn bnc cm pintherm_bias",
         "Xfront vddf 0 bp bpc s0 s1 s2 s3 e1 e2 pintherm_frontend",
         ".nodeset v(bn)=0.63 v(bnc)=0.8 v(bp)=0.8 v(bpc)=0.6 v(cm)=0.6",
     ]

@@ -89,7 +89,7 @@ def noise_deck(header, temps):
         deck += [
             "",
             f"* Bias and front end in state 0, sampled as in a {'dVBE' if copy == 'd' else 'VBE'} cycle",
-            f"Xbias_{copy} vdd 0 vddf_{copy} vbp_{copy} vbpc_{copy} vbn_{copy} vbnc_{copy} vcm_{copy} pintherm_bias",
+            f"Xbias_{copy} vdd 0 vdd vddf_{copy} vbp_{copy} vbpc_{copy} vbn_{copy} vbnc_{copy} vcm_{copy} pintherm_bias",
             f".nodeset v(vbn_{copy})=0.63 v(vbnc_{copy})=0.8 v(vbp_{copy})=0.8 v(vbpc_{copy})=0.6 v(vcm_{copy})=0.6",
             f"Xfe_{copy} vddf_{copy} 0 vbp_{copy} vbpc_{copy} {STEER} e1_{copy} e2_{copy} pintherm_frontend",
         ]
