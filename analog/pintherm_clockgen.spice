@@ -1,7 +1,7 @@
 * pintherm clock generator: non-overlapping phases, bottom-plate phases, strobe and d gating from kit cells
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt pintherm_clockgen VDD VSS clk d swap p1 p2 p1da p1dx dl p2a p2v strobe
+.subckt pintherm_clockgen VDD VSS pwr clk d swap p1 p2 p1da p1dx dl p2a p2v strobe
 
 * Every phase waits for the phase before it, taken at the outputs, so the gaps hold whatever the loads.
 * We use two delay lines of clkdlybuf4s50_1 (0.4 ns at tt, 0.65 ns at ss and -40 C, 0.3 ns at ff and
@@ -13,12 +13,15 @@
 * falling edge times strobe to p1 (the comparator's decision time). At clk fall it times phi1d off to p2.
 * The gates that feed back their own output are set-reset latches whose set and reset never overlap.
 
-* clock input
-Xck clk VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_1
+* clock input, gated by pwr
+* Asleep every phase stops low. The clock gate holds ck low, which stops p1, the strobe and line A, and pwr
+* holds p2 low although phi2 itself is set. The gate's latch takes pwr only while clk is low, so a pwr edge
+* just after clk rises, as the controller makes it, can't cut short the p1 phase under way.
+Xck clk pwr VSS VSS VDD VDD ck sky130_fd_sc_hd__dlclkp_1
 
-* phi2: set by line B after phi1d is off, held until clk rises
+* phi2: set by line B after phi1d is off, held until clk rises, and out to p2 only while awake
 Xp2g line_b phi2 ck VSS VSS VDD VDD phi2 sky130_fd_sc_hd__o21ba_1
-Xp2b phi2 VSS VSS VDD VDD p2 sky130_fd_sc_hd__buf_2
+Xp2b phi2 pwr VSS VSS VDD VDD p2 sky130_fd_sc_hd__and2_2
 
 * line A, three stages
 Xaor p1 p2 VSS VSS VDD VDD main_on sky130_fd_sc_hd__or2_1

@@ -19,7 +19,7 @@ Xb_clk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 Xb_d d_src 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
 Xb_swap swap_src 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
 
-Xdut vdd_cg 0 clk d swap p1 p2 p1da p1dx dl p2a p2v strobe pintherm_clockgen
+Xdut vdd_cg 0 vdd clk d swap p1 p2 p1da p1dx dl p2a p2v strobe pintherm_clockgen
 
 * loads: integrator phases, sampler drivers, and the comparator on the strobe
 Cl_p1 p1 0 50f
