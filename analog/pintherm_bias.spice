@@ -78,9 +78,11 @@ Xsi2n ng   nsb  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xsi2p ng   nsb  vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The injector pulls vbp to VSS. Tied into vbn, its own current lifted the
 * sense gate and turned it off while the loop carried only tens of nA at ss,
-* -40 C, and the loop then took about 20 us to grow. L = 1 um keeps its leakage out
-* of I_u at ff, 125 C.
-Xsinj vbp  ng   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* -40 C, and the loop then took about 20 us to grow. At W = 2 um, L = 1 um it
+* pulled vbp to 50 mV before the sense saw vbn rise, I_u overshot to 2.4 times
+* its final value, and a wake-up took 16.5 us at ff, 125 C, 1.62 V. At L = 16 um
+* the loop grew slowly at ss, 125 C instead (14.5 us), and L = 8 um balances them.
+Xsinj vbp  ng   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Power-down
 * pwr low holds vbp and vbpc at vddf and vbn and vbnc at VSS, which turns off
