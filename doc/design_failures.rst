@@ -387,3 +387,45 @@ OTA output cascode without headroom at ss, 125 C, 1.62 V with low R and C
    and 0.52 % there, but the OTA bench then found no operating point at ss_cold with the shunt of the entry
    above (it did with the KLU solver), so 1.5 um stays. The locked corners give 76.7, 74.5 and 78.2 dB at tt,
    ss_cold and ff_hot (OTA bench, schematics, ``signoff sim``), against 77.0, 75.0 and 78.4 dB before.
+
+Power-down and wake-up
+----------------------
+
+Phases held high with clk gated
+   With clk gated low, the clock generator's o21ba holds phi2, so p2 stays high and p2a or p2v follows d. Several
+   inverters and NOR gates of the sampler, the integrator and the OTA then rest with a regular-Vt PMOS off across
+   the whole supply. An operating point of single devices at ff, 125 C, 1.98 V gave 0.22 uA a micron of width for
+   pfet_01v8 at VGS = 0, against 1.2 nA for pfet_01v8_hvt and 0.2 nA for nfet_01v8 (schematic). The clock
+   generator now takes clk through the kit's clock gate and p2 through an and2 on pwr, so every phase stops low,
+   and the PMOS of those switch drivers is high-Vt. The front end's steering inverters are drawn and stay
+   regular-Vt, so each steer input held high asleep leaks through one of them. At ff_hot the sleep bench reads
+   0.586 uA with steer at 1110 (pointer 4), and 0.160 uA with every steer input low (a study run of the same
+   deck, front end extracted, 2026-12-23).
+
+Start-up injector too strong for a wake-up from pwr
+   The first wake bench took 16.5 us from pwr rising at ff, 125 C, 1.62 V with high R and C, against the 16 us
+   that W = 32 cycles allows. The injector (W = 2 um, L = 1 um) pulled vbp from vddf to 50 mV before the sense
+   sink saw vbn rise, because vbnc and vbn charge the gates of every NMOS sink and cascode in the OTA, and I_u
+   then overshot to 4.17 uA against 1.75 uA final. At W = 0.42 um the injector gave 15.5 us at L = 4 um and
+   13.5 us at L = 16 um there, but at L = 16 um the loop grew slowly at ss, 125 C, 1.62 V with low R and C
+   (14.5 us, against 10.5 us before) and the bias bench's start-up from the supply ramp rose to 20.9 us at ff,
+   125 C, 1.62 V. With L = 8 um the worst wake-up is 14.5 us and the worst start-up 18.6 us, both at that ff
+   crossing (wake and bias benches, front end extracted, ``signoff sim``, 2026-12-23).
+
+Slow tail of the unit current after a wake-up
+   In the last 2.5 to 4.5 us of every wake-up only VBE is still creeping into its 30 uV band, which needs I_u
+   within about 0.1 %, while the bias current has met its 1 % band (wake bench at the locked corners and
+   crossings). The tail's time constant of about 2 us comes
+   from Xcbp. With 0.8 pF in place of 3.2 pF the wake bench read 5.5 us at ff, 125 C, 1.62 V with high R and C
+   (a study run, not the design). Xcbp holds the unit VSG against the filtered supply ripple, so its value is
+   left to the supply rejection work, which can shorten the wake-up with it.
+
+Wake bench with a copy for each DEM state
+   The first wake bench ran eight copies of bias, front end and sampler, each one DEM state ahead of the one
+   before, beside the sensor itself. It took about 10 CPU minutes at tt, and its bias figure read the whole
+   window, because the run ended on a clock edge and the final value of the monitor current, taken at the last
+   time point, carried that edge's kick. The
+   bench now runs the sensor alone with the pointer moving every cycle, and compares each cycle's sample with the
+   last sample of the same state, so the figure is the time after which every sample taken has settled. The
+   bias current and the output common mode are read once a cycle, 1 ns before clk rises. It takes under a minute
+   a corner.
