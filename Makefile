@@ -41,3 +41,4 @@ clean:
 	rm -rf build
 
 include mk/crossings.mk
+include mk/study.mk

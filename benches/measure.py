@@ -2,7 +2,7 @@
 
 The decks print raw quantities (per-state emitter voltages, count bits, the integrator residue) and each bench's
 post step turns them into the figures that the sign-off rows judge. Run as
-    python3 benches/measure.py bias|frontend|ripple|conversion
+    python3 benches/measure.py bias|frontend|ripple|ripple_paths|conversion
 from the project root after a deck has run; it reads the run folder named by SIGNOFF_DIR.
     python3 benches/measure.py spread FOLDER
 reads the frontend bench's mismatch samples under FOLDER and prints the spread of the averaged and the
@@ -305,6 +305,50 @@ def ripple_figures(figures):
     return {"shift_pct": ripple_shift_pct(reference, [figures[name] for name in phases])}
 
 
+RIPPLE_PATHS = ("units", "kick", "gates")
+
+
+def phase_shifts_pct(figures, prefix):
+    """Signed shift of each ripple phase against the run without ripple, in percent, by phase number."""
+    reference = need(figures, f"{prefix}_quiet_mv")
+    if reference <= 0:
+        raise MeasureError(f"{prefix}_quiet_mv is not positive")
+    pattern = re.compile(re.escape(prefix) + r"_phase(\d+)_mv")
+    shifts = {}
+    for name in figures:
+        match = pattern.fullmatch(name)
+        if match:
+            shifts[int(match.group(1))] = (need(figures, name) - reference) / reference * 100.0
+    if len(shifts) < 8:
+        raise MeasureError(f"{len(shifts)} ripple phases printed for {prefix}, at least 8 needed")
+    return shifts
+
+
+def ripple_path_figures(figures):
+    """Worst shift of every variant, and what each path adds to the real shift.
+
+    A path adds the real shift less the shift with that path made ideal, phase by phase. The paths peak at
+    different phases, so each is given worst over the phases (path_) and at the real run's worst phase
+    (share_). The rest is what is left with all three ideal.
+    """
+    real = phase_shifts_pct(figures, "dvbe_real")
+    worst = max(real, key=lambda phase: abs(real[phase]))
+    result = {"shift_real_pct": abs(real[worst]), "worst_phase": worst}
+    for variant in RIPPLE_PATHS + ("none",):
+        shifts = phase_shifts_pct(figures, f"dvbe_{variant}")
+        if set(shifts) != set(real):
+            raise MeasureError(f"{variant} ran other ripple phases than the real run")
+        result[f"shift_{variant}_pct"] = max(abs(value) for value in shifts.values())
+        if variant == "none":
+            result["share_rest_pct"] = shifts[worst]
+        else:
+            result[f"path_{variant}_pct"] = max(abs(real[phase] - shifts[phase]) for phase in real)
+            result[f"share_{variant}_pct"] = real[worst] - shifts[worst]
+    quiet = need(figures, "vddf_real_quiet_mv")
+    result["vddf_ripple_mv"] = need(figures, f"vddf_real_phase{worst}_mv") - quiet
+    return result
+
+
 def conversion_figures(figures, cycle_rows, waves, vdd):
     cycles = int(need(figures, "cycles"))
     count = decode_bits([need(figures, f"count{bit}_v") for bit in range(10)], vdd)
@@ -399,8 +443,9 @@ def main(argv):
         for name, value in result.items():
             print(f"{name} = {value:.6g}")
         return 0
-    if len(argv) != 2 or argv[1] not in ("bias", "frontend", "ripple", "conversion"):
-        print("usage: measure.py bias|frontend|ripple|conversion, or measure.py spread FOLDER", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("bias", "frontend", "ripple", "ripple_paths", "conversion"):
+        print("usage: measure.py bias|frontend|ripple|ripple_paths|conversion, or measure.py spread FOLDER",
+              file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -426,6 +471,8 @@ def main(argv):
             result = frontend_figures(figures)
         elif argv[1] == "ripple":
             result = ripple_figures(figures)
+        elif argv[1] == "ripple_paths":
+            result = ripple_path_figures(figures)
         else:
             waves = read_columns(os.path.join(folder, "conversion_waves.txt"), CONVERSION_COLUMNS)
             rows = read_cycles(text, int(need(figures, "cycles")))

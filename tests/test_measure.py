@@ -87,6 +87,62 @@ def test_ripple_figures_need_eight_phases():
     assert measure.ripple_figures(figures)["shift_pct"] == pytest.approx(0.2)
 
 
+# ripple paths: each path's part of the shift
+
+def path_run(real, **variants):
+    figures = {"vddf_real_quiet_mv": 1600.0}
+    for phase in range(8):
+        figures[f"vddf_real_phase{phase}_mv"] = 1600.0 + phase
+    for name, phases in [("real", real)] + list(variants.items()):
+        figures[f"dvbe_{name}_quiet_mv"] = 20.0
+        for phase, value in enumerate(phases):
+            figures[f"dvbe_{name}_phase{phase}_mv"] = value
+    return figures
+
+
+def test_ripple_paths_known_answer():
+    # real: +20 uV at phase 1 (units) and -40 uV at phase 5 (gates); each variant removes its own part
+    real = [20.0, 20.02, 20.0, 20.0, 20.0, 19.96, 20.0, 20.0]
+    units = [20.0] * 5 + [19.96, 20.0, 20.0]
+    gates = [20.0, 20.02] + [20.0] * 6
+    figures = path_run(real, units=units, kick=real, gates=gates, none=[20.0] * 8)
+    result = measure.ripple_path_figures(figures)
+    assert result["shift_real_pct"] == pytest.approx(0.2)
+    assert result["worst_phase"] == 5
+    assert result["path_units_pct"] == pytest.approx(0.1)
+    assert result["path_gates_pct"] == pytest.approx(0.2)
+    assert result["path_kick_pct"] == pytest.approx(0.0)
+    assert result["share_gates_pct"] == pytest.approx(-0.2)
+    assert result["share_units_pct"] == pytest.approx(0.0)
+    assert result["vddf_ripple_mv"] == pytest.approx(5.0)
+
+
+def test_ripple_paths_worst_phase_in_both_orders():
+    first = [20.0, 20.01, 20.0, 20.0, 20.0, 19.97, 20.0, 20.0]
+    second = [20.0, 20.03, 20.0, 20.0, 20.0, 19.99, 20.0, 20.0]
+    flat = [20.0] * 8
+    one = measure.ripple_path_figures(path_run(first, units=flat, kick=flat, gates=flat, none=flat))
+    two = measure.ripple_path_figures(path_run(second, units=flat, kick=flat, gates=flat, none=flat))
+    assert one["worst_phase"] == 5 and two["worst_phase"] == 1
+    assert one["shift_real_pct"] == pytest.approx(0.15)
+    assert two["shift_real_pct"] == pytest.approx(0.15)
+
+
+def test_ripple_paths_refuse_missing_variant_or_phase():
+    flat = [20.0] * 8
+    figures = path_run(flat, units=flat, kick=flat, gates=flat)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_path_figures(figures)
+    figures = path_run(flat, units=flat, kick=flat, gates=flat, none=flat)
+    del figures["dvbe_kick_phase3_mv"]
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_path_figures(figures)
+    figures = path_run(flat, units=flat, kick=flat, gates=flat, none=flat)
+    figures["dvbe_gates_phase2_mv"] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_path_figures(figures)
+
+
 # count bits
 
 def test_decode_bits_lsb_first():

@@ -1,0 +1,37 @@
+# Studies outside CI: configuration study/pintherm_study.toml, which holds no row
+
+STUDY_CONFIG := study/pintherm_study.toml
+STUDY_CORNER ?= ss_cold
+
+.PHONY: ripple-paths
+
+build/study/pintherm_frontend_split.spice: layout
+	signoff extract $(STUDY_CONFIG) pintherm_frontend
+	mkdir -p $(@D)
+	$(PYTHON) study/split_frontend.py build/extracted/pintherm_frontend.spice $@
+
+# the ripple shift with the front end's unit sources, its steering drivers and the sampler's gates made ideal in turn
+ripple-paths: build/study/pintherm_frontend_split.spice
+	signoff sim $(STUDY_CONFIG) ripple_paths --corner $(STUDY_CORNER)
+
+comma := ,
+space := $(subst ,, )
+INJECTION_CORNERS ?= tt ss_cold ff_hot
+
+.PHONY: bank-injection
+build/study/bank_injection.sp: analog/pintherm_sampler.spice analog/pintherm_integrator.spice benches/integrator.sp study/ideal_bank.py
+	$(PYTHON) study/ideal_bank.py build/study
+
+# the integrator bench with the drawn bank gates and with ideal switches at each corner
+bank-injection: build/study/bank_injection.sp
+	signoff sim $(STUDY_CONFIG) integrator integrator_ideal_bank --corner $(subst $(space),$(comma),$(INJECTION_CORNERS)) \
+	  -j 2 --out build/study/injection > build/study/injection.log 2>&1 || true
+	$(PYTHON) study/injection.py build/study/injection/spec/integrator build/study/injection/spec/integrator_ideal_bank \
+	  $(INJECTION_CORNERS)
+
+.PHONY: ripple-frequency
+# the shift against the frequency of a coherent square-wave ripple at tt, for the datasheet
+ripple-frequency: layout
+	signoff sim $(STUDY_CONFIG) ripple_frequency --corner tt --out build/study/ripple_frequency > build/study/ripple_frequency.log 2>&1 || true
+	$(PYTHON) study/plot_ripple_frequency.py build/study/ripple_frequency/spec/ripple_frequency/tt/run.log \
+	  doc/img/ripple_frequency.txt doc/img/ripple_frequency.png

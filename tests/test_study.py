@@ -1,0 +1,75 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "study"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import ideal_bank  # noqa: E402
+import injection  # noqa: E402
+import plot_ripple_frequency  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def frequency_run(values):
+    figures = {"dvbe_quiet_mv": 20.0}
+    for tag, phases in values.items():
+        for phase, value in enumerate(phases):
+            figures[f"dvbe_f{tag}_phase{phase}_mv"] = value
+    return figures
+
+
+def test_frequency_shifts_known_answer_and_order():
+    figures = frequency_run({"5meg": [20.0] * 7 + [20.01], "500k": [19.98] + [20.0] * 7})
+    rows = plot_ripple_frequency.frequency_shifts(figures)
+    assert [frequency for frequency, _ in rows] == [5e5, 5e6]
+    assert rows[0][1] == pytest.approx(0.1)
+    assert rows[1][1] == pytest.approx(0.05)
+
+
+def test_frequency_shifts_refuse_short_or_empty_runs():
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.frequency_shifts(frequency_run({"5meg": [20.0] * 7}))
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.frequency_shifts({"dvbe_quiet_mv": 20.0})
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.frequency_shifts({"dvbe_f5meg_phase0_mv": 20.0})
+
+
+def test_injection_is_drawn_less_ideal():
+    rows = injection.injection_rows({"tt": (0.20, -0.05), "ff_hot": (0.04, 0.1)},
+                                    {"tt": (0.25, -0.04), "ff_hot": (0.12, 0.1)})
+    assert rows[0][0] == "tt" and rows[0][3] == pytest.approx(-0.05)
+    assert rows[1][3] == pytest.approx(-0.08)
+    with pytest.raises(MeasureError):
+        injection.injection_rows({"tt": (0.2, 0.0)}, {})
+
+
+def test_injection_refuses_missing_run(tmp_path):
+    with pytest.raises(MeasureError):
+        injection.step_errors(str(tmp_path), "tt")
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "run.log").write_text("step_err_v_pct = 0.1\n")
+    with pytest.raises(MeasureError):
+        injection.step_errors(str(tmp_path), "tt")
+
+
+def test_ideal_bank_replaces_exactly_the_four_gates():
+    with open(os.path.join(ROOT, "analog", "pintherm_sampler.spice")) as handle:
+        text = ideal_bank.ideal_sampler(handle.read())
+    switches = [line.split() for line in text.splitlines() if line.startswith("S")]
+    assert sorted(words[0] for words in switches) == ["Ssa_hi", "Ssa_lo", "Ssx_hi", "Ssx_lo"]
+    assert ["Ssa_hi", "bot_hi", "e2", "da", "VSS", "bank_switch"] in switches
+    assert "Xsa_hi_p" not in text and "Xsa_a_n" in text and "Xta_n" in text
+    with pytest.raises(ideal_bank.IdealBankError):
+        ideal_bank.ideal_sampler(text)
+
+
+def test_ideal_bank_deck_uses_the_ideal_integrator():
+    with open(os.path.join(ROOT, "benches", "integrator.sp")) as handle:
+        deck = ideal_bank.ideal_deck(handle.read())
+    assert "pintherm_integrator.spice" not in deck
+    assert any(line.startswith("Xint ") and line.endswith("pintherm_integrator_ideal_bank")
+               for line in deck.splitlines())
