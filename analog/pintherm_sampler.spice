@@ -1,6 +1,17 @@
 * pintherm_sampler: integrator input network, alpha = 20 unit capacitors per bank
 
-.subckt pintherm_sampler VDD VSS vddf e1 e2 xp xn p1da p1dx dl p2a p2v
+.subckt pintherm_sampler VDD VSS vddf_in e1 e2 xp xn p1da p1dx dl p2a p2v
+
+* Switch supply filter
+* The switches, their wells and their drives run from vddf after a second RC section (about 20 kohm
+* and 10 pF). The PMOS wells and the off gates draw the same current from the supply's slope into both
+* emitters, and the 1-unit emitter has three times the impedance of the 3-unit one, so the slope left
+* on the bias's vddf shifted dVBE by 0.1 % at ss_cold. The drives draw well under 1 uA on average,
+* which keeps the drop to a few millivolts.
+Xrs   vddf_in vddf VSS sky130_fd_pr__res_high_po w=0.35 l=21
+Xcs0  VSS vddf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcs1  VSS vddf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcs2  VSS vddf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Switch drives
 * Every drive is rebuilt on vddf, so the gate swing that couples into e1, e2

@@ -387,3 +387,54 @@ OTA output cascode without headroom at ss, 125 C, 1.62 V with low R and C
    and 0.52 % there, but the OTA bench then found no operating point at ss_cold with the shunt of the entry
    above (it did with the KLU solver), so 1.5 um stays. The locked corners give 76.7, 74.5 and 78.2 dB at tt,
    ss_cold and ff_hot (OTA bench, schematics, ``signoff sim``), against 77.0, 75.0 and 78.4 dB before.
+
+Supply rejection
+----------------
+
+The figures in this section come from the ripple bench, or from its study copies in
+``study/pintherm_study.toml``, with the front end extracted and the other blocks on their schematics, except
+where a crossing is named (the crossings configuration simulates every block on its schematic).
+
+Ripple through the sampler's gate wells
+   The ripple shift was 0.103 % at ss_cold with the 2 um bank gates. With the sampler fed from an ideal copy of
+   vddf (``make ripple-paths``), it lost 0.102 % at the worst phase, and the part it lost held its value for as
+   long as the ripple's slope lasted. The PMOS halves' wells, the off gates and the transfer gate hang about
+   the same capacitance to vddf on each emitter, so they draw equal currents, but the 1-unit emitter has three
+   times the impedance of the 3-unit one, and the difference lands in dVBE in every state. The sampler now
+   runs its switches, wells and drives from its own RC section after vddf (about 20 kohm and 10 pF).
+
+Ripple transient after each supply edge
+   With the sampler's section alone the shift was 0.110 % at ss_cold, because the unit sources' path was left:
+   with vddf, vbp and vbpc ideal at the front end the shift fell by up to 0.084 %, always 25 to 50 ns after a
+   ripple edge and never while the slope held. Each unit source's wells and gates draw the same current from
+   vddf's slope, so the 3-unit emitter takes three times the current at a third of the impedance and the two
+   settle to the same voltage. After a change of slope, though, the 1-unit emitter settles three times more
+   slowly (about 25 ns), and the difference is the transient. Its size goes with the change of vddf's slope,
+   which is the ripple step over Rf Cf. Doubling Cf gave 0.057 % and 1.5 times Rf with twice Cf gave 0.036 %
+   (sampler section at 50 kohm), three times Cf gave 0.042 % over the four phases that ran before the run was
+   stopped, and 1.33 times Rf with three times Cf gave 0.030 % (sampler section at 20 kohm), one ss_cold run
+   each. The last is the design now: Rf is about 6 kohm and Cf about 100 pF. We kept the
+   resistor's share small because the bank gates' NMOS drive comes from vddf, with only 0.1 to 0.2 V of
+   overdrive at ss, -40 C, and each kilohm takes another 14 to 20 mV from it.
+
+Two-section supply filter
+   The same total R and C split into two equal RC sections gave 0.056 % at ss_cold, against 0.057 % for one
+   section. The second section smooths the slope's change, but it lets more of the 5 MHz fundamental through,
+   and the two effects cancel here. Not kept.
+
+Study deck compared its variant name as a vector
+   The first run of the paths study gave the same figures for the real run and for the first ideal variant.
+   ngspice read ``if $variant eq 'units'`` as a comparison of vectors, which failed without an error, so no
+   path was made ideal. The deck now loops over numbered variants.
+
+Ideal supply copies held the ripple's first level
+   The study first held vddf, vbp and vbpc through a very slow RC from their operating point. The ripple
+   source starts at its low level, so the copies sat 50 mV below the quiet vddf in every ripple run. They are
+   now ideal sources at the levels of an operating point without ripple, set with ``alterparam``.
+
+Bank injection on the final gates
+   The bank injection notes above were taken with 1 um bank gates. With the final 2 um bank gates, the 4 um
+   transfer gate and the sampler's own supply section, the integrator bench's dVBE step error is 0.283, 0.329
+   and 0.105 % at tt, ss_cold and ff_hot, against 0.301, 0.389 and 0.184 % with ideal switches in place of the
+   four bank input gates (``make bank-injection``, schematic). The gates therefore move the step by -0.018,
+   -0.060 and -0.079 %, against -0.022, -0.028 and -0.085 % with 1 um gates.

@@ -21,8 +21,8 @@ four choices to fit that stack:
   0.9 V with body effect, so the cascode would drop out.
 * The unit sources, their cascodes and the bias PMOS are low-Vt (pfet_01v8_lvt). A long regular PMOS needs a
   VSG of about 1.3 V, which the stack cannot spare.
-* The front end runs from vddf, an RC-filtered copy of VDD (about 4.5 kohm and 34 pF). Its 60 to 90 mV drop
-  comes out of the headroom, and buys supply rejection beside switching logic (see the ripple bench).
+* The front end runs from vddf, an RC-filtered copy of VDD (about 6 kohm and 100 pF). Its 80 to 120 mV drop
+  comes out of the headroom, and buys supply rejection beside switching logic (see "Supply rejection").
 * The cascode gate drops are made by resistors in the bias loop, so they follow the loop's PTAT drop. The
   least cascode V_SD over all eight states is 547 mV at ss_cold.
 

@@ -2,6 +2,7 @@
 
 STUDY_CONFIG := study/pintherm_study.toml
 STUDY_CORNER ?= ss_cold
+STUDY_JOBS ?= 2
 
 .PHONY: ripple-paths
 
@@ -25,7 +26,7 @@ build/study/bank_injection.sp: analog/pintherm_sampler.spice analog/pintherm_int
 # the integrator bench with the drawn bank gates and with ideal switches at each corner
 bank-injection: build/study/bank_injection.sp
 	signoff sim $(STUDY_CONFIG) integrator integrator_ideal_bank --corner $(subst $(space),$(comma),$(INJECTION_CORNERS)) \
-	  -j 2 --out build/study/injection > build/study/injection.log 2>&1 || true
+	  -j $(STUDY_JOBS) --out build/study/injection > build/study/injection.log 2>&1 || true
 	$(PYTHON) study/injection.py build/study/injection/spec/integrator build/study/injection/spec/integrator_ideal_bank \
 	  $(INJECTION_CORNERS)
 
