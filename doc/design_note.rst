@@ -24,7 +24,7 @@ four choices to fit that stack:
 * The front end runs from vddf, an RC-filtered copy of VDD (about 6 kohm and 100 pF). Its 80 to 120 mV drop
   comes out of the headroom, and buys supply rejection beside switching logic (see "Supply rejection").
 * The cascode gate drops are made by resistors in the bias loop, so they follow the loop's PTAT drop. The
-  least cascode V_SD over all eight states is 547 mV at ss_cold.
+  least cascode V_SD over all eight states is 530 mV at ss_cold (frontend bench, front end extracted).
 
 The PNPs are pnp_05v5_W3p40L3p40, four units per device, at about 2 uA per unit source (1.4 to 2.8 uA over the
 corners). The small W0p68L0p68 device would carry its unit current near its high-injection knee and lift dVBE
@@ -120,3 +120,103 @@ The DEM pointer p runs 0 to 7. Source p mod 4 feeds the single-unit device, whic
 Q2 (on e2) after, so ``steer`` is one-hot at bit p for p < 4 and one-cold at bit p - 4 after, and ``swap`` is
 p[2]. The pointer moves only after cycles that integrate dVBE, which gives every state an equal share of the
 dVBE samples.
+
+Supply rejection
+----------------
+
+A square ripple on VDD reaches dVBE as the slope that it leaves on the filtered supplies. The front end runs
+from vddf, which the bias makes from VDD through Rf (about 6 kohm) and Cf (about 100 pF, thirty inverted
+nfets), and the sampler runs its switches, their wells and their drives from a second section of its own
+(about 20 kohm and 10 pF) after vddf. The sampler's drives switch well under 1 uA on average, so its section
+costs only a few millivolts.
+
+Every coupling we found works the same way. A capacitance from a vddf-referred node (an n-well, an off gate,
+a cascode drain junction) draws a current C dV/dt from an emitter, and that current becomes a voltage in the
+emitter's impedance. The 1-unit emitter has three times the impedance of the 3-unit one (about 15 and
+5 kohm at ss_cold), so a current that is the same on both emitters shows up in dVBE. Two paths matter:
+
+* The sampler's gates hang about the same capacitance on each emitter, so they draw the same current, and
+  the difference lasts for as long as the slope does.
+* Each unit source draws its own current, so the 3-unit emitter takes three times the current of the 1-unit
+  one and the two settle to the same voltage. After each ripple edge, though, the 1-unit emitter settles
+  three times more slowly (about 25 ns at ss_cold), and dVBE moves until it has.
+
+For example, at ss_cold a 100 mV step on VDD with the first release's filter (about 150 ns) turned vddf's
+slope by about 0.65 mV/ns, and dVBE moved by about 19 uV (0.08 %) 25 ns after the edge.
+
+We split the first release's shift at ss_cold with a study deck (``make ripple-paths``, configuration
+``study/pintherm_study.toml``, bench ``ripple_paths``, front end extracted), which makes each path ideal in
+turn. The unit sources' path is made ideal by feeding the front end's vddf, vbp and vbpc from ideal sources at
+their quiet levels, the steering drivers' path by giving the drivers (the front end's regular-Vt PMOS) their
+own ideal supply pin, and the sampler's path by feeding the sampler from an ideal vddf. Each path's figure is
+the largest change over the eight ripple phases that making it ideal brought.
+
+.. list-table:: Ripple shift at ss_cold by path, first release (study run, front end extracted)
+   :header-rows: 1
+
+   * - Path
+     - Shift it adds, worst phase
+     - When it peaks
+   * - vddf ripple through the unit sources and cascodes
+     - 0.084 %
+     - 25 to 50 ns after a ripple edge
+   * - Differential kick of the front end's steering drivers on e1 and e2
+     - 0.023 %
+     - with the slope
+   * - Sampler's bank and unit-pair gates and their drives
+     - 0.102 %
+     - with the slope
+   * - Left with all three ideal
+     - 0.001 %
+     -
+   * - Signed figure (ripple bench)
+     - 0.103 %
+     - vddf moved 14.9 mV at the worst phase
+
+The paths peak at different phases, so their figures do not add up to the signed one. The sampler's section
+removes its path, and the larger filter cuts the other two with the change of vddf's slope, which goes as the
+ripple step over Rf Cf. A second RC section for the whole of vddf did not help (see the design failures
+notes).
+
+.. list-table:: Ripple shift, worst of eight phases (ripple bench)
+   :header-rows: 1
+
+   * - Corner
+     - First release
+     - Now
+   * - tt
+     - 0.094 %
+     - 0.022 %
+   * - ss_cold
+     - 0.103 %
+     - 0.030 %
+   * - ff_hot
+     - 0.074 %
+     - 0.011 %
+   * - ss, -40 C, 1.62 V, R and C low
+     - 0.100 %
+     - 0.010 %
+   * - ss, 125 C, 1.62 V, R and C low
+     - 0.063 %
+     - 0.007 %
+   * - ff, 125 C, 1.62 V, R and C high
+     - 0.072 %
+     - 0.018 %
+   * - sf, -40 C, 1.62 V
+     - 0.116 %
+     - 0.019 %
+   * - sf, 125 C, 1.98 V
+     - 0.069 %
+     - 0.014 %
+   * - fs, -40 C, 1.62 V
+     - 0.102 %
+     - 0.015 %
+   * - fs, 125 C, 1.98 V
+     - 0.063 %
+     - 0.011 %
+
+The locked corners come from ``signoff sim signoff/pintherm.toml ripple`` with the front end extracted (the
+first release's figures from its clean-clone CI run of 2026-12-22), the crossings from
+``signoff sim crossings/pintherm_crossings.toml ripple`` on schematics (the first release's from its
+``make crossings`` run of 2026-12-22). Note that the bench samples eight ripple phases 25 ns apart, and the
+transient after an edge is larger in the first 25 ns than at any phase the bench samples.
