@@ -1,12 +1,4 @@
-"""The integrator bench with ideal switches in place of the four dVBE bank input gates.
-
-    python3 study/ideal_bank.py OUT_FOLDER
-
-Writes pintherm_sampler_ideal_bank.spice, pintherm_integrator_ideal_bank.spice and bank_injection.sp into
-OUT_FOLDER, from analog/pintherm_sampler.spice, analog/pintherm_integrator.spice and benches/integrator.sp. The
-gates' NMOS half becomes a switch on the same gate signal and the PMOS half goes, so the bank plates are
-sampled with no channel charge or overlap of their own.
-"""
+"""Integrator bench with ideal switches for the four dVBE bank input gates: ideal_bank.py OUT_FOLDER"""
 
 import os
 import re

@@ -1,9 +1,6 @@
-"""Copy of the extracted front end with its steering drivers on their own supply pin, vddf_drv.
+"""Extracted front end with its steering drivers on a supply pin of their own: split_frontend.py IN OUT
 
-    python3 study/split_frontend.py EXTRACTED.spice OUT.spice
-
-The drivers are the regular-Vt PMOS of the NOR pairs and inverters. The unit sources, cascodes and steering
-switches (all low-Vt) keep vddf, as do the wire capacitors to any net that is not a driver node.
+The drivers are the regular-Vt PMOS. The low-Vt unit sources, cascodes and steering switches keep vddf.
 """
 
 import re
