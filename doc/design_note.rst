@@ -151,27 +151,37 @@ their quiet levels, the steering drivers' path by giving the drivers (the front 
 own ideal supply pin, and the sampler's path by feeding the sampler from an ideal vddf. Each path's figure is
 the largest change over the eight ripple phases that making it ideal brought.
 
-.. list-table:: Ripple shift at ss_cold by path, first release (study run, front end extracted)
+.. list-table:: Ripple shift at ss_cold by path (study runs, front end extracted)
    :header-rows: 1
 
    * - Path
-     - Shift it adds, worst phase
+     - First release
+     - Now
      - When it peaks
    * - vddf ripple through the unit sources and cascodes
      - 0.084 %
+     - 0.020 %
      - 25 to 50 ns after a ripple edge
    * - Differential kick of the front end's steering drivers on e1 and e2
      - 0.023 %
+     - 0.006 %
      - with the slope
    * - Sampler's bank and unit-pair gates and their drives
      - 0.102 %
+     - 0.004 %
      - with the slope
    * - Left with all three ideal
+     - 0.001 %
      - 0.001 %
      -
    * - Signed figure (ripple bench)
      - 0.103 %
-     - vddf moved 14.9 mV at the worst phase
+     - 0.030 %
+     -
+   * - vddf at the sampling instant, peak to peak over the phases
+     - 30 mV
+     - 7.8 mV
+     -
 
 The paths peak at different phases, so their figures do not add up to the signed one. The sampler's section
 removes its path, and the larger filter cuts the other two with the change of vddf's slope, which goes as the
