@@ -230,3 +230,39 @@ first release's figures from its clean-clone CI run of 2026-12-22), the crossing
 ``signoff sim crossings/pintherm_crossings.toml ripple`` on schematics (the first release's from its
 ``make crossings`` run of 2026-12-22). Note that the bench samples eight ripple phases 25 ns apart, and the
 transient after an edge is larger in the first 25 ns than at any phase the bench samples.
+
+Ripple against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ripple-frequency`` runs the ripple bench's circuit at tt with a 100 mV square wave (1 ns edges) at
+seven frequencies that divide or are multiples of the 1 MHz clock, each at eight ripple phases an eighth of
+its period apart, and writes ``doc/img/ripple_frequency.png`` and ``doc/img/ripple_frequency.txt``. The
+figures below come from its run on the present design (front end extracted).
+
+.. list-table:: Ripple shift at tt, worst of eight phases
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - 0.5
+     - 1
+     - 2
+     - 5
+     - 10
+     - 20
+     - 50
+   * - Shift (%)
+     - 0.020
+     - 0.015
+     - 0.015
+     - 0.022
+     - 0.036
+     - 0.029
+     - 0.022
+
+.. figure:: img/ripple_frequency.png
+
+   Shift of the eight-state averaged dVBE against the frequency of a 100 mV square wave on VDD, at tt.
+
+The 10 MHz point is the highest because its phases lie 12.5 ns apart, so one of them lands close to the
+peak of the transient after an edge, which the 25 ns grid at 5 MHz misses. Above 10 MHz the filter's
+slope steps shrink with the ripple's half period, so the shift falls again.

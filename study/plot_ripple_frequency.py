@@ -48,7 +48,11 @@ def plot(rows, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(4.5, 3.0), dpi=120)
-    axes.semilogx([frequency / 1e6 for frequency, _ in rows], [shift for _, shift in rows], "o-")
+    frequencies = [frequency / 1e6 for frequency, _ in rows]
+    axes.semilogx(frequencies, [shift for _, shift in rows], "o-")
+    axes.set_xticks(frequencies)
+    axes.set_xticklabels([f"{frequency:g}" for frequency in frequencies])
+    axes.minorticks_off()
     axes.axhline(0.05, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("ripple frequency (MHz)")
     axes.set_ylabel("dVBE shift (%)")
