@@ -264,5 +264,6 @@ figures below come from its run on the present design (front end extracted).
    Shift of the eight-state averaged dVBE against the frequency of a 100 mV square wave on VDD, at tt.
 
 The 10 MHz point is the highest because its phases lie 12.5 ns apart, so one of them lands close to the
-peak of the transient after an edge, which the 25 ns grid at 5 MHz misses. Above 10 MHz the filter's
-slope steps shrink with the ripple's half period, so the shift falls again.
+peak of the transient after an edge, which the 25 ns grid at 5 MHz misses. Above 10 MHz the edges come
+faster than the 1-unit emitter settles, and the transients of successive edges, which have opposite signs,
+partly cancel.
