@@ -231,6 +231,43 @@ first release's figures from its clean-clone CI run of 2026-12-22), the crossing
 ``make crossings`` run of 2026-12-22). Note that the bench samples eight ripple phases 25 ns apart, and the
 transient after an edge is larger in the first 25 ns than at any phase the bench samples.
 
+The change costs area and a little headroom. The filter's twenty extra nfet capacitors and the sampler's
+three add about 9200 um2 of gate (the drawn front end is 8124 um2), and the least cascode V_SD at ss_cold fell
+from 547 to 530 mV. Nothing else that the larger filter could disturb moved out of its bounds:
+
+.. list-table:: Figures after the change
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - dvbe_spread, 3 sigma of 30 samples at tt
+     - -0.053 to +0.036 %
+     - frontend bench, front end extracted
+   * - settling of the sampled dVBE, ss_cold
+     - 4.2 uV
+     - conversion bench, front end extracted
+   * - fine count error, ss_cold
+     - 0.017 counts
+     - conversion bench, front end extracted
+   * - integrator dVBE step error, tt, ss_cold, ff_hot
+     - 0.283, 0.329, 0.105 %
+     - integrator bench, schematic
+   * - integrator dVBE step error, 10 mismatch samples at ss_cold
+     - 0.19 to 0.45 % (0.10 to 0.73 % before)
+     - integrator bench, schematic
+   * - integrator dVBE and VBE step errors, seven crossings
+     - 0.105 to 0.631 %, -0.071 to -0.028 %
+     - integrator bench, schematic
+   * - bias start-up, tt, ss_cold, ff_hot
+     - 15.8, 16.8, 14.1 us
+     - bias bench, schematic
+   * - supply current over a conversion, ss_cold
+     - 21.7 uA
+     - conversion bench, front end extracted
+
+Each run is one ``signoff sim`` of the named bench on the present design.
+
 Ripple against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
