@@ -405,8 +405,8 @@ Ripple through the sampler's gate wells
 
 Ripple transient after each supply edge
    With the sampler's section alone the shift was 0.110 % at ss_cold, because the unit sources' path was left:
-   with vddf, vbp and vbpc ideal at the front end the shift fell by up to 0.084 %, always 25 to 50 ns after a
-   ripple edge and never while the slope held. Each unit source's wells and gates draw the same current from
+   with vddf, vbp and vbpc ideal at the front end the shift fell by up to 0.084 %, mostly 25 ns after a
+   ripple edge and hardly at all 100 ns after one. Each unit source's wells and gates draw the same current from
    vddf's slope, so the 3-unit emitter takes three times the current at a third of the impedance and the two
    settle to the same voltage. After a change of slope, though, the 1-unit emitter settles three times more
    slowly (about 25 ns), and the difference is the transient. Its size goes with the change of vddf's slope,
