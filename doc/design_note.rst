@@ -244,11 +244,11 @@ from 547 to 530 mV. Nothing else that the larger filter could disturb moved out 
    * - dvbe_spread, 3 sigma of 30 samples at tt
      - -0.053 to +0.036 %
      - frontend bench, front end extracted
-   * - settling of the sampled dVBE, tt and ss_cold
-     - 3.3 and 4.2 uV
+   * - settling of the sampled dVBE, tt, ss_cold, ff_hot
+     - 3.3, 4.2, 4.65 uV
      - conversion bench, front end extracted
-   * - fine count error, tt and ss_cold
-     - 0.023 and 0.017 counts
+   * - fine count error, tt, ss_cold, ff_hot
+     - 0.023, 0.017, 0.012 counts
      - conversion bench, front end extracted
    * - integrator dVBE step error, tt, ss_cold, ff_hot
      - 0.283, 0.329, 0.105 %
@@ -262,8 +262,8 @@ from 547 to 530 mV. Nothing else that the larger filter could disturb moved out 
    * - bias start-up, tt, ss_cold, ff_hot
      - 15.8, 16.8, 14.1 us
      - bias bench, schematic
-   * - supply current over a conversion, tt and ss_cold
-     - 30.3 and 21.7 uA
+   * - supply current over a conversion, tt, ss_cold, ff_hot
+     - 30.3, 21.7, 45.6 uA
      - conversion bench, front end extracted
 
 Each run is one ``signoff sim`` of the named bench on the present design.
