@@ -21,10 +21,10 @@ four choices to fit that stack:
   0.9 V with body effect, so the cascode would drop out.
 * The unit sources, their cascodes and the bias PMOS are low-Vt (pfet_01v8_lvt). A long regular PMOS needs a
   VSG of about 1.3 V, which the stack cannot spare.
-* The front end runs from vddf, an RC-filtered copy of VDD (about 4.5 kohm and 34 pF). Its 60 to 90 mV drop
-  comes out of the headroom, and buys supply rejection beside switching logic (see the ripple bench).
+* The front end runs from vddf, an RC-filtered copy of VDD (about 6 kohm and 100 pF). Its 80 to 120 mV drop
+  comes out of the headroom, and buys supply rejection beside switching logic (see "Supply rejection").
 * The cascode gate drops are made by resistors in the bias loop, so they follow the loop's PTAT drop. The
-  least cascode V_SD over all eight states is 547 mV at ss_cold.
+  least cascode V_SD over all eight states is 530 mV at ss_cold (frontend bench, front end extracted).
 
 The PNPs are pnp_05v5_W3p40L3p40, four units per device, at about 2 uA per unit source (1.4 to 2.8 uA over the
 corners). The small W0p68L0p68 device would carry its unit current near its high-injection knee and lift dVBE
@@ -210,3 +210,188 @@ below the nominal one at 125 C and 0.8 C above it at -40 C, and the trim in 1/mu
 0.05 C over the whole range. The trim in 1/mu does not win everywhere: at the
 locked corners the error left by the integrator's gain and by the curvature of VBE is not proportional to
 absolute temperature, and there the two trims leave errors of the same size. The model prints both at every N.
+
+
+Supply rejection
+----------------
+
+A square ripple on VDD reaches dVBE as the slope that it leaves on the filtered supplies. The front end runs
+from vddf, which the bias makes from VDD through Rf (about 6 kohm) and Cf (about 100 pF, thirty inverted
+nfets), and the sampler runs its switches, their wells and their drives from a second section of its own
+(about 20 kohm and 10 pF) after vddf. The sampler's drives switch well under 1 uA on average, so its section
+costs only a few millivolts.
+
+Every coupling we found works the same way. A capacitance from a vddf-referred node (an n-well, an off gate,
+a cascode drain junction) draws a current C dV/dt from an emitter, and that current becomes a voltage in the
+emitter's impedance. The 1-unit emitter has three times the impedance of the 3-unit one (about 15 and
+5 kohm at ss_cold), so a current that is the same on both emitters shows up in dVBE. Two paths matter:
+
+* The sampler's gates hang about the same capacitance on each emitter, so they draw the same current, and
+  the difference lasts for as long as the slope does.
+* Each unit source draws its own current, so the 3-unit emitter takes three times the current of the 1-unit
+  one and the two settle to the same voltage. After each ripple edge, though, the 1-unit emitter settles
+  three times more slowly (about 25 ns at ss_cold), and dVBE moves until it has.
+
+For example, at ss_cold a 100 mV step on VDD with the first release's filter (about 150 ns) turned vddf's
+slope by about 0.65 mV/ns, and dVBE moved by about 19 uV (0.08 %) 25 ns after the edge.
+
+We split the first release's shift at ss_cold with a study deck (``make ripple-paths``, configuration
+``study/pintherm_study.toml``, bench ``ripple_paths``, front end extracted), which makes each path ideal in
+turn. The unit sources' path is made ideal by feeding the front end's vddf, vbp and vbpc from ideal sources at
+their quiet levels, the steering drivers' path by giving the drivers (the front end's regular-Vt PMOS) their
+own ideal supply pin, and the sampler's path by feeding the sampler from an ideal vddf. Each path's figure is
+the largest change over the eight ripple phases that making it ideal brought.
+
+.. list-table:: Ripple shift at ss_cold by path (study runs, front end extracted)
+   :header-rows: 1
+
+   * - Path
+     - First release
+     - Now
+     - When it peaks
+   * - vddf ripple through the unit sources and cascodes
+     - 0.084 %
+     - 0.020 %
+     - 25 to 50 ns after a ripple edge
+   * - Differential kick of the front end's steering drivers on e1 and e2
+     - 0.023 %
+     - 0.006 %
+     - with the slope
+   * - Sampler's bank and unit-pair gates and their drives
+     - 0.102 %
+     - 0.004 %
+     - with the slope
+   * - Left with all three ideal
+     - 0.001 %
+     - 0.001 %
+     -
+   * - Signed figure (ripple bench)
+     - 0.103 %
+     - 0.030 %
+     -
+   * - vddf at the sampling instant, peak to peak over the phases
+     - 30 mV
+     - 7.8 mV
+     -
+
+The paths peak at different phases, so their figures do not add up to the signed one. The sampler's section
+removes its path, and the larger filter cuts the other two with the change of vddf's slope, which goes as the
+ripple step over Rf Cf. A second RC section for the whole of vddf did not help (see the design failures
+notes).
+
+.. list-table:: Ripple shift, worst of eight phases (ripple bench)
+   :header-rows: 1
+
+   * - Corner
+     - First release
+     - Now
+   * - tt
+     - 0.094 %
+     - 0.022 %
+   * - ss_cold
+     - 0.103 %
+     - 0.030 %
+   * - ff_hot
+     - 0.074 %
+     - 0.011 %
+   * - ss, -40 C, 1.62 V, R and C low
+     - 0.100 %
+     - 0.010 %
+   * - ss, 125 C, 1.62 V, R and C low
+     - 0.063 %
+     - 0.007 %
+   * - ff, 125 C, 1.62 V, R and C high
+     - 0.072 %
+     - 0.018 %
+   * - sf, -40 C, 1.62 V
+     - 0.116 %
+     - 0.019 %
+   * - sf, 125 C, 1.98 V
+     - 0.069 %
+     - 0.014 %
+   * - fs, -40 C, 1.62 V
+     - 0.102 %
+     - 0.015 %
+   * - fs, 125 C, 1.98 V
+     - 0.063 %
+     - 0.011 %
+
+The locked corners come from ``signoff sim signoff/pintherm.toml ripple`` with the front end extracted (the
+first release's figures from its clean-clone CI run of 2026-12-22), the crossings from
+``signoff sim crossings/pintherm_crossings.toml ripple`` on schematics (the first release's from its
+``make crossings`` run of 2026-12-22). Note that the bench samples eight ripple phases 25 ns apart, and the
+transient after an edge is larger in the first 25 ns than at any phase the bench samples.
+
+The change costs area and a little headroom. The filter's twenty extra nfet capacitors and the sampler's
+three add about 9200 um2 of gate (the drawn front end is 8124 um2), and the least cascode V_SD at ss_cold fell
+from 547 to 530 mV. Nothing else that the larger filter could disturb moved out of its bounds:
+
+.. list-table:: Figures after the change
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - dvbe_spread, 3 sigma of 30 samples at tt
+     - -0.053 to +0.036 %
+     - frontend bench, front end extracted
+   * - settling of the sampled dVBE, tt, ss_cold, ff_hot
+     - 3.3, 4.2, 4.65 uV
+     - conversion bench, front end extracted
+   * - fine count error, tt, ss_cold, ff_hot
+     - 0.023, 0.017, 0.012 counts
+     - conversion bench, front end extracted
+   * - integrator dVBE step error, tt, ss_cold, ff_hot
+     - 0.283, 0.329, 0.105 %
+     - integrator bench, schematic
+   * - integrator dVBE step error, 10 mismatch samples at ss_cold
+     - 0.19 to 0.45 % (0.10 to 0.73 % before)
+     - integrator bench, schematic
+   * - integrator dVBE and VBE step errors, seven crossings
+     - 0.105 to 0.631 %, -0.071 to -0.028 %
+     - integrator bench, schematic
+   * - bias start-up, tt, ss_cold, ff_hot
+     - 15.8, 16.8, 14.1 us
+     - bias bench, schematic
+   * - supply current over a conversion, tt, ss_cold, ff_hot
+     - 30.3, 21.7, 45.6 uA
+     - conversion bench, front end extracted
+
+Each run is one ``signoff sim`` of the named bench on the present design.
+
+Ripple against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ripple-frequency`` runs the ripple bench's circuit at tt with a 100 mV square wave (1 ns edges) at
+seven frequencies that divide or are multiples of the 1 MHz clock, each at eight ripple phases an eighth of
+its period apart, and writes ``doc/img/ripple_frequency.png`` and ``doc/img/ripple_frequency.txt``. The
+figures below come from its run on the present design (front end extracted).
+
+.. list-table:: Ripple shift at tt, worst of eight phases
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - 0.5
+     - 1
+     - 2
+     - 5
+     - 10
+     - 20
+     - 50
+   * - Shift (%)
+     - 0.020
+     - 0.015
+     - 0.015
+     - 0.022
+     - 0.036
+     - 0.029
+     - 0.022
+
+.. figure:: img/ripple_frequency.png
+
+   Shift of the eight-state averaged dVBE against the frequency of a 100 mV square wave on VDD, at tt.
+
+The 10 MHz point is the highest because its phases lie 12.5 ns apart, so one of them lands close to the
+peak of the transient after an edge, which the 25 ns grid at 5 MHz misses. Above 10 MHz the edges come
+faster than the 1-unit emitter settles, and the transients of successive edges, which have opposite signs,
+partly cancel.
