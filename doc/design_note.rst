@@ -138,7 +138,7 @@ When ``pd`` falls, ``pwr`` rises at the third clk rise and the controller counts
 cycles (a parameter of ``pintherm_ctrl``, 32 for now) while the bias and the front end settle. A start taken in
 those cycles is held, and its reset cycle follows the last of them, W cycles after ``pwr`` rose. A host can
 therefore lower ``pd`` and raise ``start`` together. Leaving reset works the same way, because ``pwr`` is low in
-reset.
+reset, with one difference given below.
 
 The outputs follow a few rules in every mode.
 
@@ -166,7 +166,11 @@ wake-up nothing starts until the next start edge.
 
 A start pulse that rises and falls while the controller sleeps is never seen, because the start synchroniser
 stops with the clock. A start that rose while asleep and is still high after wake-up is taken then, which is
-what lets a host raise it together with lowering ``pd``.
+what lets a host raise it together with lowering ``pd``. The synchroniser takes that edge against the last level
+it saw awake. After a reset that level is high, so that a start held high through rst_n never counts as an edge,
+and the gated clock does not run between rst_n rising and ``pwr`` rising. The first start after a reset must
+therefore rise once the controller is awake: four clk rises after ``pd`` falls (or after rst_n rises with ``pd``
+low) are enough, and the datasheet's timing diagram raises it six cycles after ``pd`` falls.
 
 Resolution and the two trims
 ----------------------------
