@@ -169,8 +169,10 @@ stops with the clock. A start that rose while asleep and is still high after wak
 what lets a host raise it together with lowering ``pd``. The synchroniser takes that edge against the last level
 it saw awake. After a reset that level is high, so that a start held high through rst_n never counts as an edge,
 and the gated clock does not run between rst_n rising and ``pwr`` rising. The first start after a reset must
-therefore rise once the controller is awake: four clk rises after ``pd`` falls (or after rst_n rises with ``pd``
-low) are enough, and the datasheet's timing diagram raises it six cycles after ``pd`` falls.
+therefore rise once the controller is awake: start must still be low at the third clk rise after ``pd`` falls
+(or after rst_n rises with ``pd`` low), which an Icarus run of the datasheet's timing testbench confirmed with
+start raised after the second and after the third rise. The timing diagram raises it six cycles after ``pd``
+falls.
 
 Resolution and the two trims
 ----------------------------
