@@ -170,9 +170,9 @@ what lets a host raise it together with lowering ``pd``. The synchroniser takes 
 it saw awake. After a reset that level is high, so that a start held high through rst_n never counts as an edge,
 and the gated clock does not run between rst_n rising and ``pwr`` rising. The first start after a reset must
 therefore rise once the controller is awake: start must still be low at the third clk rise after ``pd`` falls
-(or after rst_n rises with ``pd`` low), (in an Icarus run of the datasheet's timing testbench, a start raised just after the second rise was lost
-and one raised just after the third was taken). The timing diagram raises it six cycles after ``pd``
-falls.
+(or after rst_n rises with ``pd`` low). In an Icarus run of the datasheet's timing testbench a start raised just
+after the second rise was lost and one raised just after the third was taken. The timing diagram raises it six
+cycles after ``pd`` falls.
 
 Resolution and the two trims
 ----------------------------
