@@ -19,11 +19,13 @@ worst case or compare with a reference are computed by `benches/measure.py`, whi
 | ripple, frontend_ripple | the same with a 100 mV, 5 MHz square wave with 1 ns edges on VDD, eight ripple phases over one period | `shift_pct`, and `islope_pct_per_v` from the front end's supply current in a VDD sweep |
 | ota | the OTA with its integrator load, AC, from operating points seeded by a bias start-up transient | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
 | bias | VDD ramp of 10 µs from 0 V | `startup_us` |
-| conversion | the whole sensor through a 128-cycle conversion, then a bias and front end held in each DEM state until settled | `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
+| conversion | the whole sensor through its wake-up from reset and a 128-cycle conversion (both osr pins low), then a bias and front end held in each DEM state until settled | `cycles` (counted cycles, from the waveforms), `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
 | frontend_sources | operating points of the front end in each state, on its schematic | each source's current, least V_SD, one source's supply slope; no row reads it |
 | integrator, clockgen, comparator | charge transfer per cycle; phase gaps; decisions | no signed-off row (rows at the crossings) |
 | controller (a command, `tests/cocotb/run_controller.py`) | the controller's RTL in Icarus under cocotb, in a loop with the model's integrator and front end | `failures`, `unknown_outputs`, `checks` |
-| flow (a command, `flow/run.sh`) | the controller through OpenROAD-flow-scripts, timed at its slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `area_um2`, `power_uw` |
+| flow (a command, `flow/run.sh`) | the controller through OpenROAD-flow-scripts, timed at its slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `area_um2`, `power_uw`, `sleep_power_uw` |
+| sleep | the analog (bias, front end, integrator, comparator, clock generator) with pwr low and clk running, a transient entered after a conversion ending on d = 1 and after one ending on d = 0, the controller's outputs from sources | `idd_ua`, the larger mean VDD current of the two |
+| wake | bias, front end, sampler and integrator from pwr rising, with the DEM pointer moving every cycle | `wake_us`, the latest of the bias current within 1 %, every state's sampled ΔVBE and VBE within 30 µV and the OTA output common mode within 10 mV |
 
 The controller bench is described under Controller bench. The older SystemVerilog testbench
 (`tests/rtl/tb_pintherm_ctrl.sv`, `make rtl-test`) still checks the count against a behavioural loop, the reset
@@ -31,10 +33,18 @@ cycle, the forced first decision, the pointer's equal shares, a start held high 
 conversion and a reset in mid-conversion.
 
 Sign-off must catch every planted fault. `tests/faults/bias_sense_gate.patch` ties the bias
-start-up sense to the wrong net, which the start-up row must see. `tests/faults/pnp_unit_on_wrong_emitter.patch`
+start-up sense to the wrong net, and `tests/faults/bias_startup_enable_polarity.patch` takes the start-up
+injector's enable from the inverted pwr, so that the bias never starts from a supply ramp; the start-up row must
+see both. `tests/faults/unit_pair_on_group_emitter.patch` takes the unit pair's input gates from the three-unit
+emitter, which the model's typical temperature row must see. `tests/faults/pnp_unit_on_wrong_emitter.patch`
 runs one strap of the layout script a unit too far, so that a Q2 unit lands on e1, which LVS must see.
 `tests/faults/ctrl_pointer_every_cycle.patch` makes the DEM pointer step after every counted cycle, which the
 controller bench must see.
+
+Studies that gate nothing sit in `study/pintherm_study.toml`, outside `signoff/`, so CI leaves them out:
+`make ripple-paths` splits the ripple shift among its paths with each replaced by an ideal element in turn,
+`make ripple-frequency` draws the shift against the ripple frequency, and `make bank-injection` compares the
+drawn bank gates with ideal switches.
 
 ## Model
 
@@ -80,37 +90,42 @@ the loop with the controller's pointer rule, and the pointer is checked against 
 
 | test | what it does |
 |---|---|
-| reset | rst_n low from power-up with X on start, len_sel and d, then released with start low while len_sel and d stay X; then rst_n pulsed again with start held high |
+| reset | rst_n low from power-up with X on start, osr, cont, pd and d, then released; then rst_n pulsed again with start held high |
 | conversions | 128 and 1024 cycles at −40, 27 and 125 °C, and one more 128-cycle conversion at 27 °C with d high in the forced cycle |
+| long_conversions | 4096 cycles at 125 °C and 16384 cycles at 27 °C, against the model |
 | start_held | start held high from before a 128-cycle conversion until 200 cycles past done |
-| start_during_conversion | a second start, with len_sel 0, 40 cycles into a 128-cycle conversion |
+| start_during_conversion | a second start, with another osr, 40 cycles into a 128-cycle conversion |
 | reset_mid_conversion | rst_n low 300 ns after clk rise, 60 cycles into a conversion, then a new conversion |
-| length_taken_with_start | a start over one clk rise with len_sel changed on the next clock, from 1 to 0 and from 0 to 1 |
+| length_taken_with_start | a start over one clk rise with osr changed on the next clock |
+| continuous | cont high over three conversions at −40, 27 and 125 °C, then cont low |
+| pd_one_shot, pd_continuous | pd raised in mid-conversion: nothing is loaded, drdy stays low, done stays low after a one-shot start and high with the last count in continuous mode |
+| wake_start | pd lowered with start raised together, and a one-clock start in the middle of the wake-up cycles: each reset cycle comes exactly W cycles after pwr rises |
+| mode_change | osr and cont changed in mid-conversion |
+| sleep_quiet | a long sleep, in which neither the gated clock nor any gated register may move once pwr has fallen |
 
 Every conversion is checked for one integrator reset cycle, known outputs, a steer that is one-hot with swap 0
 or one-cold with swap 1 in every cycle, the number of counted cycles, force0 in exactly the first counted cycle,
 a pointer that starts at 0 and steps only after ΔVBE cycles, ΔVBE shares within one of each other, the bitstream
-and count against the model, and done and count held after done. Every test also checks that the outputs change
-only at clk rise while rst_n is high, and the reset cases that the outputs hold their reset values. The reset
-test counts the output bits that were X or Z in any of 13 samples, from the start of reset to 8 clocks after its
-release. The bench prints each failed check with its reason and then its figures, and exits non-zero only when it
-could not run. The checks themselves are tested in `tests/test_ctrl_checks.py`.
+and count against the model. Every test also checks the output rules of every mode: count moves only with drdy,
+drdy lasts one cycle and comes with done high, done rises only with drdy and falls only when a start is taken,
+and the outputs change only at clk rise while rst_n is high. After every sleep, neither the gated clock nor any
+gated register may move once pwr has fallen. The reset test counts the output bits that were X or Z in any of
+its samples, from the start of reset to 8 clocks after its release. The bench prints each failed check with its
+reason and then its figures, and exits non-zero only when it could not run. The checks themselves are tested in
+`tests/test_ctrl_checks.py`.
 
 | figure | limit | value |
 |---|---|---|
-| `failures`, failed checks of 139 | 0 | 0 |
-| `unknown_outputs`, output bits unknown after reset, of 18 | 0 | 0 |
-| model count at −40, 27 and 125 °C, 128 cycles | | 47, 60, 79 |
-| model count at −40, 27 and 125 °C, 1024 cycles | | 371, 477, 637 |
+| `failures`, failed checks of 397 | 0 | 0 |
+| `unknown_outputs`, output bits unknown after reset | 0 | 0 |
 
-These figures come from `make controller` (`signoff sim signoff/pintherm.toml controller --corner tt`), with
-Icarus Verilog 13, cocotb 2.1 and the front end swept from the bias schematic and the extracted front end. The
-front-end sweep and the cocotb run took 6.9 s of CPU and as much wall time (9.3 s in an earlier run), and
-`make controller` took 9.7 s of wall time with signoff's extraction. At tt without mismatch the eight states' ΔVBE agree within a few parts in 10⁹, so
-a wrong steering state does not move the count. The pointer and share checks catch it instead. With
+These figures come from `make controller` (`signoff sim signoff/pintherm.toml controller --corner tt`) on
+2026-12-23, with Icarus Verilog 13, cocotb 2.1 and the front end swept from the bias schematic and the extracted
+front end; the run took 9 to 11 s. Icarus runs the kit's functional models of the clock gate
+(`-DFUNCTIONAL -DUNIT_DELAY=`). At tt without mismatch the eight states' ΔVBE agree within a few parts in 10⁹,
+so a wrong steering state does not move the count. The pointer and share checks catch it instead. With
 `tests/faults/ctrl_pointer_every_cycle.patch` applied, the pointer steps after every counted cycle, and the
-bench fails 22 checks: the pointer rule in all 11 conversions and the ΔVBE shares in all but the 1024-cycle ones
-at 27 °C.
+bench fails 49 checks.
 
 ## Controller flow
 
@@ -130,37 +145,35 @@ worst of the two corners. The power comes from a third session at tt, 1.80 V and
 
 | ports | constraint (from the mean clock arrival) | reason |
 |---|---|---|
-| start, len_sel, rst_n | arrive 0 to 300 ns after clk rise | the host drives them from its own flops on clk rise; rst_n also releases d_fall, which is clocked at clk fall |
+| pd, start, osr[1:0], cont, rst_n | arrive 0 to 300 ns after clk rise | the host drives them from its own flops on clk rise; rst_n also releases d_fall, which is clocked at clk fall |
 | d | arrives 0 to 400 ns after clk rise, captured at clk fall | the comparator's SR latch changes only after the strobe, a few ns after clk rise |
-| steer[3:0], swap, int_rst, force0 | settle within 3 ns of clk rise | the phi1d switches and the comparator strobe follow clk rise by a few ns |
-| count[9:0], done | settle within 500 ns of clk rise | the host takes them at its next clk rise |
+| steer[3:0], swap, int_rst, force0, pwr | settle within 3 ns of clk rise | the phi1d switches and the comparator strobe follow clk rise by a few ns |
+| count[13:0], done, drdy | settle within 500 ns of clk rise | the host takes them at its next clk rise |
 
 Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF. The clock has 0.1 ns of
 uncertainty, and every cell and net is derated by 5 % early and late.
 
-The figures below come from the routed layout with OpenRCX parasitics, in `signoff sim signoff/pintherm.toml flow
---corner tt` on 2026-12-22, when the controller had 39 flip-flops. The worst setup path at every corner is
-steer[0]'s flop (a set flop with a slow clock-to-output) through its output buffer, and the worst hold path at the
-fast corner is the start synchroniser's second stage.
+The controller gates its own clock while asleep with sky130_fd_sc_hd__dlclkp_1, which the RTL instantiates.
+Only the gated net gets a clock tree, of small buffers and without delay buffers, so that clk itself drives the
+clock gate and the pd synchroniser alone; the flow's default tree ahead of the gate drew 2.11 µW asleep. OpenSTA
+times the gate's enable as a clock-gating check.
 
-| figure | slow | fast | typical |
-|---|---|---|---|
-| worst setup slack | 1.030 ns | 2.403 ns | 2.112 ns |
-| worst hold slack | 0.337 ns (rst_n removal) | 0.118 ns | 0.237 ns |
+The figures below come from the routed layout with OpenRCX parasitics, in `signoff sim signoff/pintherm.toml flow
+--corner tt` on 2026-12-23 (`flow/run.sh` took 1 min 42 s of wall time and 118 s of user CPU on 2 cores).
 
 | figure | value |
 |---|---|
+| worst setup slack, slow and fast corners | 0.897 ns (slow) |
+| worst hold slack, slow and fast corners | 0.098 ns (fast) |
 | routing violations after detailed routing | 0 |
-| die | 77.0 × 77.0 µm |
-| standard cells without fill and taps | 259 cells, 2253.4 µm² |
-| of which flip-flops | 39 cells, 983.4 µm² |
-| power at tt, 1.80 V, 25 °C and 1 MHz | 3.20 µW |
-| run time of `flow/run.sh` under `/usr/bin/time -v` | 2 min 39 s wall, 213 s CPU (202 s user, 12 s system) |
+| standard-cell area | 3943.8 µm² |
+| power converting, tt, 1.80 V, 25 °C, 1 MHz (`power_uw`) | 3.15 µW |
+| power asleep with clk running (`sleep_power_uw`) | 0.123 µW |
 
-The power is OpenSTA's estimate without vectors, with d toggling in every other cycle and the host's inputs
-hardly moving. Nearly half of it is the clock tree, and the rest is almost all the flip-flops' internal power.
-The run time comes from a run of `flow/run.sh` of its own on the same 8-core machine, which gave the same
-figures. The flow uses 2 cores.
+The converting power is OpenSTA's estimate without vectors, with d toggling in every other cycle and the host's
+inputs hardly moving. The sleep power takes the sleep state's activity: every input still, clk running, and the
+gate's output at activity 0. Of its 0.123 µW the two pd synchroniser flops take 0.080 µW, the clock gate
+0.026 µW and the input buffers 0.015 µW. The switching of the clk net itself is charged to the host's driver.
 
 ## Layout
 
