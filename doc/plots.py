@@ -23,6 +23,8 @@ import measure  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 LIMIT_C = 2.5
+CLOCK_HZ = 1e6
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class PlotError(Exception):
@@ -144,6 +146,51 @@ def ripple_shift(spec, out):
     save(fig, out, "ripple_shift.png")
 
 
+def run_figures(path):
+    if not os.path.exists(path):
+        raise PlotError(f"{path} is missing")
+    with open(path) as handle:
+        return measure.read_figures(handle.read())
+
+
+def wake_cycles():
+    """W, the controller's WAKE_CYCLES parameter as the RTL sets it."""
+    path = os.path.join(ROOT, "rtl", "pintherm_ctrl.sv")
+    with open(path) as handle:
+        match = re.search(r"parameter\s+int\s+WAKE_CYCLES\s*=\s*(\d+)", handle.read())
+    if not match:
+        raise PlotError(f"{path} sets no WAKE_CYCLES")
+    return int(match.group(1))
+
+
+def average_current_ua(rate_hz, cycles, active_ua, sleep_ua, wake):
+    """Mean supply current of one-shot conversions from sleep at rate_hz: awake for the pd synchroniser (3 cycles),
+    W wake-up cycles and the conversion (N + 4 cycles), asleep for the rest of each period."""
+    awake_s = (3 + wake + cycles + 4) / CLOCK_HZ
+    duty = np.minimum(np.asarray(rate_hz, dtype=float) * awake_s, 1.0)
+    return sleep_ua + duty * (active_ua - sleep_ua)
+
+
+def average_current(spec, out):
+    vdd = 1.8
+    conversion = run_figures(os.path.join(spec, "conversion", "tt", "run.log"))
+    sleep = run_figures(os.path.join(spec, "sleep", "tt", "run.log"))
+    flow = run_figures(os.path.join(spec, "flow", "tt", "command.log"))
+    active = measure.need(conversion, "idd_ua") + measure.need(flow, "power_uw") / vdd
+    asleep = measure.need(sleep, "idd_ua") + measure.need(flow, "sleep_power_uw") / vdd
+    wake = wake_cycles()
+    fig, axis = figure()
+    for cycles in (128, 1024, 4096, 16384):
+        top = CLOCK_HZ / (3 + wake + cycles + 4)
+        rates = np.logspace(-2, np.log10(top), 200)
+        axis.loglog(rates, average_current_ua(rates, cycles, active, asleep, wake), label=f"{cycles} cycles")
+    axis.set_xlabel("Conversions per second, one-shot from power-down")
+    axis.set_ylabel("Average supply current (uA)")
+    axis.legend(fontsize=8)
+    save(fig, out, "average_current.png")
+    return active, asleep
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -157,10 +204,12 @@ def main(argv):
         ota_loop(spec, out)
         bias_startup(spec, out)
         ripple_shift(spec, out)
+        active, asleep = average_current(spec, out)
     except (PlotError, measure.MeasureError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    print(f"curves written to {out} from {spec} ({runs} model runs)")
+    print(f"curves written to {out} from {spec} ({runs} model runs); "
+          f"{active:.2f} uA awake and {asleep:.4f} uA asleep at tt with the controller")
     return 0
 
 
