@@ -16,7 +16,7 @@ Xcs2  VSS vddf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 * Switch drives
 * Every drive is rebuilt on vddf, so the gate swing that couples into e1, e2
 * and the bottom plates follows the filtered supply and not VDD.
-* Minimum inverters, each drives at most three transmission gates (about 25 fF with the 2 um bank gates).
+* Minimum inverters, each drives at most three transmission gates (about 45 fF with the 4 um bank gates).
 * Every PMOS here is high Vt. Asleep, whatever d was, some of these gates rest with a PMOS off across the
 * whole of vddf, and a regular pfet_01v8 leaks about 0.22 uA a micron at ff, 125 C.
 Xda_inv_n  da_i p1da VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,21 +82,22 @@ Xv_buf_p   v    v_b  vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24
 
 * Input gates, p1da (no swap)
 * Low-Vt gates conduct across the whole 0.4..0.85 V emitter range at ss, -40 C, but with only 0.1 to 0.2 V of
-* overdrive there. The bank gates are 2 um wide and the dVBE transfer gate 4 um, because at 1 um a mismatch
-* sample at ss, -40 C lost up to 7 % of the dVBE step. Wider bank gates couple more supply ripple into the
-* sample (0.19 % shift at ss_cold with 4 um, against 0.10 % at 2 um). The unit pair's gates stay at 1 um.
-Xsa_hi_n   bot_hi da   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa_hi_p   bot_hi da_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa_lo_n   bot_lo da   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa_lo_p   bot_lo da_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overdrive there. The bank gates and the dVBE transfer gate are 4 um wide, because narrower gates let a
+* mismatch sample at ss, -40 C lose part of the dVBE step (up to 7 % at 1 um, 2 % at 2 um once this block ran
+* from its own supply section). The supply section keeps their ripple coupling out of the sample, which
+* ruled 4 um out before it (0.19 % shift at ss_cold). The unit pair's gates stay at 1 um.
+Xsa_hi_n   bot_hi da   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa_hi_p   bot_hi da_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa_lo_n   bot_lo da   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa_lo_p   bot_lo da_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsa_a_n    bot_a  ua   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsa_a_p    bot_a  ua_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Input gates, p1dx (swap)
-Xsx_hi_n   bot_hi dx   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsx_hi_p   bot_hi dx_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsx_lo_n   bot_lo dx   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsx_lo_p   bot_lo dx_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsx_hi_n   bot_hi dx   e1   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsx_hi_p   bot_hi dx_b e1   vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsx_lo_n   bot_lo dx   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsx_lo_p   bot_lo dx_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsx_a_n    bot_a  ux   e2   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsx_a_p    bot_a  ux_b e2   vddf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

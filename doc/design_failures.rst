@@ -502,3 +502,27 @@ Bank injection on the final gates
    and 0.105 % at tt, ss_cold and ff_hot, against 0.301, 0.389 and 0.184 % with ideal switches in place of the
    four bank input gates (``make bank-injection``, schematic). The gates therefore move the step by -0.018,
    -0.060 and -0.079 %, against -0.022, -0.028 and -0.085 % with 1 um gates.
+
+Bank gates under mismatch after the sampler's own supply section
+   The first whole sign-off run after the power-down and supply-rejection changes failed the specification's
+   temperature row at ss_cold: sample 18 read 3.31 C after the offset trim and 2.91 C after the trim in 1/mu at
+   4096 cycles, because its dVBE step at -40 C was 2.0 % short (gain 0.9795; sample 10 was 1.3 % short).
+   The model's integrator deck of that sample, run again with one change at a time, gave a gain of 0.9971 with
+   the sampler's supply resistor at 5 kohm in place of 20 kohm and 0.9986 with the sampler's driver PMOS at
+   regular Vt. The supply section dips by about 12 mV when the drives switch at the start of phi1d and
+   recovers with its 200 ns time constant, and the lvt bank gates have so little overdrive at ss, -40 C that a
+   weak mismatch sample then leaves the bottom plates short of the emitters when p1 opens (1.8 mV on e_hi in
+   sample 18). Over the 20 ss_cold samples of the model, 3 um bank gates left a worst gain of 0.9933 (1.40 C
+   after trim, 1.19 C after the trim in 1/mu at 4096 cycles, over its 1.0 C row), 3 um gates with a 5 kohm
+   supply resistor 0.9953 (1.30 C and 0.89 C), 3 um bank gates with an 8 um transfer gate 0.9889, and 4 um
+   bank gates 0.9947 (1.08 C and 0.70 C). The bank gates are now 4 um wide, which the sampler's own supply
+   section allows: the ripple shift came to 0.025, 0.038 and 0.014 % at tt, ss_cold and ff_hot (ripple bench,
+   front end extracted, ``signoff sim``, 2026-12-23), against 0.022, 0.030 and 0.011 % with 2 um gates.
+
+Integrator leak at the hot crossings after the second release's changes
+   The integrator bench at the hot crossings, on the merged power-down and supply-rejection cells with 2 um
+   bank gates, gave a leak of 0.135 % a cycle at ss, 125 C, 1.62 V with low R and C, 0.174 % at ff, 125 C,
+   1.62 V with high R and C (0.153 % before), 0.134 % at sf, 125 C and 0.058 % at fs, 125 C (crossings
+   configuration, schematic, ``signoff sim``, 2026-12-23). The ff crossing moved the wrong way, within the
+   crossings' own 0.2 % row but further from the 0.05 % design target. The changes that can reach it (high-Vt
+   switch drivers in the integrator and OTA, the larger supply filter) were not separated by simulation.
