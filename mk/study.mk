@@ -33,6 +33,7 @@ bank-injection: build/study/bank_injection.sp
 .PHONY: ripple-frequency
 # the shift against the frequency of a coherent square-wave ripple at tt, for the datasheet
 ripple-frequency: layout
+	@mkdir -p build/study
 	signoff sim $(STUDY_CONFIG) ripple_frequency --corner tt --out build/study/ripple_frequency > build/study/ripple_frequency.log 2>&1 || true
 	$(PYTHON) study/plot_ripple_frequency.py build/study/ripple_frequency/spec/ripple_frequency/tt/run.log \
 	  doc/img/ripple_frequency.txt doc/img/ripple_frequency.png
