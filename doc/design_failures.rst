@@ -526,6 +526,8 @@ Integrator leak at the hot crossings after the second release's changes
    configuration, schematic, ``signoff sim``, 2026-12-23). The ff crossing moved the wrong way, within the
    crossings' own 0.2 % row but further from the 0.05 % design target. The changes that can reach it (high-Vt
    switch drivers in the integrator and OTA, the larger supply filter) were not separated by simulation.
+
+Bank injection on the 4 um bank gates
    With the 4 um bank gates the bank injection (``make bank-injection``, schematic, 2026-12-23) is -0.128,
    -0.123 and -0.047 % of the dVBE step at tt, ss_cold and ff_hot, against -0.018, -0.060 and -0.079 % with
    2 um gates. It is a gain error of the dVBE path that the model takes from each run's integrator deck.
