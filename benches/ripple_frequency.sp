@@ -18,7 +18,7 @@ Rsupply supply VDD 1
 Btemp temp_c 0 v = temper
 
 * Blocks
-Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xbias VDD 0 VDD vddf vbp vbpc vbn vbnc vcm pintherm_bias
 Xfront vddf 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
 Xsampler VDD 0 vddf e1 e2 xp xn p1da p1dx 0 p2a p2v pintherm_sampler
 

@@ -12,7 +12,7 @@ Vsupply supply_dc 0 {centre}
 Vripple supply supply_dc pulse(-0.05 0.05 0 1n 1n 99n 200n)
 Rsupply supply VDD 1
 
-Xbias VDD 0 vddf vbp vbpc vbn vbnc vcm pintherm_bias
+Xbias VDD 0 VDD vddf vbp vbpc vbn vbnc vcm pintherm_bias
 
 * Ripple-free copies
 * Ideal sources at the operating-point levels of vddf, vbp and vbpc without ripple, which the deck
