@@ -531,3 +531,10 @@ Bank injection on the 4 um bank gates
    With the 4 um bank gates the bank injection (``make bank-injection``, schematic, 2026-12-23) is -0.128,
    -0.123 and -0.047 % of the dVBE step at tt, ss_cold and ff_hot, against -0.018, -0.060 and -0.079 % with
    2 um gates. It is a gain error of the dVBE path that the model takes from each run's integrator deck.
+
+Bank gates under mismatch at fs, -40 C
+   The model at the crossings on the final cells (crossings configuration, 20 samples a crossing, 2026-12-23)
+   met the specification's 2.5 C everywhere, but at fs, -40 C, 1.62 V sample 11 read 1.77 C after the offset
+   trim and 1.47 C after the trim in 1/mu at 4096 cycles, over the 1.0 C that our own row holds at the locked
+   corners. Its dVBE step at -40 C is 1.1 % short (gain 0.9887), the same weak-gate mechanism as at ss_cold, here
+   in the bank gates' PMOS halves, which are slowest at fs. Not mended yet; it stands on the list of open items.
