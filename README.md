@@ -2,13 +2,15 @@
 
 pintherm is a digital on-die temperature sensor IP for SKY130, made for the temperature compensation of a MEMS
 pressure-sensor interface chip. It is specified to read within ±2.5 °C after a one-point offset trim from −40 to
-125 °C, from a 1.62 to 1.98 V supply and a 1 MHz clock, placed beside switching logic.
+125 °C, from a 1.62 to 1.98 V supply and a 1 MHz clock, placed beside switching logic, so supply rejection
+matters most.
 
 A dynamic PTAT generator after Meijer biases two equal substrate PNPs (each four pnp_05v5_W3p40L3p40 units) at a
 1:3 current ratio from four cascoded unit PMOS sources, and rotates which source feeds the single-unit device and
 which device is single over eight DEM states. A fully differential switched-capacitor first-order incremental
-ΣΔ converter balances α·ΔVBE against VBE (α = 20 unit MIM capacitors), and a 10-bit counter sums its bitstream
-over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔVBE + VBE).
+ΣΔ converter balances α·ΔVBE against VBE (α = 20 unit MIM capacitors), and a 14-bit counter sums its bitstream
+over N = 128, 1024, 4096 or 16384 cycles, so that the count is N·αΔVBE/(αΔVBE + VBE). The sensor converts once
+for each start or continuously, and powers down with the clock still running.
 
 ```
     VDD ──┬──────────────┬───────────────────────────────┬────────────┐
@@ -17,390 +19,134 @@ over 1024 cycles, or 128 in the fast mode, so that the count is N·αΔVBE/(αΔ
      │ β-mult. │ vbp  │ end 4 src, │          │ CDS integrator  ├─────►│ + SR latch│  │
      │ +start  ├─────►│ 2 PNPs     │          │ α·Cu, Cu, Cint  │ outn └─────▲─────┘  │
      │ RC filt.├─┐    └─────▲──────┘          └───────▲─────────┘            │        │
-     └─────────┘ │ vbn,vcm  │ steer[3:0]              │ p1 p2 p1da p1dx dl   │ strobe │
-                 └──────────┼────────────────►        │ p2a p2v              │        │
-                            │                 ┌───────┴──────────────────────┴──┐     │
-                            │                 │ clock generator (kit cells)     │◄────┤ d
-                            │                 └───────▲─────────────────────────┘     │
-                      ┌─────┴─────────────────────────┴──────┐  swap, force0         │
-           clk ──────►│ controller (SystemVerilog)           ├──────────────────────►│
-           start ────►│ DEM pointer, reset, 10-bit counter   │◄──────────────────────┘
-           len_sel ──►│                                      ├──► count[9:0], done
+     └────▲────┘ │ vbn,vcm  │ steer[3:0]              │ p1 p2 p1da p1dx dl   │ strobe │
+          │      └──────────┼────────────────►        │ p2a p2v              │        │
+          │ pwr             │                 ┌───────┴──────────────────────┴──┐     │
+          ├─────────────────┼────────────────►│ clock generator (kit cells)     │◄────┤ d
+          │                 │                 └───────▲─────────────────────────┘     │
+          │           ┌─────┴─────────────────────────┴──────┐  swap, force0         │
+          └───────────┤ controller (SystemVerilog)           ├──────────────────────►│
+  clk, rst_n ────────►│ clock gate, wake-up, DEM pointer,    │◄──────────────────────┘
+  pd, start ─────────►│ reset, 14-bit counter                ├──► count[13:0], done, drdy
+  osr[1:0], cont ────►│                                      │
                       └──────────────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-22, started at
-23:13 UTC on the commit "Crossings: the model over 20 mismatch samples at each crossing's process, supply and
-passives" (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C,
-high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). The front end is simulated from its extracted layout in every bench, and every other
-block from its schematic. signoff's own table labels these rows "schematic", while the cell files of each run
-hold the front end as extracted by Magic. The ΔVBE spread comes from 30 fixed-seed mismatch samples at tt, and
-the temperature error from the model over 20 samples at each corner. The controller's rows come from its bench
-and its routed layout, given under Controller bench and Controller flow. The datasheet (`doc/datasheet.rst`)
-gives the same run's figures as a customer reads them.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone with an empty HOME on
+2026-12-23, started at 04:43 UTC on the commit "Fault patch: the unit pair's gate fault on the 4 um bank gates'
+context" (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R
+and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). It ended SIGNOFF PASS for both configurations. The front
+end is simulated from its extracted layout in every bench and every other block from its schematic; signoff's
+own table labels these rows "schematic". The temperature errors come from the model over 20 mismatch samples at
+each corner, and the controller's rows from its RTL bench and its routed layout.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| temperature error after the one-point trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.97 °C | 1.00 °C | 1.12 °C | met, model; stretch missed in 5 of the 60 runs |
-| the same, nominal part (project row) | ≤ 2.5 °C | 0.74 °C | | | met, model |
-| model count against the transistor count, 128 cycles | ≤ 2 counts | 0 (60 and 60) | 1 (46 and 47) | 0 (79 and 79) | met, model and transistors |
-| ΔVBE spread, mismatch-induced shift of the eight-state average, 3σ (30 samples) | ≤ 0.1 % | 0.063 % | | | met, front end extracted |
-| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.094 % | 0.103 % | 0.074 % | met, front end extracted; stretch missed |
-| the same, drawn front end alone (`signoff/pintherm_frontend.toml`) | ≤ 0.2 % | 0.093 % | 0.103 % | 0.074 % | met, extracted |
-| DRC (KLayout and Magic) and LVS of the front end | 0 errors, match | | | | met, SIGNOFF PASS |
+| temperature error after the offset trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.93 °C | 1.08 °C | 1.02 °C | met, model; stretch missed in 2 of 60 runs |
+| the same, nominal part (own row) | ≤ 2.5 °C | 0.73 °C | | | met, model |
+| error after the trim in 1/µ, 4096 cycles with noise, 20 samples (own row) | ≤ 1.0 °C | 0.61 °C | 0.70 °C | 0.60 °C | met, model |
+| model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 1 | 0 | met, model and transistors |
+| ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.047 % | | | met, front end extracted |
+| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.025 % | 0.038 % | 0.014 % | met, stretch met, front end extracted |
+| DRC (KLayout and Magic) and LVS of the front end, ripple on its extraction alone | 0 errors, match | | | | met, SIGNOFF PASS |
 | OTA DC gain | ≥ 60 dB | 76.7 dB | 74.5 dB | 78.2 dB | met, schematic |
-| OTA phase margin, worse loop | ≥ 60° | 74.0° | 71.2° | 75.1° | met, schematic |
-| bias start-up from a 10 µs ramp | ≤ 50 µs | 15.5 µs | 16.4 µs | 13.9 µs | met, schematic |
-| 128-cycle count error | ≤ 2 counts | 0.40 (count 60) | 0.61 (count 47) | 0.55 (count 79) | met, front end extracted |
-| fine count error (project row) | ≤ 0.15 counts | 0.023 | 0.015 | 0.018 | met, front end extracted |
-| VBE transfers against the count (project row) | 0 | 0 | 0 | 0 | met |
-| strobe margin after φ2d (project row) | ≥ 0.5 ns | 2.9 ns | 5.0 ns | 2.3 ns | met |
-| settling of the sampled ΔVBE (project row) | ≤ 30 µV | 2.65 µV | 5.5 µV | 5.4 µV | met, front end extracted |
-| supply current over a conversion | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 45.7 µA | met, front end extracted |
-| controller bench failures, unknown outputs after reset | 0, 0 | 0 of 139 checks, 0 | | | met, RTL |
-| controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 1.014 ns, 0.106 ns, 0 | | | met, controller layout |
+| OTA phase margin, worse loop | ≥ 60° | 73.9° | 71.2° | 74.9° | met, schematic |
+| bias start-up from a 10 µs ramp | ≤ 50 µs | 12.0 µs | 17.2 µs | 16.3 µs | met, schematic |
+| 128-cycle count error (cycles counted from the waveforms: 128) | ≤ 2 counts | 0.40 (count 60) | 0.61 (count 47) | 0.56 (count 79) | met, front end extracted |
+| fine count error (own row) | ≤ 0.15 counts | 0.011 | 0.004 | 0.008 | met, front end extracted |
+| VBE transfers against the count (own row) | 0 | 0 | 0 | 0 | met |
+| strobe margin after φ2d (own row) | ≥ 0.5 ns | 3.0 ns | 5.0 ns | 2.3 ns | met |
+| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 3.7 µV | 3.2 µV | 4.1 µV | met, front end extracted |
+| supply current over a conversion, without the controller | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 44.6 µA | met, front end extracted |
+| sleep current, pwr low, clk running, without the controller (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.015 µA | | 0.58 µA | met, front end extracted |
+| wake-up from pwr rising (own row) | ≤ 16 µs (W/2, W = 32) | 11.5 µs | 11.5 µs | 11.5 µs | met, front end extracted |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0 of 397 checks, 0 | | | met, RTL |
+| controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 0.897 ns, 0.098 ns, 0 | | | met, controller layout |
+| controller power converting and asleep (flow, 1 MHz, no row) | | 3.15 µW, 0.123 µW | | | OpenSTA estimate |
 
-The temperature error is dominated by the counts' quantisation. A 1024-cycle count steps about 0.6 °C, and the
-error takes the worst pairing of a reading and a trim over one count step of the trim (see the design review,
-B6). The same runs give 0.34 to 0.45 °C at most from the fine count, which adds the integrator's residue.
+All four planted faults (two bias start-up slips, the unit pair on the wrong emitter, the DEM pointer stepping
+every cycle) and the layout fault were caught. The rotation removes most of the mismatch (`make spread` after
+the same run): one DEM state alone moves by 1.68 to 2.30 % (3σ), the four states of one swap position by
+0.55 to 0.56 %, and the eight-state average by 0.034 %.
 
-The table below, from the same 30 samples (`make spread` after the sign-off run), shows what the rotation
-removes. One state alone moves by 1.6 to 2.7 % (3σ), because each state carries the full mirror mismatch and the
-PNP mismatch that the kit's combined models draw for every pnp_05v5_W3p40L3p40 unit (about 0.22 % on IS and
-2.5 % on BF a unit). The four states of one swap position keep the PNP group offset, which only the swap removes,
-and the eight-state average keeps about a fiftieth of a single state's spread.
-
-| ΔVBE shift, 3σ over 30 samples at tt, front end extracted | spread |
-|---|---|
-| one DEM state alone (least and worst of the eight) | 1.64 to 2.68 % |
-| four states of one swap position (both positions) | 0.59 % |
-| all eight states, as the converter averages them | 0.054 % |
-
-The eight-state averaged ΔVBE sits 1.2 % above (kT/q) ln 3 at tt in the frontend bench, the same as in a DC
-operating point of the PNPs alone, so it comes from the kit's PNP model (current-dependent β) and not from the
-circuit. The controller runs as RTL in co-simulation and draws no current there, so the supply current leaves it
-out; its estimated 3.25 µW at 1 MHz (about 1.8 µA) comes from the flow.
+The datasheet (`doc/datasheet.rst`) gives the same run's figures as a customer reads them, with the resolution
+modes, both trims, the sleep current and the average current against conversion rate.
 
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `analog/`, with the reason for each size beside the device.
-The front end is also drawn (see Layout), and every sign-off bench simulates its extraction.
+The front end is also drawn (`layout/pintherm_frontend.tcl`), and every sign-off bench simulates its extraction.
 
 | block | what it does | ports |
 |---|---|---|
-| `pintherm_bias` | Cascoded β-multiplier on res_high_po with start-up. Makes the RC-filtered supply vddf (4.5 kΩ, 34 pF) for everything that touches the emitters, the unit-source gates vbp and vbpc on vddf, the NMOS unit gates vbn and vbnc, and a VSS-referenced vcm. | VDD VSS vddf vbp vbpc vbn vbnc vcm |
+| `pintherm_bias` | Cascoded β-multiplier on res_high_po with start-up, the RC-filtered supply vddf (about 6 kΩ, 100 pF), the unit-source gates vbp and vbpc, the NMOS gates vbn and vbnc and a VSS-referenced vcm. pwr low clamps every bias off and holds the start-up off. | VDD VSS pwr vddf vbp vbpc vbn vbnc vcm |
 | `pintherm_frontend` | Four low-Vt cascoded unit sources (14/8 µm), a make-before-break PMOS steering pair per source with local drivers on vddf, and two PNPs of four units. | vddf VSS vbp vbpc steer0..3 e1 e2 |
-| `pintherm_sampler` | The integrator's input network: two α banks and a unit pair of cap_mim_m3_1 units with low-Vt bottom-plate gates driven from vddf. The banks sample only in cycles that end in a ΔVBE transfer and the unit pair only in cycles that end in a VBE transfer. | VDD VSS vddf e1 e2 xp xn p1da p1dx dl p2a p2v |
+| `pintherm_sampler` | Two α banks and a unit pair of cap_mim_m3_1 units with 4 µm low-Vt bank gates, on their own RC section after vddf. The banks sample only in cycles that end in a ΔVBE transfer and the unit pair only in cycles that end in a VBE transfer. | VDD VSS vddf e1 e2 xp xn p1da p1dx dl p2a p2v |
 | `pintherm_ota` | Fully differential folded-cascode OTA, low-Vt PMOS input pair, switched-capacitor common-mode feedback. | VDD VSS inp inn outp outn vcm vbn vbnc p1 p2 |
 | `pintherm_integrator` | Correlated-double-sampling integrator around the OTA and the sampler, Cint = 4 Cu a side, reset. | VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v rst outp outn |
 | `pintherm_comparator` | PMOS-input StrongARM latch and an SR latch with a dominant force0. | VDD VSS inp inn strobe force0 d db |
-| `pintherm_clockgen` | Non-overlapping phases, bottom-plate phases, the strobe and the gating of the transfers by a latched d, from sky130_fd_sc_hd cells. | VDD VSS clk d swap p1 p2 p1da p1dx dl p2a p2v strobe |
-| `pintherm_ctrl_if` | The controller `rtl/pintherm_ctrl.sv` in ngspice's d_cosim (Icarus) with a 300 ps clock-to-output delay (the kit's dfrtp_1 at tt), and kit buffers on every output. | VDD VSS clk rst_n start len_sel d steer0..3 swap int_rst force0 count0..9 done |
-| `pintherm` | Top level. | VDD VSS clk rst_n start len_sel count0..9 done |
-
-The order of events in a cycle, the DEM rotation and the conversion sequence are described in
-`doc/design_note.rst`; the review of the plan and the runs that cover each finding are in
-`doc/design_review.rst`, and the failures met on the way in `doc/design_failures.rst`.
-
-## Layout
-
-The front end is drawn by one Magic script, `layout/pintherm_frontend.tcl`, from the kit's device generators;
-`make layout` writes its GDS under `build/`. The eight PNP units sit in the middle of a 6 × 4 array in a
-common-centroid pattern (Q1 Q1 Q2 Q2 over Q2 Q2 Q1 Q1), inside a ring of 16 dummy units and a substrate guard
-ring. Each unit source and cascode is split into two 7 µm fingers, one in each half of a row laid out
-D A B C D D C B A D, with dummies at both ends and an n-well guard ring. Each source's steering pair sits at
-the two ends of its own strip with the NOR driver between them, so that the e1 and e2 routes are mirror images
-outside the PNP array. Every port and the nets s0 to s3 and cd0 to cd3 are labelled in the top cell.
-
-![front-end layout](doc/img/pintherm_frontend_layout.png)
-
-| figure (extracted, `signoff extract`) | e1 | e2 |
-|---|---|---|
-| capacitance to VSS | 9.83 fF | 10.08 fF |
-| capacitance to vddf | 0.028 fF | 0.028 fF |
-| capacitance to every VDD-referred net (cd, g, sb, steer, vddf, vbpc) | 1.740 fF | 1.729 fF |
-| coupling e1 to e2 | 3.18 fF | |
-
-The cell is 95.2 × 85.2 µm (8124 µm²). Inside the array e1 and e2 can't be exact mirror images, because both
-cross the array's axis, so their straps run 0.6 µm above and below the row centres and e2 carries 0.25 fF more
-to VSS. That difference is VSS-referred and does not reach the supply. The VDD-referred totals, which a supply
-step couples into the emitters, agree within 0.6 %.
-
-## Model
-
-`model/` holds a Python model (numpy, scipy) of the sensor that takes its parameters from block simulations of
-the same corner and mismatch sample, and runs full 1024-cycle conversions. signoff's `model` bench runs it as a
-command (`python3 -m model.bench temperature`) once for each corner and sample, and it writes its own decks from
-the run's models and netlists, so nothing is carried from one run to the next.
-
-| part | file | what it takes from the transistors |
-|---|---|---|
-| front end | `model/frontend.py` | VBE and ΔVBE of all eight DEM states from operating points of the bias and front end, swept from −40 to 125 °C in 15 °C steps (12 temperatures), spline-interpolated between them |
-| integrator | `model/integrator.py` | the output step of one ΔVBE and one VBE cycle and the drift of one hold cycle, at −40, 27 and 125 °C in one ngspice process, with each temperature's own emitter levels; the model turns them into a gain on each path and a leak per cycle, quadratic in temperature |
-| noise | `model/noise.py` | an estimate of the noise of one sampled ΔVBE and VBE from `.noise` runs of the bias and front end driving the fitted sampling networks, with their kT/C |
-| drawn ratios | `model/netlist.py` | α and Cint counted from the capacitors of the run's sampler and of the integrator netlist |
-| loop | `model/loop.py` | the first-order incremental loop, cycle by cycle: the first counted cycle forced to ΔVBE, the comparator's sign, the DEM pointer stepping after ΔVBE cycles only, as the RTL does |
-| trim and error | `model/accuracy.py` | conversions on a 0.05 °C grid and at 27 °C ± 0.4 °C for the trim, the worst pairing of a reading and a trim |
-
-The transfer function is fitted by `make transfer` to the noiseless fine count of the nominal typical part, and its
-constants are committed in `model/transfer.py` with their generator named. The conversion bench's post step runs
-the model's 128-cycle conversion at its own corner (`python3 -m model.bench agreement`) and prints
-`model_error`, the model's fine count and the transistors' fine count.
-
-In the sign-off run the model's 60 runs read 0.67 to 1.12 °C after trim (0.97, 1.00 and 1.12 °C at most at tt,
-ss_cold and ff_hot), and its 128-cycle counts agreed with the transistors within one count at every corner,
-with fine counts within 0.014 counts. The planted fault `tests/faults/unit_pair_on_group_emitter.patch` takes
-the unit pair's input gates from the three-unit emitter, which the trim cannot absorb; it reads 5.3 °C after
-trim at tt and is caught on the row `temperature_error_typical`. `make model-sweep` ran all 300 of
-its mismatch samples at tt on 2026-12-22 and 23, on the cells of the sign-off run above: 0.77 °C on average and
-1.22 °C at most after trim (σ 0.08 °C), 6 of them above the 1.0 °C stretch goal and none above 2.5 °C, a linearity
-of 0.50 °C at most and a noise spread of the 27 °C fine count of 0.034 counts (0.021 °C) on average, an estimate
-(model).
-
-## Controller flow
-
-The controller `rtl/pintherm_ctrl.sv` goes through the kit's stock OpenROAD-flow-scripts flow on sky130hd.
-`flow/run.sh` (`make flow`, and signoff's `flow` bench) runs it from the RTL into `build/flow`, times the routed
-block with the parasitics that OpenRCX extracts from it, and prints the figures of the three flow rows and of the
-datasheet. Yosys reads the SystemVerilog through its slang front end. The settings are in `flow/config.mk` and the
-constraints in `flow/constraint.sdc`.
-
-The flow repairs timing at two corners at once. The slow one is ss at 1.60 V and −40 °C, which has the slowest
-flip-flops and buffers of the kit's slow views and is the nearest view below ss_cold (1.62 V, −40 °C). The fast
-one is ff at 1.95 V and −40 °C, whose flip-flops are faster than at 100 °C, so it leaves the least hold slack.
-Both repairs keep 0.1 ns of margin. The port delays count from the mean clock arrival at the registers once the clock tree is built, so the
-flow reads the SDC again after the tree and repairs timing only then (`flow/post_cts.tcl`). The final timing
-loads one corner's Liberty at a time (`flow/sta.tcl`) with the clock propagated, and `flow/metrics.py` takes the
-worst of the two corners. The power comes from a third session at tt, 1.80 V and 25 °C.
-
-| ports | constraint (from the mean clock arrival) | reason |
-|---|---|---|
-| start, len_sel, rst_n | arrive 0 to 300 ns after clk rise | the host drives them from its own flops on clk rise; rst_n also releases d_fall, which is clocked at clk fall |
-| d | arrives 0 to 400 ns after clk rise, captured at clk fall | the comparator's SR latch changes only after the strobe, a few ns after clk rise |
-| steer[3:0], swap, int_rst, force0 | settle within 3 ns of clk rise | the phi1d switches and the comparator strobe follow clk rise by a few ns |
-| count[9:0], done | settle within 500 ns of clk rise | the host takes them at its next clk rise |
-
-Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF. The clock has 0.1 ns of
-uncertainty, and every cell and net is derated by 5 % early and late.
-
-The figures below come from the routed layout with OpenRCX parasitics, in `signoff sim signoff/pintherm.toml flow
---corner tt` on 2026-12-22, when the controller had 39 flip-flops. The worst setup path at every corner is
-steer[0]'s flop (a set flop with a slow clock-to-output) through its output buffer, and the worst hold path at the
-fast corner is the start synchroniser's second stage.
-
-| figure | slow | fast | typical |
-|---|---|---|---|
-| worst setup slack | 1.030 ns | 2.403 ns | 2.112 ns |
-| worst hold slack | 0.337 ns (rst_n removal) | 0.118 ns | 0.237 ns |
-
-| figure | value |
-|---|---|
-| routing violations after detailed routing | 0 |
-| die | 77.0 × 77.0 µm |
-| standard cells without fill and taps | 259 cells, 2253.4 µm² |
-| of which flip-flops | 39 cells, 983.4 µm² |
-| power at tt, 1.80 V, 25 °C and 1 MHz | 3.20 µW |
-| run time of `flow/run.sh` under `/usr/bin/time -v` | 2 min 39 s wall, 213 s CPU (202 s user, 12 s system) |
-
-The power is OpenSTA's estimate without vectors, with d toggling in every other cycle and the host's inputs
-hardly moving. Nearly half of it is the clock tree, and the rest is almost all the flip-flops' internal power.
-The run time comes from a run of `flow/run.sh` of its own on the same 8-core machine, which gave the same
-figures. The flow uses 2 cores.
-
-## Controller bench
-
-The controller's own bench runs `rtl/pintherm_ctrl.sv` in Icarus under cocotb and closes the converter's loop
-around it with the model (`tests/cocotb/`). `run_controller.py` first sweeps the model's front end
-(`model/frontend.py`) from the run's netlists, the bias schematic and the extracted front end at tt, and takes
-each DEM state's VBE and ΔVBE at −40, 27 and 125 °C from it. A background task in `pintherm_ctrl_bench.py` then
-plays the analog side in every cycle. 20 ns after clk rise, where the comparator strobes, it decodes the DEM state
-from steer and swap and drives d from the model integrator's residue. 10 ns after clk fall, in p2, it integrates
-that state's VBE or α ΔVBE. The count and the bitstream are compared with the model's own `convert()`, which runs
-the loop with the controller's pointer rule, and the pointer is checked against that rule cycle by cycle.
-
-| test | what it does |
-|---|---|
-| reset | rst_n low from power-up with X on start, len_sel and d, then released with start low while len_sel and d stay X; then rst_n pulsed again with start held high |
-| conversions | 128 and 1024 cycles at −40, 27 and 125 °C, and one more 128-cycle conversion at 27 °C with d high in the forced cycle |
-| start_held | start held high from before a 128-cycle conversion until 200 cycles past done |
-| start_during_conversion | a second start, with len_sel 0, 40 cycles into a 128-cycle conversion |
-| reset_mid_conversion | rst_n low 300 ns after clk rise, 60 cycles into a conversion, then a new conversion |
-| length_taken_with_start | a start over one clk rise with len_sel changed on the next clock, from 1 to 0 and from 0 to 1 |
-
-Every conversion is checked for one integrator reset cycle, known outputs, a steer that is one-hot with swap 0
-or one-cold with swap 1 in every cycle, the number of counted cycles, force0 in exactly the first counted cycle,
-a pointer that starts at 0 and steps only after ΔVBE cycles, ΔVBE shares within one of each other, the bitstream
-and count against the model, and done and count held after done. Every test also checks that the outputs change
-only at clk rise while rst_n is high, and the reset cases that the outputs hold their reset values. The reset
-test counts the output bits that were X or Z in any of 13 samples, from the start of reset to 8 clocks after its
-release. The bench prints each failed check with its reason and then its figures, and exits non-zero only when it
-could not run. The checks themselves are tested in `tests/test_ctrl_checks.py`.
-
-| figure | limit | value |
-|---|---|---|
-| `failures`, failed checks of 139 | 0 | 0 |
-| `unknown_outputs`, output bits unknown after reset, of 18 | 0 | 0 |
-| model count at −40, 27 and 125 °C, 128 cycles | | 47, 60, 79 |
-| model count at −40, 27 and 125 °C, 1024 cycles | | 371, 477, 637 |
-
-These figures come from `make controller` (`signoff sim signoff/pintherm.toml controller --corner tt`), with
-Icarus Verilog 13, cocotb 2.1 and the front end swept from the bias schematic and the extracted front end. The
-front-end sweep and the cocotb run took 6.9 s of CPU and as much wall time (9.3 s in an earlier run), and
-`make controller` took 9.7 s of wall time with signoff's extraction. At tt without mismatch the eight states' ΔVBE agree within a few parts in 10⁹, so
-a wrong steering state does not move the count. The pointer and share checks catch it instead. With
-`tests/faults/ctrl_pointer_every_cycle.patch` applied, the pointer steps after every counted cycle, and the
-bench fails 22 checks: the pointer rule in all 11 conversions and the ΔVBE shares in all but the 1024-cycle ones
-at 27 °C.
+| `pintherm_clockgen` | Non-overlapping phases, bottom-plate phases, the strobe and the gating of the transfers by a latched d, from sky130_fd_sc_hd cells; clk passes the kit's clock gate on pwr, so every phase stops low asleep. | VDD VSS pwr clk d swap p1 p2 p1da p1dx dl p2a p2v strobe |
+| `pintherm_ctrl_if` | The controller `rtl/pintherm_ctrl.sv` in ngspice's d_cosim (Icarus) with a 300 ps clock-to-output delay, and kit buffers on every output. | VDD VSS clk rst_n pd start osr0 osr1 cont d steer0..3 swap int_rst force0 pwr count0..13 done drdy |
+| `pintherm` | Top level. | VDD VSS clk rst_n pd start osr0 osr1 cont count0..13 done drdy |
 
 ## Running it
 
 The project needs ngspice 45, Icarus Verilog 13, Magic 8.3, Netgen 1.5 and KLayout 0.30, Python 3.11 with
-pytest and cocotb 2 (`requirements.txt`), GNU make, the SKY130 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD and
-its Yosys (with the slang front end), and the sign-off command `signoff`, which is installed on the
-design machines and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
-
-    make rtl            # the controller's co-simulation image, from source
-    make layout         # the front end's GDS, from layout/pintherm_frontend.tcl
-    make conversion     # a 128-cycle conversion of the whole sensor at tt (CORNER=ss_cold for another)
-    make crossings      # each block's shortest bench at the crossings of the supply, temperature and process ranges (CROSSINGS_JOBS=2 cores)
-    make spread         # the dVBE spread with and without rotation, from the last sign-off run's samples
-    make layout-png     # the picture of the layout above
-    make flow           # the controller through OpenROAD-flow-scripts on sky130hd, timed at its slow and fast corners
-    make controller     # the controller's cocotb bench against the model at -40, 27 and 125 C
-    make model          # the model bench over its mismatch samples at one corner (CORNER=ss_cold for another)
-    make transfer       # refits the transfer function on the nominal typical part (rewrites model/transfer.py)
-    make model-sweep    # the model over 300 mismatch samples at tt: error after trim, linearity, noise spread (MODEL_JOBS=3 cores)
-    make datasheet-plots datasheet-table   # the datasheet's curves and table from the last sign-off run
-
-`make conversion` prints a few plain lines after signoff's own lines on the rows that the bench feeds, and exits 0
-whenever the conversion ran. On a clean clone with an empty HOME, `make conversion` exited 0 and printed the
-same lines as the summary step of the tt conversion in the sign-off run above:
-
-    count            60 of 128 cycles
-    fine count       59.574   (with the integrator's final residue)
-    ideal count      59.597   (from the settled eight-state VBE and dVBE)
-    reads            29.2 C   (the datasheet's transfer function, before trim)
-    die temperature  27.0 C
-
-It fails only when the conversion left no count.
+pytest, numpy, scipy, matplotlib and cocotb 2 (`requirements.txt`), GNU make, the SKY130 kit under `PDK_ROOT`,
+OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD and its Yosys (with the slang front end), and the
+sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only
+a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the
+list of open items, `signoff/pending`.
 
 The test command, which CI runs through `.ci/run`, is
 
     make test
 
-It runs the measurement tests (pytest), the controller testbench in Icarus, `signoff run` on each configuration
-in `signoff/` (every bench, corner, mismatch sample and planted fault, and DRC, LVS and extraction of the drawn
-front end), and then `make spread`. One bench at one corner while designing: `make sim BENCH=ota CORNER=ss_cold`.
+It runs the measurement and model tests (pytest), the controller testbench in Icarus, `signoff run` on each
+configuration in `signoff/` (every bench, corner, mismatch sample and planted fault, and DRC, LVS and extraction
+of the drawn front end), and then `make spread`. Other targets:
 
-## Verification
+    make conversion     # a 128-cycle conversion of the whole sensor, from reset through its wake-up, at tt (CORNER=ss_cold for another)
+    make sim BENCH=ota CORNER=ss_cold   # one bench at one corner while designing
+    make model          # the model over its mismatch samples at one corner
+    make controller     # the controller's cocotb bench against the model
+    make flow           # the controller through OpenROAD-flow-scripts on sky130hd
+    make crossings      # each block's shortest bench and the model at the crossings of the ranges (CROSSINGS_JOBS=2)
+    make ripple-paths ripple-frequency bank-injection   # the supply-rejection and injection studies
+    make model-sweep    # the model over 300 mismatch samples at tt (MODEL_JOBS=3)
+    make transfer       # refits the transfer function (rewrites model/transfer.py)
+    make layout layout-png   # the front end's GDS and its picture
+    make datasheet-plots datasheet-table   # the datasheet's curves and tables from the last sign-off run
 
-The locked rows of the specification are in `signoff/pintherm.limits.toml` and
-`signoff/pintherm_frontend.limits.toml`. `signoff/pintherm.toml` adds the benches, the cells, the front end's
-layout, the planted fault and the project's own rows on the conversion. `signoff/pintherm_frontend.toml` judges
-the drawn front end alone: DRC in KLayout and Magic, LVS in Netgen, and the ripple row on its extraction, with
-the bias and sampler as schematics. Every bench is a plain ngspice deck in `benches/`, and the figures that pick a
-worst case or compare with a reference are computed by `benches/measure.py`, which has its own tests in
-`tests/test_measure.py`. The flow's figures are read by `flow/metrics.py`, tested in `tests/test_flow_metrics.py`.
+`make conversion` prints the count, the fine count, the ideal count, the temperature that the count reads and
+the die temperature after signoff's own lines, and exits 0 whenever the conversion ran.
 
-| bench | what it runs | figures |
-|---|---|---|
-| frontend | bias, front end and sampler load through the eight DEM states, once with the run's mismatch and once without | `dvbe_pct` (mismatch-induced shift of the eight-state average, in % of (kT/q) ln 3), the same for each state (`state0_pct` to `state7_pct`) and each swap position (`swap0_pct`, `swap1_pct`), `dvbe_ratio`, `iunit_ua` (a quarter of the front end's supply current), least cascode and source V_SD from the labelled nets |
-| ripple, frontend_ripple | the same with a 100 mV, 5 MHz square wave with 1 ns edges on VDD, eight ripple phases over one period | `shift_pct`, and `islope_pct_per_v` from the front end's supply current in a VDD sweep |
-| ota | the OTA with its integrator load, AC, from operating points seeded by a bias start-up transient | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
-| bias | VDD ramp of 10 µs from 0 V | `startup_us` |
-| conversion | the whole sensor through a 128-cycle conversion, then a bias and front end held in each DEM state until settled | `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
-| frontend_sources | operating points of the front end in each state, on its schematic | each source's current, least V_SD, one source's supply slope; no row reads it |
-| integrator, clockgen, comparator | charge transfer per cycle; phase gaps; decisions | no signed-off row (rows at the crossings) |
-| controller (a command, `tests/cocotb/run_controller.py`) | the controller's RTL in Icarus under cocotb, in a loop with the model's integrator and front end | `failures`, `unknown_outputs`, `checks` |
-| flow (a command, `flow/run.sh`) | the controller through OpenROAD-flow-scripts, timed at its slow and fast corners | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, `area_um2`, `power_uw` |
+## Documents
 
-The controller bench is described under Controller bench. The older SystemVerilog testbench
-(`tests/rtl/tb_pintherm_ctrl.sv`, `make rtl-test`) still checks the count against a behavioural loop, the reset
-cycle, the forced first decision, the pointer's equal shares, a start held high past done, a start during a
-conversion and a reset in mid-conversion.
-
-Sign-off must catch every planted fault. `tests/faults/bias_sense_gate.patch` ties the bias
-start-up sense to the wrong net, which the start-up row must see. `tests/faults/pnp_unit_on_wrong_emitter.patch`
-runs one strap of the layout script a unit too far, so that a Q2 unit lands on e1, which LVS must see.
-`tests/faults/ctrl_pointer_every_cycle.patch` makes the DEM pointer step after every counted cycle, which the
-controller bench must see.
-
-## Corner crossings
-
-`make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
-that the three locked corners leave out, and the model over 20 mismatch samples at each crossing's process,
-supply and passives. Its configuration, `crossings/pintherm_crossings.toml`, holds 29 rows of the project's own.
-The figures below come from one `make crossings` run on 2026-12-22 of the cells as they stand (schematics, the
-front end too; the temperature error from the model). Every one of the 29 rows is met at every crossing.
-
-| figure (bar) | ss, −40 °C, 1.62 V, R C low | ss, 125 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
-|---|---|---|---|---|---|---|---|
-| bias start-up (≤ 50 µs) | 14.0 | 12.1 | 18.0 | 15.3 | 14.6 | 16.4 | 15.3 |
-| ΔVBE against (kT/q) ln 3 (0.98 to 1.03) | 1.0115 | 1.0161 | 1.0137 | 1.0105 | 1.0141 | 1.0109 | 1.0148 |
-| least cascode V_SD (≥ 200 mV) | 491 | 548 | 731 | 534 | 1007 | 541 | 1017 |
-| unit current, µA | 2.12 | 3.27 | 1.77 | 1.55 | 2.28 | 1.56 | 2.38 |
-| OTA gain (≥ 60 dB) | 76.0 | 74.4 | 76.5 | 74.5 | 77.9 | 75.1 | 78.0 |
-| OTA phase margin (≥ 60°) | 74.0 | 88.4 | 74.5 | 71.6 | 74.8 | 72.9 | 75.1 |
-| integrator ΔVBE step error (±1 %) | 0.27 | 0.64 | 0.12 | 0.35 | 0.17 | 0.26 | 0.14 |
-| integrator VBE step error (±1 %) | −0.035 | −0.072 | −0.022 | −0.044 | −0.029 | −0.031 | −0.034 |
-| integrator leak a cycle (±0.2 %) | −0.023 | −0.117 | −0.153 | −0.062 | −0.133 | −0.043 | −0.109 |
-| comparator 1 mV decision, ns | 1.95 | 0.48 | 0.33 | 2.64 | 0.31 | 0.61 | 0.22 |
-| least clock-generator gap (≥ 0.5 ns) | 2.16 | 1.99 | 1.38 | 2.03 | 1.17 | 1.54 | 1.10 |
-| decision ahead of p1 (≥ 0.5 ns) | 1.38 | 2.89 | 2.20 | 0.82 | 1.78 | 1.82 | 1.77 |
-| ripple shift (≤ 0.2 %) | 0.100 | 0.063 | 0.072 | 0.116 | 0.069 | 0.102 | 0.063 |
-| temperature error after trim, −40 to 125 °C, most of 20 samples (≤ 2.5 °C), model | 2.02 | as ss, −40 °C | 1.40 | 0.92 | 0.90 | 1.37 | 1.17 |
-| the same, mean of 20 samples | 1.64 | | 1.10 | 0.79 | 0.78 | 0.97 | 0.92 |
-
-The model sweeps −40 to 125 °C itself, so the two ss crossings share its runs. Its temperature error is largest
-at ss, 1.62 V with low R and C, where the error after the offset trim grows with temperature to about −1.4 °C at
-125 °C on the nominal part, and it changes sign at ff, 1.62 V with high R and C (about +1.0 °C at 125 °C). One
-cause is the unit current of the β-multiplier, which goes as 1/R²: R's spread moves VBE by (kT/q) ln of the
-current's ratio, an error proportional to absolute temperature that an offset trim takes out at 27 °C only. The
-bias bench gives 3.26 µA there against 2.28 µA at tt, both at 125 °C; a hand estimate from that ratio of 1.43,
-taken as constant over temperature, gives about 0.8 °C of the 1.4 °C at 110 °C; the integrator's ΔVBE gain
-(0.9981 against 0.9990 at 125 °C) and leak (0.058 % a cycle) at that corner add to it, and the parts were not
-separated by simulation. That crossing keeps 0.48 °C to the specification's limit over its 20 samples.
-
-The first `make crossings` run, before the bias, comparator and OTA-bench changes, failed two cases. At sf,
-−40 °C the comparator's decision came only 0.43 ns ahead of p1, so the clock generator got a seventh delay stage
-in its second line (0.82 ns there now). At sf and fs, −40 °C the OTA bench found no operating point from its fixed
-nodesets; it now settles the bias in a start-up transient first and starts every operating point from that end
-point. The second run, after the OTA's longer output cascode, the narrower p2 gates and the sampler's 2 µm bank
-gates, failed the OTA bench's operating point at ss, −40 °C with low R and C, which a 1 TΩ shunt on every node
-mended. In that run the model, added to this configuration, read 1.95 °C on the nominal part at ss, 1.62 V with
-low R and C, and led to the crossing ss, 125 °C, 1.62 V, low R and C, which no crossing had covered. There vcm
-rises to 0.90 V, the OTA's output cascodes kept 0.18 V, the gain fell to 65.6 dB and the integrator's ΔVBE step
-error was 1.29 %, outside its 1 % row. The OTA's self-cascode bias device was widened from 1 to 1.5 µm, which gave
-the figures above (see the design failures notes).
+| file | what it holds |
+|---|---|
+| `doc/datasheet.rst` | pins, modes, timing, transfer function and both trims, characteristics, curves |
+| `doc/design_note.rst` | the design against Meijer's original, the order of events in a cycle, power-down, resolution and trims, supply rejection |
+| `doc/design_review.rst` | the review cases R1 to D9, with their fixes and the runs that cover them |
+| `doc/design_failures.rst` | every design failure met on the way, with its cause and fix |
+| `doc/verification.md` | the benches, the model, the controller's bench and flow, the layout and the corner crossings |
 
 ## Known limits
 
-Two of the plan's own targets, below the specification's limits, stay open after three recorded attempts each
-(`signoff/pending`, `doc/design_failures.rst`). The integrator leaks up to 0.15 % of its output a cycle at the
-hot crossings (0.153 % at ff, 125 °C, 1.62 V with high R and C, 0.133 % at sf, 125 °C, 0.117 % at ss, 125 °C,
-0.109 % at fs, 125 °C) against a target of 0.05 %, for a reason not found, while the locked corners meet the target.
-The bank gates' injection, measured as the integrator bench's ΔVBE step error against ideal switches, reached
-0.085 % at ff_hot with the 1 µm gates, and the bank gates have since been widened to 2 µm (the ΔVBE transfer
-gate to 4 µm) for settling under mismatch at ss, −40 °C. The model takes both effects from the transistor integrator of each run, and its
-temperature error stays within the limits above, and within 2.5 °C at every crossing (2.02 °C at most, at ss,
-1.62 V with low R and C; see Corner crossings). The conversion takes about 40 minutes a corner on CI's stock
-ngspice against the plan's 10, which sets CI's time.
-
-The ripple bench's supply slope reads 2.6 %/V at ff_hot because the front end's supply current also carries the
-steering drivers' leakage, which grows with VDD at 125 °C. One unit source alone moves 0.46 %/V of VDD at tt,
-0.61 %/V at ss_cold and 0.55 %/V at ff_hot (`frontend_sources`, schematic), within the plan's 1 %/V.
+Four items stand in `signoff/pending`. Two of the plan's own targets stay open after three recorded attempts:
+the integrator leaks up to 0.174 % of its output a cycle at the hot crossings against a target of 0.05 %, and
+the bank gates inject −0.13 % of the ΔVBE step at tt; the model takes both from each run's transistor
+integrator. The conversion's run time (18 to 20 minutes a corner in the run above) stays above the plan's 10.
+At one crossing, fs, −40 °C, 1.62 V, one mismatch sample of the model reads 1.47 °C after the trim in 1/µ at
+4096 cycles, over the 1.0 °C that our own row holds at the locked corners (1.77 °C after the offset trim, within
+the specification's 2.5 °C); it is not mended yet. `doc/verification.md` has every crossing's figures.
 
 ## CI time
 
-CI runs the stock ngspice 45. The sign-off run above, `.ci/run` on a clean clone with an empty HOME on a machine
-with 8 cores, took 2879 s of wall time and ended with SIGNOFF PASS for both configurations; from its 17th minute
-the same machine also ran a 300-sample model sweep on four more cores. The conversion sets the wall time: each
-corner's conversion is one ngspice process, with its model agreement step, of 35 to 39 minutes in this run,
-against the architecture's 10, and its run time stands in `signoff/pending` after three recorded attempts
-(`doc/design_failures.rst`). A model run took 27 to 55 s of CPU in this run (`cpu_s` in each run's log), against
-the plan's 30 s, so its 61 runs cost about 39 CPU minutes. The flow bench took about 2.9 minutes and the
-controller bench about 13 s. The earlier clean-clone run of 2026-12-22, before the OTA's 1.5 µm self-cascode
-device, took 2883 s with the same counts and temperature errors.
+CI runs the stock ngspice 45. The run above took 1558 s of wall time on 8 cores and 6406 s of CPU in all
+(6313 s user, 93 s system), while other simulations of the corner crossings ran beside it on the same machine.
+The three conversions set the wall time (18 to 20 minutes each), and a model run took 22 to 29 s of CPU. The
+wake-up cycles lengthened the conversion: on one machine, with both decks run side by side at tt, the conversion
+took 1174 s of CPU against 1024 s for the first release's deck, 14.7 % more, within the plan's 15 %.
