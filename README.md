@@ -57,7 +57,7 @@ each corner, and the controller's rows from its RTL bench and its routed layout.
 | 128-cycle count error (cycles counted from the waveforms: 128) | ≤ 2 counts | 0.40 (count 60) | 0.61 (count 47) | 0.56 (count 79) | met, front end extracted |
 | fine count error (own row) | ≤ 0.15 counts | 0.011 | 0.004 | 0.008 | met, front end extracted |
 | VBE transfers against the count (own row) | 0 | 0 | 0 | 0 | met |
-| strobe margin after φ2d (own row) | ≥ 0.5 ns | 3.0 ns | 5.0 ns | 2.3 ns | met |
+| strobe margin after φ2d (own row) | ≥ 0.5 ns | 2.95 ns | 5.0 ns | 2.3 ns | met |
 | settling of the sampled ΔVBE (own row) | ≤ 30 µV | 3.7 µV | 3.2 µV | 4.1 µV | met, front end extracted |
 | supply current over a conversion, without the controller | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 44.6 µA | met, front end extracted |
 | sleep current, pwr low, clk running, without the controller (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.015 µA | | 0.58 µA | met, front end extracted |
@@ -145,8 +145,8 @@ the specification's 2.5 °C); it is not mended yet. `doc/verification.md` has ev
 
 ## CI time
 
-CI runs the stock ngspice 45. The run above took 1558 s of wall time on 8 cores and 6406 s of CPU in all
-(6313 s user, 93 s system), while other simulations of the corner crossings ran beside it on the same machine.
-The three conversions set the wall time (18 to 20 minutes each), and a model run took 22 to 29 s of CPU. The
-wake-up cycles lengthened the conversion: on one machine, with both decks run side by side at tt, the conversion
-took 1174 s of CPU against 1024 s for the first release's deck, 14.7 % more, within the plan's 15 %.
+CI runs the stock ngspice 45. The run above took 1558 s of wall time on 8 cores and 6406 s of CPU in all (6313 s
+user, 93 s system), while other simulations of the corner crossings ran beside it on the same machine. The three
+conversions set the wall time (18 to 20 minutes each), and a model run took 22 to 29 s of CPU. The conversion with
+the wake-up cycles took 1174 s of CPU at tt against 1024 s for the first release's deck, both run side by side on
+one machine before the bank gates went to 4 µm, 14.7 % more and within the plan's 15 %.
