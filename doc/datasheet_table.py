@@ -41,6 +41,9 @@ ROWS = [
     ("ota_phase_margin", "OTA phase margin, worse loop", "integrator load", "schematic"),
 ]
 
+# rows that the specification holds at one corner other than tt
+WITHOUT_TYPICAL = {"sleep_current_hot"}
+
 
 class TableError(Exception):
     """values.csv lacks a row or holds an unreadable value."""
@@ -63,11 +66,14 @@ def read_values(path):
     return values
 
 
-def summary(per_corner):
-    """(least, typical, greatest, unit-free) over the corners; typical is tt, the mean of its samples."""
+def summary(per_corner, typical_needed=True):
+    """(least, typical, greatest, unit-free) over the corners; typical is tt, the mean of its samples, and None for
+    a row that the specification holds at another corner alone."""
     everything = [value for corner in per_corner.values() for value in corner]
     if "tt" not in per_corner:
-        raise TableError("a row has no value at tt")
+        if typical_needed:
+            raise TableError("a row has no value at tt")
+        return min(everything), None, max(everything)
     return min(everything), statistics.mean(per_corner["tt"]), max(everything)
 
 
@@ -98,13 +104,13 @@ def table(values, units):
         if row == "dvbe_spread":
             least = typical = greatest = spread_value(values[row])
         else:
-            least, typical, greatest = summary(values[row])
+            least, typical, greatest = summary(values[row], row not in WITHOUT_TYPICAL)
         corners = ", ".join(corner for corner in CORNERS if corner in values[row])
         lines += [
             f"   * - {parameter}",
             f"     - {conditions}{'; ' if conditions else ''}{corners}",
             f"     - {least:.4g}",
-            f"     - {typical:.4g}",
+            f"     - {'' if typical is None else f'{typical:.4g}'}",
             f"     - {greatest:.4g}",
             f"     - {units.get(row, '')}",
             f"     - {source}",

@@ -89,3 +89,12 @@ def test_resolution_table_fails_on_a_missing_figure_or_no_run(tmp_path):
     log.write_text("")
     with pytest.raises(resolution_table.TableError):
         resolution_table.rows(resolution_table.read_runs(str(tmp_path)))
+
+
+def test_a_hot_only_row_has_no_typical_value(tmp_path):
+    values = tmp_path / "values.csv"
+    write_values(values, [("sleep_current_hot", "ff_hot", 0.58)])
+    read = datasheet_table.read_values(values)
+    assert datasheet_table.summary(read["sleep_current_hot"], typical_needed=False) == (0.58, None, 0.58)
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.summary(read["sleep_current_hot"])
