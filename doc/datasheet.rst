@@ -16,12 +16,15 @@ Features
   passives and mismatch (model, 20 samples at each of three corners and at six crossings of the ranges).
 * Eight-state dynamic element matching of the unit sources and of the PNPs, so mirror and PNP mismatch cancel
   to second order without any calibration beyond the offset trim.
-* Both emitter voltages are sampled at one instant by a fully differential integrator, and the front end runs
-  from an RC-filtered supply, so a 100 mV supply ripple moves the averaged dVBE by at most 0.10 %.
+* Both emitter voltages are sampled at one instant by a fully differential integrator, and the front end and the
+  sampler's switches run from RC-filtered supplies, so a 100 mV, 5 MHz supply ripple moves the averaged dVBE by
+  at most 0.038 % (extracted front end) at the three corners and 0.023 % at the crossings of the ranges.
+* Power-down with the clock running: 0.015 uA of analog current at typical (0.58 uA at 125 C, fast process)
+  plus the controller's 0.12 uW, and a wake-up of 32 clock cycles.
 * One conversion in 132 us (128 cycles, about 5 C a count) to 16.4 ms (16384 cycles, about 0.04 C a count).
 * A second one-point trim, an offset in 1/mu, that removes the spread of VBE proportional to absolute
   temperature.
-* Supply current of about 30 uA at typical, plus the controller's few microwatts.
+* Supply current of about 30 uA at typical while converting, plus the controller's 3.2 uW.
 * Analog blocks as hand-written SPICE on the kit's devices, the DEM front end drawn and extracted, and the
   controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
 
@@ -93,6 +96,53 @@ sample the emitters, and the integrator takes either alpha dVBE or VBE while clk
 shortly after clk rises, and the controller registers its decision at clk fall. The steering outputs change only
 at clk rise.
 
+Power-down and wake-up
+----------------------
+
+With pd high the bias clamps its unit-source and cascode gates to the filtered supply and its NMOS gates to VSS,
+which turns off the front end, the OTA and vcm, and the clock generator stops every phase low, so no static
+driver holds a regular-Vt PMOS off across the supply. The comparator draws nothing once its strobe stops. The
+controller stops its own clock in the kit's clock gate, so only pd's synchroniser and the gate see clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Figure
+     - tt
+     - ff_hot
+     - Source
+   * - Analog supply current asleep, clk running, the larger after a conversion ending on d = 1 or d = 0
+     - 0.015 uA
+     - 0.58 uA
+     - sleep bench, front end extracted
+   * - Controller power asleep, 1 MHz clk
+     - 0.123 uW
+     -
+     - OpenSTA on the routed controller, sleep activity
+   * - Wake-up from pwr rising until the bias, every state's dVBE and VBE and the OTA common mode have settled
+     - 11.5 us
+     - 11.5 us
+     - wake bench, front end extracted (11.5 us at ss_cold too)
+
+The controller waits W = 32 cycles after pwr rises, which is twice the longest wake-up at any corner and
+crossing (14.5 us at ff, 125 C, 1.62 V with high R and C, in the wake bench's own run there). In one-shot
+use from power-down a conversion therefore costs 3 + 32 + N + 4 clock cycles at the converting current. The
+curve below gives the average supply current, with the controller, against the conversion rate; at one
+1024-cycle conversion a second it is 0.12 uA (tt).
+
+.. figure:: img/timing.png
+
+   pd, pwr, start, cont, the integrator reset, done, drdy and count in an Icarus run of the controller's RTL at
+   osr = 0: a wake-up with a start in its cycles, one one-shot conversion, continuous mode over three
+   conversions with cont falling in the third, and power-down.
+
+.. figure:: img/average_current.png
+
+   Average supply current against the conversion rate, one-shot from power-down, from the sign-off run's
+   supply current converting (30.3 uA) and asleep (0.015 uA) at tt and the controller's power from the flow
+   (3.15 uW converting, 0.123 uW asleep).
+
 Transfer function and trim
 --------------------------
 
@@ -155,28 +205,27 @@ extracted layout.
 .. include:: datasheet_table.rst
 
 Every figure in this table and in the curves below comes from the sign-off run that ``.ci/run`` made on a clean
-clone on 2026-12-22, started at 23:13 UTC, on the commit "Crossings: the model over 20 mismatch samples at each
-crossing's process, supply and passives" (``make test``, stock ngspice 45). The controller's flow and bench
-figures come from the same run. A longer record of the model, ``make model-sweep`` at tt over 300 mismatch samples on the same cells
-(2026-12-22 and 23), gave a temperature error after trim of 0.77 C on average and 1.22 C at most (sigma 0.08 C),
-with 6 runs above the 1.0 C stretch goal and none above 2.5 C, a largest deviation of the noiseless fine count
-from the transfer function after trim (linearity) of 0.50 C, and a noise spread of the 1024-cycle fine count at
-27 C of 0.034 counts (0.021 C) on average (model).
+clone on 2026-12-23, started at 04:43 UTC, on the commit "Fault patch: the unit pair's gate fault on the 4 um
+bank gates' context" (``make test``, stock ngspice 45, SIGNOFF PASS). The controller's flow and bench figures
+and the resolution table come from the same run. The first release's ``make model-sweep`` at tt over 300
+mismatch samples (2026-12-22 and 23, on the first release's cells) gave a temperature error after the offset
+trim of 0.77 C on average and 1.22 C at most, and it was not run again on these cells.
 
-Across the crossings of the ranges that the three corners leave out (``make crossings`` on 2026-12-22: ss at
--40 and 125 C, 1.62 V, with low R and C; ff at 125 C, 1.62 V, with high R and C; sf and fs at -40 C, 1.62 V and
-at 125 C, 1.98 V), the model reads a temperature error after trim of 2.02 C at most over 20 mismatch samples, at
-ss, 1.62 V with low R and C (1.64 C on average there), and 0.90 to 1.40 C at most at the other crossings. The
-error grows there with temperature, partly because the unit current spreads with the resistor corner, which
-moves VBE by an amount proportional to absolute temperature that the offset trim removes at 27 C only. The
-block benches meet every one of the configuration's 29 rows at every crossing (schematics); the README lists
-their figures.
+Across the crossings of the ranges that the three corners leave out (ss at -40 and 125 C, 1.62 V, with low R
+and C; ff at 125 C, 1.62 V, with high R and C; sf and fs at -40 C, 1.62 V and at 125 C, 1.98 V), the model on
+the final cells (20 mismatch samples at each, 2026-12-23) reads an error after the offset trim at 1024 cycles
+of 1.94 C at most, at ss, 1.62 V with low R and C, and 0.84 to 1.77 C at the other crossings. The trim in 1/mu
+takes the first down to 1.43 C and leaves 1.04 to 1.74 C elsewhere. At 4096 cycles the trim in 1/mu leaves
+0.53 to 0.78 C at every crossing but one sample at fs, -40 C, which reads 1.47 C, because a weak bank gate
+loses 1.1 % of its dVBE step there. The ripple shift stays within 0.023 % at every crossing (schematics).
+``doc/verification.md`` lists every crossing's figures.
 
 The controller was synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd (``flow/``,
-same run). It holds 260 standard cells in 2311 um2 and draws an estimated 3.25 uW at 1 MHz (OpenSTA at tt,
-1.80 V, 25 C, without simulation vectors), which adds about 1.8 uA to the supply current in the table. Its
-worst setup slack is 1.014 ns and its worst hold slack 0.106 ns over its slow (ss, 1.60 V, -40 C) and fast
-(ff, 1.95 V, -40 C) corners with a 5 % derate, with no routing violation (layout of the controller).
+same run). It takes 3944 um2 of standard cells and draws an estimated 3.15 uW at 1 MHz while converting and
+0.123 uW asleep (OpenSTA at tt, 1.80 V, 25 C, without simulation vectors), which adds about 1.8 uA and 0.07 uA to
+the supply currents in the table. Its worst setup slack is 0.897 ns and its worst hold slack 0.098 ns over its
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate, with no routing violation
+(layout of the controller).
 
 Curves
 ------
@@ -208,6 +257,11 @@ Curves
    Shift of the eight-state averaged dVBE against the delay of a 100 mV, 5 MHz supply ripple from the clock
    edge (extracted front end). The dashed lines are the 0.2 % limit.
 
+.. figure:: img/ripple_frequency.png
+
+   Shift of the eight-state averaged dVBE against the frequency of a coherent 100 mV square-wave ripple, worst
+   over the ripple phase, at tt (``make ripple-frequency``, extracted front end).
+
 .. figure:: img/pintherm_frontend_layout.png
 
    The DEM front end as drawn: the common-centroid PNP array in its dummy ring and the unit sources in their
@@ -219,14 +273,20 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of one sample
 is an estimate from ``.noise`` runs of the bias and front end driving the fitted sampling networks. It holds
 the front end's noise and the kT/C of the sampling capacitors, and leaves out the OTA's own noise. The model
-adds it to every cycle as a seeded random sequence. Over the 60 model runs of the sign-off run, the noise spread of one 1024-cycle
-fine count at 27 C was at most 0.041 counts, or 0.026 C (estimate, model).
+adds it to every cycle as a seeded random sequence. The spread of repeated conversions at 27 C from noise
+(1 sigma, estimate, model, mean over the 20 tt samples of the sign-off run) is 0.059 C at 128 cycles, 0.021 C at
+1024, 0.011 C at 4096 and 0.005 C at 16384; the resolution table gives each mode's figure.
 
 Use notes
 ---------
 
-* The count is valid only while done is high. A start during a conversion is ignored, and a start held high
-  past done does not start another conversion.
+* The count is valid only while done is high, and drdy marks each new one. A start during a conversion is
+  ignored, and a start held high past done does not start another conversion.
+* After rst_n, the first start must still be low at the third rising clk edge after pd falls (or after rst_n
+  rises with pd low), because the controller takes start as an edge against the level it last saw awake. Later
+  starts may rise together with pd falling.
+* pd high in mid-conversion abandons it: no count is loaded and drdy stays low. In one-shot mode done then stays
+  low until a later conversion finishes; in continuous mode it stays high with the last finished count.
 * rst_n low in mid-conversion stops it and returns every output to its reset value. A new start is needed.
-* The supply current in the table is that of the analog blocks, with the controller as RTL. The controller's
-  own power at 1 MHz is given above from its routed layout.
+* The supply currents in the table are those of the analog blocks, with the controller as RTL. The controller's
+  own power at 1 MHz, converting and asleep, is given above from its routed layout.
