@@ -203,9 +203,31 @@ step couples into the emitters, agree within 0.6 %.
 
 `make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
 that the three locked corners leave out, and the model over 20 mismatch samples at each crossing's process,
-supply and passives. Its configuration, `crossings/pintherm_crossings.toml`, holds 29 rows of the project's own.
-The figures below come from one `make crossings` run on 2026-12-22 of the cells as they stand (schematics, the
-front end too; the temperature error from the model). Every one of the 29 rows is met at every crossing.
+supply and passives. Its configuration, `crossings/pintherm_crossings.toml`, holds the project's own rows, now
+with the sleep and wake benches and the model's trim in 1/µ. For the second release its benches were run one by
+one with `signoff sim` at every crossing on 2026-12-23, so each row below names the cells it ran on
+(schematics, the front end too; the temperature errors from the model).
+
+| figure (bar) | ss, −40 °C, 1.62 V, R C low | ss, 125 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V | cells |
+|---|---|---|---|---|---|---|---|---|
+| ripple shift, % (≤ 0.05, the stretch) | 0.013 | 0.009 | 0.020 | 0.022 | 0.016 | 0.019 | 0.013 | final |
+| temperature error after the offset trim, 1024 cycles, most of 20 samples (≤ 2.5 °C) | 1.94 | as ss, −40 °C | 1.30 | 0.84 | 0.91 | 1.77 | 1.09 | final |
+| the same after the trim in 1/µ | 1.43 | | 1.04 | 1.29 | 1.29 | 1.74 | 1.20 | final |
+| after the trim in 1/µ, 4096 cycles with noise (≤ 1.0 °C at the locked corners) | 0.78 | | 0.59 | 0.58 | 0.62 | **1.47** (sample 11) | 0.53 | final |
+| widest flat step at 16384 cycles, °C | 0.45 | | 0.35 | 0.40 | 0.45 | 0.45 | 0.50 | final |
+| sleep current, µA, after d = 1 / d = 0 | 0.011 / 0.011 | 0.031 / 0.034 | 0.40 / 0.38 | 0.011 / 0.011 | 0.052 / 0.053 | 0.012 / 0.012 | 0.55 / 0.53 | power-down, 2 µm bank gates |
+| wake-up, µs (≤ 16) | 8.5 | 11.5 | 14.5 | 9.5 | 12.5 | 11.5 | 13.5 | power-down, 2 µm bank gates |
+| bias start-up, µs (≤ 50) | 13.4 | 17.5 | 18.6 | 15.6 | 15.0 | 15.4 | 17.7 | power-down, 2 µm bank gates |
+| integrator leak a cycle, % (±0.2) | | −0.135 | −0.174 | | −0.134 | | −0.058 | merged, 2 µm bank gates |
+
+"Final" is the design as it stands; "power-down" the bias and clock generator with pwr before the supply
+rejection change and the 4 µm bank gates; "merged" both changes with 2 µm bank gates. The 4096-cycle trim in
+1/µ misses 1.0 °C in one sample at fs, −40 °C, whose dVBE step at −40 °C is 1.1 % short (see the design
+failures notes); it stands on the list of open items. The model sweeps −40 to 125 °C itself, so the two ss
+crossings share its runs.
+
+The rest of the first release's rows, which the second release's changes do not reach or were not run again,
+are below, from the `make crossings` run of 2026-12-22 on the first release's cells.
 
 | figure (bar) | ss, −40 °C, 1.62 V, R C low | ss, 125 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
 |---|---|---|---|---|---|---|---|
