@@ -248,7 +248,7 @@ their quiet levels, the steering drivers' path by giving the drivers (the front 
 own ideal supply pin, and the sampler's path by feeding the sampler from an ideal vddf. Each path's figure is
 the largest change over the eight ripple phases that making it ideal brought.
 
-.. list-table:: Ripple shift at ss_cold by path (study runs, front end extracted)
+.. list-table:: Ripple shift at ss_cold by path (study runs, front end extracted, 2 um bank gates)
    :header-rows: 1
 
    * - Path
@@ -290,40 +290,52 @@ notes).
 
    * - Corner
      - First release
-     - Now
+     - 2 um bank gates
+     - 4 um bank gates, final
    * - tt
      - 0.094 %
      - 0.022 %
+     - 0.025 %
    * - ss_cold
      - 0.103 %
      - 0.030 %
+     - 0.038 %
    * - ff_hot
      - 0.074 %
      - 0.011 %
+     - 0.014 %
    * - ss, -40 C, 1.62 V, R and C low
      - 0.100 %
      - 0.010 %
+     - 0.013 %
    * - ss, 125 C, 1.62 V, R and C low
      - 0.063 %
      - 0.007 %
+     - 0.009 %
    * - ff, 125 C, 1.62 V, R and C high
      - 0.072 %
      - 0.018 %
+     - 0.020 %
    * - sf, -40 C, 1.62 V
      - 0.116 %
      - 0.019 %
+     - 0.022 %
    * - sf, 125 C, 1.98 V
      - 0.069 %
      - 0.014 %
+     - 0.016 %
    * - fs, -40 C, 1.62 V
      - 0.102 %
      - 0.015 %
+     - 0.019 %
    * - fs, 125 C, 1.98 V
      - 0.063 %
      - 0.011 %
+     - 0.013 %
 
 The locked corners come from ``signoff sim signoff/pintherm.toml ripple`` with the front end extracted (the
-first release's figures from its clean-clone CI run of 2026-12-22), the crossings from
+first release's figures from its clean-clone CI run of 2026-12-22, the final ones from the clean-clone CI run
+of 2026-12-23), the crossings from
 ``signoff sim crossings/pintherm_crossings.toml ripple`` on schematics (the first release's from its
 ``make crossings`` run of 2026-12-22). Note that the bench samples eight ripple phases 25 ns apart, and the
 transient after an edge is larger in the first 25 ns than at any phase the bench samples.
