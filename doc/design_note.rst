@@ -385,7 +385,7 @@ seven frequencies that divide or are multiples of the 1 MHz clock, each at eight
 its period apart, and writes ``doc/img/ripple_frequency.png`` and ``doc/img/ripple_frequency.txt``. The
 figures below come from its run on the present design (front end extracted).
 
-.. list-table:: Ripple shift at tt, worst of eight phases
+.. list-table:: Ripple shift at tt, worst of eight phases (make ripple-frequency, 4 um bank gates, 2026-12-23)
    :header-rows: 1
 
    * - Frequency (MHz)
@@ -397,13 +397,13 @@ figures below come from its run on the present design (front end extracted).
      - 20
      - 50
    * - Shift (%)
-     - 0.020
      - 0.015
-     - 0.015
-     - 0.022
-     - 0.036
-     - 0.029
-     - 0.022
+     - 0.026
+     - 0.021
+     - 0.025
+     - 0.039
+     - 0.031
+     - 0.023
 
 .. figure:: img/ripple_frequency.png
 
