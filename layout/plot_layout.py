@@ -1,7 +1,7 @@
-# Writes doc/img/pintherm_frontend_layout.png, the picture of the front-end layout, from the GDS that
+# Writes doc/img/LEAF_layout.png, the picture of a leaf's layout, from the GDS that
 # `make layout` builds. Run by `make layout-png` as
 #   klayout -zz -r layout/plot_layout.py -rd gds=build/layout/pintherm_frontend.gds -rd png=doc/img/pintherm_frontend_layout.png
-# Only the layers that show the plan are drawn: wells, diffusion, poly, li, metal 1 to 3.
+# Only the layers that show the plan are drawn: wells, diffusion, poly, li, metal 1 to 4 and the MIM plate.
 import pya
 
 GDS = globals().get("gds", "build/layout/pintherm_frontend.gds")
@@ -17,6 +17,8 @@ LAYERS = {
     (68, 20): ("met1", 0x1f3fbf, 3),
     (69, 20): ("met2", 0xe377c2, 10),
     (70, 20): ("met3", 0x17becf, 11),
+    (71, 20): ("met4", 0xff7f0e, 13),
+    (89, 44): ("capm", 0x8c564b, 2),
 }
 
 view = pya.LayoutView()
