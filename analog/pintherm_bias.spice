@@ -127,8 +127,12 @@ Xrcm  vcm  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=315
 
 * Decoupling
 * vbp and vbpc ride on vddf. Xcbp (3.2 pF) keeps the unit VSG steady while the
-* filtered ripple moves vddf.
-Xcbp  vbp  vddf sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* filtered ripple moves vddf. It is four 20 um units, because the kit's MIM
+* generator draws at most 30 um a side.
+Xcbp0 vbp  vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcbp1 vbp  vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcbp2 vbp  vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcbp3 vbp  vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xcbpc vbpc vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xccm  vcm  VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -20,9 +20,10 @@ Xbias VDD 0 VDD vddf vbp vbpc vbn vbnc vcm pintherm_bias
 * the front end's supply current, four unit currents and the drivers' leakage
 Vunit vddf vddf_front 0
 Xfront vddf_front 0 vbp vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend
-Xsampler VDD 0 vddf e1 e2 xp xn p1da p1dx 0 p2a p2v pintherm_sampler
+Xsampler VDD 0 0 vddf e1 e2 xp xn ground ground 0 0 p1da p1dx 0 p2a p2v VDD pintherm_sampler
 
-* OTA virtual ground: the top plates sit at 0.6 V through 100 ohm
+* OTA virtual ground: the top plates sit at 0.6 V through 100 ohm, and so do the outputs
+* with Cint held in reset, so the sampler loads only the emitters
 Vground ground 0 0.6
 Rxp xp ground 100
 Rxn xn ground 100

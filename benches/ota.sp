@@ -36,41 +36,15 @@ Re2 e2s e2 10k
 Vhi hi 0 dc {vdd} pwl(0 0 10u {vdd})
 Vlo lo 0 0
 
-* Integrator switches, Cint and the comparator, as in pintherm_integrator.
-* The loop is opened between xp and the OTA gate inp (and xn, inn), so they are
-* repeated here around the OTA instead of taking the integrator subcircuit whole.
-.subckt ota_load xp xn outp outn ip in p1 p1b p2 p2b VDD VSS
-Xfp_n xp p1  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfp_p xp p1b outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfn_n xn p1  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfn_p xn p1b outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtp_n ip p2  xp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp_p ip p2b xp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xtn_n in p2  xn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn_p in p2b xn VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrp_n ip VSS outn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrp_p ip VDD outn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrn_n in VSS outp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrn_p in VDD outp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcip0 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip1 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip2 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcip3 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin0 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin1 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin2 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xcin3 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Cw_ip   ip   VSS 3f
-Cw_in   in   VSS 3f
-Cw_outp outp VSS 5f
-Cw_outn outn VSS 5f
-Xcmp VDD VSS outn outp VSS VSS d db pintherm_comparator
-.ends ota_load
-
+* The sampler holds the integrator's switches and Cint. The loop is opened between xp
+* and the OTA gate inp (and xn, inn), so each copy takes the sampler and the OTA apart
+* with the comparator on the outputs.
 * Copy A, offset sampling
 * dl = 0: the banks hang on the emitters, the heavier of the two p1 loads
-Xsa vdd 0 vddf e1 e2 xpa xna hi lo lo lo lo pintherm_sampler
-Xla xpa xna outpa outna ipa ina hi lo lo hi vdd 0 ota_load
+Xsa vdd 0 0 vddf e1 e2 xpa xna outpa outna hi lo hi lo lo lo lo lo pintherm_sampler
+Xca vdd 0 outna outpa 0 0 da dba pintherm_comparator
+Cwa_outp outpa 0 5f
+Cwa_outn outna 0 5f
 Xoa vdda 0 inpa inna outpa outna vcm vbn vbnc hi hi pintherm_ota
 
 * Nodes that float in this phase get their DC value through a huge inductor, which
@@ -78,8 +52,8 @@ Xoa vdda 0 inpa inna outpa outna vcm vbn vbnc hi hi pintherm_ota
 * that it lands on a dead solution at ss, -40 C.
 Lfaa xsa.bot_a e1 1e9
 Lfba xsa.bot_b 0 1e9
-Lfia ipa xpa 1e9
-Lfna ina xna 1e9
+Lfia xsa.ip xpa 1e9
+Lfna xsa.in xna 1e9
 Lsta xoa.sbt_p vcm 1e9
 Lsna xoa.sbt_n vcm 1e9
 Lspa xoa.sbb_p vbn 1e9
@@ -107,8 +81,10 @@ Ecma cmda 0 vol='v(vbn) + 0.5*(v(outpa) + v(outna)) - v(vcm)'
 
 * Copy B, charge transfer
 * The inductors hold the DC point that the switched circuit keeps from cycle to cycle.
-Xsb vdd 0 vddf e1 e2 xpb xnb lo lo lo hi lo pintherm_sampler
-Xlb xpb xnb outpb outnb ipb inb lo hi hi lo vdd 0 ota_load
+Xsb vdd 0 0 vddf e1 e2 xpb xnb outpb outnb lo hi lo lo lo hi lo lo pintherm_sampler
+Xcb vdd 0 outnb outpb 0 0 db dbb pintherm_comparator
+Cwb_outp outpb 0 5f
+Cwb_outn outnb 0 5f
 Xob vddb 0 inpb innb outpb outnb vcm vbn vbnc hi hi pintherm_ota
 Vdpb xpb inpb dc 0 ac 0
 Vdnb xnb innb dc 0 ac 0

@@ -37,7 +37,7 @@ Rg_real    vddf       smp_vddf  {gates_real}
 Rg_ideal   vddf_quiet smp_vddf  {gates_ideal}
 
 Xfront unit_vddf drv_vddf 0 unit_vbp unit_vbpc steer0 steer1 steer2 steer3 e1 e2 pintherm_frontend_split
-Xsampler VDD 0 smp_vddf e1 e2 xp xn p1da p1dx 0 p2a p2v pintherm_sampler
+Xsampler VDD 0 0 smp_vddf e1 e2 xp xn ground ground 0 0 p1da p1dx 0 p2a p2v VDD pintherm_sampler
 
 Vground ground 0 0.6
 Rxp xp ground 100

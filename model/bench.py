@@ -17,7 +17,6 @@ from model.errors import ModelError
 from model.frontend import TEMPS_C, simulate_frontend
 from model.integrator import measure_integrator
 from model.netlist import alpha_of, cint_of
-from model.ngspice import INTEGRATOR_NETLIST
 from model.noise import measure_noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -45,7 +44,7 @@ def read(path):
 def build_sensor(header, cells_text, folder, temps=TEMPS_C):
     """Front-end sweep, integrator deck and noise deck of this corner and sample, then the sensor they make."""
     alpha, unit_area = alpha_of(cells_text)
-    cint = cint_of(read(INTEGRATOR_NETLIST), unit_area)
+    cint = cint_of(cells_text, unit_area)
     frontend = simulate_frontend(header, temps, folder)
     levels = {}
     for temp in DECK_TEMPS_C:

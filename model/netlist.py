@@ -63,12 +63,12 @@ def alpha_of(sampler_text):
     return high / unit, unit
 
 
-def cint_of(integrator_text, unit_area):
-    """Integrating capacitor of one side of pintherm_integrator, in unit capacitors."""
-    caps = capacitors(integrator_text, "pintherm_integrator")
+def cint_of(sampler_text, unit_area):
+    """Integrating capacitor of one side of pintherm_sampler, in unit capacitors."""
+    caps = capacitors(sampler_text, "pintherm_sampler")
     area = plate_area(caps, "ip")
     if area <= 0:
-        raise ModelError("pintherm_integrator has no integrating capacitor on ip")
+        raise ModelError("pintherm_sampler has no integrating capacitor on ip")
     if abs(area - plate_area(caps, "in")) > 1e-9 * area:
         raise ModelError("the two integrating capacitors differ")
     return area / unit_area

@@ -81,7 +81,7 @@ def noise_deck(header, temps):
         deck += [
             f"Vport_{name} {driven}_{name} 0 dc 0.6 ac 1",
             f"Vhold_{name} {held}_{name} 0 dc 0.6",
-            f"Xsmp_{name} vdd 0 vddf_d {ports['e1']} {ports['e2']} top top p1da low {decision} low low pintherm_sampler",
+            f"Xsmp_{name} vdd 0 0 vddf_d {ports['e1']} {ports['e2']} top top top top low low p1da low {decision} low low vdd pintherm_sampler",
         ]
 
     # The networks start as drawn (R_on about 2 kohm, Cu about 45 fF) and take the fitted values each time.

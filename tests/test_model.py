@@ -114,9 +114,6 @@ Xchi1 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5
 Xclo0 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 Xclo1 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 Xca xn bot_a sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-.ends
-"""
-INTEGRATOR = """.subckt pintherm_integrator outp outn
 Xcip0 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 Xcin0 in outp sky130_fd_pr__cap_mim_m3_1 w=9 l=4.5
 .ends
@@ -126,9 +123,9 @@ Xcin0 in outp sky130_fd_pr__cap_mim_m3_1 w=9 l=4.5
 def test_drawn_ratios_come_from_the_netlist():
     alpha, unit = alpha_of(SAMPLER)
     assert alpha == pytest.approx(2.0)
-    assert cint_of(INTEGRATOR.replace("w=9", "w=4.5"), unit) == pytest.approx(1.0)
+    assert cint_of(SAMPLER.replace("w=9", "w=4.5"), unit) == pytest.approx(1.0)
     with pytest.raises(ModelError):
-        cint_of(INTEGRATOR, unit)
+        cint_of(SAMPLER, unit)
     with pytest.raises(ModelError):
         alpha_of(SAMPLER.replace("Xclo1", "* Xclo1"))
     with pytest.raises(ModelError):
