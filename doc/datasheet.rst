@@ -57,8 +57,9 @@ Pins
    * - start
      - input
      - A conversion starts on a rising edge of start seen at a rising edge of clk while the sensor is idle.
-       start must be high across at least one rising clk edge. A start during a conversion is ignored. A start
-       taken during the wake-up cycles is held until they end, so pd may fall and start rise together.
+       start must be high across at least one rising clk edge, from the first cycle after rst_n rises or pd
+       falls. A start during a conversion or while pd is high is ignored. A start taken during the wake-up
+       cycles is held until they end, so pd may fall and start rise together.
    * - osr[1:0]
      - input
      - Counted cycles N: 0 for 128, 1 for 1024, 2 for 4096, 3 for 16384. It passes the same synchroniser stages
@@ -102,7 +103,8 @@ Power-down and wake-up
 With pd high the bias clamps its unit-source and cascode gates to the filtered supply and its NMOS gates to VSS,
 which turns off the front end, the OTA and vcm, and the clock generator stops every phase low, so no static
 driver holds a regular-Vt PMOS off across the supply. The comparator draws nothing once its strobe stops. The
-controller stops its own clock in the kit's clock gate, so only pd's synchroniser and the gate see clk.
+controller stops its own clock in the kit's clock gate, so only the pd, start and osr synchronisers and the gate
+see clk.
 
 .. list-table::
    :header-rows: 1

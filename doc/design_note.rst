@@ -130,7 +130,7 @@ Power-down, wake-up and continuous mode
 While ``pd`` is low the controller holds ``pwr`` high, which keeps the analog blocks biased. When ``pd`` rises,
 ``pwr`` falls at the third clk rise (two synchroniser stages, then one gated edge), a conversion under way is
 abandoned, and the controller stops its own clock in the kit's clock gate (sky130_fd_sc_hd__dlclkp_1). Only the
-pd synchroniser and the gate then see clk. The gate's enable stays high until the gated logic has itself seen
+pd, start and osr synchronisers, the start request and the gate then see clk. The gate's enable stays high until the gated logic has itself seen
 ``pd`` and dropped ``pwr``, so the edge that puts it to sleep always arrives. The enable only changes just after
 clk rises, while the gate's latch is closed, so the gated clock never glitches and never loses part of a pulse.
 
@@ -138,7 +138,7 @@ When ``pd`` falls, ``pwr`` rises at the third clk rise and the controller counts
 cycles (a parameter of ``pintherm_ctrl``, 32 for now) while the bias and the front end settle. A start taken in
 those cycles is held, and its reset cycle follows the last of them, W cycles after ``pwr`` rose. A host can
 therefore lower ``pd`` and raise ``start`` together. Leaving reset works the same way, because ``pwr`` is low in
-reset, with one difference given below.
+reset.
 
 The outputs follow a few rules in every mode.
 
@@ -164,15 +164,15 @@ new one. ``cont`` is read when a conversion ends, so when it falls the conversio
 no other follows. A pd during continuous conversion leaves ``done`` high with the last finished count, and after
 wake-up nothing starts until the next start edge.
 
-A start pulse that rises and falls while the controller sleeps is never seen, because the start synchroniser
-stops with the clock. A start that rose while asleep and is still high after wake-up is taken then, which is
-what lets a host raise it together with lowering ``pd``. The synchroniser takes that edge against the last level
-it saw awake. After a reset that level is high, so that a start held high through rst_n never counts as an edge,
-and the gated clock does not run between rst_n rising and ``pwr`` rising. The first start after a reset must
-therefore rise once the controller is awake: start must still be low at the third clk rise after ``pd`` falls
-(or after rst_n rises with ``pd`` low). In an Icarus run of the datasheet's timing testbench a start raised just
-after the second rise was lost and one raised just after the third was taken. The timing diagram raises it six
-cycles after ``pd`` falls.
+The start and ``osr`` synchronisers run on the free-running clk, and a start edge seen while the controller is
+awake and not converting sets a request flop, which holds the ``osr`` of that edge until the gated logic takes
+it. A start that spans a single clk rise is therefore taken from the first cycle after rst_n rises or ``pd``
+falls, while the gated clock is still stopped, and its reset cycle follows the last wake-up cycle. A start seen
+while asleep is dropped, and one held high from before wake-up is not a new edge. The two start stages have no
+reset, so they keep sampling through rst_n low and a start held high through rst_n never counts as an edge,
+while one raised as rst_n rises does. The controller's bench gives one-clock starts 0 to 4 cycles after rst_n
+rises and after ``pd`` falls, and each gives exactly one conversion. The price is eight more flip-flops on the
+free-running clock, which the flow's power asleep includes.
 
 Resolution and the two trims
 ----------------------------

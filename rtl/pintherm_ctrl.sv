@@ -3,7 +3,9 @@
 // runs one conversion for each start edge (or back to back while cont is high): an integrator reset cycle and
 // 128 to 16384 counted cycles chosen by osr. The count adds the comparator decision of every counted cycle but
 // the first, which force0 holds at 0, and the DEM pointer steps after each cycle that integrated dVBE. While
-// asleep the controller stops its own clock in the kit's clock gate, so that only the pd synchroniser sees clk.
+// asleep the controller stops its own clock in the kit's clock gate, so that only the pd and start synchronisers
+// see clk. A start is caught on the free-running clock and held as a request until the gated logic takes it, so
+// one that spans a single clk rise is taken from the first cycle after rst_n rises or pd falls.
 
 `timescale 1ns / 1ps
 
@@ -47,6 +49,9 @@ module pintherm_ctrl #(
     logic [1:0][1:0] osr_sync;
     logic [1:0]      cont_sync;
     logic            start_edge;
+    logic            request;
+    logic [1:0]      request_osr;
+    logic            accepting;
     logic            pending;
     logic [1:0]      length;
     logic [13:0]     cycle;
@@ -87,25 +92,48 @@ module pintherm_ctrl #(
         .GCLK(gated_clk)
     );
 
-    // host synchronisers
-    // start_sync resets to 1 so that a start held high through rst_n is not taken as a new edge. Asleep, these
-    // stages stop with the clock. A start that rose and fell while asleep is never seen, and one that rose while
-    // asleep and is still high after wake-up is taken then.
-    always_ff @(posedge gated_clk or negedge rst_n) begin
+    // start and osr synchronisers, on the free-running clock
+    // The two start stages have no reset, so they keep sampling through rst_n low: a start held high through
+    // rst_n is then not a new edge, while one raised as rst_n rises is. start_prev resets high for the same
+    // reason. Asleep, a start is ignored.
+    always_ff @(posedge clk) begin
+        start_sync <= {start_sync[0], start};
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_sync <= 2'b11;
             start_prev <= 1'b1;
             osr_sync   <= '0;
-            cont_sync  <= 2'b00;
         end else begin
-            start_sync <= {start_sync[0], start};
             start_prev <= start_sync[1];
             osr_sync   <= {osr_sync[0], osr};
-            cont_sync  <= {cont_sync[0], cont};
         end
     end
 
     assign start_edge = start_sync[1] & ~start_prev;
+
+    // start request
+    // Set by a start edge while awake and not converting, with the osr that stood when start rose, and cleared
+    // when the gated logic takes it. A start during a conversion is dropped.
+    assign accepting = phase == SLEEP || phase == WAKE || phase == IDLE;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            request     <= 1'b0;
+            request_osr <= 2'd0;
+        end else if (asleep || take_start) begin
+            request <= 1'b0;
+        end else if (start_edge && accepting) begin
+            request     <= 1'b1;
+            request_osr <= osr_sync[1];
+        end
+    end
+
+    // cont synchroniser, behind the clock gate
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) cont_sync <= 2'b00;
+        else        cont_sync <= {cont_sync[0], cont};
+    end
 
     // comparator capture at clk fall
     always_ff @(negedge gated_clk or negedge rst_n) begin
@@ -119,10 +147,10 @@ module pintherm_ctrl #(
 
     // sequence decisions
     assign last_counted = phase == RUN && cycle == last_cycle_of(length);
-    assign take_start   = !asleep && start_edge && (phase == WAKE || phase == IDLE);
+    assign take_start   = !asleep && request && (phase == WAKE || phase == IDLE);
     assign begin_reset  = !asleep && (
-        (phase == WAKE && cycle == LAST_WAKE && (pending || start_edge)) ||
-        (phase == IDLE && start_edge) ||
+        (phase == WAKE && cycle == LAST_WAKE && (pending || request)) ||
+        (phase == IDLE && request) ||
         (last_counted && cont_sync[1]));
 
     // sequence, pointer and counters
@@ -144,7 +172,7 @@ module pintherm_ctrl #(
             drdy <= 1'b0;
 
             if (take_start) begin
-                length <= osr_sync[1];
+                length <= request_osr;
                 done   <= 1'b0;
             end
 

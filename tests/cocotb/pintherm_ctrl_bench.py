@@ -26,8 +26,8 @@ RESET_VALUES = {"steer": steer_of(0), "swap": 0, "int_rst": 0, "force0": 0, "pwr
                 "drdy": 0}
 
 # everything behind the clock gate
-GATED = ("gated_clk", "phase", "cycle", "tally", "pointer", "pending", "length", "start_sync", "start_prev",
-         "osr_sync", "cont_sync", "d_fall", "steer", "swap", "int_rst", "force0", "pwr", "count", "done", "drdy")
+GATED = ("gated_clk", "phase", "cycle", "tally", "pointer", "pending", "length", "cont_sync", "d_fall", "steer",
+         "swap", "int_rst", "force0", "pwr", "count", "done", "drdy")
 
 
 def value_of(signal):
@@ -720,4 +720,49 @@ async def sleep_quiet(dut):
     bench.check_idle(bench.loop.cycles[-SETTLE_CYCLES:], "awake again", held, 1)
     resets = [cycle for cycle in bench.loop.cycles[first:] if cycle.int_rst == 1]
     bench.checker.check(not resets, f"no conversion from the toggled inputs, found {len(resets)} reset cycles")
+    bench.finish()
+
+
+@cocotb.test()
+async def early_starts(dut):
+    """One-clock starts 0 to 4 cycles after rst_n rises and 0 to 4 cycles after pd falls: each is held through the
+    wake-up and gives exactly one conversion, checked against the model."""
+    bench = Bench(dut, "early_starts")
+    await bench.begin()
+    bench.loop.temp_index = bench.temp_index(27.0)
+    wake = bench.wake_cycles
+
+    async def after_reset():
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 0
+        await bench.loop.cycles_ahead(3)
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+
+    async def after_sleep():
+        # sleep() lowers pd at a clk fall and returns there
+        await bench.sleep("before an early start", 10)
+
+    for cause, wait_for in (("rst_n rises", after_reset), ("pd falls", after_sleep)):
+        for delay in range(5):
+            name = f"one-clock start {delay} cycles after {cause}"
+            first = len(bench.loop.cycles)
+            await wait_for()
+            for _ in range(delay):
+                await FallingEdge(dut.clk)
+            dut.osr.value = 0
+            dut.start.value = 1
+            await RisingEdge(dut.clk)
+            await FallingEdge(dut.clk)
+            dut.start.value = 0
+            dut.osr.value = 1
+            await bench.wait_end(wake + 128 + 40, first)
+            await bench.loop.cycles_ahead(SETTLE_CYCLES)
+            fell = bench.index_of(first, lambda cycle: cycle.pwr == 0)
+            rose = bench.index_of(fell, lambda cycle: cycle.pwr == 1) if fell is not None else None
+            reset = bench.index_of(first, lambda cycle: cycle.int_rst == 1)
+            gap = reset - rose if None not in (rose, reset) else None
+            bench.checker.check(gap == wake, f"{name}: reset cycle {gap} cycles after pwr rises, expected {wake}")
+            bench.check_slice(name, first, 0, 27.0)
+            dut.osr.value = 0
     bench.finish()

@@ -20,7 +20,7 @@ from ctrl_checks import ResultsError, read_results  # noqa: E402
 TEMPS_C = (-40.0, 27.0, 125.0)
 TESTS = ("reset", "conversions", "long_conversions", "start_held", "start_during_conversion",
          "reset_mid_conversion", "length_taken_with_start", "continuous", "pd_one_shot", "pd_continuous", "wake_start",
-         "mode_change", "sleep_quiet")
+         "mode_change", "sleep_quiet", "early_starts")
 SEED = 20261222
 RTL = os.path.join(ROOT, "rtl", "pintherm_ctrl.sv")
 # the controller instantiates the kit's clock gate, which Icarus takes from the kit's functional models
