@@ -164,15 +164,16 @@ new one. ``cont`` is read when a conversion ends, so when it falls the conversio
 no other follows. A pd during continuous conversion leaves ``done`` high with the last finished count, and after
 wake-up nothing starts until the next start edge.
 
-The start and ``osr`` synchronisers run on the free-running clk, and a start edge seen while the controller is
-awake and not converting sets a request flop, which holds the ``osr`` of that edge until the gated logic takes
-it. A start that spans a single clk rise is therefore taken from the first cycle after rst_n rises or ``pd``
-falls, while the gated clock is still stopped, and its reset cycle follows the last wake-up cycle. A start seen
-while asleep is dropped, and one held high from before wake-up is not a new edge. The two start stages have no
-reset, so they keep sampling through rst_n low and a start held high through rst_n never counts as an edge,
-while one raised as rst_n rises does. The controller's bench gives one-clock starts 0 to 4 cycles after rst_n
-rises and after ``pd`` falls, and each gives exactly one conversion. The price is eight more flip-flops on the
-free-running clock, which the flow's power asleep includes.
+The start and ``osr`` synchronisers and the start's edge detector run on the free-running clk. The gated clock
+starts two cycles after ``pd`` falls, and its first edge still sees a start that spanned the first clk rise after
+``pd`` fell. A start edge seen while the controller is awake and not converting sets a request flop, which holds
+the ``osr`` of that edge until the start is taken. A start that spans a single clk rise is therefore taken from
+the first cycle after rst_n rises or ``pd`` falls, and its reset cycle follows the last wake-up cycle. A start
+seen while asleep is dropped, and one held high from before wake-up is not a new edge. The synchroniser stages
+have no reset, so they keep sampling through rst_n low, and a start held high through rst_n never counts as an
+edge while one raised as rst_n rises does. The controller's bench gives one-clock starts 0 to 4 cycles after
+rst_n rises and after ``pd`` falls, and each gives exactly one conversion. The price is seven more flip-flops on
+the free-running clock, about 40 nW each at 1 MHz in the flow's power asleep.
 
 Resolution and the two trims
 ----------------------------

@@ -48,4 +48,4 @@ set_power_activity -pins [get_pins clock_gate/GCLK] -activity 0 -duty 0
 report_power -digits 4
 
 puts "== awake while asleep"
-report_power -instances [get_cells {clock_gate pd_sync*}] -digits 4
+report_power -instances [get_cells {clock_gate pd_sync* start_sync* start_prev* osr_sync*}] -digits 4

@@ -23,7 +23,7 @@ def grid(step=GRID_STEP_C):
 
 
 class Sensor:
-    """One part at one corner: front end, drawn ratios, integrator gains and leak, and noise over temperature."""
+    """One part at one corner: front end, drawn ratios, integrator gains, leak and drift, and noise over temperature."""
 
     def __init__(self, frontend, alpha, cint, integrator=None, noise=None):
         self.frontend = frontend
@@ -41,21 +41,23 @@ class Sensor:
         return np.polyval(np.polyfit(points, values, min(2, len(points) - 1)), temps)
 
     def gains(self, temps):
-        """(gain_dvbe, gain_vbe, leak) at each temperature, from the integrator deck's steps."""
-        vbe, dvbe = self.frontend.at(temps)
+        """(gain_dvbe, gain_vbe, leak, drift) at each temperature, from the integrator deck's steps."""
         table = {}
         for temp, result in self.integrator.items():
             low, high = result["levels"]
-            # The deck's leak is the hold cycle's drift over the output level, negative towards zero. The VBE
-            # cycle starts from that level, so its step holds one cycle of leak, which the loop applies itself.
-            leak = -result["leak_per_cycle"]
+            # Each step holds one cycle of leak and drift from the level it started at, which the loop applies
+            # itself: the dVBE cycle starts from the reset level and the VBE cycle from the first hold's.
+            leak, drift = result["leak"], result["drift_v"]
+            dvbe_step = result["step_dvbe_v"] + leak * result["reset_v"] - drift
+            vbe_step = result["step_vbe_v"] + leak * result["hold_level_v"] - drift
             table[temp] = {
-                "gain_dvbe": -result["step_dvbe_v"] * self.cint / (self.alpha * (high - low)),
-                "gain_vbe": (result["step_vbe_v"] + leak * result["level_v"]) * self.cint / low,
+                "gain_dvbe": -dvbe_step * self.cint / (self.alpha * (high - low)),
+                "gain_vbe": vbe_step * self.cint / low,
                 "leak": leak,
+                "drift": drift,
             }
         return (self._fit(table, "gain_dvbe", temps, 1.0), self._fit(table, "gain_vbe", temps, 1.0),
-                self._fit(table, "leak", temps, 0.0))
+                self._fit(table, "leak", temps, 0.0), self._fit(table, "drift", temps, 0.0))
 
     def noise_at(self, temps):
         return (self._fit(self.noise, "dvbe_noise_v", temps, 0.0), self._fit(self.noise, "vbe_noise_v", temps, 0.0))
@@ -64,11 +66,11 @@ class Sensor:
         """(count, fine count) of one conversion at each temperature; noise only with a seed."""
         temps = np.asarray(temps, dtype=float)
         vbe, dvbe = self.frontend.at(temps)
-        gain_dvbe, gain_vbe, leak = self.gains(temps)
+        gain_dvbe, gain_vbe, leak, drift = self.gains(temps)
         noise_dvbe, noise_vbe = self.noise_at(temps) if seed is not None else (0.0, 0.0)
         rng = np.random.default_rng(seed) if seed is not None else None
         integrator = Integrator(vbe, dvbe, self.alpha, self.cint, gain_dvbe, gain_vbe, leak,
-                                noise_dvbe, noise_vbe, rng)
+                                noise_dvbe, noise_vbe, rng, drift)
         count, residue, _ = convert(integrator, cycles)
         # The fine count divides by what a VBE plus a dVBE cycle moves in this part.
         vbe_step = gain_vbe * np.mean(vbe, axis=0)

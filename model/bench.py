@@ -90,6 +90,7 @@ def temperature():
         print(f"gain_dvbe_{tag} = {gains[0][index]:.6f}")
         print(f"gain_vbe_{tag} = {gains[1][index]:.6f}")
         print(f"leak_pct_{tag} = {100 * gains[2][index]:.5f}")
+        print(f"drift_uv_{tag} = {1e6 * gains[3][index]:.3f}")
 
     for cycles in RESOLUTIONS:
         # 1024 cycles keeps the first release's figure names
@@ -168,7 +169,7 @@ def agreement():
     sensor = build_sensor(header, read(os.path.join(folder, "cells.spice")), folder)
     model_count, model_fine = sensor.convert([temp], cycles)
     vbe, dvbe = sensor.frontend.at([temp])
-    gain_dvbe, gain_vbe, _ = sensor.gains(np.array([temp]))
+    gain_dvbe, gain_vbe, _, _ = sensor.gains(np.array([temp]))
     step = gain_vbe[0] * np.mean(vbe) + gain_dvbe[0] * sensor.alpha * np.mean(dvbe)
     transistor_fine = count - residue * sensor.cint / step
     print(f"model_count = {int(model_count[0])}")

@@ -1,24 +1,27 @@
-"""Charge moved by the transistor integrator in one dVBE and one VBE cycle, and its leak, at several temperatures.
+"""Charge moved by the transistor integrator in one dVBE and one VBE cycle, its leak and its drift, at several
+temperatures.
 
 One ngspice process runs the bias and the integrator through a short transient at each temperature in turn. The
 emitters are ideal sources at the caller's levels behind 10 kohm, about the PNPs' own small-signal impedance at
 the unit current, in place of the bias and front end. Each transient resets the integrator, then runs a dVBE
-cycle from the reset level, a cycle without a transfer and a VBE cycle, and we read V(outp) - V(outn) after each.
+cycle from the reset level, a cycle without a transfer, a VBE cycle and another cycle without a transfer, and we
+read V(outp) - V(outn) after each. The two holds sit VBE/4 apart, so their drifts split a leak proportional to
+the output from a constant drift a cycle, such as a mismatched switch's injection.
 """
 
 from .errors import ModelError
 from .ngspice import INTEGRATOR_NETLIST, KIT_CELLS, check_header, kit_file, need, read_figures, run_deck, subcircuit, temperature_tag
 
 ALPHA = 20          # alpha bank in unit capacitors (pintherm_sampler)
-CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_integrator)
+CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_sampler)
 SOURCE_OHMS = 10e3
 
 # Cycles of 1 us. The reset lets the common-mode feedback settle from the DC solution, in which its node floats
 # and the OTA's outputs sit at the rail. The banks sample in every reset cycle, and the last one runs a VBE
 # transfer under reset so that the unit pair starts joined as in a conversion. A hold cycle samples nothing
-# (p1da stays low), so its drift is the integrator's own leak.
+# (p1da stays low), so its drift is the integrator's own leak and drift.
 CYCLE_NS = 1000
-PLAN = ["reset", "reset", "reset", "reset_vbe", "dvbe", "hold", "vbe"]
+PLAN = ["reset", "reset", "reset", "reset_vbe", "dvbe", "hold", "vbe", "hold"]
 BIAS_PORTS = ["vbn", "vbnc", "vbp", "vbpc", "vcm"]
 ANCHOR_RELEASE_NS = 1300
 
@@ -161,7 +164,7 @@ def integrator_deck(header, levels):
         "save v(outp) v(outn)",
     ]
 
-    reads = {"start": first - 1, "dvbe": first, "hold": first + 1, "vbe": first + 2}
+    reads = {"start": first - 1, "dvbe": first, "hold": first + 1, "vbe": first + 2, "hold_vbe": first + 3}
     for temp, (e_lo, e_hi) in levels.items():
         tag = temperature_tag(temp)
         deck += [
@@ -176,12 +179,27 @@ def integrator_deck(header, levels):
             f"let step_dvbe_{tag} = out_dvbe - out_start",
             f"let drift_hold_{tag} = out_hold - out_dvbe",
             f"let step_vbe_{tag} = out_vbe - out_hold",
+            f"let drift_vbe_{tag} = out_hold_vbe - out_vbe",
             f"let level_{tag} = out_dvbe",
+            f"let level_vbe_{tag} = out_vbe",
             f"let reset_{tag} = out_start",
-            f"print step_dvbe_{tag} drift_hold_{tag} step_vbe_{tag} level_{tag} reset_{tag}",
+            f"print step_dvbe_{tag} drift_hold_{tag} step_vbe_{tag} drift_vbe_{tag} level_{tag} level_vbe_{tag}"
+            f" reset_{tag}",
         ]
     deck += [".endc", ".end"]
     return "\n".join(deck) + "\n"
+
+
+def split_drift(level_a, drift_a, level_b, drift_b):
+    """(leak, drift) from the drifts of two hold cycles at two output levels.
+
+    A hold cycle moves the output by drift - leak * level: leak is the fraction of the output lost towards zero in
+    a cycle, and drift a constant step in volts, the same at every level.
+    """
+    if abs(level_b - level_a) < 1e-3:
+        raise ModelError(f"the two hold levels {level_a} and {level_b} V are too close to split leak from drift")
+    leak = -(drift_b - drift_a) / (level_b - level_a)
+    return leak, drift_a + leak * level_a
 
 
 def parse_integrator(text, levels):
@@ -193,11 +211,17 @@ def parse_integrator(text, levels):
         level = need(figures, f"level_{tag}")
         if abs(level) < 1e-3:
             raise ModelError(f"the dVBE cycle at {temp} C left only {level} V, so the leak can't be read")
+        drift_hold = need(figures, f"drift_hold_{tag}")
+        step_vbe = need(figures, f"step_vbe_{tag}")
+        leak, drift = split_drift(level, drift_hold, need(figures, f"level_vbe_{tag}"),
+                                  need(figures, f"drift_vbe_{tag}"))
         results[temp] = {
             "step_dvbe_v": need(figures, f"step_dvbe_{tag}"),
-            "step_vbe_v": need(figures, f"step_vbe_{tag}"),
-            "leak_per_cycle": need(figures, f"drift_hold_{tag}") / level,
+            "step_vbe_v": step_vbe,
+            "leak": leak,
+            "drift_v": drift,
             "level_v": level,
+            "hold_level_v": level + drift_hold,
             "reset_v": need(figures, f"reset_{tag}"),
             "ideal_dvbe_v": -ALPHA * (e_hi - e_lo) / CINT_OVER_CU,
             "ideal_vbe_v": e_lo / CINT_OVER_CU,
@@ -210,10 +234,9 @@ def measure_integrator(header, levels, folder):
 
     step_dvbe_v and step_vbe_v are the changes of V(outp) - V(outn) over the dVBE and over the VBE cycle, close
     to ideal_dvbe_v = -ALPHA (e_hi - e_lo) / 4 and ideal_vbe_v = e_lo / 4. The dVBE cycle starts from the reset
-    level (reset_v) and its step holds the reset's release, about 10 uV. The VBE cycle starts near level_v, where
-    the dVBE cycle left the output, so step_vbe_v holds about leak_per_cycle * level_v of leak. leak_per_cycle is
-    the output's change over the cycle without a transfer as a fraction of level_v, negative when the output
-    moves towards zero. The CPU seconds of the run are left in folder/integrator.cpu.
+    level (reset_v) and its step holds the reset's release, about 10 uV. The VBE cycle starts from hold_level_v,
+    where the first hold left the output. Each cycle moves the output by drift_v - leak * level on top of its
+    transfer, with leak positive towards zero. The CPU seconds of the run are left in folder/integrator.cpu.
     """
     text, _ = run_deck(integrator_deck(header, levels), folder, "integrator")
     return parse_integrator(text, levels)

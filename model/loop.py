@@ -16,12 +16,13 @@ class Integrator:
 
     A dVBE cycle lowers the residue by gain_dvbe alpha dVBE / cint and a VBE cycle raises it by gain_vbe VBE / cint,
     where alpha and cint are the drawn capacitor ratios and the gains take up what the transistor integrator moves
-    beyond them. Before each transfer the residue loses the fraction leak of itself. vbe and dvbe hold each DEM
-    state's values along their first axis, and every other axis is a batch (temperatures, samples, trim phases).
+    beyond them. In each cycle the residue loses the fraction leak of itself and gains the constant drift (volts).
+    vbe and dvbe hold each DEM state's values along their first axis, and every other axis is a batch
+    (temperatures, samples, trim phases).
     """
 
     def __init__(self, vbe, dvbe, alpha, cint, gain_dvbe=1.0, gain_vbe=1.0, leak=0.0,
-                 noise_dvbe=0.0, noise_vbe=0.0, rng=None):
+                 noise_dvbe=0.0, noise_vbe=0.0, rng=None, drift=0.0):
         self.vbe = np.asarray(vbe, dtype=float)
         self.dvbe = np.asarray(dvbe, dtype=float)
         if self.vbe.shape != self.dvbe.shape or self.vbe.shape[0] != STATES:
@@ -33,6 +34,7 @@ class Integrator:
         self.gain_dvbe = np.asarray(gain_dvbe, dtype=float)
         self.gain_vbe = np.asarray(gain_vbe, dtype=float)
         self.leak = np.asarray(leak, dtype=float)
+        self.drift = np.asarray(drift, dtype=float)
         self.noise_dvbe = noise_dvbe
         self.noise_vbe = noise_vbe
         if (np.any(noise_dvbe) or np.any(noise_vbe)) and rng is None:
@@ -52,7 +54,7 @@ class Integrator:
             vbe = vbe + self.noise_vbe * self.rng.standard_normal(vbe.shape)
             dvbe = dvbe + self.noise_dvbe * self.rng.standard_normal(dvbe.shape)
         step = np.where(d, self.gain_vbe * vbe, -self.gain_dvbe * self.alpha * dvbe) / self.cint
-        self.residue = (1.0 - self.leak) * self.residue + step
+        self.residue = (1.0 - self.leak) * self.residue + self.drift + step
 
 
 def convert(integrator, cycles):

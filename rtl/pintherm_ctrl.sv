@@ -4,8 +4,8 @@
 // 128 to 16384 counted cycles chosen by osr. The count adds the comparator decision of every counted cycle but
 // the first, which force0 holds at 0, and the DEM pointer steps after each cycle that integrated dVBE. While
 // asleep the controller stops its own clock in the kit's clock gate, so that only the pd and start synchronisers
-// see clk. A start is caught on the free-running clock and held as a request until the gated logic takes it, so
-// one that spans a single clk rise is taken from the first cycle after rst_n rises or pd falls.
+// see clk. A start is synchronised on the free-running clock and held as a request until it is taken, so one
+// that spans a single clk rise is taken from the first cycle after rst_n rises or pd falls.
 
 `timescale 1ns / 1ps
 
@@ -93,31 +93,28 @@ module pintherm_ctrl #(
     );
 
     // start and osr synchronisers, on the free-running clock
-    // The two start stages have no reset, so they keep sampling through rst_n low: a start held high through
-    // rst_n is then not a new edge, while one raised as rst_n rises is. start_prev resets high for the same
-    // reason. Asleep, a start is ignored.
+    // These stages see every clk rise, so a start that spans one rise is caught while the gated clock is still
+    // stopped, and the gated logic's first edge still sees it. The synchroniser stages have no reset, so they
+    // keep sampling through rst_n low: a start held high through rst_n is then not a new edge, while one
+    // raised as rst_n rises is. start_prev resets high for the same reason.
     always_ff @(posedge clk) begin
         start_sync <= {start_sync[0], start};
+        osr_sync   <= {osr_sync[0], osr};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            start_prev <= 1'b1;
-            osr_sync   <= '0;
-        end else begin
-            start_prev <= start_sync[1];
-            osr_sync   <= {osr_sync[0], osr};
-        end
+        if (!rst_n) start_prev <= 1'b1;
+        else        start_prev <= start_sync[1];
     end
 
     assign start_edge = start_sync[1] & ~start_prev;
 
     // start request
     // Set by a start edge while awake and not converting, with the osr that stood when start rose, and cleared
-    // when the gated logic takes it. A start during a conversion is dropped.
+    // when taken. A start during a conversion is dropped, and so is one seen asleep.
     assign accepting = phase == SLEEP || phase == WAKE || phase == IDLE;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             request     <= 1'b0;
             request_osr <= 2'd0;

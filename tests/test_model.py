@@ -254,6 +254,26 @@ def test_leak_makes_a_flat_step_of_a_quarter_leak_about_one_half():
     assert widest_flat_step(mu, count) < 3 / cycles
 
 
+def test_drift_offsets_mu_and_makes_no_flat_step():
+    drift = 50e-6
+    cycles = 16384
+    mu = np.linspace(0.495, 0.505, 1001)
+    dvbe = VBE * mu / (1 - mu) / 20
+
+    def run(**kwargs):
+        return convert(Integrator(np.tile(VBE, (8, 1001)), np.tile(dvbe, (8, 1)), 20, 4, **kwargs), cycles)[0]
+
+    nominal = run()
+    drifting = run(drift=drift)
+    # a constant charge each cycle balances against the input: mu moves by -drift Cint / (alpha dVBE + VBE)
+    shift = np.mean(drifting - nominal) / cycles
+    expected = -drift * 4 / (VBE + 20 * dvbe)
+    assert shift == pytest.approx(expected.mean(), rel=0.05)
+    assert widest_flat_step(mu, drifting) <= widest_flat_step(mu, nominal) + 1e-12
+    # the same charge read at 0.1 V as a leak would lock the count over +-leak / 4 about mu = 1/2 instead
+    assert widest_flat_step(mu, run(leak=drift / 0.1)) == pytest.approx(drift / 0.1 / 2, rel=0.15)
+
+
 def test_trim_phases_cover_a_count_step_at_every_resolution():
     from model.accuracy import trim_phases
 

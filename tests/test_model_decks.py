@@ -21,17 +21,23 @@ Warning: Dynamic gmin stepping failed
 step_dvbe_m40 = -1.113456e-01
 drift_hold_m40 = 5.580000e-05
 step_vbe_m40 = 1.961666e-01
+drift_vbe_m40 = 1.180000e-05
 level_m40 = -1.113460e-01
+level_vbe_m40 = 8.487640e-02
 reset_m40 = 1.200000e-08
 step_dvbe_27 = -1.435361e-01
 drift_hold_27 = 5.040000e-05
 step_vbe_27 = 1.650206e-01
+drift_vbe_27 = 5.040000e-05
 level_27 = -1.435360e-01
+level_vbe_27 = 2.153500e-02
 reset_27 = 1.400000e-08
 step_dvbe_125 = -1.909013e-01
 drift_hold_125 = -4.200000e-06
 step_vbe_125 = 1.163005e-01
+drift_vbe_125 = -2.100000e-05
 level_125 = -1.909010e-01
+level_vbe_125 = -7.460470e-02
 reset_125 = 1.100000e-08
 """
 
@@ -90,12 +96,31 @@ def test_integrator_parser_known_log():
     assert set(results) == {-40, 27, 125}
     assert results[27]["step_dvbe_v"] == pytest.approx(-0.1435361)
     assert results[27]["step_vbe_v"] == pytest.approx(0.1650206)
-    assert results[27]["leak_per_cycle"] == pytest.approx(5.04e-5 / -0.143536)
     assert results[27]["ideal_dvbe_v"] == pytest.approx(-20 * 0.0288 / 4)
     assert results[27]["ideal_vbe_v"] == pytest.approx(0.6602 / 4)
-    # towards zero at -40 C, away from it at 125 C
-    assert results[-40]["leak_per_cycle"] == pytest.approx(-5.0114e-4, rel=1e-4)
-    assert results[125]["leak_per_cycle"] == pytest.approx(2.2001e-5, rel=1e-4)
+    assert results[27]["hold_level_v"] == pytest.approx(-0.143536 + 5.04e-5)
+    # equal drifts at both levels: a constant drift and no leak
+    assert results[27]["leak"] == pytest.approx(0.0, abs=1e-12)
+    assert results[27]["drift_v"] == pytest.approx(5.04e-5)
+    # at -40 C the drift falls by 44 uV over 196 mV of output: leak 2.25e-4 towards zero, and 30.6 uV of drift
+    assert results[-40]["leak"] == pytest.approx(44.0e-6 / 0.19622, rel=1e-4)
+    assert results[-40]["drift_v"] == pytest.approx(5.58e-5 - 2.2424e-4 * 0.111346, rel=1e-3)
+    # at 125 C both holds move down, less so further from zero: a leak towards zero and a negative drift
+    assert results[125]["leak"] == pytest.approx(16.8e-6 / 0.1162963, rel=1e-4)
+    assert results[125]["drift_v"] == pytest.approx(-4.2e-6 - 1.44458e-4 * 0.190901, rel=1e-3)
+
+
+def test_split_drift_known_answers_in_both_orders():
+    # drift - leak * level with leak 1e-3 and drift 20 uV
+    def hold(level):
+        return 20e-6 - 1e-3 * level
+
+    for a, b in ((-0.15, 0.05), (0.05, -0.15)):
+        leak, drift = integrator.split_drift(a, hold(a), b, hold(b))
+        assert leak == pytest.approx(1e-3)
+        assert drift == pytest.approx(20e-6)
+    with pytest.raises(ModelError):
+        integrator.split_drift(0.1, 1e-5, 0.1005, 2e-5)
 
 
 @pytest.mark.parametrize("change", [
@@ -103,6 +128,8 @@ def test_integrator_parser_known_log():
     ("step_vbe_27 = 1.650206e-01", "step_vbe_27 = nan"),
     ("level_27 = -1.435360e-01", "level_27 = failed"),
     ("drift_hold_125 = -4.200000e-06", "drift_hold_125 = -4.2.0e-06"),
+    ("drift_vbe_27 = 5.040000e-05\n", ""),
+    ("level_vbe_m40 = 8.487640e-02", "level_vbe_m40 = -1.113460e-01"),
     ("level_m40 = -1.113460e-01", "level_m40 = 0.000000e+00"),
 ])
 def test_integrator_parser_rejects_missing_or_garbled(change):
@@ -166,19 +193,19 @@ def test_integrator_deck_runs_each_temperature_once(kit):
 def test_integrator_phases():
     sources = {line.split()[0]: line for line in integrator.phase_sources(integrator.PLAN)}
     cycle = {kind: index for index, kind in enumerate(integrator.PLAN) if kind != "reset"}
-    assert cycle == {"reset_vbe": 3, "dvbe": 4, "hold": 5, "vbe": 6}
+    assert cycle == {"reset_vbe": 3, "dvbe": 4, "hold": 7, "vbe": 6}
 
     def during(name, index, offset):
         return level_at(sources[name], index * 1000 + offset)
 
     # transfers in p2 of their own cycle only
-    assert [during("Vp2a", cycle[kind], 700) for kind in ("reset_vbe", "dvbe", "hold", "vbe")] == [0, 1, 0, 0]
-    assert [during("Vp2v", cycle[kind], 700) for kind in ("reset_vbe", "dvbe", "hold", "vbe")] == [1, 0, 0, 1]
-    # the hold cycle samples nothing, every other cycle samples in p1
-    assert [during("Vp1d", index, 300) for index in range(7)] == [1, 1, 1, 1, 1, 0, 1]
-    assert [during("Vp1d", index, 700) for index in range(7)] == [0] * 7
-    # the decision is settled before phi1d and held through the hold cycle
-    assert [during("Vdl", index, 60) for index in range(7)] == [0, 0, 0, 1, 0, 0, 1]
+    assert [during("Vp2a", index, 700) for index in range(3, 8)] == [0, 1, 0, 0, 0]
+    assert [during("Vp2v", index, 700) for index in range(3, 8)] == [1, 0, 0, 1, 0]
+    # the hold cycles sample nothing, every other cycle samples in p1
+    assert [during("Vp1d", index, 300) for index in range(8)] == [1, 1, 1, 1, 1, 0, 1, 0]
+    assert [during("Vp1d", index, 700) for index in range(8)] == [0] * 8
+    # the decision is settled before phi1d and held through each hold cycle
+    assert [during("Vdl", index, 60) for index in range(8)] == [0, 0, 0, 1, 0, 0, 1, 1]
     assert during("Vrst", cycle["dvbe"], 1) == 1 and during("Vrst", cycle["dvbe"], 4) == 0
     # bottom-plate order: the top plate opens first, and each transfer closes after p2
     assert integrator.P1_OFF < integrator.P1D_OFF < integrator.P2_ON < integrator.P2X_ON
@@ -281,7 +308,8 @@ def test_integrator_steps_follow_the_sign_convention(tmp_path, typical_header):
     assert result["step_dvbe_v"] == pytest.approx(-20 * (e_hi - e_lo) / 4, rel=0.01)
     assert result["step_vbe_v"] == pytest.approx(e_lo / 4, rel=0.005)
     assert result["level_v"] == pytest.approx(result["step_dvbe_v"], abs=1e-4)
-    assert abs(result["leak_per_cycle"]) < 2e-3
+    assert abs(result["leak"]) < 2e-3
+    assert abs(result["drift_v"]) < 1e-3
 
 
 def test_vbe_noise_is_about_twice_ktc_of_a_unit(tmp_path, typical_header):

@@ -26,8 +26,8 @@ RESET_VALUES = {"steer": steer_of(0), "swap": 0, "int_rst": 0, "force0": 0, "pwr
                 "drdy": 0}
 
 # everything behind the clock gate
-GATED = ("gated_clk", "phase", "cycle", "tally", "pointer", "pending", "length", "cont_sync", "d_fall", "steer",
-         "swap", "int_rst", "force0", "pwr", "count", "done", "drdy")
+GATED = ("gated_clk", "phase", "cycle", "tally", "pointer", "pending", "length", "request", "request_osr",
+         "cont_sync", "d_fall", "steer", "swap", "int_rst", "force0", "pwr", "count", "done", "drdy")
 
 
 def value_of(signal):
