@@ -21,7 +21,7 @@ import sys
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 LN3 = math.log(3.0)
 ALPHA = 20          # alpha bank size in unit capacitors (pintherm_sampler)
-CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_integrator)
+CINT_OVER_CU = 4    # integrating capacitor in unit capacitors (pintherm_sampler)
 COUNT_BITS = 14     # count[13:0], enough for 16384 cycles
 CONVERSION_COLUMNS = ["p2v", "p2a", "int_rst", "done"]
 PHASE_WINDOW_NS = 200  # a cycle's phi2d phases fall within this time after its window opens
@@ -365,7 +365,24 @@ def ripple_path_figures(figures):
     return result
 
 
-def conversion_figures(figures, cycle_rows, waves, vdd):
+def drawn_ratios(cells_path):
+    """(alpha, Cint / Cu) of the sampler in the run's netlist, its extraction once it is drawn."""
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from model.errors import ModelError
+    from model.netlist import alpha_of, cint_of
+
+    if not os.path.exists(cells_path):
+        raise MeasureError(f"{cells_path} is missing")
+    with open(cells_path) as handle:
+        text = handle.read()
+    try:
+        alpha, unit_area = alpha_of(text)
+        return alpha, cint_of(text, unit_area)
+    except ModelError as error:
+        raise MeasureError(str(error)) from error
+
+
+def conversion_figures(figures, cycle_rows, waves, vdd, alpha=ALPHA, cint_over_cu=CINT_OVER_CU):
     cycles = counted_cycles(figures)
     count = checked_count(decode_bits([need(figures, f"count{bit}_v") for bit in range(COUNT_BITS)], vdd), cycles)
     drift = max(need(figures, f"static_s{state}_drift_uv") for state in range(8))
@@ -373,12 +390,12 @@ def conversion_figures(figures, cycle_rows, waves, vdd):
         raise MeasureError(f"the reference states moved {drift:.1f} uV in their last 10 us: not settled")
     vbe = sum(need(figures, f"static_s{state}_vbe_mv") for state in range(8)) / 8.0 * 1e-3
     dvbe = sum(need(figures, f"static_s{state}_dvbe_mv") for state in range(8)) / 8.0 * 1e-3
-    ideal = ideal_count(cycles, vbe, dvbe)
+    ideal = ideal_count(cycles, vbe, dvbe, alpha)
     dvbe_cycles = [row[4] for row in cycle_rows if row[3] < vdd / 2.0]
     vbe_cycles = [row[5] for row in cycle_rows if row[3] >= vdd / 2.0]
     settle_dvbe = settling_error_uv(dvbe_cycles, dvbe)
     settle_vbe = settling_error_uv(vbe_cycles, vbe)
-    fine = fine_count(count, need(figures, "residue_mv") * 1e-3, vbe, dvbe)
+    fine = fine_count(count, need(figures, "residue_mv") * 1e-3, vbe, dvbe, alpha, cint_over_cu)
 
     half = vdd / 2.0
     done = rising_edges(waves["time"], waves["done"], half)
@@ -391,6 +408,8 @@ def conversion_figures(figures, cycle_rows, waves, vdd):
     dvbe_transfers = len(rising_edges(waves["time"], waves["p2a"], half, reset_end[-1], done[0]))
     return {
         "count": count,
+        "alpha_drawn": alpha,
+        "cint_drawn": cint_over_cu,
         "reference_drift_uv": drift,
         "ideal_count": ideal,
         "count_error": abs(count - ideal),
@@ -490,7 +509,8 @@ def main(argv):
         else:
             waves = read_columns(os.path.join(folder, "conversion_waves.txt"), CONVERSION_COLUMNS)
             rows = read_cycles(text, counted_cycles(figures))
-            result = conversion_figures(figures, rows, waves, float(os.environ["SIGNOFF_VDD"]))
+            alpha, cint_over_cu = drawn_ratios(os.path.join(folder, "cells.spice"))
+            result = conversion_figures(figures, rows, waves, float(os.environ["SIGNOFF_VDD"]), alpha, cint_over_cu)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -16,7 +16,7 @@ from model.accuracy import TRIM_TEMP_C, Sensor, Transfer, grid, temperature_erro
 from model.errors import ModelError
 from model.frontend import TEMPS_C, simulate_frontend
 from model.integrator import measure_integrator
-from model.netlist import alpha_of, cint_of
+from model.netlist import alpha_of, cint_of, wiring_figures
 from model.noise import measure_noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -125,9 +125,27 @@ def temperature():
     print(f"linearity_c = {np.abs(noiseless - noiseless[trim_index]).max():.4f}")
     print(f"alpha = {sensor.alpha:.4f}")
     print(f"cint_units = {sensor.cint:.4f}")
+    print_wiring(read(environment("SIGNOFF_NETLIST")))
     print(f"cpu_s = {time.process_time() - start + child_cpu():.1f}")
     print(f"loop_cpu_s = {time.process_time() - simulated:.2f}")
     return 0
+
+
+def print_wiring(cells_text):
+    """The sampler's wiring figures, from its extraction once it is drawn (the schematic has no wiring)."""
+    _, unit_area = alpha_of(cells_text)
+    wiring = wiring_figures(cells_text, unit_area)
+    # either sign locks the bitstream into dead zones, so the row takes the magnitude
+    print(f"wiring_leak_pct = {100 * abs(wiring['wiring_leak']):.5f}")
+    print(f"wiring_leak_signed_pct = {100 * wiring['wiring_leak']:.5f}")
+    print(f"wiring_cross_ff = {1e15 * wiring['cross_f']:.4f}")
+    print(f"wiring_straight_ff = {1e15 * wiring['straight_f']:.4f}")
+    worst = 0.0
+    for net, (to_xp, to_xn) in wiring["phases"].items():
+        print(f"phase_{net}_xp_ff = {1e15 * to_xp:.4f}")
+        print(f"phase_{net}_xn_ff = {1e15 * to_xn:.4f}")
+        worst = max(worst, abs(to_xp - to_xn))
+    print(f"phase_imbalance_ff = {1e15 * worst:.4f}")
 
 
 def noise_spread(sensor, cycles, seed):

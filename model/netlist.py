@@ -72,3 +72,51 @@ def cint_of(sampler_text, unit_area):
     if abs(area - plate_area(caps, "in")) > 1e-9 * area:
         raise ModelError("the two integrating capacitors differ")
     return area / unit_area
+
+
+# cap_mim_m3_1's typical area capacitance (its model's sw_cap_mim_ca), which turns drawn areas into farads
+MIM_F_PER_UM2 = 2.0e-15
+# nets of the sampler's phases and their local drives, which must couple equally into xp and xn
+PHASE_NETS = ("p1", "p2", "p1da", "p1dx", "dl", "p2a", "p2v", "rst", "p1b", "p2b", "rstb", "da", "da_b", "dx", "dx_b",
+              "ua", "ua_b", "ux", "ux_b", "a", "a_b", "v", "v_b", "d")
+NUMBER = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
+
+
+def farads(text):
+    match = NUMBER.match(text)
+    if not match or match.group(2).lower() not in SUFFIX:
+        raise ModelError(f"{text} is not a capacitance")
+    return float(match.group(1)) * SUFFIX[match.group(2).lower()]
+
+
+def couplings(text, name):
+    """{frozenset of two nets: farads} of the plain capacitors of a subcircuit, such as an extraction's wiring."""
+    result = {}
+    for line in subckt_lines(text, name):
+        words = line.split()
+        if not words[0].upper().startswith("C") or len(words) < 4:
+            continue
+        pair = frozenset(words[1:3])
+        if len(pair) == 2:
+            result[pair] = result.get(pair, 0.0) + farads(words[3])
+    return result
+
+
+def coupling(caps, first, second):
+    return caps.get(frozenset((first, second)), 0.0)
+
+
+def wiring_figures(sampler_text, unit_area):
+    """Figures of the sampler's wiring: the leak that it adds a cycle and each phase net's coupling to xp and xn.
+
+    A capacitance from xp to outn outside Cint is shorted in every p1, so it is a leak of its share of the
+    output, less the share that xp to outp gives back: (C(xp,outn) + C(xn,outp) - C(xp,outp) - C(xn,outn)) / 2 Cint.
+    """
+    caps = couplings(sampler_text, "pintherm_sampler")
+    cint = cint_of(sampler_text, unit_area) * unit_area * MIM_F_PER_UM2
+    cross = coupling(caps, "xp", "outn") + coupling(caps, "xn", "outp")
+    straight = coupling(caps, "xp", "outp") + coupling(caps, "xn", "outn")
+    phases = {net: (coupling(caps, net, "xp"), coupling(caps, net, "xn")) for net in PHASE_NETS}
+    return {"wiring_leak": (cross - straight) / (2 * cint), "cross_f": cross, "straight_f": straight,
+            "phases": phases}

@@ -386,6 +386,18 @@ def conversion_run(tmp_path, vdd=1.8, drop=None, drift_uv=1.0, count=3, cycles="
     (tmp_path / "conversion_waves.txt").write_text("\n".join(rows) + "\n")
 
 
+def sampler_netlist(alpha, cint):
+    """A sampler subcircuit with alpha units a bank, one unit a side of the pair and cint units of Cint a side."""
+    unit = "sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5"
+    lines = [".subckt pintherm_sampler VDD VSS xp xn outp outn"]
+    lines += [f"Xh{index} xp bot_hi {unit}" for index in range(alpha)]
+    lines += [f"Xl{index} xn bot_lo {unit}" for index in range(alpha)]
+    lines += [f"Xa xn bot_a {unit}", f"Xb xp bot_b {unit}"]
+    lines += [f"Xp{index} ip outn {unit}" for index in range(cint)]
+    lines += [f"Xn{index} in outp {unit}" for index in range(cint)]
+    return "\n".join(lines + [".ends pintherm_sampler", ""])
+
+
 def run_main(tmp_path, bench, vdd="1.8"):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=vdd, SIGNOFF_TEMP="27")
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench],
@@ -394,10 +406,13 @@ def run_main(tmp_path, bench, vdd="1.8"):
 
 def test_conversion_main_known_answer(tmp_path):
     conversion_run(tmp_path)
+    (tmp_path / "cells.spice").write_text(sampler_netlist(20, 4))
     result = run_main(tmp_path, "conversion")
     assert result.returncode == 0, result.stderr
     figures = measure.read_figures(result.stdout)
     assert figures["count"] == 3
+    assert figures["alpha_drawn"] == pytest.approx(20)
+    assert figures["cint_drawn"] == pytest.approx(4)
     assert figures["ideal_count"] == pytest.approx(8 * 600 / 1200)
     assert figures["count_error"] == pytest.approx(1.0)
     assert figures["vbe_transfers"] == 3
@@ -406,6 +421,19 @@ def test_conversion_main_known_answer(tmp_path):
     assert figures["strobe_margin_ns"] == pytest.approx(1.5)
     assert figures["settle_dvbe_uv"] == pytest.approx(20.0)
     assert figures["settle_vbe_uv"] == pytest.approx(50.0)
+
+
+def test_conversion_ideal_takes_the_drawn_ratios(tmp_path):
+    conversion_run(tmp_path)
+    (tmp_path / "cells.spice").write_text(sampler_netlist(21, 5))
+    result = run_main(tmp_path, "conversion")
+    assert result.returncode == 0, result.stderr
+    figures = measure.read_figures(result.stdout)
+    assert figures["alpha_drawn"] == pytest.approx(21)
+    assert figures["cint_drawn"] == pytest.approx(5)
+    assert figures["ideal_count"] == pytest.approx(8 * 630 / 1230)
+    (tmp_path / "cells.spice").unlink()
+    assert run_main(tmp_path, "conversion").returncode != 0
 
 
 def test_conversion_main_fails_on_missing_input(tmp_path):

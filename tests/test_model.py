@@ -5,7 +5,7 @@ from model.accuracy import Sensor, Transfer, inverse_trimmed_error, trimmed_erro
 from model.errors import ModelError
 from model.frontend import FrontEnd, read_sweep
 from model.loop import Integrator, convert, fine_count, ideal_mu, state_values
-from model.netlist import alpha_of, cint_of
+from model.netlist import alpha_of, cint_of, couplings, farads, wiring_figures
 from model.transfer import COEFFICIENTS
 
 VBE = 0.6
@@ -281,3 +281,41 @@ def test_trim_phases_cover_a_count_step_at_every_resolution():
     assert trim_phases(1024).max() - trim_phases(1024).min() == pytest.approx(0.8)
     assert trim_phases(4096).max() == pytest.approx(0.4)
     assert trim_phases(128).max() - trim_phases(128).min() == pytest.approx(6.4)
+
+
+EXTRACTED = """.subckt pintherm_sampler VSS xp xn outp outn p2a
+X0 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+X1 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+X2 xn bot_a sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+X3 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+X4 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Cw0 xp outn 0.3f
+Cw1 outn xp 0.1f
+Cw2 xn outp 0.2f
+Cw3 xp outp 0.1f
+C4 p2a xp 50a
+Cw5 xn p2a 1e-17
+Cw6 xp VSS 3f
+.ends
+"""
+
+
+def test_wiring_figures_known_answer():
+    caps = couplings(EXTRACTED, "pintherm_sampler")
+    assert caps[frozenset(("xp", "outn"))] == pytest.approx(0.4e-15)
+    figures = wiring_figures(EXTRACTED, 20.25)
+    # (0.4 + 0.2 - 0.1 - 0) fF over twice one 40.5 fF unit of Cint
+    assert figures["wiring_leak"] == pytest.approx(0.5e-15 / (2 * 40.5e-15))
+    assert figures["phases"]["p2a"] == (pytest.approx(50e-18), pytest.approx(10e-18))
+    assert figures["phases"]["p1"] == (0.0, 0.0)
+    # the straight pair gives the leak back, so a wiring with more of it leaks the other way
+    swapped = EXTRACTED.replace("Cw3 xp outp 0.1f", "Cw3 xp outp 0.9f")
+    assert wiring_figures(swapped, 20.25)["wiring_leak"] == pytest.approx(-0.3e-15 / (2 * 40.5e-15))
+
+
+def test_wiring_figures_refuse_garbled_capacitors():
+    assert farads("2.5f") == pytest.approx(2.5e-15) and farads("1e-15") == pytest.approx(1e-15)
+    with pytest.raises(ModelError):
+        couplings(EXTRACTED.replace("0.2f", "0.2q"), "pintherm_sampler")
+    with pytest.raises(ModelError):
+        wiring_figures(EXTRACTED.replace("X3 ip outn", "X3 ix outn"), 20.25)
