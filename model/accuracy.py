@@ -46,7 +46,7 @@ class Sensor:
         for temp, result in self.integrator.items():
             low, high = result["levels"]
             # Each step holds one cycle of leak and drift from the level it started at, which the loop applies
-            # itself: the dVBE cycle starts from the reset level and the VBE cycle from the first hold's.
+            # itself: the dVBE cycle starts from the hold after the reset and the VBE cycle from the next hold's.
             leak, drift = result["leak"], result["drift_v"]
             dvbe_step = result["step_dvbe_v"] + leak * result["reset_v"] - drift
             vbe_step = result["step_vbe_v"] + leak * result["hold_level_v"] - drift

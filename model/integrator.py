@@ -3,10 +3,11 @@ temperatures.
 
 One ngspice process runs the bias and the integrator through a short transient at each temperature in turn. The
 emitters are ideal sources at the caller's levels behind 10 kohm, about the PNPs' own small-signal impedance at
-the unit current, in place of the bias and front end. Each transient resets the integrator, then runs a dVBE
-cycle from the reset level, a cycle without a transfer, a VBE cycle and another cycle without a transfer, and we
-read V(outp) - V(outn) after each. The two holds sit VBE/4 apart, so their drifts split a leak proportional to
-the output from a constant drift a cycle, such as a mismatched switch's injection.
+the unit current, in place of the bias and front end. Each transient resets the integrator, then runs a cycle
+without a transfer, a dVBE cycle, another cycle without a transfer, a VBE cycle and a last cycle without a
+transfer, and we read V(outp) - V(outn) after each. The holds after the dVBE and the VBE cycle sit VBE/4 apart,
+so their drifts split a leak proportional to the output from a constant drift a cycle, such as a mismatched
+switch's injection.
 """
 
 from .errors import ModelError
@@ -19,9 +20,11 @@ SOURCE_OHMS = 10e3
 # Cycles of 1 us. The reset lets the common-mode feedback settle from the DC solution, in which its node floats
 # and the OTA's outputs sit at the rail. The banks sample in every reset cycle, and the last one runs a VBE
 # transfer under reset so that the unit pair starts joined as in a conversion. A hold cycle samples nothing
-# (p1da stays low), so its drift is the integrator's own leak and drift.
+# (p1da stays low), so its drift is the integrator's own leak and drift. The first hold keeps the reset
+# switches' release out of the dVBE step: a mismatched pair leaves up to about 1 mV on Cint there, once a
+# conversion, which read as part of the step was 1 % of it at -40 C.
 CYCLE_NS = 1000
-PLAN = ["reset", "reset", "reset", "reset_vbe", "dvbe", "hold", "vbe", "hold"]
+PLAN = ["reset", "reset", "reset", "reset_vbe", "hold", "dvbe", "hold", "vbe", "hold"]
 BIAS_PORTS = ["vbn", "vbnc", "vbp", "vbpc", "vcm"]
 ANCHOR_RELEASE_NS = 1300
 
@@ -165,6 +168,8 @@ def integrator_deck(header, levels):
     ]
 
     reads = {"start": first - 1, "dvbe": first, "hold": first + 1, "vbe": first + 2, "hold_vbe": first + 3}
+    if PLAN[first - 1] != "hold":
+        raise ModelError(f"the dVBE cycle must follow a hold cycle: {PLAN}")
     for temp, (e_lo, e_hi) in levels.items():
         tag = temperature_tag(temp)
         deck += [
@@ -233,8 +238,8 @@ def measure_integrator(header, levels, folder):
     """Run the integrator deck in folder and return {temp: figures}.
 
     step_dvbe_v and step_vbe_v are the changes of V(outp) - V(outn) over the dVBE and over the VBE cycle, close
-    to ideal_dvbe_v = -ALPHA (e_hi - e_lo) / 4 and ideal_vbe_v = e_lo / 4. The dVBE cycle starts from the reset
-    level (reset_v) and its step holds the reset's release, about 10 uV. The VBE cycle starts from hold_level_v,
+    to ideal_dvbe_v = -ALPHA (e_hi - e_lo) / 4 and ideal_vbe_v = e_lo / 4. The dVBE cycle starts from reset_v,
+    where the hold after the reset's release left the output. The VBE cycle starts from hold_level_v,
     where the first hold left the output. Each cycle moves the output by drift_v - leak * level on top of its
     transfer, with leak positive towards zero. The CPU seconds of the run are left in folder/integrator.cpu.
     """

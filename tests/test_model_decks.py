@@ -192,21 +192,21 @@ def test_integrator_deck_runs_each_temperature_once(kit):
 
 def test_integrator_phases():
     sources = {line.split()[0]: line for line in integrator.phase_sources(integrator.PLAN)}
-    cycle = {kind: index for index, kind in enumerate(integrator.PLAN) if kind != "reset"}
-    assert cycle == {"reset_vbe": 3, "dvbe": 4, "hold": 7, "vbe": 6}
+    assert integrator.PLAN == ["reset"] * 3 + ["reset_vbe", "hold", "dvbe", "hold", "vbe", "hold"]
 
     def during(name, index, offset):
         return level_at(sources[name], index * 1000 + offset)
 
     # transfers in p2 of their own cycle only
-    assert [during("Vp2a", index, 700) for index in range(3, 8)] == [0, 1, 0, 0, 0]
-    assert [during("Vp2v", index, 700) for index in range(3, 8)] == [1, 0, 0, 1, 0]
+    assert [during("Vp2a", index, 700) for index in range(3, 9)] == [0, 0, 1, 0, 0, 0]
+    assert [during("Vp2v", index, 700) for index in range(3, 9)] == [1, 0, 0, 0, 1, 0]
     # the hold cycles sample nothing, every other cycle samples in p1
-    assert [during("Vp1d", index, 300) for index in range(8)] == [1, 1, 1, 1, 1, 0, 1, 0]
-    assert [during("Vp1d", index, 700) for index in range(8)] == [0] * 8
+    assert [during("Vp1d", index, 300) for index in range(9)] == [1, 1, 1, 1, 0, 1, 0, 1, 0]
+    assert [during("Vp1d", index, 700) for index in range(9)] == [0] * 9
     # the decision is settled before phi1d and held through each hold cycle
-    assert [during("Vdl", index, 60) for index in range(8)] == [0, 0, 0, 1, 0, 0, 1, 1]
-    assert during("Vrst", cycle["dvbe"], 1) == 1 and during("Vrst", cycle["dvbe"], 4) == 0
+    assert [during("Vdl", index, 60) for index in range(9)] == [0, 0, 0, 1, 1, 0, 0, 1, 1]
+    # the reset is released in the hold cycle before the dVBE cycle
+    assert during("Vrst", 4, 1) == 1 and during("Vrst", 4, 4) == 0
     # bottom-plate order: the top plate opens first, and each transfer closes after p2
     assert integrator.P1_OFF < integrator.P1D_OFF < integrator.P2_ON < integrator.P2X_ON
     assert integrator.P2_OFF < integrator.P2X_OFF
