@@ -19,16 +19,27 @@ comma := ,
 space := $(subst ,, )
 INJECTION_CORNERS ?= tt ss_cold ff_hot
 
-.PHONY: bank-injection
-build/study/bank_injection.sp: analog/pintherm_sampler.spice analog/pintherm_integrator.spice benches/integrator.sp study/ideal_bank.py
-	$(PYTHON) study/ideal_bank.py build/study
+.PHONY: bank-injection leak-paths
+SWITCH_GROUPS := bank plate reset cds
+build/study/integrator_ideal_bank.sp: analog/pintherm_sampler.spice analog/pintherm_integrator.spice benches/integrator.sp \
+  study/ideal_switches.py
+	$(PYTHON) study/ideal_switches.py build/study $(SWITCH_GROUPS)
 
 # the integrator bench with the drawn bank gates and with ideal switches at each corner
-bank-injection: build/study/bank_injection.sp
+bank-injection: build/study/integrator_ideal_bank.sp
 	signoff sim $(STUDY_CONFIG) integrator integrator_ideal_bank --corner $(subst $(space),$(comma),$(INJECTION_CORNERS)) \
 	  -j $(STUDY_JOBS) --out build/study/injection > build/study/injection.log 2>&1 || true
 	$(PYTHON) study/injection.py build/study/injection/spec/integrator build/study/injection/spec/integrator_ideal_bank \
 	  $(INJECTION_CORNERS)
+
+# the integrator's leak and drift with the plate, reset and offset-sampling switches made ideal in turn
+LEAK_CORNERS ?= ff_hot_1v62_rchigh ss_hot_rclow
+LEAK_GROUPS := plate reset cds
+leak-paths: build/study/integrator_ideal_bank.sp
+	signoff sim $(STUDY_CONFIG) integrator $(LEAK_GROUPS:%=integrator_ideal_%) \
+	  --corner $(subst $(space),$(comma),$(LEAK_CORNERS)) -j $(STUDY_JOBS) --out build/study/leak > build/study/leak.log 2>&1 || true
+	$(PYTHON) study/leak_paths.py build/study/leak/spec $(subst $(space),$(comma),$(LEAK_GROUPS)) \
+	  $(subst $(space),$(comma),$(LEAK_CORNERS))
 
 .PHONY: ripple-frequency
 # the shift against the frequency of a coherent square-wave ripple at tt, for the datasheet

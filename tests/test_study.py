@@ -5,8 +5,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "study"))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import ideal_bank  # noqa: E402
+import ideal_switches  # noqa: E402
 import injection  # noqa: E402
+import leak_paths  # noqa: E402
 import plot_ripple_frequency  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -58,18 +59,49 @@ def test_injection_refuses_missing_run(tmp_path):
 
 def test_ideal_bank_replaces_exactly_the_four_gates():
     with open(os.path.join(ROOT, "analog", "pintherm_sampler.spice")) as handle:
-        text = ideal_bank.ideal_sampler(handle.read())
+        text = ideal_switches.ideal_sampler(handle.read(), "bank")
     switches = [line.split() for line in text.splitlines() if line.startswith("S")]
     assert sorted(words[0] for words in switches) == ["Ssa_hi", "Ssa_lo", "Ssx_hi", "Ssx_lo"]
-    assert ["Ssa_hi", "bot_hi", "e2", "da", "VSS", "bank_switch"] in switches
+    assert ["Ssa_hi", "bot_hi", "e2", "da", "VSS", "study_switch"] in switches
     assert "Xsa_hi_p" not in text and "Xsa_a_n" in text and "Xta_n" in text
-    with pytest.raises(ideal_bank.IdealBankError):
-        ideal_bank.ideal_sampler(text)
+    assert ".subckt pintherm_sampler_ideal_bank " in text
+    with pytest.raises(ideal_switches.IdealSwitchError):
+        ideal_switches.ideal_sampler(text, "bank")
+
+
+def test_ideal_plate_switches_close_on_p2():
+    with open(os.path.join(ROOT, "analog", "pintherm_sampler.spice")) as handle:
+        text = ideal_switches.ideal_sampler(handle.read(), "plate")
+    switches = [line.split() for line in text.splitlines() if line.startswith("S")]
+    assert sorted(words[:5] for words in switches) == [["Stn", "in", "xn", "p2", "VSS"], ["Stp", "ip", "xp", "p2", "VSS"]]
+    assert "Xrp_n" in text and "Xtp_p" not in text
 
 
 def test_ideal_bank_deck_uses_the_ideal_integrator():
     with open(os.path.join(ROOT, "benches", "integrator.sp")) as handle:
-        deck = ideal_bank.ideal_deck(handle.read())
+        deck = ideal_switches.ideal_deck(handle.read(), "bank")
     assert "pintherm_integrator.spice" not in deck
     assert any(line.startswith("Xint ") and line.endswith("pintherm_integrator_ideal_bank")
                for line in deck.splitlines())
+
+
+def leak_run(folder, bench, corner, slope, offset):
+    path = folder / bench / corner
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(f"leak_slope_pct = {slope}\nleak_offset_uv = {offset}\n")
+
+
+def test_leak_paths_known_rows_and_missing_run(tmp_path):
+    leak_run(tmp_path, "integrator", "ff_hot", -0.126, -107.5)
+    leak_run(tmp_path, "integrator_ideal_plate", "ff_hot", 0.002, -107.0)
+    leak_run(tmp_path, "integrator", "ss_hot", -0.123, -6.0)
+    leak_run(tmp_path, "integrator_ideal_plate", "ss_hot", -0.039, 71.7)
+    rows = leak_paths.leak_rows(str(tmp_path), ["plate"], ["ff_hot", "ss_hot"])
+    assert rows[0] == ("ff_hot", "drawn", -0.126, -107.5)
+    assert rows[1] == ("ff_hot", "plate", 0.002, -107.0)
+    assert rows[3][1:3] == ("plate", -0.039)
+    with pytest.raises(MeasureError):
+        leak_paths.leak_rows(str(tmp_path), ["plate", "reset"], ["ff_hot"])
+    (tmp_path / "integrator" / "ss_hot" / "run.log").write_text("leak_slope_pct = -0.1.2\n")
+    with pytest.raises(MeasureError):
+        leak_paths.leak_rows(str(tmp_path), ["plate"], ["ss_hot"])
