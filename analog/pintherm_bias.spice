@@ -1,5 +1,10 @@
 * pintherm_bias: cascoded beta multiplier, filtered front-end supply and vcm
 
+* Every resistor is drawn as equal segments in series. Each segment has its own
+* contact heads and end length (worth about 0.97 um of body at 0.35 um wide and
+* 1.26 um at 2.85 um), so the segments are shortened to keep the resistance of
+* one device of the full length.
+
 .subckt pintherm_bias VDD VSS pwr vddf vbp vbpc vbn vbnc vcm
 
 * Supply filter
@@ -9,7 +14,11 @@
 * follows each ripple edge differs on the 1-unit and 3-unit emitters: at a tau
 * of 150 ns it shifted dVBE by 0.08 % at ss_cold. The 80..120 mV drop at
 * 14..20 uA of load comes out of the front-end headroom.
-Xrf   VDD vddf VSS sky130_fd_pr__res_high_po w=2.85 l=52
+* Xrf has the resistance of 52 um, as four segments of 12.06 um.
+Xrf0  VDD  rf1  VSS  sky130_fd_pr__res_high_po w=2.85 l=12.06
+Xrf1  rf1  rf2  VSS  sky130_fd_pr__res_high_po w=2.85 l=12.06
+Xrf2  rf2  rf3  VSS  sky130_fd_pr__res_high_po w=2.85 l=12.06
+Xrf3  rf3  vddf VSS  sky130_fd_pr__res_high_po w=2.85 l=12.06
 Xcf0  VSS vddf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcf1  VSS vddf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcf2  VSS vddf VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -54,8 +63,27 @@ Xpcb  vbp  vbpc pb   vddf sky130_fd_pr__pfet_01v8_lvt w=14 l=4 nf=2 ad=4.06 as=4
 * I_u*Rcp (about 0.2 V) sets the unit source's V_SD and I_u*Rcn (about
 * 0.18 V) the sink's V_DS. Both follow the loop's PTAT drop, so their ratio
 * to R is a balance between ss, -40 C and ff, 125 C at 1.62 V.
-Xrcp  vbp  vbpc VSS sky130_fd_pr__res_high_po w=0.35 l=110
-Xrcn  vbnc vbn  VSS sky130_fd_pr__res_high_po w=0.35 l=99
+* Rcp has the resistance of 110 um (ten segments of 10.13 um), Rcn of 99 um
+* (nine of 10.14 um).
+Xrcp0 vbp  cp1  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp1 cp1  cp2  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp2 cp2  cp3  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp3 cp3  cp4  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp4 cp4  cp5  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp5 cp5  cp6  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp6 cp6  cp7  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp7 cp7  cp8  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp8 cp8  cp9  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcp9 cp9  vbpc VSS  sky130_fd_pr__res_high_po w=0.35 l=10.13
+Xrcn0 vbnc cn1  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn1 cn1  cn2  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn2 cn2  cn3  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn3 cn3  cn4  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn4 cn4  cn5  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn5 cn5  cn6  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn6 cn6  cn7  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn7 cn7  cn8  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
+Xrcn8 cn8  vbn  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.14
 
 * Loop, NMOS side
 * Unit sink for vbn/vbnc: nfet_01v8_lvt W = 2 um, L = 4 um, cascode
@@ -65,7 +93,7 @@ Xrcn  vbnc vbn  VSS sky130_fd_pr__res_high_po w=0.35 l=99
 * gave I_u a supply slope of 1.1 %/V at ss, -40 C, and L = 2 um halves it.
 * The OTA's L = 1 um cascodes still see the same vbnc, because vbnc is set by
 * vbn and Rcn alone.
-* K = 4 and R of about 25 kohm give I_u of about 2 uA at tt, 27 C.
+* K = 4 and R of about 45 kohm give I_u of about 2 uA at tt, 27 C.
 Xnca  vbn  vbnc na   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xna   na   vbn  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xncb  vbpc vbnc nb   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -73,7 +101,11 @@ Xnb0  nb   vbn  nr   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 Xnb1  nb   vbn  nr   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnb2  nb   vbn  nr   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnb3  nb   vbn  nr   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr    nr   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=44
+* R has the resistance of 44 um, as four segments of 10.27 um.
+Xr0   nr   r1   VSS  sky130_fd_pr__res_high_po w=0.35 l=10.27
+Xr1   r1   r2   VSS  sky130_fd_pr__res_high_po w=0.35 l=10.27
+Xr2   r2   r3   VSS  sky130_fd_pr__res_high_po w=0.35 l=10.27
+Xr3   r3   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=10.27
 
 * Start-up
 * The long pull-up chain sources a fraction of a microamp into ns and turns on above
@@ -123,7 +155,22 @@ Xofnc vbnc pwrb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 * I_u into about 300 kohm, VSS-referenced and PTAT (0.5 V at -40 C, 0.8 V at 125 C).
 Xpm   pm   vbp  vddf vddf sky130_fd_pr__pfet_01v8_lvt w=14 l=8 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 Xpcm  vcm  vbpc pm   vddf sky130_fd_pr__pfet_01v8_lvt w=14 l=4 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xrcm  vcm  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=315
+* Rcm has the resistance of 315 um, as fifteen segments of 20.10 um.
+Xrcm0 vcm  cm1  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm1 cm1  cm2  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm2 cm2  cm3  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm3 cm3  cm4  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm4 cm4  cm5  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm5 cm5  cm6  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm6 cm6  cm7  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm7 cm7  cm8  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm8 cm8  cm9  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm9 cm9  cm10 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm10 cm10 cm11 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm11 cm11 cm12 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm12 cm12 cm13 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm13 cm13 cm14 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm14 cm14 VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
 
 * Decoupling
 * vbp and vbpc ride on vddf. Xcbp (3.2 pF) keeps the unit VSG steady while the
@@ -135,13 +182,5 @@ Xcbp2 vbp  vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xcbp3 vbp  vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xcbpc vbpc vddf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xccm  vcm  VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* Wire loads
-Cw_vbp  vbp  VSS 5f
-Cw_vbpc vbpc VSS 5f
-Cw_vbn  vbn  VSS 5f
-Cw_vbnc vbnc VSS 5f
-Cw_vcm  vcm  VSS 5f
-Cw_pwrb pwrb VSS 2f
 
 .ends pintherm_bias
