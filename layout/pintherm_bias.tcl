@@ -83,6 +83,24 @@ proc series {x0 y0 pitch top half k1 k2 first_bottom} {
     }
 }
 
+# a tap bar: diffusion with a row of contacts under li and metal1, along its longer side
+proc bar {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set c [expr {($y1 + $y2) / 2.0}]
+        rect $cont [expr {$x1 + 0.16}] [expr {$c - 0.085}] [expr {$x2 - 0.16}] [expr {$c + 0.085}]
+        rect viali [expr {$x1 + 0.16}] [expr {$c - 0.085}] [expr {$x2 - 0.16}] [expr {$c + 0.085}]
+        rect locali [expr {$x1 + 0.06}] [expr {$c - 0.185}] [expr {$x2 - 0.06}] [expr {$c + 0.185}]
+        rect metal1 [expr {$x1 + 0.06}] [expr {$c - 0.185}] [expr {$x2 - 0.06}] [expr {$c + 0.185}]
+    } else {
+        set c [expr {($x1 + $x2) / 2.0}]
+        rect $cont [expr {$c - 0.085}] [expr {$y1 + 0.16}] [expr {$c + 0.085}] [expr {$y2 - 0.16}]
+        rect viali [expr {$c - 0.085}] [expr {$y1 + 0.16}] [expr {$c + 0.085}] [expr {$y2 - 0.16}]
+        rect locali [expr {$c - 0.185}] [expr {$y1 + 0.06}] [expr {$c + 0.185}] [expr {$y2 - 0.06}]
+        rect metal1 [expr {$c - 0.185}] [expr {$y1 + 0.06}] [expr {$c + 0.185}] [expr {$y2 - 0.06}]
+    }
+}
+
 set XA 90.0
 set YA 3.0
 set x_land [expr {$XA - 0.6}]
@@ -106,11 +124,7 @@ for {set j 0} {$j < 5} {incr j} {
     }
     for {set i -1} {$i < 6} {incr i} {
         set xt [expr {$i < 0 ? $XA + 0.25 : [capx $i] + 21.13}]
-        rect psubdiff [expr {$xt - 0.25}] [expr {$y + 0.44}] [expr {$xt + 0.25}] [expr {$y + 20.44}]
-        rect psubdiffcont [expr {$xt - 0.085}] [expr {$y + 0.6}] [expr {$xt + 0.085}] [expr {$y + 20.28}]
-        rect locali [expr {$xt - 0.185}] [expr {$y + 0.5}] [expr {$xt + 0.185}] [expr {$y + 20.38}]
-        rect viali [expr {$xt - 0.085}] [expr {$y + 0.6}] [expr {$xt + 0.085}] [expr {$y + 20.28}]
-        rect metal1 [expr {$xt - 0.185}] [expr {$y + 0.5}] [expr {$xt + 0.185}] [expr {$y + 20.38}]
+        bar psubdiff psubdiffcont [expr {$xt - 0.25}] [expr {$y + 0.44}] [expr {$xt + 0.25}] [expr {$y + 20.44}]
         v1 $xt [expr {$y + 10.44}]
     }
     hwire metal2 $XA [expr {$x_vss + 0.25}] [expr {$y + 10.44}] 0.32
@@ -335,17 +349,10 @@ strip n $yN {
 }
 # the pwr inverter's PMOS sits in its own VDD well with its own tap
 rect nwell 38.3 [expr {$yN - 0.3}] 41.6 [expr {$yN + 1.6}]
-rect nsubdiff 38.7 [expr {$yN + 0.31}] 39.2 [expr {$yN + 0.73}]
-rect nsubdiffcont 38.865 [expr {$yN + 0.435}] 39.035 [expr {$yN + 0.605}]
-rect locali 38.765 [expr {$yN + 0.335}] 39.135 [expr {$yN + 0.705}]
-rect viali 38.865 [expr {$yN + 0.435}] 39.035 [expr {$yN + 0.605}]
-rect metal1 38.765 [expr {$yN + 0.31}] 39.6 [expr {$yN + 0.73}]
+bar nsubdiff nsubdiffcont 38.7 [expr {$yN + 0.31}] 39.2 [expr {$yN + 0.73}]
+rect metal1 38.765 [expr {$yN + 0.335}] 39.6 [expr {$yN + 0.705}]
 # ptap under the NMOS, tied through the sense sink's source drop
-rect psubdiff 7.2 32.0 37.6 32.5
-rect psubdiffcont 7.4 32.165 37.4 32.335
-rect locali 7.3 32.065 37.5 32.435
-rect viali 7.4 32.165 37.4 32.335
-rect metal1 7.3 32.065 37.5 32.435
+bar psubdiff psubdiffcont 7.2 32.0 37.6 32.5
 vwire metal1 7.665 32.1 [expr {$yN + 1.0}] 0.23
 text ns metal2 [expr {[lindex [lsort -real $span(ns)] 0] + 0.3}] $ty(ns)
 text nsb metal2 [expr {[lindex [lsort -real $span(nsb)] 0] + 0.3}] $ty(nsb)
@@ -358,48 +365,25 @@ text pwrb metal2 [expr {[lindex [lsort -real $span(pwrb)] 0] + 0.3}] $ty(pwrb)
 set yNL 24.6
 set xNL 6.0
 array set nl_track {VSS 0.45 nr 0.95 na 1.45 nb 1.95 vbn 3.5 vbpc 4.5}
-set sinks {- B B A B B -}
-for {set i 0} {$i < 7} {incr i} {
-    set x [expr {$xNL + 5.0 * $i}]
-    set b [lindex $sinks $i]
-    place nk_$i sky130_fd_pr__nfet_01v8_lvt $x $yNL w 2 l 4 nf 1 guard 0 topc 1 botc 0
-    switch $b {
-        - { set ls VSS; set rs VSS }
-        A { set ls VSS; set rs na }
-        B { set ls nr; set rs nb }
-    }
-    v1 [expr {$x + 0.145}] [expr {$yNL + $nl_track($ls)}]
-    v1 [expr {$x + 4.435}] [expr {$yNL + $nl_track($rs)}]
-    if {$b eq "-"} {
-        rect metal1 [expr {$x + 0.03}] [expr {$yNL + 1.9}] [expr {$x + 0.4}] [expr {$yNL + 2.52}]
-        vwire metal1 [expr {$x + 0.145}] [expr {$yNL - 0.7}] [expr {$yNL + 0.3}] 0.23
-    }
-}
-set casc {- Ca Cb -}
+array set nl_stripes {- {VSS VSS} A {VSS na} B {nr nb} Ca {na vbn} Cb {nb vbpc}}
 set xNC [expr {$xNL + 35.6}]
-for {set i 0} {$i < 4} {incr i} {
-    set x [expr {$xNC + 3.3 * $i}]
-    set b [lindex $casc $i]
-    place nc_$i sky130_fd_pr__nfet_01v8_lvt $x $yNL w 6 l 2 nf 1 guard 0 topc 1 botc 0
-    switch $b {
-        - { set ls VSS; set rs VSS }
-        Ca { set ls na; set rs vbn }
-        Cb { set ls nb; set rs vbpc }
-    }
-    v1 [expr {$x + 0.145}] [expr {$yNL + $nl_track($ls)}]
-    v1 [expr {$x + 2.435}] [expr {$yNL + $nl_track($rs)}]
-    if {$b eq "-"} {
-        rect metal1 [expr {$x + 0.03}] [expr {$yNL + 5.9}] [expr {$x + 0.4}] [expr {$yNL + 6.52}]
-        vwire metal1 [expr {$x + 0.145}] [expr {$yNL - 0.7}] [expr {$yNL + 0.3}] 0.23
+foreach {row order x0 pitch w l} [list nk {- B B A B B -} $xNL 5.0 2 4  nc {- Ca Cb -} $xNC 3.3 6 2] {
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set x [expr {$x0 + $pitch * $i}]
+        set b [lindex $order $i]
+        place ${row}_$i sky130_fd_pr__nfet_01v8_lvt $x $yNL w $w l $l nf 1 guard 0 topc 1 botc 0
+        lassign $nl_stripes($b) ls rs
+        v1 [expr {$x + 0.145}] [expr {$yNL + $nl_track($ls)}]
+        v1 [expr {$x + $l + 0.435}] [expr {$yNL + $nl_track($rs)}]
+        if {$b eq "-"} {
+            # dummy: gate to its source stripe, and the source stripe down to the ptap
+            rect metal1 [expr {$x + 0.03}] [expr {$yNL + $w - 0.1}] [expr {$x + 0.4}] [expr {$yNL + $w + 0.52}]
+            vwire metal1 [expr {$x + 0.145}] [expr {$yNL - 0.7}] [expr {$yNL + 0.3}] 0.23
+        }
     }
 }
 set xNe [expr {$xNC + 3.3 * 3 + 2.58}]
-# ptap under the loop NMOS, tied by the dummies' source stripes
-rect psubdiff [expr {$xNL - 0.3}] [expr {$yNL - 0.8}] [expr {$xNe + 0.3}] [expr {$yNL - 0.3}]
-rect psubdiffcont [expr {$xNL - 0.1}] [expr {$yNL - 0.635}] [expr {$xNe + 0.1}] [expr {$yNL - 0.465}]
-rect locali [expr {$xNL - 0.2}] [expr {$yNL - 0.735}] [expr {$xNe + 0.2}] [expr {$yNL - 0.365}]
-rect viali [expr {$xNL - 0.1}] [expr {$yNL - 0.635}] [expr {$xNe + 0.1}] [expr {$yNL - 0.465}]
-rect metal1 [expr {$xNL - 0.2}] [expr {$yNL - 0.735}] [expr {$xNe + 0.2}] [expr {$yNL - 0.365}]
+bar psubdiff psubdiffcont [expr {$xNL - 0.3}] [expr {$yNL - 0.8}] [expr {$xNe + 0.3}] [expr {$yNL - 0.3}]
 # tracks over the devices
 foreach {net x1 x2} [list VSS $xNL $xNe nr $xNL [expr {$xNL + 30}] na [expr {$xNL + 15}] [expr {$xNC + 3.6}] \
                          nb [expr {$xNL + 5}] [expr {$xNC + 6.9}]] {
