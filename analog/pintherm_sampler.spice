@@ -165,8 +165,6 @@ Xcb    xp bot_b  sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * High-Vt PMOS, because an inverter asleep with its input high leaks through a regular one.
 Xi1n p1b  p1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi1p p1b  p1  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xi2n p2b  p2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi2p p2b  p2  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xirn rstb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xirp rstb rst VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -184,13 +182,13 @@ Xfn_p xn   p1b  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * at the output instead, the injection grew with the output and leaked 0.35 % of it a cycle.
 * The floating plate holds the state because its charge only counts at the same
 * virtual-ground voltage at the end of each p2, so its junction capacitance drops out.
-* The channel charge of these gates still moves with the output level and leaks part of
-* it each cycle, so the NMOS half is minimum size. The PMOS half is twice as wide to
-* balance it at ff, 125 C, where an equal PMOS left a fixed step of about -90 uV a cycle.
-Xtp_n ip   p2   xp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtp_p ip   p2b  xp   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtn_p in   p2b  xn   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* A single low-Vt NMOS, because a PMOS half made most of the leak that remains: with the
+* regular transmission gate (0.42 and 0.84 um) the output lost 0.126 % of itself a cycle at
+* ff, 125 C, 1.62 V and 0.124 % at ss, 125 C, 1.62 V, and 0.02 and 0.04 % with this gate.
+* Low Vt keeps it on at the highest vcm (0.9 V at ss, 125 C, 1.62 V), where a regular NMOS
+* alone did not close. In p1 its gate sits 0.5 to 0.9 V below both ends, so it stays off.
+Xtp_n ip   p2   xp   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Reset
 Xrp_n ip   rst  outn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -218,6 +216,5 @@ Cw_xn     xn     VSS 3f
 Cw_ip     ip     VSS 3f
 Cw_in     in     VSS 3f
 Cw_p1b    p1b    VSS 2f
-Cw_p2b    p2b    VSS 2f
 
 .ends pintherm_sampler

@@ -77,7 +77,7 @@ def cint_of(sampler_text, unit_area):
 # cap_mim_m3_1's typical area capacitance (its model's sw_cap_mim_ca), which turns drawn areas into farads
 MIM_F_PER_UM2 = 2.0e-15
 # nets of the sampler's phases and their local drives, which must couple equally into xp and xn
-PHASE_NETS = ("p1", "p2", "p1da", "p1dx", "dl", "p2a", "p2v", "rst", "p1b", "p2b", "rstb", "da", "da_b", "dx", "dx_b",
+PHASE_NETS = ("p1", "p2", "p1da", "p1dx", "dl", "p2a", "p2v", "rst", "p1b", "rstb", "da", "da_b", "dx", "dx_b",
               "ua", "ua_b", "ux", "ux_b", "a", "a_b", "v", "v_b", "d")
 NUMBER = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}

@@ -29,7 +29,7 @@ def ideal_sampler(text, group):
     gates = GROUPS[group]
     name = f"pintherm_sampler_ideal_{group}"
     lines = []
-    replaced = 0
+    nmos = 0
     for line in text.splitlines():
         words = line.split()
         if words and words[0] == ".subckt" and words[1] == "pintherm_sampler":
@@ -40,13 +40,14 @@ def ideal_sampler(text, group):
             line = f".ends {name}"
         device = words[0] if words else ""
         if device[-2:] in ("_n", "_p") and device[:-2] in gates:
-            replaced += 1
             if device.endswith("_n"):
+                nmos += 1
                 lines.append(f"S{device[1:-2]} {words[1]} {words[3]} {words[2]} VSS study_switch")
             continue
         lines.append(line)
-    if replaced != 2 * len(gates):
-        raise IdealSwitchError(f"found {replaced} of the {2 * len(gates)} {group} gate halves")
+    # a gate is its NMOS half, and a PMOS half where it has one
+    if nmos != len(gates):
+        raise IdealSwitchError(f"found {nmos} of the {len(gates)} {group} gates' NMOS halves")
     return "\n".join(lines) + "\n"
 
 
