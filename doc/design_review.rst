@@ -8,7 +8,9 @@ could be shown. A second reading of the plan later added the cases C1 to C4. Aft
 design was read again as netlists and waveforms and run from a clean clone, which added the cases B1 to B8.
 The signed-off first release was read and run the same way together with the plan for the second release
 (power-down, resolution modes, continuous conversion, the trim in 1/mu), which added the cases D1 to D9. The
-table keeps the failing case, its severity, the fix that the design carries and the run that covers it.
+second release and the plan for the third (every block drawn, then the macro) were read and run the same way,
+which added the cases E1 to E9. The table keeps the failing case, its severity, the fix that the design carries
+and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +253,90 @@ table keeps the failing case, its severity, the fix that the design carries and 
      - The wake-up cycles may lengthen the conversion's CPU time by at most 15 %, and the README gives CI's
        CPU time in all beside its wall time.
      - conversion CPU time before and after, on one machine; CI's time in the README
+   * - E1
+     - A one-clock start was lost in the first cycles after rst_n rose or pd fell, because the start
+       synchroniser ran on the gated clock, which starts only once pd's synchroniser clears. A host that
+       raises start with pd low and then waits for done would wait forever.
+     - serious
+     - The start and osr synchronisers and the start's edge detector run on the free-running clock, and a
+       start edge seen while awake and not converting is held as a request until it is taken. The design
+       note's request that the host wait is gone. Seven flip-flops more on the free-running clock raise the
+       controller's power asleep from 0.12 to about 0.40 uW (flow, OpenSTA).
+     - ``controller`` bench: one-clock starts 0 to 4 cycles after rst_n rises and after pd falls, each giving
+       exactly one conversion checked against the model (the second release's RTL fails 50 of its 136
+       checks); ``flow``
+   * - E2
+     - The model read the integrator's leak as one hold cycle's drift over the output level, so a constant
+       charge a cycle, such as a mismatched switch's injection, was taken for a leak and turned into dead
+       zones (0.55 C of flat step at 16384 cycles in one ff_hot sample).
+     - serious
+     - The model's integrator deck reads hold cycles at two output levels VBE/4 apart and splits a leak
+       proportional to the output from a constant drift, and the model's loop takes both. The leak at the
+       hot crossings was traced to the Cint plate switches (``make leak-paths``) and the plate switches are
+       now single low-Vt NMOS: 0.04 % a cycle or less at every hot crossing, against 0.12 to 0.13 %.
+     - model tests (a drift-only part shifts mu and makes no flat step wider than the nominal part's, a
+       leak-only part makes a flat step of lambda/4 either side of mu = 1/2); ``model`` bench at every
+       corner and sample (``leak_pct_*``, ``drift_uv_*``, row ``flat_step_16384``); ``integrator`` bench at
+       the crossings
+   * - E3
+     - At fs, -40 C, 1.62 V one mismatch sample read 1.47 C after the trim in 1/mu at 4096 cycles, because
+       its dVBE step at -40 C read 1.1 % short.
+     - serious
+     - The shortfall was in the measurement. The model's integrator deck read the dVBE step across the
+       release of the integrator's reset, which leaves up to about 1 mV on Cint once a conversion, and that
+       sample's reset switches were mismatched. On that sample's own deck a hold cycle after the release
+       brings the step to 0.27 % short, as in every other sample, while bank gates twice as wide move it by
+       0.07 % and a bank gate eight times narrower by 0.09 % at that crossing. The deck now holds one cycle
+       after the reset, and the bank gates stay as they are, so the ripple shift is unchanged.
+     - ``model`` bench at every corner and crossing over 20 samples (``temp_error_inv_4096_c``); ``ripple``
+       at every corner
+   * - E4
+     - A layout key on the top level would replace d_cosim with the controller's extracted transistors,
+       about five times the conversion's netlist, and d_cosim's bridges cannot pass LVS.
+     - serious
+     - An analog top cell holds every analog leaf, the clock generator and their wiring, and only it gets
+       a layout key. The macro gets its own configuration for DRC, LVS, area and LEF. It closes with the
+       macro; until then each drawn leaf has its own layout key and the controller stays in d_cosim.
+     - the macro's configuration (with the macro); the leaves' layout keys in the main configuration now
+   * - E5
+     - VBE was sampled against the sampler's own VSS, which would meet the PNPs' ground only through
+       straps beside the logic, where the clock tree's return current leaves a few mV.
+     - serious
+     - The unit pair's VBE ground is the sampler's port vss_vbe, which every level above ties to VSS for
+       now. The current-free line from the PNPs' ring, the logic's own straps and the PNP array's edge come
+       with the macro, and so does the run with the logic as transistors.
+     - LVS of the sampler with vss_vbe; the macro's run (with the macro)
+   * - E6
+     - Capacitance from xp to outn (or xn to outp) outside Cint is shorted every p1 and is a leak (0.09 fF
+       is the whole 0.05 % target), and wiring from the unit pair's bottom plates moves the VBE gain, which
+       the conversion's ideal took as fixed ratios.
+     - serious
+     - Cint at the array's ends with its outputs leaving outward, the unit pair at mirrored places on the
+       array's edge. From the extracted sampler the model prints the drawn alpha, Cint/Cu, the wiring leak
+       and each phase net's capacitance to xp and xn. The conversion's ideal takes the drawn ratios and
+       prints the drawn alpha.
+     - row ``wiring_leak`` (``model.wiring_leak_pct`` at most 0.05 %); ``conversion`` bench
+       (``alpha_drawn``, ``cint_drawn``, row ``conversion_fine``)
+   * - E7
+     - The ripple bench holds the top plates on an ideal source, so the sampler's charge-domain paths are in
+       no ripple run, and a row on the sampler alone could not fail. The plan also named the sampler's
+       supply port vddf, so its RC section could have been shorted in the drawing with LVS agreeing.
+     - serious
+     - The sampler's configuration judges the shift of the integrated dVBE step under the specification's
+       ripple at the OTA's output, with the OTA from its schematic. The supply port stays vddf_in.
+     - ``sampler_ripple`` at every corner on the extracted sampler; LVS of the sampler
+   * - E8
+     - Phases routed beside xp or xn put unbalanced charge into one side: 0.05 fF from p2a into xp is 0.36 %
+       of dVBE, which the DEM swap does not cancel.
+     - serious
+     - The sampler's switches sit along the edge that faces the clock generator, mirrored about the array's
+       centre line, and the model prints each phase net's capacitance to xp and to xn. The channel of phases
+       from the clock generator comes with the macro.
+     - ``model`` bench (``phase_*_xp_ff``, ``phase_*_xn_ff``, ``phase_imbalance_ff``) on the extracted
+       sampler; on the analog top cell with the macro
+   * - E9
+     - The bias's 40 um MIM would be clamped to 30 um by the kit's generator with only a warning, and the
+       model read Cint from the integrator, which the move of its devices empties.
+     - minor
+     - The bias's decoupling is four 20 um units, and the model reads Cint from the sampler.
+     - LVS of the bias; the ``model`` bench at every corner
