@@ -1,6 +1,6 @@
 * pintherm_ota: fully differential folded-cascode OTA with switched-capacitor common-mode feedback
 
-.subckt pintherm_ota VDD VSS inp inn outp outn vcm vbn vbnc p1 p2
+.subckt pintherm_ota VDD VSS xp xn outp outn vcm vbn vbnc p1 p2
 
 * Every NMOS current device is the bias block's unit sink (nfet_01v8_lvt W = 2 um, L = 4 um, I_u)
 * and every PMOS current device one unit of pfet_01v8_lvt W = 16 um, L = 2 um at I_u.
@@ -35,8 +35,8 @@ Xtail2    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 Xtail3    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Input pair
-Xin_p     fn    inp   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xin_n     fp    inn   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xin_p     fn    xp    tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xin_n     fp    xn    tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Folding sinks, 3 I_u a side
 * Two units sit on vbn and one on the feedback node cmfb, which gives the CMFB a range of
@@ -114,11 +114,5 @@ Xrbt_n    sbt_n rb    vcm   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 Xrbb_n    sbb_n rb    vbn   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xcbt_n    sbt_n ra    outn  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xcbb_n    sbb_n ra    cmfb  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* Wire loads
-Cw_fp     fp    VSS 2f
-Cw_fn     fn    VSS 2f
-Cw_cmfb   cmfb  VSS 2f
-Cw_vpb    vpb   VSS 3f
 
 .ends pintherm_ota

@@ -1,5 +1,9 @@
 * pintherm_ota with its integrator load: DC gain, loop gains of the differential and common-mode loops
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../analog/pintherm_bias.spice
+.include ../analog/pintherm_sampler.spice
+.include ../analog/pintherm_comparator.spice
+.include ../analog/pintherm_ota.spice
 
 * Two copies of the OTA share one bias. Copy A sits in the offset-sampling
 * configuration (p1: each input tied to the opposite output, Cint floating) and

@@ -1,0 +1,532 @@
+# pintherm_ota layout, from the kit's device generators; coordinates in um about the mirror axis x = 0
+
+drc off
+snap internal
+load pintherm_ota -force
+
+source [file join [file dirname [info script]] paint.tcl]
+
+# A single-finger device placed by the centre of its diffusion. The gate contact sits on top (bottom with
+# botc 1) and is li only unless viagate is given, so that drain and source stripes can run on through it.
+proc fet {name device w l cx cy args} {
+    array set opt {topc 1 botc 0 viagate 0}
+    array set opt $args
+    set p [string match *pfet* $device]
+    set xo [expr {$l / 2.0 + 0.29 + ($p ? 0.18 : 0.0)}]
+    if {$opt(botc)} {
+        set yo [expr {$w / 2.0 + ($p ? 0.50 : 0.44)}]
+    } else {
+        set yo [expr {$w / 2.0 + ($p ? 0.31 : 0.13)}]
+    }
+    place $name $device [expr {$cx - $xo}] [expr {$cy - $yo}] w $w l $l nf 1 guard 0 {*}[array get opt]
+}
+
+# stripe of a device at cx: side -1 left, 1 right
+proc sd {cx l side} { return [expr {$cx + $side * ($l / 2.0 + 0.145)}] }
+
+# a tap strip, 0.4 um wide: diffusion with a row of contacts under li
+proc tap {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.115}] [expr {$y1 + 0.115}] [expr {$x2 - 0.115}] [expr {$y2 - 0.115}]
+    rect locali $x1 $y1 $x2 $y2
+}
+
+# a stripe (m1, 0.23 wide) run from y1 to y2, with a via to metal2 at each y in vias
+proc run {x y1 y2 args} {
+    vwire metal1 $x [expr {min($y1, $y2) - 0.045}] [expr {max($y1, $y2) + 0.045}] 0.23
+    foreach y $args { v1 $x $y }
+}
+
+proc track {x1 x2 y} { hwire metal2 [expr {min($x1, $x2) - 0.16}] [expr {max($x1, $x2) + 0.16}] $y 0.3 }
+
+set lvt_p sky130_fd_pr__pfet_01v8_lvt
+set lvt_n sky130_fd_pr__nfet_01v8_lvt
+
+# ---------------------------------------------------------------- floorplan
+# rows, by diffusion centre: input and tail, loads, PMOS cascodes, NMOS cascodes, sinks, then the common-mode
+# feedback and its drive logic
+set y1 60.0
+set y2 [expr {$y1 - 10.5}]
+set y3 [expr {$y2 - 9.2}]
+set y4 [expr {$y3 - 10.9}]
+set y5 [expr {$y4 - 5.5}]
+set ysw [expr {$y5 - 4.9}]
+set ycap [expr {$ysw - 7.2}]
+set ylp 7.0
+set yln 1.55
+set ytop [expr {$y1 + 8.9}]
+set ybot -0.5
+set xedge 29.3
+
+# PMOS columns, 3.3 um apart, mirrored about x = 0
+proc pcol {k} { return [expr {2.1 + ($k - 1) * 3.3}] }
+
+# channel tracks at the PMOS/NMOS boundary: outp and outn run the full width, to both edges
+set y_outp [expr {$y3 - 5.9}]
+set y_outn [expr {$y3 - 6.6}]
+set y_vbnc [expr {$y3 - 7.3}]
+
+# vertical lines outside the rows: bias on both sides, each output down its own side to its CMFB bank
+set x_vpb 25.0
+set x_out 26.0
+set x_vbn -27.0
+set x_vcm -28.0
+set x_vpbc 27.0
+set x_vbnc 28.0
+set x_vdd 22.5
+set x_vss 23.5
+
+# CMFB levels under the sinks: gate lines, switches, node tracks, capacitors; the drive logic at the bottom
+set y_ra [expr {$y5 - 2.5}]
+set y_rb [expr {$y5 - 3.1}]
+set y_ca [expr {$y5 - 3.7}]
+set y_cmfb [expr {$ysw - 0.9}]
+set y_top_node [expr {$ysw - 1.45}]
+set y_bot_node [expr {$ysw - 2.0}]
+set y_out_cm [expr {$ysw - 2.55}]
+set y_vcm_cm [expr {$ysw - 3.1}]
+set y_vbn_cm [expr {$ysw - 3.65}]
+set ylp_vdd [expr {$ylp + 1.3}]
+
+foreach s {-1 1} side {l r} {
+    # ------------------------------------------------------------ input row
+    # Input pair common-centroid, ABBA with a dummy at each end: xp at the outer places, xn at the inner ones.
+    # Four tail units on each side. The input row sits at the top, a row of loads and the VDD tracks away from
+    # the output cascodes, so that no input gate or its wiring lies beside outp or outn.
+    fet in_n_$side $lvt_p 10 2 [expr {$s * [pcol 1]}] $y1 viagate 100
+    fet in_p_$side $lvt_p 10 2 [expr {$s * [pcol 2]}] $y1 viagate 100
+    fet in_d_$side $lvt_p 10 2 [expr {$s * [pcol 3]}] $y1 viagate 100
+    for {set k 4} {$k <= 7} {incr k} {
+        fet tail${k}_$side $lvt_p 8 2 [expr {$s * [pcol $k]}] $y1
+    }
+
+    # ------------------------------------------------------------ loads, cascodes
+    # ld_p and ld_n interdigitated as p n | n p, each cascode straight below its load
+    fet ld_n_$side $lvt_p 8 2 [expr {$s * [pcol 1]}] $y2
+    fet ld_p_$side $lvt_p 8 2 [expr {$s * [pcol 2]}] $y2
+    fet bp_p_$side $lvt_p 8 2 [expr {$s * [pcol 3]}] $y2
+    fet pc_n_$side $lvt_p 8 2 [expr {$s * [pcol 1]}] $y3
+    fet pc_p_$side $lvt_p 8 2 [expr {$s * [pcol 2]}] $y3
+    fet bp_pc_$side $lvt_p 8 2 [expr {$s * [pcol 3]}] $y3
+    fet bc_pc_$side $lvt_p 8 2 [expr {$s * [pcol 4]}] $y3
+    # Xbc_p on the right, a dummy of its size on the left
+    fet bc_p_$side $lvt_p 1.5 4 [expr {$s * 16.28}] $y3
+
+    # ------------------------------------------------------------ NMOS cascodes and sinks
+    # nc_p and nc_n as p n | n p; Xbp_c on the left, a dummy on the right
+    fet nc_n_$side $lvt_n 6 4 [expr {$s * 3.1}] $y4
+    fet nc_p_$side $lvt_n 6 4 [expr {$s * 8.69}] $y4
+    fet bp_c_$side $lvt_n 6 2 [expr {$s * 12.87}] $y4
+    # sinks as p n | n p with the CMFB pair in the middle; Xbp_n on the left, Xbc_n on the right
+    fet cm_$side $lvt_n 2 4 [expr {$s * 3.1}] $y5
+    fet sk_n_$side $lvt_n 2 4 [expr {$s * 8.4}] $y5
+    fet sk_p_$side $lvt_n 2 4 [expr {$s * 13.7}] $y5
+    fet sk_b_$side $lvt_n 2 4 [expr {$s * 19.0}] $y5
+}
+
+
+# ---------------------------------------------------------------- core wiring
+# Right half written out, the left half is its mirror image. Each PMOS column has an inner stripe (towards the
+# axis) and an outer one.
+proc in {k} { return [expr {[pcol $k] - 1.145}] }
+proc out {k} { return [expr {[pcol $k] + 1.145}] }
+
+set yt_vdd [expr {$y1 + 2.6}]
+set yt_tail [expr {$y1 + 1.3}]
+set yt_fp1 [expr {$y1 - 1.3}]
+set yt_fn1 [expr {$y1 - 2.6}]
+set y_xp [expr {$y1 + 6.3}]
+set y_xn [expr {$y1 + 7.1}]
+set y_vpb2 [expr {$y2 + 4.9}]
+set y_vpb3 [expr {$y3 + 1.5}]
+set y_vpbc3 [expr {$y3 - 1.5}]
+set y_bcs [expr {$y3 - 2.5}]
+set y_fn4 [expr {$y4 + 1.0}]
+set y_fp4 [expr {$y4 - 1.0}]
+set y_vpb4 [expr {$y4 + 2.0}]
+set y_bpd [expr {$y4 - 2.0}]
+set y_vss4 [expr {$y4 - 2.6}]
+set y_fp5 [expr {$y5 + 0.55}]
+set y_fn5 $y5
+set y_vss5 [expr {$y5 - 0.55}]
+set y_vbn5 [expr {$y5 + 1.8}]
+set y_ntop [expr {$y1 + 8.2}]
+set y_nbot [expr {$y3 - 4.7}]
+set y_pbot [expr {$y5 - 1.7}]
+
+foreach s {-1 1} {
+    # input row: xn inner, xp outer; fp and fn from the inner and outer stripes
+    v1 [expr {$s * [in 1]}] $yt_fp1
+    v1 [expr {$s * [out 1]}] $yt_tail
+    v1 [expr {$s * [in 2]}] $yt_tail
+    v1 [expr {$s * [out 2]}] $yt_fn1
+    v1 [expr {$s * [in 3]}] $yt_vdd
+    v1 [expr {$s * [out 3]}] $yt_vdd
+    foreach k {4 5 6 7} net {vdd tail vdd tail} {
+        v1 [expr {$s * [in $k]}] [set yt_$net]
+        v1 [expr {$s * [out $k]}] [set yt_[expr {$net eq "vdd" ? "tail" : "vdd"}]]
+    }
+    run [expr {$s * [pcol 2]}] [expr {$y1 + 5.3}] $y_xp $y_xp
+    run [expr {$s * [pcol 1]}] [expr {$y1 + 5.3}] $y_xn $y_xn
+    # dummy gates to the top tap
+    run [expr {$s * [pcol 3]}] [expr {$y1 + 5.3}] $y_ntop
+    vl [expr {$s * [pcol 3]}] $y_ntop
+    # VDD stripes up to the top tap and down to the rows below
+    foreach x [list [out 5] [in 6] [out 7]] {
+        run [expr {$s * $x}] [expr {$y1 + 4.0}] $y_ntop
+        vl [expr {$s * $x}] $y_ntop
+        v1 [expr {$s * $x}] $y_ntop
+    }
+    run [expr {$s * [in 4]}] [expr {$y1 - 4.0}] $y2 $y2
+    run [expr {$s * [in 6]}] [expr {$y1 - 4.0}] $y_nbot
+    vl [expr {$s * [in 6]}] $y_nbot
+    # tail units' gate line, out to the vpb line
+    rect locali [expr {$s * 11.0}] [expr {$y1 + 4.235}] [expr {$s * 23.75}] [expr {$y1 + 4.405}]
+    vl [expr {$s * 23.6}] [expr {$y1 + 4.45}]
+    hwire metal1 [expr {$s * 23.6}] [expr {$s * $x_vpb}] [expr {$y1 + 4.45}] 0.3
+
+    # loads: VDD inner for ld_n, outer for ld_p and bp_p; the other stripe runs straight down into its cascode
+    v1 [expr {$s * [in 1]}] $y2
+    v1 [expr {$s * [out 2]}] $y2
+    v1 [expr {$s * [out 3]}] $y2
+    foreach x [list [out 1] [in 2] [in 3]] {
+        run [expr {$s * $x}] [expr {$y3 + 4.0}] [expr {$y2 - 4.0}]
+    }
+    rect locali [expr {$s * 10.6}] [expr {$y2 + 4.235}] [expr {$s * -10.6}] [expr {$y2 + 4.405}]
+    vl [expr {$s * 10.4}] [expr {$y2 + 4.45}]
+    vwire metal1 [expr {$s * 10.4}] [expr {$y2 + 4.45}] $y_vpb2 0.29
+    v1 [expr {$s * 10.4}] $y_vpb2
+    track [expr {$s * 10.4}] [expr {$s * $x_vpb}] $y_vpb2
+    # side taps of the load row
+    vl [expr {$s * 11.5}] [expr {$y2 - 3.5}]
+    hwire metal1 [expr {$s * [in 4]}] [expr {$s * 11.5}] [expr {$y2 - 3.5}] 0.29
+
+    # cascodes: outn from pc_n inner and outp from pc_p outer, straight down into the NMOS cascodes
+    run [expr {$s * [in 1]}] [expr {$y4 + 3.0}] [expr {$y3 - 4.0}] $y_outn
+    run [expr {$s * [out 2]}] [expr {$y4 + 3.0}] [expr {$y3 - 4.0}] $y_outp
+    v1 [expr {$s * [out 3]}] $y_vpb3
+    run [expr {$s * [in 4]}] [expr {$y3 + 4.45}] $y_vpbc3 $y_vpbc3
+    vl [expr {$s * [in 4]}] [expr {$y3 + 4.45}]
+    v1 [expr {$s * [out 4]}] $y_bcs
+}
+# input gate lines to the left edge
+# xp and xn run the same length between two VDD edges the same distance away: the top strap above and a
+# shield over the input gates below. With one of them nearer VDD, a coherent supply ripple left a net charge
+# on the integrator's summing nodes each cycle.
+hwire metal2 -$xedge [expr {[pcol 2] + 0.16}] $y_xp 0.3
+hwire metal2 -$xedge [expr {[pcol 2] + 0.16}] $y_xn 0.3
+set y_shield [expr {$y1 + 5.35}]
+hwire metal2 -28.6 23.2 $y_shield 0.3
+foreach x [list [pcol 3] [out 5] [in 6] [out 7]] {
+    v1 $x $y_shield
+    v1 -$x $y_shield
+}
+# input row tracks
+track -[out 7] [out 7] $yt_vdd
+track -[in 7] [in 7] $yt_tail
+track -[in 1] [in 1] $yt_fp1
+track -[out 2] [out 2] $yt_fn1
+# load row: VDD, and the load-cascode nodes joined across the axis
+track -[in 4] [in 4] $y2
+foreach s {-1 1} {
+    v1 [expr {$s * [out 1]}] [expr {$y2 - 1.3}]
+    v1 [expr {$s * [in 2]}] [expr {$y2 - 2.1}]
+    v1 [expr {$s * [in 3]}] [expr {$y2 - 2.9}]
+}
+track -[out 1] [out 1] [expr {$y2 - 1.3}]
+track -[in 2] [in 2] [expr {$y2 - 2.1}]
+track -[in 3] [in 3] [expr {$y2 - 2.9}]
+# cascode row: vpb, vpbc, bcs
+track -$x_vpb $x_vpb $y_vpb3
+track -[in 4] $x_vpbc $y_vpbc3
+track -[out 4] 14.135 $y_bcs
+rect locali -13.0 [expr {$y3 + 4.235}] 16.43 [expr {$y3 + 4.405}]
+# Xbc_p: source to VDD, drain to bcs, gate up to the vpbc line
+run 14.135 [expr {$y3 + 0.75}] $y_bcs $y_bcs
+hwire metal1 [in 6] 18.425 $y3 0.23
+rect locali 16.13 [expr {$y3 + 1.155}] 16.43 [expr {$y3 + 4.235}]
+# its dummy, every terminal on VDD
+hwire metal1 -18.425 -14.135 $y3 0.23
+vl -16.28 [expr {$y3 + 1.07}]
+vwire metal1 -16.28 $y3 [expr {$y3 + 1.07}] 0.23
+
+# fold nodes, down the axis
+vwire metal1 -0.4 $y_fp5 $yt_fp1 0.3
+vwire metal1 0.4 $y_fn5 $yt_fn1 0.3
+v1 -0.4 $yt_fp1
+v1 0.4 $yt_fn1
+
+
+# NMOS cascodes: inner stripes are the outputs from above, outer ones the fold nodes
+foreach s {-1 1} {
+    v1 [expr {$s * 5.245}] $y_fn4
+    v1 [expr {$s * 10.835}] $y_fp4
+}
+track -5.245 5.245 $y_fn4
+track -10.835 10.835 $y_fp4
+v1 -0.4 $y_fp4
+v1 0.4 $y_fn4
+rect locali -13.87 [expr {$y4 + 3.19}] 10.69 [expr {$y4 + 3.36}]
+vl 3.1 [expr {$y4 + 3.5}]
+v1 3.1 $y_vbnc
+track 3.1 $x_vbnc $y_vbnc
+# Xbp_c: drain to vpb, source down to Xbp_n
+v1 -11.725 $y_vpb4
+track -11.725 -$x_vpb $y_vpb4
+v1 -14.015 $y_bpd
+track -14.015 -16.855 $y_bpd
+# the dummy beside it, on VSS
+vl 11.725 [expr {$y4 + 3.45}]
+rect locali 11.56 [expr {$y4 + 3.19}] 13.87 [expr {$y4 + 3.615}]
+run 11.725 [expr {$y4 + 3.0}] [expr {$y4 + 3.45}] $y_vss4
+v1 14.015 $y_vss4
+track 11.725 $x_vss $y_vss4
+
+# sinks: sources on VSS and down to the tap strip below, drains on the fold nodes
+foreach s {-1 1} {
+    foreach x {5.245 10.545 15.845 21.145} {
+        run [expr {$s * $x}] [expr {$y5 + 1.0}] $y_pbot $y_vss5
+        vl [expr {$s * $x}] $y_pbot
+    }
+    v1 [expr {$s * 6.255}] $y_fn5
+    v1 [expr {$s * 11.555}] $y_fp5
+    # CMFB gate line, taken down on both sides
+    vl [expr {$s * 3.1}] [expr {$y5 + 1.45}]
+    # vbn gate lines
+    rect locali [expr {$s * 6.4}] [expr {$y5 + 1.19}] [expr {$s * 21.85}] [expr {$y5 + 1.36}]
+    vl [expr {$s * 21.7}] [expr {$y5 + 1.45}]
+    vwire metal1 [expr {$s * 21.7}] [expr {$y5 + 1.45}] $y_vbn5 0.29
+    v1 [expr {$s * 21.7}] $y_vbn5
+}
+v1 -0.955 $y_fp5
+v1 0.955 $y_fn5
+v1 -0.4 $y_fp5
+v1 0.4 $y_fn5
+track -11.555 11.555 $y_fp5
+track -6.255 6.255 $y_fn5
+track -$x_vss $x_vss $y_vss5
+rect locali -5.1 [expr {$y5 + 1.19}] 5.1 [expr {$y5 + 1.36}]
+track $x_vbn 21.7 $y_vbn5
+# Xbp_n drain up to bpd, Xbc_n drain up to vpbc
+run -16.855 [expr {$y5 + 1.0}] $y_bpd $y_bpd
+run 16.855 [expr {$y5 + 1.0}] $y_bpd $y_bpd
+track 16.855 $x_vpbc $y_bpd
+
+# ---------------------------------------------------------------- channel and side lines
+hwire metal2 -$xedge $xedge $y_outp 0.3
+hwire metal2 -$xedge $xedge $y_outn 0.3
+foreach s {-1 1} {
+    vwire metal1 [expr {$s * $x_vpb}] $y_vpb4 [expr {$y1 + 4.6}] 0.3
+    foreach y [list $y_vpb2 $y_vpb3] { v1 [expr {$s * $x_vpb}] $y }
+    # VDD down to the drive logic, VSS up from the bottom strap
+    vwire metal1 [expr {$s * $x_vdd}] $ylp_vdd $y_nbot 0.3
+    vl [expr {$s * $x_vdd}] $y_nbot
+    vwire metal1 [expr {$s * $x_vss}] [expr {$ybot + 0.5}] $y_vss4 0.3
+    v1 [expr {$s * $x_vss}] $y_vss5
+    v1 [expr {$s * $x_vss}] [expr {$ybot + 0.5}]
+}
+v1 -$x_vpb $y_vpb4
+v1 $x_vss $y_vss4
+vwire metal1 -$x_out $y_out_cm $y_outp 0.3
+v1 -$x_out $y_outp
+vwire metal1 $x_out $y_out_cm $y_outn 0.3
+v1 $x_out $y_outn
+vwire metal1 $x_vpbc $y_bpd $y_vpbc3 0.3
+v1 $x_vpbc $y_vpbc3
+v1 $x_vpbc $y_bpd
+vwire metal1 $x_vbnc $y_vbnc $ytop 0.3
+v1 $x_vbnc $y_vbnc
+vwire metal1 $x_vbn $y_vbn_cm $ytop 0.3
+v1 $x_vbn $y_vbn5
+vwire metal1 $x_vcm $y_vcm_cm $ytop 0.3
+
+
+# ---------------------------------------------------------------- common-mode feedback
+# Each side holds its output's two banks: bank a inner, bank b outer, the left side the mirror image of the right.
+# Every switch has its capacitor node on the inner stripe and its driving node on the outer one.
+set nsw sky130_fd_pr__nfet_01v8
+set switches {
+    cab ca sab cmfb
+    rab ra sab vbn
+    rat ra sat vcm
+    cat ca sat out
+    cbb ra sbb cmfb
+    rbb rb sbb vbn
+    rbt rb sbt vcm
+    cbt ra sbt out
+}
+array set level [list cmfb $y_cmfb sat $y_top_node sbt $y_top_node sab $y_bot_node sbb $y_bot_node \
+                     out $y_out_cm vcm $y_vcm_cm vbn $y_vbn_cm ra $y_ra rb $y_rb ca $y_ca]
+foreach s {-1 1} side {p n} {
+    set i 0
+    foreach {name gate node drive} $switches {
+        set x [expr {$s * (5.0 + 1.9 * $i)}]
+        fet ${name}_$side $nsw 0.5 0.15 $x $ysw viagate 100
+        run $x [expr {$ysw + 0.525}] $level($gate) $level($gate)
+        set xi [expr {$x - $s * 0.22}]
+        set xo [expr {$x + $s * 0.22}]
+        run $xi [expr {$ysw - 0.25}] $level($node) $level($node)
+        run $xo [expr {$ysw - 0.25}] $level($drive) $level($drive)
+        lappend span($side,$gate) $x
+        lappend span($side,$node) $xi
+        lappend span($side,$drive) $xo
+        incr i
+    }
+    # CMFB gate line down from the sinks
+    vwire metal1 [expr {$s * 3.1}] $y_cmfb [expr {$y5 + 1.45}] 0.3
+    v1 [expr {$s * 3.1}] $y_cmfb
+    lappend span($side,cmfb) [expr {$s * 3.1}]
+
+    # Capacitors, 5 x 5 um: the top plate (m4) up through an m3 island, the bottom plate (m3) straight up. The
+    # island and the other capacitor keep the kit's 1.34 um from each MIM.
+    foreach bank {a b} xc {7.6 15.7} top {sat sbt} bottom {sab sbb} {
+        set cx [expr {$s * $xc}]
+        place cs${bank}_$side sky130_fd_pr__cap_mim_m3_1 [expr {$cx - 3.43}] [expr {$ycap - 2.7}] w 5 l 5
+        if {$s < 0} { select cell cs${bank}_$side; sideways }
+        set xt [expr {$cx - $s * 1.0}]
+        vwire metal4 $xt [expr {$ycap + 2.0}] [expr {$ycap + 4.3}] 0.6
+        v3 $xt [expr {$ycap + 4.1}]
+        vwire metal3 $xt [expr {$ycap + 3.9}] $level($top) 0.4
+        v2 $xt $level($top)
+        lappend span($side,$top) $xt
+        set xb [expr {$cx + $s * 2.35}]
+        vwire metal3 $xb [expr {$ycap + 2.5}] $level($bottom) 0.4
+        v2 $xb $level($bottom)
+        lappend span($side,$bottom) $xb
+    }
+    lappend span($side,out) [expr {$s * $x_out}]
+    foreach net {cmfb sat sbt sab sbb out} {
+        set xs [lsort -real $span($side,$net)]
+        track [lindex $xs 0] [lindex $xs end] $level($net)
+    }
+    foreach net {vcm vbn ra rb ca} { lappend span($net) {*}$span($side,$net) }
+}
+v1 -$x_out $y_out_cm
+v1 $x_out $y_out_cm
+v1 $x_vcm $y_vcm_cm
+v1 $x_vbn $y_vbn_cm
+lappend span(vcm) $x_vcm
+lappend span(vbn) $x_vbn
+
+# ---------------------------------------------------------------- bank drive logic
+# ra = p1 & !p2, rb = p2 & !p1, ca = !(p1 | ra), from two inverters and three NOR gates. Each column is a PMOS
+# over an NMOS; their gates meet on li in the gap, where the gate nets and the outputs run on metal2.
+set hvt_p sky130_fd_pr__pfet_01v8_hvt
+# column: x, gate, PMOS left and right, NMOS left and right
+set columns {
+    ia -8.5 p1  p1b VDD  p1b VSS
+    ib -6.5 p2  VDD p2b  VSS p2b
+    ra0 -4.5 p1b VDD ram VSS ra
+    ra1 -2.5 p2  ram ra  VSS ra
+    ca0 2.5 p1  VDD cam  VSS ca
+    ca1 4.5 ra  cam ca   VSS ca
+    rb0 6.5 p2b VDD rbm  VSS rb
+    rb1 8.5 p1  rbm rb   VSS rb
+}
+set y_vdd_logic [expr {$ylp + 1.3}]
+set y_tap_logic 0.6
+array set gap {rb 2.5 ca 3.05 ra 3.6 p1b 4.15 p2b 4.7 p1 5.25 p2 5.8}
+array set vertical {ra -0.8 ca 0.0 rb 0.8}
+foreach {name x gate pl pr nl nr} $columns {
+    fet ${name}_p $hvt_p 0.84 0.15 $x $ylp topc 0 botc 1
+    fet ${name}_n $nsw 0.42 0.15 $x $yln
+    rect locali [expr {$x - 0.085}] [expr {$yln + 0.4}] [expr {$x + 0.085}] [expr {$ylp - 0.655}]
+    set xg [expr {$x + ($name eq "ia" ? 0.65 : -0.65)}]
+    rect locali [expr {min($x, $xg) - 0.085}] [expr {$gap($gate) - 0.085}] [expr {max($x, $xg) + 0.085}] [expr {$gap($gate) + 0.085}]
+    vl $xg $gap($gate)
+    v1 $xg $gap($gate)
+    lappend lspan($gate) $xg
+    foreach side {-1 1} pnet [list $pl $pr] nnet [list $nl $nr] {
+        set xs [sd $x 0.15 $side]
+        if {$pnet eq "VDD"} {
+            run $xs [expr {$ylp + 0.42}] $y_vdd_logic
+            vl $xs $y_vdd_logic
+            v1 $xs $y_vdd_logic
+        }
+        if {$nnet eq "VSS"} {
+            run $xs [expr {$yln - 0.21}] [expr {$ybot + 0.5}] [expr {$ybot + 0.5}]
+            vl $xs $y_tap_logic
+        }
+        if {[info exists gap($nnet)]} {
+            if {$pnet eq $nnet} {
+                run $xs [expr {$yln + 0.21}] [expr {$ylp - 0.42}] $gap($nnet)
+            } else {
+                run $xs [expr {$yln + 0.21}] $gap($nnet) $gap($nnet)
+            }
+            lappend lspan($nnet) $xs
+        }
+    }
+}
+# series nodes of the NOR gates, bridged over the PMOS row
+foreach {xa xb} {-4.28 -2.72 2.72 4.28 6.72 8.28} {
+    run $xa [expr {$ylp + 0.42}] [expr {$ylp + 0.8}]
+    run $xb [expr {$ylp + 0.42}] [expr {$ylp + 0.8}]
+    hwire metal1 [expr {$xa - 0.115}] [expr {$xb + 0.115}] [expr {$ylp + 0.8}] 0.23
+}
+# outputs up the axis to the switch gate lines
+foreach net {ra ca rb} {
+    set x $vertical($net)
+    run $x $gap($net) $level($net) $gap($net) $level($net)
+    lappend lspan($net) $x
+    lappend span($net) $x
+}
+lappend lspan(p1) -9.7
+lappend lspan(p2) 9.7
+foreach net {rb ca ra p1b p2b p1 p2} {
+    set xs [lsort -real $lspan($net)]
+    track [lindex $xs 0] [lindex $xs end] $gap($net)
+}
+foreach net {vcm vbn ra rb ca} {
+    set xs [lsort -real $span($net)]
+    track [lindex $xs 0] [lindex $xs end] $level($net)
+}
+run -9.7 [expr {$ybot + 0.045}] $gap(p1) $gap(p1)
+run 9.7 [expr {$ybot + 0.045}] $gap(p2) $gap(p2)
+# well and taps of the logic
+rect nwell -11.2 [expr {$ylp - 1.15}] 11.2 [expr {$y_vdd_logic + 0.4}]
+tap nsubdiff nsubdiffcont -11.0 [expr {$y_vdd_logic - 0.2}] 11.0 [expr {$y_vdd_logic + 0.2}]
+tap psubdiff psubdiffcont -11.0 [expr {$y_tap_logic - 0.2}] 11.0 [expr {$y_tap_logic + 0.2}]
+track -$x_vdd $x_vdd $y_vdd_logic
+foreach s {-1 1} { v1 [expr {$s * $x_vdd}] $y_vdd_logic }
+
+# ---------------------------------------------------------------- wells and taps of the core
+rect nwell -24.2 [expr {$y3 - 5.2}] 24.2 [expr {$y1 + 8.6}]
+tap nsubdiff nsubdiffcont -23.8 [expr {$y1 + 8.0}] 23.8 [expr {$y1 + 8.4}]
+tap nsubdiff nsubdiffcont -22.8 [expr {$y3 - 4.9}] 22.8 [expr {$y3 - 4.5}]
+foreach s {-1 1} {
+    tap nsubdiff nsubdiffcont [expr {$s * 11.5 - 0.2}] [expr {$y2 - 4.0}] [expr {$s * 11.5 + 0.2}] [expr {$y2 + 3.6}]
+}
+tap psubdiff psubdiffcont -22.8 [expr {$y5 - 1.9}] 22.8 [expr {$y5 - 1.5}]
+
+# ---------------------------------------------------------------- straps
+hwire metal2 -$xedge $xedge [expr {$ytop - 0.5}] 1.0
+hwire metal2 -$xedge $xedge [expr {$ybot + 0.5}] 1.0
+
+
+# ---------------------------------------------------------------- pins and probed nets
+# the sampler on the left, the comparator on the right, the bias above and the clock generator below
+pin VDD metal2 0 [expr {$ytop - 0.5}] 1.0
+pin VSS metal2 0 [expr {$ybot + 0.5}] 1.0
+foreach name {xp xn outp outn} { pin $name metal2 [expr {0.2 - $xedge}] [set y_$name] }
+foreach name {outp outn} { pin $name metal2 [expr {$xedge - 0.2}] [set y_$name] }
+pin vbn metal1 $x_vbn [expr {$ytop - 0.2}]
+pin vcm metal1 $x_vcm [expr {$ytop - 0.2}]
+pin vbnc metal1 $x_vbnc [expr {$ytop - 0.2}]
+pin p1 metal1 -9.7 [expr {$ybot + 0.2}]
+pin p2 metal1 9.7 [expr {$ybot + 0.2}]
+foreach s {-1 1} side {p n} {
+    text sat_$side metal2 [expr {$s * 9.5}] $y_top_node
+    text sab_$side metal2 [expr {$s * 5.5}] $y_bot_node
+    text sbt_$side metal2 [expr {$s * 17.0}] $y_top_node
+    text sbb_$side metal2 [expr {$s * 13.3}] $y_bot_node
+}
+text cmfb metal2 -4.0 $y_cmfb
+foreach {net x y} [list fp 0 $yt_fp1 fn 0 $yt_fn1 tail 0 $yt_tail vpb 0 $y_vpb3 vpbc 0 $y_vpbc3 bcs 0 $y_bcs \
+                       ra 0 $y_ra rb 0 $y_rb ca 0 $y_ca] {
+    text $net metal2 $x $y
+}
+text sp metal1 [in 2] [expr {$y3 + 4.2}]
+text sn metal1 [out 1] [expr {$y3 + 4.2}]
+
+write_gds pintherm_ota
+quit -noprompt
