@@ -538,3 +538,55 @@ Bank gates under mismatch at fs, -40 C
    trim and 1.47 C after the trim in 1/mu at 4096 cycles, over the 1.0 C that our own row holds at the locked
    corners. Its dVBE step at -40 C is 1.1 % short (gain 0.9887), the same weak-gate mechanism as at ss_cold, here
    in the bank gates' PMOS halves, which are slowest at fs. Not mended yet; it stands on the list of open items.
+
+Third release: the drawn leaves
+-------------------------------
+
+dVBE step read across the reset's release
+   The fs, -40 C sample above was run again on its own model deck (the second release's netlists, so that its
+   mismatch draw is the same). The bank gates were not what it lacked: with the four bank gates twice as wide
+   its dVBE step moved by 0.07 %, and a bank gate eight times narrower moved the nominal step at that crossing
+   by only 0.09 % (integrator bench, crossings configuration, schematic). The model's integrator deck read the
+   step from the output held in reset to the output after the first dVBE cycle, and so across the reset
+   switches' release, which leaves their unequal charge on Cint once a conversion. That was about 1 mV in this
+   sample, or 1 % of the step at -40 C. With a hold cycle after the release the same deck gives a step 0.27 %
+   short, as in every other sample. In a conversion the release is a single offset of about 0.003 counts. The
+   deck now holds one cycle after the reset before its dVBE cycle, and the bank gates stay at 4 um. Whether the
+   ss_cold samples that led to the 4 um gates were read the same way was not checked.
+
+Constant drift read as a leak
+   The model's integrator deck took a hold cycle's drift over the output level as the leak, at one level. A
+   constant charge a cycle then read as a leak that the model turned into dead zones. With a second hold cycle
+   VBE/4 away from the first, the nominal tt part reads a leak of 0.015 % and a drift of -16 uV a cycle, where
+   the single reading gave 0.004 %, and mismatch samples read drifts of up to about 180 uV with leaks under
+   0.02 % (model bench, ``signoff sim``, 2026-12-23). The model's loop takes both.
+
+Leak of the Cint plate switches at the hot crossings
+   With the leak split from the drift, the hot crossings still leaked 0.126 % a cycle at ff, 125 C, 1.62 V
+   with high R and C and 0.124 % at ss, 125 C, 1.62 V with low R and C. Ideal switches in place of one group at
+   a time (``make leak-paths``, study configuration, schematic) left the leak at 0.127 to 0.131 % with ideal
+   reset or offset-sampling switches and took it to 0.004 and 0.042 % with ideal Cint plate switches. Without
+   the plate switches' PMOS halves the ff crossing leaked 0.024 %, but the regular NMOS alone did not close at
+   ss, 125 C, 1.62 V, where vcm rises to 0.9 V (VBE step 27 % off). Equal halves of 0.42 um gave 0.095 and
+   0.076 %. A single low-Vt NMOS of 0.42 um closes there and gives 0.020, 0.041, 0.007 and 0.024 % at the ff,
+   ss, sf and fs hot crossings and 0.023, 0.008 and 0.004 % at tt, ss_cold and ff_hot (integrator bench,
+   ``signoff sim``, 2026-12-23), which is the design now.
+
+One-clock start lost before the gated clock runs
+   The start synchroniser ran on the gated clock, which starts two cycles after pd's synchroniser clears, so a
+   start of one clock raised with pd falling or rst_n rising was never seen. The start and osr synchronisers
+   and the edge detector now run on the free-running clock, and a start edge sets a request that the gated
+   logic takes. A first version kept the request and its osr on the free-running clock too, and the
+   controller's power asleep rose from 0.123 to 0.527 uW (flow, OpenSTA, sleep activity), about 40 nW for each
+   flip-flop that clk reaches. With the request behind the clock gate it is 0.403 uW.
+
+Segmented bias resistors
+   The first extraction of the drawn bias gave a unit current of 1.728 uA against 1.907 uA at tt, because
+   each res_high_po segment carries its own head resistance and end length in the kit's model, so N segments
+   of L/N read 4 to 8 % above one device of length L. Each segment is now (L + 0.967)/N - 0.967 um long, and
+   the schematic is split the same way, so the schematic and the extraction agree (1.9082 uA).
+
+MIM landing pads in the bias
+   Magic's rules failed the metal3 landings beside the MIM plates, which must keep 1.34 um from the plate and
+   cover at least 0.24 um2. The landings moved 1.6 um away from the plate as 0.6 um pads. An edit of the
+   script that dropped the whole MIM section was caught by LVS (no cap_mim_m3_1 in the layout).
