@@ -558,8 +558,8 @@ Constant drift read as a leak
    The model's integrator deck took a hold cycle's drift over the output level as the leak, at one level. A
    constant charge a cycle then read as a leak that the model turned into dead zones. With a second hold cycle
    VBE/4 away from the first, the nominal tt part reads a leak of 0.015 % and a drift of -16 uV a cycle, where
-   the single reading gave 0.004 %, and mismatch samples read drifts of up to about 180 uV with leaks under
-   0.02 % (model bench, ``signoff sim``, 2026-12-23). The model's loop takes both.
+   the single reading gave 0.004 %, and the 20 mismatch samples at fs, -40 C read drifts of -178 to +184 uV with
+   leaks of 0.002 to 0.011 % at -40 C (model bench, ``signoff sim``, 2026-12-23). The model's loop takes both.
 
 Leak of the Cint plate switches at the hot crossings
    With the leak split from the drift, the hot crossings still leaked 0.126 % a cycle at ff, 125 C, 1.62 V

@@ -7,7 +7,7 @@ CROSSINGS_JOBS ?= 2
 # signoff judges the rows and exits non-zero when one fails. Its console cuts a long list of figures short,
 # so every figure is then listed from the run logs, bench by bench and crossing by crossing.
 .PHONY: crossings
-crossings:
+crossings: layout
 	@mkdir -p build
 	@{ signoff run $(CROSSINGS_CONFIG) --only spec -v -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT); \
 	  echo $$? > build/crossings.status; } | tee build/crossings.log
