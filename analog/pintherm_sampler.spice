@@ -208,16 +208,4 @@ Xcin1 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 Xcin2 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 Xcin3 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* Wire loads
-Cw_e1     e1     VSS 5f
-Cw_e2     e2     VSS 5f
-Cw_bot_hi bot_hi VSS 5f
-Cw_bot_lo bot_lo VSS 5f
-Cw_xp     xp     VSS 3f
-Cw_xn     xn     VSS 3f
-Cw_ip     ip     VSS 3f
-Cw_in     in     VSS 3f
-Cw_p1b    p1b    VSS 2f
-Cw_p2b    p2b    VSS 2f
-
 .ends pintherm_sampler
