@@ -246,8 +246,8 @@ set x_left -124.0
 set x_right 82.0
 channel C0 -5.4 {e1 e2 bot_a VSS bot_hi/xp/xn bot_lo/ip/in bot_b vss_vbe}
 set y_sw -16.1
-channel C1u [expr {$y_sw - 1.0}] {VSS vddf VDD rst rstb p1 p1b p2 p2b outn/outp da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d}
-channel C1l [expr {$ty(C1u,d) - $TP}] {da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d p1b p2b rstb}
+channel C1u [expr {$y_sw - 1.0}] {VSS vddf VDD rst rstb p1 p1b p2 outn/outp da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d}
+channel C1l [expr {$ty(C1u,d) - $TP}] {da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d p1b rstb}
 set y_dr1 [expr {$ty(C1l,rstb) - 3.5}]
 channel C2u [expr {$y_dr1 - 1.0}] {VSS vddf VDD da_i dx_i dl dl_i any_b da dx ua ux a_b v_b p2a p2v p1 p2 rst ga_m/gx_m ua_m/ux_m d_m}
 channel C2l [expr {$ty(C2u,d_m) - $TP}] {da_i dx_i dl_i any_b}
@@ -264,8 +264,9 @@ set y_pin_top 48.5
 # ---------------------------------------------------------------- switch row
 # Mirrored about x = 0: each device on the left has its mirror image on the right with xp, ip, outn, bot_hi, e2
 # turned into xn, in, outp, bot_lo, e1 (the unit pair's gates Xsa_a and Xsx_a mirror each other too). The CDS,
-# transfer and reset switches sit at the outer ends, next to their Cint column; their xp (xn) stripes go up and
-# their outn (outp) stripes go down, so that the two never run side by side. The bank gates sit in the middle.
+# transfer and reset switches sit at the outer ends, next to their Cint column, with no outn stripe beside an xp
+# stripe but inside Xfp; xp (xn) stripes go up and outn (outp) stripes go down, so that the two never run side by
+# side. The bank gates sit in the middle.
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
@@ -274,15 +275,13 @@ set PH sky130_fd_pr__pfet_01v8_hvt
 set cds_left [list \
     [list Xrp_n $N 0.5 0.15 outn:d rst ip:u VSS] \
     [list Xfp_n $N 1 0.15 outn:d p1 xp:u VSS 1] \
-    [list Xtp_n $N 0.42 0.15 ip:u p2 xp:u VSS] \
-    [list Xtp_p $P 0.84 0.15 xp:u p2b ip:u VDD] \
-    [list Xfp_p $P 2 0.15 xp:u p1b outn:d VDD 1] \
-    [list Xrp_p $P 1 0.15 ip:u rstb outn:d VDD]]
+    [list Xtp_n $NL 0.42 0.15 ip:u p2 xp:u VSS] \
+    [list Xrp_p $P 1 0.15 ip:u rstb outn:d VDD] \
+    [list Xfp_p $P 2 0.15 outn:d p1b xp:u VDD 1]]
 set cds_right [list \
+    [list Xfn_p $P 2 0.15 xn:u p1b outp:d VDD 1] \
     [list Xrn_p $P 1 0.15 outp:d rstb in:u VDD] \
-    [list Xfn_p $P 2 0.15 outp:d p1b xn:u VDD 1] \
-    [list Xtn_p $P 0.84 0.15 in:u p2b xn:u VDD] \
-    [list Xtn_n $N 0.42 0.15 xn:u p2 in:u VSS] \
+    [list Xtn_n $NL 0.42 0.15 xn:u p2 in:u VSS] \
     [list Xfn_n $N 1 0.15 xn:u p1 outp:d VSS 1] \
     [list Xrn_n $N 0.5 0.15 in:u rst outp:d VSS]]
 set gates_left [list \
@@ -311,11 +310,8 @@ row 0 $y_sw C0 C1u $gates_right [mirror_xs $gates_left $xs]
 mos Xsb_n $N 1 0.15 -0.79 $y_sw C0 C1u bot_b:u d vss_vbe:u VSS
 
 # ---------------------------------------------------------------- drive rows
-# Every drive is rebuilt on vddf (the schematic's comments give the sizes); the VDD-referred complements of p1,
-# p2 and rst sit at the left end of the first row. Outputs go up, supplies, inputs and the series nodes down.
-set n042 [list $N 0.42 0.15]
-set p084 [list $PH 0.84 0.15]
-set p168 [list $PH 1.68 0.15]
+# Every drive is rebuilt on vddf (the schematic's comments give the sizes); the VDD-referred complements of p1
+# and rst sit at the left end of the first row. Outputs go up, supplies, inputs and the series nodes down.
 proc inv {name in out sup model {w 0.42}} {
     return [list [list ${name}n $::N 0.42 0.15 $out:u $in VSS:d VSS] [list ${name}p $model $w 0.15 $out:u $in $sup:d $sup]]
 }
@@ -327,7 +323,7 @@ proc nor {name a b out m} {
         [list ${name}_p1 $::PH 1.68 0.15 $m:d $a vddf:d vddf] \
         [list ${name}_p2 $::PH 1.68 0.15 $out:u $b $m:d vddf]]
 }
-set dr1_left [concat [inv Xir rst rstb VDD $PH 0.84] [inv Xi1 p1 p1b VDD $PH 0.84] [inv Xi2 p2 p2b VDD $PH 0.84] \
+set dr1_left [concat [inv Xir rst rstb VDD $PH 0.84] [inv Xi1 p1 p1b VDD $PH 0.84] \
     [nor Xga da_i dl da ga_m] [inv Xgb da da_b vddf $PH 0.84] \
     [list [list Xa_inv_n $N 0.42 0.15 a_b:u p2a VSS:d VSS] [list Xa_inv_p $PH 0.84 0.15 a_b:u p2a vddf:d vddf] \
           [list Xa_buf_n $N 0.42 0.15 a:u a_b VSS:d VSS] [list Xa_buf_p $PH 0.84 0.15 a:u a_b vddf:d vddf]]]
@@ -353,7 +349,7 @@ set zl {-37.3 -36.84 -36.38 -35.92 -35.46 -35.0 -34.54 -34.08 -33.62 -33.16 -32.
 set zr {30.86 31.32 31.78 32.24 32.7 33.16 33.62 34.08 34.54 35.0 35.46 35.92 36.38 36.84 37.3}
 set zg {38.0 38.46 38.92 39.38 39.84 40.3 40.76 41.22 41.68 42.14 43.06 43.98 44.9}
 foreach net {da da_b ua ua_b a a_b d p1b rstb} x [lrange $zl 0 8] { jump $net C1u C1l $x }
-foreach net {dx dx_b ux ux_b v v_b p2b} x [lrange $zr 0 6] { jump $net C1u C1l $x }
+foreach net {dx dx_b ux ux_b v v_b} x [lrange $zr 0 5] { jump $net C1u C1l $x }
 foreach net {da dx ua ux a_b v_b} x [lrange $zg 0 5] { jump $net C1l C2u $x }
 foreach net {da_i dx_i dl_i any_b} x [lrange $zg 6 9] { jump $net C2u C2l $x }
 

@@ -16,7 +16,7 @@ from model.accuracy import TRIM_TEMP_C, Sensor, Transfer, grid, temperature_erro
 from model.errors import ModelError
 from model.frontend import TEMPS_C, simulate_frontend
 from model.integrator import measure_integrator
-from model.netlist import alpha_of, cint_of
+from model.netlist import alpha_of, cint_of, wiring_figures
 from model.noise import measure_noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -90,6 +90,7 @@ def temperature():
         print(f"gain_dvbe_{tag} = {gains[0][index]:.6f}")
         print(f"gain_vbe_{tag} = {gains[1][index]:.6f}")
         print(f"leak_pct_{tag} = {100 * gains[2][index]:.5f}")
+        print(f"drift_uv_{tag} = {1e6 * gains[3][index]:.3f}")
 
     for cycles in RESOLUTIONS:
         # 1024 cycles keeps the first release's figure names
@@ -124,9 +125,27 @@ def temperature():
     print(f"linearity_c = {np.abs(noiseless - noiseless[trim_index]).max():.4f}")
     print(f"alpha = {sensor.alpha:.4f}")
     print(f"cint_units = {sensor.cint:.4f}")
+    print_wiring(read(environment("SIGNOFF_NETLIST")))
     print(f"cpu_s = {time.process_time() - start + child_cpu():.1f}")
     print(f"loop_cpu_s = {time.process_time() - simulated:.2f}")
     return 0
+
+
+def print_wiring(cells_text):
+    """The sampler's wiring figures, from its extraction once it is drawn (the schematic has no wiring)."""
+    _, unit_area = alpha_of(cells_text)
+    wiring = wiring_figures(cells_text, unit_area)
+    # either sign locks the bitstream into dead zones, so the row takes the magnitude
+    print(f"wiring_leak_pct = {100 * abs(wiring['wiring_leak']):.5f}")
+    print(f"wiring_leak_signed_pct = {100 * wiring['wiring_leak']:.5f}")
+    print(f"wiring_cross_ff = {1e15 * wiring['cross_f']:.4f}")
+    print(f"wiring_straight_ff = {1e15 * wiring['straight_f']:.4f}")
+    worst = 0.0
+    for net, (to_xp, to_xn) in wiring["phases"].items():
+        print(f"phase_{net}_xp_ff = {1e15 * to_xp:.4f}")
+        print(f"phase_{net}_xn_ff = {1e15 * to_xn:.4f}")
+        worst = max(worst, abs(to_xp - to_xn))
+    print(f"phase_imbalance_ff = {1e15 * worst:.4f}")
 
 
 def noise_spread(sensor, cycles, seed):
@@ -168,7 +187,7 @@ def agreement():
     sensor = build_sensor(header, read(os.path.join(folder, "cells.spice")), folder)
     model_count, model_fine = sensor.convert([temp], cycles)
     vbe, dvbe = sensor.frontend.at([temp])
-    gain_dvbe, gain_vbe, _ = sensor.gains(np.array([temp]))
+    gain_dvbe, gain_vbe, _, _ = sensor.gains(np.array([temp]))
     step = gain_vbe[0] * np.mean(vbe) + gain_dvbe[0] * sensor.alpha * np.mean(dvbe)
     transistor_fine = count - residue * sensor.cint / step
     print(f"model_count = {int(model_count[0])}")
