@@ -93,12 +93,13 @@ foreach key [array names unit] {
 
 # ---------------------------------------------------------------- array channel
 # xp and xn collect on two metal3 buses under the ring; the top-plate passages come down on metal4 and land on
-# their bus through via3, crossing the other bus above it. Every bottom-plate stub crosses both buses.
-set y_xp -1.6
-set y_xn -2.7
+# their bus through via3, crossing the other bus above it. Every bottom-plate stub crosses both buses. The buses
+# are mirror images: xp runs next to the ring on the left half and xn on the right, and they change places on the
+# centre line, so that each unit of the pair lies over its own top plate's bus.
+set y_up -1.6
+set y_dn -2.7
+proc busy {net x} { return [expr {($net eq "xp") == ($x < 0) ? $::y_up : $::y_dn}] }
 set y_top_exit [expr {[uy -1] + 4.9 + 0.8}]
-# the bottom plates' metal2 stubs, x inside the unit, chosen apart from the switches' stubs below (see C0)
-array set bot_dx {0 5.0 1 5.0 2 5.0 3 5.0 4 5.0 5 5.0 6 5.0 7 5.0}
 
 # ---------------------------------------------------------------- tracks
 # A channel is a stack of metal2 tracks, 0.64 um apart. Stubs on metal1 come down or up to a track and drop a via1;
@@ -374,13 +375,12 @@ proc v31 {x y} { v23 $x $y; sq via1 $x $y 0.26; sq metal1 $x $y 0.32 }
 set y_hop -3.5
 for {set c 0} {$c < 8} {incr c} {
     set b [lindex $bank $c]
-    set ybus [expr {$topnet($b) eq "xp" ? $y_xp : $y_xn}]
+    set xt [expr {[ux $c] + ($c == 3 || $c == 4 ? 2.45 : -0.7)}]
+    set ybus [busy $topnet($b) $xt]
     if {$c == 3 || $c == 4} {
         # through the unit pair's top plate under the column
-        vwire metal4 [expr {[ux $c] + 2.45}] $ybus 0.6 1.0
-        set xt [expr {[ux $c] + 2.45}]
+        vwire metal4 $xt $ybus 0.6 1.0
     } else {
-        set xt [expr {[ux $c] - 0.7}]
         hwire metal4 $xt [expr {[ux $c] + 2.45}] $y_top_exit 0.4
         vwire metal4 [expr {[ux $c] + 2.45}] $y_top_exit [expr {[uy 0] + 2.45}] 1.0
         vwire metal4 $xt $ybus [expr {$y_top_exit + 0.2}] 0.4
@@ -427,12 +427,23 @@ foreach k {-2 9} net {ip in} xg [list [expr {[ux -1] - 0.7}] [expr {[ux 9] - 0.7
 set x_xpd -36.0
 set x_xnd 36.0
 set x_busend 57.0
-hwire metal3 [expr {$x_xpd - 0.25}] $x_busend $y_xp 0.5
-hwire metal3 [expr {[lindex [lsort -real $busx(xn)] 0] - 0.25}] $x_busend $y_xn 0.5
-foreach x [list $x_xpd] y [list $y_xp] net xp { v31 $x $y; vwire metal1 $x [expr {$ty(C0,$net) - 0.16}] $y 0.23; hit C0 $net $x }
-foreach x [list $x_xnd] y [list $y_xn] net xn { v31 $x $y; vwire metal1 $x [expr {$ty(C0,$net) - 0.16}] $y 0.23; hit C0 $net $x }
+hwire metal3 [expr {$x_xpd - 0.25}] 0.65 $y_up 0.5
+vwire metal3 0.4 $y_dn $y_up 0.5
+hwire metal3 0.15 $x_busend $y_dn 0.5
+hwire metal3 [expr {[lindex [lsort -real $busx(xn)] 0] - 0.25}] -0.15 $y_dn 0.5
+v3 -0.4 $y_dn
+vwire metal4 -0.4 $y_dn $y_up 0.4
+hwire metal4 -0.6 1.4 $y_up 0.4
+v3 1.2 $y_up
+hwire metal3 0.95 $x_busend $y_up 0.5
+foreach x [list $x_xpd $x_xnd] net {xp xn} {
+    set y [busy $net $x]
+    v31 $x $y
+    vwire metal1 $x [expr {$ty(C0,$net) - 0.16}] $y 0.23
+    hit C0 $net $x
+}
 # to the pins on the right edge
-foreach net {xp xn} y [list $y_xp $y_xn] {
+foreach net {xp xn} y [list [busy xp $x_busend] [busy xn $x_busend]] {
     v23 $x_busend $y
     hwire metal2 $x_busend $x_right $y 0.32
     pin $net metal2 [expr {$x_right - 0.2}] $y
