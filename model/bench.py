@@ -138,8 +138,10 @@ def print_wiring(cells_text):
     # either sign locks the bitstream into dead zones, so the row takes the magnitude
     print(f"wiring_leak_pct = {100 * abs(wiring['wiring_leak']):.5f}")
     print(f"wiring_leak_signed_pct = {100 * wiring['wiring_leak']:.5f}")
+    print(f"wiring_plate_ff = {1e15 * wiring['plate_f']:.4f}")
     print(f"wiring_cross_ff = {1e15 * wiring['cross_f']:.4f}")
     print(f"wiring_straight_ff = {1e15 * wiring['straight_f']:.4f}")
+    print(f"wiring_opposite_ff = {1e15 * wiring['opposite_f']:.4f}")
     worst = 0.0
     for net, (to_xp, to_xn) in wiring["phases"].items():
         print(f"phase_{net}_xp_ff = {1e15 * to_xp:.4f}")

@@ -110,13 +110,19 @@ def coupling(caps, first, second):
 def wiring_figures(sampler_text, unit_area):
     """Figures of the sampler's wiring: the leak that it adds a cycle and each phase net's coupling to xp and xn.
 
-    A capacitance from xp to outn outside Cint is shorted in every p1, so it is a leak of its share of the
-    output, less the share that xp to outp gives back: (C(xp,outn) + C(xn,outp) - C(xp,outp) - C(xn,outn)) / 2 Cint.
+    In p1 xp, xn and the outputs are driven and the Cint plate ip floats; in p2 ip joins xp at the virtual
+    ground. With the state s = (V(outp) - V(outn)) / 2, a coupling from xp to a net that lies s apart from it at
+    the end of one phase and level with it at the end of the other moves C s of charge into Cint each cycle:
+    ip and outn one way, outp and in the other (and the same on the xn side). So the wiring leaks
+    (C(xp,ip) + C(xn,in) + C(xp,outn) + C(xn,outp) - C(xp,outp) - C(xn,outn) - C(xp,in) - C(xn,ip)) / 2 Cint
+    a cycle.
     """
     caps = couplings(sampler_text, "pintherm_sampler")
     cint = cint_of(sampler_text, unit_area) * unit_area * MIM_F_PER_UM2
+    plate = coupling(caps, "xp", "ip") + coupling(caps, "xn", "in")
     cross = coupling(caps, "xp", "outn") + coupling(caps, "xn", "outp")
     straight = coupling(caps, "xp", "outp") + coupling(caps, "xn", "outn")
+    opposite = coupling(caps, "xp", "in") + coupling(caps, "xn", "ip")
     phases = {net: (coupling(caps, net, "xp"), coupling(caps, net, "xn")) for net in PHASE_NETS}
-    return {"wiring_leak": (cross - straight) / (2 * cint), "cross_f": cross, "straight_f": straight,
-            "phases": phases}
+    return {"wiring_leak": (plate + cross - straight - opposite) / (2 * cint), "plate_f": plate, "cross_f": cross,
+            "straight_f": straight, "opposite_f": opposite, "phases": phases}

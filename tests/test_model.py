@@ -296,6 +296,8 @@ Cw3 xp outp 0.1f
 C4 p2a xp 50a
 Cw5 xn p2a 1e-17
 Cw6 xp VSS 3f
+Cw7 ip xp 0.05f
+Cw8 xn ip 20a
 .ends
 """
 
@@ -304,13 +306,13 @@ def test_wiring_figures_known_answer():
     caps = couplings(EXTRACTED, "pintherm_sampler")
     assert caps[frozenset(("xp", "outn"))] == pytest.approx(0.4e-15)
     figures = wiring_figures(EXTRACTED, 20.25)
-    # (0.4 + 0.2 - 0.1 - 0) fF over twice one 40.5 fF unit of Cint
-    assert figures["wiring_leak"] == pytest.approx(0.5e-15 / (2 * 40.5e-15))
+    # (0.05 + 0 + 0.4 + 0.2 - 0.1 - 0 - 0 - 0.02) fF over twice one 40.5 fF unit of Cint
+    assert figures["wiring_leak"] == pytest.approx(0.53e-15 / (2 * 40.5e-15))
     assert figures["phases"]["p2a"] == (pytest.approx(50e-18), pytest.approx(10e-18))
     assert figures["phases"]["p1"] == (0.0, 0.0)
     # the straight pair gives the leak back, so a wiring with more of it leaks the other way
     swapped = EXTRACTED.replace("Cw3 xp outp 0.1f", "Cw3 xp outp 0.9f")
-    assert wiring_figures(swapped, 20.25)["wiring_leak"] == pytest.approx(-0.3e-15 / (2 * 40.5e-15))
+    assert wiring_figures(swapped, 20.25)["wiring_leak"] == pytest.approx(-0.27e-15 / (2 * 40.5e-15))
 
 
 def test_wiring_figures_refuse_garbled_capacitors():
