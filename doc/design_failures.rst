@@ -590,3 +590,14 @@ MIM landing pads in the bias
    Magic's rules failed the metal3 landings beside the MIM plates, which must keep 1.34 um from the plate and
    cover at least 0.24 um2. The landings moved 1.6 um away from the plate as 0.6 um pads. An edit of the
    script that dropped the whole MIM section was caught by LVS (no cap_mim_m3_1 in the layout).
+
+Cint plates coupled to the summing nodes in the first drawn sampler
+   With the first drawn sampler extracted, the integrator bench read a leak of 1.26 % a cycle and dVBE and VBE
+   step errors of 1.85 and 2.75 % at tt, against 0.02 %, 0.19 % and 0.05 % with its schematic (main
+   configuration, ``signoff sim``, 2026-12-23). The extraction had 2.41 fF from the Cint plate ip to xp and
+   2.44 fF from in to xn, beside the plate switches. In p1 the plate floats about the integrator's state away
+   from the summing node, which the offset-sampling switch drives, and in p2 the plate switch shorts the two,
+   so that capacitance takes its charge out of Cint every cycle; 2.4 fF added to the schematic alone leaked
+   1.37 %. The wiring leak that the review asked the model to print, from xp to the outputs only, read
+   0.054 % and missed it, so the model's figure now counts the couplings of the summing nodes to both plates
+   (1.50 % on that drawing).

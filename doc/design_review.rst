@@ -314,7 +314,9 @@ and the run that covers it.
      - Cint at the array's ends with its outputs leaving outward, the unit pair at mirrored places on the
        array's edge. From the extracted sampler the model prints the drawn alpha, Cint/Cu, the wiring leak
        and each phase net's capacitance to xp and xn. The conversion's ideal takes the drawn ratios and
-       prints the drawn alpha.
+       prints the drawn alpha. The first drawing showed that the summing nodes' coupling to the Cint plates
+       (ip to xp, in to xn) leaks in the same way and more (2.4 fF, 1.3 % a cycle), so the wiring leak
+       counts it too.
      - row ``wiring_leak`` (``model.wiring_leak_pct`` at most 0.05 %); ``conversion`` bench
        (``alpha_drawn``, ``cint_drawn``, row ``conversion_fine``)
    * - E7
