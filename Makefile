@@ -29,9 +29,21 @@ unit:
 
 test: unit rtl-test signoff spread
 
-# every configuration is run, even after one fails, and the target fails if any did
+# Every configuration runs at once, because the main one waits most of its time on three conversions that keep
+# only three cores busy; the drawn leaves' own configurations take two cores each. Each one's lines are printed
+# whole once all have ended, and the target fails if any did.
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cores=$$([ $$config = $(CONFIG) ] || echo "-j 2"); \
+	  ( signoff run $$config $$cores > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # dVBE spread with and without rotation, from the mismatch samples that the last sign-off run left
 spread:
