@@ -31,25 +31,32 @@ let half = vdd_run/2
 * cycles: 1 +1mV, 2 +1mV with force0, 3 -1mV, 4 +1mV, 5 -1mV, 6 +1mV
 let kickd = v(inp)-v(inn)-v(sp)+v(sn)
 meas tran ts1 when v(strobe)=half rise=1
+meas tran ts2 when v(strobe)=half rise=2
 meas tran ts3 when v(strobe)=half rise=3
 meas tran ts4 when v(strobe)=half rise=4
 meas tran ts5 when v(strobe)=half rise=5
 meas tran ts6 when v(strobe)=half rise=6
 meas tran tb1 when v(x1.xb)=half rise=1
+meas tran tb2 when v(x1.xb)=half rise=2
 meas tran ta3 when v(x1.xa)=half rise=1
 meas tran tb4 when v(x1.xb)=half rise=3
 meas tran ta5 when v(x1.xa)=half rise=2
 meas tran tb6 when v(x1.xb)=half rise=4
 let t1 = (tb1-ts1)*1e9
+let t2 = (tb2-ts2)*1e9
 let t3 = (ta3-ts3)*1e9
 let t4 = (tb4-ts4)*1e9
 let t5 = (ta5-ts5)*1e9
 let t6 = (tb6-ts6)*1e9
 echo "decide_c1_ns = $&t1"
+echo "decide_c2_ns = $&t2"
 echo "decide_c3_ns = $&t3"
 echo "decide_c4_ns = $&t4"
 echo "decide_c5_ns = $&t5"
 echo "decide_c6_ns = $&t6"
+* the latch still decides in the forced cycle, so its decision counts too
+let decide_ns = max(max(max(t1, t2), max(t3, t4)), max(t5, t6))
+echo "decide_ns = $&decide_ns"
 meas tran d1 find v(d) at=1.45u
 meas tran d2 find v(d) at=2.45u
 meas tran d3 find v(d) at=3.45u

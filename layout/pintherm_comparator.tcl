@@ -1,0 +1,287 @@
+# pintherm_comparator layout, from the kit's device generators; coordinates in um about the mirror axis x = 0
+
+drc off
+snap internal
+load pintherm_comparator -force
+
+source [file join [file dirname [info script]] paint.tcl]
+
+# A single-finger device placed by the centre of its diffusion. The gate contact sits on top (bottom with
+# botc 1) and is li only unless viagate is given, so that drain and source stripes can run on through it.
+proc fet {name device w l cx cy args} {
+    array set opt {topc 1 botc 0 viagate 0}
+    array set opt $args
+    set p [string match *pfet* $device]
+    set xo [expr {$l / 2.0 + 0.29 + ($p ? 0.18 : 0.0)}]
+    if {$opt(botc)} {
+        set yo [expr {$w / 2.0 + ($p ? 0.50 : 0.44)}]
+    } else {
+        set yo [expr {$w / 2.0 + ($p ? 0.31 : 0.13)}]
+    }
+    place $name $device [expr {$cx - $xo}] [expr {$cy - $yo}] w $w l $l nf 1 guard 0 {*}[array get opt]
+}
+
+# a tap strip along x, 0.4 um tall: diffusion with a row of contacts under li
+proc tap {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.13}] [expr {$y1 + 0.115}] [expr {$x2 - 0.13}] [expr {$y2 - 0.115}]
+    rect locali $x1 $y1 $x2 $y2
+}
+
+# a stripe (m1, 0.23 wide) run from y1 to y2, with a via to metal2 at each y in vias
+proc run {x y1 y2 args} {
+    vwire metal1 $x [expr {min($y1, $y2) - 0.045}] [expr {max($y1, $y2) + 0.045}] 0.23
+    foreach y $args { v1 $x $y }
+}
+
+proc track {x1 x2 y} { hwire metal2 [expr {min($x1, $x2) - 0.16}] [expr {max($x1, $x2) + 0.16}] $y 0.3 }
+
+set pfet sky130_fd_pr__pfet_01v8
+set hvt_p sky130_fd_pr__pfet_01v8_hvt
+set nfet sky130_fd_pr__nfet_01v8
+
+# ---------------------------------------------------------------- floorplan
+# StrongARM rows (input pair and tail, regeneration PMOS, NMOS, resets), then the SR latch and drivers as a row
+# of gates
+set yA 30.0
+set yB [expr {$yA - 2.3}]
+set yC [expr {$yB - 3.4}]
+set yD [expr {$yC - 1.2}]
+set ytop [expr {$yA + 3.95}]
+set y_inn [expr {$yA + 2.45}]
+set y_inp [expr {$yA + 1.95}]
+set y_shield [expr {$yA + 1.3}]
+set y_xa [expr {$yB - 1.3}]
+set y_hop [expr {$yB - 1.85}]
+set y_xb [expr {$yB - 2.4}]
+set y_strobeb [expr {$yD - 0.85}]
+set y_vss_core [expr {$yD - 1.5}]
+set y_ptap_core [expr {$yD - 2.0}]
+set y_jog [expr {$yD - 2.5}]
+set y_vdd_logic [expr {$yD - 3.2}]
+set y_pbot [expr {$y_vdd_logic - 2.3}]
+set y_ntop [expr {$y_pbot - 6.4}]
+set ybot [expr {$y_ntop - 4.0}]
+set xedge 14.3
+set x_vdd 13.0
+set x_vss 13.8
+# metal2 tracks between the gate row's PMOS and NMOS, one net each
+set i 0
+foreach net {xan xbn strobe force0 force0b qb q qi d db} {
+    set gap($net) [expr {$y_pbot - 0.8 - 0.55 * $i}]
+    incr i
+}
+
+# ---------------------------------------------------------------- StrongARM latch
+# Every device has its mirror image about x = 0: inp on the left, inn on the right, and the two latch nodes with
+# identical wiring, so that xa and xb carry equal loads. The cross-coupled pair sits on the axis, each latch node
+# crossing to the other side's gates on 0.85 um of li, and each latch input inverter beside the pair that drives
+# its node. The tail is split into two fingers, one each side.
+foreach s {-1 1} side {a b} in {inp inn} {
+    fet $in $pfet 2 0.15 [expr {$s * 1.09}] $yA viagate 100
+    fet tail_$side $pfet 1 0.15 [expr {$s * 3.2}] $yA topc 0 botc 1
+    fet p$side $pfet 1 0.15 [expr {$s * 0.65}] $yB topc 0 botc 1
+    fet ${side}p $hvt_p 0.84 0.15 [expr {$s * 1.95}] $yB topc 0 botc 1
+    fet n$side $nfet 0.5 0.15 [expr {$s * 0.65}] $yC
+    fet ${side}n $nfet 0.42 0.15 [expr {$s * 1.95}] $yC
+    fet r$side $nfet 0.42 0.15 [expr {$s * 0.65}] $yD topc 0 botc 1
+    fet ry$side $nfet 0.42 0.15 [expr {$s * 4.3}] $yD topc 0 botc 1
+
+    # input pair: inner stripe straight down into the regeneration PMOS, outer stripe to the tail node
+    run [expr {$s * 0.87}] [expr {$yA - 1.0}] [expr {$yB + 0.5}] $yB
+    v1 [expr {$s * 1.31}] $yA
+    run [expr {$s * 1.09}] [expr {$yA + 1.32}] [expr {$s < 0 ? $y_inp : $y_inn}] [expr {$s < 0 ? $y_inp : $y_inn}]
+    # tail: inner stripe to the tail node, outer to VDD, gate down to strobeb
+    v1 [expr {$s * 2.98}] $yA
+    run [expr {$s * 3.42}] [expr {$yA + 0.5}] [expr {$ytop - 0.5}] $y_shield [expr {$ytop - 0.5}]
+    vl [expr {$s * 3.2}] [expr {$yA - 0.95}]
+    run [expr {$s * 3.2}] [expr {$yA - 0.95}] $y_strobeb $y_strobeb
+    # ya and yb over to their reset switches
+    run [expr {$s * 4.08}] $yB [expr {$yD + 0.21}] $yB
+    # latch node: PMOS, NMOS and reset drains in one stripe
+    run [expr {$s * 0.43}] [expr {$yB - 0.5}] [expr {$yD + 0.21}] $y_hop
+    # cross-coupled gates: PMOS and NMOS gates meet on li in the gap; each node reaches the other side on li
+    rect locali [expr {$s * 0.65 - 0.085}] [expr {$yC + 0.44}] [expr {$s * 0.65 + 0.085}] [expr {$yB - 0.735}]
+    set yg [expr {$s < 0 ? $y_xa : $y_xb}]
+    vl [expr {$s * 0.2}] $yg
+    rect locali [expr {$s * 0.2}] [expr {$yg - 0.085}] [expr {-$s * 0.65}] [expr {$yg + 0.085}]
+    # latch input inverter: output on the outer stripe, gate reached from the node over a metal2 hop
+    rect locali [expr {$s * 1.95 - 0.085}] [expr {$yC + 0.4}] [expr {$s * 1.95 + 0.085}] [expr {$yB - 0.655}]
+    rect locali [expr {$s * 1.5}] [expr {$y_hop - 0.085}] [expr {$s * 1.95}] [expr {$y_hop + 0.085}]
+    vl [expr {$s * 1.5}] $y_hop
+    v1 [expr {$s * 1.5}] $y_hop
+    track [expr {$s * 0.43}] [expr {$s * 1.5}] $y_hop
+    run [expr {$s * 1.73}] [expr {$yB + 0.42}] [expr {$ytop - 0.5}] $y_shield [expr {$ytop - 0.5}]
+    run [expr {$s * 1.73}] [expr {$yC - 0.21}] $y_ptap_core $y_vss_core
+    vl [expr {$s * 1.73}] $y_ptap_core
+    run [expr {$s * 2.17}] [expr {$yB - 0.42}] $y_jog $y_jog
+    # resets: gates onto the strobeb line, sources with the rest of VSS
+    rect locali [expr {$s * 0.65}] [expr {$yD - 0.57}] 0 [expr {$yD - 0.40}]
+    rect locali [expr {$s * 4.3}] [expr {$yD - 0.57}] [expr {$s * 3.85}] [expr {$yD - 0.40}]
+    rect locali [expr {$s * 3.85 - 0.165}] $y_strobeb [expr {$s * 3.85 + 0.165}] [expr {$yD - 0.40}]
+    vl [expr {$s * 3.85}] $y_strobeb
+    v1 [expr {$s * 3.85}] $y_strobeb
+    run [expr {$s * 0.87}] [expr {$yC - 0.25}] $y_ptap_core $y_vss_core
+    vl [expr {$s * 0.87}] $y_ptap_core
+    run [expr {$s * 4.52}] [expr {$yD - 0.21}] $y_ptap_core $y_vss_core
+    vl [expr {$s * 4.52}] $y_ptap_core
+}
+rect locali -0.165 $y_strobeb 0.165 [expr {$yD - 0.40}]
+# A VSS strip on li between the NMOS pair and the resets. Whichever cross-coupling jog runs lower sees the li below
+# it, and without the strip that was the resets' strobeb gates: 0.005 to 0.012 fF more from strobeb onto one latch
+# node, enough to decide a 1 mV input the wrong way at ff_hot.
+rect locali -1.0 [expr {$yC - 0.705}] 1.0 [expr {$yC - 0.535}]
+foreach x {-0.87 0.87} { vl $x [expr {$yC - 0.62}] }
+vl 0 $y_strobeb
+v1 0 $y_strobeb
+track -2.98 2.98 $yA
+track -4.08 -0.87 $yB
+track 0.87 4.08 $yB
+# latch outputs over to the gate row's columns
+track -4.65 -2.17 $y_jog
+track 2.17 2.65 $y_jog
+run -4.65 $y_jog $gap(xan) $y_jog
+run 2.65 $y_jog $gap(xbn) $y_jog
+# input lines, equal in length, each with a VDD edge the same distance away
+hwire metal2 -$xedge 1.25 $y_inp 0.3
+hwire metal2 -$xedge 1.25 $y_inn 0.3
+hwire metal2 -$xedge 3.6 $y_shield 0.3
+
+# wells and taps of the latch
+rect nwell -4.0 [expr {$yB - 1.1}] 4.0 [expr {$ytop - 0.1}]
+tap nsubdiff nsubdiffcont -3.8 [expr {$ytop - 0.7}] 3.8 [expr {$ytop - 0.3}]
+foreach x {-2.55 2.55} {
+    vl $x [expr {$ytop - 0.5}]
+    v1 $x [expr {$ytop - 0.5}]
+}
+tap psubdiff psubdiffcont -5.0 [expr {$y_ptap_core - 0.2}] 5.0 [expr {$y_ptap_core + 0.2}]
+track -$x_vss $x_vss $y_vss_core
+
+# ---------------------------------------------------------------- SR latch and drivers
+# q = !((xbn | force0) & qb), qb = !(xan & q & !force0), so force0 = 1 holds q = 0. Each column is a PMOS over an
+# NMOS; their gates meet on li in the gap, where the gate nets and the outputs run on metal2. The NAND on xan sits
+# on the left under xa, the gate on xbn on the right under xb, and the strobe inverter on the axis.
+# column: x, gate, PMOS left and right, NMOS left and right, PMOS and NMOS widths
+set columns {
+    f   -10 force0  force0b VDD  force0b VSS  0.84 0.42
+    b3   -8 force0b VDD qb       VSS qb2      0.84 0.42
+    b2   -6 q       VDD qb       qb2 qb1      0.84 0.42
+    b1   -4 xan     VDD qb       qb1 qb       0.84 0.42
+    q1   -2 qb      VDD q        qn q         0.84 0.42
+    s     0 strobe  strobeb VDD  strobeb VSS  1    0.5
+    q2    2 xbn     q qm         qn VSS       0.84 0.42
+    q3    4 force0  qm VDD       VSS qn       0.84 0.42
+    i1    6 q       qi VDD       qi VSS       0.84 0.42
+    i2    8 qi      d VDD        d VSS        1.68 0.84
+    i3   10 d       db VDD       db VSS       0.84 0.42
+}
+set y_qn [expr {$y_ntop - 1.3}]
+set y_nbridge [expr {$y_ntop - 1.0}]
+set y_pbridge [expr {$y_pbot + 1.25}]
+set y_ptap [expr {$y_ntop - 2.4}]
+set y_vss [expr {$ybot + 0.5}]
+foreach {name x gate pl pr nl nr wp wn} $columns {
+    fet ${name}_p $hvt_p $wp 0.15 $x [expr {$y_pbot + $wp / 2.0}] topc 0 botc 1
+    fet ${name}_n $nfet $wn 0.15 $x [expr {$y_ntop - $wn / 2.0}]
+    rect locali [expr {$x - 0.085}] [expr {$y_ntop + 0.19}] [expr {$x + 0.085}] [expr {$y_pbot - 0.235}]
+    # the gate is taken out on the side whose stripes stay out of the gap
+    set right [expr {[info exists gap($pl)] || [info exists gap($nl)] || $pl eq "strobeb"}]
+    set xg [expr {$x + ($right ? 0.65 : -0.65)}]
+    rect locali [expr {min($x, $xg) - 0.085}] [expr {$gap($gate) - 0.085}] [expr {max($x, $xg) + 0.085}] [expr {$gap($gate) + 0.085}]
+    vl $xg $gap($gate)
+    v1 $xg $gap($gate)
+    lappend span($gate) $xg
+    foreach side {-1 1} pnet [list $pl $pr] nnet [list $nl $nr] {
+        set xs [expr {$x + $side * 0.22}]
+        set ptop [expr {$y_pbot + $wp}]
+        set nbot [expr {$y_ntop - $wn}]
+        if {$pnet eq "VDD"} {
+            run $xs $ptop $y_vdd_logic
+            vl $xs $y_vdd_logic
+            v1 $xs $y_vdd_logic
+        } elseif {$pnet eq "qm"} {
+            run $xs $ptop $y_pbridge $y_pbridge
+        } elseif {$pnet eq "strobeb"} {
+            run $xs $ptop $y_jog $y_jog
+        }
+        if {$nnet eq "VSS"} {
+            run $xs $nbot $y_vss $y_vss
+            vl $xs $y_ptap
+        } elseif {$nnet eq "qn"} {
+            run $xs $nbot $y_qn $y_qn
+        } elseif {$nnet in {qb1 qb2}} {
+            run $xs $nbot $y_nbridge
+        }
+        if {$pnet eq $nnet && ([info exists gap($pnet)] || $pnet eq "strobeb")} {
+            if {[info exists gap($pnet)]} {
+                run $xs $y_ntop $y_pbot $gap($pnet)
+                lappend span($pnet) $xs
+            } else {
+                run $xs $y_ntop $y_pbot
+            }
+        } else {
+            if {[info exists gap($pnet)]} {
+                run $xs $y_pbot $gap($pnet) $gap($pnet)
+                lappend span($pnet) $xs
+            }
+            if {[info exists gap($nnet)]} {
+                run $xs $y_ntop $gap($nnet) $gap($nnet)
+                lappend span($nnet) $xs
+            }
+        }
+    }
+}
+# series nodes: qm over the PMOS row, qb1 and qb2 under the NMOS row, qn on metal2
+track 2.22 3.78 $y_pbridge
+hwire metal1 -7.895 -6.105 $y_nbridge 0.23
+hwire metal1 -5.895 -4.105 $y_nbridge 0.23
+track -2.22 4.22 $y_qn
+track -3.85 3.85 $y_strobeb
+# The strobe inverter's output steps onto the axis before it rises to the latch. A strobeb line nearer one latch
+# node than the other kicks the two unequally as the strobe rises, which at ff_hot outweighed a 1 mV input.
+track -0.22 0 $y_jog
+run 0 $y_jog $y_strobeb $y_jog
+# pins on the bottom edge
+foreach {net x} {force0 -11.2 d 11.3 db 12.0} {
+    run $x [expr {$ybot + 0.045}] $gap($net) $gap($net)
+    lappend span($net) $x
+}
+run 0.65 [expr {$ybot + 0.045}] $gap(strobe)
+foreach net {force0 force0b qb q qi d db} {
+    set xs [lsort -real $span($net)]
+    track [lindex $xs 0] [lindex $xs end] $gap($net)
+}
+# well and taps of the gate row
+rect nwell -10.8 [expr {$y_pbot - 0.9}] 10.8 [expr {$y_vdd_logic + 0.4}]
+tap nsubdiff nsubdiffcont -10.5 [expr {$y_vdd_logic - 0.2}] 10.5 [expr {$y_vdd_logic + 0.2}]
+tap psubdiff psubdiffcont -10.5 [expr {$y_ptap - 0.2}] 10.5 [expr {$y_ptap + 0.2}]
+track -$x_vdd $x_vdd $y_vdd_logic
+
+# ---------------------------------------------------------------- straps, supply lines, pins
+hwire metal2 -$xedge $xedge [expr {$ytop - 0.5}] 1.0
+hwire metal2 -$xedge $xedge $y_vss 1.0
+foreach s {-1 1} {
+    vwire metal1 [expr {$s * $x_vdd}] $y_vdd_logic [expr {$ytop - 0.5}] 0.3
+    v1 [expr {$s * $x_vdd}] $y_vdd_logic
+    v1 [expr {$s * $x_vdd}] [expr {$ytop - 0.5}]
+    vwire metal1 [expr {$s * $x_vss}] $y_vss $y_vss_core 0.3
+    foreach y [list $y_vss $y_vss_core] { v1 [expr {$s * $x_vss}] $y }
+}
+# the OTA on the left, the clock generator and the controller below
+pin VDD metal2 0 [expr {$ytop - 0.5}] 1.0
+pin VSS metal2 0 $y_vss 1.0
+pin inp metal2 [expr {0.15 - $xedge}] $y_inp 0.3
+pin inn metal2 [expr {0.15 - $xedge}] $y_inn 0.3
+foreach {net x} {strobe 0.65 force0 -11.2 d 11.3 db 12.0} { pin $net metal1 $x [expr {$ybot + 0.15}] 0.3 }
+text xa metal1 -0.43 $yC
+text xb metal1 0.43 $yC
+text ya metal2 -3.6 $yB
+text yb metal2 3.6 $yB
+text tail metal2 -2.3 $yA
+text strobeb metal2 -2.0 $y_strobeb
+text xan metal2 -3.5 $y_jog
+text xbn metal2 2.4 $y_jog
+foreach net {q qb} { text $net metal2 [lindex [lsort -real $span($net)] 0] $gap($net) }
+
+write_gds pintherm_comparator
+quit -noprompt
