@@ -40,9 +40,9 @@ Re2 e2s e2 10k
 Vhi hi 0 dc {vdd} pwl(0 0 10u {vdd})
 Vlo lo 0 0
 
-* The sampler holds the integrator's switches and Cint. The loop is opened between xp
-* and the OTA gate inp (and xn, inn), so each copy takes the sampler and the OTA apart
-* with the comparator on the outputs.
+* The sampler holds the integrator's switches and Cint. The loop is opened between the
+* sampler's xp and the OTA's xp input (net inpa or inpb here, and the same for xn), so each
+* copy takes the sampler and the OTA apart with the comparator on the outputs.
 * Copy A, offset sampling
 * dl = 0: the banks hang on the emitters, the heavier of the two p1 loads
 Xsa vdd 0 0 vddf e1 e2 xpa xna outpa outna hi lo hi lo lo lo lo lo pintherm_sampler

@@ -124,7 +124,6 @@ foreach s {-1 1} side {l r} {
     fet sk_b_$side $lvt_n 2 4 [expr {$s * 19.0}] $y5
 }
 
-
 # ---------------------------------------------------------------- core wiring
 # Right half written out, the left half is its mirror image. Each PMOS column has an inner stripe (towards the
 # axis) and an outer one.
@@ -256,7 +255,6 @@ vwire metal1 0.4 $y_fn5 $yt_fn1 0.3
 v1 -0.4 $yt_fp1
 v1 0.4 $yt_fn1
 
-
 # NMOS cascodes: inner stripes are the outputs from above, outer ones the fold nodes
 foreach s {-1 1} {
     v1 [expr {$s * 5.245}] $y_fn4
@@ -339,7 +337,6 @@ v1 $x_vbnc $y_vbnc
 vwire metal1 $x_vbn $y_vbn_cm $ytop 0.3
 v1 $x_vbn $y_vbn5
 vwire metal1 $x_vcm $y_vcm_cm $ytop 0.3
-
 
 # ---------------------------------------------------------------- common-mode feedback
 # Each side holds its output's two banks: bank a inner, bank b outer, the left side the mirror image of the right.
@@ -501,7 +498,6 @@ tap psubdiff psubdiffcont -22.8 [expr {$y5 - 1.9}] 22.8 [expr {$y5 - 1.5}]
 # ---------------------------------------------------------------- straps
 hwire metal2 -$xedge $xedge [expr {$ytop - 0.5}] 1.0
 hwire metal2 -$xedge $xedge [expr {$ybot + 0.5}] 1.0
-
 
 # ---------------------------------------------------------------- pins and probed nets
 # the sampler on the left, the comparator on the right, the bias above and the clock generator below
