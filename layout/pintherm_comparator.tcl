@@ -21,10 +21,13 @@ proc fet {name device w l cx cy args} {
     place $name $device [expr {$cx - $xo}] [expr {$cy - $yo}] w $w l $l nf 1 guard 0 {*}[array get opt]
 }
 
-# a tap strip along x, 0.4 um tall: diffusion with a row of contacts under li
+# a tap strip, 0.4 um across: diffusion with a row of contacts under li
 proc tap {diff cont x1 y1 x2 y2} {
+    set along [expr {($x2 - $x1) > ($y2 - $y1)}]
+    set ix [expr {$along ? 0.13 : 0.115}]
+    set iy [expr {$along ? 0.115 : 0.13}]
     rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1 + 0.13}] [expr {$y1 + 0.115}] [expr {$x2 - 0.13}] [expr {$y2 - 0.115}]
+    rect $cont [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
     rect locali $x1 $y1 $x2 $y2
 }
 

@@ -24,10 +24,13 @@ proc fet {name device w l cx cy args} {
 # stripe of a device at cx: side -1 left, 1 right
 proc sd {cx l side} { return [expr {$cx + $side * ($l / 2.0 + 0.145)}] }
 
-# a tap strip, 0.4 um wide: diffusion with a row of contacts under li
+# a tap strip, 0.4 um across: diffusion with a row of contacts under li
 proc tap {diff cont x1 y1 x2 y2} {
+    set along [expr {($x2 - $x1) > ($y2 - $y1)}]
+    set ix [expr {$along ? 0.13 : 0.115}]
+    set iy [expr {$along ? 0.115 : 0.13}]
     rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1 + 0.115}] [expr {$y1 + 0.115}] [expr {$x2 - 0.115}] [expr {$y2 - 0.115}]
+    rect $cont [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
     rect locali $x1 $y1 $x2 $y2
 }
 
