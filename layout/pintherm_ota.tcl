@@ -24,10 +24,13 @@ proc fet {name device w l cx cy args} {
 # stripe of a device at cx: side -1 left, 1 right
 proc sd {cx l side} { return [expr {$cx + $side * ($l / 2.0 + 0.145)}] }
 
-# a tap strip, 0.4 um wide: diffusion with a row of contacts under li
+# a tap strip, 0.4 um across: diffusion with a row of contacts under li
 proc tap {diff cont x1 y1 x2 y2} {
+    set along [expr {($x2 - $x1) > ($y2 - $y1)}]
+    set ix [expr {$along ? 0.13 : 0.115}]
+    set iy [expr {$along ? 0.115 : 0.13}]
     rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1 + 0.115}] [expr {$y1 + 0.115}] [expr {$x2 - 0.115}] [expr {$y2 - 0.115}]
+    rect $cont [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
     rect locali $x1 $y1 $x2 $y2
 }
 
@@ -123,7 +126,6 @@ foreach s {-1 1} side {l r} {
     fet sk_p_$side $lvt_n 2 4 [expr {$s * 13.7}] $y5
     fet sk_b_$side $lvt_n 2 4 [expr {$s * 19.0}] $y5
 }
-
 
 # ---------------------------------------------------------------- core wiring
 # Right half written out, the left half is its mirror image. Each PMOS column has an inner stripe (towards the
@@ -256,7 +258,6 @@ vwire metal1 0.4 $y_fn5 $yt_fn1 0.3
 v1 -0.4 $yt_fp1
 v1 0.4 $yt_fn1
 
-
 # NMOS cascodes: inner stripes are the outputs from above, outer ones the fold nodes
 foreach s {-1 1} {
     v1 [expr {$s * 5.245}] $y_fn4
@@ -339,7 +340,6 @@ v1 $x_vbnc $y_vbnc
 vwire metal1 $x_vbn $y_vbn_cm $ytop 0.3
 v1 $x_vbn $y_vbn5
 vwire metal1 $x_vcm $y_vcm_cm $ytop 0.3
-
 
 # ---------------------------------------------------------------- common-mode feedback
 # Each side holds its output's two banks: bank a inner, bank b outer, the left side the mirror image of the right.
@@ -501,7 +501,6 @@ tap psubdiff psubdiffcont -22.8 [expr {$y5 - 1.9}] 22.8 [expr {$y5 - 1.5}]
 # ---------------------------------------------------------------- straps
 hwire metal2 -$xedge $xedge [expr {$ytop - 0.5}] 1.0
 hwire metal2 -$xedge $xedge [expr {$ybot + 0.5}] 1.0
-
 
 # ---------------------------------------------------------------- pins and probed nets
 # the sampler on the left, the comparator on the right, the bias above and the clock generator below
