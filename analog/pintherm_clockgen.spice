@@ -45,9 +45,10 @@ Xdl d_l VSS VSS VDD VDD dl sky130_fd_sc_hd__buf_1
 Xp1da swap phi1d VSS VSS VDD VDD p1da sky130_fd_sc_hd__and2b_1
 Xp1dx swap phi1d VSS VSS VDD VDD p1dx sky130_fd_sc_hd__and2_1
 
-* line B, seven stages, high from every delayed phase off until the strobe rises
-* The seventh stage gives the comparator time to decide before p1 at sf, -40 C, where a 1 mV decision takes
-* 2.65 ns against 2.0 ns at ss.
+* line B, thirteen stages, high from every delayed phase off until the strobe rises
+* Its length is the comparator's time to decide before p1. Seven stages gave the schematic comparator 1.4 ns
+* to spare at ss, -40 C, but the drawn one's latch nodes carry 2.7 fF of wiring and its d output settled 1.0 ns
+* after p1 there. Ten stages left 0.5 ns, so six more stages (about 3 ns at ss, -40 C) were added.
 Xoff2 p2a p2v VSS VSS VDD VDD p2off sky130_fd_sc_hd__nor2_1
 Xoff1 p1da p1dx VSS VSS VDD VDD p1off sky130_fd_sc_hd__nor2_1
 Xbin strobe p2off p1off VSS VSS VDD VDD idle sky130_fd_sc_hd__and3b_1
@@ -57,7 +58,13 @@ Xb3 b2 VSS VSS VDD VDD b3 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xb4 b3 VSS VSS VDD VDD b4 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xb5 b4 VSS VSS VDD VDD b5 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xb6 b5 VSS VSS VDD VDD b6 sky130_fd_sc_hd__clkdlybuf4s50_1
-Xb7 b6 VSS VSS VDD VDD line_b sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb7 b6 VSS VSS VDD VDD b7 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb8 b7 VSS VSS VDD VDD b8 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb9 b8 VSS VSS VDD VDD b9 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb10 b9 VSS VSS VDD VDD b10 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb11 b10 VSS VSS VDD VDD b11 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb12 b11 VSS VSS VDD VDD b12 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xb13 b12 VSS VSS VDD VDD line_b sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * strobe: set by line B while clk is high, held until clk falls
 Xstb line_b strobe ck VSS VSS VDD VDD strobe sky130_fd_sc_hd__o21a_1
