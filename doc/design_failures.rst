@@ -601,3 +601,40 @@ Cint plates coupled to the summing nodes in the first drawn sampler
    1.37 %. The wiring leak that the review asked the model to print, from xp to the outputs only, read
    0.054 % and missed it, so the model's figure now counts the couplings of the summing nodes to both plates
    (1.50 % on that drawing).
+
+OTA fingers in separate series stacks
+   The first LVS of the drawn OTA failed because each side's load, cascode and bias-copy fingers formed
+   their own series stack, which left two sp, sn and bps nets where the schematic has one. The nodes are now
+   joined across the axis on metal2.
+
+OTA input lines at different distances from VDD
+   xn ran nearer the VDD strap than xp (2.91 against 3.84 fF to VDD), so a supply ripple coherent with the
+   clock would leave a net charge on the summing nodes each cycle. Both lines now have the same length and
+   run between the strap and a VDD shield at the same distance (4.25 and 4.40 fF).
+
+Slow latch nodes in the first drawn comparator
+   Each latch node first carried 5.1 fF of wiring (shielded 10 um cross-coupling lines, inverters far out),
+   which doubled the 1 mV decision time to 0.81 ns at tt and 4.22 ns at ss_cold. The cross-coupled pair now
+   sits on the axis with short li crossings, 2.7 fF a node, and decides in 0.68 and 3.39 ns. At ss_cold the
+   decision is limited by charging the latch nodes: a doubled regeneration pair was slower (3.86 ns), and a
+   doubled tail and input pair (2.44 ns) doubled the kickback and was not kept.
+
+Comparator offset at ff_hot from the strobe's coupling
+   The drawn comparator decided +1 mV the wrong way at ff_hot, because the lower cross-coupling jog took
+   0.012 fF more from the reset gates' strobeb than the upper one. A VSS li strip between the NMOS pair and the
+   resets balances them (0.0743 against 0.0729 fF).
+
+strobeb shorted to VSS in the comparator's first LVS
+   A gate-row stripe shared its x with a latch VSS stripe. The strobe inverter now sits on the axis.
+
+Comparator output after p1 at ss_cold
+   With the drawn comparator the d output settled 1.03 ns after p1 rose at ss_cold (clockgen bench, schematic
+   clock generator, 2.79 ns from strobe to d on the schematic comparator and 5.21 ns on the drawn one), although
+   its latch had decided 0.79 ns before p1. Line B, which times the strobe to p1, got three more stages, which
+   left 0.50 ns, and then three more: with thirteen stages d settles 3.09, 2.02 and 2.74 ns before p1 at tt,
+   ss_cold and ff_hot (``signoff sim``, 2026-12-23). p1 and p2 start about 2 to 3 ns later in a 500 ns phase.
+
+Unit pair off its top plates' buses in the first drawn sampler
+   The first drawing routed each unit of the pair beside the other side's top-plate bus, and the drawn ratio
+   read 20.07 with the wiring counted. The xp and xn buses change places on the centre line, so each unit lies
+   over its own bus (19.96).
