@@ -191,6 +191,28 @@ lies within a fraction lambda of VBE, which is mu = 1/2 plus or minus lambda/4. 
 The model runs the longer modes with its noise on and prints the widest flat step of the count against
 temperature, and the datasheet gives it.
 
+A constant charge each cycle is not a leak. A mismatched switch injects the same charge into Cint whatever the
+output, and that only moves mu by delta Cint / (alpha dVBE + VBE), an offset that the trim takes out, with no
+dead zone. The model's integrator deck therefore reads two hold cycles at output levels VBE/4 apart, after a dVBE
+and after a VBE cycle. A hold cycle moves the output by delta - lambda V, so the two drifts give the leak lambda
+and the drift delta, and the model's loop applies both every cycle. For example, the nominal part at tt leaks
+0.015 % a cycle with a drift of -16 uV, where the single reading at -143 mV gave 0.004 %, and mismatch samples
+carry drifts of up to about 180 uV a cycle with leaks under 0.02 %. Read as leaks, those drifts had made dead
+zones of up to 0.55 C at 16384 cycles.
+
+The deck also holds one cycle after the integrator's reset before its dVBE cycle. The reset switches' release
+leaves their unequal charge on Cint once a conversion, about 1 mV in a mismatched part, which is a single
+offset of a few thousandths of a count in a conversion but 1 % of a dVBE step read across it. Read that way,
+one sample at fs, -40 C, 1.62 V had looked like a bank gate losing 1.1 % of its step, and it had led to a
+1.47 C error after the trim in 1/mu at 4096 cycles. The bank gates themselves have ample time: at that crossing
+a bank gate eight times narrower moves the nominal step by 0.09 %.
+
+The leak that remains at the hot corners came from the Cint plate switches. The study deck behind
+``make leak-paths`` makes the plate, reset and offset-sampling switches ideal in turn: only ideal plate switches
+removed it (0.126 to 0.004 % a cycle at ff, 125 C, 1.62 V with high R and C). The plate switch is now one
+low-Vt NMOS, with no PMOS half, and the hot crossings leak 0.04 % a cycle or less. A regular NMOS alone does not
+close at ss, 125 C, 1.62 V, where vcm rises to 0.9 V.
+
 The specification's trim is an offset. It removes a spread of VBE that is constant in temperature, but the main
 spreads of VBE (the PNPs' saturation current, and the unit current, which goes as 1/R squared in the
 beta-multiplier) are proportional to absolute temperature. Such a spread cT is not a gain error of the reading
@@ -414,3 +436,52 @@ The 10 MHz point is the highest because its phases lie 12.5 ns apart, so one of 
 peak of the transient after an edge, which the 25 ns grid at 5 MHz misses. Above 10 MHz the edges come
 faster than the 1-unit emitter settles, and the transients of successive edges, which have opposite signs,
 partly cancel.
+
+
+Drawn leaves
+------------
+
+Every analog leaf is drawn by a short Magic script from the kit's device generators (``layout/``), with the
+paint helpers shared in ``layout/paint.tcl``. Each sits where the floorplan puts it, so its pins lie on the edge
+that faces its neighbour, and VDD and VSS run along its top and bottom edges. What each drawing matches, and
+why:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Leaf
+     - Matching
+     - Why
+   * - front end
+     - PNP units in a common-centroid array with a dummy ring, unit sources in a common-centroid row with end
+       dummies, mirrored e1 and e2 routes
+     - the DEM rotation removes the rest of the mismatch only to second order, and the emitters must see the
+       same supply-referred capacitance
+   * - sampler
+     - the 50 MIM units in one common-centroid array in a dummy ring (bank columns hi lo lo hi lo hi hi lo), Cint
+       at the two ends with outp and outn leaving outward, the unit pair under the centre columns, the switches
+       mirrored about the centre line along the bottom edge, beside the RC section
+     - alpha and Cint/Cu are ratios of units, and any capacitance from the summing nodes to the outputs or to the
+       Cint plates outside Cint is a leak; the phases must couple equally into xp and xn
+   * - OTA
+     - input pair ABBA with dummies, loads, cascodes and sinks interdigitated p n n p, the two halves mirror
+       images about one axis, CMFB banks mirrored
+     - offset and the two halves' supply and wiring coupling, which the CDS and the fully differential loop
+       cancel only where they are equal
+   * - comparator
+     - the StrongARM's input pair and cross-coupled pair symmetric about one axis, equal wiring on the two
+       latch nodes
+     - a 1 mV decision must not lean either way
+   * - bias
+     - the beta-multiplier's PMOS columns dummy, A B M M B A, dummy (the mirror pair and the vcm copy on one
+       centroid), the NMOS sinks dummy, B B A B B, dummy, every res_high_po in equal segments with a dummy at each
+       end, the thirty filter capacitors in one array under the MIM decoupling
+     - the unit current, vcm and the cascode drops are ratios of devices and segments
+
+Drawing cost the integrator more than the schematic had shown. The first drawn sampler ran the Cint plates'
+wiring beside the summing nodes (2.4 fF), which leaked 1.3 % a cycle. The drawn comparator's latch nodes carry
+2.7 fF of wiring, which slows a 1 mV decision at ss, -40 C from 1.95 to 3.39 ns and made its d output settle
+after p1, so the clock generator's line B, which times the strobe to p1, now has thirteen stages. The model
+prints the sampler's wiring leak and each phase net's coupling to xp and xn from the extraction, and the
+conversion's ideal count takes the drawn ratios from it.
