@@ -190,6 +190,19 @@ Xfn_p xn   p1b  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xtp_n ip   p2   xp   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Dummy switches, always off
+* Each repeats a CDS or plate switch, same size, with the other side's summing node in place of its own
+* and the same ip or outn terminal. The kit generator's facing contacts couple 0.02 fF (0.42 and 1 um)
+* to 0.035 fF (2 um) across a switch, and across the six switches at the summing nodes that leaked
+* 0.09 % of the integrator's state a cycle in the extraction, against the 0.05 % design target. A twin's
+* equal coupling takes the opposite sign and cancels it.
+Xfp_nd xn  VSS  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfp_pd xn  VDD  outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfn_nd xp  VSS  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfn_pd xp  VDD  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtp_d  ip  VSS  xn   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtn_d  in  VSS  xp   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Reset
 Xrp_n ip   rst  outn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrp_p ip   rstb outn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

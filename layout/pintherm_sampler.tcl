@@ -4,7 +4,8 @@
 # straps; the capacitor array; the array channel (top-plate buses on metal3, then the C0 tracks on metal2); the
 # switch row (transmission gates, CDS, transfer and reset switches, mirrored about x = 0: the xp side on the
 # left, the xn side on the right); the drive rows; the phase pins and the bottom straps. The RC section sits to
-# the left of the switch and drive rows. xp, xn, outp and outn leave on the right edge.
+# the left of the switch and drive rows. xp, xn, outp and outn leave on the right edge. Each Cint's plate and
+# output come down outside the array's end, clear of the channel, to their tracks under the switch row.
 
 drc off
 snap internal
@@ -33,7 +34,8 @@ set l_ta_p 0.35
 # column 3 and A (xn, bot_a) under column 4, so that its bottom plates leave straight down to their switches; its
 # centroid lies on the centre line, three rows below the banks'.
 # Cint sits at the array's ends, Cint_p (ip, outn) in k = -2 and Cint_n (in, outp) in k = 9, each behind a
-# column of dummies, and outn and outp leave outward through the ring.
+# column of dummies, and both its plates leave outward: outn and outp through the ring, ip and in between the
+# ring's bottom two rows.
 # A unit's top plate is metal4 (its first terminal), its bottom plate metal3 with a metal4 contact strip on the
 # right. Top plates join on a metal4 strap down the column's middle and bottom plates on metal4 bridges between
 # the contact strips; a column leaves the array with its top plate down the gap on its left and its bottom plate
@@ -131,8 +133,10 @@ proc tracks {} {
 # gate contact at the bottom. The gate and the ring go down to their tracks in the channel below the row; each
 # stripe goes up (net:u) straight to the channel above, or down (net:d) after a jog outward past the ring.
 # lionly: contacts on the middle tenth of each stripe (two at least) and no metal1 over them, which keeps the two
-# stripes' metal apart (the CDS switches, whose stripes are xp and outn, or xn and outp).
-proc mos {name model w l x y up dn lspec gnet rspec ringnet {lionly 0}} {
+# stripes' metal apart (the CDS group's switches, where a summing node's stripe faces ip or outn).
+# flip: the ring's stub at its lower right corner instead, so that a half row written as the mirror image of the
+# other is one exactly (the generator's device is symmetric, and the rest follows the stripes).
+proc mos {name model w l x y up dn lspec gnet rspec ringnet {lionly 0} {flip 0}} {
     set dl [expr {$l - 0.15}]
     set p [string match *pfet* $model]
     set opts [list w $w l $l topc 0]
@@ -144,9 +148,10 @@ proc mos {name model w l x y up dn lspec gnet rspec ringnet {lionly 0}} {
     set gx [expr {$x + 0.79 + $dl / 2.0}]
     vwire metal1 $gx [expr {$::ty($dn,$gnet) - 0.16}] [expr {$y + 0.5}] 0.29
     hit $dn $gnet $gx
-    vl $x $y
-    vwire metal1 $x [expr {$::ty($dn,$ringnet) - 0.16}] $y 0.29
-    hit $dn $ringnet $x
+    set xr [expr {$flip ? $x + 1.58 + $dl : $x}]
+    vl $xr $y
+    vwire metal1 $xr [expr {$::ty($dn,$ringnet) - 0.16}] $y 0.29
+    hit $dn $ringnet $xr
     foreach spec [list $lspec $rspec] xs [list [expr {$x + 0.57}] [expr {$x + 1.01 + $dl}]] side {-1 1} {
         lassign [split $spec :] net dir
         if {$net eq "-"} continue
@@ -172,7 +177,7 @@ proc mos {name model w l x y up dn lspec gnet rspec ringnet {lionly 0}} {
             vwire metal1 $xs [expr {$ytop - 0.1}] [expr {$::ty($up,$net) + 0.16}] 0.23
             hit $up $net $xs
         } else {
-            set xj [expr {$side < 0 ? $x - 0.5 : $x + 1.665 + $dl + 0.42}]
+            set xj [expr {$side < 0 ? $x - 0.5 : $x + 2.08 + $dl}]
             rect metal1 [expr {min($xs, $xj) - 0.115}] $yj [expr {max($xs, $xj) + 0.115}] [expr {$yj + 0.23}]
             vwire metal1 $xj [expr {$::ty($dn,$net) - 0.16}] [expr {$yj + 0.23}] 0.23
             hit $dn $net $xj
@@ -187,8 +192,9 @@ proc mos {name model w l x y up dn lspec gnet rspec ringnet {lionly 0}} {
 # A row of transistors from x0 to the right, each entry {name model w l lspec gnet rspec ring ?lionly?}, or
 # {gap W}. Each device sits as close to the last as its metal1 and guard rings allow; PMOS beside PMOS on the same
 # body share one well, PMOS on another body stand 1.3 um apart, and an NMOS ring stands 0.5 um from a well.
-# Returns each device's x; with xs given, the devices sit there instead (the mirrored half of a row).
-proc row {x0 y up dn devices {xs {}}} {
+# Returns each device's x; with xs given, the devices sit there instead (the mirrored half of a row), and flip
+# mirrors their ring stubs too.
+proc row {x0 y up dn devices {xs {}} {flip 0}} {
     set x $x0
     set last {}
     set placed {}
@@ -212,7 +218,7 @@ proc row {x0 y up dn devices {xs {}}} {
         if {$last ne "" && $p && $pp && $pring eq $ring} {
             rect nwell [expr {$pwr - 0.1}] [expr {$y - 0.265}] [expr {$xd - 0.165}] [expr {min($pwt, $y + $w + 1.575)}]
         }
-        set last [mos $name $model $w $l $xd $y $up $dn $lspec $gnet $rspec $ring $lionly]
+        set last [mos $name $model $w $l $xd $y $up $dn $lspec $gnet $rspec $ring $lionly $flip]
         lappend placed $xd
         set x [lindex $last 1]
         incr i
@@ -240,14 +246,17 @@ proc jump {net cha chb x} {
 }
 # ---------------------------------------------------------------- channels, top to bottom
 # C0: the array channel's metal2 tracks, over the switch row. A wide VSS shield lies between the buses and C0.
-# C1u: what the switch row takes from below (gates, rings, outn and outp); C1l: what the drive row above the
-# second gives up. C2u and C2l likewise for the two drive rows, and C3 under the last one.
+# xp and xn reach each CDS group on two tracks, its own side's summing node and the other's for the dummy
+# switches, with a VSS track under both. C1u: what the switch row takes from below (gates, rings, ip and in,
+# outn and outp); VSS pieces at the p1 height keep ip and in from facing outn and outp along the groups.
+# C1l: what the drive row above the second gives up. C2u and C2l likewise for the two drive rows, and C3 under
+# the last one.
 set y_shield -4.5
 set x_left -124.0
 set x_right 82.0
-channel C0 -5.4 {e1 e2 bot_a VSS bot_hi/xp/xn bot_lo/ip/in bot_b vss_vbe}
+channel C0 -5.4 {e1 e2 bot_a/vss_vbe_up VSS bot_hi/xp/xn bot_lo/xnd/xpd bot_b/shield_l/shield_r vss_vbe}
 set y_sw -16.1
-channel C1u [expr {$y_sw - 1.0}] {VSS vddf VDD rst rstb p1 p1b p2 outn/outp da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d}
+channel C1u [expr {$y_sw - 1.0}] {VSS vddf VDD rst rstb ip/in p1/shield_il/shield_ir p1b p2 outn/outp da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d}
 channel C1l [expr {$ty(C1u,d) - $TP}] {da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d p1b rstb}
 set y_dr1 [expr {$ty(C1l,rstb) - 3.5}]
 channel C2u [expr {$y_dr1 - 1.0}] {VSS vddf VDD da_i dx_i dl dl_i any_b da dx ua ux a_b v_b p2a p2v p1 p2 rst ga_m/gx_m ua_m/ux_m d_m}
@@ -264,27 +273,37 @@ set y_pin_top 48.5
 
 # ---------------------------------------------------------------- switch row
 # Mirrored about x = 0: each device on the left has its mirror image on the right with xp, ip, outn, bot_hi, e2
-# turned into xn, in, outp, bot_lo, e1 (the unit pair's gates Xsa_a and Xsx_a mirror each other too). The CDS,
-# transfer and reset switches sit at the outer ends, next to their Cint column, with no outn stripe beside an xp
-# stripe but inside Xfp; xp (xn) stripes go up and outn (outp) stripes go down, so that the two never run side by
-# side. The bank gates sit in the middle.
+# turned into xn, in, outp, bot_lo, e1 (the unit pair's gates Xsa_a and Xsx_a mirror each other too). The bank
+# gates sit in the middle, and the CDS, plate and reset switches at the outer ends, next to their Cint column.
+# The CDS groups are exact mirror images, ring stubs included, so that every phase couples equally into xp and
+# xn. In a group xp (xn) stripes go up and ip and outn stripes go down, and neighbouring stripes are of one net
+# or of ip and outn. The generator's facing contacts still couple 0.02 to 0.035 fF across each switch at a
+# summing node, which leaks, so each has an off twin from the other summing node to the same ip or outn net,
+# drawn as its mirror image about the group's middle (Xtp_d, Xfp_nd, Xfp_pd | Xtp_n, Xfp_n, Xfp_p). The reset
+# switches sit outermost, their ip stripes towards the Cint descent.
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
 set PL sky130_fd_pr__pfet_01v8_lvt
 set PH sky130_fd_pr__pfet_01v8_hvt
 set cds_left [list \
-    [list Xrp_n $N 0.5 0.15 outn:d rst ip:u VSS] \
-    [list Xfp_n $N 1 0.15 outn:d p1 xp:u VSS 1] \
-    [list Xtp_n $NL 0.42 0.15 ip:u p2 xp:u VSS] \
-    [list Xrp_p $P 1 0.15 ip:u rstb outn:d VDD] \
+    [list Xrp_n $N 0.5 0.15 ip:d rst outn:d VSS 1] \
+    [list Xrp_p $P 1 0.15 outn:d rstb ip:d VDD 1] \
+    [list Xfp_pd $P 2 0.15 xnd:u VDD outn:d VDD 1] \
+    [list Xfp_nd $N 1 0.15 outn:d VSS xnd:u VSS 1] \
+    [list Xtp_d $NL 0.42 0.15 xnd:u VSS ip:d VSS 1] \
+    [list Xtp_n $NL 0.42 0.15 ip:d p2 xp:u VSS 1] \
+    [list Xfp_n $N 1 0.15 xp:u p1 outn:d VSS 1] \
     [list Xfp_p $P 2 0.15 outn:d p1b xp:u VDD 1]]
 set cds_right [list \
     [list Xfn_p $P 2 0.15 xn:u p1b outp:d VDD 1] \
-    [list Xrn_p $P 1 0.15 outp:d rstb in:u VDD] \
-    [list Xtn_n $NL 0.42 0.15 xn:u p2 in:u VSS] \
-    [list Xfn_n $N 1 0.15 xn:u p1 outp:d VSS 1] \
-    [list Xrn_n $N 0.5 0.15 in:u rst outp:d VSS]]
+    [list Xfn_n $N 1 0.15 outp:d p1 xn:u VSS 1] \
+    [list Xtn_n $NL 0.42 0.15 xn:u p2 in:d VSS 1] \
+    [list Xtn_d $NL 0.42 0.15 in:d VSS xpd:u VSS 1] \
+    [list Xfn_nd $N 1 0.15 xpd:u VSS outp:d VSS 1] \
+    [list Xfn_pd $P 2 0.15 outp:d VDD xpd:u VDD 1] \
+    [list Xrn_p $P 1 0.15 in:d rstb outp:d VDD 1] \
+    [list Xrn_n $N 0.5 0.15 outp:d rst in:d VSS 1]]
 set gates_left [list \
     [list Xsx_hi_n $NL $w_bank_n $l_bank_n bot_hi:u dx e1:u VSS] \
     [list Xsa_hi_n $NL $w_bank_n $l_bank_n bot_hi:u da e2:u VSS] \
@@ -303,8 +322,8 @@ set gates_right [list \
     [list Xsx_a_n $NL 1 0.15 e2:u ux bot_a:u VSS] \
     [list Xsa_lo_n $NL $w_bank_n $l_bank_n e1:u da bot_lo:u VSS] \
     [list Xsx_lo_n $NL $w_bank_n $l_bank_n e2:u dx bot_lo:u VSS]]
-set xs [row -56.0 $y_sw C0 C1u $cds_left]
-row 0 $y_sw C0 C1u $cds_right [mirror_xs $cds_left $xs]
+set cds_xs [row -57.4 $y_sw C0 C1u $cds_left]
+row 0 $y_sw C0 C1u $cds_right [mirror_xs $cds_left $cds_xs] 1
 set xs [row -29.5 $y_sw C0 C1u $gates_left]
 row 0 $y_sw C0 C1u $gates_right [mirror_xs $gates_left $xs]
 # the unit pair's ground switch, alone on the centre line
@@ -407,30 +426,33 @@ foreach u {B A} c {3 4} net {bot_b bot_a} {
     vwire metal1 $xb [expr {$ty(C0,$net) - 0.16}] $y_hop 0.23
     hit C0 $net $xb
 }
-# Cint's top plates leave down the gap beside the separator, then jog under the ring to a free place
-set y_jog -0.45
-foreach k {-2 9} net {ip in} xg [list [expr {[ux -1] - 0.7}] [expr {[ux 9] - 0.7}]] {
-    hwire metal4 [expr {min($xg, [ux $k] + 2.45)}] [expr {max($xg, [ux $k] + 2.45)}] $y_top_exit 0.4
+# Cint's top plates leave outward between the ring's bottom two rows and come down beside outn and outp, off the
+# channel, to their tracks under the switch row. Any coupling from a Cint plate to its own summing node outside
+# the plate switch takes charge out of Cint every cycle (2.4 fF there leaked 1.3 % a cycle), so ip and in never
+# run beside xp or xn. Plates and outputs come down on metal4, and on metal1 from y_drop: below the array, whose
+# bottom plates need 1.2 um to other metal3, and on the right below the shield too, so that the vias' metal2
+# does not face xp.
+set y_drop(-1) -3.75
+set y_drop(1) -5.3
+foreach k {-2 9} net {ip in} xd {-59.0 59.0} {
+    set yd $y_drop([expr {$k < 0 ? -1 : 1}])
+    hwire metal4 [expr {min($xd, [ux $k] + 2.45) - 0.2}] [expr {max($xd, [ux $k] + 2.45) + 0.2}] $y_top_exit 0.4
     vwire metal4 [expr {[ux $k] + 2.45}] $y_top_exit [expr {[uy 0] + 2.45}] 1.0
-    vwire metal4 $xg $y_jog [expr {$y_top_exit + 0.2}] 0.4
-    set cands {}
-    for {set i 0} {$i < 12} {incr i} { lappend cands [expr {$xg + ($k < 0 ? -1 : 1) * 0.5 * $i}] }
-    set xd [free $cands $net]
-    hwire metal4 [expr {min($xg, $xd) - 0.2}] [expr {max($xg, $xd) + 0.2}] $y_jog 0.4
-    vwire metal4 $xd [expr {$y_hop - 0.1}] $y_jog 0.4
-    v41 $xd $y_hop
-    vwire metal1 $xd [expr {$ty(C0,$net) - 0.16}] $y_hop 0.23
-    hit C0 $net $xd
+    vwire metal4 $xd $yd $y_top_exit 0.4
+    v41 $xd $yd
+    vwire metal1 $xd [expr {$ty(C1u,$net) - 0.16}] $yd 0.23
+    hit C1u $net $xd
 }
-# the buses: xp from its descent to the switches on the left to the pin, xn from its first column to the pin;
-# xp's descent to its C0 track on the left and xn's on the right, in the gaps between the switch groups
+# the buses: xp from its descent to the switches on the left to the pin, xn from its descent to the left
+# group's dummies to the pin; xp's descent to its C0 track on the left and xn's on the right, in the gaps
+# between the switch groups
 set x_xpd -36.0
 set x_xnd 36.0
 set x_busend 57.0
 hwire metal3 [expr {$x_xpd - 0.25}] 0.65 $y_up 0.5
 vwire metal3 0.4 $y_dn $y_up 0.5
 hwire metal3 0.15 $x_busend $y_dn 0.5
-hwire metal3 [expr {[lindex [lsort -real $busx(xn)] 0] - 0.25}] -0.15 $y_dn 0.5
+hwire metal3 [expr {$x_xpd - 1.25}] -0.15 $y_dn 0.5
 v3 -0.4 $y_dn
 vwire metal4 -0.4 $y_dn $y_up 0.4
 hwire metal4 -0.6 1.4 $y_up 0.4
@@ -442,41 +464,79 @@ foreach x [list $x_xpd $x_xnd] net {xp xn} {
     vwire metal1 $x [expr {$ty(C0,$net) - 0.16}] $y 0.23
     hit C0 $net $x
 }
+# the other side's summing node, 1 um further out, to the dummy switches of each group (tracks xnd and xpd)
+foreach x [list [expr {$x_xpd - 1.0}] [expr {$x_xnd + 1.0}]] net {xn xp} track {xnd xpd} {
+    set y [busy $net $x]
+    v31 $x $y
+    vwire metal1 $x [expr {$ty(C0,$track) - 0.16}] $y 0.23
+    hit C0 $track $x
+}
 # to the pins on the right edge
 foreach net {xp xn} y [list [busy xp $x_busend] [busy xn $x_busend]] {
     v23 $x_busend $y
     hwire metal2 $x_busend $x_right $y 0.32
     pin $net metal2 [expr {$x_right - 0.2}] $y
 }
-# the shield under the buses
+# the shield under the buses, and a VSS plate on metal3 between xp and xn and the metal4 descents of in and
+# outp that cross over them, tied down to the shield
 hwire metal2 -88.3 62.0 $y_shield 0.6
+rect metal3 58.3 -3.15 61.6 -1.0
+rect metal3 60.75 -4.7 61.6 -3.15
+v2 61.2 $y_shield
+# A VSS line runs down between each Cint plate's descent and its output's, which would otherwise add a few fF
+# across Cint and shorten every step. VSS stubs stand between the descents and the switch groups, so that the
+# long descents see no xp or xn stub (the extraction couples facing edges up to 8 um apart).
+set x_p1 [expr {[lindex $cds_xs 6] + 0.79}]
+foreach x {-59.7 59.7} track {shield_il shield_ir} end [list [expr {$x_p1 - 0.8}] [expr {0.8 - $x_p1}]] {
+    vwire metal4 $x $y_shield [expr {$y_top_exit + 0.2}] 0.4
+    v41 $x $y_shield
+    vwire metal1 $x [expr {$ty(C1u,$track) - 0.16}] $y_shield 0.23
+    hit C0 VSS $x
+    hit C1u VSS $x
+    hit C1u $track $x
+    lappend span(C1u,$track) $end
+}
+foreach x {-57.9 57.9} track {shield_l shield_r} {
+    vwire metal1 $x -13.8 [expr {$ty(C0,VSS) + 0.16}] 0.23
+    hit C0 VSS $x
+    hit C0 $track $x
+}
+lappend span(C0,shield_l) -35.6
+lappend span(C0,shield_r) 35.6
 
 # ---------------------------------------------------------------- Cint's outputs, outward through the ring
 set y_out [expr {[uy 1] + 4.9 + 0.8}]
-set x_outn [expr {[ux -3] - 1.6}]
-set x_outp [expr {[ux 10] + 6.36 + 1.6}]
+set x_outn [expr {[ux -3] - 2.88}]
+set x_outp [expr {[ux 10] + 6.36 + 2.88}]
 # outn: a metal3 strap on the outer side of Cint_p's plates, metal4 through the ring
 rect metal3 [expr {[ux -2] - 0.7}] [uy 0] [expr {[ux -2] + 0.1}] [expr {[uy 3] + 4.9}]
 v3 [expr {[ux -2] - 0.45}] $y_out
 hwire metal4 [expr {$x_outn - 0.2}] [expr {[ux -2] - 0.25}] $y_out 0.4
-v41 $x_outn $y_out
-vwire metal1 $x_outn [expr {$ty(C1u,outn) - 0.16}] $y_out 0.23
+vwire metal4 $x_outn $y_drop(-1) $y_out 0.4
+v41 $x_outn $y_drop(-1)
+vwire metal1 $x_outn [expr {$ty(C1u,outn) - 0.16}] $y_drop(-1) 0.23
 hit C1u outn $x_outn
 # outp: Cint_n's contact strips face outward already
 hwire metal4 [expr {[ux 9] + 6.0}] [expr {$x_outp + 0.2}] $y_out 0.4
-v41 $x_outp $y_out
-vwire metal1 $x_outp [expr {$ty(C1u,outp) - 0.16}] $y_out 0.23
+vwire metal4 $x_outp $y_drop(1) $y_out 0.4
+v41 $x_outp $y_drop(1)
+vwire metal1 $x_outp [expr {$ty(C1u,outp) - 0.16}] $y_drop(1) 0.23
 hit C1u outp $x_outp
 lappend span(C1u,outp) $x_right
 pin outp metal2 [expr {$x_right - 0.2}] $ty(C1u,outp)
 
 # ---------------------------------------------------------------- the emitters and vss_vbe from the top edge
 # e1 down the left side and e2 down the right, mirror images; vss_vbe beside e1
-foreach net {e1 vss_vbe e2} x {-60.0 -61.3 60.0} {
-    vwire metal1 $x [expr {$ty(C0,$net) - 0.16}] $y_pin_top 0.23
-    hit C0 $net $x
+foreach net {e1 vss_vbe e2} track {e1 vss_vbe_up e2} x {-61.2 -62.5 61.2} {
+    vwire metal1 $x [expr {$ty(C0,$track) - 0.16}] $y_pin_top 0.23
+    hit C0 $track $x
     pin $net metal1 $x $y_pin_top
 }
+# vss_vbe comes along above the xp and xn tracks and drops to its own at x = -35, so that it crosses no stub of
+# the left switch group, which the right group would not see
+vwire metal1 -35.0 $ty(C0,vss_vbe) $ty(C0,vss_vbe_up) 0.23
+hit C0 vss_vbe -35.0
+hit C0 vss_vbe_up -35.0
 
 # ---------------------------------------------------------------- phases from the bottom edge
 # p1, p2 and rst rise in the gaps between the switch groups to C1u (and C2u for their complements' inverters);
@@ -572,7 +632,7 @@ hwire metal2 $x_res $x_vss [expr {$y_res - 0.5}] 0.32
 v1 $x_vss [expr {$y_res - 0.5}]
 
 # ---------------------------------------------------------------- labels of inner nets that benches and the model read
-foreach {net ch} {bot_hi C0 bot_lo C0 bot_a C0 bot_b C0 ip C0 in C0} {
+foreach {net ch} {bot_hi C0 bot_lo C0 bot_a C0 bot_b C0 ip C1u in C1u} {
     set xs [lsort -real $span($ch,$net)]
     text $net metal2 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $ty($ch,$net)
 }
