@@ -366,18 +366,18 @@ def ripple_path_figures(figures):
 
 
 def drawn_ratios(cells_path):
-    """(alpha, Cint / Cu) of the sampler in the run's netlist, its extraction once it is drawn."""
+    """(alpha, Cint / Cu) of the sampler in the run's netlist, its extraction once it is drawn, with the wiring in
+    parallel with its units."""
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     from model.errors import ModelError
-    from model.netlist import alpha_of, cint_of
+    from model.netlist import drawn_ratios as netlist_ratios
 
     if not os.path.exists(cells_path):
         raise MeasureError(f"{cells_path} is missing")
     with open(cells_path) as handle:
         text = handle.read()
     try:
-        alpha, unit_area = alpha_of(text)
-        return alpha, cint_of(text, unit_area)
+        return netlist_ratios(text)
     except ModelError as error:
         raise MeasureError(str(error)) from error
 

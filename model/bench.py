@@ -16,7 +16,7 @@ from model.accuracy import TRIM_TEMP_C, Sensor, Transfer, grid, temperature_erro
 from model.errors import ModelError
 from model.frontend import TEMPS_C, simulate_frontend
 from model.integrator import measure_integrator
-from model.netlist import alpha_of, cint_of, wiring_figures
+from model.netlist import alpha_of, drawn_ratios, wiring_figures
 from model.noise import measure_noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -43,8 +43,7 @@ def read(path):
 
 def build_sensor(header, cells_text, folder, temps=TEMPS_C):
     """Front-end sweep, integrator deck and noise deck of this corner and sample, then the sensor they make."""
-    alpha, unit_area = alpha_of(cells_text)
-    cint = cint_of(cells_text, unit_area)
+    alpha, cint = drawn_ratios(cells_text)
     frontend = simulate_frontend(header, temps, folder)
     levels = {}
     for temp in DECK_TEMPS_C:
@@ -133,8 +132,8 @@ def temperature():
 
 def print_wiring(cells_text):
     """The sampler's wiring figures, from its extraction once it is drawn (the schematic has no wiring)."""
-    _, unit_area = alpha_of(cells_text)
-    wiring = wiring_figures(cells_text, unit_area)
+    print(f"alpha_units = {alpha_of(cells_text)[0]:.4f}")
+    wiring = wiring_figures(cells_text)
     # either sign locks the bitstream into dead zones, so the row takes the magnitude
     print(f"wiring_leak_pct = {100 * abs(wiring['wiring_leak']):.5f}")
     print(f"wiring_leak_signed_pct = {100 * wiring['wiring_leak']:.5f}")

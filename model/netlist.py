@@ -1,10 +1,12 @@
-"""Drawn capacitor ratios, read from the netlists that the simulations use."""
+"""Drawn capacitor ratios and wiring, read from the netlists that the simulations use."""
 
 import re
 
 from model.errors import ModelError
 
 CAP_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+# cap_mim_m3_1's typical area capacitance (its model's sw_cap_mim_ca), which turns drawn areas into farads
+MIM_F_PER_UM2 = 2.0e-15
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)")
 
 
@@ -74,8 +76,34 @@ def cint_of(sampler_text, unit_area):
     return area / unit_area
 
 
-# cap_mim_m3_1's typical area capacitance (its model's sw_cap_mim_ca), which turns drawn areas into farads
-MIM_F_PER_UM2 = 2.0e-15
+def sampler_capacitors(sampler_text):
+    """Each of the sampler's capacitors in farads, its MIM units with the wiring that lies in parallel with them.
+
+    An extraction adds capacitance beside the MIM units from a top-plate net to the same bottom-plate net (the
+    units' fringe and the straps), which moves the ratios that the integrator sees. The schematic has none.
+    """
+    mims = capacitors(sampler_text, "pintherm_sampler")
+    caps = couplings(sampler_text, "pintherm_sampler")
+    result = {}
+    for name, top, bottom in (("hi", "xp", "bot_hi"), ("lo", "xn", "bot_lo"), ("a", "xn", "bot_a"),
+                              ("b", "xp", "bot_b"), ("ip", "ip", "outn"), ("in", "in", "outp")):
+        area = sum(area for first, second, area in mims if {first, second} == {top, bottom})
+        if area <= 0:
+            raise ModelError(f"pintherm_sampler has no MIM capacitor from {top} to {bottom}")
+        result[name] = area * MIM_F_PER_UM2 + coupling(caps, top, bottom)
+    return result
+
+
+def drawn_ratios(sampler_text):
+    """(alpha, Cint/Cu) as drawn, with the wiring in parallel with the units: both banks against both units of
+    the pair, and both Cint against both units."""
+    _, unit_area = alpha_of(sampler_text)
+    cint_of(sampler_text, unit_area)
+    caps = sampler_capacitors(sampler_text)
+    unit = caps["a"] + caps["b"]
+    return (caps["hi"] + caps["lo"]) / unit, (caps["ip"] + caps["in"]) / unit
+
+
 # nets of the sampler's phases and their local drives, which must couple equally into xp and xn
 PHASE_NETS = ("p1", "p2", "p1da", "p1dx", "dl", "p2a", "p2v", "rst", "p1b", "rstb", "da", "da_b", "dx", "dx_b",
               "ua", "ua_b", "ux", "ux_b", "a", "a_b", "v", "v_b", "d")
@@ -107,7 +135,7 @@ def coupling(caps, first, second):
     return caps.get(frozenset((first, second)), 0.0)
 
 
-def wiring_figures(sampler_text, unit_area):
+def wiring_figures(sampler_text):
     """Figures of the sampler's wiring: the leak that it adds a cycle and each phase net's coupling to xp and xn.
 
     In p1 xp, xn and the outputs are driven and the Cint plate ip floats; in p2 ip joins xp at the virtual
@@ -118,7 +146,8 @@ def wiring_figures(sampler_text, unit_area):
     a cycle.
     """
     caps = couplings(sampler_text, "pintherm_sampler")
-    cint = cint_of(sampler_text, unit_area) * unit_area * MIM_F_PER_UM2
+    drawn = sampler_capacitors(sampler_text)
+    cint = (drawn["ip"] + drawn["in"]) / 2
     plate = coupling(caps, "xp", "ip") + coupling(caps, "xn", "in")
     cross = coupling(caps, "xp", "outn") + coupling(caps, "xn", "outp")
     straight = coupling(caps, "xp", "outp") + coupling(caps, "xn", "outn")

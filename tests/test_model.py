@@ -5,7 +5,7 @@ from model.accuracy import Sensor, Transfer, inverse_trimmed_error, trimmed_erro
 from model.errors import ModelError
 from model.frontend import FrontEnd, read_sweep
 from model.loop import Integrator, convert, fine_count, ideal_mu, state_values
-from model.netlist import alpha_of, cint_of, couplings, farads, wiring_figures
+from model.netlist import alpha_of, cint_of, couplings, drawn_ratios, farads, wiring_figures
 from model.transfer import COEFFICIENTS
 
 VBE = 0.6
@@ -287,6 +287,7 @@ EXTRACTED = """.subckt pintherm_sampler VSS xp xn outp outn p2a
 X0 xp bot_hi sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 X1 xn bot_lo sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 X2 xn bot_a sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+X5 xp bot_b sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 X3 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 X4 in outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 Cw0 xp outn 0.3f
@@ -305,14 +306,14 @@ Cw8 xn ip 20a
 def test_wiring_figures_known_answer():
     caps = couplings(EXTRACTED, "pintherm_sampler")
     assert caps[frozenset(("xp", "outn"))] == pytest.approx(0.4e-15)
-    figures = wiring_figures(EXTRACTED, 20.25)
+    figures = wiring_figures(EXTRACTED)
     # (0.05 + 0 + 0.4 + 0.2 - 0.1 - 0 - 0 - 0.02) fF over twice one 40.5 fF unit of Cint
     assert figures["wiring_leak"] == pytest.approx(0.53e-15 / (2 * 40.5e-15))
     assert figures["phases"]["p2a"] == (pytest.approx(50e-18), pytest.approx(10e-18))
     assert figures["phases"]["p1"] == (0.0, 0.0)
     # the straight pair gives the leak back, so a wiring with more of it leaks the other way
     swapped = EXTRACTED.replace("Cw3 xp outp 0.1f", "Cw3 xp outp 0.9f")
-    assert wiring_figures(swapped, 20.25)["wiring_leak"] == pytest.approx(-0.27e-15 / (2 * 40.5e-15))
+    assert wiring_figures(swapped)["wiring_leak"] == pytest.approx(-0.27e-15 / (2 * 40.5e-15))
 
 
 def test_wiring_figures_refuse_garbled_capacitors():
@@ -320,4 +321,16 @@ def test_wiring_figures_refuse_garbled_capacitors():
     with pytest.raises(ModelError):
         couplings(EXTRACTED.replace("0.2f", "0.2q"), "pintherm_sampler")
     with pytest.raises(ModelError):
-        wiring_figures(EXTRACTED.replace("X3 ip outn", "X3 ix outn"), 20.25)
+        wiring_figures(EXTRACTED.replace("X3 ip outn", "X3 ix outn"))
+
+
+def test_drawn_ratios_take_the_wiring_in_parallel_with_the_units():
+    # one unit a bank, a side of the pair and a side of Cint: 40.5 fF each at 2 fF/um2
+    assert drawn_ratios(EXTRACTED.replace("Cw7 ip xp 0.05f", "")) == (pytest.approx(1.0), pytest.approx(1.0))
+    wired = EXTRACTED.replace(".ends", "Cw9 xp bot_hi 4.05f\nCw10 bot_a xn 2.025f\nCw11 outp in 4.05f\n.ends")
+    alpha, cint = drawn_ratios(wired)
+    # banks 44.55 + 40.5, units 42.525 + 40.5, Cint 40.5 + 44.55 fF
+    assert alpha == pytest.approx(85.05 / 83.025)
+    assert cint == pytest.approx(85.05 / 83.025)
+    with pytest.raises(ModelError):
+        drawn_ratios(EXTRACTED.replace("X5 xp bot_b", "X5 xp bot_x"))
