@@ -6,41 +6,8 @@ load pintherm_ota -force
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# A single-finger device placed by the centre of its diffusion. The gate contact sits on top (bottom with
-# botc 1) and is li only unless viagate is given, so that drain and source stripes can run on through it.
-proc fet {name device w l cx cy args} {
-    array set opt {topc 1 botc 0 viagate 0}
-    array set opt $args
-    set p [string match *pfet* $device]
-    set xo [expr {$l / 2.0 + 0.29 + ($p ? 0.18 : 0.0)}]
-    if {$opt(botc)} {
-        set yo [expr {$w / 2.0 + ($p ? 0.50 : 0.44)}]
-    } else {
-        set yo [expr {$w / 2.0 + ($p ? 0.31 : 0.13)}]
-    }
-    place $name $device [expr {$cx - $xo}] [expr {$cy - $yo}] w $w l $l nf 1 guard 0 {*}[array get opt]
-}
-
 # stripe of a device at cx: side -1 left, 1 right
 proc sd {cx l side} { return [expr {$cx + $side * ($l / 2.0 + 0.145)}] }
-
-# a tap strip, 0.4 um across: diffusion with a row of contacts under li
-proc tap {diff cont x1 y1 x2 y2} {
-    set along [expr {($x2 - $x1) > ($y2 - $y1)}]
-    set ix [expr {$along ? 0.13 : 0.115}]
-    set iy [expr {$along ? 0.115 : 0.13}]
-    rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1 + $ix}] [expr {$y1 + $iy}] [expr {$x2 - $ix}] [expr {$y2 - $iy}]
-    rect locali $x1 $y1 $x2 $y2
-}
-
-# a stripe (m1, 0.23 wide) run from y1 to y2, with a via to metal2 at each y in vias
-proc run {x y1 y2 args} {
-    vwire metal1 $x [expr {min($y1, $y2) - 0.045}] [expr {max($y1, $y2) + 0.045}] 0.23
-    foreach y $args { v1 $x $y }
-}
-
-proc track {x1 x2 y} { hwire metal2 [expr {min($x1, $x2) - 0.16}] [expr {max($x1, $x2) + 0.16}] $y 0.3 }
 
 set lvt_p sky130_fd_pr__pfet_01v8_lvt
 set lvt_n sky130_fd_pr__nfet_01v8_lvt
