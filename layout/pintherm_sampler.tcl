@@ -264,7 +264,9 @@ channel C2l [expr {$ty(C2u,d_m) - $TP}] {da_i dx_i dl_i any_b}
 set y_dr2 [expr {$ty(C2l,any_b) - 3.5}]
 channel C3 [expr {$y_dr2 - 1.0}] {VSS vddf p1da p1dx dl o_m}
 set y_outn [expr {$ty(C3,o_m) - 1.2}]
-set y_vss_bot [expr {$y_outn - 1.3}]
+set y_out_shield [expr {$y_outn - 0.8}]
+set y_outp_bot [expr {$y_outn - 1.6}]
+set y_vss_bot [expr {$y_outp_bot - 1.3}]
 set y_vdd_bot [expr {$y_vss_bot - 1.5}]
 set y_pin_bot [expr {$y_vdd_bot - 1.5}]
 set y_vss_top 45.5
@@ -591,12 +593,23 @@ hit C1u outn $x_outn_down
 v1 $x_outn_down $y_outn
 hwire metal2 $x_outn_down $x_right $y_outn 0.32
 pin outn metal2 [expr {$x_right - 0.2}] $y_outn
+# outp runs an equal track under outn's, from its pin's side down and back along the bottom, behind a VSS shield.
+# The outputs must carry equal loads: the 19 fF that outn's long run added on its own turned the output common
+# mode's settling at the end of p1 into a differential step of 0.3 mV every cycle at ff, 125 C.
+set x_outp_down 81.0
+set x_outp_end -59.0
+vwire metal1 $x_outp_down $y_outp_bot $ty(C1u,outp) 0.23
+hit C1u outp $x_outp_down
+v1 $x_outp_down $y_outp_bot
+hwire metal2 $x_outp_end [expr {$x_outp_down + 0.16}] $y_outp_bot 0.32
+hwire metal2 $x_outn_down $x_right $y_out_shield 0.32
+v1 $x_vss $y_out_shield
 
 # ---------------------------------------------------------------- RC section, left of the switch and drive rows
 # Xrs (res_high_po, 0.35 x 21 um) from vddf_in to vddf, and the three 20 x 20 um NMOS capacitors on vddf
 set x_cap -120.0
 set cap_y {}
-for {set i 0} {$i < 3} {incr i} { lappend cap_y [expr {$y_vss_bot + 3.0 + $i * 22.3}] }
+for {set i 0} {$i < 3} {incr i} { lappend cap_y [expr {$y_outn + 1.7 + $i * 22.3}] }
 set x_vss_rc -121.5
 vwire metal1 $x_vss_rc $y_vss_bot [expr {[lindex $cap_y 2] + 21.6}] 0.5
 v1 $x_vss_rc $y_vss_bot
