@@ -152,10 +152,13 @@ Xofn  vbn  pwrb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 Xofnc vbnc pwrb VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Common-mode reference
-* I_u into about 300 kohm, VSS-referenced and PTAT (0.5 V at -40 C, 0.8 V at 125 C).
+* I_u into about 280 kohm, VSS-referenced and PTAT (0.47 V at -40 C, 0.75 V at 125 C).
+* Fourteen segments, not fifteen: at ss, 125 C, 1.62 V with low R and C, vcm reached 0.98 V in one mismatch
+* sample, which left the OTA's tail 0.13 V and its PMOS cascodes 0.15 V, and the integrator leaked 1.5 % a
+* cycle. The fourteenth segment still leaves the NMOS output cascodes 0.14 V at full swing at ss, -40 C.
 Xpm   pm   vbp  vddf vddf sky130_fd_pr__pfet_01v8_lvt w=14 l=8 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 Xpcm  vcm  vbpc pm   vddf sky130_fd_pr__pfet_01v8_lvt w=14 l=4 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* Rcm has the resistance of 315 um, as fifteen segments of 20.10 um.
+* Rcm has the resistance of 281 um, as fourteen segments of 20.10 um.
 Xrcm0 vcm  cm1  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
 Xrcm1 cm1  cm2  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
 Xrcm2 cm2  cm3  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
@@ -169,8 +172,7 @@ Xrcm9 cm9  cm10 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
 Xrcm10 cm10 cm11 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
 Xrcm11 cm11 cm12 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
 Xrcm12 cm12 cm13 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
-Xrcm13 cm13 cm14 VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
-Xrcm14 cm14 VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
+Xrcm13 cm13 VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=20.10
 
 * Decoupling
 * vbp and vbpc ride on vddf. Xcbp (3.2 pF) keeps the unit VSG steady while the

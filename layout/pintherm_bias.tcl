@@ -407,7 +407,7 @@ hwire metal2 [expr {[sx vbnc] - 0.25}] [expr {$xNC + 3.3 + 0.85}] $y 0.28
 v1 [sx vbnc] $y
 
 # ---------------------------------------------------------------- R, Rcn and Rcm
-# R (four segments of 10.27 um) and Rcn (nine of 10.14 um) side by side at one pitch, and Rcm (fifteen of
+# R (four segments of 10.27 um) and Rcn (nine of 10.14 um) side by side at one pitch, and Rcm (fourteen of
 # 20.10 um) in its own row, each between two dummies. Dummies next to VSS are tied to VSS, the one beside nr to nr.
 set yR 3.5
 set xR 6.0
@@ -444,14 +444,15 @@ hwire metal2 [expr {[sx vbnc] - 0.25}] [expr {[rnx 9] + 0.25}] $y 0.32
 v1 [sx vbnc] $y
 
 set xRm 62.0
-place rcm sky130_fd_pr__res_high_po_0p35 $xRm $yR w 0.35 l 20.10 nx 17 guard 0
+# An even count puts both of Rcm's ends at the bottom: vcm at segment 1 and VSS at segment 14.
+place rcm sky130_fd_pr__res_high_po_0p35 $xRm $yR w 0.35 l 20.10 nx 16 guard 0
 proc rmx {k} { return [expr {$::xRm + 0.175 + 0.83 * $k}] }
-series [rmx 0] $yR 0.83 $top_m 0.125 1 15 0
-foreach d {0 16} {
+series [rmx 0] $yR 0.83 $top_m 0.125 1 14 1
+foreach d {0 15} {
     rect metal1 [expr {[rmx $d] - 0.125}] 1.0 [expr {[rmx $d] + 0.125}] [expr {$yR + $top_m}]
 }
-vwire metal1 [rmx 15] 1.0 [expr {$yR + 1.0}] 0.25
-set y [expr {$yR + $top_m - 1.13}]
+vwire metal1 [rmx 14] 1.0 [expr {$yR + 1.0}] 0.25
+set y [expr {$yR + 1.0}]
 v1 [rmx 1] $y
 hwire metal2 [expr {[rmx 1] - 0.25}] [expr {[sx vcm] + 0.25}] $y 0.32
 v1 [sx vcm] $y
