@@ -638,3 +638,27 @@ Unit pair off its top plates' buses in the first drawn sampler
    The first drawing routed each unit of the pair beside the other side's top-plate bus, and the drawn ratio
    read 20.07 with the wiring counted. The xp and xn buses change places on the centre line, so each unit lies
    over its own bus (19.96).
+
+Unequal output loads in the drawn sampler
+   outn left the sampler along the whole bottom edge and outp straight out on the right, so outn carried
+   19 fF more to VSS. The output common mode still settles at the end of p1, when the offset is sampled, and
+   unequal loads turn its settling current into a differential error. Every cycle then moved the integrator by
+   a fixed step, 312 uV at ff_hot and 442 uV at ss, 125 C, 1.62 V with low R and C (integrator bench on the
+   extraction, 2026-12-23), and the conversion's count at ff_hot read 0.39 counts off its ideal. The splits
+   that found it ran the bench with the sampler's couplings made symmetric in groups, and only the outputs' own
+   couplings moved the step. outp now runs a track of matched length under outn's behind a VSS shield, and the
+   step is 18, -17 and 21 uV at tt, ff_hot and ss_cold and 122 uV at that crossing.
+
+Transfer function fitted on the schematic
+   The drawn capacitor ratios move the nominal mu curve by about 0.6 % of the dVBE step. With the constants
+   fitted on the schematic the error after the trim in 1/mu at 4096 cycles read 1.39 C on the nominal ff_hot
+   part and up to 1.92 C over its samples (model bench, 2026-12-23). ``make transfer`` refits the constants on
+   the drawn typical part, and the same row reads at most 0.89 C.
+
+vcm too high for the OTA at ss, 125 C, 1.62 V
+   The first crossings run on the drawn leaves read 5.19 C after the offset trim for mismatch sample 18 at the
+   ss_cold_rclow crossing (and 4.59 C at fs_cold), whose model sweep reaches 125 C at 1.62 V. There vcm sat at
+   0.98 V, which left the OTA's tail 0.13 V and its PMOS cascodes 0.15 V. The common-mode feedback ran out of
+   range, the output common mode settled over the whole deck, and the integrator leaked 1.5 % a cycle. Rcm
+   now has fourteen segments in place of fifteen, so vcm is about 7 % lower. The same sample leaks 0.02 %, the
+   crossing's 20 samples stay within 1.83 C, and the OTA keeps 73.2 dB at ss_cold.

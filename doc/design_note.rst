@@ -210,8 +210,23 @@ a bank gate eight times narrower moves the nominal step by 0.09 %.
 The leak that remains at the hot corners came from the Cint plate switches. The study deck behind
 ``make leak-paths`` makes the plate, reset and offset-sampling switches ideal in turn: only ideal plate switches
 removed it (0.126 to 0.004 % a cycle at ff, 125 C, 1.62 V with high R and C). The plate switch is now one
-low-Vt NMOS, with no PMOS half, and the hot crossings leak 0.04 % a cycle or less. A regular NMOS alone does not
-close at ss, 125 C, 1.62 V, where vcm rises to 0.9 V.
+low-Vt NMOS, with no PMOS half, and the hot crossings leak 0.04 % a cycle or less on the schematic. A regular
+NMOS alone does not close at ss, 125 C, 1.62 V, where vcm is highest.
+
+vcm sets the OTA's input and output common mode, and it is a PTAT voltage, I_u into Rcm. At ss, 125 C, 1.62 V
+with low R and C it is highest while the supply is lowest, and with fifteen Rcm segments one mismatch sample put
+it at 0.98 V. The OTA's tail then kept 0.13 V and its PMOS cascodes 0.15 V, the common-mode feedback ran out of
+range and the integrator leaked 1.5 % a cycle at 125 C. Rcm now has fourteen segments, which takes vcm about 7 %
+lower everywhere. At ss, -40 C the NMOS output cascodes still keep 0.14 V at full swing, and the OTA's gain there
+moved from 73.7 to 73.2 dB.
+
+The drawn sampler taught one more thing about drift. Its outputs first left by different routes, and outn
+carried 19 fF more to VSS than outp. The output common mode is still settling a little when p1 opens, and
+unequal loads draw unequal currents from it, which the differential loop supplies through an input error that
+the banks then sample. That gave a drift of 312 uV a cycle at ff_hot on the extraction and 442 uV at ss, 125 C,
+1.62 V, low R and C, against 18 uV or less on the schematic. outp now runs a matched track under outn's behind a
+VSS shield. The rule we take from it is that everything on outp and outn must be equal, not only what couples
+them to the summing nodes.
 
 The specification's trim is an offset. It removes a spread of VBE that is constant in temperature, but the main
 spreads of VBE (the PNPs' saturation current, and the unit current, which goes as 1/R squared in the
@@ -461,9 +476,11 @@ why:
    * - sampler
      - the 50 MIM units in one common-centroid array in a dummy ring (bank columns hi lo lo hi lo hi hi lo), Cint
        at the two ends with outp and outn leaving outward, the unit pair under the centre columns, the switches
-       mirrored about the centre line along the bottom edge, beside the RC section
+       mirrored about the centre line along the bottom edge, beside the RC section, and outp on a track
+       matched to outn's
      - alpha and Cint/Cu are ratios of units, and any capacitance from the summing nodes to the outputs or to the
-       Cint plates outside Cint is a leak; the phases must couple equally into xp and xn
+       Cint plates outside Cint is a leak; the phases must couple equally into xp and xn, and outp and outn must
+       carry equal loads
    * - OTA
      - input pair ABBA with dummies, loads, cascodes and sinks interdigitated p n n p, the two halves mirror
        images about one axis, CMFB banks mirrored
