@@ -284,9 +284,9 @@ Use notes
 
 * The count is valid only while done is high, and drdy marks each new one. A start during a conversion is
   ignored, and a start held high past done does not start another conversion.
-* After rst_n, the first start must still be low at the third rising clk edge after pd falls (or after rst_n
-  rises with pd low), because the controller takes start as an edge against the level it last saw awake. Later
-  starts may rise together with pd falling.
+* A start that spans one rising clk edge is taken from the first cycle after rst_n rises or pd falls, so the
+  host may raise it together with either. A start held high through rst_n low is not an edge and must fall
+  and rise again.
 * pd high in mid-conversion abandons it: no count is loaded and drdy stays low. In one-shot mode done then stays
   low until a later conversion finishes; in continuous mode it stays high with the last finished count.
 * rst_n low in mid-conversion stops it and returns every output to its reset value. A new start is needed.

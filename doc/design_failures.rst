@@ -662,3 +662,13 @@ vcm too high for the OTA at ss, 125 C, 1.62 V
    range, the output common mode settled over the whole deck, and the integrator leaked 1.5 % a cycle. Rcm
    now has fourteen segments in place of fifteen, so vcm is about 7 % lower. The same sample leaks 0.02 %, the
    crossing's 20 samples stay within 1.83 C, and the OTA keeps 73.2 dB at ss_cold.
+
+Drawn ratios that left out the cross couplings
+   The conversion's ideal first took the drawn alpha and Cint/Cu as the units plus the wiring in parallel with
+   them. The extraction also couples each bank's plate to the other summing node (2.1 and 2.9 fF) and the
+   floating pair's plates to the moving ones, and the transistor integrator's steps differed from that ideal by
+   -0.34 % (dVBE) and +0.27 % (VBE) at ff_hot, so the fine count read 0.18 counts off at ff_hot with nothing wrong
+   in the sampling (conversion bench, 2026-12-23). The model now solves the extracted capacitor network for one
+   dVBE and one VBE transfer with ideal switches and an ideal OTA (alpha 19.763, Cint/Cu 3.974), which gives
+   -0.54 % and +0.65 % against the schematic's ratios where the integrator bench shows -0.53 % and +0.66 %, and
+   the same conversion's fine count then reads 0.012 counts off.

@@ -273,7 +273,10 @@ and the run that covers it.
      - The model's integrator deck reads hold cycles at two output levels VBE/4 apart and splits a leak
        proportional to the output from a constant drift, and the model's loop takes both. The leak at the
        hot crossings was traced to the Cint plate switches (``make leak-paths``) and the plate switches are
-       now single low-Vt NMOS: 0.04 % a cycle or less at every hot crossing, against 0.12 to 0.13 %.
+       now single low-Vt NMOS: 0.04 % a cycle or less at every hot crossing on the schematic, against 0.12 to
+       0.13 %. On the extraction a drift of 312 uV a cycle at ff_hot came from unequal loads on outp and outn,
+       which the sampler's drawing now matches, and a leak of 1.5 % in one sample at ss, 125 C, 1.62 V from vcm
+       leaving the OTA no headroom, which Rcm's fourteenth segment mends.
      - model tests (a drift-only part shifts mu and makes no flat step wider than the nominal part's, a
        leak-only part makes a flat step of lambda/4 either side of mu = 1/2); ``model`` bench at every
        corner and sample (``leak_pct_*``, ``drift_uv_*``, row ``flat_step_16384``); ``integrator`` bench at
@@ -316,7 +319,8 @@ and the run that covers it.
        and each phase net's capacitance to xp and xn. The conversion's ideal takes the drawn ratios and
        prints the drawn alpha. The first drawing showed that the summing nodes' coupling to the Cint plates
        (ip to xp, in to xn) leaks in the same way and more (2.4 fF, 1.3 % a cycle), so the wiring leak
-       counts it too.
+       counts it too. The drawn ratios come from the extracted network solved for one dVBE and one VBE
+       transfer, so each plate's coupling to the other summing node and the floating pair count as well.
      - row ``wiring_leak`` (``model.wiring_leak_pct`` at most 0.05 %); ``conversion`` bench
        (``alpha_drawn``, ``cint_drawn``, row ``conversion_fine``)
    * - E7

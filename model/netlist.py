@@ -2,6 +2,8 @@
 
 import re
 
+import numpy as np
+
 from model.errors import ModelError
 
 CAP_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
@@ -94,14 +96,87 @@ def sampler_capacitors(sampler_text):
     return result
 
 
+def sampler_network(sampler_text):
+    """{frozenset of two nets: farads} of the sampler's MIM units and wiring together."""
+    network = couplings(sampler_text, "pintherm_sampler")
+    for first, second, area in capacitors(sampler_text, "pintherm_sampler"):
+        pair = frozenset((first, second))
+        if len(pair) == 2:
+            network[pair] = network.get(pair, 0.0) + area * MIM_F_PER_UM2
+    return network
+
+
+def transfer_step(network, start, floating):
+    """V(outp) - V(outn) that one p2 transfer adds, for the bottom plates' levels at the end of p1 in start.
+
+    The nets of start are joined in p2, the nets of floating follow through their couplings, xp, xn, ip and in sit
+    at the virtual ground, and every other net holds still. The charge that leaves xp lands on Cint from ip to
+    outn, and the same on the other side, with ideal switches and an ideal OTA.
+    """
+    nets = sorted({net for pair in network for net in pair})
+    moving = list(start) + [net for net in floating if net in nets]
+    index = {net: k for k, net in enumerate(moving)}
+
+    # unknowns: the joined node's level, then each floating net's change
+    size = 1 + len(moving) - len(start)
+    matrix = np.zeros((size, size))
+    constant = np.zeros(size)
+
+    def row(net):
+        return 0 if net in start else 1 + index[net] - len(start)
+
+    def change(net):
+        """(coefficients over the unknowns, constant) of a net's change over p2."""
+        coefficients = np.zeros(size)
+        if net in start:
+            coefficients[0] = 1.0
+            return coefficients, -start[net]
+        if net in index:
+            coefficients[row(net)] = 1.0
+        return coefficients, 0.0
+
+    for pair, farad in network.items():
+        first, second = tuple(pair)
+        for near, far in ((first, second), (second, first)):
+            if near not in index or (near in start and far in start):
+                continue
+            near_c, near_k = change(near)
+            far_c, far_k = change(far)
+            matrix[row(near)] += farad * (near_c - far_c)
+            constant[row(near)] -= farad * (near_k - far_k)
+    solution = np.linalg.solve(matrix, constant)
+
+    def solved(net):
+        coefficients, offset = change(net)
+        return float(coefficients @ solution + offset)
+
+    charge = {top: sum(farad * solved(next(iter(pair - {top})))
+                       for pair, farad in network.items() if top in pair and len(pair - {top}) == 1
+                       and next(iter(pair - {top})) in index) for top in ("xp", "xn")}
+    cint_p = network.get(frozenset(("ip", "outn")), 0.0)
+    cint_n = network.get(frozenset(("in", "outp")), 0.0)
+    if cint_p <= 0 or cint_n <= 0:
+        raise ModelError("pintherm_sampler has no Cint from ip to outn or from in to outp")
+    return charge["xp"] / cint_p - charge["xn"] / cint_n
+
+
 def drawn_ratios(sampler_text):
-    """(alpha, Cint/Cu) as drawn, with the wiring in parallel with the units: both banks against both units of
-    the pair, and both Cint against both units."""
+    """(alpha, Cint/Cu) as drawn: the gains of a dVBE and of a VBE transfer through the whole extracted network.
+
+    A VBE transfer joins the unit pair's plates, one from VBE and one from its ground, and a dVBE transfer joins
+    the banks' plates, from e_hi and e_lo, while the other pair floats. The VBE gain is Cu / Cint and the dVBE
+    gain alpha Cu / Cint, so the wiring in parallel with the units, the plates' couplings to the other summing
+    node and the floating pair's couplings all count.
+    """
     _, unit_area = alpha_of(sampler_text)
     cint_of(sampler_text, unit_area)
-    caps = sampler_capacitors(sampler_text)
-    unit = caps["a"] + caps["b"]
-    return (caps["hi"] + caps["lo"]) / unit, (caps["ip"] + caps["in"]) / unit
+    sampler_capacitors(sampler_text)
+    network = sampler_network(sampler_text)
+    vbe_gain = transfer_step(network, {"bot_a": 1.0, "bot_b": 0.0}, ("bot_hi", "bot_lo"))
+    dvbe_gain = -transfer_step(network, {"bot_hi": 0.5, "bot_lo": -0.5}, ("bot_a", "bot_b"))
+    if vbe_gain <= 0 or dvbe_gain <= 0:
+        raise ModelError(f"the drawn network gives transfer gains of {vbe_gain} and {dvbe_gain}")
+    return dvbe_gain / vbe_gain, 1.0 / vbe_gain
 
 
 # nets of the sampler's phases and their local drives, which must couple equally into xp and xn

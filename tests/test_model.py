@@ -329,8 +329,39 @@ def test_drawn_ratios_take_the_wiring_in_parallel_with_the_units():
     assert drawn_ratios(EXTRACTED.replace("Cw7 ip xp 0.05f", "")) == (pytest.approx(1.0), pytest.approx(1.0))
     wired = EXTRACTED.replace(".ends", "Cw9 xp bot_hi 4.05f\nCw10 bot_a xn 2.025f\nCw11 outp in 4.05f\n.ends")
     alpha, cint = drawn_ratios(wired)
-    # banks 44.55 + 40.5, units 42.525 + 40.5, Cint 40.5 + 44.55 fF
-    assert alpha == pytest.approx(85.05 / 83.025)
-    assert cint == pytest.approx(85.05 / 83.025)
+    # VBE: the joined pair settles at m = 42.525 / 83.025 of VBE; Cint is 40.5 fF on ip and 44.55 fF on in
+    m = 42.525 / 83.025
+    vbe_gain = 40.5 * m / 40.5 + 42.525 * (1 - m) / 44.55
+    # dVBE: the banks, 44.55 and 40.5 fF, start from +0.5 and -0.5 and settle at m
+    m = (44.55 - 40.5) * 0.5 / 85.05
+    dvbe_gain = -(44.55 * (m - 0.5) / 40.5 - 40.5 * (m + 0.5) / 44.55)
+    assert cint == pytest.approx(1 / vbe_gain)
+    assert alpha == pytest.approx(dvbe_gain / vbe_gain)
     with pytest.raises(ModelError):
         drawn_ratios(EXTRACTED.replace("X5 xp bot_b", "X5 xp bot_x"))
+    with pytest.raises(ModelError):
+        drawn_ratios(EXTRACTED.replace("X3 ip outn", "X3 ip outx"))
+
+
+def test_drawn_alpha_loses_a_bank_plate_coupled_to_the_other_summing_node():
+    # a tenth of a unit from one bank's plate to the other side's summing node: each side loses it, from
+    # either side alike, and the VBE gain does not move
+    m = -4.05 * 0.5 / 85.05
+    expected = (0.5 - m) + 0.9 * (0.5 + m)
+    for cross in ("Cx xp bot_lo 4.05f", "Cx xn bot_hi 4.05f"):
+        alpha, cint = drawn_ratios(EXTRACTED.replace(".ends", cross + "\n.ends"))
+        assert cint == pytest.approx(1.0)
+        assert alpha == pytest.approx(expected)
+        assert 0.94 < alpha < 0.96
+
+
+def test_drawn_ratios_count_the_floating_pair():
+    # in a VBE transfer the banks float: 4.05 fF from bot_a to bot_lo drags bot_lo, which passes it to xn
+    coupled = EXTRACTED.replace(".ends", "Cf bot_a bot_lo 4.05f\n.ends")
+    follow = 4.05 / 44.55
+    k = 4.05 * (1 - follow)
+    m = (40.5 + k) / (81 + k)
+    vbe_gain = m + (1 - m) * (1 + follow)
+    alpha, cint = drawn_ratios(coupled)
+    assert cint == pytest.approx(1 / vbe_gain)
+    assert 1 / cint > 1.04

@@ -199,6 +199,24 @@ cross the array's axis, so their straps run 0.6 µm above and below the row cent
 to VSS. That difference is VSS-referred and does not reach the supply. The VDD-referred totals, which a supply
 step couples into the emitters, agree within 0.6 %.
 
+### The other drawn leaves
+
+The sampler, the OTA, the comparator and the bias are drawn the same way, one script each, and their
+configurations run DRC, LVS, extraction and one row on each leaf's extraction alone. The figures below come
+from their extractions (capacitance only) as the model and `signoff extract` print them, on 2026-12-23.
+
+| figure (extracted) | value |
+|---|---|
+| sampler: drawn α, Cint / Cu, from the extracted network solved for one ΔVBE and one VBE transfer | 19.763, 3.974 |
+| sampler: wiring leak, (C(xp,outn) + C(xn,outp) + C(xp,ip) + C(xn,in) − C(xp,outp) − C(xn,outn) − C(xp,in) − C(xn,ip)) / 2 Cint | 0.0014 % a cycle |
+| sampler: each phase net to xp and to xn, largest difference | 0.0000 fF at four decimals |
+| sampler: outp and outn to VSS, VDD and vddf together | 43.4 and 43.5 fF |
+| OTA: xp and xn to VDD | 4.25 and 4.40 fF |
+| comparator: latch nodes' wiring | 2.7 fF each |
+
+The model bench prints every phase net's coupling to xp and to xn (`phase_*_xp_ff`, `phase_*_xn_ff`) in each
+of its runs.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
