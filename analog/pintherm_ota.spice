@@ -35,8 +35,14 @@ Xtail2    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 Xtail3    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Input pair
-Xin_p     fn    xp    tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xin_n     fp    xn    tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The pair sits in its own well on tail, and tail is held to VSS by a MOS capacitor. In p2 the summing nodes'
+* common mode is held only by Cint, so with the well on VDD a supply edge dragged them about 37 mV through the
+* well and the tail, and the sampler's small asymmetries turned that into a dVBE step error of 2.5 % under the
+* ripple row's square wave. Well on tail alone gave 1.2 %, and 3.3 pF on tail takes the common-mode kick to a few
+* millivolts.
+Xin_p     fn    xp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xin_n     fp    xn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xct       VSS   tail  VSS   VSS  sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Folding sinks, 3 I_u a side
 * Two units sit on vbn and one on the feedback node cmfb, which gives the CMFB a range of
@@ -56,8 +62,26 @@ Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as
 Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xld_n     sn    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xpc_p     outp  vpbc  sp    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xpc_n     outn  vpbc  sn    VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpc_p     outp  vpbc  sp    vw   sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpc_n     outn  vpbc  sn    vw   sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Output cascode well
+* The output cascodes sit in a well of their own on vw, VDD through about 270 kohm with 2.8 pF to VSS, which
+* carries no current. On VDD their drain junctions and the well under the channel kicked both outputs at every
+* supply edge, unequally when the outputs held the integrator's state, and the OTA could not take that out in
+* the 2 ns before p2 opens (0.3 % of the dVBE step under the ripple row's square wave, 0.1 % with this well).
+* The bias copies Xbp_pc and Xbc_pc stay on VDD: in the quiet well they let vpb and vpbc lag the supply (0.3 %).
+* Xrw has the resistance of 40 um, as two segments.
+Xrw0      VDD   rw    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+Xrw1      rw    vw    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+Xcw       VSS   vw    VSS   VSS  sky130_fd_pr__nfet_01v8 w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* PMOS bias gates held to VDD
+* The output cascodes' gates see the quiet well, so vpbc lagged a supply edge by about 25 ns at ff, 125 C
+* (0.25 % with the edge 25 ns before a sampling instant). A low-Vt MOS capacitor from each PMOS bias gate to
+* VDD keeps V_SG through the edge (0.07 % there).
+Xdpbc     VDD   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb      VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Common-mode feedback
 * Two banks take turns: one is charged to vcm - vbn while the other sits between the

@@ -163,17 +163,20 @@ Xcb    xp bot_b  sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * Local complements
 * High-Vt PMOS, because an inverter asleep with its input high leaks through a regular one.
+* These two, and the wells of every PMOS switch on xp, xn, ip and in, run from vddf like the drives. On VDD
+* their gates and junctions carried the supply ripple straight into the summing nodes and the Cint plates,
+* about 0.45 % of the dVBE step under the ripple row's square wave. Nothing in this block is left on VDD.
 Xi1n p1b  p1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi1p p1b  p1  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi1p p1b  p1  vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xirn rstb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xirp rstb rst VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xirp rstb rst vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Offset sampling, p1
 * Each input is tied to the opposite output.
 Xfp_n xp   p1   outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfp_p xp   p1b  outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfp_p xp   p1b  outn vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfn_n xn   p1   outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfn_p xn   p1b  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfn_p xn   p1b  outp vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cint plates, p2
 * Cint sits from the output to a plate (ip, in) that joins the OTA input in p2 and
@@ -197,17 +200,17 @@ Xtn_n in   p2   xn   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=
 * 0.09 % of the integrator's state a cycle in the extraction, against the 0.05 % design target. A twin's
 * equal coupling takes the opposite sign and cancels it.
 Xfp_nd xn  VSS  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfp_pd xn  VDD  outn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfp_pd xn  vddf outn vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfn_nd xp  VSS  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfn_pd xp  VDD  outp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfn_pd xp  vddf outp vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xtp_d  ip  VSS  xn   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtn_d  in  VSS  xp   VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Reset
 Xrp_n ip   rst  outn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrp_p ip   rstb outn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrp_p ip   rstb outn vddf sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrn_n in   rst  outp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrn_p in   rstb outp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrn_p in   rstb outp vddf sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cint, 4 Cu a side
 Xcip0 ip outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5

@@ -25,6 +25,13 @@ Xbias vdd 0 vdd vddf vbp vbpc vbn vbnc vcm pintherm_bias
 * by the end point of the start-up transient before the first operating point.
 .param set_vddf=1.75 set_vbp=0.8 set_vbpc=0.6 set_vbn=0.63 set_vbnc=0.8 set_vcm=0.6
 .nodeset v(vddf)={set_vddf} v(vbp)={set_vbp} v(vbpc)={set_vbpc} v(vbn)={set_vbn} v(vbnc)={set_vbnc} v(vcm)={set_vcm}
+* The OTAs' own inner nodes are seeded the same way. With the quiet cascode well, the tail capacitor and the
+* gate capacitors to VDD, Newton no longer reached the live point from the bias guess alone at ss, -40 C on the
+* extracted OTA, and ngspice's fallback returned a point with every supply at zero.
+.param set_a_tail=1.2 set_a_vw=1.7 set_a_vpb=0.9 set_a_vpbc=0.6 set_a_sp=1.4 set_a_sn=1.4 set_a_fp=0.2 set_a_fn=0.2 set_a_cmfb=0.6
+.param set_b_tail=1.2 set_b_vw=1.7 set_b_vpb=0.9 set_b_vpbc=0.6 set_b_sp=1.4 set_b_sn=1.4 set_b_fp=0.2 set_b_fn=0.2 set_b_cmfb=0.6
+.nodeset v(xoa.tail)={set_a_tail} v(xoa.vw)={set_a_vw} v(xoa.vpb)={set_a_vpb} v(xoa.vpbc)={set_a_vpbc} v(xoa.sp)={set_a_sp} v(xoa.sn)={set_a_sn} v(xoa.fp)={set_a_fp} v(xoa.fn)={set_a_fn} v(xoa.cmfb)={set_a_cmfb}
+.nodeset v(xob.tail)={set_b_tail} v(xob.vw)={set_b_vw} v(xob.vpb)={set_b_vpb} v(xob.vpbc)={set_b_vpbc} v(xob.sp)={set_b_sp} v(xob.sn)={set_b_sn} v(xob.fp)={set_b_fp} v(xob.fn)={set_b_fn} v(xob.cmfb)={set_b_cmfb}
 * Each ac run solves the operating point again. Plain Newton with more iterations
 * stays on the live solution at ss, -40 C, where gmin stepping wanders off.
 * rshunt puts 1 Tohm from every node to ground: at ss, -40 C with low R and C the
@@ -120,6 +127,12 @@ tran 50n 100u 0 200n uic
 foreach node vddf vbp vbpc vbn vbnc vcm
   let settled = v($node)[length(time) - 1]
   alterparam set_$node = $&settled
+end
+foreach node tail vw vpb vpbc sp sn fp fn cmfb
+  let settled = v(xoa.$node)[length(time) - 1]
+  alterparam set_a_$node = $&settled
+  let settled = v(xob.$node)[length(time) - 1]
+  alterparam set_b_$node = $&settled
 end
 reset
 op

@@ -638,3 +638,49 @@ Unit pair off its top plates' buses in the first drawn sampler
    The first drawing routed each unit of the pair beside the other side's top-plate bus, and the drawn ratio
    read 20.07 with the wiring counted. The xp and xn buses change places on the centre line, so each unit lies
    over its own bus (19.96).
+
+Charge-domain ripple shift through the OTA's wells
+   The first run of the sampler's charge-domain ripple row on the drawn sampler read 2.48 % at tt (sampler_ripple
+   bench, sampler extracted, OTA schematic, ``signoff sim``, 2026-12-23), worst where a supply edge falls 2 ns
+   before p1 or p2 opens. In p2 the summing nodes' common mode is held only through Cint, and a supply edge
+   dragged it by about 37 mV through the input pair's well (VDD) and the tail node. The sampler's small
+   asymmetries (the unit pair's floating bottom plates, the wiring) turned that into a differential charge.
+   Split runs on copies of that run's deck, phase 0 at tt, made one path quiet at a time: the whole OTA on a
+   quiet supply gave 0.64 %, the input pair's well alone 0.82 %, the pair's well on tail 1.23 %, and the
+   schematic sampler read -1.03 % in place of +2.48 %, so the extraction sets the sign. The input pair now sits
+   in a well of its own on tail, and a 3.3 pF MOS capacitor holds tail to VSS. Without the capacitor the well on
+   tail left 0.53 %, with 1 pF 0.21 %.
+
+Sampler's VDD-referred switches and the dl line beside outn
+   With the OTA quiet, the rest split into the sampler's VDD port (the p1 and rst complements and the wells of
+   the CDS, dummy and reset PMOS, 0.45 %) and the phases' VDD-level swing (0.15 %), nearly all of it from 1.2 fF
+   between dl and outn and 0.14 to 0.16 fF from p1da and p1dx, where outn runs along the bottom edge under C3
+   (study runs as above). The complements and those wells now run from the sampler's vddf, and a VSS shield lies
+   between outn and C3 (dl to outn 0.05 fF in the new extraction). With the OTA's well and tail changes the row
+   then read 0.29 % at tt (``signoff sim``, 2026-12-23), not enough.
+
+Output cascodes' wells kicking the held outputs
+   The OTA's own remaining path was the output cascodes' well. Their drain junctions and the well under the
+   channel kick outp and outn at every supply edge, unequally while the outputs hold the integrator's state, and
+   the loop cannot remove that in the 2 ns before p2 opens. With their well on a quiet supply the split run gave
+   0.09 %, with the drain junctions alone removed 0.19 %. Two other cures were tried in split runs: the whole
+   cascode row (bias copies included) in the quiet well gave 0.30 %, because vpb and vpbc then lag the supply,
+   and output cascodes of 4 um by 0.5 um on VDD gave 0.18 % at ff_hot and 0.19 % at ss_cold. The output
+   cascodes now sit in a well of their own on vw, VDD through about 270 kohm with a 2.8 pF MOS capacitor to
+   VSS. That read 0.10, 0.11 and 0.25 % at tt, ss_cold and ff_hot (``signoff sim``, 2026-12-23), so ff_hot
+   still missed.
+
+vpbc lagging the supply at ff_hot
+   The 0.25 % at ff_hot came at the phases whose edge falls 25 ns before a sampling instant. The cascodes' gates
+   now face the quiet well, so vpbc followed a supply edge only to 20 mV of 50 mV at once and to 39 mV after
+   25 ns. A low-Vt MOS capacitor of 10 um by 10 um from vpbc to VDD took the split run to 0.10 %, and one on vpb
+   too to 0.07 %. Both are in, and the row reads 0.056, 0.138 and 0.089 % at tt, ss_cold and ff_hot (``signoff
+   run signoff/pintherm_sampler.toml``, 2026-12-23), within its 0.2 % and over the 0.05 % stretch.
+
+OTA bench without an operating point on the extracted OTA at ss_cold
+   With the new wells and capacitors drawn, the OTA bench at ss_cold stopped with no crossover of the
+   differential loop. Newton no longer reached the live point from the bias guess, source stepping failed, and
+   ngspice's transient fallback returned a point with every supply at zero (only under the compatibility mode
+   that signoff sets; the same deck ran in plain ngspice). Removing any one of the new parts brought it back, so
+   the start was marginal. The bench now seeds the OTAs' inner nodes (tail, vw, vpb, vpbc, the fold and cascode
+   nodes, cmfb) from the start-up transient's end point, as it already did for the bias.

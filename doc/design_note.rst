@@ -400,6 +400,48 @@ from 547 to 530 mV. Nothing else that the larger filter could disturb moved out 
 
 Each run is one ``signoff sim`` of the named bench on the present design.
 
+Ripple in the charge domain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sampler's own row reads the same ripple at the OTA's output: the step that one dVBE cycle integrates, with
+the emitters quiet, so that only the sampler, the OTA and their drives see the supply. A coherent ripple moves
+every dVBE step of a conversion the same way, so this shift is a temperature error and not noise.
+
+It is set by what the supply does to the OTA in the 2 ns before p1 or p2 opens, because the loop corrects
+nothing in that time. In p2 the summing nodes' common mode is held only through Cint, and on the first drawn
+sampler a supply edge moved it by about 37 mV through the input pair's well and the tail. The sampler's small
+asymmetries turned that into a differential charge of 2.5 % of the step. We removed the paths one at a time:
+
+* The input pair has its own well on tail, and a 3.3 pF MOS capacitor holds tail to VSS.
+* The output cascodes have their own well on vw, which is VDD through about 270 kohm with 2.8 pF to VSS and
+  carries no current, so their drain junctions no longer kick the held outputs at each edge.
+* MOS capacitors from vpb and vpbc to VDD keep the PMOS V_SG through an edge. The cascode gates face the quiet
+  well, and without them vpbc lagged the supply by about 25 ns at ff_hot.
+* In the sampler, the p1 and rst complements and the wells of the CDS, dummy and reset PMOS run from vddf, and a
+  VSS shield keeps dl, p1da and p1dx off outn.
+
+None of these adds a DC current, and the OTA draws the same 15.7 uA at tt as before.
+
+.. list-table:: Charge-domain ripple shift, worst of eight phases (sampler_ripple bench, sampler extracted, OTA schematic)
+   :header-rows: 1
+
+   * - Corner
+     - First drawn sampler
+     - Now
+   * - tt
+     - 2.48 %
+     - 0.056 %
+   * - ss_cold
+     - 3.02 %
+     - 0.138 %
+   * - ff_hot
+     - 2.22 %
+     - 0.089 %
+
+The 0.05 % stretch is met at none of the three corners. Part of the remainder is the OTA's CMFB drive logic,
+whose gates swing to VDD: in split runs at tt before the last two changes, that logic on a quiet supply took
+0.06 to 0.08 % off the shift. It was not split again on the final design.
+
 Ripple against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -465,8 +507,8 @@ why:
      - alpha and Cint/Cu are ratios of units, and any capacitance from the summing nodes to the outputs or to the
        Cint plates outside Cint is a leak; the phases must couple equally into xp and xn
    * - OTA
-     - input pair ABBA with dummies, loads, cascodes and sinks interdigitated p n n p, the two halves mirror
-       images about one axis, CMFB banks mirrored
+     - input pair ABBA in its own well on tail, loads, cascodes and sinks interdigitated p n n p, the output
+       cascodes in a well of their own on vw, the two halves mirror images about one axis, CMFB banks mirrored
      - offset and the two halves' supply and wiring coupling, which the CDS and the fully differential loop
        cancel only where they are equal
    * - comparator

@@ -15,21 +15,25 @@ set lvt_n sky130_fd_pr__nfet_01v8_lvt
 # ---------------------------------------------------------------- floorplan
 # rows, by diffusion centre: input and tail, loads, PMOS cascodes, NMOS cascodes, sinks, then the common-mode
 # feedback and its drive logic
-set y1 60.0
-set y2 [expr {$y1 - 10.5}]
-set y3 [expr {$y2 - 9.2}]
+set y1 62.5
+set y2 [expr {$y1 - 11.6}]
+set y3 [expr {$y2 - 10.6}]
 set y4 [expr {$y3 - 10.9}]
 set y5 [expr {$y4 - 5.5}]
 set ysw [expr {$y5 - 4.9}]
 set ycap [expr {$ysw - 7.2}]
 set ylp 7.0
 set yln 1.55
-set ytop [expr {$y1 + 8.9}]
-set ybot -0.5
+set y_core_top [expr {$y1 + 8.9}]
+set ytop [expr {$y1 + 23.5}]
+set ybot -27.0
+set y_vss_logic 0.0
 set xedge 29.3
 
-# PMOS columns, 3.3 um apart, mirrored about x = 0
+# PMOS columns, 3.3 um apart, mirrored about x = 0. In the cascode row columns 3 and 4 sit 1.6 um further out,
+# which leaves room between the output cascodes' own well and the bias copies on VDD.
 proc pcol {k} { return [expr {2.1 + ($k - 1) * 3.3}] }
+proc ccol {k} { return [expr {[pcol $k] + ($k >= 3 ? 1.6 : 0.0)}] }
 
 # channel tracks at the PMOS/NMOS boundary: outp and outn run the full width, to both edges
 set y_outp [expr {$y3 - 5.9}]
@@ -60,12 +64,12 @@ set ylp_vdd [expr {$ylp + 1.3}]
 
 foreach s {-1 1} side {l r} {
     # ------------------------------------------------------------ input row
-    # Input pair common-centroid, ABBA with a dummy at each end: xp at the outer places, xn at the inner ones.
+    # Input pair common-centroid, ABBA: xp at the outer places, xn at the inner ones. The pair has its own well
+    # on tail, and the third column, which held a dummy at each end, now holds that well's spacing and its tap.
     # Four tail units on each side. The input row sits at the top, a row of loads and the VDD tracks away from
     # the output cascodes, so that no input gate or its wiring lies beside outp or outn.
     fet in_n_$side $lvt_p 10 2 [expr {$s * [pcol 1]}] $y1 viagate 100
     fet in_p_$side $lvt_p 10 2 [expr {$s * [pcol 2]}] $y1 viagate 100
-    fet in_d_$side $lvt_p 10 2 [expr {$s * [pcol 3]}] $y1 viagate 100
     for {set k 4} {$k <= 7} {incr k} {
         fet tail${k}_$side $lvt_p 8 2 [expr {$s * [pcol $k]}] $y1
     }
@@ -77,10 +81,10 @@ foreach s {-1 1} side {l r} {
     fet bp_p_$side $lvt_p 8 2 [expr {$s * [pcol 3]}] $y2
     fet pc_n_$side $lvt_p 8 2 [expr {$s * [pcol 1]}] $y3
     fet pc_p_$side $lvt_p 8 2 [expr {$s * [pcol 2]}] $y3
-    fet bp_pc_$side $lvt_p 8 2 [expr {$s * [pcol 3]}] $y3
-    fet bc_pc_$side $lvt_p 8 2 [expr {$s * [pcol 4]}] $y3
+    fet bp_pc_$side $lvt_p 8 2 [expr {$s * [ccol 3]}] $y3
+    fet bc_pc_$side $lvt_p 8 2 [expr {$s * [ccol 4]}] $y3
     # Xbc_p on the right, a dummy of its size on the left
-    fet bc_p_$side $lvt_p 1.5 4 [expr {$s * 16.28}] $y3
+    fet bc_p_$side $lvt_p 1.5 4 [expr {$s * 17.88}] $y3
 
     # ------------------------------------------------------------ NMOS cascodes and sinks
     # nc_p and nc_n as p n | n p; Xbp_c on the left, a dummy on the right
@@ -99,6 +103,8 @@ foreach s {-1 1} side {l r} {
 # axis) and an outer one.
 proc in {k} { return [expr {[pcol $k] - 1.145}] }
 proc out {k} { return [expr {[pcol $k] + 1.145}] }
+proc cin {k} { return [expr {[ccol $k] - 1.145}] }
+proc cout {k} { return [expr {[ccol $k] + 1.145}] }
 
 set yt_vdd [expr {$y1 + 2.6}]
 set yt_tail [expr {$y1 + 1.3}]
@@ -129,17 +135,16 @@ foreach s {-1 1} {
     v1 [expr {$s * [out 1]}] $yt_tail
     v1 [expr {$s * [in 2]}] $yt_tail
     v1 [expr {$s * [out 2]}] $yt_fn1
-    v1 [expr {$s * [in 3]}] $yt_vdd
-    v1 [expr {$s * [out 3]}] $yt_vdd
     foreach k {4 5 6 7} net {vdd tail vdd tail} {
         v1 [expr {$s * [in $k]}] [set yt_$net]
         v1 [expr {$s * [out $k]}] [set yt_[expr {$net eq "vdd" ? "tail" : "vdd"}]]
     }
     run [expr {$s * [pcol 2]}] [expr {$y1 + 5.3}] $y_xp $y_xp
     run [expr {$s * [pcol 1]}] [expr {$y1 + 5.3}] $y_xn $y_xn
-    # dummy gates to the top tap
-    run [expr {$s * [pcol 3]}] [expr {$y1 + 5.3}] $y_ntop
-    vl [expr {$s * [pcol 3]}] $y_ntop
+    # the pair's well tap, on tail
+    tap nsubdiff nsubdiffcont [expr {$s * 8.0 - 0.2}] [expr {$y1 - 4.5}] [expr {$s * 8.0 + 0.2}] [expr {$y1 + 4.5}]
+    run [expr {$s * 8.0}] [expr {$y1 - 4.0}] [expr {$y1 + 4.0}] $yt_tail
+    foreach y {-3.0 0.0 3.0} { vl [expr {$s * 8.0}] [expr {$y1 + $y}] }
     # VDD stripes up to the top tap and down to the rows below
     foreach x [list [out 5] [in 6] [out 7]] {
         run [expr {$s * $x}] [expr {$y1 + 4.0}] $y_ntop
@@ -158,9 +163,14 @@ foreach s {-1 1} {
     v1 [expr {$s * [in 1]}] $y2
     v1 [expr {$s * [out 2]}] $y2
     v1 [expr {$s * [out 3]}] $y2
-    foreach x [list [out 1] [in 2] [in 3]] {
+    foreach x [list [out 1] [in 2]] {
         run [expr {$s * $x}] [expr {$y3 + 4.0}] [expr {$y2 - 4.0}]
     }
+    # bps steps out to its cascode's column between the rows
+    set y_jog [expr {$y3 + 4.95}]
+    run [expr {$s * [in 3]}] $y_jog [expr {$y2 - 4.0}]
+    run [expr {$s * [cin 3]}] [expr {$y3 + 4.0}] $y_jog
+    hwire metal1 [expr {$s * [in 3]}] [expr {$s * [cin 3]}] $y_jog 0.23
     rect locali [expr {$s * 10.6}] [expr {$y2 + 4.235}] [expr {$s * -10.6}] [expr {$y2 + 4.405}]
     vl [expr {$s * 10.4}] [expr {$y2 + 4.45}]
     vwire metal1 [expr {$s * 10.4}] [expr {$y2 + 4.45}] $y_vpb2 0.29
@@ -173,10 +183,10 @@ foreach s {-1 1} {
     # cascodes: outn from pc_n inner and outp from pc_p outer, straight down into the NMOS cascodes
     run [expr {$s * [in 1]}] [expr {$y4 + 3.0}] [expr {$y3 - 4.0}] $y_outn
     run [expr {$s * [out 2]}] [expr {$y4 + 3.0}] [expr {$y3 - 4.0}] $y_outp
-    v1 [expr {$s * [out 3]}] $y_vpb3
-    run [expr {$s * [in 4]}] [expr {$y3 + 4.45}] $y_vpbc3 $y_vpbc3
-    vl [expr {$s * [in 4]}] [expr {$y3 + 4.45}]
-    v1 [expr {$s * [out 4]}] $y_bcs
+    v1 [expr {$s * [cout 3]}] $y_vpb3
+    run [expr {$s * [cin 4]}] [expr {$y3 + 4.45}] $y_vpbc3 $y_vpbc3
+    vl [expr {$s * [cin 4]}] [expr {$y3 + 4.45}]
+    v1 [expr {$s * [cout 4]}] $y_bcs
 }
 # input gate lines to the left edge
 # xp and xn run the same length between two VDD edges the same distance away: the top strap above and a
@@ -186,7 +196,7 @@ hwire metal2 -$xedge [expr {[pcol 2] + 0.16}] $y_xp 0.3
 hwire metal2 -$xedge [expr {[pcol 2] + 0.16}] $y_xn 0.3
 set y_shield [expr {$y1 + 5.35}]
 hwire metal2 -28.6 23.2 $y_shield 0.3
-foreach x [list [pcol 3] [out 5] [in 6] [out 7]] {
+foreach x [list [out 5] [in 6] [out 7]] {
     v1 $x $y_shield
     v1 -$x $y_shield
 }
@@ -207,17 +217,17 @@ track -[in 2] [in 2] [expr {$y2 - 2.1}]
 track -[in 3] [in 3] [expr {$y2 - 2.9}]
 # cascode row: vpb, vpbc, bcs
 track -$x_vpb $x_vpb $y_vpb3
-track -[in 4] $x_vpbc $y_vpbc3
-track -[out 4] 14.135 $y_bcs
-rect locali -13.0 [expr {$y3 + 4.235}] 16.43 [expr {$y3 + 4.405}]
+track -[cin 4] $x_vpbc $y_vpbc3
+track -[cout 4] 15.735 $y_bcs
+rect locali -14.6 [expr {$y3 + 4.235}] 18.03 [expr {$y3 + 4.405}]
 # Xbc_p: source to VDD, drain to bcs, gate up to the vpbc line
-run 14.135 [expr {$y3 + 0.75}] $y_bcs $y_bcs
-hwire metal1 [in 6] 18.425 $y3 0.23
-rect locali 16.13 [expr {$y3 + 1.155}] 16.43 [expr {$y3 + 4.235}]
+run 15.735 [expr {$y3 + 0.75}] $y_bcs $y_bcs
+hwire metal1 [in 6] 20.025 $y3 0.23
+rect locali 17.73 [expr {$y3 + 1.155}] 18.03 [expr {$y3 + 4.235}]
 # its dummy, every terminal on VDD
-hwire metal1 -18.425 -14.135 $y3 0.23
-vl -16.28 [expr {$y3 + 1.07}]
-vwire metal1 -16.28 $y3 [expr {$y3 + 1.07}] 0.23
+hwire metal1 -20.025 -15.735 $y3 0.23
+vl -17.88 [expr {$y3 + 1.07}]
+vwire metal1 -17.88 $y3 [expr {$y3 + 1.07}] 0.23
 
 # fold nodes, down the axis
 vwire metal1 -0.4 $y_fp5 $yt_fp1 0.3
@@ -289,9 +299,8 @@ foreach s {-1 1} {
     # VDD down to the drive logic, VSS up from the bottom strap
     vwire metal1 [expr {$s * $x_vdd}] $ylp_vdd $y_nbot 0.3
     vl [expr {$s * $x_vdd}] $y_nbot
-    vwire metal1 [expr {$s * $x_vss}] [expr {$ybot + 0.5}] $y_vss4 0.3
+    vwire metal1 [expr {$s * $x_vss}] $y_vss_logic $y_vss4 0.3
     v1 [expr {$s * $x_vss}] $y_vss5
-    v1 [expr {$s * $x_vss}] [expr {$ybot + 0.5}]
 }
 v1 -$x_vpb $y_vpb4
 v1 $x_vss $y_vss4
@@ -411,7 +420,7 @@ foreach {name x gate pl pr nl nr} $columns {
             v1 $xs $y_vdd_logic
         }
         if {$nnet eq "VSS"} {
-            run $xs [expr {$yln - 0.21}] [expr {$ybot + 0.5}] [expr {$ybot + 0.5}]
+            run $xs [expr {$yln - 0.21}] $y_vss_logic $y_vss_logic
             vl $xs $y_tap_logic
         }
         if {[info exists gap($nnet)]} {
@@ -447,8 +456,12 @@ foreach net {vcm vbn ra rb ca} {
     set xs [lsort -real $span($net)]
     track [lindex $xs 0] [lindex $xs end] $level($net)
 }
-run -9.7 [expr {$ybot + 0.045}] $gap(p1) $gap(p1)
-run 9.7 [expr {$ybot + 0.045}] $gap(p2) $gap(p2)
+# p1 and p2 leave by the bottom edge between the two capacitors below
+foreach s {-1 1} net {p1 p2} {
+    run [expr {$s * 9.7}] -1.2 $gap($net) -1.2 $gap($net)
+    hwire metal2 [expr {$s * 9.7}] [expr {$s * 0.6}] -1.2 0.3
+    run [expr {$s * 0.6}] [expr {$ybot + 0.045}] -1.2 -1.2
+}
 # well and taps of the logic
 rect nwell -11.2 [expr {$ylp - 1.15}] 11.2 [expr {$y_vdd_logic + 0.4}]
 tap nsubdiff nsubdiffcont -11.0 [expr {$y_vdd_logic - 0.2}] 11.0 [expr {$y_vdd_logic + 0.2}]
@@ -457,17 +470,110 @@ track -$x_vdd $x_vdd $y_vdd_logic
 foreach s {-1 1} { v1 [expr {$s * $x_vdd}] $y_vdd_logic }
 
 # ---------------------------------------------------------------- wells and taps of the core
+# One VDD well with two islands cut out of it, each 1.3 um clear: the input pair's on tail and the output
+# cascodes' on vw.
 rect nwell -24.2 [expr {$y3 - 5.2}] 24.2 [expr {$y1 + 8.6}]
+box [um -10.2] [um [expr {$y1 - 6.7}]] [um 10.2] [um [expr {$y1 + 7.2}]]
+erase nwell
+box [um -8.35] [um [expr {$y3 - 5.3}]] [um 8.35] [um [expr {$y3 + 6.2}]]
+erase nwell
+rect nwell -8.9 [expr {$y1 - 5.4}] 8.9 [expr {$y1 + 5.6}]
+rect nwell -7.05 [expr {$y3 - 5.2}] 7.05 [expr {$y3 + 4.7}]
 tap nsubdiff nsubdiffcont -23.8 [expr {$y1 + 8.0}] 23.8 [expr {$y1 + 8.4}]
-tap nsubdiff nsubdiffcont -22.8 [expr {$y3 - 4.9}] 22.8 [expr {$y3 - 4.5}]
+foreach {xa xb} {-22.8 -8.9 -6.8 6.8 8.9 22.8} {
+    tap nsubdiff nsubdiffcont $xa [expr {$y3 - 4.9}] $xb [expr {$y3 - 4.5}]
+}
 foreach s {-1 1} {
     tap nsubdiff nsubdiffcont [expr {$s * 11.5 - 0.2}] [expr {$y2 - 4.0}] [expr {$s * 11.5 + 0.2}] [expr {$y2 + 3.6}]
 }
 tap psubdiff psubdiffcont -22.8 [expr {$y5 - 1.9}] 22.8 [expr {$y5 - 1.5}]
 
+# ---------------------------------------------------------------- capacitors and the vw filter, under the logic
+# Xct (tail) on the left and Xcw (vw) on the right, NMOS capacitors 20 um wide with source, drain and ring on
+# VSS; the two segments of Xrw beside Xcw, VDD to the logic's supply track and vw up with Xcw's gate.
+set y_cap_bot -25.0
+foreach name {Xct Xcw} x {-25.5 4.1} l {20 17} {
+    place $name sky130_fd_pr__nfet_01v8 $x $y_cap_bot w 20 l $l topc 0
+    rect metal1 [expr {$x + 0.455}] [expr {$y_cap_bot + 20.7}] [expr {$x + $l + 0.975}] [expr {$y_cap_bot + 21.45}]
+    foreach dx {2.0 6.0 10.0 14.0} { vl [expr {$x + $dx}] [expr {$y_cap_bot + 21.26}] }
+    set x_gate($name) [expr {$x + $l / 2.0 + 0.7}]
+    # up to the logic's VSS line; no wire crosses a capacitor, whose gate contact is on metal1
+    foreach dx {4.0 17.0} {
+        run [expr {$x + $dx}] [expr {$y_cap_bot + 21.0}] $y_vss_logic $y_vss_logic
+    }
+    vwire metal1 $x_gate($name) [expr {$y_cap_bot - 0.3}] [expr {$y_cap_bot + 0.5}] 0.29
+    v1 $x_gate($name) [expr {$y_cap_bot - 0.3}]
+}
+set y_res -25.3
+foreach name {Xrw0 Xrw1} x {23.4 25.9} {
+    place $name sky130_fd_pr__res_xhigh_po_0p35 $x $y_res l 20
+    vl $x $y_res
+    vwire metal1 $x [expr {$ybot + 0.5}] $y_res 0.29
+    v1 $x [expr {$ybot + 0.5}]
+    v1 [expr {$x + 0.74}] [expr {$y_res + 1.0}]
+}
+hwire metal2 24.14 26.64 [expr {$y_res + 1.0}] 0.32
+set y_rtop [expr {$y_res + 24.3}]
+v1 24.14 $y_rtop
+vwire metal1 24.14 $y_rtop $y_vdd_logic 0.23
+v1 24.14 $y_vdd_logic
+hwire metal2 $x_vdd 24.14 $y_vdd_logic 0.32
+v13 26.64 $y_rtop
+# tail down the left side on metal3 to Xct's gate
+set x_cap_line 24.2
+hwire metal2 -$x_cap_line -[in 7] $yt_tail 0.3
+v2 -$x_cap_line $yt_tail
+vwire metal3 -$x_cap_line [expr {$y_cap_bot - 0.3}] $yt_tail 0.4
+v2 -$x_cap_line [expr {$y_cap_bot - 0.3}]
+hwire metal2 -$x_cap_line $x_gate(Xct) [expr {$y_cap_bot - 0.3}] 0.32
+# vw from the cascode well's tap down the right side to Xcw's gate and Xrw
+set y_vw [expr {$y3 - 4.7}]
+vl 3.75 $y_vw
+v1 3.75 $y_vw
+hwire metal2 3.75 $x_cap_line $y_vw 0.3
+v2 $x_cap_line $y_vw
+vwire metal3 $x_cap_line [expr {$y_cap_bot - 0.3}] $y_vw 0.4
+v2 $x_cap_line [expr {$y_cap_bot - 0.3}]
+hwire metal2 $x_gate(Xcw) $x_cap_line [expr {$y_cap_bot - 0.3}] 0.32
+hwire metal3 $x_cap_line 26.64 $y_rtop 0.4
+
+# ---------------------------------------------------------------- capacitors from vpb and vpbc to VDD, on top
+# Two low-Vt PMOS, 10 x 10 um, in a VDD well of their own: source, drain and well up to the top strap, each gate
+# down to its bias line, vpb on the left and vpbc on the right.
+set y_dec [expr {$y1 + 16.5}]
+set y_dec_gate [expr {$y_dec - 5.45}]
+foreach name {dpb dpbc} s {-1 1} {
+    set cx [expr {$s * 8.0}]
+    fet $name $lvt_p 10 10 $cx $y_dec topc 0 botc 1
+    foreach x [list [sd $cx 10 -1] [sd $cx 10 1]] {
+        run $x [expr {$y_dec - 4.5}] [expr {$ytop - 0.5}] [expr {$ytop - 0.5}]
+        vl $x [expr {$ytop - 1.3}]
+    }
+    vl $cx $y_dec_gate
+    v1 $cx $y_dec_gate
+}
+rect nwell -14.0 [expr {$y_dec - 5.3}] 14.0 [expr {$ytop - 0.9}]
+tap nsubdiff nsubdiffcont -13.6 [expr {$ytop - 1.5}] 13.6 [expr {$ytop - 1.1}]
+# vpb up its left line
+vwire metal1 -$x_vpb [expr {$y1 + 4.6}] $y_dec_gate 0.3
+v1 -$x_vpb $y_dec_gate
+hwire metal2 -$x_vpb -8.0 $y_dec_gate 0.3
+# vpbc up on metal3 from its track's end
+v2 $x_vpbc $y_vpbc3
+vwire metal3 $x_vpbc $y_vpbc3 $y_dec_gate 0.4
+v2 $x_vpbc $y_dec_gate
+hwire metal2 8.0 $x_vpbc $y_dec_gate 0.3
+# the core's top strap to the new one
+foreach x {-20.0 0.0 20.0} { run $x [expr {$y_core_top - 0.5}] [expr {$ytop - 0.5}] [expr {$y_core_top - 0.5}] [expr {$ytop - 0.5}] }
+
 # ---------------------------------------------------------------- straps
 hwire metal2 -$xedge $xedge [expr {$ytop - 0.5}] 1.0
+hwire metal2 -$xedge $xedge [expr {$y_core_top - 0.5}] 1.0
 hwire metal2 -$xedge $xedge [expr {$ybot + 0.5}] 1.0
+# the logic's VSS line across the old bottom edge, tied to the bottom strap beside the capacitors
+hwire metal2 -$xedge $xedge $y_vss_logic 1.0
+foreach s {-1 1} { v1 [expr {$s * $x_vss}] $y_vss_logic }
+foreach x {-27.8 -2.8 2.8} { run $x [expr {$ybot + 0.5}] $y_vss_logic [expr {$ybot + 0.5}] $y_vss_logic }
 
 # ---------------------------------------------------------------- pins and probed nets
 # the sampler on the left, the comparator on the right, the bias above and the clock generator below
@@ -478,8 +584,8 @@ foreach name {outp outn} { pin $name metal2 [expr {$xedge - 0.2}] [set y_$name] 
 pin vbn metal1 $x_vbn [expr {$ytop - 0.2}]
 pin vcm metal1 $x_vcm [expr {$ytop - 0.2}]
 pin vbnc metal1 $x_vbnc [expr {$ytop - 0.2}]
-pin p1 metal1 -9.7 [expr {$ybot + 0.2}]
-pin p2 metal1 9.7 [expr {$ybot + 0.2}]
+pin p1 metal1 -0.6 [expr {$ybot + 0.2}]
+pin p2 metal1 0.6 [expr {$ybot + 0.2}]
 foreach s {-1 1} side {p n} {
     text sat_$side metal2 [expr {$s * 9.5}] $y_top_node
     text sab_$side metal2 [expr {$s * 5.5}] $y_bot_node
@@ -493,6 +599,7 @@ foreach {net x y} [list fp 0 $yt_fp1 fn 0 $yt_fn1 tail 0 $yt_tail vpb 0 $y_vpb3 
 }
 text sp metal1 [in 2] [expr {$y3 + 4.2}]
 text sn metal1 [out 1] [expr {$y3 + 4.2}]
+text vw metal2 10.0 $y_vw
 
 write_gds pintherm_ota
 quit -noprompt

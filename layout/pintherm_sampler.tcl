@@ -288,21 +288,21 @@ set PL sky130_fd_pr__pfet_01v8_lvt
 set PH sky130_fd_pr__pfet_01v8_hvt
 set cds_left [list \
     [list Xrp_n $N 0.5 0.15 ip:d rst outn:d VSS 1] \
-    [list Xrp_p $P 1 0.15 outn:d rstb ip:d VDD 1] \
-    [list Xfp_pd $P 2 0.15 xnd:u VDD outn:d VDD 1] \
+    [list Xrp_p $P 1 0.15 outn:d rstb ip:d vddf 1] \
+    [list Xfp_pd $P 2 0.15 xnd:u vddf outn:d vddf 1] \
     [list Xfp_nd $N 1 0.15 outn:d VSS xnd:u VSS 1] \
     [list Xtp_d $NL 0.42 0.15 xnd:u VSS ip:d VSS 1] \
     [list Xtp_n $NL 0.42 0.15 ip:d p2 xp:u VSS 1] \
     [list Xfp_n $N 1 0.15 xp:u p1 outn:d VSS 1] \
-    [list Xfp_p $P 2 0.15 outn:d p1b xp:u VDD 1]]
+    [list Xfp_p $P 2 0.15 outn:d p1b xp:u vddf 1]]
 set cds_right [list \
-    [list Xfn_p $P 2 0.15 xn:u p1b outp:d VDD 1] \
+    [list Xfn_p $P 2 0.15 xn:u p1b outp:d vddf 1] \
     [list Xfn_n $N 1 0.15 outp:d p1 xn:u VSS 1] \
     [list Xtn_n $NL 0.42 0.15 xn:u p2 in:d VSS 1] \
     [list Xtn_d $NL 0.42 0.15 in:d VSS xpd:u VSS 1] \
     [list Xfn_nd $N 1 0.15 xpd:u VSS outp:d VSS 1] \
-    [list Xfn_pd $P 2 0.15 outp:d VDD xpd:u VDD 1] \
-    [list Xrn_p $P 1 0.15 in:d rstb outp:d VDD 1] \
+    [list Xfn_pd $P 2 0.15 outp:d vddf xpd:u vddf 1] \
+    [list Xrn_p $P 1 0.15 in:d rstb outp:d vddf 1] \
     [list Xrn_n $N 0.5 0.15 outp:d rst in:d VSS 1]]
 set gates_left [list \
     [list Xsx_hi_n $NL $w_bank_n $l_bank_n bot_hi:u dx e1:u VSS] \
@@ -330,8 +330,8 @@ row 0 $y_sw C0 C1u $gates_right [mirror_xs $gates_left $xs]
 mos Xsb_n $N 1 0.15 -0.79 $y_sw C0 C1u bot_b:u d vss_vbe:u VSS
 
 # ---------------------------------------------------------------- drive rows
-# Every drive is rebuilt on vddf (the schematic's comments give the sizes); the VDD-referred complements of p1
-# and rst sit at the left end of the first row. Outputs go up, supplies, inputs and the series nodes down.
+# Every drive is rebuilt on vddf (the schematic's comments give the sizes), the complements of p1 and rst too,
+# which sit at the left end of the first row. Outputs go up, supplies, inputs and the series nodes down.
 proc inv {name in out sup model {w 0.42}} {
     return [list [list ${name}n $::N 0.42 0.15 $out:u $in VSS:d VSS] [list ${name}p $model $w 0.15 $out:u $in $sup:d $sup]]
 }
@@ -343,7 +343,7 @@ proc nor {name a b out m} {
         [list ${name}_p1 $::PH 1.68 0.15 $m:d $a vddf:d vddf] \
         [list ${name}_p2 $::PH 1.68 0.15 $out:u $b $m:d vddf]]
 }
-set dr1_left [concat [inv Xir rst rstb VDD $PH 0.84] [inv Xi1 p1 p1b VDD $PH 0.84] \
+set dr1_left [concat [inv Xir rst rstb vddf $PH 0.84] [inv Xi1 p1 p1b vddf $PH 0.84] \
     [nor Xga da_i dl da ga_m] [inv Xgb da da_b vddf $PH 0.84] \
     [list [list Xa_inv_n $N 0.42 0.15 a_b:u p2a VSS:d VSS] [list Xa_inv_p $PH 0.84 0.15 a_b:u p2a vddf:d vddf] \
           [list Xa_buf_n $N 0.42 0.15 a:u a_b VSS:d VSS] [list Xa_buf_p $PH 0.84 0.15 a:u a_b vddf:d vddf]]]
@@ -572,7 +572,6 @@ v1 $x_vss $y_shield
 vwire metal1 $x_vddf $ty(C3,vddf) $ty(C1u,vddf) 0.5
 foreach ch {C1u C2u C3} { hit $ch vddf $x_vddf }
 vwire metal1 $x_vdd $y_vdd_bot $y_vdd_top 0.5
-foreach ch {C1u C2u} { hit $ch VDD $x_vdd }
 lappend span(C0,VSS) 62.0
 foreach y [list $y_vss_bot $y_vss_top] { hwire metal2 $x_left $x_right $y 1.0; v1 $x_vss $y }
 foreach y [list $y_vdd_bot $y_vdd_top] { hwire metal2 $x_left $x_right $y 1.0; v1 $x_vdd $y }
@@ -591,6 +590,10 @@ hit C1u outn $x_outn_down
 v1 $x_outn_down $y_outn
 hwire metal2 $x_outn_down $x_right $y_outn 0.32
 pin outn metal2 [expr {$x_right - 0.2}] $y_outn
+# VSS shield between outn and C3. Without it dl, p1da and p1dx faced outn over its whole length (1.2 fF from
+# dl alone, none on outp), and their VDD-level swing under the supply ripple reached the held output.
+hwire metal2 $x_vss $x_right [expr {$y_outn + 0.6}] 0.32
+v1 $x_vss [expr {$y_outn + 0.6}]
 
 # ---------------------------------------------------------------- RC section, left of the switch and drive rows
 # Xrs (res_high_po, 0.35 x 21 um) from vddf_in to vddf, and the three 20 x 20 um NMOS capacitors on vddf
