@@ -684,3 +684,23 @@ OTA bench without an operating point on the extracted OTA at ss_cold
    that signoff sets; the same deck ran in plain ngspice). Removing any one of the new parts brought it back, so
    the start was marginal. The bench now seeds the OTAs' inner nodes (tail, vw, vpb, vpbc, the fold and cascode
    nodes, cmfb) from the start-up transient's end point, as it already did for the bias.
+
+Open after the charge-domain changes
+   Three figures of the main configuration moved with these changes and are not mended yet.
+
+   * The OTA bench at ss_cold in ``signoff/pintherm.toml`` (every leaf extracted) finds no operating point with
+     the seeded inner nodes: Newton lands on the dead state with vbn at -0.91 V and cmfb at -1.88 V. The same
+     bench without the inner seeds gives 73.36 dB and 89.0 deg there, but then the OTA's own configuration at
+     ss_cold falls back to the zero-supply point described above. Seeding tail, vw, vpb and vpbc alone, all
+     inner nodes but cmfb, or every inner node at zero also failed in the main configuration (ss_cold,
+     ``signoff sim``, 2026-12-23).
+   * The integrator bench's dVBE step error rose from 0.705, 0.815 and 0.968 % to 0.896, 0.997 and 1.288 % at
+     tt, ss_cold and ff_hot, and its VBE step error from 0.580, 0.516 and 0.810 % to 0.612, 0.537 and 0.933 %
+     (main configuration, every leaf extracted, ``signoff sim``, 2026-12-23, the earlier figures from the
+     previous commit built in a copy). The sampler's changes alone account for 0.06 % of it at tt. The
+     held-output drift at the strobe doubled (2.6 to 5.8 mV at tt) and the drift before p1 fell from 12.4 to
+     4.8 mV.
+   * The 128-cycle conversion at tt reads a fine count error of 0.163 counts against the 0.15 of
+     conversion_fine, with the count error at 0.40 counts, the model agreement at 0 counts and the supply
+     current at 31.50 uA (conversion bench, ``signoff sim``, 2026-12-23). The fine count error before the
+     change was not measured again here.
