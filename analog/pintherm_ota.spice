@@ -72,8 +72,8 @@ Xpc_n     outn  vpbc  sn    vw   sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 * the 2 ns before p2 opens (0.3 % of the dVBE step under the ripple row's square wave, 0.1 % with this well).
 * The bias copies Xbp_pc and Xbc_pc stay on VDD: in the quiet well they let vpb and vpbc lag the supply (0.3 %).
 * Xrw has the resistance of 40 um, as two segments.
-Xrw0      VDD   rw    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=20
-Xrw1      rw    vw    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+Xrw0      VDD   rw    VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+Xrw1      rw    vw    VSS  sky130_fd_pr__res_high_po w=0.35 l=20
 Xcw       VSS   vw    VSS   VSS  sky130_fd_pr__nfet_01v8 w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PMOS bias gates held to VDD

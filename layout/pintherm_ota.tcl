@@ -506,7 +506,7 @@ foreach name {Xct Xcw} x {-25.5 4.1} l {20 17} {
 }
 set y_res -25.3
 foreach name {Xrw0 Xrw1} x {23.4 25.9} {
-    place $name sky130_fd_pr__res_xhigh_po_0p35 $x $y_res l 20
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y_res l 20
     vl $x $y_res
     vwire metal1 $x [expr {$ybot + 0.5}] $y_res 0.29
     v1 $x [expr {$ybot + 0.5}]

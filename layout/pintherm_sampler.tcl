@@ -601,8 +601,13 @@ v1 $x_vss [expr {$y_outn + 0.6}]
 # as outn's is.
 # The outputs must carry equal loads: the 19 fF that outn's long run added on its own turned the output common
 # mode's settling at the end of p1 into a differential step of 0.3 mV every cycle at ff, 125 C.
-set x_outp_down 81.0
+# Its drop runs beside the VDD line behind a VSS wire: bare, it took 2.6 fF from VDD, which outn does not see,
+# and the supply ripple's edges then moved the dVBE step by 1.0 %.
+set x_outp_down 81.6
+set x_outp_shield 80.9
 vwire metal1 $x_outp_down $y_outp_bot $ty(C1u,outp) 0.23
+vwire metal1 $x_outp_shield $y_out_shield $ty(C1u,outp) 0.23
+v1 $x_outp_shield $y_out_shield
 hit C1u outp $x_outp_down
 v1 $x_outp_down $y_outp_bot
 hwire metal2 $x_outn_down [expr {$x_outp_down + 0.16}] $y_outp_bot 0.32
