@@ -38,11 +38,12 @@ Xtail3    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 * The pair sits in its own well on tail, and tail is held to VSS by a MOS capacitor. In p2 the summing nodes'
 * common mode is held only by Cint, so with the well on VDD a supply edge dragged them about 37 mV through the
 * well and the tail, and the sampler's small asymmetries turned that into a dVBE step error of 2.5 % under the
-* ripple row's square wave. Well on tail alone gave 1.2 %, and 3.3 pF on tail takes the common-mode kick to a few
-* millivolts.
+* ripple row's square wave. Well on tail alone gave 1.2 %, and a capacitor on tail takes the common-mode kick to a
+* few millivolts. It is a 20 um MIM (0.8 pF): a 3.3 pF NMOS capacitor there, in inversion at the tail's level,
+* sent Newton to NaN or to the dead state in the OTA bench's operating point at tt and ss_cold.
 Xin_p     fn    xp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xin_n     fp    xn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xct       VSS   tail  VSS   VSS  sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xct0      VSS   tail  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Folding sinks, 3 I_u a side
 * Two units sit on vbn and one on the feedback node cmfb, which gives the CMFB a range of

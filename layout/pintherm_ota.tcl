@@ -489,10 +489,21 @@ foreach s {-1 1} {
 tap psubdiff psubdiffcont -22.8 [expr {$y5 - 1.9}] 22.8 [expr {$y5 - 1.5}]
 
 # ---------------------------------------------------------------- capacitors and the vw filter, under the logic
-# Xct (tail) on the left and Xcw (vw) on the right, NMOS capacitors 20 um wide with source, drain and ring on
-# VSS; the two segments of Xrw beside Xcw, VDD to the logic's supply track and vw up with Xcw's gate.
+# Xct0 (tail) on the left, a 20 um MIM with tail on its bottom plate, and Xcw (vw) on the right, an NMOS
+# capacitor 20 um wide with source, drain and ring on VSS; the two segments of Xrw beside Xcw, VDD to the
+# logic's supply track and vw up with Xcw's gate.
 set y_cap_bot -25.0
-foreach name {Xct Xcw} x {-25.5 4.1} l {20 17} {
+set x_ct -25.5
+place Xct0 sky130_fd_pr__cap_mim_m3_1 $x_ct $y_cap_bot w 20 l 20
+# top plate out to the left, 1.34 um clear of the bottom plate, and down to metal1 and up to the VSS line
+set x_ct_land [expr {$x_ct - 1.64}]
+set y_ct_exit [expr {$y_cap_bot + 10.0}]
+rect metal4 [expr {$x_ct_land - 0.2}] [expr {$y_ct_exit - 0.25}] [expr {$x_ct + 0.8}] [expr {$y_ct_exit + 0.25}]
+v3 $x_ct_land $y_ct_exit
+v2 $x_ct_land $y_ct_exit
+sq metal3 $x_ct_land $y_ct_exit 0.6
+run $x_ct_land $y_ct_exit $y_vss_logic $y_ct_exit $y_vss_logic
+foreach name {Xcw} x {4.1} l {17} {
     place $name sky130_fd_pr__nfet_01v8 $x $y_cap_bot w 20 l $l topc 0
     rect metal1 [expr {$x + 0.455}] [expr {$y_cap_bot + 20.7}] [expr {$x + $l + 0.975}] [expr {$y_cap_bot + 21.45}]
     foreach dx {2.0 6.0 10.0 14.0} { vl [expr {$x + $dx}] [expr {$y_cap_bot + 21.26}] }
@@ -519,13 +530,11 @@ vwire metal1 24.14 $y_rtop $y_vdd_logic 0.23
 v1 24.14 $y_vdd_logic
 hwire metal2 $x_vdd 24.14 $y_vdd_logic 0.32
 v13 26.64 $y_rtop
-# tail down the left side on metal3 to Xct's gate
+# tail down the left side on metal3 into Xct0's bottom plate
 set x_cap_line 24.2
 hwire metal2 -$x_cap_line -[in 7] $yt_tail 0.3
 v2 -$x_cap_line $yt_tail
-vwire metal3 -$x_cap_line [expr {$y_cap_bot - 0.3}] $yt_tail 0.4
-v2 -$x_cap_line [expr {$y_cap_bot - 0.3}]
-hwire metal2 -$x_cap_line $x_gate(Xct) [expr {$y_cap_bot - 0.3}] 0.32
+vwire metal3 -$x_cap_line [expr {$y_cap_bot + 15.0}] $yt_tail 0.4
 # vw from the cascode well's tap down the right side to Xcw's gate and Xrw
 set y_vw [expr {$y3 - 4.7}]
 vl 3.75 $y_vw
