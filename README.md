@@ -77,19 +77,33 @@ modes, both trims, the sleep current and the average current against conversion 
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `analog/`, with the reason for each size beside the device.
-The front end is also drawn (`layout/pintherm_frontend.tcl`), and every sign-off bench simulates its extraction.
+Every analog leaf but the clock generator is also drawn, by a short Magic script in `layout/` from the kit's
+device generators, and every bench of the main configuration simulates the extraction of all five drawn leaves.
 
 | block | what it does | ports |
 |---|---|---|
 | `pintherm_bias` | Cascoded β-multiplier on res_high_po with start-up, the RC-filtered supply vddf (about 6 kΩ, 100 pF), the unit-source gates vbp and vbpc, the NMOS gates vbn and vbnc and a VSS-referenced vcm. pwr low clamps every bias off and holds the start-up off. | VDD VSS pwr vddf vbp vbpc vbn vbnc vcm |
 | `pintherm_frontend` | Four low-Vt cascoded unit sources (14/8 µm), a make-before-break PMOS steering pair per source with local drivers on vddf, and two PNPs of four units. | vddf VSS vbp vbpc steer0..3 e1 e2 |
-| `pintherm_sampler` | Two α banks and a unit pair of cap_mim_m3_1 units with 4 µm low-Vt bank gates, on their own RC section after vddf. The banks sample only in cycles that end in a ΔVBE transfer and the unit pair only in cycles that end in a VBE transfer. | VDD VSS vddf e1 e2 xp xn p1da p1dx dl p2a p2v |
-| `pintherm_ota` | Fully differential folded-cascode OTA, low-Vt PMOS input pair, switched-capacitor common-mode feedback. | VDD VSS inp inn outp outn vcm vbn vbnc p1 p2 |
-| `pintherm_integrator` | Correlated-double-sampling integrator around the OTA and the sampler, Cint = 4 Cu a side, reset. | VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v rst outp outn |
+| `pintherm_sampler` | The integrator's whole switched-capacitor network: two α banks, the unit pair and Cint (4 Cu a side) of cap_mim_m3_1 units, the 4 µm low-Vt bank gates, the offset-sampling, Cint-plate and reset switches and their drives, on its own RC section after vddf. The banks sample only in cycles that end in a ΔVBE transfer and the unit pair only in cycles that end in a VBE transfer, against its own ground vss_vbe. | VDD VSS vss_vbe vddf_in e1 e2 xp xn outp outn p1 p2 p1da p1dx dl p2a p2v rst |
+| `pintherm_ota` | Fully differential folded-cascode OTA, low-Vt PMOS input pair, switched-capacitor common-mode feedback. | VDD VSS xp xn outp outn vcm vbn vbnc p1 p2 |
+| `pintherm_integrator` | The sampler and the OTA, with vss_vbe tied to VSS. | VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v rst outp outn |
 | `pintherm_comparator` | PMOS-input StrongARM latch and an SR latch with a dominant force0. | VDD VSS inp inn strobe force0 d db |
 | `pintherm_clockgen` | Non-overlapping phases, bottom-plate phases, the strobe and the gating of the transfers by a latched d, from sky130_fd_sc_hd cells; clk passes the kit's clock gate on pwr, so every phase stops low asleep. | VDD VSS pwr clk d swap p1 p2 p1da p1dx dl p2a p2v strobe |
 | `pintherm_ctrl_if` | The controller `rtl/pintherm_ctrl.sv` in ngspice's d_cosim (Icarus) with a 300 ps clock-to-output delay, and kit buffers on every output. | VDD VSS clk rst_n pd start osr0 osr1 cont d steer0..3 swap int_rst force0 pwr count0..13 done drdy |
 | `pintherm` | Top level. | VDD VSS clk rst_n pd start osr0 osr1 cont count0..13 done drdy |
+
+### Drawn leaves
+
+Each drawn leaf has its own configuration, `signoff/pintherm_LEAF.toml`, which passes DRC (KLayout and Magic),
+LVS and extraction and judges one row on that leaf's extraction alone. `make layout-png` draws the pictures.
+
+| leaf | area | drawn row, on its own extraction | picture |
+|---|---|---|---|
+| `pintherm_frontend` | 8124 µm² | ripple shift of the averaged ΔVBE | ![front end](doc/img/pintherm_frontend_layout.png) |
+| `pintherm_sampler` | 25777 µm² | ripple shift of the integrated ΔVBE step, read at the OTA's output | ![sampler](doc/img/pintherm_sampler_layout.png) |
+| `pintherm_ota` | 4067 µm² | phase margin | ![OTA](doc/img/pintherm_ota_layout.png) |
+| `pintherm_comparator` | 765 µm² | 1 mV decision time | ![comparator](doc/img/pintherm_comparator_layout.png) |
+| `pintherm_bias` | 24886 µm² | start-up | ![bias](doc/img/pintherm_bias_layout.png) |
 
 ## Running it
 
