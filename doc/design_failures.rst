@@ -685,25 +685,26 @@ OTA bench without an operating point on the extracted OTA at ss_cold
    the start was marginal. The bench now seeds the OTAs' inner nodes (tail, vw, vpb, vpbc, the fold and cascode
    nodes, cmfb) from the start-up transient's end point, as it already did for the bias.
 
-Open after the charge-domain changes
-   Three figures of the main configuration moved with these changes and are not mended yet.
+OTA bench without an operating point after the charge-domain changes
+   With the 3.3 pF NMOS capacitor on tail, the OTA bench's operating point at ss_cold in the main configuration
+   (every leaf extracted) went to NaN or to the dead state with vbn at -0.91 V, whatever the seeds, and at tt in
+   the OTA's own configuration once the well filter was on res_high_po. Gmin stepping, KLU, a larger gmin and a
+   smaller rshunt each left it on a wrong or dead point, and removing only that capacitor from the extraction
+   let Newton reach the live point (split runs on the failing decks, 2026-12-23). The tail capacitor is now a
+   20 um MIM, 0.8 pF, which is linear. The ripple shift reads 0.028 % at tt and 0.053 % at ff_hot with it on the
+   schematic OTA, and the bench's operating point converges at both corners.
 
-   * The OTA bench at ss_cold in ``signoff/pintherm.toml`` (every leaf extracted) finds no operating point with
-     the seeded inner nodes: Newton lands on the dead state with vbn at -0.91 V and cmfb at -1.88 V. The same
-     bench without the inner seeds gives 73.36 dB and 89.0 deg there, but then the OTA's own configuration at
-     ss_cold falls back to the zero-supply point described above. Seeding tail, vw, vpb and vpbc alone, all
-     inner nodes but cmfb, or every inner node at zero also failed in the main configuration (ss_cold,
-     ``signoff sim``, 2026-12-23).
-   * The integrator bench's dVBE step error rose from 0.705, 0.815 and 0.968 % to 0.896, 0.997 and 1.288 % at
-     tt, ss_cold and ff_hot, and its VBE step error from 0.580, 0.516 and 0.810 % to 0.612, 0.537 and 0.933 %
-     (main configuration, every leaf extracted, ``signoff sim``, 2026-12-23, the earlier figures from the
-     previous commit built in a copy). The sampler's changes alone account for 0.06 % of it at tt. The
-     held-output drift at the strobe doubled (2.6 to 5.8 mV at tt) and the drift before p1 fell from 12.4 to
-     4.8 mV.
-   * The 128-cycle conversion at tt reads a fine count error of 0.163 counts against the 0.15 of
-     conversion_fine, with the count error at 0.40 counts, the model agreement at 0 counts and the supply
-     current at 31.50 uA (conversion bench, ``signoff sim``, 2026-12-23). The fine count error before the
-     change was not measured again here.
+res_xhigh_po in the model's mismatch samples
+   The first well filter of the output cascodes was two res_xhigh_po segments (about 270 kohm). In two mismatch
+   samples the model's integrator deck failed on them, with an overflow at tt and a singular matrix at the
+   resistor's middle node at ss_cold. The same drawing on res_high_po gives about 37 kohm and 100 ns with the
+   well capacitor, which still keeps the cascodes' well quiet across a 1 ns supply edge.
+
+Integrator steps after the charge-domain changes
+   The integrator bench's dVBE step error first rose from 0.97 to 1.29 % at ff_hot and its held-output drift at
+   the strobe doubled with the new wells (main configuration, ``signoff sim``, 2026-12-23). With the matched
+   outputs, the MIM on tail and the high_po filter it reads 0.67 % for dVBE and 0.62 % for VBE at ff_hot, of
+   which the drawn network accounts for -0.54 and +0.65 %, and a drift of -32 uV a cycle.
 
 Unequal output loads in the drawn sampler
    outn left the sampler along the whole bottom edge and outp straight out on the right, so outn carried

@@ -427,13 +427,15 @@ nothing in that time. In p2 the summing nodes' common mode is held only through 
 sampler a supply edge moved it by about 37 mV through the input pair's well and the tail. The sampler's small
 asymmetries turned that into a differential charge of 2.5 % of the step. We removed the paths one at a time:
 
-* The input pair has its own well on tail, and a 3.3 pF MOS capacitor holds tail to VSS.
-* The output cascodes have their own well on vw, which is VDD through about 270 kohm with 2.8 pF to VSS and
-  carries no current, so their drain junctions no longer kick the held outputs at each edge.
+* The input pair has its own well on tail, and a 0.8 pF MIM holds tail to VSS. A 3.3 pF NMOS capacitor did the
+  same job but left the OTA bench's operating point without a live solution at tt and ss_cold.
+* The output cascodes have their own well on vw, which is VDD through about 37 kohm of res_high_po with 2.8 pF to
+  VSS and carries no current, so their drain junctions no longer kick the held outputs at each edge.
 * MOS capacitors from vpb and vpbc to VDD keep the PMOS V_SG through an edge. The cascode gates face the quiet
   well, and without them vpbc lagged the supply by about 25 ns at ff_hot.
-* In the sampler, the p1 and rst complements and the wells of the CDS, dummy and reset PMOS run from vddf, and a
-  VSS shield keeps dl, p1da and p1dx off outn.
+* In the sampler, the p1 and rst complements and the wells of the CDS, dummy and reset PMOS run from vddf, a
+  VSS shield keeps dl, p1da and p1dx off outn, and outp's drop runs behind a VSS wire beside the VDD line, where
+  2.6 fF from VDD had moved the shift to 1.0 %.
 
 None of these adds a DC current, and the OTA draws the same 15.7 uA at tt as before.
 
