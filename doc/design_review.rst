@@ -329,7 +329,10 @@ and the run that covers it.
        supply port vddf, so its RC section could have been shorted in the drawing with LVS agreeing.
      - serious
      - The sampler's configuration judges the shift of the integrated dVBE step under the specification's
-       ripple at the OTA's output, with the OTA from its schematic. The supply port stays vddf_in.
+       ripple at the OTA's output, with the OTA from its schematic. The supply port stays vddf_in. Its first
+       run on the drawn sampler read 2.5 %, through the OTA's wells and the sampler's VDD-referred switches.
+       The OTA's input pair and output cascodes now sit in wells of their own, tail and the PMOS bias gates
+       are decoupled, the sampler's switches run from vddf and its outputs carry matched, shielded routes.
      - ``sampler_ripple`` at every corner on the extracted sampler; LVS of the sampler
    * - E8
      - Phases routed beside xp or xn put unbalanced charge into one side: 0.05 fF from p2a into xp is 0.36 %
