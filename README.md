@@ -120,7 +120,7 @@ The test command, which CI runs through `.ci/run`, is
 
 It runs the measurement and model tests (pytest), the controller testbench in Icarus, `signoff run` on each
 configuration in `signoff/` (every bench, corner, mismatch sample and planted fault, and DRC, LVS and extraction
-of the drawn front end), and then `make spread`. Other targets:
+of every drawn leaf), and then `make spread`. Other targets:
 
     make conversion     # a 128-cycle conversion of the whole sensor, from reset through its wake-up, at tt (CORNER=ss_cold for another)
     make sim BENCH=ota CORNER=ss_cold   # one bench at one corner while designing
@@ -131,7 +131,7 @@ of the drawn front end), and then `make spread`. Other targets:
     make ripple-paths ripple-frequency bank-injection   # the supply-rejection and injection studies
     make model-sweep    # the model over 300 mismatch samples at tt (MODEL_JOBS=3)
     make transfer       # refits the transfer function (rewrites model/transfer.py)
-    make layout layout-png   # the front end's GDS and its picture
+    make layout layout-png   # every drawn leaf's GDS and its picture
     make datasheet-plots datasheet-table   # the datasheet's curves and tables from the last sign-off run
 
 `make conversion` prints the count, the fine count, the ideal count, the temperature that the count reads and
@@ -143,19 +143,20 @@ the die temperature after signoff's own lines, and exits 0 whenever the conversi
 |---|---|
 | `doc/datasheet.rst` | pins, modes, timing, transfer function and both trims, characteristics, curves |
 | `doc/design_note.rst` | the design against Meijer's original, the order of events in a cycle, power-down, resolution and trims, supply rejection |
-| `doc/design_review.rst` | the review cases R1 to D9, with their fixes and the runs that cover them |
+| `doc/design_review.rst` | the review cases R1 to E9, with their fixes and the runs that cover them |
 | `doc/design_failures.rst` | every design failure met on the way, with its cause and fix |
-| `doc/verification.md` | the benches, the model, the controller's bench and flow, the layout and the corner crossings |
+| `doc/verification.md` | the benches, the model, the controller's bench and flow, the drawn leaves and the corner crossings |
 
 ## Known limits
 
-Four items stand in `signoff/pending`. Two of the plan's own targets stay open after three recorded attempts:
-the integrator leaks up to 0.174 % of its output a cycle at the hot crossings against a target of 0.05 %, and
-the bank gates inject −0.13 % of the ΔVBE step at tt; the model takes both from each run's transistor
-integrator. The conversion's run time (18 to 20 minutes a corner in the run above) stays above the plan's 10.
-At one crossing, fs, −40 °C, 1.62 V, one mismatch sample of the model reads 1.47 °C after the trim in 1/µ at
-4096 cycles, over the 1.0 °C that our own row holds at the locked corners (1.77 °C after the offset trim, within
-the specification's 2.5 °C); it is not mended yet. `doc/verification.md` has every crossing's figures.
+Seven items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
+generator's layout, the analog top cell and the macro with its LEF. Two of the plan's own targets stay open
+after three recorded attempts: the bank gates inject −0.13 % of the ΔVBE step at tt on the schematic, and the
+integrator's leak at the hot crossings, now within its 0.05 % target on the schematic, grows with the extraction
+(the crossings' figures are in `doc/verification.md`). The model takes both from each run's transistor
+integrator. The conversion's run time stays above the plan's 10 minutes a corner, and its CPU time with every
+leaf extracted is 74 % above the second release's deck against a budget of 30 %, most of it from the six delay
+stages that the clock generator's line B gained for the drawn comparator; that item has no attempt yet.
 
 ## CI time
 
