@@ -25,8 +25,8 @@ Features
 * A second one-point trim, an offset in 1/mu, that removes the spread of VBE proportional to absolute
   temperature.
 * Supply current of about 30 uA at typical while converting, plus the controller's 3.2 uW.
-* Analog blocks as hand-written SPICE on the kit's devices, the DEM front end drawn and extracted, and the
-  controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
+* Analog blocks as hand-written SPICE on the kit's devices, every one but the clock generator drawn and
+  extracted, and the controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
 
 Pins
 ----
@@ -201,8 +201,8 @@ The table comes from the sign-off run named below and is generated from its valu
 ``doc/datasheet_table.py`` (``make datasheet-table``). Min and max are taken over the corners tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C) and over the mismatch
 samples of each row. Typ is the value at tt, or the mean of its samples. The source column says whether a figure
-comes from the model, from the schematic, or from the schematic with the front end simulated from its
-extracted layout.
+comes from the model or from the transistor netlists, in which every drawn leaf is simulated from its extraction
+and the clock generator from its schematic.
 
 .. include:: datasheet_table.rst
 
