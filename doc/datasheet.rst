@@ -18,13 +18,13 @@ Features
   to second order without any calibration beyond the offset trim.
 * Both emitter voltages are sampled at one instant by a fully differential integrator, and the front end and the
   sampler's switches run from RC-filtered supplies, so a 100 mV, 5 MHz supply ripple moves the averaged dVBE by
-  at most 0.038 % (extracted front end) at the three corners and 0.023 % at the crossings of the ranges.
-* Power-down with the clock running: 0.015 uA of analog current at typical (0.58 uA at 125 C, fast process)
-  plus the controller's 0.12 uW, and a wake-up of 32 clock cycles.
+  at most 0.026 % at the three corners and 0.026 % at the crossings of the ranges, with every leaf extracted.
+* Power-down with the clock running: 0.021 uA of analog current at typical (0.60 uA at 125 C, fast process)
+  plus the controller's 0.40 uW, and a wake-up of 32 clock cycles.
 * One conversion in 132 us (128 cycles, about 5 C a count) to 16.4 ms (16384 cycles, about 0.04 C a count).
 * A second one-point trim, an offset in 1/mu, that removes the spread of VBE proportional to absolute
   temperature.
-* Supply current of about 30 uA at typical while converting, plus the controller's 3.2 uW.
+* Supply current of about 31.5 uA at typical while converting, plus the controller's 3.3 uW.
 * Analog blocks as hand-written SPICE on the kit's devices, every one but the clock generator drawn and
   extracted, and the controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
 
@@ -115,17 +115,17 @@ see clk.
      - ff_hot
      - Source
    * - Analog supply current asleep, clk running, the larger after a conversion ending on d = 1 or d = 0
-     - 0.015 uA
-     - 0.58 uA
-     - sleep bench, front end extracted
+     - 0.021 uA
+     - 0.60 uA
+     - sleep bench, leaves extracted
    * - Controller power asleep, 1 MHz clk
-     - 0.123 uW
+     - 0.403 uW
      -
      - OpenSTA on the routed controller, sleep activity
    * - Wake-up from pwr rising until the bias, every state's dVBE and VBE and the OTA common mode have settled
-     - 11.5 us
-     - 11.5 us
-     - wake bench, front end extracted (11.5 us at ss_cold too)
+     - 12.5 us
+     - 12.5 us
+     - wake bench, leaves extracted (11.5 us at ss_cold)
 
 The controller waits W = 32 cycles after pwr rises, which is twice the longest wake-up at any corner and
 crossing (14.5 us at ff, 125 C, 1.62 V with high R and C, in the wake bench's own run there). In one-shot
@@ -143,7 +143,7 @@ curve below gives the average supply current, with the controller, against the c
 
    Average supply current against the conversion rate, one-shot from power-down, from the sign-off run's
    supply current converting (30.3 uA) and asleep (0.015 uA) at tt and the controller's power from the flow
-   (3.15 uW converting, 0.123 uW asleep).
+   (3.30 uW converting, 0.403 uW asleep).
 
 Transfer function and trim
 --------------------------
@@ -207,25 +207,22 @@ and the clock generator from its schematic.
 .. include:: datasheet_table.rst
 
 Every figure in this table and in the curves below comes from the sign-off run that ``.ci/run`` made on a clean
-clone on 2026-12-23, started at 04:43 UTC, on the commit "Fault patch: the unit pair's gate fault on the 4 um
-bank gates' context" (``make test``, stock ngspice 45, SIGNOFF PASS). The controller's flow and bench figures
-and the resolution table come from the same run. The first release's ``make model-sweep`` at tt over 300
-mismatch samples (2026-12-22 and 23, on the first release's cells) gave a temperature error after the offset
-trim of 0.77 C on average and 1.22 C at most, and it was not run again on these cells.
+clone on 2026-12-23, started at 19:40 UTC, on the commit "Pending: the conversion's CPU budget, the leak row's
+figures on the plate-switch fix; the 4096-cycle crossing row is met; README blocks and drawn leaves" (``make
+test``, stock ngspice 45, SIGNOFF PASS), with every drawn leaf simulated from its extraction. The controller's
+flow and bench figures and the resolution table come from the same run. The 300-sample ``make model-sweep`` was
+not run again on the drawn leaves.
 
-Across the crossings of the ranges that the three corners leave out (ss at -40 and 125 C, 1.62 V, with low R
-and C; ff at 125 C, 1.62 V, with high R and C; sf and fs at -40 C, 1.62 V and at 125 C, 1.98 V), the model on
-the final cells (20 mismatch samples at each, 2026-12-23) reads an error after the offset trim at 1024 cycles
-of 1.94 C at most, at ss, 1.62 V with low R and C, and 0.84 to 1.77 C at the other crossings. The trim in 1/mu
-takes the first down to 1.43 C and leaves 1.04 to 1.74 C elsewhere. At 4096 cycles the trim in 1/mu leaves
-0.53 to 0.78 C at every crossing but one sample at fs, -40 C, which reads 1.47 C, because a weak bank gate
-loses 1.1 % of its dVBE step there. The ripple shift stays within 0.023 % at every crossing (schematics).
-``doc/verification.md`` lists every crossing's figures.
+At the crossings of the ranges that the three corners leave out, the model over 20 mismatch samples on the final
+cells (``make crossings``, 2026-12-23) reads an error after the offset trim at 1024 cycles of at most 1.69 C (ss,
+1.62 V, low R and C) and 1.52 C at sf, 125 C, 1.98 V. The trim in 1/mu at 4096 cycles leaves at most 0.59 C at
+the ss, ff and sf cold crossings, but 1.78 C in one sample at sf, 125 C, 1.98 V, where the integrator's leak is
+largest, and this is an open item. ``doc/verification.md`` lists every crossing's figures.
 
 The controller was synthesised, placed and routed with the kit's stock OpenROAD flow on sky130hd (``flow/``,
-same run). It takes 3944 um2 of standard cells and draws an estimated 3.15 uW at 1 MHz while converting and
-0.123 uW asleep (OpenSTA at tt, 1.80 V, 25 C, without simulation vectors), which adds about 1.8 uA and 0.07 uA to
-the supply currents in the table. Its worst setup slack is 0.897 ns and its worst hold slack 0.098 ns over its
+same run). It takes 4068 um2 of standard cells and draws an estimated 3.30 uW at 1 MHz while converting and
+0.403 uW asleep (OpenSTA at tt, 1.80 V, 25 C, without simulation vectors), which adds about 1.8 uA and 0.22 uA to
+the supply currents in the table. Its worst setup slack is 0.949 ns and its worst hold slack 0.100 ns over its
 slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate, with no routing violation
 (layout of the controller).
 

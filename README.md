@@ -35,41 +35,45 @@ for each start or continuously, and powers down with the clock still running.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone with an empty HOME on
-2026-12-23, started at 04:43 UTC on the commit "Fault patch: the unit pair's gate fault on the 4 um bank gates'
-context" (`make test`, stock ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R
-and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). It ended SIGNOFF PASS for both configurations. The front
-end is simulated from its extracted layout in every bench and every other block from its schematic; signoff's
-own table labels these rows "schematic". The temperature errors come from the model over 20 mismatch samples at
-each corner, and the controller's rows from its RTL bench and its routed layout.
+2026-12-23, started at 19:40 UTC on the commit "Pending: the conversion's CPU budget, the leak row's figures on
+the plate-switch fix; the 4096-cycle crossing row is met; README blocks and drawn leaves" (`make test`, stock
+ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff,
+1.98 V, 125 °C, low R and C). It ended SIGNOFF PASS for all six configurations. Every bench of the main
+configuration simulates the extraction of the five drawn leaves (front end, bias, sampler, OTA, comparator); the
+clock generator and the kit cells are schematics, and signoff's own table labels these rows "schematic". The
+temperature errors come from the model over 20 mismatch samples at each corner, and the controller's rows from
+its RTL bench and its routed layout.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| temperature error after the offset trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.93 °C | 1.08 °C | 1.02 °C | met, model; stretch missed in 2 of 60 runs |
-| the same, nominal part (own row) | ≤ 2.5 °C | 0.73 °C | | | met, model |
-| error after the trim in 1/µ, 4096 cycles with noise, 20 samples (own row) | ≤ 1.0 °C | 0.61 °C | 0.70 °C | 0.60 °C | met, model |
-| model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 1 | 0 | met, model and transistors |
-| ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.047 % | | | met, front end extracted |
-| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.025 % | 0.038 % | 0.014 % | met, stretch met, front end extracted |
-| DRC (KLayout and Magic) and LVS of the front end, ripple on its extraction alone | 0 errors, match | | | | met, SIGNOFF PASS |
-| OTA DC gain | ≥ 60 dB | 76.7 dB | 74.5 dB | 78.2 dB | met, schematic |
-| OTA phase margin, worse loop | ≥ 60° | 73.9° | 71.2° | 74.9° | met, schematic |
-| bias start-up from a 10 µs ramp | ≤ 50 µs | 12.0 µs | 17.2 µs | 16.3 µs | met, schematic |
-| 128-cycle count error (cycles counted from the waveforms: 128) | ≤ 2 counts | 0.40 (count 60) | 0.61 (count 47) | 0.56 (count 79) | met, front end extracted |
-| fine count error (own row) | ≤ 0.15 counts | 0.011 | 0.004 | 0.008 | met, front end extracted |
+| temperature error after the offset trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.89 °C | 1.26 °C | 0.97 °C | met, model; stretch missed in 3 of 60 runs |
+| the same, nominal part (own row) | ≤ 2.5 °C | 0.71 °C | | | met, model |
+| error after the trim in 1/µ, 4096 cycles with noise, 20 samples (own row) | ≤ 1.0 °C | 0.62 °C | 0.79 °C | 0.68 °C | met, model |
+| widest flat step at 16384 cycles, 20 samples (own row) | ≤ 0.3 °C | 0.1 °C | 0.1 °C | 0.1 °C | met, model |
+| wiring leak of the drawn sampler (own row) | ≤ 0.05 % a cycle | 0.0014 % | | | met, extracted sampler |
+| model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 0 | 0 | met |
+| ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.028 % | | | met |
+| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.020 % | 0.026 % | 0.012 % | met, stretch met |
+| OTA DC gain | ≥ 60 dB | 75.0 dB | 72.8 dB | 76.7 dB | met |
+| OTA phase margin, worse loop | ≥ 60° | 87.1° | 87.1° | 85.4° | met |
+| bias start-up from a 10 µs ramp | ≤ 50 µs | 14.4 µs | 17.9 µs | 16.4 µs | met |
+| 128-cycle count error | ≤ 2 counts | 0.22 | 0.04 | 0.19 | met |
+| fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.008 | 0.021 | 0.021 | met |
 | VBE transfers against the count (own row) | 0 | 0 | 0 | 0 | met |
-| strobe margin after φ2d (own row) | ≥ 0.5 ns | 2.95 ns | 5.0 ns | 2.3 ns | met |
-| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 3.7 µV | 3.2 µV | 4.1 µV | met, front end extracted |
-| supply current over a conversion, without the controller | ≤ 70 µA at tt | 30.3 µA | 21.7 µA | 44.6 µA | met, front end extracted |
-| sleep current, pwr low, clk running, without the controller (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.015 µA | | 0.58 µA | met, front end extracted |
-| wake-up from pwr rising (own row) | ≤ 16 µs (W/2, W = 32) | 11.5 µs | 11.5 µs | 11.5 µs | met, front end extracted |
-| controller bench failures, unknown outputs after reset | 0, 0 | 0 of 397 checks, 0 | | | met, RTL |
-| controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 0.897 ns, 0.098 ns, 0 | | | met, controller layout |
-| controller power converting and asleep (flow, 1 MHz, no row) | | 3.15 µW, 0.123 µW | | | OpenSTA estimate |
+| strobe margin after φ2d (own row) | ≥ 0.5 ns | 5.2 ns | 8.9 ns | 4.0 ns | met |
+| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 11.2 µV | 20.0 µV | 6.8 µV | met |
+| supply current over a conversion, without the controller | ≤ 70 µA at tt | 31.5 µA | | | met |
+| sleep current, pwr low, clk running, without the controller (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.021 µA | | 0.60 µA | met |
+| wake-up from pwr rising (own row) | ≤ 16 µs (W/2, W = 32) | 12.5 µs | 11.5 µs | 12.5 µs | met |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met, RTL |
+| controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 0.949 ns, 0.100 ns, 0 | | | met, controller layout |
 
-All four planted faults (two bias start-up slips, the unit pair on the wrong emitter, the DEM pointer stepping
-every cycle) and the layout fault were caught. The rotation removes most of the mismatch (`make spread` after
-the same run): one DEM state alone moves by 1.68 to 2.30 % (3σ), the four states of one swap position by
-0.55 to 0.56 %, and the eight-state average by 0.034 %.
+All four planted faults of the main configuration were caught, and so was each drawn leaf's own fault. In the
+same run each leaf's configuration passed DRC (KLayout and Magic), LVS, extraction and its row on its own
+extraction: the sampler's charge-domain ripple shift read 0.028, 0.142 and 0.053 % at tt, ss_cold and ff_hot
+(≤ 0.2 %, the 0.05 % stretch missed at ss_cold and ff_hot). `make spread` after the same run: one DEM state alone
+moves by 2.03 to 2.45 % (3σ), the four states of one swap position by 0.43 to 0.44 %, and the eight-state average
+by 0.024 %.
 
 The datasheet (`doc/datasheet.rst`) gives the same run's figures as a customer reads them, with the resolution
 modes, both trims, the sleep current and the average current against conversion rate.
@@ -149,7 +153,7 @@ the die temperature after signoff's own lines, and exits 0 whenever the conversi
 
 ## Known limits
 
-Seven items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
+Ten items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
 generator's layout, the analog top cell and the macro with its LEF. Two of the plan's own targets stay open
 after three recorded attempts: the bank gates inject −0.13 % of the ΔVBE step at tt on the schematic, and the
 integrator's leak at the hot crossings, now within its 0.05 % target on the schematic, grows with the extraction
@@ -157,11 +161,15 @@ integrator's leak at the hot crossings, now within its 0.05 % target on the sche
 integrator. The conversion's run time stays above the plan's 10 minutes a corner, and its CPU time with every
 leaf extracted is 74 % above the second release's deck against a budget of 30 %, most of it from the six delay
 stages that the clock generator's line B gained for the drawn comparator; that item has no attempt yet.
+At the crossings of the ranges, two mismatch samples at sf, 125 °C, 1.98 V read up to 1.78 °C after the trim in
+1/µ at 4096 cycles against our own 1.0 °C, and the OTA bench finds no operating point at the sf and ss cold
+crossings; neither has been attempted yet, and the last crossings run was stopped before its integrator,
+comparator, clock-generator, sleep, wake and front-end benches ran.
 
 ## CI time
 
-CI runs the stock ngspice 45. The run above took 1558 s of wall time on 8 cores and 6406 s of CPU in all (6313 s
-user, 93 s system), while other simulations of the corner crossings ran beside it on the same machine. The three
-conversions set the wall time (18 to 20 minutes each), and a model run took 22 to 29 s of CPU. The conversion with
-the wake-up cycles took 1174 s of CPU at tt against 1024 s for the first release's deck, both run side by side on
-one machine before the bank gates went to 4 µm, 14.7 % more and within the plan's 15 %.
+CI runs the stock ngspice 45. The run above took 2827 s of wall time on 8 cores and 13264 s of CPU in all
+(13127 s user, 137 s system), while a `make crossings` run with two jobs ran beside it on the same machine. The
+128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
+deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
+(see the known limits).

@@ -219,6 +219,51 @@ of its runs.
 
 ## Corner crossings
 
+### Third release, every leaf extracted
+
+With the four new leaves drawn, the crossings configuration gives every leaf its layout key, as the main one
+does. The first `make crossings` run on the drawn leaves (2026-12-23, before the fixes below) failed the
+temperature rows at the ss and fs cold crossings: mismatch sample 18 read 6.36 °C after the offset trim at the
+ss_cold_rclow crossing, with a drift of 971 µV a cycle at 125 °C, and the 4096-cycle trim in 1/µ 4.03 °C. Its
+integrator bench read a ΔVBE step error of 1.45 % and a leak of −0.206 % a cycle at ss, 125 °C, 1.62 V, low R and
+C, and the OTA bench ran out of time at two cold crossings. The causes were the sampler's unequal output loads,
+vcm at 0.98 V in that sample at ss, 125 °C, 1.62 V, and a transfer function fitted on the schematic (see the
+design failures notes). After those three fixes the model, run with `signoff sim` at each crossing over 20
+mismatch samples on 2026-12-23 (cells of the commit "Bias: vcm from fourteen Rcm segments", before the OTA's own
+wells), read:
+
+| figure, most of 20 samples (bar) | ss, −40 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|
+| temperature error after the offset trim, 1024 cycles (≤ 2.5 °C) | 1.83 | 1.38 | 0.88 | 0.86 | 1.24 | 1.16 |
+| the same after the trim in 1/µ (≤ 2.5 °C) | 1.24 | 1.21 | 1.27 | 1.39 | 1.28 | 1.31 |
+| after the trim in 1/µ, 4096 cycles with noise (≤ 1.0 °C) | 0.56 | 0.52 | 0.56 | 0.62 | 0.61 | 0.66 |
+
+The model sweeps −40 to 125 °C itself, so the ss crossing at 125 °C shares the first column's runs.
+
+The final `make crossings` run on the final cells (2026-12-23, started at 19:41 UTC with two jobs beside the CI
+run) was stopped at 20:45 UTC so that the session could end, after its bias, OTA and ripple benches at every
+crossing, the model at five crossings and 13 of the 20 samples at fs, 125 °C, 1.98 V. Its integrator, comparator,
+clock-generator, sleep, wake and front-end benches did not run. What it gave:
+
+| figure (bar) | ss, −40 °C, 1.62 V, R C low | ss, 125 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|---|
+| temperature error after the offset trim, 1024 cycles, most of 20 samples (≤ 2.5 °C), model | 1.69 | as ss, −40 °C | 1.43 | 0.95 | 1.52 | 1.17 | 1.09 (13 samples) |
+| the same after the trim in 1/µ (≤ 2.5 °C) | 1.21 | | 1.18 | 1.30 | 2.43 | 1.26 | 1.33 (13) |
+| after the trim in 1/µ, 4096 cycles with noise (≤ 1.0 °C) | 0.53 | | 0.54 | 0.59 | **1.78** | 0.55 | 0.72 (13) |
+| widest flat step at 16384 cycles, °C | 0.10 | | 0.10 | 0.10 | 0.35 | 0.10 | 0.10 (13) |
+| ripple shift, % (≤ 0.05, the stretch) | 0.016 | 0.013 | 0.017 | 0.026 | 0.018 | 0.020 | 0.012 |
+| OTA gain, dB (≥ 60) | no operating point | 75.3 | 75.0 | no operating point | 76.6 | 73.1 | 76.3 |
+| OTA phase margin (≥ 60°) | no operating point | 80.7 | 87.6 | no operating point | 86.9 | 86.4 | 87.0 |
+| bias start-up, µs (≤ 50) | 14.8 | 18.1 | 19.2 | 15.5 | 15.2 | 16.9 | 18.5 |
+
+Two cases fail. At sf, 125 °C, 1.98 V two mismatch samples (14 and 20) leak 0.12 % a cycle at 27 °C against
+0.03 to 0.04 % for the others, and read 1.65 and 1.78 °C after the trim in 1/µ at 4096 cycles; before the OTA's
+own wells that crossing read at most 0.62 °C. At sf and ss, −40 °C, 1.62 V the OTA bench found no operating point
+(source stepping and the transient operating point both failed), as it had at ss_cold before the MIM on tail.
+Both are open items in `signoff/pending`.
+
+### Second release
+
 `make crossings` runs each block's shortest bench, outside CI, at the crossings of the specification's ranges
 that the three locked corners leave out, and the model over 20 mismatch samples at each crossing's process,
 supply and passives. Its configuration, `crossings/pintherm_crossings.toml`, holds the project's own rows, now
