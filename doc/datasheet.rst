@@ -226,6 +226,30 @@ the supply currents in the table. Its worst setup slack is 0.949 ns and its wors
 slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate, with no routing violation
 (layout of the controller).
 
+Layout
+------
+
+Every analog block but the clock generator is drawn, each in its own cell (areas from the same CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Cell
+     - Area
+   * - pintherm_frontend
+     - 8124 um2
+   * - pintherm_sampler
+     - 25839 um2
+   * - pintherm_bias
+     - 24886 um2
+   * - pintherm_ota
+     - 6622 um2
+   * - pintherm_comparator
+     - 765 um2
+   * - controller, standard cells (flow)
+     - 4068 um2
+
 Curves
 ------
 

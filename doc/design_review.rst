@@ -290,7 +290,9 @@ and the run that covers it.
        sample's reset switches were mismatched. On that sample's own deck a hold cycle after the release
        brings the step to 0.27 % short, as in every other sample, while bank gates twice as wide move it by
        0.07 % and a bank gate eight times narrower by 0.09 % at that crossing. The deck now holds one cycle
-       after the reset, and the bank gates stay as they are, so the ripple shift is unchanged.
+       after the reset, and the bank gates stay as they are, so the ripple shift is unchanged. On the drawn
+       leaves the crossings read 0.53 to 0.72 C, except two samples at sf, 125 C, 1.98 V (1.78 C at most),
+       which stay open.
      - ``model`` bench at every corner and crossing over 20 samples (``temp_error_inv_4096_c``); ``ripple``
        at every corner
    * - E4
