@@ -113,51 +113,40 @@ def transfer_step(network, start, floating):
     at the virtual ground, and every other net holds still. The charge that leaves xp lands on Cint from ip to
     outn, and the same on the other side, with ideal switches and an ideal OTA.
     """
-    nets = sorted({net for pair in network for net in pair})
-    moving = list(start) + [net for net in floating if net in nets]
-    index = {net: k for k, net in enumerate(moving)}
+    floating = [net for net in floating if any(net in pair for pair in network)]
+    size = 1 + len(floating)
 
-    # unknowns: the joined node's level, then each floating net's change
-    size = 1 + len(moving) - len(start)
+    # each moving net's change over p2 as (coefficients over the unknowns, constant); the unknowns are the
+    # joined level, then each floating net's change
+    unit = np.eye(size)
+    change = {net: (unit[0], -level) for net, level in start.items()}
+    change.update({net: (unit[1 + k], 0.0) for k, net in enumerate(floating)})
+    row = {net: 0 for net in start} | {net: 1 + k for k, net in enumerate(floating)}
+    still = (np.zeros(size), 0.0)
+
+    # charge kept on the joined node and on each floating net
     matrix = np.zeros((size, size))
     constant = np.zeros(size)
-
-    def row(net):
-        return 0 if net in start else 1 + index[net] - len(start)
-
-    def change(net):
-        """(coefficients over the unknowns, constant) of a net's change over p2."""
-        coefficients = np.zeros(size)
-        if net in start:
-            coefficients[0] = 1.0
-            return coefficients, -start[net]
-        if net in index:
-            coefficients[row(net)] = 1.0
-        return coefficients, 0.0
-
     for pair, farad in network.items():
         first, second = tuple(pair)
         for near, far in ((first, second), (second, first)):
-            if near not in index or (near in start and far in start):
+            if near not in row or (near in start and far in start):
                 continue
-            near_c, near_k = change(near)
-            far_c, far_k = change(far)
-            matrix[row(near)] += farad * (near_c - far_c)
-            constant[row(near)] -= farad * (near_k - far_k)
+            (near_c, near_k), (far_c, far_k) = change[near], change.get(far, still)
+            matrix[row[near]] += farad * (near_c - far_c)
+            constant[row[near]] -= farad * (near_k - far_k)
     solution = np.linalg.solve(matrix, constant)
+    moved = {net: float(coefficients @ solution + offset) for net, (coefficients, offset) in change.items()}
 
-    def solved(net):
-        coefficients, offset = change(net)
-        return float(coefficients @ solution + offset)
+    def charge(top):
+        others = ((next(iter(pair - {top})), farad) for pair, farad in network.items() if top in pair)
+        return sum(farad * moved[other] for other, farad in others if other in moved)
 
-    charge = {top: sum(farad * solved(next(iter(pair - {top})))
-                       for pair, farad in network.items() if top in pair and len(pair - {top}) == 1
-                       and next(iter(pair - {top})) in index) for top in ("xp", "xn")}
     cint_p = network.get(frozenset(("ip", "outn")), 0.0)
     cint_n = network.get(frozenset(("in", "outp")), 0.0)
     if cint_p <= 0 or cint_n <= 0:
         raise ModelError("pintherm_sampler has no Cint from ip to outn or from in to outp")
-    return charge["xp"] / cint_p - charge["xn"] / cint_n
+    return charge("xp") / cint_p - charge("xn") / cint_n
 
 
 def drawn_ratios(sampler_text):
@@ -170,6 +159,7 @@ def drawn_ratios(sampler_text):
     """
     _, unit_area = alpha_of(sampler_text)
     cint_of(sampler_text, unit_area)
+    # every bank, unit and Cint must be there, each with its MIM
     sampler_capacitors(sampler_text)
     network = sampler_network(sampler_text)
     vbe_gain = transfer_step(network, {"bot_a": 1.0, "bot_b": 0.0}, ("bot_hi", "bot_lo"))
