@@ -299,11 +299,15 @@ def read_samples(folder):
 
 
 def ripple_figures(figures):
-    reference = need(figures, "dvbe_quiet_mv")
-    phases = sorted(name for name in figures if re.fullmatch(r"dvbe_phase\d+_mv", name))
-    if len(phases) < 8:
-        raise MeasureError(f"{len(phases)} ripple phases printed, at least 8 needed")
-    return {"shift_pct": ripple_shift_pct(reference, [figures[name] for name in phases])}
+    """shift_pct from the dVBE that the banks hold, emitters_shift_pct from the emitters' own dVBE."""
+    result = {}
+    for prefix, name in (("dvbe", "shift_pct"), ("emitters", "emitters_shift_pct")):
+        reference = need(figures, f"{prefix}_quiet_mv")
+        phases = sorted(key for key in figures if re.fullmatch(prefix + r"_phase\d+_mv", key))
+        if len(phases) < 8:
+            raise MeasureError(f"{len(phases)} ripple phases of {prefix} printed, at least 8 needed")
+        result[name] = ripple_shift_pct(reference, [need(figures, key) for key in phases])
+    return result
 
 
 def counted_cycles(figures):

@@ -1,4 +1,5 @@
-# Studies outside CI: configuration study/pintherm_study.toml, which holds no row
+# Studies outside CI: configurations study/pintherm_study.toml, which holds no row, and
+# study/pintherm_ripple_frequency.toml
 
 STUDY_CONFIG := study/pintherm_study.toml
 STUDY_CORNER ?= ss_cold
@@ -42,9 +43,13 @@ leak-paths: build/study/integrator_ideal_bank.sp
 	  $(subst $(space),$(comma),$(LEAK_CORNERS))
 
 .PHONY: ripple-frequency
-# the shift against the frequency of a coherent square-wave ripple at tt, for the datasheet
+# the shift against the frequency of a coherent square-wave ripple at tt, for the datasheet, with one run folder
+# for each frequency and one (ripple_frequency=0) without ripple
+RIPPLE_CONFIG := study/pintherm_ripple_frequency.toml
+RIPPLE_FREQUENCIES ?= 500k 1meg 2meg 5meg 10meg 20meg 50meg
 ripple-frequency: layout
 	@mkdir -p build/study
-	signoff sim $(STUDY_CONFIG) ripple_frequency --corner tt --out build/study/ripple_frequency > build/study/ripple_frequency.log 2>&1 || true
-	$(PYTHON) study/plot_ripple_frequency.py build/study/ripple_frequency/spec/ripple_frequency/tt/run.log \
-	  doc/img/ripple_frequency.txt doc/img/ripple_frequency.png
+	signoff sim $(RIPPLE_CONFIG) ripple_frequency --corner tt --at ripple_frequency=0,$(subst $(space),$(comma),$(RIPPLE_FREQUENCIES)) \
+	  -j $(STUDY_JOBS) --out build/study/ripple_frequency > build/study/ripple_frequency.log 2>&1 || true
+	$(PYTHON) study/plot_ripple_frequency.py build/study/ripple_frequency/spec/ripple_frequency \
+	  $(subst $(space),$(comma),$(RIPPLE_FREQUENCIES)) doc/img/ripple_frequency.txt doc/img/ripple_frequency.png

@@ -78,13 +78,28 @@ def test_ripple_shift_refuses_empty_or_bad_reference():
         measure.ripple_shift_pct(0.0, [1.0])
 
 
-def test_ripple_figures_need_eight_phases():
-    figures = {"dvbe_quiet_mv": 28.0}
+def test_ripple_figures_need_eight_phases_of_both_readings():
+    figures = {"dvbe_quiet_mv": 28.0, "emitters_quiet_mv": 28.0}
     figures.update({f"dvbe_phase{phase}_mv": 28.0 for phase in range(7)})
+    figures.update({f"emitters_phase{phase}_mv": 28.0 for phase in range(8)})
     with pytest.raises(measure.MeasureError):
         measure.ripple_figures(figures)
     figures["dvbe_phase7_mv"] = 28.056
-    assert measure.ripple_figures(figures)["shift_pct"] == pytest.approx(0.2)
+    figures["emitters_phase3_mv"] = 27.72
+    result = measure.ripple_figures(figures)
+    assert result["shift_pct"] == pytest.approx(0.2)
+    assert result["emitters_shift_pct"] == pytest.approx(1.0)
+    del figures["emitters_quiet_mv"]
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(figures)
+
+
+def test_ripple_figures_refuse_a_garbled_phase():
+    figures = {"dvbe_quiet_mv": 28.0, "emitters_quiet_mv": 28.0}
+    figures.update({f"{prefix}_phase{phase}_mv": 28.0 for prefix in ("dvbe", "emitters") for phase in range(8)})
+    figures["dvbe_phase4_mv"] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(figures)
 
 
 # ripple paths: each path's part of the shift

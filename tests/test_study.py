@@ -24,19 +24,51 @@ def frequency_run(values):
 
 def test_frequency_shifts_known_answer_and_order():
     figures = frequency_run({"5meg": [20.0] * 7 + [20.01], "500k": [19.98] + [20.0] * 7})
-    rows = plot_ripple_frequency.frequency_shifts(figures)
+    rows = plot_ripple_frequency.frequency_shifts(figures, [5e6, 5e5])
     assert [frequency for frequency, _ in rows] == [5e5, 5e6]
     assert rows[0][1] == pytest.approx(0.1)
     assert rows[1][1] == pytest.approx(0.05)
 
 
-def test_frequency_shifts_refuse_short_or_empty_runs():
+def test_frequency_shifts_refuse_missing_frequency_or_phase():
     with pytest.raises(MeasureError):
-        plot_ripple_frequency.frequency_shifts(frequency_run({"5meg": [20.0] * 7}))
+        plot_ripple_frequency.frequency_shifts(frequency_run({"5meg": [20.0] * 7}), [5e6])
     with pytest.raises(MeasureError):
-        plot_ripple_frequency.frequency_shifts({"dvbe_quiet_mv": 20.0})
+        plot_ripple_frequency.frequency_shifts(frequency_run({"5meg": [20.0] * 8}), [1e6, 5e6])
     with pytest.raises(MeasureError):
-        plot_ripple_frequency.frequency_shifts({"dvbe_f5meg_phase0_mv": 20.0})
+        plot_ripple_frequency.frequency_shifts(frequency_run({"5meg": [20.0] * 8, "1meg": [20.0] * 8}), [5e6])
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.frequency_shifts({"dvbe_f5meg_phase0_mv": 20.0}, [5e6])
+
+
+def frequency_folder(folder, runs):
+    for name, lines in runs.items():
+        (folder / name).mkdir()
+        (folder / name / "run.log").write_text("counted_cycles = 15\n" + "".join(line + "\n" for line in lines))
+
+
+def test_frequency_runs_are_read_from_every_folder(tmp_path):
+    phases = [f"dvbe_f1meg_phase{phase}_mv = 20.00{phase}" for phase in range(8)]
+    frequency_folder(tmp_path, {"tt_ripple_frequency_0.0": ["dvbe_quiet_mv = 20.0"], "tt_ripple_frequency_1meg": phases})
+    figures = plot_ripple_frequency.read_runs(str(tmp_path))
+    rows = plot_ripple_frequency.frequency_shifts(figures, [plot_ripple_frequency.hertz("1meg")])
+    assert rows == [(1e6, pytest.approx(0.035))]
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.frequency_shifts(figures, [plot_ripple_frequency.hertz(word) for word in ("1meg", "2meg")])
+
+
+def test_frequency_runs_refuse_garbled_or_repeated_values(tmp_path):
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.read_runs(str(tmp_path))
+    frequency_folder(tmp_path, {"a": ["dvbe_quiet_mv = 20.0", "dvbe_f1meg_phase3_mv = 20.0.1"]})
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.read_runs(str(tmp_path))
+    (tmp_path / "a" / "run.log").write_text("dvbe_quiet_mv = 20.0\n")
+    frequency_folder(tmp_path, {"b": ["dvbe_quiet_mv = 20.0"]})
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.read_runs(str(tmp_path))
+    with pytest.raises(MeasureError):
+        plot_ripple_frequency.hertz("1MHz")
 
 
 def test_injection_is_drawn_less_ideal():

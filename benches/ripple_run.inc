@@ -1,0 +1,41 @@
+* pintherm ripple benches: one transient and its eight-state dVBE at the sampling instants, printed as dvbe_<tag>_mv
+
+* The figure is the dVBE that the banks hold when the top plates open. Bank hi's bottom plate always takes e_hi,
+* so (bot_hi - bot_lo) - (xp - xn) is dVBE in every state. The emitters' own e_hi - e_lo is printed beside it as
+* emitters_<tag>_mv. Right after a supply edge the two differ, because a kick on the top plates moves the
+* emitters before any charge has reached the banks.
+save e1 e2 p1 xint.xp xint.xn xint.xsmp.bot_hi xint.xsmp.bot_lo
+tran 1n $&t_stop 0 5n
+let emitters = v(e2) - v(e1)
+let banks = v(xint.xsmp.bot_hi) - v(xint.xsmp.bot_lo) - v(xint.xp) + v(xint.xn)
+let sum_banks = 0
+let sum_emitters = 0
+let k = first
+while k <= last
+  if decision[k] = 0
+    let t_after = k*1e-6 + 300e-9
+    let t_p1 = 0
+    meas tran t_p1 when v(p1)=$&half fall=1 td=$&t_after
+    if t_p1 < t_after
+      echo "ERROR: p1 did not fall in cycle $&k"
+      quit 1
+    end
+    * interpolated on the vectors 0.3 ns before the top plates open: a time passed as text keeps six digits
+    let t_s = t_p1 - 0.3e-9
+    let n = floor(mean(time lt t_s)*length(time) + 0.5)
+    let w = (t_s - time[n-1])/(time[n] - time[n-1])
+    let sum_banks = sum_banks + banks[n-1] + w*(banks[n] - banks[n-1])
+    let emitters_s = emitters[n-1] + w*(emitters[n] - emitters[n-1])
+    if pointer[k] < 4
+      let sum_emitters = sum_emitters + emitters_s
+    else
+      let sum_emitters = sum_emitters - emitters_s
+    end
+  end
+  let k = k + 1
+end
+let dvbe_mv = 1000*sum_banks/8
+let emitters_mv = 1000*sum_emitters/8
+echo "dvbe_{$tag}_mv = $&dvbe_mv"
+echo "emitters_{$tag}_mv = $&emitters_mv"
+destroy all
