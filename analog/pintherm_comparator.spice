@@ -15,8 +15,10 @@ Xsn strobeb strobe VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * xb rises when V(inp) > V(inn). Both ends rest at VSS while strobe is low.
 Xtail tail strobeb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair: W for gm at the small overdrive of ss and -40 C, L at minimum to keep kickback charge small
-Xinp ya inp tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinn yb inn tail VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Its well is tail. On VDD the wells coupled each supply edge into inp and inn, the integrator's outputs, which
+* in p1 are the banks' top plates.
+Xinp ya inp tail tail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinn yb inn tail tail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * regeneration pairs at minimum length for speed
 Xpa xa xb ya VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpb xb xa yb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

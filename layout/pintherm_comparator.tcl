@@ -14,7 +14,9 @@ set nfet sky130_fd_pr__nfet_01v8
 # StrongARM rows (input pair and tail, regeneration PMOS, NMOS, resets), then the SR latch and drivers as a row
 # of gates
 set yA 30.0
-set yB [expr {$yA - 2.3}]
+# the generators' wells reach 0.81 over yB (regeneration PMOS) and 1.31 under yA (input pair); between them the
+# 1.27 um of nwell.2a, as the pair's well is tail and row B's VDD
+set yB [expr {$yA - 3.39}]
 set yC [expr {$yB - 3.4}]
 set yD [expr {$yC - 1.2}]
 set ytop [expr {$yA + 3.95}]
@@ -47,9 +49,13 @@ foreach net {xan xbn strobe force0 force0b qb q qi d db} {
 # identical wiring, so that xa and xb carry equal loads. The cross-coupled pair sits on the axis, each latch node
 # crossing to the other side's gates on 0.85 um of li, and each latch input inverter beside the pair that drives
 # its node. The tail is split into two fingers, one each side.
+# The input pair's body is tail, in an n-well of its own: on VDD the wells coupled each supply edge into inp and
+# inn, which are the integrator's outputs and in p1 the banks' top plates. That well holds just the pair and an
+# n-tap on the axis, since it loads tail; the VDD well of the other PMOS is a U about it, 1.27 um (nwell.2a) away
+# below and at the sides, with the tail fingers in its arms.
 foreach s {-1 1} side {a b} in {inp inn} {
     fet $in $pfet 2 0.15 [expr {$s * 1.09}] $yA viagate 100
-    fet tail_$side $pfet 1 0.15 [expr {$s * 3.2}] $yA topc 0 botc 1
+    fet tail_$side $pfet 1 0.15 [expr {$s * 3.45}] $yA topc 0 botc 1
     fet p$side $pfet 1 0.15 [expr {$s * 0.65}] $yB topc 0 botc 1
     fet ${side}p $hvt_p 0.84 0.15 [expr {$s * 1.95}] $yB topc 0 botc 1
     fet n$side $nfet 0.5 0.15 [expr {$s * 0.65}] $yC
@@ -62,10 +68,10 @@ foreach s {-1 1} side {a b} in {inp inn} {
     v1 [expr {$s * 1.31}] $yA
     run [expr {$s * 1.09}] [expr {$yA + 1.32}] [expr {$s < 0 ? $y_inp : $y_inn}] [expr {$s < 0 ? $y_inp : $y_inn}]
     # tail: inner stripe to the tail node, outer to VDD, gate down to strobeb
-    v1 [expr {$s * 2.98}] $yA
-    run [expr {$s * 3.42}] [expr {$yA + 0.5}] [expr {$ytop - 0.5}] $y_shield [expr {$ytop - 0.5}]
-    vl [expr {$s * 3.2}] [expr {$yA - 0.95}]
-    run [expr {$s * 3.2}] [expr {$yA - 0.95}] $y_strobeb $y_strobeb
+    v1 [expr {$s * 3.23}] $yA
+    run [expr {$s * 3.67}] [expr {$yA + 0.5}] [expr {$ytop - 0.5}] $y_shield [expr {$ytop - 0.5}]
+    vl [expr {$s * 3.45}] [expr {$yA - 0.95}]
+    run [expr {$s * 3.45}] [expr {$yA - 0.95}] $y_strobeb $y_strobeb
     # ya and yb over to their reset switches
     run [expr {$s * 4.08}] $yB [expr {$yD + 0.21}] $yB
     # latch node: PMOS, NMOS and reset drains in one stripe
@@ -91,6 +97,8 @@ foreach s {-1 1} side {a b} in {inp inn} {
     rect locali [expr {$s * 3.85 - 0.165}] $y_strobeb [expr {$s * 3.85 + 0.165}] [expr {$yD - 0.40}]
     vl [expr {$s * 3.85}] $y_strobeb
     v1 [expr {$s * 3.85}] $y_strobeb
+    # the tail gate's stripe, 0.4 um in, joins this via on metal1
+    rect metal1 [expr {$s * 3.45}] [expr {$y_strobeb - 0.16}] [expr {$s * 3.85}] [expr {$y_strobeb + 0.16}]
     run [expr {$s * 0.87}] [expr {$yC - 0.25}] $y_ptap_core $y_vss_core
     vl [expr {$s * 0.87}] $y_ptap_core
     run [expr {$s * 4.52}] [expr {$yD - 0.21}] $y_ptap_core $y_vss_core
@@ -104,7 +112,7 @@ rect locali -1.0 [expr {$yC - 0.705}] 1.0 [expr {$yC - 0.535}]
 foreach x {-0.87 0.87} { vl $x [expr {$yC - 0.62}] }
 vl 0 $y_strobeb
 v1 0 $y_strobeb
-track -2.98 2.98 $yA
+track -3.23 3.23 $yA
 track -4.08 -0.87 $yB
 track 0.87 4.08 $yB
 # latch outputs over to the gate row's columns
@@ -115,14 +123,24 @@ run 2.65 $y_jog $gap(xbn) $y_jog
 # input lines, equal in length, each with a VDD edge the same distance away
 hwire metal2 -$xedge 1.25 $y_inp 0.3
 hwire metal2 -$xedge 1.25 $y_inn 0.3
-hwire metal2 -$xedge 3.6 $y_shield 0.3
+hwire metal2 -$xedge 3.85 $y_shield 0.3
 
-# wells and taps of the latch
-rect nwell -4.0 [expr {$yB - 1.1}] 4.0 [expr {$ytop - 0.1}]
-tap nsubdiff nsubdiffcont -3.8 [expr {$ytop - 0.7}] 3.8 [expr {$ytop - 0.3}]
-foreach x {-2.55 2.55} {
-    vl $x [expr {$ytop - 0.5}]
-    v1 $x [expr {$ytop - 0.5}]
+# wells and taps of the latch: the input pair's well on tail, its tap on the axis under the tail track; the VDD
+# well of rows A and B, tapped over each tail finger, where the VDD stripe takes the tap's li
+rect nwell -1.635 [expr {$yA - 1.31}] 1.635 [expr {$yA + 1.5}]
+tap nsubdiff nsubdiffcont -0.4 [expr {$yA - 0.5}] 0.4 [expr {$yA + 0.5}]
+vl 0 $yA
+v1 0 $yA
+# A VDD strip on li across the gap between the wells, from one inverter's VDD stripe to the other. Without it the
+# upper cross-coupling jog, xa's, looked up the axis at the tail tap and well, and took 0.006 fF more from tail than
+# xb (0.0006 with it): as tail rises at the strobe, that slowed a +1 mV decision at ff_hot to 0.52 ns (0.44 with it).
+rect locali -1.73 [expr {$yA - 2.0}] 1.73 [expr {$yA - 1.8}]
+foreach x {-1.73 1.73} { vl $x [expr {$yA - 1.9}] }
+rect nwell -4.1 [expr {$yB - 1.1}] 4.1 [expr {$yB + 0.81}]
+foreach s {-1 1} {
+    rect nwell [expr {$s * 2.905}] [expr {$yB + 0.81}] [expr {$s * 4.1}] [expr {$yA + 1.53}]
+    tap nsubdiff nsubdiffcont [expr {$s * 3.5 - 0.4}] [expr {$yA + 0.95}] [expr {$s * 3.5 + 0.4}] [expr {$yA + 1.35}]
+    vl [expr {$s * 3.67}] [expr {$yA + 1.15}]
 }
 tap psubdiff psubdiffcont -5.0 [expr {$y_ptap_core - 0.2}] 5.0 [expr {$y_ptap_core + 0.2}]
 track -$x_vss $x_vss $y_vss_core
