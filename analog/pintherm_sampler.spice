@@ -163,22 +163,19 @@ Xcb    xp bot_b  sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * Local complements
 * High-Vt PMOS, because an inverter asleep with its input high leaks through a regular one.
-* These, and the wells of every PMOS switch on xp, xn, ip and in, run from vddf like the drives. On VDD
+* These two, and the wells of every PMOS switch on xp, xn, ip and in, run from vddf like the drives. On VDD
 * their gates and junctions carried the supply ripple straight into the summing nodes and the Cint plates,
 * about 0.45 % of the dVBE step under the ripple row's square wave. Nothing in this block is left on VDD.
 Xi1n p1b  p1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi1p p1b  p1  vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xifn p1f  p1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xifp p1f  p1b vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xirn rstb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xirp rstb rst vddf vddf sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Offset sampling, p1
-* Each input is tied to the opposite output. The NMOS halves take p1 again from vddf (p1f), because p1 itself swings
-* to VDD, and its supply ripple on their channels reached the top plates while the banks sampled.
-Xfp_n xp   p1f  outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each input is tied to the opposite output.
+Xfp_n xp   p1   outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfp_p xp   p1b  outn vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfn_n xn   p1f  outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfn_n xn   p1   outp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfn_p xn   p1b  outp vddf sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cint plates, p2

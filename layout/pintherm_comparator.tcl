@@ -11,18 +11,21 @@ set hvt_p sky130_fd_pr__pfet_01v8_hvt
 set nfet sky130_fd_pr__nfet_01v8
 
 # ---------------------------------------------------------------- floorplan
-# StrongARM rows (input pair and tail, regeneration PMOS, NMOS, resets), then the SR latch and drivers as a row
-# of gates
+# StrongARM rows (input pair and tail, regeneration PMOS, NMOS, resets) under the input band, then the SR latch
+# and drivers as a row of gates
 set yA 30.0
 # the generators' wells reach 0.81 over yB (regeneration PMOS) and 1.31 under yA (input pair); between them the
 # 1.27 um of nwell.2a, as the pair's well is tail and row B's VDD
 set yB [expr {$yA - 3.39}]
 set yC [expr {$yB - 3.4}]
 set yD [expr {$yC - 1.2}]
-set ytop [expr {$yA + 3.95}]
-set y_inn [expr {$yA + 2.45}]
-set y_inp [expr {$yA + 1.95}]
-set y_shield [expr {$yA + 1.3}]
+set ytop [expr {$yA + 4.25}]
+# the latch's VDD lines stay under the input band, which stacks VSS, inp, VSS, inn and VSS under the VDD strap
+set y_vdd_core [expr {$yA + 0.85}]
+set y_vdd_inverters [expr {$yA - 1.9}]
+set y_shields [list [expr {$yA + 1.3}] [expr {$yA + 2.14}] [expr {$yA + 2.98}]]
+set y_inp [expr {$yA + 1.72}]
+set y_inn [expr {$yA + 2.56}]
 set y_xa [expr {$yB - 1.3}]
 set y_hop [expr {$yB - 1.85}]
 set y_xb [expr {$yB - 2.4}]
@@ -67,9 +70,13 @@ foreach s {-1 1} side {a b} in {inp inn} {
     run [expr {$s * 0.87}] [expr {$yA - 1.0}] [expr {$yB + 0.5}] $yB
     v1 [expr {$s * 1.31}] $yA
     run [expr {$s * 1.09}] [expr {$yA + 1.32}] [expr {$s < 0 ? $y_inp : $y_inn}] [expr {$s < 0 ? $y_inp : $y_inn}]
-    # tail: inner stripe to the tail node, outer to VDD, gate down to strobeb
+    # Gate contact and inp's via make one pad, as the gap between them would be a metal1 notch under 0.14 um; inn
+    # gets the same pad.
+    rect metal1 [expr {$s * 0.945}] [expr {$yA + 1.205}] [expr {$s * 1.235}] [expr {$y_inp + 0.16}]
+    # tail: inner stripe to the tail node, outer and the well tap out to VDD under the band, gate down to strobeb
     v1 [expr {$s * 3.23}] $yA
-    run [expr {$s * 3.67}] [expr {$yA + 0.5}] [expr {$ytop - 0.5}] $y_shield [expr {$ytop - 0.5}]
+    run [expr {$s * 3.67}] [expr {$yA + 0.5}] [expr {$yA + 1.15}] $y_vdd_core
+    hwire metal2 [expr {$s * 3.67}] [expr {$s * $x_vdd}] $y_vdd_core 0.3
     vl [expr {$s * 3.45}] [expr {$yA - 0.95}]
     run [expr {$s * 3.45}] [expr {$yA - 0.95}] $y_strobeb $y_strobeb
     # ya and yb over to their reset switches
@@ -87,7 +94,10 @@ foreach s {-1 1} side {a b} in {inp inn} {
     vl [expr {$s * 1.5}] $y_hop
     v1 [expr {$s * 1.5}] $y_hop
     track [expr {$s * 0.43}] [expr {$s * 1.5}] $y_hop
-    run [expr {$s * 1.73}] [expr {$yB + 0.42}] [expr {$ytop - 0.5}] $y_shield [expr {$ytop - 0.5}]
+    # The inverter's VDD stripe stops at the li strip under the pair and leaves sideways on metal2. Carried up
+    # beside the pair's tail stripes, it would put 0.37 fF from VDD onto tail on each side.
+    run [expr {$s * 1.73}] [expr {$yB + 0.42}] $y_vdd_inverters $y_vdd_inverters
+    hwire metal2 [expr {$s * 1.73}] [expr {$s * $x_vdd}] $y_vdd_inverters 0.3
     run [expr {$s * 1.73}] [expr {$yC - 0.21}] $y_ptap_core $y_vss_core
     vl [expr {$s * 1.73}] $y_ptap_core
     run [expr {$s * 2.17}] [expr {$yB - 0.42}] $y_jog $y_jog
@@ -120,10 +130,22 @@ track -4.65 -2.17 $y_jog
 track 2.17 2.65 $y_jog
 run -4.65 $y_jog $gap(xan) $y_jog
 run 2.65 $y_jog $gap(xbn) $y_jog
-# input lines, equal in length, each with a VDD edge the same distance away
-hwire metal2 -$xedge 1.25 $y_inp 0.3
+# Input band. inp and inn are the integrator's outputs and in p1 the banks' top plates, so whatever couples them
+# to VDD kicks them at each supply edge. Each runs between VSS tracks over a VSS plane of metal1, and no VDD wire
+# crosses the band: the latch takes VDD from lines under it, and the strap over it ties down on the right only.
+hwire metal2 -$xedge -0.93 $y_inp 0.3
 hwire metal2 -$xedge 1.25 $y_inn 0.3
-hwire metal2 -$xedge 3.85 $y_shield 0.3
+foreach y $y_shields { hwire metal2 -$xedge $xedge $y 0.26 }
+# VSS plane, open for the two gate stripes, fed from the tracks above
+set y_plane [expr {$yA + 1.455}]
+set y_plane_top [expr {[lindex $y_shields end] + 0.13}]
+rect metal1 -0.805 $y_plane 0.805 $y_plane_top
+foreach s {-1 1} {
+    rect metal1 [expr {$s * 1.375}] $y_plane [expr {$s * ($x_vdd - 0.29)}] $y_plane_top
+}
+foreach x {-12 -9 -6 -3 0 3 6 9 12} {
+    foreach y [lrange $y_shields 1 end] { v1 $x $y }
+}
 
 # wells and taps of the latch: the input pair's well on tail, its tap on the axis under the tail track; the VDD
 # well of rows A and B, tapped over each tail finger, where the VDD stripe takes the tap's li
@@ -249,12 +271,14 @@ track -$x_vdd $x_vdd $y_vdd_logic
 hwire metal2 -$xedge $xedge [expr {$ytop - 0.5}] 1.0
 hwire metal2 -$xedge $xedge $y_vss 1.0
 foreach s {-1 1} {
-    vwire metal1 [expr {$s * $x_vdd}] $y_vdd_logic [expr {$ytop - 0.5}] 0.3
-    v1 [expr {$s * $x_vdd}] $y_vdd_logic
-    v1 [expr {$s * $x_vdd}] [expr {$ytop - 0.5}]
-    vwire metal1 [expr {$s * $x_vss}] $y_vss $y_vss_core 0.3
-    foreach y [list $y_vss $y_vss_core] { v1 [expr {$s * $x_vss}] $y }
+    vwire metal1 [expr {$s * $x_vdd}] $y_vdd_logic $y_vdd_core 0.3
+    foreach y [list $y_vdd_logic $y_vdd_inverters $y_vdd_core] { v1 [expr {$s * $x_vdd}] $y }
+    vwire metal1 [expr {$s * $x_vss}] $y_vss [lindex $y_shields end] 0.3
+    foreach y [list $y_vss $y_vss_core {*}$y_shields] { v1 [expr {$s * $x_vss}] $y }
 }
+# The VDD strap ties down on the right only. A tie on the left would cross both inputs, about 0.04 fF each.
+vwire metal1 $x_vdd $y_vdd_core [expr {$ytop - 0.5}] 0.3
+v1 $x_vdd [expr {$ytop - 0.5}]
 # the OTA on the left, the clock generator and the controller below
 pin VDD metal2 0 [expr {$ytop - 0.5}] 1.0
 pin VSS metal2 0 $y_vss 1.0

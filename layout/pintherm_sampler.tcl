@@ -248,7 +248,7 @@ proc jump {net cha chb x} {
 # C0: the array channel's metal2 tracks, over the switch row. A wide VSS shield lies between the buses and C0.
 # xp and xn reach each CDS group on two tracks, its own side's summing node and the other's for the dummy
 # switches, with a VSS track under both. C1u: what the switch row takes from below (gates, rings, ip and in,
-# outn and outp); VSS pieces at the p1f height keep ip and in from facing outn and outp along the groups.
+# outn and outp); VSS pieces at the p1 height keep ip and in from facing outn and outp along the groups.
 # C1l: what the drive row above the second gives up. C2u and C2l likewise for the two drive rows, and C3 under
 # the last one.
 set y_shield -4.5
@@ -256,10 +256,10 @@ set x_left -124.0
 set x_right 82.0
 channel C0 -5.4 {e1 e2 bot_a/vss_vbe_up VSS bot_hi/xp/xn bot_lo/xnd/xpd bot_b/shield_l/shield_r vss_vbe}
 set y_sw -16.1
-channel C1u [expr {$y_sw - 1.0}] {VSS vddf VDD rst rstb ip/in p1f/shield_il/shield_ir p1b p2 outn/outp da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d}
-channel C1l [expr {$ty(C1u,d) - $TP}] {da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b/p1f d p1b rstb}
+channel C1u [expr {$y_sw - 1.0}] {VSS vddf VDD rst rstb ip/in p1/shield_il/shield_ir p1b p2 outn/outp da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d}
+channel C1l [expr {$ty(C1u,d) - $TP}] {da da_b dx dx_b ua ua_b ux ux_b a a_b v v_b d p1b rstb}
 set y_dr1 [expr {$ty(C1l,rstb) - 3.5}]
-channel C2u [expr {$y_dr1 - 1.0}] {VSS vddf VDD da_i dx_i dl dl_i any_b da dx ua ux a_b v_b/p1b p2a p2v p1 p2 rst ga_m/gx_m ua_m/ux_m d_m}
+channel C2u [expr {$y_dr1 - 1.0}] {VSS vddf VDD da_i dx_i dl dl_i any_b da dx ua ux a_b v_b p2a p2v p1 p2 rst ga_m/gx_m ua_m/ux_m d_m}
 channel C2l [expr {$ty(C2u,d_m) - $TP}] {da_i dx_i dl_i any_b}
 set y_dr2 [expr {$ty(C2l,any_b) - 3.5}]
 channel C3 [expr {$y_dr2 - 1.0}] {VSS vddf p1da p1dx dl o_m}
@@ -296,11 +296,11 @@ set cds_left [list \
     [list Xfp_nd $N 1 0.15 outn:d VSS xnd:u VSS 1] \
     [list Xtp_d $NL 0.42 0.15 xnd:u VSS ip:d VSS 1] \
     [list Xtp_n $NL 0.42 0.15 ip:d p2 xp:u VSS 1] \
-    [list Xfp_n $N 1 0.15 xp:u p1f outn:d VSS 1] \
+    [list Xfp_n $N 1 0.15 xp:u p1 outn:d VSS 1] \
     [list Xfp_p $P 2 0.15 outn:d p1b xp:u vddf 1]]
 set cds_right [list \
     [list Xfn_p $P 2 0.15 xn:u p1b outp:d vddf 1] \
-    [list Xfn_n $N 1 0.15 outp:d p1f xn:u VSS 1] \
+    [list Xfn_n $N 1 0.15 outp:d p1 xn:u VSS 1] \
     [list Xtn_n $NL 0.42 0.15 xn:u p2 in:d VSS 1] \
     [list Xtn_d $NL 0.42 0.15 in:d VSS xpd:u VSS 1] \
     [list Xfn_nd $N 1 0.15 xpd:u VSS outp:d VSS 1] \
@@ -334,8 +334,7 @@ mos Xsb_n $N 1 0.15 -0.79 $y_sw C0 C1u bot_b:u d vss_vbe:u VSS
 
 # ---------------------------------------------------------------- drive rows
 # Every drive is rebuilt on vddf (the schematic's comments give the sizes), the complements of p1 and rst too,
-# which sit at the left end of the first row, and p1f beside p1b. Outputs go up, supplies, inputs and the series
-# nodes down.
+# which sit at the left end of the first row. Outputs go up, supplies, inputs and the series nodes down.
 proc inv {name in out sup model {w 0.42}} {
     return [list [list ${name}n $::N 0.42 0.15 $out:u $in VSS:d VSS] [list ${name}p $model $w 0.15 $out:u $in $sup:d $sup]]
 }
@@ -348,7 +347,6 @@ proc nor {name a b out m} {
         [list ${name}_p2 $::PH 1.68 0.15 $out:u $b $m:d vddf]]
 }
 set dr1_left [concat [inv Xir rst rstb vddf $PH 0.84] [inv Xi1 p1 p1b vddf $PH 0.84] \
-    [inv Xif p1b p1f vddf $PH 0.84] \
     [nor Xga da_i dl da ga_m] [inv Xgb da da_b vddf $PH 0.84] \
     [list [list Xa_inv_n $N 0.42 0.15 a_b:u p2a VSS:d VSS] [list Xa_inv_p $PH 0.84 0.15 a_b:u p2a vddf:d vddf] \
           [list Xa_buf_n $N 0.42 0.15 a:u a_b VSS:d VSS] [list Xa_buf_p $PH 0.84 0.15 a:u a_b vddf:d vddf]]]
@@ -373,12 +371,10 @@ row -15.0 $y_dr2 C2l C3 $dr2
 set zl {-37.3 -36.84 -36.38 -35.92 -35.46 -35.0 -34.54 -34.08 -33.62 -33.16 -32.7 -32.24 -31.78 -31.32 -30.86}
 set zr {30.86 31.32 31.78 32.24 32.7 33.16 33.62 34.08 34.54 35.0 35.46 35.92 36.38 36.84 37.3}
 set zg {38.0 38.46 38.92 39.38 39.84 40.3 40.76 41.22 41.68 42.14 43.06 43.98 44.9}
-foreach net {da da_b ua ua_b a a_b d p1b rstb p1f} x [lrange $zl 0 9] { jump $net C1u C1l $x }
+foreach net {da da_b ua ua_b a a_b d p1b rstb} x [lrange $zl 0 8] { jump $net C1u C1l $x }
 foreach net {dx dx_b ux ux_b v v_b} x [lrange $zr 0 5] { jump $net C1u C1l $x }
 foreach net {da dx ua ux a_b v_b} x [lrange $zg 0 5] { jump $net C1l C2u $x }
 foreach net {da_i dx_i dl_i any_b} x [lrange $zg 6 9] { jump $net C2u C2l $x }
-# p1b down to the gates of Xif, left of the row
-jump p1b C1l C2u -80.0
 
 # ---------------------------------------------------------------- array channel: passages, buses and stubs
 # an x from the candidates at least 0.5 um from every stub already in C0
@@ -493,8 +489,8 @@ v2 61.2 $y_shield
 # A VSS line runs down between each Cint plate's descent and its output's, which would otherwise add a few fF
 # across Cint and shorten every step. VSS stubs stand between the descents and the switch groups, so that the
 # long descents see no xp or xn stub (the extraction couples facing edges up to 8 um apart).
-set x_p1f [expr {[lindex $cds_xs 6] + 0.79}]
-foreach x {-59.7 59.7} track {shield_il shield_ir} end [list [expr {$x_p1f - 0.8}] [expr {0.8 - $x_p1f}]] {
+set x_p1 [expr {[lindex $cds_xs 6] + 0.79}]
+foreach x {-59.7 59.7} track {shield_il shield_ir} end [list [expr {$x_p1 - 0.8}] [expr {0.8 - $x_p1}]] {
     vwire metal4 $x $y_shield [expr {$y_top_exit + 0.2}] 0.4
     v41 $x $y_shield
     vwire metal1 $x [expr {$ty(C1u,$track) - 0.16}] $y_shield 0.23
@@ -546,13 +542,11 @@ hit C0 vss_vbe -35.0
 hit C0 vss_vbe_up -35.0
 
 # ---------------------------------------------------------------- phases from the bottom edge
-# p2 and rst rise in the gaps between the switch groups to C1u (and C2u for rst's inverter); the rest to C2u or C3
-# under the drive row's gap.
-# p1 goes only as far as C2u, where its inverter takes it. It swings to VDD, so it is kept out of the switch row,
-# and p1f comes down from C1l on the same line to the CDS gates.
-foreach net {p1 p2 rst} x [list [lindex $zl 9] [lindex $zl 11] [lindex $zl 13]] top {C2u C1u C1u} {
-    vwire metal1 $x $y_pin_bot $ty($top,$net) 0.23
-    if {$top eq "C1u"} { hit C1u $net $x }
+# p1, p2 and rst rise in the gaps between the switch groups to C1u (and C2u for their complements' inverters);
+# the rest to C2u or C3 under the drive row's gap
+foreach net {p1 p2 rst} x [list [lindex $zl 9] [lindex $zl 11] [lindex $zl 13]] {
+    vwire metal1 $x $y_pin_bot $ty(C1u,$net) 0.23
+    hit C1u $net $x
     hit C2u $net $x
     pin $net metal1 $x $y_pin_bot
 }
