@@ -28,14 +28,35 @@ Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=
 Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Tail, 4 I_u
-Xtail0    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xtail1    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xtail2    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xtail3    tail  vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Tail, 4 I_u, cascoded
+* The cascode keeps the tail current and the tail units' drain junctions off the supply. With the units straight
+* on tail, each supply edge moved the tail current through their output conductance and pushed their junction
+* charge through the pair, and the output common mode followed the supply by about 6 %. In p1 the banks' top
+* plates sit on the outputs, so that common mode reaches both emitters, and the 1-unit emitter's three times
+* higher impedance turns it into dVBE.
+Xtail0    tm    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtail1    tm    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtail2    tm    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtail3    tm    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtc       tail  vtc   tm    tm   sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* Tail cascode bias
+* tm sits one I_u drop across Rt below VDD, because Xtd copies the cascode at a quarter of its current. Rt is
+* about 80 kohm: it leaves the units 0.13 V at ss, -40 C and the cascode 0.07 V at ss, 125 C, 1.62 V with low R
+* and C, where vcm is highest; the cascode gate's vpbc would have left it none there. The well of each PMOS here is
+* its own source.
+Xtr0      VDD   trm   VSS  sky130_fd_pr__res_high_po w=0.35 l=45
+Xtr1      trm   tr    VSS  sky130_fd_pr__res_high_po w=0.35 l=45
+Xtd       vtc   vtc   tr    tr   sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtn       tnd   vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtnc      vtc   vbnc  tnd   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdtc0     VDD   vtc   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdtc1     VDD   vtc   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdtc2     VDD   vtc   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdtc3     VDD   vtc   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Input pair
-* The pair sits in its own well on tail, and tail is held to VSS by a MOS capacitor. In p2 the summing nodes'
+* The pair sits in its own well on tail, and tail is held to VSS by a capacitor. In p2 the summing nodes'
 * common mode is held only by Cint, so with the well on VDD a supply edge dragged them about 37 mV through the
 * well and the tail, and the sampler's small asymmetries turned that into a dVBE step error of 2.5 % under the
 * ripple row's square wave. Well on tail alone gave 1.2 %, and a capacitor on tail takes the common-mode kick to a
@@ -63,26 +84,35 @@ Xnc_p     outp  vbnc  fp    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as
 Xnc_n     outn  vbnc  fn    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xld_p     sp    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xld_n     sn    vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xpc_p     outp  vpbc  sp    vw   sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xpc_n     outn  vpbc  sn    vw   sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpc_p     outp  vpbc  sp    sp   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpc_n     outn  vpbc  sn    sn   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Output cascode well
-* The output cascodes sit in a well of their own on vw, VDD through about 270 kohm with 2.8 pF to VSS, which
-* carries no current. On VDD their drain junctions and the well under the channel kicked both outputs at every
-* supply edge, unequally when the outputs held the integrator's state, and the OTA could not take that out in
-* the 2 ns before p2 opens (0.3 % of the dVBE step under the ripple row's square wave, 0.1 % with this well).
-* The bias copies Xbp_pc and Xbc_pc stay on VDD: in the quiet well they let vpb and vpbc lag the supply (0.3 %).
-* Xrw has the resistance of 40 um, as two segments.
-Xrw0      VDD   rw    VSS  sky130_fd_pr__res_high_po w=0.35 l=20
-Xrw1      rw    vw    VSS  sky130_fd_pr__res_high_po w=0.35 l=20
-Xcw       VSS   vw    VSS   VSS  sky130_fd_pr__nfet_01v8 w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Output cascodes
+* Each sits in a well of its own on its source, small, so that neither body effect nor a large drain junction ties
+* the outputs to the supply. On VDD their drain junctions kicked both outputs at every supply edge, unequally when
+* the outputs held the integrator's state. A quiet well (VDD through a filter) stopped the kick but let the
+* cascodes' threshold follow each edge, so sp and sn, and with them the load current, lagged the supply for about
+* 100 ns; at ff, 125 C that alone left 0.4 % of dVBE in the banks. 4 um by 0.5 um keeps the cascode's W/L and a
+* quarter of its junction.
 
 * PMOS bias gates held to VDD
-* The output cascodes' gates see the quiet well, so vpbc lagged a supply edge by about 25 ns at ff, 125 C
-* (0.25 % with the edge 25 ns before a sampling instant). A low-Vt MOS capacitor from each PMOS bias gate to
-* VDD keeps V_SG through the edge (0.07 % there).
-Xdpbc     VDD   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xdpb      VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Low-Vt MOS capacitors from each PMOS bias gate to VDD keep V_SG through a supply edge. What little of an edge
+* these gates miss they make up through their diodes in about 100 ns, which moves every PMOS current for as long,
+* and the banks keep it as dVBE. vpb, which sets the loads and the tail, is the most sensitive and has eight: its
+* drawn wiring adds about 14 fF towards VSS, the tail and vbnc, and with four the extracted OTA left 0.24 % of
+* dVBE at tt under the ripple row's square wave.
+Xdpbc0    VDD   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpbc1    VDD   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpbc2    VDD   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpbc3    VDD   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb0     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb1     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb2     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb3     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb4     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb5     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb6     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdpb7     VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Common-mode feedback
 * Two banks take turns: one is charged to vcm - vbn while the other sits between the
@@ -99,22 +129,27 @@ Xdpb      VDD   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as
 
 * Bank drives: ra = p1 & !p2, rb = p2 & !p1, ca = !(p1 | ra)
 * High-Vt PMOS: with p1 and p2 stopped low, ra and rb each rest with a PMOS off across the full supply.
+* They run from vdl, VDD through about 37 kohm with 2.8 pF to VSS, because their gate levels reach the outputs and
+* cmfb through the bank switches' channels. The drives draw only switching current.
+Xrl0      VDD   rl    VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+Xrl1      rl    vdl   VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+Xcl       VSS   vdl   VSS   VSS  sky130_fd_pr__nfet_01v8 w=20 l=17 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xia_n     p1b   p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xia_p     p1b   p1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xia_p     p1b   p1    vdl   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xib_n     p2b   p2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xib_p     p2b   p2    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xib_p     p2b   p2    vdl   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xra_n0    ra    p1b   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xra_n1    ra    p2    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xra_p0    ram   p1b   VDD   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xra_p1    ra    p2    ram   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xra_p0    ram   p1b   vdl   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xra_p1    ra    p2    ram   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrb_n0    rb    p2b   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrb_n1    rb    p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrb_p0    rbm   p2b   VDD   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrb_p1    rb    p1    rbm   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrb_p0    rbm   p2b   vdl   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrb_p1    rb    p1    rbm   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xca_n0    ca    p1    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xca_n1    ca    ra    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xca_p0    cam   p1    VDD   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xca_p1    ca    ra    cam   VDD  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xca_p0    cam   p1    vdl   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xca_p1    ca    ra    cam   vdl  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bank a
 Xcsa_p    sat_p sab_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
