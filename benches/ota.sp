@@ -19,25 +19,14 @@ Vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 Vddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})
 Xbias vdd 0 vdd vddf vbp vbpc vbn vbnc vcm pintherm_bias
 
-* Start-up guess for the bias
-* The beta multiplier's zero-current state is also a DC solution, and one fixed
-* guess does not reach the live one at every corner. These defaults are replaced
-* by the end point of the start-up transient before the first operating point.
-.param set_vddf=1.75 set_vbp=0.8 set_vbpc=0.6 set_vbn=0.63 set_vbnc=0.8 set_vcm=0.6
-.nodeset v(vddf)={set_vddf} v(vbp)={set_vbp} v(vbpc)={set_vbpc} v(vbn)={set_vbn} v(vbnc)={set_vbnc} v(vcm)={set_vcm}
-* The OTAs' own inner nodes are seeded the same way. With the quiet cascode well, the tail capacitor and the
-* gate capacitors to VDD, Newton no longer reached the live point from the bias guess alone at ss, -40 C on the
-* extracted OTA, and ngspice's fallback returned a point with every supply at zero.
-.param set_a_tail=1.2 set_a_vw=1.7 set_a_vpb=0.9 set_a_vpbc=0.6 set_a_sp=1.4 set_a_sn=1.4 set_a_fp=0.2 set_a_fn=0.2 set_a_cmfb=0.6
-.param set_b_tail=1.2 set_b_vw=1.7 set_b_vpb=0.9 set_b_vpbc=0.6 set_b_sp=1.4 set_b_sn=1.4 set_b_fp=0.2 set_b_fn=0.2 set_b_cmfb=0.6
-.nodeset v(xoa.tail)={set_a_tail} v(xoa.vw)={set_a_vw} v(xoa.vpb)={set_a_vpb} v(xoa.vpbc)={set_a_vpbc} v(xoa.sp)={set_a_sp} v(xoa.sn)={set_a_sn} v(xoa.fp)={set_a_fp} v(xoa.fn)={set_a_fn} v(xoa.cmfb)={set_a_cmfb}
-.nodeset v(xob.tail)={set_b_tail} v(xob.vw)={set_b_vw} v(xob.vpb)={set_b_vpb} v(xob.vpbc)={set_b_vpbc} v(xob.sp)={set_b_sp} v(xob.sn)={set_b_sn} v(xob.fp)={set_b_fp} v(xob.fn)={set_b_fn} v(xob.cmfb)={set_b_cmfb}
 * Each ac run solves the operating point again. Plain Newton with more iterations
 * stays on the live solution at ss, -40 C, where gmin stepping wanders off.
 * rshunt puts 1 Tohm from every node to ground: at ss, -40 C with low R and C the
 * Newton matrix was near singular and the operating point failed; 1 Tohm is four
 * decades above the OTA's output resistance, so it moves the gain by about 0.02 dB.
 .option itl1=500 gminsteps=0 rshunt=1e12
+* Gear only acts on the start-up transient, which the 1 kohm ties below make stiff.
+.option method=gear
 
 * Emitters at their 27 C values through the PNP's own impedance
 Ve1 e1s 0 0.66
@@ -119,20 +108,107 @@ Icmb 0 xob.sab_p dc 0 ac 0
 Lcmb xob.cmfb cmdb 1e9
 Ecmb cmdb 0 vol='v(vbn) + 0.5*(v(outpb) + v(outnb)) - v(vcm)'
 
+* Start-up ties
+* A resistor across each 1 GH inductor. At 1e15 ohm it is five decades above the inductor's impedance at
+* 1 Hz and leaves the ac runs alone; the start-up transient runs it at 1 kohm (see the control section).
+Rfaa xsa.bot_a e1 1e15
+Rfba xsa.bot_b 0 1e15
+Rfia xsa.ip xpa 1e15
+Rfna xsa.in xna 1e15
+Rsta xoa.sbt_p vcm 1e15
+Rsna xoa.sbt_n vcm 1e15
+Rspa xoa.sbb_p vbn 1e15
+Rsqa xoa.sbb_n vbn 1e15
+Rcma xoa.cmfb cmda 1e15
+Rdpb outnb xpb 1e15
+Rdnb outpb xnb 1e15
+Rbhb xsb.bot_hi e2 1e15
+Rblb xsb.bot_lo e1 1e15
+Rbab xsb.bot_a e1 1e15
+Rbbb xsb.bot_b 0 1e15
+Rstb xob.sbt_p vcm 1e15
+Rsnb xob.sbt_n vcm 1e15
+Rspb xob.sbb_p vbn 1e15
+Rsqb xob.sbb_n vbn 1e15
+Rcmb xob.cmfb cmdb 1e15
+
+* Operating-point seeds
+* The beta multiplier's zero-current state is also a DC solution, and so is a state where the bench's
+* common-mode source pulls vbn below ground. The bench's own nets, the sampler nets it ties, and the OTAs'
+* labelled nets are seeded from the end of the start-up transient. With only the bias and a few OTA nets,
+* the operating point at ss, -40 C failed, converged or landed on a dead state depending on which leaves
+* were extracted. Under uic the seeds are also the transient's initial conditions, so they stay at 0 V here.
+.param set_vddf=0 set_vbp=0 set_vbpc=0 set_vbn=0 set_vbnc=0 set_vcm=0 set_outpa=0 set_outna=0 set_xpa=0
++ set_xna=0 set_inpa=0 set_inna=0 set_outpb=0 set_outnb=0 set_xpb=0 set_xnb=0 set_inpb=0 set_innb=0 set_da=0
++ set_dba=0 set_db=0 set_dbb=0
+.nodeset v(vddf)={set_vddf} v(vbp)={set_vbp} v(vbpc)={set_vbpc} v(vbn)={set_vbn} v(vbnc)={set_vbnc}
++ v(vcm)={set_vcm} v(outpa)={set_outpa} v(outna)={set_outna} v(xpa)={set_xpa} v(xna)={set_xna}
++ v(inpa)={set_inpa} v(inna)={set_inna} v(outpb)={set_outpb} v(outnb)={set_outnb} v(xpb)={set_xpb}
++ v(xnb)={set_xnb} v(inpb)={set_inpb} v(innb)={set_innb} v(da)={set_da} v(dba)={set_dba} v(db)={set_db}
++ v(dbb)={set_dbb}
+.param set_sa_ip=0 set_sa_in=0 set_sa_bot_a=0 set_sa_bot_b=0 set_sa_bot_hi=0 set_sa_bot_lo=0
+.nodeset v(xsa.ip)={set_sa_ip} v(xsa.in)={set_sa_in} v(xsa.bot_a)={set_sa_bot_a} v(xsa.bot_b)={set_sa_bot_b}
++ v(xsa.bot_hi)={set_sa_bot_hi} v(xsa.bot_lo)={set_sa_bot_lo}
+.param set_sb_ip=0 set_sb_in=0 set_sb_bot_a=0 set_sb_bot_b=0 set_sb_bot_hi=0 set_sb_bot_lo=0
+.nodeset v(xsb.ip)={set_sb_ip} v(xsb.in)={set_sb_in} v(xsb.bot_a)={set_sb_bot_a} v(xsb.bot_b)={set_sb_bot_b}
++ v(xsb.bot_hi)={set_sb_bot_hi} v(xsb.bot_lo)={set_sb_bot_lo}
+.param set_oa_vpb=0 set_oa_vpbc=0 set_oa_bpd=0 set_oa_bps=0 set_oa_bcs=0 set_oa_tm=0 set_oa_tail=0 set_oa_vtc=0
++ set_oa_tr=0 set_oa_trm=0 set_oa_tnd=0 set_oa_sp=0 set_oa_sn=0 set_oa_fp=0 set_oa_fn=0 set_oa_cmfb=0
++ set_oa_sbt_p=0 set_oa_sbt_n=0 set_oa_sbb_p=0 set_oa_sbb_n=0 set_oa_ca=0 set_oa_cam=0 set_oa_ra=0 set_oa_ram=0
++ set_oa_rb=0 set_oa_rbm=0 set_oa_rl=0 set_oa_vdl=0 set_oa_p1b=0 set_oa_p2b=0
+.nodeset v(xoa.vpb)={set_oa_vpb} v(xoa.vpbc)={set_oa_vpbc} v(xoa.bpd)={set_oa_bpd} v(xoa.bps)={set_oa_bps}
++ v(xoa.bcs)={set_oa_bcs} v(xoa.tm)={set_oa_tm} v(xoa.tail)={set_oa_tail} v(xoa.vtc)={set_oa_vtc}
++ v(xoa.tr)={set_oa_tr} v(xoa.trm)={set_oa_trm} v(xoa.tnd)={set_oa_tnd} v(xoa.sp)={set_oa_sp}
++ v(xoa.sn)={set_oa_sn} v(xoa.fp)={set_oa_fp} v(xoa.fn)={set_oa_fn} v(xoa.cmfb)={set_oa_cmfb}
++ v(xoa.sbt_p)={set_oa_sbt_p} v(xoa.sbt_n)={set_oa_sbt_n} v(xoa.sbb_p)={set_oa_sbb_p}
++ v(xoa.sbb_n)={set_oa_sbb_n} v(xoa.ca)={set_oa_ca} v(xoa.cam)={set_oa_cam} v(xoa.ra)={set_oa_ra}
++ v(xoa.ram)={set_oa_ram} v(xoa.rb)={set_oa_rb} v(xoa.rbm)={set_oa_rbm} v(xoa.rl)={set_oa_rl}
++ v(xoa.vdl)={set_oa_vdl} v(xoa.p1b)={set_oa_p1b} v(xoa.p2b)={set_oa_p2b}
+.param set_ob_vpb=0 set_ob_vpbc=0 set_ob_bpd=0 set_ob_bps=0 set_ob_bcs=0 set_ob_tm=0 set_ob_tail=0 set_ob_vtc=0
++ set_ob_tr=0 set_ob_trm=0 set_ob_tnd=0 set_ob_sp=0 set_ob_sn=0 set_ob_fp=0 set_ob_fn=0 set_ob_cmfb=0
++ set_ob_sbt_p=0 set_ob_sbt_n=0 set_ob_sbb_p=0 set_ob_sbb_n=0 set_ob_ca=0 set_ob_cam=0 set_ob_ra=0 set_ob_ram=0
++ set_ob_rb=0 set_ob_rbm=0 set_ob_rl=0 set_ob_vdl=0 set_ob_p1b=0 set_ob_p2b=0
+.nodeset v(xob.vpb)={set_ob_vpb} v(xob.vpbc)={set_ob_vpbc} v(xob.bpd)={set_ob_bpd} v(xob.bps)={set_ob_bps}
++ v(xob.bcs)={set_ob_bcs} v(xob.tm)={set_ob_tm} v(xob.tail)={set_ob_tail} v(xob.vtc)={set_ob_vtc}
++ v(xob.tr)={set_ob_tr} v(xob.trm)={set_ob_trm} v(xob.tnd)={set_ob_tnd} v(xob.sp)={set_ob_sp}
++ v(xob.sn)={set_ob_sn} v(xob.fp)={set_ob_fp} v(xob.fn)={set_ob_fn} v(xob.cmfb)={set_ob_cmfb}
++ v(xob.sbt_p)={set_ob_sbt_p} v(xob.sbt_n)={set_ob_sbt_n} v(xob.sbb_p)={set_ob_sbb_p}
++ v(xob.sbb_n)={set_ob_sbb_n} v(xob.ca)={set_ob_ca} v(xob.cam)={set_ob_cam} v(xob.ra)={set_ob_ra}
++ v(xob.ram)={set_ob_ram} v(xob.rb)={set_ob_rb} v(xob.rbm)={set_ob_rbm} v(xob.rl)={set_ob_rl}
++ v(xob.vdl)={set_ob_vdl} v(xob.p1b)={set_ob_p1b} v(xob.p2b)={set_ob_p2b}
+
 .control
 set num_threads=1
 
-* Bias start-up from a supply ramp, whose end point seeds every operating point
+* Start-up transient to the operating point
+* In 100 us the 1 GH inductors carry next to no current, so with them alone the common-mode feedback,
+* copy B's DC feedback and the floating plates end the transient far from their DC values, and Newton
+* from there failed or found a dead state at ss and fs, -40 C. The ties at 1 kohm hold those nodes to
+* their DC values, so the transient ends on the operating point; reset puts them back to 1e15 ohm.
+* Shorting the inductors instead (1 nH) did the same, but stalled the transient at sf, 125 C.
+foreach tie rfaa rfba rfia rfna rsta rsna rspa rsqa rcma rdpb rdnb rbhb rblb rbab rbbb rstb rsnb rspb rsqb rcmb
+  alter $tie 1k
+end
 tran 50n 100u 0 200n uic
-foreach node vddf vbp vbpc vbn vbnc vcm
+
+* Seeds from the transient's end point
+foreach node vddf vbp vbpc vbn vbnc vcm outpa outna xpa xna inpa inna outpb outnb xpb xnb inpb innb
++ da dba db dbb
   let settled = v($node)[length(time) - 1]
   alterparam set_$node = $&settled
 end
-foreach node tail vw vpb vpbc sp sn fp fn cmfb
+foreach node ip in bot_a bot_b bot_hi bot_lo
+  let settled = v(xsa.$node)[length(time) - 1]
+  alterparam set_sa_$node = $&settled
+  let settled = v(xsb.$node)[length(time) - 1]
+  alterparam set_sb_$node = $&settled
+end
+foreach node vpb vpbc bpd bps bcs tm tail vtc tr trm tnd sp sn fp fn cmfb sbt_p sbt_n sbb_p sbb_n ca cam
++ ra ram rb rbm rl vdl p1b p2b
   let settled = v(xoa.$node)[length(time) - 1]
-  alterparam set_a_$node = $&settled
+  alterparam set_oa_$node = $&settled
   let settled = v(xob.$node)[length(time) - 1]
-  alterparam set_b_$node = $&settled
+  alterparam set_ob_$node = $&settled
 end
 reset
 op
