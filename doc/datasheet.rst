@@ -16,15 +16,16 @@ Features
   passives and mismatch (model, 20 samples at each of three corners and at six crossings of the ranges).
 * Eight-state dynamic element matching of the unit sources and of the PNPs, so mirror and PNP mismatch cancel
   to second order without any calibration beyond the offset trim.
-* Both emitter voltages are sampled at one instant by a fully differential integrator, and the front end and the
-  sampler's switches run from RC-filtered supplies, so a 100 mV, 5 MHz supply ripple moves the averaged dVBE by
-  at most 0.026 % at the three corners and 0.026 % at the crossings of the ranges, with every leaf extracted.
-* Power-down with the clock running: 0.021 uA of analog current at typical (0.60 uA at 125 C, fast process)
+* Both emitter voltages are sampled at one instant by a fully differential integrator, the front end and the
+  sampler's switches run from RC-filtered supplies, and the OTA's output common mode is held off the supply, so
+  a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.17 % at the three corners, with the
+  integrator and comparator on the rippled supply and every leaf extracted.
+* Power-down with the clock running: 0.018 uA of analog current at typical (0.58 uA at 125 C, fast process)
   plus the controller's 0.40 uW, and a wake-up of 32 clock cycles.
 * One conversion in 132 us (128 cycles, about 5 C a count) to 16.4 ms (16384 cycles, about 0.04 C a count).
 * A second one-point trim, an offset in 1/mu, that removes the spread of VBE proportional to absolute
   temperature.
-* Supply current of about 31.5 uA at typical while converting, plus the controller's 3.3 uW.
+* Supply current of about 32.9 uA at typical while converting, plus the controller's 3.3 uW.
 * Analog blocks as hand-written SPICE on the kit's devices, every one but the clock generator drawn and
   extracted, and the controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
 
@@ -142,7 +143,7 @@ curve below gives the average supply current, with the controller, against the c
 .. figure:: img/average_current.png
 
    Average supply current against the conversion rate, one-shot from power-down, from the sign-off run's
-   supply current converting (30.3 uA) and asleep (0.015 uA) at tt and the controller's power from the flow
+   supply current converting (32.9 uA) and asleep (0.018 uA) at tt and the controller's power from the flow
    (3.30 uW converting, 0.403 uW asleep).
 
 Transfer function and trim
@@ -206,15 +207,16 @@ and the clock generator from its schematic.
 
 .. include:: datasheet_table.rst
 
-Every figure in this table and in the curves below comes from the sign-off run that ``.ci/run`` made on a clean
-clone on 2026-12-23, started at 19:40 UTC, on the commit "Pending: the conversion's CPU budget, the leak row's
-figures on the plate-switch fix; the 4096-cycle crossing row is met; README blocks and drawn leaves" (``make
-test``, stock ngspice 45, SIGNOFF PASS), with every drawn leaf simulated from its extraction. The controller's
-flow and bench figures and the resolution table come from the same run. The 300-sample ``make model-sweep`` was
-not run again on the drawn leaves.
+Every figure in this table and in the curves below comes from one run of ``signoff run signoff/pintherm.toml``
+on the final cells (2026-12-24, started at 18:16 UTC, stock ngspice 45), with every drawn leaf simulated from
+its extraction, except the OTA's gain and phase margin and its loop curve. That run's OTA bench ran on an earlier
+copy of the deck and gave no value, so those come from ``signoff sim signoff/pintherm.toml ota`` on the same
+cells and the final deck (2026-12-24). The controller's flow and bench figures and the resolution table come
+from the same sign-off run. The 300-sample ``make model-sweep`` was not run again on the drawn leaves.
 
-At the crossings of the ranges that the three corners leave out, the model over 20 mismatch samples on the final
-cells (``make crossings``, 2026-12-23) reads an error after the offset trim at 1024 cycles of at most 1.69 C (ss,
+At the crossings of the ranges that the three corners leave out, the model over 20 mismatch samples on the cells
+of 2026-12-23, before the OTA's and the comparator's supply-rejection changes (``make crossings``, not run again
+since), reads an error after the offset trim at 1024 cycles of at most 1.69 C (ss,
 1.62 V, low R and C) and 1.52 C at sf, 125 C, 1.98 V. The trim in 1/mu at 4096 cycles leaves at most 0.59 C at
 the ss, ff and sf cold crossings, but 1.78 C in one sample at sf, 125 C, 1.98 V, where the integrator's leak is
 largest, and this is an open item. ``doc/verification.md`` lists every crossing's figures.
@@ -229,7 +231,8 @@ slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate,
 Layout
 ------
 
-Every analog block but the clock generator is drawn, each in its own cell (areas from the same CI run).
+Every analog block but the clock generator is drawn, each in its own cell (areas from each leaf's own
+configuration, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -244,9 +247,9 @@ Every analog block but the clock generator is drawn, each in its own cell (areas
    * - pintherm_bias
      - 24886 um2
    * - pintherm_ota
-     - 6622 um2
+     - 9832 um2
    * - pintherm_comparator
-     - 765 um2
+     - 805 um2
    * - controller, standard cells (flow)
      - 4068 um2
 
@@ -269,7 +272,8 @@ Curves
 
 .. figure:: img/ota_loop.png
 
-   Loop gain and phase of the OTA's differential loop in unity feedback, with its integrator load (schematic).
+   Loop gain and phase of the OTA's differential loop in unity feedback, with its integrator load (every leaf
+   extracted).
 
 .. figure:: img/bias_startup.png
 
@@ -277,13 +281,14 @@ Curves
 
 .. figure:: img/ripple_shift.png
 
-   Shift of the eight-state averaged dVBE against the delay of a 100 mV, 5 MHz supply ripple from the clock
-   edge (extracted front end). The dashed lines are the 0.2 % limit.
+   Shift of the eight-state averaged dVBE that the banks hold against the delay of a 100 mV, 5 MHz supply ripple
+   from the clock edge (ripple bench, integrator and comparator on the rippled supply, every leaf extracted). The
+   dashed lines are the 0.2 % limit.
 
 .. figure:: img/ripple_frequency.png
 
    Shift of the eight-state averaged dVBE against the frequency of a coherent 100 mV square-wave ripple, worst
-   over the ripple phase, at tt (``make ripple-frequency``, extracted front end).
+   over the ripple phase, at tt (``make ripple-frequency``, the ripple bench's circuit, every leaf extracted).
 
 .. figure:: img/pintherm_frontend_layout.png
 

@@ -739,3 +739,86 @@ Drawn ratios that left out the cross couplings
    dVBE and one VBE transfer with ideal switches and an ideal OTA (alpha 19.763, Cint/Cu 3.974), which gives
    -0.54 % and +0.65 % against the schematic's ratios where the integrator bench shows -0.53 % and +0.66 %, and
    the same conversion's fine count then reads 0.012 counts off.
+
+Supply rejection with the integrator in place
+---------------------------------------------
+
+The figures in this section come from the ripple bench as rebuilt below, read on the dVBE that the banks hold,
+at the phases 25 ns apart that it runs; the study runs (``signoff sim`` decks with one block or path on an ideal
+quiet copy of the supply, 2026-12-24) kept the front end and bias extracted and ran the changed blocks from
+their schematics.
+
+Ripple bench without the OTA
+   The ripple row's bench held the banks' top plates at an ideal 0.6 V through 100 ohm, with the phases static,
+   and the charge-domain bench fed the sampler from two equal 10 kohm sources. In the sensor the top plates sit
+   on the OTA's outputs in p1, and the OTA ran straight from VDD: its output common mode followed the supply by
+   about 6 % (5.7 mV peak to peak at tt), each bank passed that to its emitter, and the 1-unit emitter's three
+   times higher impedance turned it into dVBE. The rebuilt bench loads the front end with the integrator, the
+   comparator and the top level's wire loads on the rippled supply, and on the second release's cells it read
+   2.79, 3.69 and 2.29 % at tt, ss_cold and ff_hot on the emitters, and 1.34 % at tt on the banks. The emitters
+   alone overstate the edge that falls 1.5 ns before the sampling instant, because a kick on the top plates
+   moves the emitters before any charge reaches the banks (2.79 % against 0.07 % there), so the bench now reads
+   the banks and prints the emitters beside them.
+
+OTA tail on the supply
+   With the whole OTA on an ideal quiet supply the bank figure fell from 0.53 to 0.01 % at tt (schematic OTA),
+   and with only the tail units and a quiet copy of their gate bias quiet it fell the same way. The uncascoded
+   tail moved its current with the supply through its output conductance and pushed its drain junctions'
+   charge through the pair. A cascode on a resistor bias (the units 0.13 V above saturation at ss, -40 C) took
+   it to 0.11 to 0.16 % at tt; a larger cascode (64 um by 2 um) or a longer resistor moved it by a few
+   hundredths either way, and a cascode gate from vpbc left no headroom at ss, 125 C, 1.62 V.
+
+Output cascodes in a quiet well
+   At ff_hot the cascoded design still read 0.41 %, and a split made the loads and output cascodes the path.
+   Their well sat on a filtered VDD, so every supply edge changed their threshold, sp and sn lagged the supply by
+   up to 15 mV, and the loads' current followed for about 100 ns. The well on an ideal quiet supply changed
+   nothing (0.38 %); on each cascode's own source the slow part vanished but the drain junctions kicked the
+   outputs at once (0.52 % at the edge 1.5 ns before sampling). Cascodes of 4 um by 0.5 um on their own sources
+   keep both small (0.29 % at that edge, 0.08 % elsewhere).
+
+Bias gates that missed part of each edge
+   vpb, vpbc and vtc lagged a supply edge by about 1 % and recovered through their diodes in about 100 ns, which
+   moved every PMOS current for as long (vpb 0.4 mV, vpbc 0.6 mV after a 100 mV step at ss_cold). A MIM in place
+   of vpb's MOS capacitor did little at ff_hot (0.41 to 0.35 %), and four MOS capacitors on each gate took the
+   later phases from 0.13 to 0.01 % at ss_cold but raised the edge just before sampling to 0.2 % at tt, where the
+   CMFB drives' gate levels now pushed the other way.
+
+CMFB drives, comparator and p1 on VDD
+   With the OTA quiet, the comparator's input wells and the p1 level on the offset-sampling NMOS left about
+   0.13 and 0.08 % at the edge before sampling at ff_hot. The comparator's pair now has its well on tail. The
+   CMFB drives' gates reach outp, outn and cmfb through the bank switches' channels; on a filtered supply of
+   their own (vdl) they first made the later phases worse, because they had been cancelling part of the bias
+   gates' error, and only with the four capacitors on each bias gate did both together bring every phase down
+   (0.072, 0.095 and 0.098 % at tt, ss_cold and ff_hot, schematic OTA, sampler and comparator). Filtering vbn
+   and vbnc inside the OTA, or the whole bias block on a quiet supply, changed little.
+
+Offset-sampling NMOS driven from vddf
+   For the p1 level we first gave the sampler's offset-sampling NMOS halves their own p1 from a second inverter
+   on vddf (p1f). They then opened after the PMOS halves and one gate delay later, and the integrator's drift a
+   cycle spread with mismatch from a sigma of about 120 to 300 uV (model bench, ff_hot, 20 samples). After the
+   trim in 1/mu at 4096 cycles ff_hot read up to 1.39 C, against the row's 1.0 C. On one sample (1.47 C) the
+   split model runs gave 1.04 C with both halves delayed and the NMOS first, 0.96 C with faster inverters, and
+   0.47 C with p1 on the NMOS gates, which is the drawing again. Minimum-width NMOS halves on p1 (0.42 um)
+   halved their coupling but slowed the offset sampling at ss_cold, where vcm is low and the PMOS halves are
+   off, and the phase 25 ns before sampling rose to 0.21 %.
+
+Drawn OTA with the bias gates' wiring
+   The drawn OTA read 0.24, 0.29 and 0.15 % at tt, ss_cold and ff_hot (ripple bench, every leaf extracted,
+   ``signoff sim``, 2026-12-24), about three times the schematic OTA. Split runs on copies of that deck, which
+   removed groups of the OTA's wiring capacitances, put it on vpb: its wiring carries about 14 fF towards VSS,
+   the tail and vbnc, so it lagged every edge. Removing that wiring took the worst phase at tt from 0.24 to
+   0.04 %, and an ideal 3.4 pF from vpb to VDD to 0.15 %. vpb now has eight capacitors. A larger capacitance
+   is no cure by itself: 12 and 16 capacitors' worth raised the phase whose edge falls just before sampling to
+   0.20 % at tt, because there vpb's lag had been offsetting a prompt common-mode kick.
+
+Comparator inputs beside VDD
+   The drawn comparator's input lines took 1.47 and 1.52 fF from VDD. With those two capacitances moved to VSS
+   in the extracted deck, the phase whose edge falls just before sampling fell from 0.236 to 0.173 % at tt.
+   The inputs now run between VSS tracks over a VSS plane (0.020 fF from VDD).
+
+OTA bench's start-up transient off its DC point
+   With every leaf extracted, the OTA bench's operating point at ss_cold failed (every node NaN) or landed on a
+   dead state, depending on which leaf was drawn. The start-up transient that seeds the operating point ran with
+   the bench's 1 GH inductors effectively open, so cmfb floated and copy A's output common mode ended at 0.68 V
+   against 0.42 V at DC. A resistor across each inductor is set to 1 kohm for the start-up transient only, so the
+   transient ends on the DC point, and every labelled net of the OTAs and the loop is seeded from it.

@@ -323,7 +323,7 @@ removes its path, and the larger filter cuts the other two with the change of vd
 ripple step over Rf Cf. A second RC section for the whole of vddf did not help (see the design failures
 notes).
 
-.. list-table:: Ripple shift, worst of eight phases (ripple bench)
+.. list-table:: Ripple shift, worst of eight phases, with the banks' top plates on an ideal 0.6 V source
    :header-rows: 1
 
    * - Corner
@@ -371,7 +371,9 @@ notes).
      - 0.011 %
      - 0.013 %
 
-The locked corners come from ``signoff sim signoff/pintherm.toml ripple`` with the front end extracted (the
+These figures come from the ripple bench as it stood before the integrator was added to it, with the banks'
+top plates on an ideal source and the phases static (see the next section). The locked corners come from
+``signoff sim signoff/pintherm.toml ripple`` with the front end extracted (the
 first release's figures from its clean-clone CI run of 2026-12-22, the final ones from the clean-clone CI run
 of 2026-12-23), the crossings from
 ``signoff sim crossings/pintherm_crossings.toml ripple`` on schematics (the first release's from its
@@ -415,6 +417,58 @@ from 547 to 530 mV. Nothing else that the larger filter could disturb moved out 
 
 Each run is one ``signoff sim`` of the named bench on the present design.
 
+The integrator's common mode in p1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In p1 the banks' top plates sit on the OTA's outputs through the offset-sampling switches, so whatever the
+supply does to the output common mode reaches both emitters through the banks (0.86 pF each), and the 1-unit
+emitter's higher impedance turns it into dVBE. With the OTA straight on VDD the output common mode followed the
+supply by about 6 %, and the averaged dVBE moved by 1.3 to 1.6 %. The ``ripple`` bench therefore runs the front
+end with its real load: the bias, the integrator (sampler and OTA) and the comparator with the top level's wire
+loads, all on the rippled supply, the controller's outputs and the phases through kit cells on VDD, and the
+loop's own decisions for the corner. Its figure is the dVBE that the banks hold 0.3 ns before p1 opens.
+
+The paths we found, and what now holds each:
+
+* The OTA's tail units moved their current with the supply through their output conductance. They drain into a
+  low-Vt cascode, biased one I_u drop below VDD by a quarter-current copy over a res_high_po resistor.
+* The output cascodes' drain junctions and body effect tied the held outputs to the supply. They are small and
+  sit on their own sources.
+* The PMOS bias gates missed part of each edge and recovered through their diodes in about 100 ns, moving every
+  PMOS current for as long. vpbc and vtc have four 10 um by 10 um MOS capacitors to VDD, and vpb, whose drawn
+  wiring adds about 14 fF towards VSS, has eight.
+* The CMFB drives' gate levels reach the outputs through the bank switches' channels, so the drives run from
+  vdl, VDD through about 37 kohm with 2.8 pF to VSS.
+* The comparator's input pair has its well on tail, and its input lines run between VSS tracks.
+
+What remains is mostly a prompt common-mode kick in the last nanoseconds before the top plates open, from the
+p1 level on the offset-sampling NMOS halves and the OTA's own wiring, partly offset by vpb's lag. It peaks at
+the phases whose edge falls just before sampling (phases 0 and 4).
+
+.. list-table:: Ripple shift, worst of eight phases (ripple bench, every leaf extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Banks (the row's figure)
+     - Emitters
+   * - tt
+     - 0.105 %
+     - 0.79 %
+   * - ss_cold
+     - 0.174 %
+     - 0.95 %
+   * - ff_hot
+     - 0.095 %
+     - 0.66 %
+
+The figures come from ``signoff run signoff/pintherm.toml`` on the final cells (2026-12-24, 18:16 UTC). The
+emitters read more than the banks because a kick on the top plates moves the emitters before any charge reaches
+the banks, and the banks' reading is what the integrator takes. The same bench on the second release's OTA and
+comparator read 1.29 to 1.42 % on the banks. With the bias, the integrator and the comparator from their
+schematics and only the front end extracted (``signoff sim signoff/pintherm_frontend.toml frontend_ripple``,
+2026-12-24) it reads 0.192, 0.112 and 0.194 %, so the front end's own row keeps little margin at tt and ff_hot.
+The 0.05 % stretch is met at no corner, and the crossings were not run on this bench.
+
 Ripple in the charge domain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -429,15 +483,14 @@ asymmetries turned that into a differential charge of 2.5 % of the step. We remo
 
 * The input pair has its own well on tail, and a 0.8 pF MIM holds tail to VSS. A 3.3 pF NMOS capacitor did the
   same job but left the OTA bench's operating point without a live solution at tt and ss_cold.
-* The output cascodes have their own well on vw, which is VDD through about 37 kohm of res_high_po with 2.8 pF to
-  VSS and carries no current, so their drain junctions no longer kick the held outputs at each edge.
-* MOS capacitors from vpb and vpbc to VDD keep the PMOS V_SG through an edge. The cascode gates face the quiet
-  well, and without them vpbc lagged the supply by about 25 ns at ff_hot.
+* The output cascodes are small (4 um by 0.5 um) and each sits in a well of its own on its source, so neither a
+  large drain junction nor body effect ties the held outputs to the supply.
+* MOS capacitors from vpb, vpbc and vtc to VDD keep the PMOS V_SG through an edge.
 * In the sampler, the p1 and rst complements and the wells of the CDS, dummy and reset PMOS run from vddf, a
   VSS shield keeps dl, p1da and p1dx off outn, and outp's drop runs behind a VSS wire beside the VDD line, where
   2.6 fF from VDD had moved the shift to 1.0 %.
 
-None of these adds a DC current, and the OTA draws the same 15.7 uA at tt as before.
+The tail cascode's bias branch adds about one unit current, and the OTA now draws 17.0 uA at tt (OTA bench).
 
 .. list-table:: Charge-domain ripple shift, worst of eight phases (sampler_ripple bench, sampler extracted, OTA schematic)
    :header-rows: 1
@@ -447,17 +500,16 @@ None of these adds a DC current, and the OTA draws the same 15.7 uA at tt as bef
      - Now
    * - tt
      - 2.48 %
-     - 0.056 %
+     - 0.067 %
    * - ss_cold
      - 3.02 %
-     - 0.138 %
+     - 0.105 %
    * - ff_hot
      - 2.22 %
-     - 0.089 %
+     - 0.043 %
 
-The 0.05 % stretch is met at none of the three corners. Part of the remainder is the OTA's CMFB drive logic,
-whose gates swing to VDD: in split runs at tt before the last two changes, that logic on a quiet supply took
-0.06 to 0.08 % off the shift. It was not split again on the final design.
+The figures under "Now" come from ``signoff run signoff/pintherm_sampler.toml`` on the final cells
+(2026-12-24). The 0.05 % stretch is met only at ff_hot.
 
 Ripple against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -526,13 +578,14 @@ why:
        Cint plates outside Cint is a leak; the phases must couple equally into xp and xn, and outp and outn must
        carry equal loads
    * - OTA
-     - input pair ABBA in its own well on tail, loads, cascodes and sinks interdigitated p n n p, the output
-       cascodes in a well of their own on vw, the two halves mirror images about one axis, CMFB banks mirrored
+     - input pair ABBA in its own well on tail, loads, cascodes and sinks interdigitated p n n p, each output
+       cascode in a well of its own on its source, the two halves mirror images about one axis, VSS shields
+       beside the outputs and the input lines, CMFB banks mirrored
      - offset and the two halves' supply and wiring coupling, which the CDS and the fully differential loop
        cancel only where they are equal
    * - comparator
      - the StrongARM's input pair and cross-coupled pair symmetric about one axis, equal wiring on the two
-       latch nodes
+       latch nodes, the input lines between VSS tracks over a VSS plane
      - a 1 mV decision must not lean either way
    * - bias
      - the beta-multiplier's PMOS columns dummy, A B M M B A, dummy (the mirror pair and the vcm copy on one

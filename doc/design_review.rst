@@ -351,3 +351,9 @@ and the run that covers it.
      - minor
      - The bias's decoupling is four 20 um units, and the model reads Cint from the sampler.
      - LVS of the bias; the ``model`` bench at every corner
+   * - E10
+     - The ripple bench held the top plates on an ideal source, hiding the OTA's supply-following output
+       common mode (1.3 to 1.6 %).
+     - serious
+     - Cascoded tail, isolated output cascodes, held bias gates, shielded comparator inputs.
+     - ``ripple`` bench with the integrator and comparator

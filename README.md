@@ -34,46 +34,50 @@ for each start or continuously, and powers down with the clock still running.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone with an empty HOME on
-2026-12-23, started at 19:40 UTC on the commit "Pending: the conversion's CPU budget, the leak row's figures on
-the plate-switch fix; the 4096-cycle crossing row is met; README blocks and drawn leaves" (`make test`, stock
-ngspice 45), at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff,
-1.98 V, 125 °C, low R and C). It ended SIGNOFF PASS for all six configurations. Every bench of the main
+Every figure below comes from one run of `signoff run signoff/pintherm.toml` on the final cells (2026-12-24,
+started at 18:16 UTC, stock ngspice 45, 42 minutes of wall time and 211 minutes of CPU on 8 cores), at the
+corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and
+C), except the OTA rows: that run's OTA bench ran on an earlier copy of the deck and gave no value, so they come
+from `signoff sim signoff/pintherm.toml ota` on the same cells and the final deck. Every bench of the main
 configuration simulates the extraction of the five drawn leaves (front end, bias, sampler, OTA, comparator); the
 clock generator and the kit cells are schematics, and signoff's own table labels these rows "schematic". The
 temperature errors come from the model over 20 mismatch samples at each corner, and the controller's rows from
-its RTL bench and its routed layout.
+its RTL bench and its routed layout. The ripple row's bench loads the front end with the integrator and the
+comparator on the rippled supply (see the design note's supply-rejection section).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| temperature error after the offset trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.89 °C | 1.26 °C | 0.97 °C | met, model; stretch missed in 3 of 60 runs |
-| the same, nominal part (own row) | ≤ 2.5 °C | 0.71 °C | | | met, model |
-| error after the trim in 1/µ, 4096 cycles with noise, 20 samples (own row) | ≤ 1.0 °C | 0.62 °C | 0.79 °C | 0.68 °C | met, model |
-| widest flat step at 16384 cycles, 20 samples (own row) | ≤ 0.3 °C | 0.1 °C | 0.1 °C | 0.1 °C | met, model |
+| temperature error after the offset trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.92 °C | 0.99 °C | 1.06 °C | met, model; stretch missed in 1 of 60 runs |
+| the same, nominal part (own row) | ≤ 2.5 °C | 0.73 °C | | | met, model |
+| error after the trim in 1/µ, 4096 cycles with noise, 20 samples (own row) | ≤ 1.0 °C | 0.70 °C | 0.56 °C | 0.79 °C | met, model |
+| widest flat step at 16384 cycles, 20 samples (own row) | ≤ 0.3 °C | 0.15 °C | 0.15 °C | 0.15 °C | met, model |
 | wiring leak of the drawn sampler (own row) | ≤ 0.05 % a cycle | 0.0014 % | | | met, extracted sampler |
 | model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 0 | 0 | met |
 | ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.028 % | | | met |
-| ripple shift of the averaged ΔVBE, worst of 8 phases | ≤ 0.2 % (stretch 0.05 %) | 0.020 % | 0.026 % | 0.012 % | met, stretch met |
-| OTA DC gain | ≥ 60 dB | 75.0 dB | 72.8 dB | 76.7 dB | met |
-| OTA phase margin, worse loop | ≥ 60° | 87.1° | 87.1° | 85.4° | met |
+| ripple shift of the averaged ΔVBE, worst of 8 phases, integrator and comparator on the rippled supply | ≤ 0.2 % (stretch 0.05 %) | 0.105 % | 0.174 % | 0.095 % | met, stretch missed |
+| OTA DC gain | ≥ 60 dB | 69.7 dB | 68.2 dB | 70.3 dB | met |
+| OTA phase margin, worse loop | ≥ 60° | 87.7° | 88.7° | 85.9° | met |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 14.4 µs | 17.9 µs | 16.4 µs | met |
 | 128-cycle count error | ≤ 2 counts | 0.22 | 0.04 | 0.19 | met |
-| fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.008 | 0.021 | 0.021 | met |
+| fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.009 | 0.027 | 0.027 | met |
 | VBE transfers against the count (own row) | 0 | 0 | 0 | 0 | met |
 | strobe margin after φ2d (own row) | ≥ 0.5 ns | 5.2 ns | 8.9 ns | 4.0 ns | met |
-| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 11.2 µV | 20.0 µV | 6.8 µV | met |
-| supply current over a conversion, without the controller | ≤ 70 µA at tt | 31.5 µA | | | met |
-| sleep current, pwr low, clk running, without the controller (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.021 µA | | 0.60 µA | met |
+| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 15.0 µV | 28.1 µV | 4.8 µV | met |
+| supply current over a conversion, without the controller | ≤ 70 µA at tt | 32.9 µA | | | met |
+| sleep current, pwr low, clk running, without the controller (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.018 µA | | 0.58 µA | met |
 | wake-up from pwr rising (own row) | ≤ 16 µs (W/2, W = 32) | 12.5 µs | 11.5 µs | 12.5 µs | met |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met, RTL |
 | controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 0.949 ns, 0.100 ns, 0 | | | met, controller layout |
 
-All four planted faults of the main configuration were caught, and so was each drawn leaf's own fault. In the
-same run each leaf's configuration passed DRC (KLayout and Magic), LVS, extraction and its row on its own
-extraction: the sampler's charge-domain ripple shift read 0.028, 0.142 and 0.053 % at tt, ss_cold and ff_hot
-(≤ 0.2 %, the 0.05 % stretch missed at ss_cold and ff_hot). `make spread` after the same run: one DEM state alone
-moves by 2.03 to 2.45 % (3σ), the four states of one swap position by 0.43 to 0.44 %, and the eight-state average
-by 0.024 %.
+All four planted faults of the main configuration were caught. The sampler's, the OTA's and the comparator's own
+configurations passed DRC (KLayout and Magic), LVS, extraction and their rows on their own extractions on
+2026-12-24 (`signoff run`, SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.067, 0.105 and 0.043 %
+at tt, ss_cold and ff_hot (≤ 0.2 %, the 0.05 % stretch missed at tt and ss_cold). The front end's own ripple row,
+with the bias, integrator and comparator from their schematics, read 0.192, 0.112 and 0.194 % (`signoff sim
+signoff/pintherm_frontend.toml frontend_ripple`, 2026-12-24); the front end's and the bias's configurations last
+ran in full in the clean-clone CI run of 2026-12-23, and neither leaf has changed since. `make spread` after the
+clean-clone CI run of 2026-12-23 (the front end has not changed since): one DEM state alone moves by 2.03 to
+2.45 % (3σ), the four states of one swap position by 0.43 to 0.44 %, and the eight-state average by 0.024 %.
 
 The datasheet (`doc/datasheet.rst`) gives the same run's figures as a customer reads them, with the resolution
 modes, both trims, the sleep current and the average current against conversion rate.
@@ -89,9 +93,9 @@ device generators, and every bench of the main configuration simulates the extra
 | `pintherm_bias` | Cascoded β-multiplier on res_high_po with start-up, the RC-filtered supply vddf (about 6 kΩ, 100 pF), the unit-source gates vbp and vbpc, the NMOS gates vbn and vbnc and a VSS-referenced vcm. pwr low clamps every bias off and holds the start-up off. | VDD VSS pwr vddf vbp vbpc vbn vbnc vcm |
 | `pintherm_frontend` | Four low-Vt cascoded unit sources (14/8 µm), a make-before-break PMOS steering pair per source with local drivers on vddf, and two PNPs of four units. | vddf VSS vbp vbpc steer0..3 e1 e2 |
 | `pintherm_sampler` | The integrator's whole switched-capacitor network: two α banks, the unit pair and Cint (4 Cu a side) of cap_mim_m3_1 units, the 4 µm low-Vt bank gates, the offset-sampling, Cint-plate and reset switches and their drives, on its own RC section after vddf. The banks sample only in cycles that end in a ΔVBE transfer and the unit pair only in cycles that end in a VBE transfer, against its own ground vss_vbe. | VDD VSS vss_vbe vddf_in e1 e2 xp xn outp outn p1 p2 p1da p1dx dl p2a p2v rst |
-| `pintherm_ota` | Fully differential folded-cascode OTA, low-Vt PMOS input pair, switched-capacitor common-mode feedback. | VDD VSS xp xn outp outn vcm vbn vbnc p1 p2 |
+| `pintherm_ota` | Fully differential folded-cascode OTA: low-Vt PMOS input pair in its own well on a cascoded tail, output cascodes in wells of their own, PMOS bias gates held to VDD by MOS capacitors, switched-capacitor common-mode feedback with its drives on a filtered local supply. | VDD VSS xp xn outp outn vcm vbn vbnc p1 p2 |
 | `pintherm_integrator` | The sampler and the OTA, with vss_vbe tied to VSS. | VDD VSS vddf e1 e2 vcm vbn vbnc p1 p2 p1da p1dx dl p2a p2v rst outp outn |
-| `pintherm_comparator` | PMOS-input StrongARM latch and an SR latch with a dominant force0. | VDD VSS inp inn strobe force0 d db |
+| `pintherm_comparator` | PMOS-input StrongARM latch, its input pair in a well on its tail, and an SR latch with a dominant force0. | VDD VSS inp inn strobe force0 d db |
 | `pintherm_clockgen` | Non-overlapping phases, bottom-plate phases, the strobe and the gating of the transfers by a latched d, from sky130_fd_sc_hd cells; clk passes the kit's clock gate on pwr, so every phase stops low asleep. | VDD VSS pwr clk d swap p1 p2 p1da p1dx dl p2a p2v strobe |
 | `pintherm_ctrl_if` | The controller `rtl/pintherm_ctrl.sv` in ngspice's d_cosim (Icarus) with a 300 ps clock-to-output delay, and kit buffers on every output. | VDD VSS clk rst_n pd start osr0 osr1 cont d steer0..3 swap int_rst force0 pwr count0..13 done drdy |
 | `pintherm` | Top level. | VDD VSS clk rst_n pd start osr0 osr1 cont count0..13 done drdy |
@@ -104,9 +108,9 @@ LVS and extraction and judges one row on that leaf's extraction alone. `make lay
 | leaf | area | drawn row, on its own extraction | picture |
 |---|---|---|---|
 | `pintherm_frontend` | 8124 µm² | ripple shift of the averaged ΔVBE | ![front end](doc/img/pintherm_frontend_layout.png) |
-| `pintherm_sampler` | 25777 µm² | ripple shift of the integrated ΔVBE step, read at the OTA's output | ![sampler](doc/img/pintherm_sampler_layout.png) |
-| `pintherm_ota` | 4067 µm² | phase margin | ![OTA](doc/img/pintherm_ota_layout.png) |
-| `pintherm_comparator` | 765 µm² | 1 mV decision time | ![comparator](doc/img/pintherm_comparator_layout.png) |
+| `pintherm_sampler` | 25839 µm² | ripple shift of the integrated ΔVBE step, read at the OTA's output | ![sampler](doc/img/pintherm_sampler_layout.png) |
+| `pintherm_ota` | 9832 µm² | phase margin | ![OTA](doc/img/pintherm_ota_layout.png) |
+| `pintherm_comparator` | 805 µm² | 1 mV decision time | ![comparator](doc/img/pintherm_comparator_layout.png) |
 | `pintherm_bias` | 24886 µm² | start-up | ![bias](doc/img/pintherm_bias_layout.png) |
 
 ## Running it
