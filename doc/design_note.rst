@@ -517,9 +517,10 @@ Ripple against frequency
 ``make ripple-frequency`` runs the ripple bench's circuit at tt with a 100 mV square wave (1 ns edges) at
 seven frequencies that divide or are multiples of the 1 MHz clock, each at eight ripple phases an eighth of
 its period apart, and writes ``doc/img/ripple_frequency.png`` and ``doc/img/ripple_frequency.txt``. The
-figures below come from its run on the present design (front end extracted).
+figures below come from its run on the final cells (every leaf extracted, 2026-12-24). The 50 MHz point ran
+far longer than the others and was stopped unfinished, so it is missing.
 
-.. list-table:: Ripple shift at tt, worst of eight phases (make ripple-frequency, 4 um bank gates, 2026-12-23)
+.. list-table:: Ripple shift at tt, worst of eight phases (make ripple-frequency, 2026-12-24)
    :header-rows: 1
 
    * - Frequency (MHz)
@@ -529,24 +530,22 @@ figures below come from its run on the present design (front end extracted).
      - 5
      - 10
      - 20
-     - 50
    * - Shift (%)
-     - 0.015
-     - 0.026
-     - 0.021
-     - 0.025
-     - 0.039
-     - 0.031
-     - 0.023
+     - 0.141
+     - 0.266
+     - 0.284
+     - 0.105
+     - 0.150
+     - 0.207
 
 .. figure:: img/ripple_frequency.png
 
    Shift of the eight-state averaged dVBE against the frequency of a 100 mV square wave on VDD, at tt.
 
-The 10 MHz point is the highest because its phases lie 12.5 ns apart, so one of them lands close to the
-peak of the transient after an edge, which the 25 ns grid at 5 MHz misses. Above 10 MHz the edges come
-faster than the 1-unit emitter settles, and the transients of successive edges, which have opposite signs,
-partly cancel.
+The row is met at 5 MHz, where the specification puts it, but the shift exceeds 0.2 % at 1, 2 and 20 MHz.
+These runs have not been split yet. At 5 MHz the prompt common-mode kick before sampling and vpb's lag after an
+edge partly offset each other, and we expect that balance to differ where the edges fall at other instants of
+the cycle. Holding the OTA's output common mode itself against the supply is the open work here.
 
 
 Drawn leaves

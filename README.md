@@ -168,12 +168,19 @@ stages that the clock generator's line B gained for the drawn comparator; that i
 At the crossings of the ranges, two mismatch samples at sf, 125 °C, 1.98 V read up to 1.78 °C after the trim in
 1/µ at 4096 cycles against our own 1.0 °C, and the OTA bench finds no operating point at the sf and ss cold
 crossings; neither has been attempted yet, and the last crossings run was stopped before its integrator,
-comparator, clock-generator, sleep, wake and front-end benches ran.
+comparator, clock-generator, sleep, wake and front-end benches ran. The crossings have not been run on the
+present cells or on the ripple bench with the integrator in place.
+
+The ripple row is met at 5 MHz, the frequency that the specification names, but a coherent 100 mV square wave at
+1 or 2 MHz moves the averaged ΔVBE by 0.27 and 0.28 % at tt, and at 20 MHz by 0.21 % (`make ripple-frequency`,
+every leaf extracted, 2026-12-24; the 50 MHz point was stopped unfinished). Those runs have not been split
+into their paths, and no cure has been attempted yet.
 
 ## CI time
 
-CI runs the stock ngspice 45. The run above took 2827 s of wall time on 8 cores and 13264 s of CPU in all
-(13127 s user, 137 s system), while a `make crossings` run with two jobs ran beside it on the same machine. The
+CI runs the stock ngspice 45. The last clean-clone CI run on record, on the cells before the OTA's and the
+comparator's supply-rejection changes (2026-12-24), took 3110 s of wall time on 8 cores and 17560 s of CPU in all
+(17406 s user, 154 s system); the clean-clone run of 2026-12-23 took 2827 s and 13264 s. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
 (see the known limits).
