@@ -21,7 +21,8 @@ Features
   a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.17 % at the three corners, with the
   integrator and comparator on the rippled supply and every leaf extracted.
 * Power-down with the clock running: 0.018 uA of analog current at typical (0.58 uA at 125 C, fast process)
-  plus the controller's 0.40 uW, and a wake-up of 32 clock cycles.
+  plus the controller's 0.40 uW, neither of which holds the clock-root buffer that keeps switching with clk,
+  and a wake-up of 32 clock cycles.
 * One conversion in 132 us (128 cycles, about 5 C a count) to 16.4 ms (16384 cycles, about 0.04 C a count).
 * A second one-point trim, an offset in 1/mu, that removes the spread of VBE proportional to absolute
   temperature.
@@ -89,9 +90,9 @@ counts W wake-up cycles while the bias starts and the integrator settles. start 
 stages. The controller then runs one reset cycle, in which the integrating capacitors are shorted and the DEM
 pointer returns to state 0, and then N counted cycles. In the first counted cycle the comparator is forced to
 0, so that cycle always integrates alpha dVBE and is never counted, and a count is at most N - 1. Counting the
-first rising clk edge that sees start high as edge 1, with the sensor awake, the reset cycle begins at edge 3,
-the first counted cycle at edge 4, and done and drdy rise at edge N + 4, so a conversion takes N + 4 clock
-periods.
+first rising clk edge that sees start high as edge 1, with the sensor awake, the reset cycle begins at edge 4,
+the first counted cycle at edge 5, and done and drdy rise at edge N + 5, so a conversion takes N + 4 clock
+periods from edge 1. count is loaded at the edge where done and drdy rise.
 
 Within each cycle the front end settles in its new DEM state while clk is high, the banks and the unit pair
 sample the emitters, and the integrator takes either alpha dVBE or VBE while clk is low. The comparator decides
@@ -115,11 +116,12 @@ see clk.
      - tt
      - ff_hot
      - Source
-   * - Analog supply current asleep, clk running, the larger after a conversion ending on d = 1 or d = 0
-     - 0.021 uA
-     - 0.60 uA
+   * - Analog supply current asleep, clk running, the larger after a conversion ending on d = 1 or d = 0;
+       without the clock-root buffer
+     - 0.018 uA
+     - 0.58 uA
      - sleep bench, leaves extracted
-   * - Controller power asleep, 1 MHz clk
+   * - Controller power asleep, 1 MHz clk; without the clock-root buffer
      - 0.403 uW
      -
      - OpenSTA on the routed controller, sleep activity
@@ -144,7 +146,7 @@ curve below gives the average supply current, with the controller, against the c
 
    Average supply current against the conversion rate, one-shot from power-down, from the sign-off run's
    supply current converting (32.9 uA) and asleep (0.018 uA) at tt and the controller's power from the flow
-   (3.30 uW converting, 0.403 uW asleep).
+   (3.30 uW converting, 0.403 uW asleep), without the clock-root buffer.
 
 Transfer function and trim
 --------------------------
@@ -156,13 +158,10 @@ absolute temperature. The count maps to temperature through one fixed second-ord
 
    T = f(\mu) = c_0 + c_1 \mu + c_2 \mu^2
 
-with the constants of ``model/transfer.py`` (c0 = -290.67 C, c1 = 723.88 C, c2 = -88.69 C). They were fitted by
-``make transfer`` to the model's noiseless bitstream mean of the nominal typical part, simulated from -40 to
-125 C, and the second-order term takes up the curvature of VBE, which a one-point trim cannot. The largest
-residual of the fit is 0.07 C. The constants were fitted before the sampler's bank gates took their final
-2 um width and the OTA its final self-cascode device. On the first release's nominal typical part they leave a
-largest residual of 0.084 C, and a refit there (0.066 C) moves a reading by 0.009 to 0.022 C over the whole
-range; all but 0.013 C of that is offset, which the trim removes, so the constants were kept.
+with the constants of ``model/transfer.py`` (c0 = -290.507726 C, c1 = 729.865012 C, c2 = -94.878015 C). They
+were fitted by ``make transfer`` to the model's noiseless bitstream mean of the drawn typical part without
+mismatch, simulated from -40 to 125 C, and the second-order term takes up the curvature of VBE, which a one-point
+trim cannot. The largest residual of that fit is 0.060 C.
 
 Two one-point trims are offered. Both are read once per part at a known temperature T_ref near 27 C, from a
 conversion of the same N as the readings that they correct.

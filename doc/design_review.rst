@@ -357,3 +357,9 @@ and the run that covers it.
      - serious
      - Cascoded tail, isolated output cascodes, held bias gates, shielded comparator inputs.
      - ``ripple`` bench with the integrator and comparator
+   * - E11
+     - Datasheet printed an older fit's transfer constants (1.7 to 1.9 C off after the 1/mu trim), conversion
+       edges one early, and a sleep current silent on the clock-root buffer.
+     - minor
+     - Corrected in the datasheet.
+     - Read against ``model/transfer.py``; Icarus run of the RTL

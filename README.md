@@ -64,7 +64,7 @@ comparator on the rippled supply (see the design note's supply-rejection section
 | strobe margin after φ2d (own row) | ≥ 0.5 ns | 5.2 ns | 8.9 ns | 4.0 ns | met |
 | settling of the sampled ΔVBE (own row) | ≤ 30 µV | 15.0 µV | 28.1 µV | 4.8 µV | met |
 | supply current over a conversion, without the controller | ≤ 70 µA at tt | 32.9 µA | | | met |
-| sleep current, pwr low, clk running, without the controller (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.018 µA | | 0.58 µA | met |
+| sleep current, pwr low, clk running, without the controller and the clock-root buffer (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.018 µA | | 0.58 µA | met |
 | wake-up from pwr rising (own row) | ≤ 16 µs (W/2, W = 32) | 12.5 µs | 11.5 µs | 12.5 µs | met |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met, RTL |
 | controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 0.949 ns, 0.100 ns, 0 | | | met, controller layout |
