@@ -178,9 +178,9 @@ into their paths, and no cure has been attempted yet.
 
 ## CI time
 
-CI runs the stock ngspice 45. The last clean-clone CI run on record, on the cells before the OTA's and the
-comparator's supply-rejection changes (2026-12-24), took 3110 s of wall time on 8 cores and 17560 s of CPU in all
-(17406 s user, 154 s system); the clean-clone run of 2026-12-23 took 2827 s and 13264 s. The
+CI runs the stock ngspice 45. The last clean-clone CI run on record, on the present cells (2026-12-24), took
+3586 s of wall time on 8 cores and 18381 s of CPU in all (18221 s user, 160 s system); the clean-clone run of
+2026-12-23, before the OTA's and the comparator's supply-rejection changes, took 2827 s and 13264 s. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
 (see the known limits).
