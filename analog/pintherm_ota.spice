@@ -16,17 +16,19 @@ Xbp_pc    vpb   vpbc  bps   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 Xbp_p     bps   vpb   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PMOS cascode bias
-* Self-cascode: the long Xbc_p runs in triode under the diode Xbc_pc, a copy of the
-* output cascode, and sets the load V_SD (0.24 V at ss, -40 C, 0.33 V at tt, 0.46 V at
-* ff, 125 C). A resistor drop under the diode was tried and fails at ff, 125 C, where
-* the lvt V_SG falls to 0.35 V while I_u rises. W = 1.5 um: at 1 um the load took 0.57 V
-* at ss, 125 C, 1.62 V with low R, where vcm rises to 0.9 V, and left the output cascode
-* 0.18 V, so the gain fell to 65.6 dB; 1.5 um leaves it 0.28 V there (74.4 dB) and the
-* load 0.24 V at ss, -40 C. 2 um gave 75.9 dB there but cost the OTA bench its operating
-* point at ss_cold.
+* Self-cascode: the long Xbc_p runs in triode under the diode Xbc_pc and sets the load
+* V_SD. Xbc_pc is the output cascode's W/L at four times its length, so the short output
+* cascode takes 0.13 to 0.19 V less V_SG and the loads sit that much above Xbc_p's drop:
+* 0.29 V at ss, -40 C, 0.39 V at tt, 0.51 V at ff, 125 C (schematic). A resistor drop
+* under the diode was tried and fails at ff, 125 C, where the lvt V_SG falls to 0.35 V
+* while I_u rises. W = 3 um is set by ss, 125 C, 1.62 V with low R and C, where vcm rises
+* to 0.84 V and I_u is highest. At 1.5 um the load took 0.62 V there and the output
+* cascode 0.17 V, and the gain fell to 59.2 dB; at 3 um they take 0.46 V and 0.33 V
+* (66.5 dB, schematic), and the gain at ss, -40 C is 67.6 dB. With Xbc_p at 2.5 um, a
+* copy of the output cascode in its own well as Xbc_pc gained only 0.8 dB there.
 Xbc_n     vpbc  vbn   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbc_pc    vpbc  vpbc  bcs   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbc_p     bcs   vpbc  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Tail, 4 I_u, cascoded
 * The cascode keeps the tail current and the tail units' drain junctions off the supply. With the units straight

@@ -822,3 +822,16 @@ OTA bench's start-up transient off its DC point
    the bench's 1 GH inductors effectively open, so cmfb floated and copy A's output common mode ended at 0.68 V
    against 0.42 V at DC. A resistor across each inductor is set to 1 kohm for the start-up transient only, so the
    transient ends on the DC point, and every labelled net of the OTAs and the loop is seeded from it.
+
+Output cascodes' bias after the short cascodes
+   For supply rejection the output cascodes went from 16 um by 2 um to 4 um by 0.5 um in wells on their own
+   sources, but their bias diode Xbc_pc stayed at 16 um by 2 um on VDD's well. The short cascodes take 0.13 to
+   0.19 V less V_SG than the diode, so the loads sat that much above the self-cascode's drop. At ss, 125 C,
+   1.62 V with low R and C, where vcm is 0.84 V and I_u is highest, the loads took 0.62 V and the cascodes
+   0.17 V, and the OTA bench read 59.2 dB against the 60 dB row (crossings configuration, schematic,
+   ``signoff sim``, 2026-12-25); the crossings had not been run on the new cells. Xbc_p, the self-cascode's
+   triode device, went from 1.5 to 3 um wide: the loads now take 0.46 V there and the cascodes 0.33 V, and the
+   bench reads 66.5 dB on the schematic and 65.6 dB with every leaf extracted, 67.6 dB at ss_cold. 2 and 2.5 um
+   gave 64.9 and 65.7 dB there on the schematic. A diode that copies the output cascode, 4 um by 0.5 um in a well
+   on its own source, gained 0.8 dB more with Xbc_p at 2.5 um; it needs two more wells a side in the cascode
+   row and was not drawn.

@@ -98,7 +98,7 @@ foreach s {-1 1} side {l r} {
     fet bp_pc_$side $lvt_p 8 2 [expr {$s * [ccol 3]}] $y3
     fet bc_pc_$side $lvt_p 8 2 [expr {$s * [ccol 4]}] $y3
     # Xbc_p on the right, a dummy of its size on the left
-    fet bc_p_$side $lvt_p 1.5 4 [expr {$s * 17.88}] $y3
+    fet bc_p_$side $lvt_p 3 4 [expr {$s * 17.88}] $y3
 
     # ------------------------------------------------------------ NMOS cascodes and sinks
     # nc_p and nc_n as p n | n p; Xbp_c on the left and Xtnc on the right, then Xtn on the right and a dummy of
@@ -270,13 +270,13 @@ v1 [cin 4] $y_vpbc3
 track [cin 4] $x_vpbc $y_vpbc3
 rect locali -14.6 [expr {$y3 + 4.235}] 18.03 [expr {$y3 + 4.405}]
 # Xbc_p: source to VDD, drain to bcs, gate up to the vpbc line
-run 15.735 [expr {$y3 + 0.75}] $y_bcs $y_bcs
+run 15.735 [expr {$y3 + 1.5}] $y_bcs $y_bcs
 hwire metal1 [in 6] 20.025 $y3 0.23
-rect locali 17.73 [expr {$y3 + 1.155}] 18.03 [expr {$y3 + 4.235}]
+rect locali 17.73 [expr {$y3 + 1.905}] 18.03 [expr {$y3 + 4.235}]
 # its dummy, every terminal on VDD
 hwire metal1 -20.025 -15.735 $y3 0.23
-vl -17.88 [expr {$y3 + 1.07}]
-vwire metal1 -17.88 $y3 [expr {$y3 + 1.07}] 0.23
+vl -17.88 [expr {$y3 + 1.82}]
+vwire metal1 -17.88 $y3 [expr {$y3 + 1.82}] 0.23
 
 # fold nodes, down the axis
 vwire metal1 -0.4 $y_fp5 $yt_fp1 0.3

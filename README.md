@@ -37,8 +37,8 @@ for each start or continuously, and powers down with the clock still running.
 Every figure below comes from one run of `signoff run signoff/pintherm.toml` on the final cells (2026-12-24,
 started at 18:16 UTC, stock ngspice 45, 42 minutes of wall time and 211 minutes of CPU on 8 cores), at the
 corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and
-C), except the OTA rows: that run's OTA bench ran on an earlier copy of the deck and gave no value, so they come
-from `signoff sim signoff/pintherm.toml ota` on the same cells and the final deck. Every bench of the main
+C), except the OTA rows, which come from `signoff sim signoff/pintherm.toml ota` on 2026-12-25 after the OTA's
+self-cascode device Xbc_p went from 1.5 to 3 µm (see the design failures notes). Every bench of the main
 configuration simulates the extraction of the five drawn leaves (front end, bias, sampler, OTA, comparator); the
 clock generator and the kit cells are schematics, and signoff's own table labels these rows "schematic". The
 temperature errors come from the model over 20 mismatch samples at each corner, and the controller's rows from
@@ -55,8 +55,8 @@ comparator on the rippled supply (see the design note's supply-rejection section
 | model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 0 | 0 | met |
 | ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.028 % | | | met |
 | ripple shift of the averaged ΔVBE, worst of 8 phases, integrator and comparator on the rippled supply | ≤ 0.2 % (stretch 0.05 %) | 0.105 % | 0.174 % | 0.095 % | met, stretch missed |
-| OTA DC gain | ≥ 60 dB | 69.7 dB | 68.2 dB | 70.3 dB | met |
-| OTA phase margin, worse loop | ≥ 60° | 87.7° | 88.7° | 85.9° | met |
+| OTA DC gain | ≥ 60 dB | 69.3 dB | 67.6 dB | 70.4 dB | met |
+| OTA phase margin, worse loop | ≥ 60° | 87.7° | 88.7° | 85.8° | met |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 14.4 µs | 17.9 µs | 16.4 µs | met |
 | 128-cycle count error | ≤ 2 counts | 0.22 | 0.04 | 0.19 | met |
 | fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.009 | 0.027 | 0.027 | met |
@@ -157,7 +157,7 @@ the die temperature after signoff's own lines, and exits 0 whenever the conversi
 
 ## Known limits
 
-Ten items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
+Eight items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
 generator's layout, the analog top cell and the macro with its LEF. Two of the plan's own targets stay open
 after three recorded attempts: the bank gates inject −0.13 % of the ΔVBE step at tt on the schematic, and the
 integrator's leak at the hot crossings, now within its 0.05 % target on the schematic, grows with the extraction
@@ -166,10 +166,10 @@ integrator. The conversion's run time stays above the plan's 10 minutes a corner
 leaf extracted is 74 % above the second release's deck against a budget of 30 %, most of it from the six delay
 stages that the clock generator's line B gained for the drawn comparator; that item has no attempt yet.
 At the crossings of the ranges, two mismatch samples at sf, 125 °C, 1.98 V read up to 1.78 °C after the trim in
-1/µ at 4096 cycles against our own 1.0 °C, and the OTA bench finds no operating point at the sf and ss cold
-crossings; neither has been attempted yet, and the last crossings run was stopped before its integrator,
-comparator, clock-generator, sleep, wake and front-end benches ran. The crossings have not been run on the
-present cells or on the ripple bench with the integrator in place.
+1/µ at 4096 cycles against our own 1.0 °C, which has not been attempted yet, and the last crossings run was
+stopped before its integrator, comparator, clock-generator, sleep, wake and front-end benches ran. Of the
+crossings' benches only the OTA bench has been run on the present cells (65.6 to 70.4 dB, every leaf extracted,
+2026-12-25); none has run the ripple bench with the integrator in place.
 
 The ripple row is met at 5 MHz, the frequency that the specification names, but a coherent 100 mV square wave at
 1 or 2 MHz moves the averaged ΔVBE by 0.27 and 0.28 % at tt, and at 20 MHz by 0.21 % (`make ripple-frequency`,

@@ -260,7 +260,19 @@ Two cases fail. At sf, 125 °C, 1.98 V two mismatch samples (14 and 20) leak 0.1
 0.03 to 0.04 % for the others, and read 1.65 and 1.78 °C after the trim in 1/µ at 4096 cycles; before the OTA's
 own wells that crossing read at most 0.62 °C. At sf and ss, −40 °C, 1.62 V the OTA bench found no operating point
 (source stepping and the transient operating point both failed), as it had at ss_cold before the MIM on tail.
-Both are open items in `signoff/pending`.
+The first is an open item in `signoff/pending`; the second is gone on the present cells (below).
+
+The OTA bench at every crossing on the present cells, with the OTA's self-cascode device Xbc_p at 3 µm (every
+leaf extracted, `signoff sim crossings/pintherm_crossings.toml ota`, one run a crossing, 2026-12-25). Before that
+change ss, 125 °C, 1.62 V, low R and C read 59.2 dB on the schematic (see the design failures notes).
+
+| figure (bar) | ss, −40 °C, 1.62 V, R C low | ss, 125 °C, 1.62 V, R C low | ff, 125 °C, 1.62 V, R C high | sf, −40 °C, 1.62 V | sf, 125 °C, 1.98 V | fs, −40 °C, 1.62 V | fs, 125 °C, 1.98 V |
+|---|---|---|---|---|---|---|---|
+| OTA gain, dB (≥ 60) | 68.6 | 65.6 | 68.6 | 67.6 | 70.3 | 68.2 | 70.4 |
+| OTA phase margin (≥ 60°) | 86.6 | 81.2 | 87.9 | 87.9 | 87.3 | 87.8 | 87.3 |
+
+The same bench at the locked corners on those cells (`signoff sim signoff/pintherm.toml ota`, 2026-12-25) reads
+69.3, 67.6 and 70.4 dB and 87.7, 88.7 and 85.8° at tt, ss_cold and ff_hot.
 
 ### Second release
 
