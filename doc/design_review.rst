@@ -363,3 +363,9 @@ and the run that covers it.
      - minor
      - Corrected in the datasheet.
      - Read against ``model/transfer.py``; Icarus run of the RTL
+   * - E12
+     - The short output cascodes left their bias diode's copy: at ss, 125 C, 1.62 V, low R and C the cascodes
+       kept 0.17 V and the OTA gain fell to 59.2 dB.
+     - minor
+     - Self-cascode triode device 3 um wide.
+     - OTA bench at every crossing
