@@ -298,15 +298,33 @@ def read_samples(folder):
     return samples
 
 
+# The ripple bench's runs: eight phases 25 ns apart, then an edge of each sense x = 0 to 25 ns before p1 falls,
+# 2.5 ns apart, tagged with x in tenths of a nanosecond
+RIPPLE_COARSE = tuple(f"phase{phase}" for phase in range(8))
+RIPPLE_FINE = tuple(f"{sense}{tenths}" for sense in ("rise", "fall") for tenths in range(0, 251, 25))
+
+
 def ripple_figures(figures):
-    """shift_pct from the dVBE that the banks hold, emitters_shift_pct from the emitters' own dVBE."""
+    """Worst shift over every ripple run of the dVBE that the banks hold when the top plates open in p1
+    (bank_shift_pct) and of the mean dVBE step at the OTA's outputs, which the p2 transfer adds to
+    (output_shift_pct); shift_pct is the worse of the two, and coarse_shift_pct and fine_shift_pct the same over
+    the eight coarse phases and over the fine runs alone. The emitters' own dVBE (emitters_shift_pct) is printed
+    beside them."""
     result = {}
-    for prefix, name in (("dvbe", "shift_pct"), ("emitters", "emitters_shift_pct")):
+    coarse_worst = []
+    fine_worst = []
+    for prefix, name in (("dvbe", "bank_shift_pct"), ("output", "output_shift_pct"),
+                         ("emitters", "emitters_shift_pct")):
         reference = need(figures, f"{prefix}_quiet_mv")
-        phases = sorted(key for key in figures if re.fullmatch(prefix + r"_phase\d+_mv", key))
-        if len(phases) < 8:
-            raise MeasureError(f"{len(phases)} ripple phases of {prefix} printed, at least 8 needed")
-        result[name] = ripple_shift_pct(reference, [need(figures, key) for key in phases])
+        coarse = ripple_shift_pct(reference, [need(figures, f"{prefix}_{tag}_mv") for tag in RIPPLE_COARSE])
+        fine = ripple_shift_pct(reference, [need(figures, f"{prefix}_{tag}_mv") for tag in RIPPLE_FINE])
+        result[name] = max(coarse, fine)
+        if prefix != "emitters":
+            coarse_worst.append(coarse)
+            fine_worst.append(fine)
+    result["shift_pct"] = max(result["bank_shift_pct"], result["output_shift_pct"])
+    result["coarse_shift_pct"] = max(coarse_worst)
+    result["fine_shift_pct"] = max(fine_worst)
     return result
 
 

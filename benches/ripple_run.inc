@@ -1,15 +1,20 @@
 * pintherm ripple benches: one transient and its eight-state dVBE at the sampling instants, printed as dvbe_<tag>_mv
 
-* The figure is the dVBE that the banks hold when the top plates open. Bank hi's bottom plate always takes e_hi,
-* so (bot_hi - bot_lo) - (xp - xn) is dVBE in every state. The emitters' own e_hi - e_lo is printed beside it as
-* emitters_<tag>_mv. Right after a supply edge the two differ, because a kick on the top plates moves the
-* emitters before any charge has reached the banks.
-save e1 e2 p1 xint.xp xint.xn xint.xsmp.bot_hi xint.xsmp.bot_lo
+* Two readings of the eight-state dVBE. dvbe_<tag>_mv is what the banks hold when the top plates open in p1: bank
+* hi's bottom plate always takes e_hi, so (bot_hi - bot_lo) - (xp - xn) is dVBE in every state. output_<tag>_mv is
+* the mean step that each dVBE cycle leaves at the OTA's outputs, from the end of the cycle before's p2 to the end
+* of its own (clk rise + 1.9 ns, just before p2 opens), with its sign turned, in volts at the output: it holds
+* what the banks kept and what the transfer added when the top plates open again at the end of p2. The emitters'
+* own e_hi - e_lo is printed beside them as emitters_<tag>_mv; right after a supply edge it differs from the
+* banks, because a kick on the top plates moves the emitters before any charge has reached the banks.
+save e1 e2 p1 outp outn xint.xp xint.xn xint.xsmp.bot_hi xint.xsmp.bot_lo
 tran 1n $&t_stop 0 5n
 let emitters = v(e2) - v(e1)
 let banks = v(xint.xsmp.bot_hi) - v(xint.xsmp.bot_lo) - v(xint.xp) + v(xint.xn)
+let vout = v(outp) - v(outn)
 let sum_banks = 0
 let sum_emitters = 0
+let sum_steps = 0
 let k = first
 while k <= last
   if decision[k] = 0
@@ -31,11 +36,25 @@ while k <= last
     else
       let sum_emitters = sum_emitters - emitters_s
     end
+    * the output at the end of cycle k's p2 less that at the end of cycle k - 1's
+    let t_s = (k + 1)*1e-6 + 1.9e-9
+    let n = floor(mean(time lt t_s)*length(time) + 0.5)
+    let w = (t_s - time[n-1])/(time[n] - time[n-1])
+    let sum_steps = sum_steps + vout[n-1] + w*(vout[n] - vout[n-1])
+    let t_s = k*1e-6 + 1.9e-9
+    let n = floor(mean(time lt t_s)*length(time) + 0.5)
+    let w = (t_s - time[n-1])/(time[n] - time[n-1])
+    let sum_steps = sum_steps - vout[n-1] - w*(vout[n] - vout[n-1])
   end
   let k = k + 1
 end
 let dvbe_mv = 1000*sum_banks/8
 let emitters_mv = 1000*sum_emitters/8
+let output_mv = -1000*sum_steps/8
 echo "dvbe_{$tag}_mv = $&dvbe_mv"
 echo "emitters_{$tag}_mv = $&emitters_mv"
+echo "output_{$tag}_mv = $&output_mv"
+* where p1 falls in the ripple's 200 ns period, for the runs that place an edge against it
+let p1_phase = t_p1 - 200e-9*floor(t_p1/200e-9)
+set p1_last_text = "$&p1_phase"
 destroy all

@@ -298,14 +298,19 @@ rect locali -13.87 [expr {$y4 + 3.19}] 13.87 [expr {$y4 + 3.36}]
 vl 12.87 [expr {$y4 + 3.35}]
 run 12.87 $y_vbnc [expr {$y4 + 3.35}] $y_vbnc
 track 12.87 $x_vbnc $y_vbnc
-# Xbp_c: drain to vpb, source down to Xbp_n; Xtnc the same on the right, drain to vtc, source to Xtn
-v1 -11.725 $y_vpb4
-track -11.725 -$x_vpb $y_vpb4
-v1 11.725 $y_vpb4
-track 11.725 $x_vtc $y_vpb4
-v1 -14.015 $y_bpd
-track -14.015 -16.855 $y_bpd
-hwire metal1 14.015 15.355 $y4 0.23
+# Xbp_c: drain to vpb, source down to Xbp_n; Xtnc the same on the right, drain to vtc, source to Xtn. The drains
+# are the outer stripes: an inner one faces the NMOS cascode's fold-node stripe, and as vpb or vtc it gave fp
+# 1.1 fF more from lines that follow VDD than fn has, which each supply edge put into the outputs as a differential
+# kick.
+v1 -14.015 $y_vpb4
+track -14.015 -$x_vpb $y_vpb4
+v1 14.015 $y_vpb4
+track 14.015 $x_vtc $y_vpb4
+v1 -11.725 $y_bpd
+track -11.725 -16.855 $y_bpd
+v1 11.725 $y_bpd
+run 15.355 $y4 $y_bpd $y_bpd
+track 11.725 15.355 $y_bpd
 # Xtn: gate down to vbn, source to VSS
 vl 17.5 [expr {$y4 - 1.45}]
 run 17.5 $y_vbn5 [expr {$y4 - 1.45}] $y_vbn5
@@ -606,9 +611,12 @@ foreach s {-1 1} {
     erase nwell
 }
 rect nwell -8.9 [expr {$y1 - 5.4}] 8.9 [expr {$y1 + 5.6}]
+# sn's island spans the axis and sp's two sit one a side. Each island's junction to the substrate is a capacitance
+# from a node that follows VDD to VSS, whose charge at each supply edge the output cascode takes from its output,
+# so sp's islands reach 0.65 um lower to give sp the same 2.17 fF to VSS as sn (extracted).
 rect nwell -2.88 [expr {$y_pc - 1.31}] 2.88 [expr {$y_pc + 1.5}]
 foreach s {-1 1} {
-    rect nwell [expr {$s * 4.52}] [expr {$y_pc - 1.31}] [expr {$s * 6.87}] [expr {$y_pc + 1.5}]
+    rect nwell [expr {$s * 4.52}] [expr {$y_pc - 1.96}] [expr {$s * 6.87}] [expr {$y_pc + 1.5}]
     rect nwell [expr {$s * 12.54}] [expr {$y2 - 4.5}] [expr {$s * 16.58}] [expr {$y2 + 4.95}]
 }
 foreach {xa xb} {-22.8 -11.5 11.5 22.8} {

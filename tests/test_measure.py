@@ -78,26 +78,58 @@ def test_ripple_shift_refuses_empty_or_bad_reference():
         measure.ripple_shift_pct(0.0, [1.0])
 
 
-def test_ripple_figures_need_eight_phases_of_both_readings():
-    figures = {"dvbe_quiet_mv": 28.0, "emitters_quiet_mv": 28.0}
-    figures.update({f"dvbe_phase{phase}_mv": 28.0 for phase in range(7)})
-    figures.update({f"emitters_phase{phase}_mv": 28.0 for phase in range(8)})
-    with pytest.raises(measure.MeasureError):
-        measure.ripple_figures(figures)
+def ripple_run_figures(value=28.0):
+    """Every figure that the ripple bench prints, all equal to value."""
+    figures = {}
+    for prefix in ("dvbe", "emitters", "output"):
+        figures[f"{prefix}_quiet_mv"] = value
+        for tag in measure.RIPPLE_COARSE + measure.RIPPLE_FINE:
+            figures[f"{prefix}_{tag}_mv"] = value
+    return figures
+
+
+def test_ripple_figures_take_the_worst_of_coarse_and_fine_runs():
+    figures = ripple_run_figures()
     figures["dvbe_phase7_mv"] = 28.056
+    figures["dvbe_rise75_mv"] = 27.888
     figures["emitters_phase3_mv"] = 27.72
+    figures["output_fall100_mv"] = 28.14
     result = measure.ripple_figures(figures)
-    assert result["shift_pct"] == pytest.approx(0.2)
+    assert result["bank_shift_pct"] == pytest.approx(0.4)
+    assert result["output_shift_pct"] == pytest.approx(0.5)
+    assert result["shift_pct"] == pytest.approx(0.5)
+    assert result["coarse_shift_pct"] == pytest.approx(0.2)
+    assert result["fine_shift_pct"] == pytest.approx(0.5)
     assert result["emitters_shift_pct"] == pytest.approx(1.0)
-    del figures["emitters_quiet_mv"]
+    # the banks' two figures swapped between a coarse and a fine run, and the output's moved to a coarse one
+    figures["dvbe_phase7_mv"] = 27.888
+    figures["dvbe_rise75_mv"] = 28.056
+    figures["output_fall100_mv"] = 28.0
+    figures["output_phase2_mv"] = 28.14
+    result = measure.ripple_figures(figures)
+    assert result["shift_pct"] == pytest.approx(0.5)
+    assert result["coarse_shift_pct"] == pytest.approx(0.5)
+    assert result["fine_shift_pct"] == pytest.approx(0.2)
+    # the banks worse than the output
+    figures["output_phase2_mv"] = 28.028
+    assert measure.ripple_figures(figures)["shift_pct"] == pytest.approx(0.4)
+
+
+def test_ripple_figures_need_every_run_of_every_reading():
+    for missing in ("dvbe_phase0_mv", "dvbe_fall250_mv", "emitters_rise0_mv", "output_quiet_mv", "output_fall125_mv"):
+        figures = ripple_run_figures()
+        del figures[missing]
+        with pytest.raises(measure.MeasureError):
+            measure.ripple_figures(figures)
+
+
+def test_ripple_figures_refuse_a_garbled_run():
+    figures = ripple_run_figures()
+    figures["dvbe_phase4_mv"] = float("nan")
     with pytest.raises(measure.MeasureError):
         measure.ripple_figures(figures)
-
-
-def test_ripple_figures_refuse_a_garbled_phase():
-    figures = {"dvbe_quiet_mv": 28.0, "emitters_quiet_mv": 28.0}
-    figures.update({f"{prefix}_phase{phase}_mv": 28.0 for prefix in ("dvbe", "emitters") for phase in range(8)})
-    figures["dvbe_phase4_mv"] = float("nan")
+    figures = ripple_run_figures()
+    figures["output_rise50_mv"] = float("inf")
     with pytest.raises(measure.MeasureError):
         measure.ripple_figures(figures)
 
