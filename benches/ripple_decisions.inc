@@ -111,5 +111,6 @@ alter @vswap[pwl] = sw
 alter @vdecision[pwl] = dv
 alter @vrst[pwl] = rs
 alter @vforce[pwl] = fz
-let t_stop = (last + 0.6)*1e-6
+* the run ends just after the last cycle's p2, where ripple_run.inc reads the integrator's last step
+let t_stop = (last + 1.02)*1e-6
 let half = vhigh/2

@@ -835,3 +835,32 @@ Output cascodes' bias after the short cascodes
    gave 64.9 and 65.7 dB there on the schematic. A diode that copies the output cascode, 4 um by 0.5 um in a well
    on its own source, gained 0.8 dB more with Xbc_p at 2.5 um; it needs two more wells a side in the cascode
    row and was not drawn.
+
+Ripple bench with edges 25 ns apart
+   The ripple bench stepped the square wave by 25 ns, which put edges 1.7, 26.7, 51.7 and 76.7 ns before p1
+   falls. An edge 5 to 15 ns before the top plates open lifts both emitters and the OTA's outputs, and the two
+   settle at different rates: at tt the banks then held up to 0.177 % more dVBE (x = 7.5 ns, rising edge), where
+   the eight phases read 0.103 %. The integrator's step at the OTA's outputs also holds what the transfer adds
+   when the top plates open at the end of p2, about 500 ns, 2.5 ripple periods, after p1 falls, and so just after
+   an edge of the other sense; the bench now reads it beside the banks and takes the worse of the two, and adds
+   an edge of each sense every 2.5 ns from 0 to 25 ns before p1 falls. Its first version ended each run 0.4 us
+   before the last cycle's p2 ended, so ngspice read that step past the end of the run, with an error in the log;
+   every output figure of that version, and of the study runs below, is void, and the run now ends after it.
+   (Ripple deck runs of chosen phases on the extracted leaves with ``signoff sim``'s run folders, 2026-12-25.)
+
+Drawn OTA's fold nodes and output-cascode islands
+   Moving groups of the extracted OTA's wiring capacitances to VSS in copies of that deck put most of the drawn
+   OTA's excess over its schematic on two places (banks, tt, x = 7.5 ns: 0.177 % drawn, -0.141 % with the
+   schematic OTA). The fold node fp ran beside the inner stripes of Xbp_c and Xtnc, which were their drains, vpb
+   and vtc: with those two capacitances moved the banks read 0.045 %. The output cascodes' islands had 1.81 fF
+   (sp) and 2.17 fF (sn) to the substrate, whose charge at each edge the cascodes take from the outputs: with
+   every fold-node capacitance to a line that follows VDD moved and the islands' capacitances removed the banks
+   read -0.077 %, and with sp given sn's 2.17 fF in place of the removal 0.029 %. The drains of Xbp_c and Xtnc
+   are now their outer stripes and sp's islands are 0.65 um taller.
+
+Capacitors against the islands' charge, a second tail capacitor, and more CMFB gain
+   Not kept, or not finished. On the extracted deck with the two changes above, 2 fF from each output to VDD moved the banks at tt
+   from 0.070 to 0.151 % (worst of ten runs). With the drawn OTA at ss_cold, where the banks read 0.141 % at
+   phase 4, 1 fF from each output to VDD read 0.126 % and two of the three folding sinks a side on cmfb in place
+   of vbn 0.214 %. A second 20 um MIM on the OTA's tail read 0.104 % there; it was not run at the other phases
+   or drawn.

@@ -369,3 +369,8 @@ and the run that covers it.
      - minor
      - Self-cascode triode device 3 um wide.
      - OTA bench at every crossing
+   * - E13
+     - Ripple bench's 25 ns phases missed edges 5 to 15 ns before sampling (integrator step 0.42 % at tt).
+     - serious
+     - Fine phases, output-step reading; OTA fold nodes and islands balanced.
+     - ``ripple`` bench; row open
