@@ -18,15 +18,17 @@ Features
   to second order without any calibration beyond the offset trim.
 * Both emitter voltages are sampled at one instant by a fully differential integrator, the front end and the
   sampler's switches run from RC-filtered supplies, and the OTA's output common mode is held off the supply, so
-  a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.17 % at the three corners, with the
-  integrator and comparator on the rippled supply and every leaf extracted.
-* Power-down with the clock running: 0.018 uA of analog current at typical (0.58 uA at 125 C, fast process)
+  a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.174 % at typical and
+  0.098 % at 125 C, fast process, but by 0.352 % at -40 C, slow process, against the
+  0.2 % of the specification, at its worst phase, with the integrator and comparator on the rippled supply and
+  every leaf extracted.
+* Power-down with the clock running: 0.019 uA of analog current at typical (0.58 uA at 125 C, fast process)
   plus the controller's 0.40 uW, neither of which holds the clock-root buffer that keeps switching with clk,
   and a wake-up of 32 clock cycles.
 * One conversion in 132 us (128 cycles, about 5 C a count) to 16.4 ms (16384 cycles, about 0.04 C a count).
 * A second one-point trim, an offset in 1/mu, that removes the spread of VBE proportional to absolute
   temperature.
-* Supply current of about 32.9 uA at typical while converting, plus the controller's 3.3 uW.
+* Supply current of about 33.1 uA at typical while converting, plus the controller's 3.3 uW.
 * Analog blocks as hand-written SPICE on the kit's devices, every one but the clock generator drawn and
   extracted, and the controller as synthesisable SystemVerilog that closes timing in the kit's OpenROAD flow.
 
@@ -118,7 +120,7 @@ see clk.
      - Source
    * - Analog supply current asleep, clk running, the larger after a conversion ending on d = 1 or d = 0;
        without the clock-root buffer
-     - 0.018 uA
+     - 0.019 uA
      - 0.58 uA
      - sleep bench, leaves extracted
    * - Controller power asleep, 1 MHz clk; without the clock-root buffer
@@ -144,8 +146,8 @@ curve below gives the average supply current, with the controller, against the c
 
 .. figure:: img/average_current.png
 
-   Average supply current against the conversion rate, one-shot from power-down, from the sign-off run's
-   supply current converting (32.9 uA) and asleep (0.018 uA) at tt and the controller's power from the flow
+   Average supply current against the conversion rate, one-shot from power-down, from the 2026-12-24 sign-off
+   run's supply current converting (32.9 uA) and asleep (0.018 uA) at tt and the controller's power from the flow
    (3.30 uW converting, 0.403 uW asleep), without the clock-root buffer.
 
 Transfer function and trim
@@ -206,12 +208,13 @@ and the clock generator from its schematic.
 
 .. include:: datasheet_table.rst
 
-Every figure in this table and in the curves below comes from one run of ``signoff run signoff/pintherm.toml``
-on the final cells (2026-12-24, started at 18:16 UTC, stock ngspice 45), with every drawn leaf simulated from
-its extraction, except the OTA's gain and phase margin and its loop curve. That run's OTA bench ran on an earlier
-copy of the deck and gave no value, so those come from ``signoff sim signoff/pintherm.toml ota`` on the same
-cells and the final deck (2026-12-24). The controller's flow and bench figures and the resolution table come
-from the same sign-off run. The 300-sample ``make model-sweep`` was not run again on the drawn leaves.
+Every figure in this table comes from one run of ``signoff run signoff/pintherm.toml`` on the present cells
+(2026-12-25, started at 04:16 UTC, stock ngspice 45), with every drawn leaf simulated from its extraction, except
+two benches of that run that gave no value. The conversion rows come from ``signoff sim signoff/pintherm.toml
+conversion`` on the same cells at tt and ff_hot only (its ss_cold run had not finished), and the ripple row from
+``signoff sim signoff/pintherm.toml ripple`` on the same cells (2026-12-25). The ripple curve comes from that
+ripple run; the other curves, the controller's flow and bench figures and the resolution table come from the
+sign-off run of 2026-12-24 on the cells before the OTA's changes of 2026-12-25 and were not regenerated. The 300-sample ``make model-sweep`` was not run again on the drawn leaves.
 
 At the crossings of the ranges that the three corners leave out, the model over 20 mismatch samples on the cells
 of 2026-12-23, before the OTA's and the comparator's supply-rejection changes (``make crossings``, not run again
@@ -280,14 +283,17 @@ Curves
 
 .. figure:: img/ripple_shift.png
 
-   Shift of the eight-state averaged dVBE that the banks hold against the delay of a 100 mV, 5 MHz supply ripple
-   from the clock edge (ripple bench, integrator and comparator on the rippled supply, every leaf extracted). The
-   dashed lines are the 0.2 % limit.
+   Shift of the eight-state averaged dVBE against the time from an edge of a 100 mV, 5 MHz square-wave ripple to
+   the top plates opening in p1, for rising and falling edges: the step that the integrator takes at the OTA's
+   outputs (solid) and the dVBE that the banks hold (dashed) (ripple bench, integrator and comparator on the
+   rippled supply, every leaf extracted, 2026-12-25). The dotted lines are the 0.2 % limit.
 
 .. figure:: img/ripple_frequency.png
 
-   Shift of the eight-state averaged dVBE against the frequency of a coherent 100 mV square-wave ripple, worst
-   over the ripple phase, at tt (``make ripple-frequency``, the ripple bench's circuit, every leaf extracted).
+   Shift of the eight-state averaged dVBE that the banks hold against the frequency of a coherent 100 mV
+   square-wave ripple, worst of eight phases, at tt (``make ripple-frequency``, the ripple bench's circuit, every
+   leaf extracted, 2026-12-24, on the cells before the OTA's layout changes of 2026-12-25 and without the fine
+   phases or the integrator's step).
 
 .. figure:: img/pintherm_frontend_layout.png
 

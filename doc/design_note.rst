@@ -426,7 +426,11 @@ emitter's higher impedance turns it into dVBE. With the OTA straight on VDD the 
 supply by about 6 %, and the averaged dVBE moved by 1.3 to 1.6 %. The ``ripple`` bench therefore runs the front
 end with its real load: the bias, the integrator (sampler and OTA) and the comparator with the top level's wire
 loads, all on the rippled supply, the controller's outputs and the phases through kit cells on VDD, and the
-loop's own decisions for the corner. Its figure is the dVBE that the banks hold 0.3 ns before p1 opens.
+loop's own decisions for the corner. It reads the dVBE that the banks hold 0.3 ns before p1 opens and the
+step that each dVBE cycle leaves at the OTA's outputs by the end of its p2, which also holds what the transfer
+keeps when the top plates open again, and its figure is the worse of the two. Beside eight phases 25 ns apart
+it puts a supply edge of each sense every 2.5 ns from 0 to 25 ns before p1 falls, where an edge kicks the
+emitters and the outputs and the two have not yet settled.
 
 The paths we found, and what now holds each:
 
@@ -441,33 +445,42 @@ The paths we found, and what now holds each:
   vdl, VDD through about 37 kohm with 2.8 pF to VSS.
 * The comparator's input pair has its well on tail, and its input lines run between VSS tracks.
 
-What remains is mostly a prompt common-mode kick in the last nanoseconds before the top plates open, from the
-p1 level on the offset-sampling NMOS halves and the OTA's own wiring, partly offset by vpb's lag. It peaks at
-the phases whose edge falls just before sampling (phases 0 and 4).
+In the drawn OTA two places added to the kick: the fold node fp ran beside the drains of the vpb and vtc bias
+cascodes, and the output cascodes' wells, whose junctions to the substrate follow VDD, had unequal capacitance.
+The bias cascodes' drains are now their outer stripes and the wells are equal (see the design failures notes).
+What remains peaks with an edge just before the top plates open in p1 or, 2.5 ripple periods later, in p2, and
+is largest at ss_cold, where the emitters are slowest. The row is missed there.
 
-.. list-table:: Ripple shift, worst of eight phases (ripple bench, every leaf extracted)
+.. list-table:: Ripple shift, worst of 30 runs, and the run where it falls (ripple bench, every leaf extracted)
    :header-rows: 1
 
    * - Corner
-     - Banks (the row's figure)
+     - Banks
+     - Integrator step
+     - Worse of the two, eight phases 25 ns apart
      - Emitters
    * - tt
-     - 0.105 %
-     - 0.79 %
+     - 0.137 % (rise0)
+     - 0.174 % (rise25)
+     - 0.169 %
+     - 0.709 %
    * - ss_cold
-     - 0.174 %
-     - 0.95 %
+     - 0.229 % (rise0)
+     - 0.352 % (phase4)
+     - 0.352 %
+     - 0.895 %
    * - ff_hot
-     - 0.095 %
-     - 0.66 %
+     - 0.098 % (phase4)
+     - 0.090 % (fall25)
+     - 0.098 %
+     - 0.582 %
 
-The figures come from ``signoff run signoff/pintherm.toml`` on the final cells (2026-12-24, 18:16 UTC). The
-emitters read more than the banks because a kick on the top plates moves the emitters before any charge reaches
-the banks, and the banks' reading is what the integrator takes. The same bench on the second release's OTA and
-comparator read 1.29 to 1.42 % on the banks. With the bias, the integrator and the comparator from their
-schematics and only the front end extracted (``signoff sim signoff/pintherm_frontend.toml frontend_ripple``,
-2026-12-24) it reads 0.192, 0.112 and 0.194 %, so the front end's own row keeps little margin at tt and ff_hot.
-The 0.05 % stretch is met at no corner, and the crossings were not run on this bench.
+The figures come from ``signoff sim signoff/pintherm.toml ripple`` on the present cells (2026-12-25; ff_hot's fine
+runs and the last fine runs at tt and ss_cold from the same deck split over parallel runs). Tags phaseN are the
+eight phases 25 ns apart, riseX and fallX an edge X/10 ns before p1 falls. The emitters read more than the banks
+because a kick on the top plates moves the emitters before any charge reaches the banks. The bench reads one DEM
+rotation; at ss_cold, phase 4, the second rotation's step reads 0.320 % against the first's 0.352 %. The 0.05 %
+stretch is met at no corner, and the crossings were not run on this bench.
 
 Ripple in the charge domain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -123,26 +123,28 @@ def bias_startup(spec, out):
 
 
 def ripple_shift(spec, out):
+    """The integrator's dVBE step against the time from a supply edge to the top plates opening in p1, for edges
+    of each sense, from the ripple bench's fine runs; the banks' reading dashed."""
     fig, axis = figure()
+    tenths = list(range(0, 251, 25))
     for corner in CORNERS:
         path = os.path.join(spec, "ripple", corner, "run.log")
         if not os.path.exists(path):
             raise PlotError(f"{path} is missing")
         with open(path) as handle:
             figures = measure.read_figures(handle.read())
-        quiet = measure.need(figures, "dvbe_quiet_mv")
-        phases = sorted((int(match.group(1)), value) for name, value in figures.items()
-                        if (match := re.fullmatch(r"dvbe_phase(\d+)_mv", name)))
-        if len(phases) < 8:
-            raise PlotError(f"{path} holds {len(phases)} ripple phases")
-        delays = [25 * index for index, _ in phases]
-        shifts = [100 * (value - quiet) / quiet for _, value in phases]
-        axis.plot(delays, shifts, marker="o", color=COLOURS[corner], label=corner)
+        for prefix, style in (("output", "-"), ("dvbe", "--")):
+            quiet = measure.need(figures, f"{prefix}_quiet_mv")
+            for sense, marker in (("rise", "o"), ("fall", "v")):
+                shifts = [100 * (measure.need(figures, f"{prefix}_{sense}{x}_mv") - quiet) / quiet for x in tenths]
+                label = f"{corner}, {sense}" if prefix == "output" else None
+                axis.plot([x / 10 for x in tenths], shifts, linestyle=style, marker=marker, markersize=3,
+                          color=COLOURS[corner], label=label)
     for limit in (-0.2, 0.2):
-        axis.axhline(limit, color="black", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("Ripple delay from the clock edge (ns)")
+        axis.axhline(limit, color="black", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("Supply edge before the top plates open (ns)")
     axis.set_ylabel("dVBE shift (%)")
-    axis.legend()
+    axis.legend(fontsize=7, ncol=2)
     save(fig, out, "ripple_shift.png")
 
 

@@ -34,11 +34,15 @@ for each start or continuously, and powers down with the clock still running.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pintherm.toml` on the final cells (2026-12-24,
-started at 18:16 UTC, stock ngspice 45, 42 minutes of wall time and 211 minutes of CPU on 8 cores), at the
+Every figure below comes from one run of `signoff run signoff/pintherm.toml` on the present cells (2026-12-25,
+started at 04:16 UTC, stock ngspice 45, 51 minutes for its rows on 8 cores beside other simulations), at the
 corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and
-C), except the OTA rows, which come from `signoff sim signoff/pintherm.toml ota` on 2026-12-25 after the OTA's
-self-cascode device Xbc_p went from 1.5 to 3 µm (see the design failures notes). Every bench of the main
+C), except two benches of that run that gave no value: the conversion rows at tt and ff_hot come from `signoff sim
+signoff/pintherm.toml conversion` on the same cells (that run had been started without `make`, which writes the
+controller's co-simulation image; its ss_cold run had not finished when these figures were written, so the ss_cold
+column of those rows keeps the 2026-12-24 run's figures on the cells before the OTA's changes of 2026-12-25), and
+the ripple row from `signoff sim signoff/pintherm.toml ripple` after the
+fix of its deck's run length (see the design failures notes), both on 2026-12-25. Every bench of the main
 configuration simulates the extraction of the five drawn leaves (front end, bias, sampler, OTA, comparator); the
 clock generator and the kit cells are schematics, and signoff's own table labels these rows "schematic". The
 temperature errors come from the model over 20 mismatch samples at each corner, and the controller's rows from
@@ -47,34 +51,38 @@ comparator on the rippled supply (see the design note's supply-rejection section
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| temperature error after the offset trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.92 °C | 0.99 °C | 1.06 °C | met, model; stretch missed in 1 of 60 runs |
-| the same, nominal part (own row) | ≤ 2.5 °C | 0.73 °C | | | met, model |
-| error after the trim in 1/µ, 4096 cycles with noise, 20 samples (own row) | ≤ 1.0 °C | 0.70 °C | 0.56 °C | 0.79 °C | met, model |
-| widest flat step at 16384 cycles, 20 samples (own row) | ≤ 0.3 °C | 0.15 °C | 0.15 °C | 0.15 °C | met, model |
+| temperature error after the offset trim, −40 to 125 °C, 1024 cycles, 20 samples | ≤ 2.5 °C (stretch 1.0 °C) | 0.92 °C | 0.91 °C | 1.06 °C | met, model; stretch missed in 1 of 60 runs |
+| the same, nominal part (own row) | ≤ 2.5 °C | 0.78 °C | | | met, model |
+| error after the trim in 1/µ, 4096 cycles with noise, 20 samples (own row) | ≤ 1.0 °C | 0.69 °C | 0.61 °C | 0.76 °C | met, model |
+| widest flat step at 16384 cycles, 20 samples (own row) | ≤ 0.3 °C | 0.15 °C | 0.15 °C | 0.10 °C | met, model |
 | wiring leak of the drawn sampler (own row) | ≤ 0.05 % a cycle | 0.0014 % | | | met, extracted sampler |
 | model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 0 | 0 | met |
 | ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.028 % | | | met |
-| ripple shift of the averaged ΔVBE, worst of 8 phases, integrator and comparator on the rippled supply | ≤ 0.2 % (stretch 0.05 %) | 0.105 % | 0.174 % | 0.095 % | met, stretch missed |
+| ripple shift of the averaged ΔVBE, worst of 30 ripple phases, the banks' dVBE or the integrator's step, integrator and comparator on the rippled supply | ≤ 0.2 % (stretch 0.05 %) | 0.174 % | 0.352 % | 0.098 % | **missed at ss_cold**, pending; stretch missed |
 | OTA DC gain | ≥ 60 dB | 69.3 dB | 67.6 dB | 70.4 dB | met |
 | OTA phase margin, worse loop | ≥ 60° | 87.7° | 88.7° | 85.8° | met |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 14.4 µs | 17.9 µs | 16.4 µs | met |
 | 128-cycle count error | ≤ 2 counts | 0.22 | 0.04 | 0.19 | met |
-| fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.009 | 0.027 | 0.027 | met |
+| fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.012 | 0.027 | 0.026 | met |
 | VBE transfers against the count (own row) | 0 | 0 | 0 | 0 | met |
 | strobe margin after φ2d (own row) | ≥ 0.5 ns | 5.2 ns | 8.9 ns | 4.0 ns | met |
-| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 15.0 µV | 28.1 µV | 4.8 µV | met |
-| supply current over a conversion, without the controller | ≤ 70 µA at tt | 32.9 µA | | | met |
-| sleep current, pwr low, clk running, without the controller and the clock-root buffer (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.018 µA | | 0.58 µA | met |
+| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 13.8 µV | 28.1 µV | 4.7 µV | met |
+| supply current over a conversion, without the controller | ≤ 70 µA at tt | 33.1 µA | | | met |
+| sleep current, pwr low, clk running, without the controller and the clock-root buffer (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.019 µA | | 0.58 µA | met |
 | wake-up from pwr rising (own row) | ≤ 16 µs (W/2, W = 32) | 12.5 µs | 11.5 µs | 12.5 µs | met |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met, RTL |
 | controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 0.949 ns, 0.100 ns, 0 | | | met, controller layout |
 
-All four planted faults of the main configuration were caught. The sampler's, the OTA's and the comparator's own
-configurations passed DRC (KLayout and Magic), LVS, extraction and their rows on their own extractions on
-2026-12-24 (`signoff run`, SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.067, 0.105 and 0.043 %
+In the clean-clone CI run of 2026-12-25, on the cells before that day's changes to the OTA's layout, all four
+planted faults of the main configuration were caught; the 2026-12-25 run above was stopped before its faults. The
+OTA's own configuration passed DRC (KLayout and Magic), LVS, extraction and its phase-margin row on the present
+layout (`signoff run signoff/pintherm_ota.toml`, 2026-12-25, SIGNOFF PASS). The sampler's and the comparator's
+own configurations passed them on 2026-12-24 (`signoff run`, SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.067, 0.105 and 0.043 %
 at tt, ss_cold and ff_hot (≤ 0.2 %, the 0.05 % stretch missed at tt and ss_cold). The front end's own ripple row,
-with the bias, integrator and comparator from their schematics, read 0.192, 0.112 and 0.194 % (`signoff sim
-signoff/pintherm_frontend.toml frontend_ripple`, 2026-12-24); the front end's and the bias's configurations last
+with the bias, integrator and comparator from their schematics, has not been run locally on the final ripple
+deck; on its first version, whose banks' reading the later fix of the runs' length does not touch, the banks read
+at most 0.188, 0.118 and 0.189 % over all 30 runs at tt, ss_cold and ff_hot (`signoff sim
+signoff/pintherm_frontend.toml frontend_ripple`, 2026-12-25); the front end's and the bias's configurations last
 ran in full in the clean-clone CI run of 2026-12-23, and neither leaf has changed since. `make spread` after the
 clean-clone CI run of 2026-12-23 (the front end has not changed since): one DEM state alone moves by 2.03 to
 2.45 % (3σ), the four states of one swap position by 0.43 to 0.44 %, and the eight-state average by 0.024 %.
@@ -157,7 +165,7 @@ the die temperature after signoff's own lines, and exits 0 whenever the conversi
 
 ## Known limits
 
-Eight items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
+Nine items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
 generator's layout, the analog top cell and the macro with its LEF. Two of the plan's own targets stay open
 after three recorded attempts: the bank gates inject −0.13 % of the ΔVBE step at tt on the schematic, and the
 integrator's leak at the hot crossings, now within its 0.05 % target on the schematic, grows with the extraction
@@ -171,16 +179,25 @@ stopped before its integrator, comparator, clock-generator, sleep, wake and fron
 crossings' benches only the OTA bench has been run on the present cells (65.6 to 70.4 dB, every leaf extracted,
 2026-12-25); none has run the ripple bench with the integrator in place.
 
-The ripple row is met at 5 MHz, the frequency that the specification names, but a coherent 100 mV square wave at
-1 or 2 MHz moves the averaged ΔVBE by 0.27 and 0.28 % at tt, and at 20 MHz by 0.21 % (`make ripple-frequency`,
-every leaf extracted, 2026-12-24; the 50 MHz point was stopped unfinished). Those runs have not been split
-into their paths, and no cure has been attempted yet.
+The ripple row is missed at ss_cold. Its bench puts a supply edge of each sense every 2.5 ns from 0 to 25 ns before
+the top plates open, beside eight phases 25 ns apart, and reads both the dVBE that the banks hold and the step that
+the integrator takes at the OTA's outputs, which also holds what the transfer keeps when the top plates open at the
+end of p2. The step reads 0.352 % at ss_cold, worst with an edge 1.7 ns before p1 falls, against 0.229 % on the
+banks, and 0.174 and 0.098 % at tt and ff_hot (`signoff sim signoff/pintherm.toml ripple`, every leaf extracted,
+2026-12-25). Five changes were tried, and the balance of the OTA's fold nodes and
+output-cascode islands is kept (see the design failures notes). The bench
+reads one DEM rotation, and at the worst phase the second rotation reads 0.320 % against the first's 0.352 %, so
+its figure is not yet a settled reading. The transfer's part has not been split into its paths, and neither a whole
+conversion at the worst phase nor the crossings have been run on this bench. At 1 and 2 MHz a coherent square wave
+moved the averaged ΔVBE by 0.27 and 0.28 % at tt, and at 20 MHz by 0.21 % (`make ripple-frequency`, eight phases,
+banks only, 2026-12-24, before the OTA's layout changes); those runs have not been repeated.
 
 ## CI time
 
-CI runs the stock ngspice 45. The last clean-clone CI run on record, on the present cells (2026-12-24), took
-3586 s of wall time on 8 cores and 18381 s of CPU in all (18221 s user, 160 s system); the clean-clone run of
-2026-12-23, before the OTA's and the comparator's supply-rejection changes, took 2827 s and 13264 s. The
+CI runs the stock ngspice 45. The last clean-clone CI run on record (2026-12-25, before the OTA's layout changes
+of that day and the ripple bench's 22 added runs) took 3739 s of wall time on 8 cores and 17260 s of CPU in all
+(17116 s user, 144 s system); the clean-clone run of 2026-12-23, before the OTA's and the comparator's
+supply-rejection changes, took 2827 s and 13264 s. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
 (see the known limits).

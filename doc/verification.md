@@ -16,7 +16,7 @@ worst case or compare with a reference are computed by `benches/measure.py`, whi
 | bench | what it runs | figures |
 |---|---|---|
 | frontend | bias, front end and sampler load through the eight DEM states, once with the run's mismatch and once without | `dvbe_pct` (mismatch-induced shift of the eight-state average, in % of (kT/q) ln 3), the same for each state (`state0_pct` to `state7_pct`) and each swap position (`swap0_pct`, `swap1_pct`), `dvbe_ratio`, `iunit_ua` (a quarter of the front end's supply current), least cascode and source V_SD from the labelled nets |
-| ripple, frontend_ripple | bias, front end, integrator (sampler and OTA) and comparator with the top level's wire loads, all on VDD through 0.5 Ω from a 100 mV, 5 MHz square wave with 1 ns edges; the controller's outputs and the phases through kit cells on VDD, with the loop's own decisions for the corner; one run without ripple and eight ripple phases 25 ns apart, each over one DEM rotation | `shift_pct`, the worst change of the eight-state ΔVBE that the banks hold 0.3 ns before p1 opens; `emitters_shift_pct`, the same read on the emitters; `islope_pct_per_v` from the front end's supply current in a VDD sweep |
+| ripple, frontend_ripple | bias, front end, integrator (sampler and OTA) and comparator with the top level's wire loads, all on VDD through 0.5 Ω from a 100 mV, 5 MHz square wave with 1 ns edges; the controller's outputs and the phases through kit cells on VDD, with the loop's own decisions for the corner; one run without ripple, eight ripple phases 25 ns apart and 22 runs with an edge of each sense every 2.5 ns from 0 to 25 ns before p1 falls, each over one DEM rotation | `shift_pct`, the worse of `bank_shift_pct`, the worst change of the eight-state ΔVBE that the banks hold 0.3 ns before p1 opens, and `output_shift_pct`, the worst change of the mean ΔVBE step at the OTA's outputs from the end of one p2 to the end of the next; `coarse_shift_pct` and `fine_shift_pct`, the same over the eight phases and over the fine runs alone; `emitters_shift_pct`, the banks' reading taken on the emitters; `islope_pct_per_v` from the front end's supply current in a VDD sweep |
 | ota | the OTA with its integrator load, AC, from operating points seeded by a bias start-up transient | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
 | bias | VDD ramp of 10 µs from 0 V | `startup_us` |
 | conversion | the whole sensor through its wake-up from reset and a 128-cycle conversion (both osr pins low), then a bias and front end held in each DEM state until settled | `cycles` (counted cycles, from the waveforms), `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
