@@ -447,9 +447,9 @@ The paths we found, and what now holds each:
 
 In the drawn OTA two places added to the kick: the fold node fp ran beside the drains of the vpb and vtc bias
 cascodes, and the output cascodes' wells, whose junctions to the substrate follow VDD, had unequal capacitance.
-The bias cascodes' drains are now their outer stripes and the wells are equal (see the design failures notes).
-What remains peaks with an edge just before the top plates open in p1 or, 2.5 ripple periods later, in p2, and
-is largest at ss_cold, where the emitters are slowest. The row is missed there.
+The bias cascodes' drains are now their outer stripes and the two wells have equal capacitance to the substrate
+(see the design failures notes). What remains peaks with an edge just before the top plates open in p1 or, 2.5
+ripple periods later, in p2, and is largest at ss_cold, where the row is missed.
 
 .. list-table:: Ripple shift, worst of 30 runs, and the run where it falls (ripple bench, every leaf extracted)
    :header-rows: 1
