@@ -2,7 +2,7 @@
 
 The decks print raw quantities (per-state emitter voltages, count bits, the integrator residue) and each bench's
 post step turns them into the figures that the sign-off rows judge. Run as
-    python3 benches/measure.py bias|frontend|ripple|ripple_paths|conversion
+    python3 benches/measure.py bias|frontend|ripple_paths|conversion
 from the project root after a deck has run; it reads the run folder named by SIGNOFF_DIR.
     python3 benches/measure.py spread FOLDER
 reads the frontend bench's mismatch samples under FOLDER and prints the spread of the averaged and the
@@ -298,33 +298,43 @@ def read_samples(folder):
     return samples
 
 
-# The ripple bench's runs: eight phases 25 ns apart, then an edge of each sense x = 0 to 25 ns before p1 falls,
-# 2.5 ns apart, tagged with x in tenths of a nanosecond
-RIPPLE_COARSE = tuple(f"phase{phase}" for phase in range(8))
-RIPPLE_FINE = tuple(f"{sense}{tenths}" for sense in ("rise", "fall") for tenths in range(0, 251, 25))
+# The ripple bench's runs: an edge of each sense x before p1 falls, tagged with x in tenths of a nanosecond. The
+# near runs, 0.5 ns apart up to 2.5 ns, find an edge just before the top plates open; the far ones cover the rest
+# of the ripple's period, because a rising edge x before p1 is a falling edge x + 100 ns before it.
+RIPPLE_NEAR_TENTHS = (0, 5, 10, 15, 20, 25)
+RIPPLE_FAR_TENTHS = (50, 250, 750)
+RIPPLE_NEAR = tuple(f"{sense}{tenths}" for sense in ("rise", "fall") for tenths in RIPPLE_NEAR_TENTHS)
+RIPPLE_FAR = tuple(f"{sense}{tenths}" for sense in ("rise", "fall") for tenths in RIPPLE_FAR_TENTHS)
+RIPPLE_TAGS = RIPPLE_NEAR + RIPPLE_FAR
 
 
-def ripple_figures(figures):
+def ripple_figures(figures, near_only=False):
     """Worst shift over every ripple run of the dVBE that the banks hold when the top plates open in p1
     (bank_shift_pct) and of the mean dVBE step at the OTA's outputs, which the p2 transfer adds to
-    (output_shift_pct); shift_pct is the worse of the two, and coarse_shift_pct and fine_shift_pct the same over
-    the eight coarse phases and over the fine runs alone. The emitters' own dVBE (emitters_shift_pct) is printed
-    beside them."""
+    (output_shift_pct); shift_pct is the worse of the two, and near_shift_pct and far_shift_pct the same over the
+    runs with an edge at most 2.5 ns before p1 falls and over the others. The emitters' own dVBE
+    (emitters_shift_pct) is printed beside them. With near_only, only the near runs are read and there is no
+    far_shift_pct."""
     result = {}
-    coarse_worst = []
-    fine_worst = []
+    near_worst = []
+    far_worst = []
     for prefix, name in (("dvbe", "bank_shift_pct"), ("output", "output_shift_pct"),
                          ("emitters", "emitters_shift_pct")):
         reference = need(figures, f"{prefix}_quiet_mv")
-        coarse = ripple_shift_pct(reference, [need(figures, f"{prefix}_{tag}_mv") for tag in RIPPLE_COARSE])
-        fine = ripple_shift_pct(reference, [need(figures, f"{prefix}_{tag}_mv") for tag in RIPPLE_FINE])
-        result[name] = max(coarse, fine)
+        near = ripple_shift_pct(reference, [need(figures, f"{prefix}_{tag}_mv") for tag in RIPPLE_NEAR])
+        worst = near
+        if not near_only:
+            far = ripple_shift_pct(reference, [need(figures, f"{prefix}_{tag}_mv") for tag in RIPPLE_FAR])
+            worst = max(near, far)
+        result[name] = worst
         if prefix != "emitters":
-            coarse_worst.append(coarse)
-            fine_worst.append(fine)
+            near_worst.append(near)
+            if not near_only:
+                far_worst.append(far)
     result["shift_pct"] = max(result["bank_shift_pct"], result["output_shift_pct"])
-    result["coarse_shift_pct"] = max(coarse_worst)
-    result["fine_shift_pct"] = max(fine_worst)
+    result["near_shift_pct"] = max(near_worst)
+    if not near_only:
+        result["far_shift_pct"] = max(far_worst)
     return result
 
 
@@ -498,8 +508,8 @@ def main(argv):
         for name, value in result.items():
             print(f"{name} = {value:.6g}")
         return 0
-    if len(argv) != 2 or argv[1] not in ("bias", "frontend", "ripple", "ripple_paths", "conversion"):
-        print("usage: measure.py bias|frontend|ripple|ripple_paths|conversion, or measure.py spread FOLDER",
+    if len(argv) != 2 or argv[1] not in ("bias", "frontend", "ripple_paths", "conversion"):
+        print("usage: measure.py bias|frontend|ripple_paths|conversion, or measure.py spread FOLDER",
               file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
@@ -524,8 +534,6 @@ def main(argv):
             result = {"startup_us": startup_us(current["time"], current["current"])}
         elif argv[1] == "frontend":
             result = frontend_figures(figures)
-        elif argv[1] == "ripple":
-            result = ripple_figures(figures)
         elif argv[1] == "ripple_paths":
             result = ripple_path_figures(figures)
         else:

@@ -46,8 +46,8 @@ let pointer[k] = pointer[last]
 let counted = last - first + 1
 echo "counted_cycles = $&counted"
 
-* Sources: each value holds from 0.3 ns after its cycle's clk rise (the controller) or from 45 ns after it (the
-* latched decision), with 0.2 ns edges
+* Sources: each value holds from 0.6 ns after its cycle's clk rise (the controller) or from 45 ns after it (the
+* comparator's decision), with 0.2 ns edges
 let vhigh = @vpwr[dc]
 let npoint = 2*(last + 2)
 let s0 = 0*vector(2*npoint)
@@ -83,7 +83,7 @@ while k <= last + 1
   let dv[i+1] = dv[j]
   let rs[i+1] = rs[j]
   let fz[i+1] = fz[j]
-  let t_move = k*1e-6 + 0.3e-9
+  let t_move = k*1e-6 + 0.6e-9
   let t_latch = k*1e-6 + 45e-9
   let s0[i] = t_move
   let s1[i] = t_move

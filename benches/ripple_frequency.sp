@@ -31,10 +31,13 @@ else
 end
 
 .include ripple_decisions.inc
+.include ripple_window.inc
 
 * no ripple, or eight ripple phases an eighth of the ripple period apart
 if ripple_hz = 0
   set tag = quiet
+  let ripple_delay = 0
+  let ripple_half = 0
   alter @vripple[pulse] = [ 0 0 0 1n 1n 99n 200n ]
   .include ripple_run.inc
 else
@@ -42,8 +45,10 @@ else
   let width = ripple_period/2 - 1e-9
   foreach phase 0 1 2 3 4 5 6 7
     set tag = {$frequency_tag}_phase$phase
-    let delay = $phase*ripple_period/8
-    alter @vripple[pulse] = [ -0.05 0.05 $&delay 1n 1n $&width $&ripple_period ]
+    setplot const
+    let ripple_half = ripple_period/2
+    let ripple_delay = $phase*ripple_period/8
+    alter @vripple[pulse] = [ -0.05 0.05 $&ripple_delay 1n 1n $&width $&ripple_period ]
     .include ripple_run.inc
   end
 end

@@ -1,14 +1,19 @@
-* pintherm ripple benches: one transient and its eight-state dVBE at the sampling instants, printed as dvbe_<tag>_mv
+* pintherm ripple benches: one transient and its eight-state dVBE, printed as dvbe_<tag>_mv, output_<tag>_mv and
+* emitters_<tag>_mv
 
+* Before each run the bench sets, in the const plot, max_step (the transient's largest step) and ripple_delay and
+* ripple_half (the square wave's delay and half period; ripple_half = 0 for the run without ripple).
 * Two readings of the eight-state dVBE. dvbe_<tag>_mv is what the banks hold when the top plates open in p1: bank
 * hi's bottom plate always takes e_hi, so (bot_hi - bot_lo) - (xp - xn) is dVBE in every state. output_<tag>_mv is
-* the mean step that each dVBE cycle leaves at the OTA's outputs, from the end of the cycle before's p2 to the end
-* of its own (clk rise + 1.9 ns, just before p2 opens), with its sign turned, in volts at the output: it holds
-* what the banks kept and what the transfer added when the top plates open again at the end of p2. The emitters'
-* own e_hi - e_lo is printed beside them as emitters_<tag>_mv; right after a supply edge it differs from the
-* banks, because a kick on the top plates moves the emitters before any charge has reached the banks.
+* the mean step that each dVBE cycle leaves at the OTA's outputs, read in p2 away from any supply edge, from the
+* cycle before's p2 to its own, with its sign turned, in volts at the output: it holds what the banks kept and
+* what the transfer added when the top plates opened at the end of the cycle before's p2. Each output is read
+* 10 ns before the cycle's clk rise, or, where a supply edge's middle lies less than 40 ns before that, 10 ns
+* before that edge's middle, where the OTA has settled from the edge before. The emitters' own e_hi - e_lo is
+* printed beside them as emitters_<tag>_mv; right after a supply edge it differs from the banks, because a kick
+* on the top plates moves the emitters before any charge has reached the banks.
 save e1 e2 p1 outp outn xint.xp xint.xn xint.xsmp.bot_hi xint.xsmp.bot_lo
-tran 1n $&t_stop 0 5n
+tran 0.5n $&t_stop 0 $&max_step
 let emitters = v(e2) - v(e1)
 let banks = v(xint.xsmp.bot_hi) - v(xint.xsmp.bot_lo) - v(xint.xp) + v(xint.xn)
 let vout = v(outp) - v(outn)
@@ -36,14 +41,12 @@ while k <= last
     else
       let sum_emitters = sum_emitters - emitters_s
     end
-    * the output at the end of cycle k's p2 less that at the end of cycle k - 1's
-    let t_s = (k + 1)*1e-6 + 1.9e-9
-    let n = floor(mean(time lt t_s)*length(time) + 0.5)
-    let w = (t_s - time[n-1])/(time[n] - time[n-1])
+    * the output in cycle k's p2 less that in cycle k - 1's
+    let t_s = (k + 1)*1e-6 - 10e-9
+    .include ripple_read.inc
     let sum_steps = sum_steps + vout[n-1] + w*(vout[n] - vout[n-1])
-    let t_s = k*1e-6 + 1.9e-9
-    let n = floor(mean(time lt t_s)*length(time) + 0.5)
-    let w = (t_s - time[n-1])/(time[n] - time[n-1])
+    let t_s = k*1e-6 - 10e-9
+    .include ripple_read.inc
     let sum_steps = sum_steps - vout[n-1] - w*(vout[n] - vout[n-1])
   end
   let k = k + 1

@@ -18,10 +18,10 @@ Features
   to second order without any calibration beyond the offset trim.
 * Both emitter voltages are sampled at one instant by a fully differential integrator, the front end and the
   sampler's switches run from RC-filtered supplies, and the OTA's output common mode is held off the supply, so
-  a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.174 % at typical and
-  0.098 % at 125 C, fast process, but by 0.352 % at -40 C, slow process, against the
-  0.2 % of the specification, at its worst phase, with the integrator and comparator on the rippled supply and
-  every leaf extracted.
+  a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.159 % at typical in the runs made, but by
+  0.401 % at -40 C, slow process, with a supply edge 1 ns before the sampling instant, against the 0.2 % of the
+  specification, with the integrator, comparator and clock generator on the rippled supply and every leaf
+  extracted; 125 C, fast process, has not been run on this bench.
 * Power-down with the clock running: 0.019 uA of analog current at typical (0.58 uA at 125 C, fast process)
   plus the controller's 0.40 uW, neither of which holds the clock-root buffer that keeps switching with clk,
   and a wake-up of 32 clock cycles.
@@ -211,9 +211,11 @@ and the clock generator from its schematic.
 Every figure in this table comes from one run of ``signoff run signoff/pintherm.toml`` on the present cells
 (2026-12-25, started at 04:16 UTC, stock ngspice 45), with every drawn leaf simulated from its extraction, except
 two benches of that run that gave no value. The conversion rows come from ``signoff sim signoff/pintherm.toml
-conversion`` on the same cells at tt and ff_hot only (its ss_cold run had not finished), and the ripple row from
-``signoff sim signoff/pintherm.toml ripple`` on the same cells (2026-12-25). The ripple curve comes from that
-ripple run; the other curves, the controller's flow and bench figures and the resolution table come from the
+conversion`` on the same cells at tt and ff_hot only (its ss_cold run had not finished). The ripple row was
+written into the table from the ripple bench's runs listed in the design note's supply-rejection section, on the
+same cells (2026-12-25): four edges at tt and four at ss_cold, its maximum the ss_cold figure and its minimum and
+typical the tt one; ff_hot was not run. The ripple curve comes from the bench before the clock generator and the
+edges 0.5 ns apart joined it (2026-12-25), on the same cells; the other curves, the controller's flow and bench figures and the resolution table come from the
 sign-off run of 2026-12-24 on the cells before the OTA's changes of 2026-12-25 and were not regenerated. The 300-sample ``make model-sweep`` was not run again on the drawn leaves.
 
 At the crossings of the ranges that the three corners leave out, the model over 20 mismatch samples on the cells
@@ -285,8 +287,11 @@ Curves
 
    Shift of the eight-state averaged dVBE against the time from an edge of a 100 mV, 5 MHz square-wave ripple to
    the top plates opening in p1, for rising and falling edges: the step that the integrator takes at the OTA's
-   outputs (solid) and the dVBE that the banks hold (dashed) (ripple bench, integrator and comparator on the
-   rippled supply, every leaf extracted, 2026-12-25). The dotted lines are the 0.2 % limit.
+   outputs (solid) and the dVBE that the banks hold (dashed) (ripple bench as it stood before the clock generator
+   and the edges 0.5 ns apart joined it, with the phases from pulse sources and a 5 ns largest step, integrator
+   and comparator on the rippled supply, every leaf extracted, 2026-12-25). On the present bench an edge 1 ns
+   before the top plates open moves the step by 0.40 % at ss_cold (see the design note). The dotted lines are
+   the 0.2 % limit.
 
 .. figure:: img/ripple_frequency.png
 

@@ -27,7 +27,7 @@ ROWS = [
     ("dvbe_spread", "Spread of the eight-state averaged dVBE, 3 sigma", "30 mismatch samples, 27 C",
      "extracted leaves"),
     ("ripple_shift", "Shift of the averaged dVBE under supply ripple",
-     "100 mV p-p, 5 MHz, worst of 30 phases, banks or integrator step", "extracted leaves"),
+     "100 mV p-p, 5 MHz, worst of the edges run, banks or integrator step", "extracted leaves"),
     ("supply_current", "Supply current during a conversion, without the controller", "128-cycle conversion",
      "extracted leaves"),
     ("sleep_current_typical",

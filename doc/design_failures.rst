@@ -864,3 +864,30 @@ Capacitors against the islands' charge, a second tail capacitor, and more CMFB g
    phase 4, 1 fF from each output to VDD read 0.126 % and two of the three folding sinks a side on cmfb in place
    of vbn 0.214 %. A second 20 um MIM on the OTA's tail read 0.104 % there; it was not run at the other phases
    or drawn.
+
+Ripple bench with ideal phases and a 5 ns step
+   The ripple bench stood in for the clock generator with pulse sources through kit output cells and ran with a
+   5 ns largest step, and its phases 2.5 ns apart put no edge in the last 2.5 ns before the top plates open at
+   ss_cold, so it could not show that the OTA's fold-node and island redraw had turned ss_cold, which the cells
+   before met, into a miss. The bench now runs the clock generator from its netlist behind the clock root, with
+   clk from a buffer on a quiet host supply, and puts an edge of each sense every 0.5 ns from 0 to 2.5 ns before
+   p1 falls, beside edges 5, 25 and 75 ns before it. Each run is a deck of its own, four at a time
+   (``benches/ripple.py``). Its largest step is 2 ns, with breakpoints every 0.5 ns from 4 ns before to 10 ns
+   after each clk edge; with the steps halved, and with a 0.5 ns largest step throughout, the step at ss_cold with
+   a rising edge 1 ns before p1 read 110.071 and 110.072 mV against 110.071 mV, and the run without ripple
+   109.630 and 109.631 mV. The integrator's step is now read in p2 at least 40 ns after any supply edge.
+   (Runs of the bench's decks on the present cells at ss_cold, 2026-12-25.)
+
+The OTA's redraw at ss_cold
+   On this bench the present cells read +0.401 % with a rising edge 1 ns before p1 falls and -0.379 % with a
+   falling edge 1.5 ns before it at ss_cold (the integrator's step; the banks +0.240 and -0.142 %), and the same
+   runs with the OTA from its schematic read +0.041 and -0.003 %: the drawn OTA's parasitics make the miss.
+   Each part of the redraw was taken back in turn on the extracted leaves. With the fold node's neighbours as
+   before (the drains of Xbp_c and Xtnc on their inner stripes) and the islands kept, the two runs read +0.240
+   and -0.264 %; with the islands as before and the fold node kept, +0.426 and -0.440 %. So the fold-node change,
+   which took the tt edge 7.5 ns before sampling from 0.177 to 0.045 % on the banks, makes most of the ss_cold
+   miss, and neither half meets the row there. A capacitor of 0.7 fF from VDD to xp read +0.331 % in the rising
+   run, and 0.7 fF from VDD to outn +0.157 % (banks +0.173 %); neither was run at tt or drawn, and at tt, where
+   the present cells read at most 0.159 % in four runs (the banks, a falling edge 1.5 ns before p1), a
+   capacitance that pushes the ss_cold kick back pushes the tt banks the same way. (Runs of the bench's decks
+   with the OTA's extraction edited or redrawn, every other leaf extracted, 2026-12-25.)

@@ -425,12 +425,18 @@ supply does to the output common mode reaches both emitters through the banks (0
 emitter's higher impedance turns it into dVBE. With the OTA straight on VDD the output common mode followed the
 supply by about 6 %, and the averaged dVBE moved by 1.3 to 1.6 %. The ``ripple`` bench therefore runs the front
 end with its real load: the bias, the integrator (sampler and OTA) and the comparator with the top level's wire
-loads, all on the rippled supply, the controller's outputs and the phases through kit cells on VDD, and the
-loop's own decisions for the corner. It reads the dVBE that the banks hold 0.3 ns before p1 opens and the
-step that each dVBE cycle leaves at the OTA's outputs by the end of its p2, which also holds what the transfer
-keeps when the top plates open again, and its figure is the worse of the two. Beside eight phases 25 ns apart
-it puts a supply edge of each sense every 2.5 ns from 0 to 25 ns before p1 falls, where an edge kicks the
-emitters and the outputs and the two have not yet settled.
+loads, all on the rippled supply, the clock generator from its netlist behind the clock root with clk from a
+buffer on a quiet host supply, so that the phases' timing moves with the supply, the controller's outputs
+through kit cells on VDD, and the loop's own decisions for the corner. It reads the dVBE that the banks hold
+0.3 ns before p1 opens and the step that each dVBE cycle leaves at the OTA's outputs, read in p2 at least 40 ns
+after any supply edge, which also holds what the transfer keeps when the top plates open at the end of the
+cycle before's p2; its figure is the worse of the two. It puts a supply edge of each sense every 0.5 ns from 0
+to 2.5 ns before p1 falls, where an edge kicks the emitters and the outputs and neither has settled when the
+top plates open, and 5, 25 and 75 ns before it; a rising edge x before p1 is a falling edge x + 100 ns before
+it, so the far runs cover the period. Each run is one deck, four at a time (``benches/ripple.py``). The largest
+step is 2 ns, with breakpoints every 0.5 ns from 4 ns before to 10 ns after each clk edge: with the steps
+halved, or with a 0.5 ns largest step throughout, the worst run moved by less than 0.001 % of dVBE. The row's
+own bench at ss, -40 C with the square wave at 1.88 to 1.98 V (``ripple_near``) runs the near edges alone.
 
 The paths we found, and what now holds each:
 
@@ -445,42 +451,66 @@ The paths we found, and what now holds each:
   vdl, VDD through about 37 kohm with 2.8 pF to VSS.
 * The comparator's input pair has its well on tail, and its input lines run between VSS tracks.
 
-In the drawn OTA two places added to the kick: the fold node fp ran beside the drains of the vpb and vtc bias
-cascodes, and the output cascodes' wells, whose junctions to the substrate follow VDD, had unequal capacitance.
-The bias cascodes' drains are now their outer stripes and the two wells have equal capacitance to the substrate
-(see the design failures notes). What remains peaks with an edge just before the top plates open in p1 or, 2.5
-ripple periods later, in p2, and is largest at ss_cold, where the row is missed.
+In the drawn OTA two places added to the kick at tt: the fold node fp ran beside the drains of the vpb and vtc
+bias cascodes, and the output cascodes' wells, whose junctions to the substrate follow VDD, had unequal
+capacitance. The bias cascodes' drains are now their outer stripes and the two wells have equal capacitance to
+the substrate. At ss_cold that balance does not hold for an edge in the last 2.5 ns before the top plates open:
+there the drawn OTA moves the integrator's step by about 0.4 %, where the same runs with its schematic read
+0.04 %, and the row is missed (see the design failures notes for the layouts and capacitances tried).
 
-.. list-table:: Ripple shift, worst of 30 runs, and the run where it falls (ripple bench, every leaf extracted)
+.. list-table:: Ripple shift, runs made on the present cells (ripple bench's decks, every leaf extracted)
    :header-rows: 1
 
-   * - Corner
+   * - Corner, run
      - Banks
      - Integrator step
-     - Worse of the two, eight phases 25 ns apart
      - Emitters
-   * - tt
-     - 0.137 % (rise0)
-     - 0.174 % (rise25)
-     - 0.169 %
-     - 0.709 %
-   * - ss_cold
-     - 0.229 % (rise0)
-     - 0.352 % (phase4)
-     - 0.352 %
-     - 0.895 %
-   * - ff_hot
-     - 0.098 % (phase4)
-     - 0.090 % (fall25)
-     - 0.098 %
-     - 0.582 %
+   * - ss_cold, rising edge 1 ns before p1
+     - +0.240 %
+     - +0.401 %
+     - -1.53 %
+   * - ss_cold, falling edge 1.5 ns before p1
+     - -0.142 %
+     - -0.379 %
+     - +1.58 %
+   * - ss_cold, rising edge 2 ns before p1
+     - +0.099 %
+     - +0.369 %
+     - -1.49 %
+   * - ss_cold, the first two with the schematic OTA
+     - +0.059 %, +0.029 %
+     - +0.041 %, -0.003 %
+     -
+   * - ss, -40 C, 1.88 to 1.98 V, rising edge 1 ns before p1
+     - -0.034 %
+     - +0.228 %
+     - -1.28 %
+   * - ss, -40 C, 1.88 to 1.98 V, falling edge 1.5 ns before p1
+     - +0.086 %
+     - -0.242 %
+     - +1.35 %
+   * - tt, rising edge 1 ns before p1
+     - -0.123 %
+     - +0.062 %
+     - -1.07 %
+   * - tt, falling edge 1.5 ns before p1
+     - +0.159 %
+     - -0.096 %
+     - +1.11 %
+   * - tt, rising edge 7.5 ns before p1
+     - -0.121 %
+     - +0.067 %
+     - -0.73 %
+   * - tt, falling edge 7.5 ns before p1
+     - +0.129 %
+     - -0.070 %
+     - +0.75 %
 
-The figures come from ``signoff sim signoff/pintherm.toml ripple`` on the present cells (2026-12-25; ff_hot's fine
-runs and the last fine runs at tt and ss_cold from the same deck split over parallel runs). Tags phaseN are the
-eight phases 25 ns apart, riseX and fallX an edge X/10 ns before p1 falls. The emitters read more than the banks
-because a kick on the top plates moves the emitters before any charge reaches the banks. The bench reads one DEM
-rotation; at ss_cold, phase 4, the second rotation's step reads 0.320 % against the first's 0.352 %. The 0.05 %
-stretch is met at no corner, and the crossings were not run on this bench.
+The figures come from the bench's decks as ``signoff sim signoff/pintherm.toml ripple`` writes them, run for the
+edges listed (2026-12-25); CI's run gives every run at every corner, ff_hot and the high-supply row included,
+which were not run here. The emitters read more than the banks because a kick on the top plates moves the
+emitters before any charge reaches the banks. The bench reads one DEM rotation. The 0.05 % stretch is met at no
+corner, and the crossings were not run on this bench.
 
 Ripple in the charge domain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -374,3 +374,9 @@ and the run that covers it.
      - serious
      - Fine phases, output-step reading; OTA fold nodes and islands balanced.
      - ``ripple`` bench; row open
+   * - E14
+     - Ripple bench's ideal phases and 5 ns step missed the edge just before sampling: drawn OTA 0.40 % at
+       ss_cold, schematic 0.04 %.
+     - serious
+     - Clock generator on the rippled supply, edges every 0.5 ns.
+     - ``ripple``, ``ripple_near``; row open

@@ -124,11 +124,11 @@ def bias_startup(spec, out):
 
 def ripple_shift(spec, out):
     """The integrator's dVBE step against the time from a supply edge to the top plates opening in p1, for edges
-    of each sense, from the ripple bench's fine runs; the banks' reading dashed."""
+    of each sense, from every run of the ripple bench (its command's log); the banks' reading dashed."""
     fig, axis = figure()
-    tenths = list(range(0, 251, 25))
+    tenths = sorted(set(measure.RIPPLE_NEAR_TENTHS + measure.RIPPLE_FAR_TENTHS))
     for corner in CORNERS:
-        path = os.path.join(spec, "ripple", corner, "run.log")
+        path = os.path.join(spec, "ripple", corner, "command.log")
         if not os.path.exists(path):
             raise PlotError(f"{path} is missing")
         with open(path) as handle:
@@ -140,6 +140,7 @@ def ripple_shift(spec, out):
                 label = f"{corner}, {sense}" if prefix == "output" else None
                 axis.plot([x / 10 for x in tenths], shifts, linestyle=style, marker=marker, markersize=3,
                           color=COLOURS[corner], label=label)
+    axis.set_xscale("symlog", linthresh=2.5)
     for limit in (-0.2, 0.2):
         axis.axhline(limit, color="black", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Supply edge before the top plates open (ns)")

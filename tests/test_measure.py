@@ -83,40 +83,61 @@ def ripple_run_figures(value=28.0):
     figures = {}
     for prefix in ("dvbe", "emitters", "output"):
         figures[f"{prefix}_quiet_mv"] = value
-        for tag in measure.RIPPLE_COARSE + measure.RIPPLE_FINE:
+        for tag in measure.RIPPLE_TAGS:
             figures[f"{prefix}_{tag}_mv"] = value
     return figures
 
 
-def test_ripple_figures_take_the_worst_of_coarse_and_fine_runs():
+def test_ripple_figures_take_the_worst_of_near_and_far_runs():
     figures = ripple_run_figures()
-    figures["dvbe_phase7_mv"] = 28.056
-    figures["dvbe_rise75_mv"] = 27.888
-    figures["emitters_phase3_mv"] = 27.72
-    figures["output_fall100_mv"] = 28.14
+    figures["dvbe_fall250_mv"] = 28.056
+    figures["dvbe_rise15_mv"] = 27.888
+    figures["emitters_rise750_mv"] = 27.72
+    figures["output_fall10_mv"] = 28.14
     result = measure.ripple_figures(figures)
     assert result["bank_shift_pct"] == pytest.approx(0.4)
     assert result["output_shift_pct"] == pytest.approx(0.5)
     assert result["shift_pct"] == pytest.approx(0.5)
-    assert result["coarse_shift_pct"] == pytest.approx(0.2)
-    assert result["fine_shift_pct"] == pytest.approx(0.5)
+    assert result["far_shift_pct"] == pytest.approx(0.2)
+    assert result["near_shift_pct"] == pytest.approx(0.5)
     assert result["emitters_shift_pct"] == pytest.approx(1.0)
-    # the banks' two figures swapped between a coarse and a fine run, and the output's moved to a coarse one
-    figures["dvbe_phase7_mv"] = 27.888
-    figures["dvbe_rise75_mv"] = 28.056
-    figures["output_fall100_mv"] = 28.0
-    figures["output_phase2_mv"] = 28.14
+    # the banks' two figures swapped between a far and a near run, and the output's moved to a far one
+    figures["dvbe_fall250_mv"] = 27.888
+    figures["dvbe_rise15_mv"] = 28.056
+    figures["output_fall10_mv"] = 28.0
+    figures["output_rise50_mv"] = 28.14
     result = measure.ripple_figures(figures)
     assert result["shift_pct"] == pytest.approx(0.5)
-    assert result["coarse_shift_pct"] == pytest.approx(0.5)
-    assert result["fine_shift_pct"] == pytest.approx(0.2)
+    assert result["far_shift_pct"] == pytest.approx(0.5)
+    assert result["near_shift_pct"] == pytest.approx(0.2)
     # the banks worse than the output
-    figures["output_phase2_mv"] = 28.028
+    figures["output_rise50_mv"] = 28.028
     assert measure.ripple_figures(figures)["shift_pct"] == pytest.approx(0.4)
 
 
+def test_ripple_figures_near_only_read_no_far_run():
+    figures = ripple_run_figures()
+    figures["output_rise10_mv"] = 28.084
+    figures["dvbe_fall750_mv"] = 29.4
+    for tag in measure.RIPPLE_FAR:
+        del figures[f"emitters_{tag}_mv"]
+    result = measure.ripple_figures(figures, near_only=True)
+    assert result["shift_pct"] == pytest.approx(0.3)
+    assert result["near_shift_pct"] == pytest.approx(0.3)
+    assert "far_shift_pct" not in result
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(figures)
+
+
+def test_ripple_runs_cover_both_senses_near_and_far():
+    assert len(set(measure.RIPPLE_TAGS)) == len(measure.RIPPLE_TAGS)
+    for sense in ("rise", "fall"):
+        assert {f"{sense}{tenths}" for tenths in (0, 5, 10, 15, 20, 25)} <= set(measure.RIPPLE_NEAR)
+    assert not set(measure.RIPPLE_NEAR) & set(measure.RIPPLE_FAR)
+
+
 def test_ripple_figures_need_every_run_of_every_reading():
-    for missing in ("dvbe_phase0_mv", "dvbe_fall250_mv", "emitters_rise0_mv", "output_quiet_mv", "output_fall125_mv"):
+    for missing in ("dvbe_rise0_mv", "dvbe_fall25_mv", "emitters_rise0_mv", "output_quiet_mv", "output_fall750_mv"):
         figures = ripple_run_figures()
         del figures[missing]
         with pytest.raises(measure.MeasureError):
@@ -125,7 +146,7 @@ def test_ripple_figures_need_every_run_of_every_reading():
 
 def test_ripple_figures_refuse_a_garbled_run():
     figures = ripple_run_figures()
-    figures["dvbe_phase4_mv"] = float("nan")
+    figures["dvbe_fall15_mv"] = float("nan")
     with pytest.raises(measure.MeasureError):
         measure.ripple_figures(figures)
     figures = ripple_run_figures()

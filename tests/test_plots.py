@@ -26,13 +26,14 @@ def test_missing_run_log_fails(tmp_path):
         plots.run_figures(str(tmp_path / "none.log"))
 
 
-def test_ripple_shift_needs_every_fine_run(tmp_path):
+def test_ripple_shift_needs_every_run(tmp_path):
     import measure
     for corner in plots.CORNERS:
         folder = tmp_path / "ripple" / corner
         folder.mkdir(parents=True)
         lines = [f"{prefix}_quiet_mv = 28.0" for prefix in ("dvbe", "output")]
-        lines += [f"{prefix}_rise{x}_mv = 28.0" for prefix in ("dvbe", "output") for x in range(0, 251, 25)]
-        (folder / "run.log").write_text("\n".join(lines) + "\n")
+        lines += [f"{prefix}_rise{x}_mv = 28.0" for prefix in ("dvbe", "output")
+                  for x in measure.RIPPLE_NEAR_TENTHS + measure.RIPPLE_FAR_TENTHS]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         plots.ripple_shift(str(tmp_path), str(tmp_path / "img"))

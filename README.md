@@ -41,8 +41,8 @@ C), except two benches of that run that gave no value: the conversion rows at tt
 signoff/pintherm.toml conversion` on the same cells (that run had been started without `make`, which writes the
 controller's co-simulation image; its ss_cold run had not finished when these figures were written, so the ss_cold
 column of those rows keeps the 2026-12-24 run's figures on the cells before the OTA's changes of 2026-12-25), and
-the ripple row from `signoff sim signoff/pintherm.toml ripple` after the
-fix of its deck's run length (see the design failures notes), both on 2026-12-25. Every bench of the main
+the ripple row from the runs of the ripple bench's decks listed in the design note's supply-rejection section
+(2026-12-25), which cover chosen edges at tt and ss_cold only. Every bench of the main
 configuration simulates the extraction of the five drawn leaves (front end, bias, sampler, OTA, comparator); the
 clock generator and the kit cells are schematics, and signoff's own table labels these rows "schematic". The
 temperature errors come from the model over 20 mismatch samples at each corner, and the controller's rows from
@@ -58,7 +58,8 @@ comparator on the rippled supply (see the design note's supply-rejection section
 | wiring leak of the drawn sampler (own row) | ≤ 0.05 % a cycle | 0.0014 % | | | met, extracted sampler |
 | model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 0 | 0 | met |
 | ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.028 % | | | met |
-| ripple shift of the averaged ΔVBE, worst of 30 ripple phases, the banks' dVBE or the integrator's step, integrator and comparator on the rippled supply | ≤ 0.2 % (stretch 0.05 %) | 0.174 % | 0.352 % | 0.098 % | **missed at ss_cold**, pending; stretch missed |
+| ripple shift of the averaged ΔVBE, the banks' dVBE or the integrator's step, integrator, comparator and clock generator on the rippled supply, edges 0 to 75 ns before the top plates open | ≤ 0.2 % (stretch 0.05 %) | 0.159 % (4 runs) | 0.401 % (4 runs) | not run | **missed at ss_cold**, pending; stretch missed |
+| the same at ss, −40 °C, 1.88 to 1.98 V, edges 0 to 2.5 ns before the top plates open (own row) | ≤ 0.2 % | | 0.242 % (3 runs) | | **missed**, pending |
 | OTA DC gain | ≥ 60 dB | 69.3 dB | 67.6 dB | 70.4 dB | met |
 | OTA phase margin, worse loop | ≥ 60° | 87.7° | 88.7° | 85.8° | met |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 14.4 µs | 17.9 µs | 16.4 µs | met |
@@ -79,10 +80,8 @@ OTA's own configuration passed DRC (KLayout and Magic), LVS, extraction and its 
 layout (`signoff run signoff/pintherm_ota.toml`, 2026-12-25, SIGNOFF PASS). The sampler's and the comparator's
 own configurations passed them on 2026-12-24 (`signoff run`, SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.067, 0.105 and 0.043 %
 at tt, ss_cold and ff_hot (≤ 0.2 %, the 0.05 % stretch missed at tt and ss_cold). The front end's own ripple row,
-with the bias, integrator and comparator from their schematics, has not been run locally on the final ripple
-deck; on its first version, whose banks' reading the later fix of the runs' length does not touch, the banks read
-at most 0.188, 0.118 and 0.189 % over all 30 runs at tt, ss_cold and ff_hot (`signoff sim
-signoff/pintherm_frontend.toml frontend_ripple`, 2026-12-25); the front end's and the bias's configurations last
+with the bias, integrator, comparator and clock generator from their schematics, has not been run locally on the
+present ripple bench; the front end's and the bias's configurations last
 ran in full in the clean-clone CI run of 2026-12-23, and neither leaf has changed since. `make spread` after the
 clean-clone CI run of 2026-12-23 (the front end has not changed since): one DEM state alone moves by 2.03 to
 2.45 % (3σ), the four states of one swap position by 0.43 to 0.44 %, and the eight-state average by 0.024 %.
@@ -179,24 +178,24 @@ stopped before its integrator, comparator, clock-generator, sleep, wake and fron
 crossings' benches only the OTA bench has been run on the present cells (65.6 to 70.4 dB, every leaf extracted,
 2026-12-25); none has run the ripple bench with the integrator in place.
 
-The ripple row is missed at ss_cold. Its bench puts a supply edge of each sense every 2.5 ns from 0 to 25 ns before
-the top plates open, beside eight phases 25 ns apart, and reads both the dVBE that the banks hold and the step that
-the integrator takes at the OTA's outputs, which also holds what the transfer keeps when the top plates open at the
-end of p2. The step reads 0.352 % at ss_cold, worst with an edge 1.7 ns before p1 falls, against 0.229 % on the
-banks, and 0.174 and 0.098 % at tt and ff_hot (`signoff sim signoff/pintherm.toml ripple`, every leaf extracted,
-2026-12-25). Five changes were tried, and the balance of the OTA's fold nodes and
-output-cascode islands is kept (see the design failures notes). The bench
-reads one DEM rotation, and at the worst phase the second rotation reads 0.320 % against the first's 0.352 %, so
-its figure is not yet a settled reading. The transfer's part has not been split into its paths, and neither a whole
-conversion at the worst phase nor the crossings have been run on this bench. At 1 and 2 MHz a coherent square wave
-moved the averaged ΔVBE by 0.27 and 0.28 % at tt, and at 20 MHz by 0.21 % (`make ripple-frequency`, eight phases,
-banks only, 2026-12-24, before the OTA's layout changes); those runs have not been repeated.
+The ripple row is missed at ss_cold. Its bench runs the clock generator from its netlist on the rippled supply
+and puts a supply edge of each sense every 0.5 ns from 0 to 2.5 ns before the top plates open, and 5, 25 and 75 ns
+before them. At ss_cold the integrator's step reads +0.401 % with a rising edge 1 ns before p1 falls and −0.379 %
+with a falling edge 1.5 ns before it, where the same runs with the OTA's schematic read +0.041 and −0.003 %; the
+drawn OTA's parasitics make the miss, mostly through the redraw of its fold node's neighbours that mended the tt
+case. Nine changes have been recorded against it (see the design failures notes); none meets the row at ss_cold,
+and the last two were not run at tt. tt read at most 0.159 % in four runs, and ff_hot has not been run outside CI on this bench. With the square wave at
+1.88 to 1.98 V at ss, −40 °C the same two edges read +0.228 and −0.242 % (runs of the ripple bench's decks, every
+leaf extracted, 2026-12-25). The bench reads one DEM rotation, and neither a whole conversion at the worst edge nor the
+crossings have been run on it. At 1 and 2 MHz a coherent square wave moved the averaged ΔVBE by 0.27 and 0.28 % at
+tt, and at 20 MHz by 0.21 % (`make ripple-frequency`, eight phases, banks only, 2026-12-24, on the ripple bench
+before the clock generator joined it and before the OTA's layout changes); those runs have not been repeated.
 
 ## CI time
 
-CI runs the stock ngspice 45. The last clean-clone CI run on record (2026-12-25, before the OTA's layout changes
-of that day and the ripple bench's 22 added runs) took 3739 s of wall time on 8 cores and 17260 s of CPU in all
-(17116 s user, 144 s system); the clean-clone run of 2026-12-23, before the OTA's and the comparator's
+CI runs the stock ngspice 45. The last clean-clone CI run on record (2026-12-25, with the ripple bench's 31 runs
+of ideal phases at a 5 ns largest step, before the clock generator and the fine edges joined it) printed 3990 s of
+wall time on 8 cores and 24160 s of CPU in all (24010 s user, 150 s system); the clean-clone run of 2026-12-23, before the OTA's and the comparator's
 supply-rejection changes, took 2827 s and 13264 s. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
