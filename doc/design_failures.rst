@@ -887,7 +887,11 @@ The OTA's redraw at ss_cold
    and -0.264 %; with the islands as before and the fold node kept, +0.426 and -0.440 %. So the fold-node change,
    which took the tt edge 7.5 ns before sampling from 0.177 to 0.045 % on the banks, makes most of the ss_cold
    miss, and neither half meets the row there. A capacitor of 0.7 fF from VDD to xp read +0.331 % in the rising
-   run, and 0.7 fF from VDD to outn +0.157 % (banks +0.173 %); neither was run at tt or drawn, and at tt, where
-   the present cells read at most 0.159 % in four runs (the banks, a falling edge 1.5 ns before p1), a
-   capacitance that pushes the ss_cold kick back pushes the tt banks the same way. (Runs of the bench's decks
-   with the OTA's extraction edited or redrawn, every other leaf extracted, 2026-12-25.)
+   run, and 0.7 fF from VDD to outn +0.157 % (banks +0.173 %). 1.2 fF from VDD to outn met the row in both
+   ss_cold runs (-0.017 and +0.066 %, banks +0.125 and +0.024 %) but took the tt banks from at most 0.159 % to
+   -0.299, +0.369, -0.398 and +0.406 % in the same four runs there: the tt banks take a kick on outn about three
+   times as strongly as the ss_cold ones, so no capacitance on one output balances both corners, and none was
+   drawn. Moving the couplings of one pair of the OTA's nets to VSS, all else extracted, read +0.472 % (outp and
+   outn), +0.436 % (xp and xn), +0.387 % (fp and fn) and +0.539 % (sp and sn) in the rising run: the couplings
+   of these nets take part of the kick back, and none of them is its source. (Runs of the bench's decks with the
+   OTA's extraction edited or redrawn, every other leaf extracted, 2026-12-25.)

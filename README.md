@@ -196,7 +196,11 @@ before the clock generator joined it and before the OTA's layout changes); those
 CI runs the stock ngspice 45. The last clean-clone CI run on record (2026-12-25, with the ripple bench's 31 runs
 of ideal phases at a 5 ns largest step, before the clock generator and the fine edges joined it) printed 3990 s of
 wall time on 8 cores and 24160 s of CPU in all (24010 s user, 150 s system); the clean-clone run of 2026-12-23, before the OTA's and the comparator's
-supply-rejection changes, took 2827 s and 13264 s. The
+supply-rejection changes, took 2827 s and 13264 s. CI has not been run on the present ripple bench. Each of its
+runs took about 14 minutes of CPU at ss_cold (about 30000 time points over one DEM rotation with the clock
+generator's netlist; three runs measured beside other simulations, 2026-12-25), and CI runs 127 of them (19 a
+corner in the main and the front end's configurations and 13 for the own high-supply row), about 30 hours of CPU
+at that rate. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
 (see the known limits).
