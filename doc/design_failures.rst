@@ -872,10 +872,11 @@ Ripple bench with ideal phases and a 5 ns step
    before met, into a miss. The bench now runs the clock generator from its netlist behind the clock root, with
    clk from a buffer on a quiet host supply, and puts an edge of each sense every 0.5 ns from 0 to 2.5 ns before
    p1 falls, beside edges 5, 25 and 75 ns before it. Each run is a deck of its own, four at a time
-   (``benches/ripple.py``). Its largest step is 2 ns, with breakpoints every 0.5 ns from 4 ns before to 10 ns
-   after each clk edge; with the steps halved, and with a 0.5 ns largest step throughout, the step at ss_cold with
-   a rising edge 1 ns before p1 read 110.071 and 110.072 mV against 110.071 mV, and the run without ripple
-   109.630 and 109.631 mV. The integrator's step is now read in p2 at least 40 ns after any supply edge.
+   (``benches/ripple.py``). Its largest step is 10 ns, with breakpoints every 0.5 ns from 4 ns before to 10 ns
+   after each clk edge. The step at ss_cold with a rising edge 1 ns before p1 read 110.075 mV with it, 110.071 mV
+   at 2 ns, 110.071 mV at 1 ns with the breakpoints 0.25 ns apart and 110.072 mV at 0.5 ns throughout, and the
+   run without ripple 109.633, 109.631, 109.630 and 109.631 mV; 10 ns takes 24400 time points there against 29600
+   at 2 ns. The integrator's step is now read in p2 at least 40 ns after any supply edge.
    (Runs of the bench's decks on the present cells at ss_cold, 2026-12-25.)
 
 The OTA's redraw at ss_cold
@@ -893,5 +894,18 @@ The OTA's redraw at ss_cold
    times as strongly as the ss_cold ones, so no capacitance on one output balances both corners, and none was
    drawn. Moving the couplings of one pair of the OTA's nets to VSS, all else extracted, read +0.472 % (outp and
    outn), +0.436 % (xp and xn), +0.387 % (fp and fn) and +0.539 % (sp and sn) in the rising run: the couplings
-   of these nets take part of the kick back, and none of them is its source. (Runs of the bench's decks with the
-   OTA's extraction edited or redrawn, every other leaf extracted, 2026-12-25.)
+   of these nets take part of the kick back, and none of them is its source.
+
+The PMOS bias gates' wiring at ss_cold and tt
+   Removing every parasitic capacitance of one group of the OTA's nets, all else extracted, found the source of
+   the ss_cold miss in the PMOS bias nets: without those of vpb, vpbc, vtc and their cascodes' nodes the rising
+   ss_cold run read +0.036 % (banks +0.003 %), and without vpb's alone +0.069 % (banks +0.017 %), where vpbc's,
+   vtc's or the bias cascodes' sources' alone left +0.42, +0.40 and +0.35 %. vpb carries 12.3 fF to VSS, 5.7 fF to
+   tm and 2.7 fF to tail beside its eight MOS capacitors to VDD, so it lags each supply edge and moves the loads'
+   and the tail's current until its diode makes it up. Every other group removed in turn left 0.31 to 0.52 %, and
+   the OTA with no parasitic capacitance at all +0.175 %. At tt the same removal of the bias nets' capacitances
+   took the four runs from at most 0.159 % to -0.258, +0.304, -0.199 and +0.229 % on the banks: at tt vpb's lag
+   offsets a prompt kick of about 0.3 % that remains with the bias gates following VDD, as the eight-capacitor
+   choice found, while at ss_cold it overshoots. So the row needs that prompt kick found and removed at tt with
+   vpb's wiring off VSS, rather than another balance of the two. (Runs of the bench's decks with the OTA's
+   extraction edited or redrawn, every other leaf extracted, 2026-12-25.)

@@ -434,8 +434,9 @@ cycle before's p2; its figure is the worse of the two. It puts a supply edge of 
 to 2.5 ns before p1 falls, where an edge kicks the emitters and the outputs and neither has settled when the
 top plates open, and 5, 25 and 75 ns before it; a rising edge x before p1 is a falling edge x + 100 ns before
 it, so the far runs cover the period. Each run is one deck, four at a time (``benches/ripple.py``). The largest
-step is 2 ns, with breakpoints every 0.5 ns from 4 ns before to 10 ns after each clk edge: with the steps
-halved, or with a 0.5 ns largest step throughout, the worst run moved by less than 0.001 % of dVBE. The row's
+step is 10 ns, with breakpoints every 0.5 ns from 4 ns before to 10 ns after each clk edge: with it at 2 ns, at
+1 ns with the breakpoints 0.25 ns apart, or at 0.5 ns throughout, the worst run moved by less than 0.002 % of
+dVBE (the runs in the table below were made at 2 ns). The row's
 own bench at ss, -40 C with the square wave at 1.88 to 1.98 V (``ripple_near``) runs the near edges alone.
 
 The paths we found, and what now holds each:

@@ -164,7 +164,7 @@ the die temperature after signoff's own lines, and exits 0 whenever the conversi
 
 ## Known limits
 
-Nine items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
+Ten items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
 generator's layout, the analog top cell and the macro with its LEF. Two of the plan's own targets stay open
 after three recorded attempts: the bank gates inject −0.13 % of the ΔVBE step at tt on the schematic, and the
 integrator's leak at the hot crossings, now within its 0.05 % target on the schematic, grows with the extraction
@@ -182,9 +182,10 @@ The ripple row is missed at ss_cold. Its bench runs the clock generator from its
 and puts a supply edge of each sense every 0.5 ns from 0 to 2.5 ns before the top plates open, and 5, 25 and 75 ns
 before them. At ss_cold the integrator's step reads +0.401 % with a rising edge 1 ns before p1 falls and −0.379 %
 with a falling edge 1.5 ns before it, where the same runs with the OTA's schematic read +0.041 and −0.003 %; the
-drawn OTA's parasitics make the miss, mostly through the redraw of its fold node's neighbours that mended the tt
-case. Nine changes have been recorded against it (see the design failures notes); none meets the row at ss_cold,
-and the last two were not run at tt. tt read at most 0.159 % in four runs, and ff_hot has not been run outside CI on this bench. With the square wave at
+drawn OTA's parasitics make the miss. Most of it comes from vpb's wiring capacitance to VSS, tm and tail, which
+makes the PMOS bias gate lag each supply edge: without it the rising ss_cold run reads +0.069 %, but at tt, where
+that lag offsets a prompt kick, the banks then read up to 0.30 %. Nine changes have been recorded against it (see
+the design failures notes); none meets the row at both corners. tt read at most 0.159 % in four runs, and ff_hot has not been run outside CI on this bench. With the square wave at
 1.88 to 1.98 V at ss, −40 °C the same two edges read +0.228 and −0.242 % (runs of the ripple bench's decks, every
 leaf extracted, 2026-12-25). The bench reads one DEM rotation, and neither a whole conversion at the worst edge nor the
 crossings have been run on it. At 1 and 2 MHz a coherent square wave moved the averaged ΔVBE by 0.27 and 0.28 % at
@@ -198,7 +199,8 @@ of ideal phases at a 5 ns largest step, before the clock generator and the fine 
 wall time on 8 cores and 24160 s of CPU in all (24010 s user, 150 s system); the clean-clone run of 2026-12-23, before the OTA's and the comparator's
 supply-rejection changes, took 2827 s and 13264 s. CI has not been run on the present ripple bench. Each of its
 runs took about 14 minutes of CPU at ss_cold (about 30000 time points over one DEM rotation with the clock
-generator's netlist; three runs measured beside other simulations, 2026-12-25), and CI runs 127 of them (19 a
+generator's netlist at a 2 ns largest step, 24000 at the present 10 ns; runs measured beside other simulations,
+2026-12-25), and CI runs 127 of them (19 a
 corner in the main and the front end's configurations and 13 for the own high-supply row), about 30 hours of CPU
 at that rate. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
