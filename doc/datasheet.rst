@@ -19,9 +19,9 @@ Features
 * Both emitter voltages are sampled at one instant by a fully differential integrator, the front end and the
   sampler's switches run from RC-filtered supplies, and the OTA's output common mode is held off the supply, so
   a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.159 % at typical in the runs made, but by
-  0.401 % at -40 C, slow process, with a supply edge 1 ns before the sampling instant, against the 0.2 % of the
-  specification, with the integrator, comparator and clock generator on the rippled supply and every leaf
-  extracted; 125 C, fast process, has not been run on this bench.
+  0.401 % at -40 C, slow process, with a supply edge 1 ns before the sampling instant, and by 0.206 % at 125 C,
+  fast process, against the 0.2 % of the specification, with the integrator, comparator and clock generator on
+  the rippled supply and every leaf extracted.
 * Power-down with the clock running: 0.019 uA of analog current at typical (0.58 uA at 125 C, fast process)
   plus the controller's 0.40 uW, neither of which holds the clock-root buffer that keeps switching with clk,
   and a wake-up of 32 clock cycles.
@@ -213,8 +213,8 @@ Every figure in this table comes from one run of ``signoff run signoff/pintherm.
 two benches of that run that gave no value. The conversion rows come from ``signoff sim signoff/pintherm.toml
 conversion`` on the same cells at tt and ff_hot only (its ss_cold run had not finished). The ripple row was
 written into the table from the ripple bench's runs listed in the design note's supply-rejection section, on the
-same cells (2026-12-25): four edges at tt and four at ss_cold, its maximum the ss_cold figure and its minimum and
-typical the tt one; ff_hot was not run. The ripple curve comes from the bench before the clock generator and the
+same cells (2026-12-25): four edges at tt, four at ss_cold and all 19 runs at ff_hot, its maximum the ss_cold
+figure and its minimum and typical the tt one. The ripple curve comes from the bench before the clock generator and the
 edges 0.5 ns apart joined it (2026-12-25), on the same cells; the other curves, the controller's flow and bench figures and the resolution table come from the
 sign-off run of 2026-12-24 on the cells before the OTA's changes of 2026-12-25 and were not regenerated. The 300-sample ``make model-sweep`` was not run again on the drawn leaves.
 

@@ -457,7 +457,10 @@ bias cascodes, and the output cascodes' wells, whose junctions to the substrate 
 capacitance. The bias cascodes' drains are now their outer stripes and the two wells have equal capacitance to
 the substrate. At ss_cold that balance does not hold for an edge in the last 2.5 ns before the top plates open:
 there the drawn OTA moves the integrator's step by about 0.4 %, where the same runs with its schematic read
-0.04 %, and the row is missed (see the design failures notes for the layouts and capacitances tried).
+0.04 %, and the row is missed; at ff_hot the banks read 0.206 % with an edge 1.5 ns before p1. Most of the
+ss_cold part comes from vpb's wiring capacitance to VSS, tm and tail, which makes the PMOS bias gate lag each
+edge; at tt that lag offsets a prompt kick (see the design failures notes for the layouts, capacitances and
+splits tried).
 
 .. list-table:: Ripple shift, runs made on the present cells (ripple bench's decks, every leaf extracted)
    :header-rows: 1
@@ -490,6 +493,14 @@ there the drawn OTA moves the integrator's step by about 0.4 %, where the same r
      - +0.086 %
      - -0.242 %
      - +1.35 %
+   * - ff_hot, rising edge 1.5 ns before p1 (worst of all 19 runs on the banks)
+     - -0.206 %
+     - -0.054 %
+     - -0.90 %
+   * - ff_hot, rising edge 75 ns before p1 (worst of all 19 runs on the step)
+     - -0.064 %
+     - -0.175 %
+     - -0.07 %
    * - tt, rising edge 1 ns before p1
      - -0.123 %
      - +0.062 %
@@ -508,8 +519,8 @@ there the drawn OTA moves the integrator's step by about 0.4 %, where the same r
      - +0.75 %
 
 The figures come from the bench's decks as ``signoff sim signoff/pintherm.toml ripple`` writes them, run for the
-edges listed (2026-12-25); CI's run gives every run at every corner, ff_hot and the high-supply row included,
-which were not run here. The emitters read more than the banks because a kick on the top plates moves the
+edges listed at tt, ss_cold and the high supply, and in full at ff_hot (2026-12-25); CI's run gives every run at
+every corner. The emitters read more than the banks because a kick on the top plates moves the
 emitters before any charge reaches the banks. The bench reads one DEM rotation. The 0.05 % stretch is met at no
 corner, and the crossings were not run on this bench.
 

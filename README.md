@@ -42,7 +42,7 @@ signoff/pintherm.toml conversion` on the same cells (that run had been started w
 controller's co-simulation image; its ss_cold run had not finished when these figures were written, so the ss_cold
 column of those rows keeps the 2026-12-24 run's figures on the cells before the OTA's changes of 2026-12-25), and
 the ripple row from the runs of the ripple bench's decks listed in the design note's supply-rejection section
-(2026-12-25), which cover chosen edges at tt and ss_cold only. Every bench of the main
+(2026-12-25), which cover chosen edges at tt and ss_cold and every run at ff_hot. Every bench of the main
 configuration simulates the extraction of the five drawn leaves (front end, bias, sampler, OTA, comparator); the
 clock generator and the kit cells are schematics, and signoff's own table labels these rows "schematic". The
 temperature errors come from the model over 20 mismatch samples at each corner, and the controller's rows from
@@ -58,7 +58,7 @@ comparator on the rippled supply (see the design note's supply-rejection section
 | wiring leak of the drawn sampler (own row) | ≤ 0.05 % a cycle | 0.0014 % | | | met, extracted sampler |
 | model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 0 | 0 | met |
 | ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.028 % | | | met |
-| ripple shift of the averaged ΔVBE, the banks' dVBE or the integrator's step, integrator, comparator and clock generator on the rippled supply, edges 0 to 75 ns before the top plates open | ≤ 0.2 % (stretch 0.05 %) | 0.159 % (4 runs) | 0.401 % (4 runs) | not run | **missed at ss_cold**, pending; stretch missed |
+| ripple shift of the averaged ΔVBE, the banks' dVBE or the integrator's step, integrator, comparator and clock generator on the rippled supply, edges 0 to 75 ns before the top plates open | ≤ 0.2 % (stretch 0.05 %) | 0.159 % (4 runs) | 0.401 % (4 runs) | 0.206 % (19 runs) | **missed at ss_cold and ff_hot**, pending; stretch missed |
 | the same at ss, −40 °C, 1.88 to 1.98 V, edges 0 to 2.5 ns before the top plates open (own row) | ≤ 0.2 % | | 0.242 % (3 runs) | | **missed**, pending |
 | OTA DC gain | ≥ 60 dB | 69.3 dB | 67.6 dB | 70.4 dB | met |
 | OTA phase margin, worse loop | ≥ 60° | 87.7° | 88.7° | 85.8° | met |
@@ -178,16 +178,17 @@ stopped before its integrator, comparator, clock-generator, sleep, wake and fron
 crossings' benches only the OTA bench has been run on the present cells (65.6 to 70.4 dB, every leaf extracted,
 2026-12-25); none has run the ripple bench with the integrator in place.
 
-The ripple row is missed at ss_cold. Its bench runs the clock generator from its netlist on the rippled supply
+The ripple row is missed at ss_cold and ff_hot. Its bench runs the clock generator from its netlist on the rippled supply
 and puts a supply edge of each sense every 0.5 ns from 0 to 2.5 ns before the top plates open, and 5, 25 and 75 ns
 before them. At ss_cold the integrator's step reads +0.401 % with a rising edge 1 ns before p1 falls and −0.379 %
 with a falling edge 1.5 ns before it, where the same runs with the OTA's schematic read +0.041 and −0.003 %; the
 drawn OTA's parasitics make the miss. Most of it comes from vpb's wiring capacitance to VSS, tm and tail, which
 makes the PMOS bias gate lag each supply edge: without it the rising ss_cold run reads +0.069 %, but at tt, where
 that lag offsets a prompt kick, the banks then read up to 0.30 %. Nine changes have been recorded against it (see
-the design failures notes); none meets the row at both corners. tt read at most 0.159 % in four runs, and ff_hot has not been run outside CI on this bench. With the square wave at
-1.88 to 1.98 V at ss, −40 °C the same two edges read +0.228 and −0.242 % (runs of the ripple bench's decks, every
-leaf extracted, 2026-12-25). The bench reads one DEM rotation, and neither a whole conversion at the worst edge nor the
+the design failures notes); none meets the row at both corners. tt read at most 0.159 % in four runs. ff_hot, run in full, reads 0.206 % on the banks with a rising edge 1.5 ns
+before p1 falls and at most 0.175 % on the integrator's step (`signoff sim signoff/pintherm.toml ripple --corner
+ff_hot`). With the square wave at 1.88 to 1.98 V at ss, −40 °C the same two ss_cold edges read +0.228 and −0.242 %
+(runs of the ripple bench's decks, every leaf extracted, 2026-12-25). The bench reads one DEM rotation, and neither a whole conversion at the worst edge nor the
 crossings have been run on it. At 1 and 2 MHz a coherent square wave moved the averaged ΔVBE by 0.27 and 0.28 % at
 tt, and at 20 MHz by 0.21 % (`make ripple-frequency`, eight phases, banks only, 2026-12-24, on the ripple bench
 before the clock generator joined it and before the OTA's layout changes); those runs have not been repeated.
