@@ -906,6 +906,11 @@ The PMOS bias gates' wiring at ss_cold and tt
    the OTA with no parasitic capacitance at all +0.175 %. At tt the same removal of the bias nets' capacitances
    took the four runs from at most 0.159 % to -0.258, +0.304, -0.199 and +0.229 % on the banks: at tt vpb's lag
    offsets a prompt kick of about 0.3 % that remains with the bias gates following VDD, as the eight-capacitor
-   choice found, while at ss_cold it overshoots. So the row needs that prompt kick found and removed at tt with
-   vpb's wiring off VSS, rather than another balance of the two. (Runs of the bench's decks with the OTA's
-   extraction edited or redrawn, every other leaf extracted, 2026-12-25.)
+   choice found, while at ss_cold it overshoots. The prompt kick is in the circuit, not its drawing: at tt the
+   OTA from its schematic, every other leaf extracted, reads +0.291 and -0.268 % on the banks with a falling edge
+   1.5 ns and a rising edge 7.5 ns before p1 (+0.200 and -0.123 % on the step), and with vpb's wiring removed
+   the falling run read +0.320 %, and +0.249 to +0.385 % with the capacitances of any one more group of nets
+   removed as well (the sources of the output cascodes, the tail, the fold nodes, the outputs, the inputs, the
+   CMFB and phase nets, VDD). So the row needs that prompt kick found in the schematic at tt and removed, with
+   vpb's wiring then kept off VSS, rather than another balance of the two. (Runs of the bench's decks with the
+   OTA's extraction edited or redrawn or its schematic, every other leaf extracted, 2026-12-25.)

@@ -459,8 +459,8 @@ the substrate. At ss_cold that balance does not hold for an edge in the last 2.5
 there the drawn OTA moves the integrator's step by about 0.4 %, where the same runs with its schematic read
 0.04 %, and the row is missed; at ff_hot the banks read 0.206 % with an edge 1.5 ns before p1. Most of the
 ss_cold part comes from vpb's wiring capacitance to VSS, tm and tail, which makes the PMOS bias gate lag each
-edge; at tt that lag offsets a prompt kick (see the design failures notes for the layouts, capacitances and
-splits tried).
+edge; at tt that lag offsets a prompt kick that the OTA's schematic shows too, 0.291 % on the banks with an edge
+1.5 ns before p1 (see the design failures notes for the layouts, capacitances and splits tried).
 
 .. list-table:: Ripple shift, runs made on the present cells (ripple bench's decks, every leaf extracted)
    :header-rows: 1

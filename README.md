@@ -184,7 +184,8 @@ before them. At ss_cold the integrator's step reads +0.401 % with a rising edge 
 with a falling edge 1.5 ns before it, where the same runs with the OTA's schematic read +0.041 and −0.003 %; the
 drawn OTA's parasitics make the miss. Most of it comes from vpb's wiring capacitance to VSS, tm and tail, which
 makes the PMOS bias gate lag each supply edge: without it the rising ss_cold run reads +0.069 %, but at tt, where
-that lag offsets a prompt kick, the banks then read up to 0.30 %. Nine changes have been recorded against it (see
+that lag offsets a prompt kick, the banks then read up to 0.30 %; that kick is in the circuit, since the OTA's
+schematic reads 0.291 % on the banks at tt. Nine changes have been recorded against it (see
 the design failures notes); none meets the row at both corners. tt read at most 0.159 % in four runs. ff_hot, run in full, reads 0.206 % on the banks with a rising edge 1.5 ns
 before p1 falls and at most 0.175 % on the integrator's step (`signoff sim signoff/pintherm.toml ripple --corner
 ff_hot`). With the square wave at 1.88 to 1.98 V at ss, −40 °C the same two ss_cold edges read +0.228 and −0.242 %
