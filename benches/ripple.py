@@ -13,7 +13,6 @@ measure.ripple_figures of them and the front end's supply slope, and exits non-z
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from model.errors import ModelError  # noqa: E402
-from model.ngspice import KIT_INIT, subcircuit  # noqa: E402
+from model.ngspice import run_deck, subcircuit  # noqa: E402
 
 BENCHES = ROOT / "benches"
 ANALOG = ROOT / "analog"
@@ -36,14 +35,9 @@ CELLS = ("pintherm_bias", "pintherm_frontend", "pintherm_sampler", "pintherm_ota
 RUN_SLOTS = 4
 RIPPLE_HALF_PERIOD_S = 100e-9
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
-# What voids a run. A singular-matrix warning is not here: the operating points and the supply sweep print it
-# during gmin stepping, from which ngspice goes on to a solution.
-PROBLEM_LINE = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|\berror:|aborted|timestep too small|no such (command|vector|variable)|"
-    r"not available or has zero length|unable to (open|find)|can't (open|find)|unknown subckt|could not find|"
-    r"too (many|few) parameters|gmin stepping failed|source stepping failed|^\s*\.?meas.*\bfailed!?\s*$",
-    re.I,
-)
+# A singular-matrix warning does not void a run: the operating points and the supply sweep print it during gmin
+# stepping, from which ngspice goes on to a solution. Every other problem line of the model's runner does.
+TOLERATED = re.compile(r"^\s*warning: singular matrix", re.I)
 
 
 class BenchError(Exception):
@@ -135,19 +129,9 @@ def edge_delay_s(tag, p1_phase_s):
     return delay - 200e-9 * (delay // 200e-9)
 
 
-def run_deck(deck, folder):
-    """Run one deck with ngspice -b in folder; its log's text, or BenchError."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(KIT_INIT) + "\n")
-    environment_ = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=err, env=environment_)
-    text = (folder / "run.log").read_text(errors="replace")
-    found = [line.strip() for line in (text + (folder / "run.err").read_text(errors="replace")).splitlines()
-             if PROBLEM_LINE.search(line)]
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {'; '.join(found[:3])}")
+def run(deck, folder):
+    """Run one deck in its folder as run.sp; its log's text."""
+    text, _ = run_deck(deck, folder, "run", TOLERATED)
     return text
 
 
@@ -164,7 +148,7 @@ def main(argv):
     netlist_text = Path(environment("SIGNOFF_NETLIST")).read_text()
     lines = circuit(netlist_text)
 
-    text = run_deck("\n".join(p1_phase_deck(lines)) + "\n", folder / "p1_phase")
+    text = run("\n".join(p1_phase_deck(lines)) + "\n", folder / "p1_phase")
     p1_phase_s = figures_of(text, ["p1_phase_s"])["p1_phase_s"]
     print(f"p1_phase_ns = {p1_phase_s * 1e9:.4f}")
 
@@ -174,7 +158,7 @@ def main(argv):
     def one(run):
         tag, delay = run
         deck = "\n".join(rotation_deck(lines, tag, delay)) + "\n"
-        log = run_deck(deck, folder / tag)
+        log = run(deck, folder / tag)
         names = [f"{prefix}_{tag}_mv" for prefix in ("dvbe", "emitters", "output")]
         if delay is None:
             names.append("islope_pct_per_v")

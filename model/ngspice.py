@@ -70,12 +70,15 @@ def kit_file(relative):
     return path
 
 
-def problems(text):
-    return [line.strip() for line in text.splitlines() if PROBLEM_LINE.search(line)]
+def problems(text, tolerated=None):
+    """Lines that void a run; those that tolerated (a compiled pattern) matches are left out."""
+    return [line.strip() for line in text.splitlines()
+            if PROBLEM_LINE.search(line) and not (tolerated and tolerated.search(line))]
 
 
-def run_deck(deck, folder, name):
-    """Run one deck in folder with ngspice -b. Returns (log text, CPU seconds), and writes the CPU seconds to NAME.cpu."""
+def run_deck(deck, folder, name, tolerated=None):
+    """Run one deck in folder with ngspice -b. Returns (log text, CPU seconds), and writes the CPU seconds to NAME.cpu.
+    A problem line that tolerated matches does not void the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path, err_path = (folder / f"{name}{suffix}" for suffix in (".sp", ".log", ".err"))
@@ -98,7 +101,7 @@ def run_deck(deck, folder, name):
     (folder / f"{name}.cpu").write_text(f"{cpu:.2f}\n")
 
     text = log_path.read_text(errors="replace")
-    found = problems(text) + problems(err_path.read_text(errors="replace"))
+    found = problems(text, tolerated) + problems(err_path.read_text(errors="replace"), tolerated)
     if done.returncode != 0:
         raise ModelError(f"ngspice exited with {done.returncode} on {deck_path}: {'; '.join(found[:3])}")
     if found:

@@ -321,3 +321,16 @@ def test_vbe_noise_is_about_twice_ktc_of_a_unit(tmp_path, typical_header):
     assert 1.4 < result["dvbe_noise_v"] ** 2 / bank_ktc < 2.3
     assert result["c_a_f"] == pytest.approx(result["c_hi_f"] / 20, rel=0.2)
     assert result["e_hi_v"] - result["e_lo_v"] == pytest.approx(0.0288, rel=0.05)
+
+
+def test_a_tolerated_warning_does_not_void_a_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Warning: singular matrix:  check node x\nvalue = 1\n")
+    with pytest.raises(ModelError):
+        run_deck("* deck\n.end\n", tmp_path / "strict", "run")
+    tolerated = re.compile(r"^\s*warning: singular matrix", re.I)
+    text, _ = run_deck("* deck\n.end\n", tmp_path / "tolerant", "run", tolerated)
+    assert "value = 1" in text
+    # a line that the pattern does not match still voids the run
+    fake_ngspice(tmp_path, monkeypatch, "Warning: singular matrix:  check node x\nError: no such vector v\n")
+    with pytest.raises(ModelError):
+        run_deck("* deck\n.end\n", tmp_path / "other", "run", tolerated)
