@@ -155,8 +155,8 @@ def main(argv):
     tags = measure.RIPPLE_NEAR if near_only else measure.RIPPLE_TAGS
     runs = [("quiet", None)] + [(tag, edge_delay_s(tag, p1_phase_s)) for tag in tags]
 
-    def one(run):
-        tag, delay = run
+    def one(case):
+        tag, delay = case
         deck = "\n".join(rotation_deck(lines, tag, delay)) + "\n"
         log = run(deck, folder / tag)
         names = [f"{prefix}_{tag}_mv" for prefix in ("dvbe", "emitters", "output")]

@@ -64,3 +64,54 @@ def test_every_run_reads_its_own_figures():
 def test_main_refuses_an_unknown_argument():
     with pytest.raises(ripple.BenchError):
         ripple.main(["ripple.py", "far"])
+
+
+def fake_runs(monkeypatch, tmp_path, drop=None):
+    """Point the bench at empty signoff files and answer each deck with a log as ngspice would print it: every
+    edge run's dVBE 0.1 % above the quiet run's 100 mV, the rise10 run's output 0.3 % above it."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    ran = []
+
+    def answer(deck, folder):
+        tag = folder.name
+        ran.append(tag)
+        if tag == "p1_phase":
+            return "p1_phase_s = 1.01e-07\n"
+        edge = 100.0 if tag == "quiet" else 100.1
+        output = 100.3 if tag == "rise10" else edge
+        lines = [f"dvbe_{tag}_mv = {edge}", f"emitters_{tag}_mv = {edge}", f"output_{tag}_mv = {output}"]
+        if tag == "quiet":
+            lines.append("islope_pct_per_v = 1.5")
+        return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
+
+    monkeypatch.setattr(ripple, "run", answer)
+    return ran
+
+
+def test_main_runs_every_phase_and_prints_the_worst(monkeypatch, tmp_path, capsys):
+    ran = fake_runs(monkeypatch, tmp_path)
+    assert ripple.main(["ripple.py"]) == 0
+    assert ran[0] == "p1_phase"
+    assert sorted(ran[1:]) == sorted(("quiet",) + ripple.measure.RIPPLE_TAGS)
+    figures = ripple.measure.read_figures(capsys.readouterr().out)
+    assert figures["shift_pct"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["bank_shift_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["islope_pct_per_v"] == pytest.approx(1.5)
+
+
+def test_main_near_runs_only_the_near_phases(monkeypatch, tmp_path, capsys):
+    ran = fake_runs(monkeypatch, tmp_path)
+    assert ripple.main(["ripple.py", "near"]) == 0
+    assert sorted(ran[1:]) == sorted(("quiet",) + ripple.measure.RIPPLE_NEAR)
+    assert "far_shift_pct" not in capsys.readouterr().out
+
+
+def test_main_fails_when_a_run_leaves_out_a_figure(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, drop="output_fall15")
+    with pytest.raises(ripple.measure.MeasureError):
+        ripple.main(["ripple.py"])
