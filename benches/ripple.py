@@ -86,9 +86,15 @@ def circuit(netlist_text):
     return header + body
 
 
+# The runs' relative tolerance, in place of the configuration's 1e-4: at ss_cold the runs with a rising edge 1 ns and
+# a falling edge 1.5 ns before p1 falls read +0.394 and -0.390 % on the integrator's step with it, against +0.404
+# and -0.378 % at 1e-4 (every leaf extracted, 2026-12-25), in 0.43 times the CPU
+RELTOL = "1e-3"
+
+
 def control(lines):
     """A deck's control section around lines, after the loop's decisions for this corner."""
-    return [".option klu", ".control", "set num_threads=1", *inline(BENCHES / "ripple_decisions.inc"),
+    return [".option klu", f".option reltol={RELTOL}", ".control", "set num_threads=1", *inline(BENCHES / "ripple_decisions.inc"),
             *inline(BENCHES / "ripple_window.inc"), *lines, ".endc", ".end"]
 
 
@@ -114,8 +120,8 @@ def rotation_deck(circuit_lines, tag, delay_s):
     lines = [f"set tag = {tag}", *lines, *inline(BENCHES / "ripple_run.inc")]
     if delay_s is None:
         lines += ["setplot const", "alter @vripple[pulse] = [ 0 0 0 1n 1n 99n 200n ]", "save i(vunit)",
-                  "dc Vsupply 1.62 1.98 0.01", "let iu = i(vunit)/4", "let iu_mid = iu[18]",
-                  "let islope_pct_per_v = 100*(iu[36] - iu[0])/(0.36*iu_mid)",
+                  "dc Vsupply 1.62 1.98 0.18", "let iu = i(vunit)/4", "let iu_mid = iu[1]",
+                  "let islope_pct_per_v = 100*(iu[2] - iu[0])/(0.36*iu_mid)",
                   "echo \"islope_pct_per_v = $&islope_pct_per_v\""]
     return circuit_lines + control(lines)
 

@@ -914,3 +914,21 @@ The PMOS bias gates' wiring at ss_cold and tt
    CMFB and phase nets, VDD). So the row needs that prompt kick found in the schematic at tt and removed, with
    vpb's wiring then kept off VSS, rather than another balance of the two. (Runs of the bench's decks with the
    OTA's extraction edited or redrawn or its schematic, every other leaf extracted, 2026-12-25.)
+
+Ripple bench that named its runner after a run
+   The clean-clone CI run of the rebuilt ripple bench failed after 5664 s: each ripple run's worker took its run
+   as an argument named ``run`` and so called that tuple in place of the function that runs a deck, and every
+   configuration with the bench stopped after the short run that finds p1's phase. The bench's own tests built
+   its decks but never ran ``main``. The worker's argument is renamed, and ``tests/test_ripple_bench.py`` now runs
+   the whole bench on a stand-in runner, every phase, the near set alone and a run that leaves out a figure.
+
+Ripple runs' CPU counted from the other runs
+   The model's runner took each run's CPU as the change of all finished children's CPU across the run, so runs
+   started side by side from threads counted the runs that ended meanwhile: a ripple run at ss_cold recorded 988 s
+   where it used about 500 s. The runner now reads each child's own CPU when it waits for it, and a test runs a
+   spinning and a sleeping stand-in side by side. The bench's cost was also cut: its runs take a relative
+   tolerance of 1e-3 in place of the configuration's 1e-4, which moved the ss_cold figures of the runs with a
+   rising edge 1 ns and a falling edge 1.5 ns before p1 from +0.404 and -0.378 % to +0.394 and -0.390 % in 0.43
+   times the CPU (3e-4 read +0.403 and -0.384 %), and the run without ripple sweeps the supply at three points
+   in place of 37, each of which stepped gmin, for the front end's supply slope that takes the ends and the middle.
+   (Runs of the bench's decks on the present cells at ss_cold, 2026-12-25.)

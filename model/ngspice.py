@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -89,21 +88,23 @@ def run_deck(deck, folder, name, tolerated=None):
         (folder / ".spiceinit").write_text("\n".join(KIT_INIT) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
 
-    # stderr goes to its own file, so that a warning can't land in the middle of a printed number
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # stderr goes to its own file, so that a warning can't land in the middle of a printed number. The CPU is the
+    # child's own, from wait4, so that runs started side by side from threads each count only themselves.
     try:
         with open(log_path, "w") as log, open(err_path, "w") as err:
-            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=err, env=environment)
+            child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=err,
+                                     env=environment)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
     except OSError as error:
         raise ModelError(f"can't run ngspice: {error}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = usage.ru_utime + usage.ru_stime
     (folder / f"{name}.cpu").write_text(f"{cpu:.2f}\n")
 
     text = log_path.read_text(errors="replace")
     found = problems(text, tolerated) + problems(err_path.read_text(errors="replace"), tolerated)
-    if done.returncode != 0:
-        raise ModelError(f"ngspice exited with {done.returncode} on {deck_path}: {'; '.join(found[:3])}")
+    if child.returncode != 0:
+        raise ModelError(f"ngspice exited with {child.returncode} on {deck_path}: {'; '.join(found[:3])}")
     if found:
         raise ModelError(f"ngspice reported a problem in {log_path}: {'; '.join(found[:3])}")
     return text, cpu

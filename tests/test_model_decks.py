@@ -334,3 +334,22 @@ def test_a_tolerated_warning_does_not_void_a_run(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "Warning: singular matrix:  check node x\nError: no such vector v\n")
     with pytest.raises(ModelError):
         run_deck("* deck\n.end\n", tmp_path / "other", "run", tolerated)
+
+
+def test_each_run_counts_only_its_own_cpu(tmp_path, monkeypatch):
+    """Two runs side by side from threads: a stand-in that spins for about 0.6 s of CPU and one that sleeps."""
+    from concurrent.futures import ThreadPoolExecutor
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nif grep -q spin \"$2\"; then\n"
+                      "  end=$(($(date +%s%N) + 600000000)); while [ $(date +%s%N) -lt $end ]; do :; done\n"
+                      "else\n  sleep 1\nfi\necho value = 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    with ThreadPoolExecutor(2) as pool:
+        spin, sleep = pool.map(lambda deck: run_deck(deck, tmp_path / deck.split()[1], "run")[1],
+                               ["* spin\n.end\n", "* sleep\n.end\n"])
+    assert 0.3 < spin < 1.2
+    assert sleep < 0.2
+    assert float((tmp_path / "sleep" / "run.cpu").read_text()) == pytest.approx(sleep, abs=0.01)
