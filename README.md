@@ -80,9 +80,11 @@ OTA's own configuration passed DRC (KLayout and Magic), LVS, extraction and its 
 layout (`signoff run signoff/pintherm_ota.toml`, 2026-12-25, SIGNOFF PASS). The sampler's and the comparator's
 own configurations passed them on 2026-12-24 (`signoff run`, SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.067, 0.105 and 0.043 %
 at tt, ss_cold and ff_hot (≤ 0.2 %, the 0.05 % stretch missed at tt and ss_cold). The front end's own ripple row,
-with the bias, integrator, comparator and clock generator from their schematics, has not been run locally on the
-present ripple bench; the front end's and the bias's configurations last
-ran in full in the clean-clone CI run of 2026-12-23, and neither leaf has changed since. `make spread` after the
+with the bias, integrator, comparator and clock generator from their schematics, is missed at tt on the present
+ripple bench: 0.541 % on the integrator's step with a falling edge 1 ns before p1 falls and 0.345 % on the banks
+(`signoff sim signoff/pintherm_frontend.toml frontend_ripple --corner tt`, 2026-12-26; see the known limits). The
+front end's and the bias's configurations otherwise last ran in full in the clean-clone CI run of 2026-12-23, and
+neither leaf has changed since. `make spread` after the
 clean-clone CI run of 2026-12-23 (the front end has not changed since): one DEM state alone moves by 2.03 to
 2.45 % (3σ), the four states of one swap position by 0.43 to 0.44 %, and the eight-state average by 0.024 %.
 
@@ -200,11 +202,10 @@ CI runs the stock ngspice 45. The last clean-clone CI run on record (2026-12-25,
 of ideal phases at a 5 ns largest step, before the clock generator and the fine edges joined it) printed 3990 s of
 wall time on 8 cores and 24160 s of CPU in all (24010 s user, 150 s system); the clean-clone run of 2026-12-23, before the OTA's and the comparator's
 supply-rejection changes, took 2827 s and 13264 s. CI has not been run on the present ripple bench. Each of its
-runs took about 14 minutes of CPU at ss_cold (about 30000 time points over one DEM rotation with the clock
-generator's netlist at a 2 ns largest step, 24000 at the present 10 ns; runs measured beside other simulations,
-2026-12-25), and CI runs 127 of them (19 a
-corner in the main and the front end's configurations and 13 for the own high-supply row), about 30 hours of CPU
-at that rate. The
+runs takes about 500 s of CPU at ss_cold with every leaf extracted at its relative tolerance of 1e-3, and about
+300 s at tt with only the front end drawn (each run's own CPU as the bench's runner records it, 2026-12-25 and 2026-12-26), and
+CI runs 127 of them (19 a corner in the main and the front end's configurations and 13 for the own high-supply
+row), about 14 hours of CPU. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
 (see the known limits).
