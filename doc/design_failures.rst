@@ -932,3 +932,18 @@ Ripple runs' CPU counted from the other runs
    times the CPU (3e-4 read +0.403 and -0.384 %), and the run without ripple sweeps the supply at three points
    in place of 37, each of which stepped gmin, for the front end's supply slope that takes the ends and the middle.
    (Runs of the bench's decks on the present cells at ss_cold, 2026-12-25.)
+
+The OTA's output kick in p1, through the banks
+   With the drawn front end and every other block from its schematic, the front end's own ripple row reads
+   0.541 % at tt on the integrator's step (falling edge 1 ns before p1 falls) and 0.345 % on the banks, which
+   still read 0.21 to 0.26 % with edges 5 and 25 ns before p1 and nothing at 75 ns. Waveforms of the run with a
+   rising edge 1.5 ns before p1 falls against the run without ripple, in the first counted dVBE cycle: within
+   1 ns of the edge the OTA's outputs, tied to the top plates xp and xn for offset sampling in p1, rise by 1.5
+   and 1.9 mV, and through the banks' 20 units the emitters rise by 1.46 mV on the one-unit side (e1 there) and
+   0.96 mV on the three-unit side, whose emitter impedance is a third: their difference is -0.49 mV, 1.7 % of
+   dVBE. The emitters recover within 10 ns, but the banks hold -0.096 mV (-0.33 %) when the top plates open,
+   and the OTA's outputs were still 4.4 mV off their quiet level from the edge 100 ns before. vbp and vbpc follow
+   vddf within 0.05 mV, and vddf moves by 4 mV over a half period, so the front end's own bias is not the path.
+   The cure belongs to the OTA's output common mode in p1 or to the coupling of the top plates into emitters of
+   unequal impedance; none was drawn. (Decks of ``signoff sim signoff/pintherm_frontend.toml frontend_ripple
+   --corner tt`` with more nodes saved, 2026-12-26.)
