@@ -18,10 +18,10 @@ Features
   to second order without any calibration beyond the offset trim.
 * Both emitter voltages are sampled at one instant by a fully differential integrator, the front end and the
   sampler's switches run from RC-filtered supplies, and the OTA's output common mode is held off the supply, so
-  a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.159 % at typical in the runs made, but by
-  0.401 % at -40 C, slow process, with a supply edge 1 ns before the sampling instant, and by 0.206 % at 125 C,
-  fast process, against the 0.2 % of the specification, with the integrator, comparator and clock generator on
-  the rippled supply and every leaf extracted.
+  a 100 mV, 5 MHz supply ripple moves the averaged dVBE by at most 0.171 % at typical, but by 0.399 % at -40 C,
+  slow process, with a supply edge 1 ns before the sampling instant, and by 0.207 % at 125 C, fast process,
+  against the 0.2 % of the specification, with the integrator, comparator and clock generator on the rippled
+  supply and every leaf extracted.
 * Power-down with the clock running: 0.019 uA of analog current at typical (0.58 uA at 125 C, fast process)
   plus the controller's 0.40 uW, neither of which holds the clock-root buffer that keeps switching with clk,
   and a wake-up of 32 clock cycles.
@@ -146,8 +146,8 @@ curve below gives the average supply current, with the controller, against the c
 
 .. figure:: img/average_current.png
 
-   Average supply current against the conversion rate, one-shot from power-down, from the 2026-12-24 sign-off
-   run's supply current converting (32.9 uA) and asleep (0.018 uA) at tt and the controller's power from the flow
+   Average supply current against the conversion rate, one-shot from power-down, from the clean-clone CI run of
+   2026-12-26's supply current converting (33.1 uA) and asleep (0.019 uA) at tt and the controller's power from the flow
    (3.30 uW converting, 0.403 uW asleep), without the clock-root buffer.
 
 Transfer function and trim
@@ -208,15 +208,11 @@ and the clock generator from its schematic.
 
 .. include:: datasheet_table.rst
 
-Every figure in this table comes from one run of ``signoff run signoff/pintherm.toml`` on the present cells
-(2026-12-25, started at 04:16 UTC, stock ngspice 45), with every drawn leaf simulated from its extraction, except
-two benches of that run that gave no value. The conversion rows come from ``signoff sim signoff/pintherm.toml
-conversion`` on the same cells at tt and ff_hot only (its ss_cold run had not finished). The ripple row was
-written into the table from the ripple bench's runs listed in the design note's supply-rejection section, on the
-same cells (2026-12-25): four edges at tt, four at ss_cold and all 19 runs at ff_hot, its maximum the ss_cold
-figure and its minimum and typical the tt one. The ripple curve comes from the bench before the clock generator and the
-edges 0.5 ns apart joined it (2026-12-25), on the same cells; the other curves, the controller's flow and bench figures and the resolution table come from the
-sign-off run of 2026-12-24 on the cells before the OTA's changes of 2026-12-25 and were not regenerated. The 300-sample ``make model-sweep`` was not run again on the drawn leaves.
+Every figure in this table, the resolution table and the curves below but the ripple-frequency curve come from
+the clean-clone CI run of 2026-12-26 (started at 03:05 UTC, ``signoff run signoff/pintherm.toml`` on the present
+cells, stock ngspice 45), with every drawn leaf simulated from its extraction, written by ``make datasheet-table``
+and ``make datasheet-plots`` from that run. The 300-sample ``make model-sweep`` was not run again on the drawn
+leaves.
 
 At the crossings of the ranges that the three corners leave out, the model over 20 mismatch samples on the cells
 of 2026-12-23, before the OTA's and the comparator's supply-rejection changes (``make crossings``, not run again
@@ -236,7 +232,7 @@ Layout
 ------
 
 Every analog block but the clock generator is drawn, each in its own cell (areas from each leaf's own
-configuration, 2026-12-24).
+configuration, clean-clone CI run of 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -287,11 +283,9 @@ Curves
 
    Shift of the eight-state averaged dVBE against the time from an edge of a 100 mV, 5 MHz square-wave ripple to
    the top plates opening in p1, for rising and falling edges: the step that the integrator takes at the OTA's
-   outputs (solid) and the dVBE that the banks hold (dashed) (ripple bench as it stood before the clock generator
-   and the edges 0.5 ns apart joined it, with the phases from pulse sources and a 5 ns largest step, integrator
-   and comparator on the rippled supply, every leaf extracted, 2026-12-25). On the present bench an edge 1 ns
-   before the top plates open moves the step by 0.40 % at ss_cold (see the design note). The dotted lines are
-   the 0.2 % limit.
+   outputs (solid) and the dVBE that the banks hold (dashed) (ripple bench, clock generator, integrator and
+   comparator on the rippled supply, every leaf extracted, clean-clone CI run of 2026-12-26). The dotted lines
+   are the 0.2 % limit.
 
 .. figure:: img/ripple_frequency.png
 

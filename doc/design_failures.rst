@@ -947,3 +947,13 @@ The OTA's output kick in p1, through the banks
    The cure belongs to the OTA's output common mode in p1 or to the coupling of the top plates into emitters of
    unequal impedance; none was drawn. (Decks of ``signoff sim signoff/pintherm_frontend.toml frontend_ripple
    --corner tt`` with more nodes saved, 2026-12-26.)
+
+Conversions beside the ripple benches ran up to their time-out
+   In the clean-clone CI run of 2026-12-26 the conversion bench's three ngspice runs took 107, 109 and 119
+   minutes (ff_hot, tt, ss_cold, from the run folders' file times) against a 120-minute limit, where they had
+   taken 12 to 20 minutes a corner before the ripple bench's edges 0.5 ns apart joined CI. Every configuration
+   runs at once and each ripple bench runs four decks at a time a corner, so for the first 95 minutes about 25
+   simulations shared 8 cores and each conversion had a third of one; once the ripple benches ended, five cores
+   stood idle while the conversions finished. The limit is now 240 minutes, which changes no figure. Running the
+   ripple decks at a lower scheduling priority than the conversions, or fewer at a time, is the next step; it
+   was not tried.

@@ -436,7 +436,9 @@ top plates open, and 5, 25 and 75 ns before it; a rising edge x before p1 is a f
 it, so the far runs cover the period. Each run is one deck, four at a time (``benches/ripple.py``). The largest
 step is 10 ns, with breakpoints every 0.5 ns from 4 ns before to 10 ns after each clk edge: with it at 2 ns, at
 1 ns with the breakpoints 0.25 ns apart, or at 0.5 ns throughout, the worst run moved by less than 0.002 % of
-dVBE (the runs in the table below were made at 2 ns). The row's
+dVBE. The runs take a relative tolerance of 1e-3, where the configuration sets 1e-4: at ss_cold the runs with
+a rising edge 1 ns and a falling edge 1.5 ns before p1 read +0.394 and -0.390 % on the integrator's step with
+it and +0.404 and -0.378 % at 1e-4, in 0.43 times the CPU. The row's
 own bench at ss, -40 C with the square wave at 1.88 to 1.98 V (``ripple_near``) runs the near edges alone.
 
 The paths we found, and what now holds each:
@@ -455,74 +457,89 @@ The paths we found, and what now holds each:
 In the drawn OTA two places added to the kick at tt: the fold node fp ran beside the drains of the vpb and vtc
 bias cascodes, and the output cascodes' wells, whose junctions to the substrate follow VDD, had unequal
 capacitance. The bias cascodes' drains are now their outer stripes and the two wells have equal capacitance to
-the substrate. At ss_cold that balance does not hold for an edge in the last 2.5 ns before the top plates open:
-there the drawn OTA moves the integrator's step by about 0.4 %, where the same runs with its schematic read
-0.04 %, and the row is missed; at ff_hot the banks read 0.206 % with an edge 1.5 ns before p1. Most of the
-ss_cold part comes from vpb's wiring capacitance to VSS, tm and tail, which makes the PMOS bias gate lag each
-edge; at tt that lag offsets a prompt kick that the OTA's schematic shows too, 0.291 % on the banks with an edge
-1.5 ns before p1 (see the design failures notes for the layouts, capacitances and splits tried).
+the substrate. At ss_cold that balance does not hold: there the drawn OTA moves the integrator's step by up to
+0.399 %, where runs with its schematic read 0.04 %, and at ff_hot the banks read 0.207 % with an edge 1.5 ns
+before p1, so the row is missed at both; tt reads at most 0.171 %. Most of the ss_cold part comes from vpb's
+wiring capacitance to VSS, tm and tail, which makes the PMOS bias gate lag each edge; at tt that lag offsets a
+prompt kick that the OTA's schematic shows too, 0.291 % on the banks with an edge 1.5 ns before p1 (see the
+design failures notes for the layouts, capacitances and splits tried). With every block but the front end from
+its schematic, the front end's own configuration reads that kick at every corner: 0.541 % at tt, 0.236 % at
+ss_cold and 0.406 % at ff_hot.
 
-.. list-table:: Ripple shift, runs made on the present cells (ripple bench's decks, every leaf extracted)
+.. list-table:: Ripple shift, every leaf extracted (clean-clone CI run of 2026-12-26 unless named)
    :header-rows: 1
 
    * - Corner, run
      - Banks
      - Integrator step
      - Emitters
+   * - tt, rising edge 2 ns before p1 (worst of 19 runs on the banks)
+     - -0.171 %
+     - +0.128 %
+     - -1.13 %
+   * - tt, rising edge 2.5 ns before p1 (worst on the step)
+     - -0.166 %
+     - +0.146 %
+     - -1.12 %
+   * - ss_cold, rising edge 0.5 ns before p1 (worst on the banks)
+     - +0.243 %
+     - +0.348 %
+     - -0.67 %
    * - ss_cold, rising edge 1 ns before p1
-     - +0.240 %
-     - +0.401 %
+     - +0.237 %
+     - +0.394 %
      - -1.53 %
-   * - ss_cold, falling edge 1.5 ns before p1
-     - -0.142 %
-     - -0.379 %
-     - +1.58 %
-   * - ss_cold, rising edge 2 ns before p1
-     - +0.099 %
-     - +0.369 %
-     - -1.49 %
-   * - ss_cold, the first two with the schematic OTA
+   * - ss_cold, falling edge 1 ns before p1 (worst on the step)
+     - -0.221 %
+     - -0.399 %
+     - +1.57 %
+   * - ss_cold, falling edge 75 ns before p1
+     - +0.206 %
+     - +0.202 %
+     - +0.28 %
+   * - ss_cold, rising 1 ns and falling 1.5 ns before p1, schematic OTA (2026-12-25, relative tolerance 1e-4)
      - +0.059 %, +0.029 %
      - +0.041 %, -0.003 %
      -
-   * - ss, -40 C, 1.88 to 1.98 V, rising edge 1 ns before p1
+   * - ss, -40 C, 1.88 to 1.98 V, rising edge 1 ns before p1 (worst of 12 runs on the step)
      - -0.034 %
-     - +0.228 %
+     - +0.276 %
      - -1.28 %
-   * - ss, -40 C, 1.88 to 1.98 V, falling edge 1.5 ns before p1
-     - +0.086 %
-     - -0.242 %
-     - +1.35 %
-   * - ff_hot, rising edge 1.5 ns before p1 (worst of all 19 runs on the banks)
-     - -0.206 %
-     - -0.054 %
+   * - ss, -40 C, 1.88 to 1.98 V, falling edge at p1 (worst on the banks)
+     - -0.244 %
+     - -0.119 %
+     - -0.09 %
+   * - ff_hot, rising edge 1.5 ns before p1 (worst on the banks)
+     - -0.207 %
+     - -0.038 %
      - -0.90 %
-   * - ff_hot, rising edge 75 ns before p1 (worst of all 19 runs on the step)
-     - -0.064 %
-     - -0.175 %
+   * - ff_hot, falling edge 1.5 ns before p1
+     - +0.202 %
+     - -0.059 %
+     - +0.89 %
+   * - ff_hot, rising edge 75 ns before p1 (worst on the step)
+     - -0.065 %
+     - -0.160 %
      - -0.07 %
-   * - tt, rising edge 1 ns before p1
-     - -0.123 %
-     - +0.062 %
-     - -1.07 %
-   * - tt, falling edge 1.5 ns before p1
-     - +0.159 %
-     - -0.096 %
-     - +1.11 %
-   * - tt, rising edge 7.5 ns before p1
-     - -0.121 %
-     - +0.067 %
-     - -0.73 %
-   * - tt, falling edge 7.5 ns before p1
-     - +0.129 %
-     - -0.070 %
-     - +0.75 %
+   * - front end alone drawn, tt, falling edge 1 ns before p1 (worst at tt)
+     - +0.327 %
+     - +0.541 %
+     - +1.75 %
+   * - front end alone drawn, ss_cold, falling edge 2.5 ns before p1 (worst at ss_cold)
+     - +0.236 %
+     - +0.109 %
+     - +2.08 %
+   * - front end alone drawn, ff_hot, rising edge 2 ns before p1 (worst at ff_hot)
+     - -0.321 %
+     - -0.406 %
+     - -1.31 %
 
-The figures come from the bench's decks as ``signoff sim signoff/pintherm.toml ripple`` writes them, run for the
-edges listed at tt, ss_cold and the high supply, and in full at ff_hot (2026-12-25); CI's run gives every run at
-every corner. The emitters read more than the banks because a kick on the top plates moves the
-emitters before any charge reaches the banks. The bench reads one DEM rotation. The 0.05 % stretch is met at no
-corner, and the crossings were not run on this bench.
+The figures come from ``signoff run`` in the clean-clone CI run of 2026-12-26 (started at 03:05 UTC), which runs
+every edge at every corner, and the high-supply row from its ``ripple_near``; the schematic-OTA runs are decks of
+``signoff sim signoff/pintherm.toml ripple`` with the OTA's schematic in place of its extraction. The emitters read
+more than the banks because a kick on the top plates moves the emitters before any charge reaches the banks. The
+bench reads one DEM rotation. The 0.05 % stretch is met at no corner, and the crossings were not run on this
+bench.
 
 Ripple in the charge domain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -34,15 +34,9 @@ for each start or continuously, and powers down with the clock still running.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pintherm.toml` on the present cells (2026-12-25,
-started at 04:16 UTC, stock ngspice 45, 51 minutes for its rows on 8 cores beside other simulations), at the
-corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and
-C), except two benches of that run that gave no value: the conversion rows at tt and ff_hot come from `signoff sim
-signoff/pintherm.toml conversion` on the same cells (that run had been started without `make`, which writes the
-controller's co-simulation image; its ss_cold run had not finished when these figures were written, so the ss_cold
-column of those rows keeps the 2026-12-24 run's figures on the cells before the OTA's changes of 2026-12-25), and
-the ripple row from the runs of the ripple bench's decks listed in the design note's supply-rejection section
-(2026-12-25), which cover chosen edges at tt and ss_cold and every run at ff_hot. Every bench of the main
+Every figure below comes from the clean-clone CI run of 2026-12-26 (started at 03:05 UTC, `signoff run
+signoff/pintherm.toml` within `.ci/run` on the present cells, stock ngspice 45, 8 cores), at the corners tt (1.8 V,
+27 °C), ss_cold (ss, 1.62 V, −40 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C). Every bench of the main
 configuration simulates the extraction of the five drawn leaves (front end, bias, sampler, OTA, comparator); the
 clock generator and the kit cells are schematics, and signoff's own table labels these rows "schematic". The
 temperature errors come from the model over 20 mismatch samples at each corner, and the controller's rows from
@@ -58,35 +52,30 @@ comparator on the rippled supply (see the design note's supply-rejection section
 | wiring leak of the drawn sampler (own row) | ≤ 0.05 % a cycle | 0.0014 % | | | met, extracted sampler |
 | model count against the transistor count, 128 cycles | ≤ 2 counts | 0 | 0 | 0 | met |
 | ΔVBE spread, mismatch shift of the eight-state average, 3σ of 30 samples | ≤ 0.1 % | 0.028 % | | | met |
-| ripple shift of the averaged ΔVBE, the banks' dVBE or the integrator's step, integrator, comparator and clock generator on the rippled supply, edges 0 to 75 ns before the top plates open | ≤ 0.2 % (stretch 0.05 %) | 0.159 % (4 runs) | 0.401 % (4 runs) | 0.206 % (19 runs) | **missed at ss_cold and ff_hot**, pending; stretch missed |
-| the same at ss, −40 °C, 1.88 to 1.98 V, edges 0 to 2.5 ns before the top plates open (own row) | ≤ 0.2 % | | 0.242 % (3 runs) | | **missed**, pending |
+| ripple shift of the averaged ΔVBE, the banks' dVBE or the integrator's step, integrator, comparator and clock generator on the rippled supply, edges 0 to 75 ns before the top plates open | ≤ 0.2 % (stretch 0.05 %) | 0.171 % | 0.399 % | 0.207 % | **missed at ss_cold and ff_hot**, pending; stretch missed |
+| the same at ss, −40 °C, 1.88 to 1.98 V, edges 0 to 2.5 ns before the top plates open (own row) | ≤ 0.2 % | | 0.276 % | | **missed**, pending |
 | OTA DC gain | ≥ 60 dB | 69.3 dB | 67.6 dB | 70.4 dB | met |
 | OTA phase margin, worse loop | ≥ 60° | 87.7° | 88.7° | 85.8° | met |
 | bias start-up from a 10 µs ramp | ≤ 50 µs | 14.4 µs | 17.9 µs | 16.4 µs | met |
 | 128-cycle count error | ≤ 2 counts | 0.22 | 0.04 | 0.19 | met |
-| fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.012 | 0.027 | 0.026 | met |
+| fine count error against the drawn ratios (own row) | ≤ 0.15 counts | 0.012 | 0.026 | 0.026 | met |
 | VBE transfers against the count (own row) | 0 | 0 | 0 | 0 | met |
 | strobe margin after φ2d (own row) | ≥ 0.5 ns | 5.2 ns | 8.9 ns | 4.0 ns | met |
-| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 13.8 µV | 28.1 µV | 4.7 µV | met |
+| settling of the sampled ΔVBE (own row) | ≤ 30 µV | 13.8 µV | 25.7 µV | 4.7 µV | met |
 | supply current over a conversion, without the controller | ≤ 70 µA at tt | 33.1 µA | | | met |
 | sleep current, pwr low, clk running, without the controller and the clock-root buffer (own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.019 µA | | 0.58 µA | met |
 | wake-up from pwr rising (own row) | ≤ 16 µs (W/2, W = 32) | 12.5 µs | 11.5 µs | 12.5 µs | met |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met, RTL |
 | controller setup and hold slack, routing violations | ≥ 0, ≥ 0, 0 | 0.949 ns, 0.100 ns, 0 | | | met, controller layout |
 
-In the clean-clone CI run of 2026-12-25, on the cells before that day's changes to the OTA's layout, all four
-planted faults of the main configuration were caught; the 2026-12-25 run above was stopped before its faults. The
-OTA's own configuration passed DRC (KLayout and Magic), LVS, extraction and its phase-margin row on the present
-layout (`signoff run signoff/pintherm_ota.toml`, 2026-12-25, SIGNOFF PASS). The sampler's and the comparator's
-own configurations passed them on 2026-12-24 (`signoff run`, SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.067, 0.105 and 0.043 %
-at tt, ss_cold and ff_hot (≤ 0.2 %, the 0.05 % stretch missed at tt and ss_cold). The front end's own ripple row,
-with the bias, integrator, comparator and clock generator from their schematics, is missed at tt on the present
-ripple bench: 0.541 % on the integrator's step with a falling edge 1 ns before p1 falls and 0.345 % on the banks
-(`signoff sim signoff/pintherm_frontend.toml frontend_ripple --corner tt`, 2026-12-26; see the known limits). The
-front end's and the bias's configurations otherwise last ran in full in the clean-clone CI run of 2026-12-23, and
-neither leaf has changed since. `make spread` after the
-clean-clone CI run of 2026-12-23 (the front end has not changed since): one DEM state alone moves by 2.03 to
-2.45 % (3σ), the four states of one swap position by 0.43 to 0.44 %, and the eight-state average by 0.024 %.
+In the same run all four planted faults of the main configuration were caught, and the bias's, the OTA's, the
+sampler's and the comparator's own configurations passed DRC (KLayout and Magic), LVS, extraction and their rows
+(SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.069, 0.104 and 0.048 % at tt, ss_cold and ff_hot
+(≤ 0.2 %, the 0.05 % stretch missed at tt and ss_cold). The front end's own configuration passed DRC, LVS,
+extraction and its fault, but its ripple row, with the bias, integrator, comparator and clock generator from
+their schematics, read 0.541, 0.236 and 0.406 % at tt, ss_cold and ff_hot (missed, see the known limits).
+`make spread` on that run's front-end samples: one DEM state alone moves by 2.03 to 2.45 % (3σ), the four states
+of one swap position by 0.43 to 0.44 %, and the eight-state average by 0.024 %.
 
 The datasheet (`doc/datasheet.rst`) gives the same run's figures as a customer reads them, with the resolution
 modes, both trims, the sleep current and the average current against conversion rate.
@@ -182,30 +171,31 @@ crossings' benches only the OTA bench has been run on the present cells (65.6 to
 
 The ripple row is missed at ss_cold and ff_hot. Its bench runs the clock generator from its netlist on the rippled supply
 and puts a supply edge of each sense every 0.5 ns from 0 to 2.5 ns before the top plates open, and 5, 25 and 75 ns
-before them. At ss_cold the integrator's step reads +0.401 % with a rising edge 1 ns before p1 falls and −0.379 %
-with a falling edge 1.5 ns before it, where the same runs with the OTA's schematic read +0.041 and −0.003 %; the
+before them. In the clean-clone CI run of 2026-12-26 the integrator's step at ss_cold reads −0.399 % with a falling
+edge 1 ns before p1 falls and +0.394 % with a rising edge 1 ns before it, and 0.20 % even with edges 75 ns before
+it; runs with the OTA's schematic read +0.041 and −0.003 % with edges 1 and 1.5 ns before p1 (2026-12-25), so the
 drawn OTA's parasitics make the miss. Most of it comes from vpb's wiring capacitance to VSS, tm and tail, which
 makes the PMOS bias gate lag each supply edge: without it the rising ss_cold run reads +0.069 %, but at tt, where
-that lag offsets a prompt kick, the banks then read up to 0.30 %; that kick is in the circuit, since the OTA's
-schematic reads 0.291 % on the banks at tt. Nine changes have been recorded against it (see
-the design failures notes); none meets the row at both corners. tt read at most 0.159 % in four runs. ff_hot, run in full, reads 0.206 % on the banks with a rising edge 1.5 ns
-before p1 falls and at most 0.175 % on the integrator's step (`signoff sim signoff/pintherm.toml ripple --corner
-ff_hot`). With the square wave at 1.88 to 1.98 V at ss, −40 °C the same two ss_cold edges read +0.228 and −0.242 %
-(runs of the ripple bench's decks, every leaf extracted, 2026-12-25). The bench reads one DEM rotation, and neither a whole conversion at the worst edge nor the
+that lag offsets a prompt kick, the banks then read up to 0.30 %. That kick is in the circuit: the OTA's outputs,
+which hold the banks' top plates in p1, jump with a supply edge and push the two emitters, whose impedances
+differ threefold, through the banks. With every block but the front end from its schematic, the front end's own
+row reads it at every corner (0.541 % at tt, 0.236 % at ss_cold, 0.406 % at ff_hot). Nine changes have been
+recorded against the ss_cold miss (see the design failures notes); none meets the row at both corners. ff_hot
+reads 0.207 % on the banks with a rising edge 1.5 ns before p1, and tt at most 0.171 %. With the square wave at
+1.88 to 1.98 V at ss, −40 °C the near edges read up to +0.276 % on the integrator's step with a rising edge 1 ns before p1 and 0.244 % on the banks with an edge at p1 (the same CI run). The bench reads one DEM rotation, and neither a whole conversion at the worst edge nor the
 crossings have been run on it. At 1 and 2 MHz a coherent square wave moved the averaged ΔVBE by 0.27 and 0.28 % at
 tt, and at 20 MHz by 0.21 % (`make ripple-frequency`, eight phases, banks only, 2026-12-24, on the ripple bench
 before the clock generator joined it and before the OTA's layout changes); those runs have not been repeated.
 
 ## CI time
 
-CI runs the stock ngspice 45. The last clean-clone CI run on record (2026-12-25, with the ripple bench's 31 runs
-of ideal phases at a 5 ns largest step, before the clock generator and the fine edges joined it) printed 3990 s of
-wall time on 8 cores and 24160 s of CPU in all (24010 s user, 150 s system); the clean-clone run of 2026-12-23, before the OTA's and the comparator's
-supply-rejection changes, took 2827 s and 13264 s. CI has not been run on the present ripple bench. Each of its
-runs takes about 500 s of CPU at ss_cold with every leaf extracted at its relative tolerance of 1e-3, and about
-300 s at tt with only the front end drawn (each run's own CPU as the bench's runner records it, 2026-12-25 and 2026-12-26), and
-CI runs 127 of them (19 a corner in the main and the front end's configurations and 13 for the own high-supply
-row), about 14 hours of CPU. The
+CI runs the stock ngspice 45. The clean-clone CI run of 2026-12-26 (started at 03:05 UTC, on the present ripple
+bench) printed 7887 s of wall time on 8 cores and 51276 s of CPU in all (50940 s user, 336 s system); the
+clean-clone run of 2026-12-25, with the ripple bench's 31 runs of ideal phases at a 5 ns largest step, took 3990 s
+and 24160 s. The ripple benches dominate: CI runs 127 ripple decks (19 a corner in the main and the front end's
+configurations and 13 for the own high-supply row), each of about 300 to 500 s of CPU. Every configuration
+runs at once, and beside the ripple benches the conversion's three runs took 107 to 119 minutes (see the design
+failures notes); its time-out is 240 minutes. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
 (see the known limits).

@@ -16,7 +16,7 @@ worst case or compare with a reference are computed by `benches/measure.py`, whi
 | bench | what it runs | figures |
 |---|---|---|
 | frontend | bias, front end and sampler load through the eight DEM states, once with the run's mismatch and once without | `dvbe_pct` (mismatch-induced shift of the eight-state average, in % of (kT/q) ln 3), the same for each state (`state0_pct` to `state7_pct`) and each swap position (`swap0_pct`, `swap1_pct`), `dvbe_ratio`, `iunit_ua` (a quarter of the front end's supply current), least cascode and source V_SD from the labelled nets |
-| ripple, ripple_near, frontend_ripple (a command, `benches/ripple.py`) | bias, front end, integrator (sampler and OTA) and comparator with the top level's wire loads, and the clock generator behind the clock root with clk from a buffer on a quiet host supply, all on VDD through 0.5 Ω from a 100 mV, 5 MHz square wave with 1 ns edges; the controller's outputs through kit cells on VDD, with the loop's own decisions for the corner; one deck a run, four at a time: one without ripple and one for each supply edge of each sense 0, 0.5, 1, 1.5, 2, 2.5, 5, 25 and 75 ns before p1 falls (ripple_near: the first six), each over one DEM rotation, 10 ns largest step with breakpoints every 0.5 ns around each clk edge | `shift_pct`, the worse of `bank_shift_pct`, the worst change of the eight-state ΔVBE that the banks hold 0.3 ns before p1 opens, and `output_shift_pct`, the worst change of the mean ΔVBE step at the OTA's outputs, read in p2 at least 40 ns after a supply edge; `near_shift_pct` and `far_shift_pct`, the same over the edges at most 2.5 ns before p1 and over the others; `emitters_shift_pct`, the banks' reading taken on the emitters; `islope_pct_per_v` from the front end's supply current in a VDD sweep; the arithmetic of `benches/ripple.py` is tested in `tests/test_ripple_bench.py` |
+| ripple, ripple_near, frontend_ripple (a command, `benches/ripple.py`) | bias, front end, integrator (sampler and OTA) and comparator with the top level's wire loads, and the clock generator behind the clock root with clk from a buffer on a quiet host supply, all on VDD through 0.5 Ω from a 100 mV, 5 MHz square wave with 1 ns edges; the controller's outputs through kit cells on VDD, with the loop's own decisions for the corner; one deck a run, four at a time: one without ripple and one for each supply edge of each sense 0, 0.5, 1, 1.5, 2, 2.5, 5, 25 and 75 ns before p1 falls (ripple_near: the first six), each over one DEM rotation, 10 ns largest step with breakpoints every 0.5 ns around each clk edge, relative tolerance 1e-3 | `shift_pct`, the worse of `bank_shift_pct`, the worst change of the eight-state ΔVBE that the banks hold 0.3 ns before p1 opens, and `output_shift_pct`, the worst change of the mean ΔVBE step at the OTA's outputs, read in p2 at least 40 ns after a supply edge; `near_shift_pct` and `far_shift_pct`, the same over the edges at most 2.5 ns before p1 and over the others; `emitters_shift_pct`, the banks' reading taken on the emitters; `islope_pct_per_v` from the front end's supply current in a VDD sweep; the arithmetic of `benches/ripple.py` is tested in `tests/test_ripple_bench.py` |
 | ota | the OTA with its integrator load, AC, from operating points seeded by a bias start-up transient | `gain_db`, `pm_deg` (worse of the offset-sampling loop and the common-mode loop) |
 | bias | VDD ramp of 10 µs from 0 V | `startup_us` |
 | conversion | the whole sensor through its wake-up from reset and a 128-cycle conversion (both osr pins low), then a bias and front end held in each DEM state until settled | `cycles` (counted cycles, from the waveforms), `count`, `count_error`, `count_fine`, `fine_error`, `idd_ua`, `transfer_mismatch`, `strobe_margin_ns`, `settle_dvbe_uv` |
