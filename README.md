@@ -149,13 +149,13 @@ the die temperature after signoff's own lines, and exits 0 whenever the conversi
 |---|---|
 | `doc/datasheet.rst` | pins, modes, timing, transfer function and both trims, characteristics, curves |
 | `doc/design_note.rst` | the design against Meijer's original, the order of events in a cycle, power-down, resolution and trims, supply rejection |
-| `doc/design_review.rst` | the review cases R1 to E9, with their fixes and the runs that cover them |
+| `doc/design_review.rst` | the review cases R1 to E14, with their fixes and the runs that cover them |
 | `doc/design_failures.rst` | every design failure met on the way, with its cause and fix |
 | `doc/verification.md` | the benches, the model, the controller's bench and flow, the drawn leaves and the corner crossings |
 
 ## Known limits
 
-Ten items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
+Eleven items stand in `signoff/pending`. Three are parts of the third release that are not drawn yet: the clock
 generator's layout, the analog top cell and the macro with its LEF. Two of the plan's own targets stay open
 after three recorded attempts: the bank gates inject −0.13 % of the ΔVBE step at tt on the schematic, and the
 integrator's leak at the hot crossings, now within its 0.05 % target on the schematic, grows with the extraction
@@ -172,8 +172,8 @@ crossings' benches only the OTA bench has been run on the present cells (65.6 to
 The ripple row is missed at ss_cold and ff_hot. Its bench runs the clock generator from its netlist on the rippled supply
 and puts a supply edge of each sense every 0.5 ns from 0 to 2.5 ns before the top plates open, and 5, 25 and 75 ns
 before them. In the clean-clone CI run of 2026-12-26 the integrator's step at ss_cold reads −0.399 % with a falling
-edge 1 ns before p1 falls and +0.394 % with a rising edge 1 ns before it, and 0.20 % even with edges 75 ns before
-it; runs with the OTA's schematic read +0.041 and −0.003 % with edges 1 and 1.5 ns before p1 (2026-12-25), so the
+edge 1 ns before p1 falls and +0.394 % with a rising edge 1 ns before it, −0.294 % with a falling edge 5 ns before it and 0.20 %
+even with edges 75 ns before it; runs with the OTA's schematic read +0.041 and −0.003 % with edges 1 and 1.5 ns before p1 (2026-12-25), so the
 drawn OTA's parasitics make the miss. Most of it comes from vpb's wiring capacitance to VSS, tm and tail, which
 makes the PMOS bias gate lag each supply edge: without it the rising ss_cold run reads +0.069 %, but at tt, where
 that lag offsets a prompt kick, the banks then read up to 0.30 %. That kick is in the circuit: the OTA's outputs,
