@@ -195,7 +195,9 @@ clean-clone run of 2026-12-25, with the ripple bench's 31 runs of ideal phases a
 and 24160 s. The ripple benches dominate: CI runs 127 ripple decks (19 a corner in the main and the front end's
 configurations and 13 for the own high-supply row), each of about 300 to 500 s of CPU. Every configuration
 runs at once, and beside the ripple benches the conversion's three runs took 107 to 119 minutes (see the design
-failures notes); its time-out is 240 minutes. The
+failures notes); its time-out is 240 minutes. A second clean-clone run on the same cells with that time-out
+(started at 05:19 UTC) wrote the same figures and printed 7576 s of wall time, 50439 s user and 324 s system
+CPU; its ss_cold conversion took 113 minutes. The
 128-cycle conversion at tt took 1927 s of CPU with every leaf extracted against 1109 s for the second release's
 deck, both run side by side on one machine on 2026-12-23 before the OTA's wells, 74 % more against the 30 % budget
 (see the known limits).
