@@ -146,9 +146,9 @@ curve below gives the average supply current, with the controller, against the c
 
 .. figure:: img/average_current.png
 
-   Average supply current against the conversion rate, one-shot from power-down, from the clean-clone CI run of
-   2026-12-26's supply current converting (33.1 uA) and asleep (0.019 uA) at tt and the controller's power from the flow
-   (3.30 uW converting, 0.403 uW asleep), without the clock-root buffer.
+   Average supply current against the conversion rate, one-shot from power-down, from the supply current
+   converting (33.1 uA) and asleep (0.019 uA) at tt with every leaf extracted and the controller's power from the
+   flow (3.30 uW converting, 0.403 uW asleep), without the clock-root buffer (clean-clone CI run of 2026-12-26).
 
 Transfer function and trim
 --------------------------

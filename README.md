@@ -73,7 +73,7 @@ sampler's and the comparator's own configurations passed DRC (KLayout and Magic)
 (SIGNOFF PASS): the sampler's charge-domain ripple shift read 0.069, 0.104 and 0.048 % at tt, ss_cold and ff_hot
 (≤ 0.2 %, the 0.05 % stretch missed at tt and ss_cold). The front end's own configuration passed DRC, LVS,
 extraction and its fault, but its ripple row, with the bias, integrator, comparator and clock generator from
-their schematics, read 0.541, 0.236 and 0.406 % at tt, ss_cold and ff_hot (missed, see the known limits).
+their schematics, is missed at every corner (figures in the known limits).
 `make spread` on that run's front-end samples: one DEM state alone moves by 2.03 to 2.45 % (3σ), the four states
 of one swap position by 0.43 to 0.44 %, and the eight-state average by 0.024 %.
 
